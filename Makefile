@@ -1,0 +1,55 @@
+# poiseclk build, benches and tests
+
+CELLS := bias pfd pump bbpd dac ring div2 count58 phase_buf
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+SIGNOFF_CONFIG := signoff/poiseclk.toml
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all setup netlists lock behavioural test test-python test-rtl signoff clean
+
+all: netlists
+
+# Python packages the scripts import
+setup: build/.setup
+build/.setup: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# Leaf cells from their xschem schematics
+netlists: $(NETLISTS)
+
+# xschem exits 1 on some runs when HOME has no .xschem, so the folder is made first.
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Closed loop on transistors at tt, N = 16
+lock: setup netlists
+	rm -rf build/lock
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --out build/lock | tee build/lock.log
+	$(PYTHON) scripts/plot_lock.py build/lock plots/lock.png
+
+# Fallback settling run with the fitted behavioural oscillator and dividers
+behavioural: setup netlists
+	$(PYTHON) scripts/loop_bench.py behavioural --corner tt --out build/behavioural
+
+test: setup netlists test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/integ_path_tb.vvp rtl/integ_path.sv tb/integ_path_tb.sv
+	vvp -n build/rtl/integ_path_tb.vvp | tee build/rtl/integ_path_tb.log
+	@tail -n 1 build/rtl/integ_path_tb.log | grep -Eq '^[0-9]+ passed, 0 failed' || { echo "integ_path testbench failed"; exit 1; }
+
+signoff: setup netlists
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build

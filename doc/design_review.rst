@@ -1,0 +1,72 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
+worst corner and recomputing its budgets. Each fault below was found that way, and the plan was
+changed before design started. The last column says what shows the fix today and what waits for a
+later part of the design. A figure quoted here names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - The loop crossover beta times f_ref over 2 pi was taken as the bandwidth. With the Rp Cp pole
+       and the PFD's one-cycle delay, beta = 0.30 gives about 3 MHz, and the high end of a 1.5:1 spread
+       passes the 4 MHz limit.
+     - Aim beta at 0.22, hold its spread within 1.3:1, put the Rp Cp pole near 20 MHz, and compute
+       the bandwidth from the exact sampled transfer.
+     - Waits for the model bench (rows bandwidth_low and bandwidth_high, pending). The pump's Rp and
+       Cp are sized for the 20 MHz pole now.
+   * - DR-2
+     - high
+     - An 8-bit DAC alone moves the feedback edge by tens of ps per reference cycle, so the bang-bang
+       limit cycle is as large as the lock window and adds 8 to 16 ps rms of jitter.
+     - A 4-bit fine section of about 1/16 of the main step, fed by the accumulator's fine bits, with
+       4 fraction bits below it and the decision registered once.
+     - Covered now: the dac cell has the fine section, and the closed-loop run at tt (loop bench,
+       lock_typical) shows the integral code's ripple once settled. The jitter share waits for the model.
+   * - DR-3
+     - high
+     - Relock from codes 1% off takes up to 3.4 us, because the integral path overshoots at full gain
+       and drains slowly, and a divider released from the logic lands its first edge late.
+     - Restart ring and divider together on a reference edge, halve the step at each sign change
+       and double it after 12 equal decisions, rewrite stored codes while locked.
+     - The step control is in integ_path and its testbench now. Relock waits for the start-up logic and
+       the model (row relock_time, pending).
+   * - DR-4
+     - high
+     - With a 20% DAC span the next band's centre is out of reach, so some targets end in cal_fail
+       or at a code where 1% of drift saturates the DAC.
+     - Widen the main span to 30% of the band current, hop one band after acquisition when the main
+       code is outside 64 to 192, and raise cal_fail only at an end band.
+     - The 30% span is in the dac cell now (ring bench, overlap_pct). The band hop waits for the
+       start-up logic.
+   * - DR-5
+     - high
+     - A DAC referenced to the bias has a fixed full scale, which can't be 20% of band currents that
+       vary 2.5 to 4 times, so either the bottom ripple or the top of the range fails.
+     - The ring exports a copy of its selected band current (iband) as the DAC's reference.
+     - Covered now: the ring cell feeds iband to the dac, and the ring bench's overlap_pct shows the
+       same relative span in every band.
+   * - DR-6
+     - medium
+     - At lock the feedback and reference edges coincide, so a count read on the reference can be
+       caught mid-transition, and signals cross between unrelated clocks.
+     - Gray-code the count, capture it on the falling reference edge through two flip-flops, allow
+       one count of error, and synchronise every crossing.
+     - Waits for lock_detect and the logic bench (rows logic_bench, logic_setup, logic_hold, pending).
+   * - DR-7
+     - medium
+     - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a schematic aimed at 900 MHz
+       at ss can end near 675 MHz once drawn.
+     - Take wire loads from a floorplan sketch of each route, design the schematic for 1 GHz at ss and
+       400 MHz at ff, and size the band legs again from the extracted curve.
+     - Covered now at tt: every cell carries its wire loads (doc/floorplan.rst), and the ring bench
+       reports the range. The corners and the extracted ring wait for the layout.

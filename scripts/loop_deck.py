@@ -1,0 +1,100 @@
+"""Deck text for runs of the whole analog core: sources, the core and its co-simulated logic."""
+
+from spicerun import ROOT
+
+F_REF = 50e6
+BITS_MAIN, BITS_FINE = 8, 4
+SEL = {10: "00", 12: "01", 14: "10", 16: "11"}
+
+# ngspice can't read a bus in an instance line, so the core's ports are plain names
+CODE_PORTS = [f"code{bit}" for bit in range(11, -1, -1)]
+PHASES = [f"ph{index}" for index in range(7, -1, -1)]
+
+
+def level(bit, vdd):
+    return f"{vdd:g}" if bit else "0"
+
+
+def stepped(values, windows, vdd, edge=50e-12):
+    """A PWL source text that holds each 0/1 value for its window."""
+    points, time = [(0.0, level(values[0], vdd))], 0.0
+    for index in range(1, len(values)):
+        time += windows[index - 1]
+        points += [(time, level(values[index - 1], vdd)), (time + edge, level(values[index], vdd))]
+    return "pwl(" + " ".join(f"{at:.6g} {volts}" for at, volts in points) + ")"
+
+
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in range(3, -1, -1)]
+
+
+def code_bits(code):
+    """The 12 DAC bits of an integral code, main byte first."""
+    return [(code >> bit) & 1 for bit in range(11, -1, -1)]
+
+
+def core_instance():
+    return ("Xcore ref en_bias en_ring en_pump band3 band2 band1 band0\n+ " + " ".join(CODE_PORTS)
+            + "\n+ sel1 sel0 rstb early fb " + " ".join(PHASES) + " vdd vdd_phy 0 poiseclk_core")
+
+
+def supplies(vdd):
+    # The PHY's strobe drivers and the bench's own buffers have supplies of their own, so that
+    # i(vsupply) is the analog core alone.
+    return "\n".join([f"Vsupply vdd 0 {vdd:g}", f"Vphy vdd_phy 0 {vdd:g}", f"Vbench vdd_bench 0 {vdd:g}"])
+
+
+def enables(vdd, pump, start=1e-9):
+    """Bias and ring enabled at start; the pump only in the closed loop."""
+    rise = f"pwl(0 0 {start:.4g} 0 {start + 100e-12:.4g} {vdd:g})"
+    lines = [f"Ven_bias en_bias 0 {rise}", f"Ven_ring en_ring 0 {rise}"]
+    lines.append(f"Ven_pump en_pump 0 {rise if pump else 0}")
+    return "\n".join(lines)
+
+
+def static_sources(names, bits, vdd):
+    return "\n".join(f"V{name} {name} 0 {level(bit, vdd)}" for name, bit in zip(names, bits))
+
+
+def divider_select(n, vdd):
+    return static_sources(["sel1", "sel0"], [int(bit) for bit in SEL[n]], vdd)
+
+
+def reference_source(vdd, delay, period=1 / F_REF, edge=100e-12):
+    """The reference through a buffer of kit transistors, so that it has a real source impedance."""
+    return "\n".join([
+        f"Vref_in ref_in 0 pulse(0 {vdd:g} {delay:.6g} {edge:g} {edge:g} {period / 2 - edge:.6g} {period:.6g})",
+        "Xref_a ref_in ref_mid vdd_bench 0 source_inverter",
+        "Xref_b ref_mid ref vdd_bench 0 source_inverter",
+        "Cw_ref ref 0 10f",
+    ])
+
+
+SOURCE_INVERTER = """.subckt source_inverter in out vdd vss
+XMn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends source_inverter"""
+
+
+def cosim(vvp, vdd):
+    """The integral path in Icarus, joined through bridges whose delays and edges are all set."""
+    bridge_in = "\n".join([
+        "Aclk_in [ref rst_n_in early] [clk_d rst_n_d early_d] bridge_in",
+        f".model bridge_in adc_bridge(in_low={vdd * 0.5:.4g} in_high={vdd * 0.5:.4g} rise_delay=1e-12 fall_delay=1e-12)",
+    ])
+    outputs = " ".join(f"code_d{bit}" for bit in range(11, -1, -1))
+    logic = "\n".join([
+        f"Alogic [clk_d rst_n_d early_d] [{outputs}] integ_logic",
+        f'.model integ_logic d_cosim(simulation="ivlng" sim_args=["{vvp}"])',
+    ])
+    bridge_out = "\n".join([
+        f"Acode_out [{outputs}] [" + " ".join(CODE_PORTS) + "] bridge_out",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
+        "input_load=1e-15 t_rise=50e-12 t_fall=50e-12)",
+    ])
+    return "\n".join([bridge_in, logic, bridge_out])
+
+
+def transient(stop, step=20e-12):
+    """Trap integration and a step of at most 20 ps, over 60 steps for each 800 MHz cycle."""
+    return f".option method=trap\n.tran {step:.3g} {stop:.6g} 0 {step:.3g}"

@@ -1,0 +1,68 @@
+"""ngspice runs for the command benches, inside a sign-off run folder."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Levels above the leaf cells, in the order a deck includes them
+LEVELS = ["spice/strobe_load.spice", "spice/oscillator.spice", "spice/feedback_divider.spice",
+          "spice/poiseclk_core.spice"]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"unable to open|could not find a valid modelname|no such vector|"
+                   r"^\s*undefined parameter|too (few|many) parameters for subcircuit", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Run:
+    """One corner of a command bench: where to work and what to include."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not inside a sign-off run: {', '.join(missing)} unset "
+                                  "(use 'signoff sim signoff/poiseclk.toml BENCH --corner tt')")
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    def includes(self, levels=True, kit_cells=False):
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        if kit_cells:
+            lines.append(f'.include "{KIT_CELLS}"')
+        if levels:
+            lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+        return "\n".join(lines)
+
+    def simulate(self, name, body, title=None):
+        """Write NAME.sp, run ngspice on it in batch mode and return the log. Any error raises."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(f"* {title or name}\n{self.includes()}\n{body}\n.end\n")
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
+                                  stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or (found := ERROR.search(text)):
+            where = found.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+            raise SimulationError(f"ngspice run {name} failed ({where}); see {log}")
+        return text
+
+
+def measured(text, name):
+    """The value of a .meas or print line NAME = number in a log; a failed or absent measure raises."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+    if not found:
+        raise SimulationError(f"the measure {name} found nothing")
+    return float(found[-1])
