@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/poiseclk.toml
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lock behavioural test test-python test-rtl signoff clean
+.PHONY: all setup netlists lock behavioural test signoff clean
 
 all: netlists
 
@@ -37,16 +37,9 @@ lock: setup netlists
 behavioural: setup netlists
 	$(PYTHON) scripts/loop_bench.py behavioural --corner tt --out build/behavioural
 
-test: setup netlists test-python test-rtl
-
-test-python:
-	$(PYTHON) -m pytest -q tests
-
-test-rtl:
-	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/integ_path_tb.vvp rtl/integ_path.sv tb/integ_path_tb.sv
-	vvp -n build/rtl/integ_path_tb.vvp | tee build/rtl/integ_path_tb.log
-	@tail -n 1 build/rtl/integ_path_tb.log | grep -Eq '^[0-9]+ passed, 0 failed' || { echo "integ_path testbench failed"; exit 1; }
+# Measurement code, the integral path's testbench, synthesis and co-simulation
+test: setup netlists
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: setup netlists
 	signoff run $(SIGNOFF_CONFIG)

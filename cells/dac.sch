@@ -260,24 +260,25 @@ C {devices/lab_pin.sym} 740 930 0 0 {name=l189 sig_type=std_logic lab=bit11}
 C {devices/lab_pin.sym} 700 960 0 0 {name=l190 sig_type=std_logic lab=bit11_b}
 C {devices/lab_pin.sym} 740 990 0 0 {name=l191 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 960 0 0 {name=l192 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=MREF L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=425 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=MREF L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=435 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 930 0 0 {name=l193 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 940 960 0 0 {name=l194 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 980 990 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 960 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {425 atoms: main full scale 510 atoms is 1.2 x iref} 1000 1000 0 0 0.3 0.3 {}
+T {435 atoms, not 425: the tails sit 0.4 V above the diode, so 510 atoms give 1.2 x iref} 1000 1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MS4 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l197 sig_type=std_logic lab=tail4}
 C {devices/lab_pin.sym} 1180 960 0 0 {name=l198 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1220 990 0 0 {name=l199 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 960 0 0 {name=l200 sig_type=std_logic lab=vss}
 T {L 4: matching} 1240 1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 960 0 0 {name=MON4 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 960 0 0 {name=MON4 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 930 0 0 {name=l201 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 1420 960 0 0 {name=l202 sig_type=std_logic lab=bit4}
 C {devices/lab_pin.sym} 1460 990 0 0 {name=l203 sig_type=std_logic lab=tail4}
 C {devices/lab_pin.sym} 1460 960 0 0 {name=l204 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 960 0 0 {name=MOFF4 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switches scale with the bit, so every tail sits at the same voltage} 1480 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 960 0 0 {name=MOFF4 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 930 0 0 {name=l205 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1660 960 0 0 {name=l206 sig_type=std_logic lab=bit4_b}
 C {devices/lab_pin.sym} 1700 990 0 0 {name=l207 sig_type=std_logic lab=tail4}
@@ -288,12 +289,12 @@ C {devices/lab_pin.sym} 1940 930 0 0 {name=l209 sig_type=std_logic lab=tail5}
 C {devices/lab_pin.sym} 1900 960 0 0 {name=l210 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1940 990 0 0 {name=l211 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 960 0 0 {name=l212 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 960 0 0 {name=MON5 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 960 0 0 {name=MON5 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 930 0 0 {name=l213 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 2140 960 0 0 {name=l214 sig_type=std_logic lab=bit5}
 C {devices/lab_pin.sym} 2180 990 0 0 {name=l215 sig_type=std_logic lab=tail5}
 C {devices/lab_pin.sym} 2180 960 0 0 {name=l216 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 960 0 0 {name=MOFF5 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 960 0 0 {name=MOFF5 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 930 0 0 {name=l217 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 960 0 0 {name=l218 sig_type=std_logic lab=bit5_b}
 C {devices/lab_pin.sym} 2420 990 0 0 {name=l219 sig_type=std_logic lab=tail5}
@@ -303,12 +304,12 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l221 sig_type=std_logic lab=tail6}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l222 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l223 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1200 0 0 {name=MON6 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1200 0 0 {name=MON6 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1170 0 0 {name=l225 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l226 sig_type=std_logic lab=bit6}
 C {devices/lab_pin.sym} 260 1230 0 0 {name=l227 sig_type=std_logic lab=tail6}
 C {devices/lab_pin.sym} 260 1200 0 0 {name=l228 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1200 0 0 {name=MOFF6 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1200 0 0 {name=MOFF6 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1170 0 0 {name=l229 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 460 1200 0 0 {name=l230 sig_type=std_logic lab=bit6_b}
 C {devices/lab_pin.sym} 500 1230 0 0 {name=l231 sig_type=std_logic lab=tail6}
@@ -318,12 +319,12 @@ C {devices/lab_pin.sym} 740 1170 0 0 {name=l233 sig_type=std_logic lab=tail7}
 C {devices/lab_pin.sym} 700 1200 0 0 {name=l234 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 740 1230 0 0 {name=l235 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 1200 0 0 {name=l236 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=MON7 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=MON7 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1170 0 0 {name=l237 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l238 sig_type=std_logic lab=bit7}
 C {devices/lab_pin.sym} 980 1230 0 0 {name=l239 sig_type=std_logic lab=tail7}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l240 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MOFF7 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MOFF7 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l241 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l242 sig_type=std_logic lab=bit7_b}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l243 sig_type=std_logic lab=tail7}
@@ -333,12 +334,12 @@ C {devices/lab_pin.sym} 1460 1170 0 0 {name=l245 sig_type=std_logic lab=tail8}
 C {devices/lab_pin.sym} 1420 1200 0 0 {name=l246 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1460 1230 0 0 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 1200 0 0 {name=l248 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1200 0 0 {name=MON8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1200 0 0 {name=MON8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1170 0 0 {name=l249 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 1660 1200 0 0 {name=l250 sig_type=std_logic lab=bit8}
 C {devices/lab_pin.sym} 1700 1230 0 0 {name=l251 sig_type=std_logic lab=tail8}
 C {devices/lab_pin.sym} 1700 1200 0 0 {name=l252 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1200 0 0 {name=MOFF8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1200 0 0 {name=MOFF8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1170 0 0 {name=l253 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 1200 0 0 {name=l254 sig_type=std_logic lab=bit8_b}
 C {devices/lab_pin.sym} 1940 1230 0 0 {name=l255 sig_type=std_logic lab=tail8}
@@ -348,12 +349,12 @@ C {devices/lab_pin.sym} 2180 1170 0 0 {name=l257 sig_type=std_logic lab=tail9}
 C {devices/lab_pin.sym} 2140 1200 0 0 {name=l258 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 2180 1230 0 0 {name=l259 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l260 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MON9 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MON9 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=32 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1170 0 0 {name=l261 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 2380 1200 0 0 {name=l262 sig_type=std_logic lab=bit9}
 C {devices/lab_pin.sym} 2420 1230 0 0 {name=l263 sig_type=std_logic lab=tail9}
 C {devices/lab_pin.sym} 2420 1200 0 0 {name=l264 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MOFF9 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MOFF9 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=32 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1410 0 0 {name=l265 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l266 sig_type=std_logic lab=bit9_b}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l267 sig_type=std_logic lab=tail9}
@@ -363,12 +364,12 @@ C {devices/lab_pin.sym} 260 1410 0 0 {name=l269 sig_type=std_logic lab=tail10}
 C {devices/lab_pin.sym} 220 1440 0 0 {name=l270 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 260 1470 0 0 {name=l271 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 1440 0 0 {name=l272 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1440 0 0 {name=MON10 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1440 0 0 {name=MON10 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=64 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1410 0 0 {name=l273 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 460 1440 0 0 {name=l274 sig_type=std_logic lab=bit10}
 C {devices/lab_pin.sym} 500 1470 0 0 {name=l275 sig_type=std_logic lab=tail10}
 C {devices/lab_pin.sym} 500 1440 0 0 {name=l276 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1440 0 0 {name=MOFF10 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1440 0 0 {name=MOFF10 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=64 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1410 0 0 {name=l277 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 1440 0 0 {name=l278 sig_type=std_logic lab=bit10_b}
 C {devices/lab_pin.sym} 740 1470 0 0 {name=l279 sig_type=std_logic lab=tail10}
@@ -378,12 +379,12 @@ C {devices/lab_pin.sym} 980 1410 0 0 {name=l281 sig_type=std_logic lab=tail11}
 C {devices/lab_pin.sym} 940 1440 0 0 {name=l282 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 980 1470 0 0 {name=l283 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 1440 0 0 {name=l284 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1440 0 0 {name=MON11 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1440 0 0 {name=MON11 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=128 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1410 0 0 {name=l285 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 1180 1440 0 0 {name=l286 sig_type=std_logic lab=bit11}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l287 sig_type=std_logic lab=tail11}
 C {devices/lab_pin.sym} 1220 1440 0 0 {name=l288 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1440 0 0 {name=MOFF11 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1440 0 0 {name=MOFF11 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=128 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1410 0 0 {name=l289 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 1440 0 0 {name=l290 sig_type=std_logic lab=bit11_b}
 C {devices/lab_pin.sym} 1460 1470 0 0 {name=l291 sig_type=std_logic lab=tail11}
@@ -430,12 +431,12 @@ C {devices/lab_pin.sym} 740 1650 0 0 {name=l321 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 700 1680 0 0 {name=l322 sig_type=std_logic lab=fine_n}
 C {devices/lab_pin.sym} 740 1710 0 0 {name=l323 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 1680 0 0 {name=l324 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1680 0 0 {name=MON1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1680 0 0 {name=MON1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1650 0 0 {name=l325 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 940 1680 0 0 {name=l326 sig_type=std_logic lab=bit1}
 C {devices/lab_pin.sym} 980 1710 0 0 {name=l327 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 980 1680 0 0 {name=l328 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1680 0 0 {name=MOFF1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1680 0 0 {name=MOFF1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1650 0 0 {name=l329 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 1680 0 0 {name=l330 sig_type=std_logic lab=bit1_b}
 C {devices/lab_pin.sym} 1220 1710 0 0 {name=l331 sig_type=std_logic lab=tail1}
@@ -445,12 +446,12 @@ C {devices/lab_pin.sym} 1460 1650 0 0 {name=l333 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 1420 1680 0 0 {name=l334 sig_type=std_logic lab=fine_n}
 C {devices/lab_pin.sym} 1460 1710 0 0 {name=l335 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 1680 0 0 {name=l336 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1680 0 0 {name=MON2 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1680 0 0 {name=MON2 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1650 0 0 {name=l337 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 1660 1680 0 0 {name=l338 sig_type=std_logic lab=bit2}
 C {devices/lab_pin.sym} 1700 1710 0 0 {name=l339 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 1700 1680 0 0 {name=l340 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1680 0 0 {name=MOFF2 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1680 0 0 {name=MOFF2 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1650 0 0 {name=l341 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 1680 0 0 {name=l342 sig_type=std_logic lab=bit2_b}
 C {devices/lab_pin.sym} 1940 1710 0 0 {name=l343 sig_type=std_logic lab=tail2}
@@ -460,12 +461,12 @@ C {devices/lab_pin.sym} 2180 1650 0 0 {name=l345 sig_type=std_logic lab=tail3}
 C {devices/lab_pin.sym} 2140 1680 0 0 {name=l346 sig_type=std_logic lab=fine_n}
 C {devices/lab_pin.sym} 2180 1710 0 0 {name=l347 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2180 1680 0 0 {name=l348 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1680 0 0 {name=MON3 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1680 0 0 {name=MON3 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1650 0 0 {name=l349 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 2380 1680 0 0 {name=l350 sig_type=std_logic lab=bit3}
 C {devices/lab_pin.sym} 2420 1710 0 0 {name=l351 sig_type=std_logic lab=tail3}
 C {devices/lab_pin.sym} 2420 1680 0 0 {name=l352 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=MOFF3 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=MOFF3 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1890 0 0 {name=l353 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l354 sig_type=std_logic lab=bit3_b}
 C {devices/lab_pin.sym} 20 1950 0 0 {name=l355 sig_type=std_logic lab=tail3}

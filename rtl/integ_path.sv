@@ -21,6 +21,7 @@ module integ_path (
     output logic        saturated
 );
 
+    // Reset to mid code with a step of one main code
     localparam logic [15:0] ACC_RESET = 16'h8000;
     localparam logic [3:0]  STEP_RESET = 4'd8;
     localparam logic [3:0]  STEP_MIN = 4'd0;

@@ -77,24 +77,26 @@ XMp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.
 
 
 def cosim(vvp, vdd):
-    """The integral path in Icarus, joined through bridges whose delays and edges are all set."""
-    bridge_in = "\n".join([
-        "Aclk_in [ref rst_n_in early] [clk_d rst_n_d early_d] bridge_in",
-        f".model bridge_in adc_bridge(in_low={vdd * 0.5:.4g} in_high={vdd * 0.5:.4g} rise_delay=1e-12 fall_delay=1e-12)",
-    ])
+    """The integral path in Icarus, joined through bridges whose delays and edges are all set.
+
+    d_cosim hands the first node of each list to the top bit of the module's vector, and only an
+    absolute path to the .vvp loads.
+    """
     outputs = " ".join(f"code_d{bit}" for bit in range(11, -1, -1))
-    logic = "\n".join([
+    return "\n".join([
+        "Alogic_in [ref rst_n early] [clk_d rst_n_d early_d] logic_in",
+        f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
         f"Alogic [clk_d rst_n_d early_d] [{outputs}] integ_logic",
-        f'.model integ_logic d_cosim(simulation="ivlng" sim_args=["{vvp}"])',
+        f'.model integ_logic d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=300p)',
+        f"Alogic_out [{outputs}] [" + " ".join(CODE_PORTS) + "] logic_out",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
+        "input_load=1f t_rise=50p t_fall=50p)",
     ])
-    bridge_out = "\n".join([
-        f"Acode_out [{outputs}] [" + " ".join(CODE_PORTS) + "] bridge_out",
-        f".model bridge_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
-        "input_load=1e-15 t_rise=50e-12 t_fall=50e-12)",
-    ])
-    return "\n".join([bridge_in, logic, bridge_out])
 
 
-def transient(stop, step=20e-12):
-    """Trap integration and a step of at most 20 ps, over 60 steps for each 800 MHz cycle."""
+def transient(stop, step=24e-12):
+    """Trap integration and a step of at most 24 ps, 52 steps for each 800 MHz cycle.
+
+    A 20 ps step made d_cosim stop with 'timestep too small' on the reference edges.
+    """
     return f".option method=trap\n.tran {step:.3g} {stop:.6g} 0 {step:.3g}"

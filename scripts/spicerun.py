@@ -14,7 +14,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"unable to open|could not find a valid modelname|no such vector|"
-                   r"^\s*undefined parameter|too (few|many) parameters for subcircuit", re.I | re.M)
+                   r"^\s*undefined parameter|too (few|many) parameters for subcircuit|unable to open input file", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

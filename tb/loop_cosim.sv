@@ -10,13 +10,15 @@ module loop_cosim #(
     output wire [11:0] code
 );
 
+    // ivlng gives the first node of the d_cosim list to the vector's top bit, so the
+    // deck lists [clk rst_n early] and [code11 ... code0].
     wire clk = control[2];
     wire rst_n = control[1];
     wire early = control[0];
 
-    // ivlng sets every input to 0 before the processes start, so a deck that
-    // holds rst_n low from time 0 gives no falling edge. A short low pulse at
-    // 1 ps resets the flops anyway, so no X ever reaches the DAC.
+    // A deck that holds rst_n high from time 0 gives the flops no reset, and the
+    // bridges then show their unknown state as code 0. Pulse the internal reset
+    // low at 1 ps so every run starts from a known state.
     logic power_on_n = 1'b1;
     initial begin
         #1 power_on_n = 1'b0;
@@ -34,6 +36,8 @@ module loop_cosim #(
             load <= 1'b0;
     end
 
+    wire [11:0] integ_code;
+
     integ_path integ (
         .clk(clk),
         .rst_n(reset_n),
@@ -42,8 +46,12 @@ module loop_cosim #(
         .load_code(PRESET_CODE),
         .load_step(PRESET_STEP),
         .early(early),
-        .code(code),
+        .code(integ_code),
         .saturated()
     );
+
+    // The preset drives the DAC from time 0, so the ring starts at its preset frequency
+    // rather than at the reset code until the first reference edge.
+    assign code = load ? PRESET_CODE : integ_code;
 
 endmodule

@@ -1,0 +1,106 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "integ_path.sv"
+BENCH = ROOT / "tb" / "integ_path_tb.sv"
+WRAPPER = ROOT / "tb" / "loop_cosim.sv"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+
+
+def run(command, cwd, env=None):
+    return subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True)
+
+
+# Self-checking bench
+
+def test_bench_passes(tmp_path):
+    build = run(["iverilog", "-g2012", "-o", "bench.vvp", str(RTL), str(BENCH)], tmp_path)
+    assert build.returncode == 0, build.stderr
+    result = run(["vvp", "-n", "bench.vvp"], tmp_path)
+    summary = [line for line in result.stdout.splitlines() if "passed," in line]
+    assert summary, result.stdout
+    match = re.fullmatch(r"(\d+) passed, (\d+) failed", summary[-1].strip())
+    assert match and int(match.group(1)) > 0 and match.group(2) == "0", result.stdout[-2000:]
+    assert result.returncode == 0
+
+
+# Synthesis
+
+def test_synthesis_is_clean(tmp_path):
+    env = dict(os.environ, TMPDIR="/tmp")
+    script = f"read_slang {RTL}; synth -top integ_path; check -assert; stat"
+    result = run(["yosys", "-p", script], tmp_path, env)
+    assert result.returncode == 0, result.stdout[-2000:]
+    log = result.stdout
+    assert "Build succeeded: 0 errors, 0 warnings" in log
+    assert not re.search(r"\$_?DLATCH|\$dlatch", log, re.IGNORECASE)
+    flops = sum(int(count) for count, _ in re.findall(r"(\d+)\s+\$_(SDFF|DFF)\w*", log)) // 2
+    assert flops == 27
+
+
+# Co-simulation through d_cosim
+
+DECK = """\
+* integ_path d_cosim smoke test
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {cells}
+.option method=trap
+vdd vdd 0 1.8
+vss vss 0 0
+vclk clk_a 0 pulse(0 1.8 10n 50p 50p 9.95n 20n)
+vrst rst_a 0 pwl(0 0 95n 0 95.05n 1.8)
+vearly early_a 0 dc 0
+aadc [clk_a rst_a early_a] [clk_d rst_d early_d] ref_adc
+.model ref_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
+acosim [clk_d rst_d early_d] [c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] integ
+.model integ d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=300p)
+adac [c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] [a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] code_dac
+.model code_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=50p t_fall=50p)
+{inverters}
+.control
+set num_threads=1
+tran 5p 300n 0 10p
+wrdata codes.txt {outputs}
+quit
+.endc
+.end
+"""
+
+
+def test_cosim_counts_up_from_preset(tmp_path):
+    build = run(["iverilog", "-g2012", "-Ploop_cosim.PRESET_CODE=12'h9A0",
+                 "-Ploop_cosim.PRESET_STEP=4", "-o", "loop_cosim.vvp",
+                 str(WRAPPER), str(RTL)], tmp_path)
+    assert build.returncode == 0, build.stderr
+
+    bits = range(11, -1, -1)
+    inverters = "\n".join(f"x{b} a{b} vss vss vdd vdd y{b} sky130_fd_sc_hd__inv_1" for b in bits)
+    outputs = " ".join(f"v(y{b})" for b in bits)
+    cells = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    deck = DECK.format(cells=cells, vvp=tmp_path / "loop_cosim.vvp",
+                       inverters=inverters, outputs=outputs)
+    (tmp_path / "smoke.cir").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(
+        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = run(["ngspice", "-b", "smoke.cir"], tmp_path)
+    assert result.returncode == 0, result.stdout[-2000:]
+    # A .vvp that failed to load leaves the code at 0 without an ngspice error.
+    assert "Unable to open input file" not in result.stdout + result.stderr
+
+    data = np.loadtxt(tmp_path / "codes.txt")
+    time = data[:, 0]
+    levels = data[:, 1::2]
+    codes = []
+    for cycle in range(14):
+        row = levels[np.searchsorted(time, (19 + 20 * cycle) * 1e-9)]
+        assert np.all((row < 0.3) | (row > 1.5))
+        codes.append(sum(1 << (11 - n) for n in range(12) if row[n] < 0.9))
+    assert codes[:5] == [0x9A0] * 5
+    assert codes[5:] == [0x9A0 + n for n in range(9)]
