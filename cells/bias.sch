@@ -93,21 +93,20 @@ C {devices/lab_pin.sym} 980 210 0 0 {name=l60 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 940 240 0 0 {name=l61 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 980 270 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 240 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=MVH L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=MVH L=0.15 W=28 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l64 sig_type=std_logic lab=vtop}
 C {devices/lab_pin.sym} 1180 240 0 0 {name=l65 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1220 210 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 240 0 0 {name=l67 sig_type=std_logic lab=vdd}
-T {Ron matched to MVF} 1240 280 0 0 0.3 0.3 {}
+T {W 28: drop matches MVF to keep vcm at vdd/2} 1240 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 240 0 0 {name=RT W=1 L=34 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1440 210 0 0 {name=l68 sig_type=std_logic lab=vtop}
 C {devices/lab_pin.sym} 1440 270 0 0 {name=l69 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1420 240 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 240 0 0 {name=RB W=1 L=34.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 240 0 0 {name=RB W=1 L=34 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 210 0 0 {name=l71 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1680 270 0 0 {name=l72 sig_type=std_logic lab=vbot}
 C {devices/lab_pin.sym} 1660 240 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {L 34.3: RT sits higher above its body and reads 1% lower} 1720 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 240 0 0 {name=MVF L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 210 0 0 {name=l74 sig_type=std_logic lab=vbot}
 C {devices/lab_pin.sym} 1900 240 0 0 {name=l75 sig_type=std_logic lab=en_on}

@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 1460 930 0 0 {name=l201 sig_type=std_logic lab=iout}
 C {devices/lab_pin.sym} 1420 960 0 0 {name=l202 sig_type=std_logic lab=bit4}
 C {devices/lab_pin.sym} 1460 990 0 0 {name=l203 sig_type=std_logic lab=tail4}
 C {devices/lab_pin.sym} 1460 960 0 0 {name=l204 sig_type=std_logic lab=vss}
-T {switches scale with the bit, so every tail sits at the same voltage} 1480 1000 0 0 0.3 0.3 {}
+T {switches scale with the bit to keep every tail at one voltage} 1480 1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 960 0 0 {name=MOFF4 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 930 0 0 {name=l205 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1660 960 0 0 {name=l206 sig_type=std_logic lab=bit4_b}
@@ -410,7 +410,7 @@ C {devices/lab_pin.sym} 2420 1410 0 0 {name=l305 sig_type=std_logic lab=fine_n}
 C {devices/lab_pin.sym} 2380 1440 0 0 {name=l306 sig_type=std_logic lab=fine_n}
 C {devices/lab_pin.sym} 2420 1470 0 0 {name=l307 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 1440 0 0 {name=l308 sig_type=std_logic lab=vss}
-T {14 atoms: fine LSB is 1/14 of a main LSB} 2440 1480 0 0 0.3 0.3 {}
+T {14 atoms: fine LSB near 1/14 of a main LSB} 2440 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=MS0 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1650 0 0 {name=l309 sig_type=std_logic lab=tail0}
 C {devices/lab_pin.sym} -20 1680 0 0 {name=l310 sig_type=std_logic lab=fine_n}
