@@ -35,7 +35,8 @@ lock: setup netlists
 
 # Fallback settling run with the fitted behavioural oscillator and dividers
 behavioural: setup netlists
-	$(PYTHON) scripts/loop_bench.py behavioural --corner tt --out build/behavioural
+	rm -rf build/behavioural
+	signoff sim $(SIGNOFF_CONFIG) behavioural --corner tt --out build/behavioural
 
 # Measurement code, the integral path's testbench, synthesis and co-simulation
 test: setup netlists

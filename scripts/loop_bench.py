@@ -83,24 +83,33 @@ def compile_logic(run, code):
     return vvp
 
 
-def closed_loop_deck(run, band, vvp, reference_delay, stop, outputs):
+OUTPUTS = ["ref", "fb", "ph0", "supply", "vp", "code4", "code3"]
+
+
+def closed_loop_deck(run, plant, vvp, reference_delay, stop, outputs):
+    """plant is the core on transistors, or the behavioural oscillator with its fitted figures."""
     vdd = run.vdd
     return "\n".join([
         deck.SOURCE_INVERTER, deck.supplies(vdd), deck.enables(vdd, pump=True),
         f"Vrstb rstb 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
         f"Vrst_n rst_n 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
-        deck.divider_select(N, vdd), deck.static_sources(["band3", "band2", "band1", "band0"], deck.band_bits(band), vdd),
-        deck.reference_source(vdd, reference_delay), deck.core_instance(), deck.cosim(vvp, vdd),
+        deck.reference_source(vdd, reference_delay), plant, deck.cosim(vvp, vdd),
         deck.transient(stop), ".control", "set wr_singlescale", "run",
-        f"wrdata {outputs} v(ref) v(fb) v(ph0) i(vsupply) v(xcore.vp) v(code4) v(code3)", ".endc"])
+        f"wrdata {outputs} v(ref) v(fb) v(ph0) i(vsupply) v(vp) v(code4) v(code3)", ".endc"])
 
 
-def first_feedback_edge(run, band, vvp):
+def transistor_plant(run, band):
+    vdd = run.vdd
+    return "\n".join([deck.divider_select(N, vdd),
+                      deck.static_sources(["band3", "band2", "band1", "band0"], deck.band_bits(band), vdd),
+                      deck.core_instance()])
+
+
+def first_feedback_edge(run, plant, vvp):
     """Where the first feedback edge lands after the counter's release, with no reference yet."""
     stop = RELEASE + 2 / deck.F_REF
-    run.simulate("loop_first_edge", closed_loop_deck(run, band, vvp, 1.0, stop, "first_edge.txt"))
-    t, v = measure.read_wrdata(run.folder / "first_edge.txt", ["ref", "fb", "ph0", "supply", "vp", "c4", "c3"],
-                               single_scale=True)["fb"]
+    run.simulate("loop_first_edge", closed_loop_deck(run, plant, vvp, 1.0, stop, "first_edge.txt"))
+    t, v = measure.read_wrdata(run.folder / "first_edge.txt", OUTPUTS, single_scale=True)["fb"]
     edges = measure.edge_times(t, v, run.vdd / 2)
     return float(edges[edges > RELEASE][0])
 
@@ -118,16 +127,99 @@ def reference_delay_of(run):
     return measured(run.simulate("reference_buffer", body), "buffer_delay")
 
 
-def closed_loop(run, band, code):
+def closed_loop(run, plant, code):
     vvp = compile_logic(run, code)
-    first = first_feedback_edge(run, band, vvp)
+    first = first_feedback_edge(run, plant, vvp)
     delay = first - PHASE_STEP - reference_delay_of(run) - 50e-12
     stop = first + CYCLES / deck.F_REF
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run.simulate("loop", closed_loop_deck(run, band, vvp, delay, stop, "loop.txt"))
+    run.simulate("loop", closed_loop_deck(run, plant, vvp, delay, stop, "loop.txt"))
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    names = ["ref", "fb", "ph0", "supply", "vp", "code4", "code3"]
-    return measure.read_wrdata(run.folder / "loop.txt", names, single_scale=True), seconds
+    return measure.read_wrdata(run.folder / "loop.txt", OUTPUTS, single_scale=True), seconds
+
+
+# Behavioural oscillator and dividers
+
+FIT_WINDOW = 80e-9
+FIT_STEP_CODES = 32      # two main codes
+FIT_VP_CURRENT = 25e-6   # into vp, about 50 mV across Rp
+
+
+def fit_oscillator(run, band, code):
+    """Frequency against code and vp, and the ring's pump current, at the preset band and code.
+
+    The blocks are joined at the top of this deck, so that ammeters can sit in the ring's pump
+    and DAC reference outputs.
+    """
+    vdd = run.vdd
+    windows = [START + FIT_WINDOW, FIT_WINDOW, FIT_WINDOW]
+    ends = np.cumsum(windows)
+    codes = [code, code + FIT_STEP_CODES, code]
+    lines = [deck.supplies(vdd), deck.enables(vdd, pump=False),
+             f"Vrstb rstb 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
+             deck.divider_select(N, vdd),
+             deck.static_sources(["band3", "band2", "band1", "band0"], deck.band_bits(band), vdd),
+             "Xbias en_bias ibias vcm vdd 0 bias",
+             "Xdac " + " ".join(deck.CODE_PORTS) + " iband_dac idac vdd 0 dac",
+             "Viband iband iband_dac 0",
+             "Xosc en_ring band3 band2 band1 band0 ibias iband idac vp ipump clk "
+             + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
+             "Vipump ipump ipump_pump 0",
+             "Xpump 0 vdd 0 vdd ipump_pump vp vcm 0 vdd 0 pump",
+             "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider",
+             f"Ivp 0 vp pwl(0 0 {ends[1]:.6g} 0 {ends[1] + 1e-9:.6g} {FIT_VP_CURRENT:g})",
+             "Cw_vp vp 0 8f", "Cw_idac idac 0 12f"]
+    for index, port in enumerate(deck.CODE_PORTS):
+        values = [deck.code_bits(one)[index] for one in codes]
+        lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
+    lines += [deck.transient(ends[-1]), ".control", "set wr_singlescale", "run",
+              "wrdata fit.txt v(ph0) v(vp) i(vipump)", ".endc"]
+    run.simulate("fit_oscillator", "\n".join(lines))
+    waves = measure.read_wrdata(run.folder / "fit.txt", ["ph0", "vp", "ipump"], single_scale=True)
+    edges = measure.edge_times(*waves["ph0"], vdd / 2)
+    figures = []
+    for end in ends:
+        begin = end - FIT_WINDOW + SETTLE
+        chosen = edges[(edges > begin) & (edges < end)]
+        t, vp = waves["vp"]
+        inside = (t > begin) & (t < end)
+        figures.append((measure.mean_frequency(chosen), float(np.mean(vp[inside]))))
+    t, current = waves["ipump"]
+    inside = (t > ends[0] - FIT_WINDOW + SETTLE) & (t < ends[0])
+    (f0, vp0), (f1, _), (f2, vp2) = figures
+    return {"f0": f0, "vp0": vp0, "code0": code, "per_code": (f1 - f0) / FIT_STEP_CODES,
+            "per_volt": (f2 - f0) / (vp2 - vp0), "ipump": float(abs(np.mean(current[inside])))}
+
+
+def behavioural_plant(run, fit):
+    """Transistor PFD, pump, sampler and bias around a fitted oscillator and ideal dividers."""
+    vdd = run.vdd
+    code = " + ".join(f"{1 << bit}*v({port})" for bit, port in zip(range(11, -1, -1), deck.CODE_PORTS))
+    control = (f"({fit['f0']:.8g} + {fit['per_code']:.8g}*(({code})/{vdd:g} - {fit['code0']})"
+               f" + {fit['per_volt']:.8g}*(v(vp) - {fit['vp0']:.8g}))/1e9")
+    return "\n".join([
+        "Xbias en_bias ibias vcm vdd 0 bias",
+        "XMibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "Xpump up upb dn dnb ipump vp vcm en_pump vdd 0 pump",
+        "Xbbpd ref fb fbb early vdd 0 bbpd",
+        f"Iipump vdd ipump {fit['ipump']:.6g}",
+        f"Bcontrol control 0 v = {control}",
+        "Aring control ring_d ring_model",
+        ".model ring_model d_osc(cntl_array=[0.1 5] freq_array=[1e8 5e9] duty_cycle=0.5 init_phase=0 "
+        "rise_delay=1p fall_delay=1p)",
+        "Adivide ring_d divided_d divide_model",
+        f".model divide_model d_fdiv(div_factor={N} high_cycles={N // 2} i_count=0 rise_delay=1p fall_delay=1p)",
+        "Arelease rstb release_d release_in",
+        f".model release_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
+        "Agate [divided_d release_d] fb_d gate_model",
+        ".model gate_model d_and(rise_delay=1p fall_delay=1p)",
+        "Ainvert fb_d fbb_d invert_model",
+        ".model invert_model d_inverter(rise_delay=1p fall_delay=1p)",
+        "Aout [fb_d fbb_d ring_d] [fb fbb ph0] out_bridge",
+        f".model out_bridge dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
+        "input_load=1f t_rise=50p t_fall=50p)",
+        "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f"])
 
 
 def loop_figures(run, waves, begin):
@@ -154,11 +246,18 @@ def loop_figures(run, waves, begin):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["loop"])
-    parser.parse_args()
+    parser.add_argument("mode", choices=["loop", "behavioural"])
+    mode = parser.parse_args().mode
     run = Run()
     band, code, gain = preset_codes(run)
-    waves, seconds = closed_loop(run, band, code)
+    if mode == "loop":
+        plant = transistor_plant(run, band)
+    else:
+        fit = fit_oscillator(run, band, code)
+        plant = behavioural_plant(run, fit)
+        print(f"fit_mhz_per_volt = {fit['per_volt'] / 1e6:.5g}")
+        print(f"fit_pump_reference_ua = {fit['ipump'] * 1e6:.5g}")
+    waves, seconds = closed_loop(run, plant, code)
     figures = loop_figures(run, waves, RELEASE)
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")

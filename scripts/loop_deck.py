@@ -35,7 +35,7 @@ def code_bits(code):
 
 def core_instance():
     return ("Xcore ref en_bias en_ring en_pump band3 band2 band1 band0\n+ " + " ".join(CODE_PORTS)
-            + "\n+ sel1 sel0 rstb early fb " + " ".join(PHASES) + " vdd vdd_phy 0 poiseclk_core")
+            + "\n+ sel1 sel0 rstb early fb vp " + " ".join(PHASES) + " vdd vdd_phy 0 poiseclk_core")
 
 
 def supplies(vdd):
