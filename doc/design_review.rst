@@ -70,3 +70,68 @@ later part of the design. A figure quoted here names the run that made it.
        400 MHz at ff, and size the band legs again from the extracted curve.
      - Covered now at tt: every cell carries its wire loads (doc/floorplan.rst), and the ring bench
        reports the range. The corners and the extracted ring wait for the layout.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan against the specification gave six more cases. Nothing was simulated
+for them at the time. Each one is kept here with the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - high
+     - A lock at one end of the temperature range with a main code near 64 or 192, followed by a
+       drift to the other end (about 14% of frequency), saturates the DAC, and the proportional path
+       is left to carry the rest as several ns of static phase error.
+     - The DAC span and the accepted code window must cover the whole drift in both directions, or
+       the bias must compensate it.
+     - Not built yet: waits for band_search and a model case that locks at one extreme and tracks to
+       the other (pending, review_temperature_drift).
+   * - R2-2
+     - high
+     - Relative noise of the bias, band and DAC currents becomes frequency noise in a
+       current-controlled ring, and a tangential ISF of the ring nodes can't see it. One 50 uA
+       mirror device alone can give several ps rms.
+     - Add the .noise current of the whole bias, band, DAC and header path to the model through the
+       ring's current-to-frequency gain, with a bias filter if it is needed.
+     - Not built yet: waits for the model (pending, review_bias_noise).
+   * - R2-3
+     - high
+     - A feedback pulse one count wide lets the sampler read fb after it has already fallen, so a
+       fast ring is reported late and the integral path runs to the end of the DAC.
+     - fb high for about half the reference period at every N, the divider restarted on a reference
+       edge, and the sampler modelled from fb's level.
+     - The count58 cell holds fb high for 2 to 4 of its 5 to 8 counts (duty 0.41 to 0.51, block runs
+       at tt, ss and ff). The band-search cases of both signs wait for the model (pending,
+       review_sampler_sign).
+   * - R2-4
+     - medium
+     - Codes stored for another N go stale when the junction warms after they were written, so a
+       return to that N starts some 50 main codes off and misses the 1 us relock.
+     - Apply the active code's relative drift to the stored codes of every N, changing band where
+       needed, and run the relock row after the full drift.
+     - Not built yet: waits for code_store and the model (pending, review_stale_codes).
+   * - R2-5
+     - high
+     - lock_detect runs on the reference, so lock stays asserted when the reference stops, and the
+       watchdog's flag can't pass a synchroniser whose clock has stopped.
+     - The watchdog clears the lock output and the pump enable asynchronously, and only its release
+       is synchronised. The logic bench holds the reference high and low.
+     - Not built yet: waits for ref_watchdog and the logic bench (pending, review_watchdog).
+   * - R2-6
+     - medium
+     - Mismatch can shrink the main 127 to 128 step so that the carry from main 127, fine 15 to main
+       128, fine 0 lowers the current, throwing the phase some 100 ps off.
+     - Bound the current jump at every main carry, mismatch included, and feed the worst jump to the
+       model.
+     - The dac cell has switches scaled with bit weight, and its 127 to 128 step is 1.000 main LSB
+       at tt, ss and ff without mismatch (block runs). The mismatch bench waits (pending,
+       review_dac_carry).

@@ -1,6 +1,6 @@
 * Ring with its phase buffers, the PHY's strobe loads and the divider's clock buffer
 * The clock buffer hangs on p[0]. Seven equal buffers on the other nodes keep every ring node
-* equally loaded; their outputs see the same wire load as the divider input.
+* equally loaded; their outputs see the wire load plus the divider's input inverter (about 3 fF).
 .subckt oscillator en band3 band2 band1 band0 ibias iband idac vp ipump clk
 + ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vdd vdd_phy vss
 Xring en band3 band2 band1 band0 ibias iband idac vp ipump r7 r6 r5 r4 r3 r2 r1 r0 vdd vss ring
@@ -33,13 +33,13 @@ Xclk5 r5 dummy5 vdd vss phase_buf
 Xclk6 r6 dummy6 vdd vss phase_buf
 Xclk7 r7 dummy7 vdd vss phase_buf
 Cw_clk clk vss 10f
-Cw_dummy1 dummy1 vss 15f
-Cw_dummy2 dummy2 vss 15f
-Cw_dummy3 dummy3 vss 15f
-Cw_dummy4 dummy4 vss 15f
-Cw_dummy5 dummy5 vss 15f
-Cw_dummy6 dummy6 vss 15f
-Cw_dummy7 dummy7 vss 15f
+Cw_dummy1 dummy1 vss 13f
+Cw_dummy2 dummy2 vss 13f
+Cw_dummy3 dummy3 vss 13f
+Cw_dummy4 dummy4 vss 13f
+Cw_dummy5 dummy5 vss 13f
+Cw_dummy6 dummy6 vss 13f
+Cw_dummy7 dummy7 vss 13f
 
 * ring node routes to the two buffers, 20 um each side
 Cw_r0 r0 vss 4f
