@@ -16,14 +16,15 @@ from spicerun import ROOT, Run, SimulationError
 N = 16
 F_TARGET = N * deck.F_REF
 PHASE_STEP = 300e-12     # feedback late by this much at the first reference edge
-START = 150e-9           # bias and ring settled before any measurement
-WINDOW = 60e-9           # one band or code setting in a tuning run
-SETTLE = 20e-9           # edges skipped after each step of a tuning run
-RELEASE = 140e-9         # the counter leaves reset
+START = 50e-9            # ring settled before any measurement
+WINDOW = 40e-9           # one band or code setting in a tuning run
+SETTLE = 15e-9           # edges skipped after each step of a tuning run
+RELEASE = 40e-9          # the counter leaves reset
 CYCLES = 40              # reference cycles in the closed-loop run
 SETTLED = 16             # reference cycles at the end that the figures use
 MID_CODE = 128 << 4
-PRESET_STEP = 8          # one main code, as after a relock
+PRESET_STEP = 4          # one fine code: the preset is read off the tuning runs, so no large
+                         # frequency error is left for the integral path to take out
 
 
 # Block measurements
@@ -41,7 +42,7 @@ def tuning_run(run, name, settings):
     for index, port in enumerate(deck.CODE_PORTS):
         values = [deck.code_bits(code)[index] for _, code in settings]
         lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
-    lines += [deck.transient(sum(windows) + 1e-9), ".control", "set wr_singlescale", "run",
+    lines += [".save v(ph0)", deck.transient(sum(windows) + 1e-9), ".control", "set wr_singlescale", "run",
               f"wrdata {name}.txt v(ph0)", ".endc"]
     run.simulate(name, "\n".join(lines))
     t, v = measure.read_wrdata(run.folder / f"{name}.txt", ["ph0"], single_scale=True)["ph0"]
@@ -94,6 +95,7 @@ def closed_loop_deck(run, plant, vvp, reference_delay, stop, outputs):
         f"Vrstb rstb 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
         f"Vrst_n rst_n 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
         deck.reference_source(vdd, reference_delay), plant, deck.cosim(vvp, vdd),
+        ".save v(ref) v(fb) v(ph0) i(vsupply) v(vp) v(code4) v(code3)",
         deck.transient(stop), ".control", "set wr_singlescale", "run",
         f"wrdata {outputs} v(ref) v(fb) v(ph0) i(vsupply) v(vp) v(code4) v(code3)", ".endc"])
 
@@ -102,7 +104,19 @@ def transistor_plant(run, band):
     vdd = run.vdd
     return "\n".join([deck.divider_select(N, vdd),
                       deck.static_sources(["band3", "band2", "band1", "band0"], deck.band_bits(band), vdd),
-                      deck.core_instance()])
+                      deck.core_instance(), pfd_cleared("xcore.", vdd)])
+
+
+def pfd_cleared(prefix, vdd):
+    """The PFD's state with both inputs low is bistable, and the operating point can leave dn set,
+    which would pull vp down for the whole wait for the first reference edge. Its two NAND latches
+    are preset to the state that a reset leaves, as after a relock."""
+    high = {"ub": vdd, "db": vdd, "x2": vdd, "y2": vdd, "upb": vdd, "dnb": vdd}
+    low = ["x1", "x3", "y1", "y3", "up", "dn"]
+    nodes = {f"{prefix}xpfd.{name}": volts for name, volts in high.items() if name not in ("upb", "dnb")}
+    nodes |= {f"{prefix}xpfd.{name}": 0 for name in low if name not in ("up", "dn")}
+    nodes |= {f"{prefix}{name}": vdd for name in ("upb", "dnb")} | {f"{prefix}{name}": 0 for name in ("up", "dn")}
+    return ".ic " + " ".join(f"v({node})={volts:g}" for node, volts in nodes.items())
 
 
 def first_feedback_edge(run, plant, vvp):
@@ -172,7 +186,7 @@ def fit_oscillator(run, band, code):
     for index, port in enumerate(deck.CODE_PORTS):
         values = [deck.code_bits(one)[index] for one in codes]
         lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
-    lines += [deck.transient(ends[-1]), ".control", "set wr_singlescale", "run",
+    lines += [".save v(ph0) v(vp) i(vipump)", deck.transient(ends[-1]), ".control", "set wr_singlescale", "run",
               "wrdata fit.txt v(ph0) v(vp) i(vipump)", ".endc"]
     run.simulate("fit_oscillator", "\n".join(lines))
     waves = measure.read_wrdata(run.folder / "fit.txt", ["ph0", "vp", "ipump"], single_scale=True)
@@ -210,7 +224,7 @@ def behavioural_plant(run, fit):
         "rise_delay=1p fall_delay=1p)",
         "Adivide ring_d divided_d divide_model",
         f".model divide_model d_fdiv(div_factor={N} high_cycles={N // 2} i_count=0 rise_delay=1p fall_delay=1p)",
-        "Arelease rstb release_d release_in",
+        "Arelease [rstb] [release_d] release_in",
         f".model release_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
         "Agate [divided_d release_d] fb_d gate_model",
         ".model gate_model d_and(rise_delay=1p fall_delay=1p)",
@@ -219,7 +233,7 @@ def behavioural_plant(run, fit):
         "Aout [fb_d fbb_d ring_d] [fb fbb ph0] out_bridge",
         f".model out_bridge dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         "input_load=1f t_rise=50p t_fall=50p)",
-        "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f"])
+        "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f", pfd_cleared("", vdd)])
 
 
 def loop_figures(run, waves, begin):
@@ -229,7 +243,7 @@ def loop_figures(run, waves, begin):
     ring = measure.edge_times(*waves["ph0"], vdd / 2)
     ref = ref[(ref > begin) & (ref < fb[-1] + 1 / (2 * deck.F_REF))]
     errors = measure.phase_errors(ref, fb, 1 / deck.F_REF)
-    counts = measure.feedback_counts(ring, fb[fb > begin - 1 / (2 * deck.F_REF)])
+    counts = measure.feedback_counts(ring, fb[(fb > begin - 1 / (2 * deck.F_REF)) & (fb <= ring[-1])])
     window_from, window_to = ref[-SETTLED - 1], ref[-1]
     settled_ring = ring[(ring >= window_from) & (ring < window_to)]
     t, current = waves["supply"]

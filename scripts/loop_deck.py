@@ -45,10 +45,12 @@ def supplies(vdd):
 
 
 def enables(vdd, pump, start=1e-9):
-    """Bias and ring enabled at start; the pump only in the closed loop."""
-    rise = f"pwl(0 0 {start:.4g} 0 {start + 100e-12:.4g} {vdd:g})"
-    lines = [f"Ven_bias en_bias 0 {rise}", f"Ven_ring en_ring 0 {rise}"]
-    lines.append(f"Ven_pump en_pump 0 {rise if pump else 0}")
+    """The bias is on from the operating point, so that the bias, vcm and the DAC's reference start
+    settled (its 7 pF reference gate would take some 250 ns to charge from the band current).
+    The ring starts shortly after, from its stopped state. The pump is on only in the closed loop."""
+    lines = [f"Ven_bias en_bias 0 {vdd:g}",
+             f"Ven_ring en_ring 0 pwl(0 0 {start:.4g} 0 {start + 100e-12:.4g} {vdd:g})",
+             f"Ven_pump en_pump 0 {vdd if pump else 0:g}"]
     return "\n".join(lines)
 
 

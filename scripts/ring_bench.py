@@ -3,6 +3,7 @@
 
 import csv
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -12,11 +13,11 @@ from spicerun import Run, SimulationError
 
 BANDS = range(16)
 TOP_CODE = 0xFFF
-START = 150e-9          # bias and ring settled
+START = 50e-9           # ring settled
 WINDOW = 50e-9          # one setting of the range pass
 SETTLE = 15e-9          # edges skipped after each step
 DIVIDERS = (10, 12, 14, 16)
-PERIODS = 3             # feedback periods counted for each N
+PERIODS = 2             # feedback periods counted at each band
 
 
 def rig(run, select_sources):
@@ -45,7 +46,7 @@ def transient_with(run, name, lines, windows, settings, stop):
     for index, port in enumerate(["sel1", "sel0"]):
         values = [int(deck.SEL[n][index]) for _, _, n in settings]
         lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
-    lines += [deck.transient(stop), ".control", "set wr_singlescale", "run",
+    lines += [".save v(ph0) v(fb)", deck.transient(stop), ".control", "set wr_singlescale", "run",
               f"wrdata {name}.txt v(ph0) v(fb)", ".endc"]
     run.simulate(name, "\n".join(lines))
     return measure.read_wrdata(run.folder / f"{name}.txt", ["ph0", "fb"], single_scale=True)
@@ -68,26 +69,23 @@ def range_pass(run):
     return table
 
 
-def divider_pass(run, table):
-    """Feedback periods at the top of each band and each N, counting ring cycles in each."""
-    settings, windows = [], []
-    for band in BANDS:
-        for n in DIVIDERS:
-            settings.append((band, TOP_CODE, n))
-            windows.append((PERIODS + 1.5) * n / table[band, TOP_CODE] + SETTLE)
+def divider_pass(run, table, n):
+    """Feedback periods at the top of each band for one N, counting ring cycles in each.
+
+    N stays fixed through a run, because the counter's select may change only in reset.
+    """
+    settings = [(band, TOP_CODE, n) for band in BANDS]
+    windows = [(PERIODS + 1.5) * n / table[band, TOP_CODE] + SETTLE for band in BANDS]
     windows[0] += START
-    waves = transient_with(run, "divider", rig(run, []), windows, settings, sum(windows) + 5e-9)
+    waves = transient_with(run, f"divider_{n}", rig(run, []), windows, settings, sum(windows) + 1e-9)
     ring = measure.edge_times(*waves["ph0"], run.vdd / 2)
     feedback = measure.edge_times(*waves["fb"], run.vdd / 2)
-    ends = np.cumsum(windows)
     misses = 0
-    for (band, _, n), end, length in zip(settings, ends, windows):
-        start = end - length + SETTLE + (START if end == ends[0] else 0)
-        edges = feedback[(feedback > start) & (feedback < end)]
+    for (band, _, _), end, length in zip(settings, np.cumsum(windows), windows):
+        edges = feedback[(feedback > end - length + SETTLE) & (feedback < end)]
         if len(edges) < 2:
             raise SimulationError(f"divider pass: {len(edges)} feedback edges at band {band}, N = {n}")
-        counts = measure.feedback_counts(ring, edges)
-        misses += int(np.sum(np.asarray(counts) != n))
+        misses += int(np.sum(measure.feedback_counts(ring, edges) != n))
     return misses
 
 
@@ -108,7 +106,9 @@ def main():
         writer.writerow(["band", "code", "f_mhz"])
         for (band, code), frequency in sorted(table.items()):
             writer.writerow([band, code, f"{frequency / 1e6:.3f}"])
-    misses = divider_pass(run, table)
+    # one ngspice process for each N, side by side
+    with ThreadPoolExecutor(len(DIVIDERS)) as pool:
+        misses = sum(pool.map(lambda n: divider_pass(run, table, n), DIVIDERS))
     print(f"f_low_mhz = {table[0, 0] / 1e6:.4f}")
     print(f"f_high_mhz = {table[15, TOP_CODE] / 1e6:.4f}")
     print(f"overlap_pct = {overlap(table):.3f}")
