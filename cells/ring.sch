@@ -68,7 +68,6 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 -250 0 0 {name=MIO L=1 W=2 nf=1 ad=0.58 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -600 0 0 {name=MHD L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -600 0 0 {name=MHH L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=80 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -600 0 0 {name=MHP L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -450 0 0 {name=MPSW L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 1450 -600 0 0 {name=Cwidac m=1 value=12f footprint=1206 device="ceramic capacitor"}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -450 0 0 {name=MRAIL L=0.15 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=3 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 150 850 0 0 {name=MHOLD0 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -298,14 +297,10 @@ C {devices/lab_pin.sym} 1120 -570 0 0 {name=l169 sig_type=std_logic lab=vh}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=l170 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 1120 -630 0 0 {name=l171 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l172 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 -570 0 0 {name=l173 sig_type=std_logic lab=pump_copy}
+C {devices/lab_pin.sym} 1320 -570 0 0 {name=l173 sig_type=std_logic lab=ipump}
 C {devices/lab_pin.sym} 1280 -600 0 0 {name=l174 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 1320 -630 0 0 {name=l175 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 -600 0 0 {name=l176 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 -420 0 0 {name=l177 sig_type=std_logic lab=ipump}
-C {devices/lab_pin.sym} 1280 -450 0 0 {name=l178 sig_type=std_logic lab=en_n}
-C {devices/lab_pin.sym} 1320 -480 0 0 {name=l179 sig_type=std_logic lab=pump_copy}
-C {devices/lab_pin.sym} 1320 -450 0 0 {name=l180 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1450 -630 0 0 {name=l181 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 1450 -570 0 0 {name=l182 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -420 0 0 {name=l183 sig_type=std_logic lab=vr}
@@ -525,7 +520,7 @@ T {iband = Iband/4} 1090 -270 0 0 0.2 0.2 {}
 T {lvt and L 1: idac 0.9 to 1.1 V at tt} 940 -620 0 0 0.2 0.2 {}
 T {header, 20x the diode} 1140 -620 0 0 0.2 0.2 {}
 T {ipump = Iheader/20} 1340 -620 0 0 0.2 0.2 {}
-T {cuts the pump copy while stopped} 1340 -470 0 0 0.2 0.2 {}
+T {The pump copy stays on while the ring is stopped, so the pump and vcm are settled at restart; the pump has its own enable.} 1340 -470 0 0 0.2 0.2 {}
 T {idac and header gate, 60 um route} 1470 -620 0 0 0.2 0.2 {}
 T {Rail switch, 3 x 80 um for 0.1 V at 2.3 mA. Opening it stops the ring with the header still biased, for a fast restart.} 1140 -470 0 0 0.2 0.2 {}
 T {p[0] and p[1] are pulled low while stopped, so the held state is differential and the restart phase is fixed. Six dummies keep the node loads equal.} 150 770 0 0 0.2 0.2 {}

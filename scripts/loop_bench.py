@@ -20,7 +20,7 @@ START = 50e-9            # ring settled before any measurement
 WINDOW = 40e-9           # one band or code setting in a tuning run
 SETTLE = 15e-9           # edges skipped after each step of a tuning run
 RELEASE = 40e-9          # the counter leaves reset
-CYCLES = 40              # reference cycles in the closed-loop run
+CYCLES = 32              # reference cycles in the closed-loop run
 SETTLED = 16             # reference cycles at the end that the figures use
 MID_CODE = 128 << 4
 PRESET_STEP = 4          # one fine code: the preset is read off the tuning runs, so no large
@@ -29,18 +29,21 @@ PRESET_STEP = 4          # one fine code: the preset is read off the tuning runs
 
 # Block measurements
 
-def tuning_run(run, name, settings):
-    """Frequency of ph0 for each (band, code) setting, one window each, in one transient."""
+def tuning_run(run, name, band_code_pairs):
+    """Frequency of ph0 for each (band, code) setting, one window each, in one transient.
+
+    The pump is enabled with the PFD cleared and the counter held in reset, so that vcm carries
+    the pump's dump currents as it will in the closed loop, and vp sits where the loop starts it.
+    """
     vdd = run.vdd
-    windows = [START] + [WINDOW] * (len(settings) - 1)
-    lines = [deck.supplies(vdd), deck.enables(vdd, pump=False), "Vref ref 0 0",
-             f"Vrstb rstb 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
-             deck.divider_select(N, vdd), deck.core_instance()]
+    windows = [START] + [WINDOW] * (len(band_code_pairs) - 1)
+    lines = [deck.supplies(vdd), deck.enables(vdd, pump=True), "Vref ref 0 0", "Vrstb rstb 0 0",
+             deck.divider_select(N, vdd), deck.core_instance(), pfd_cleared("xcore.", vdd)]
     for index, port in enumerate(["band3", "band2", "band1", "band0"]):
-        values = [deck.band_bits(band)[index] for band, _ in settings]
+        values = [deck.band_bits(band)[index] for band, _ in band_code_pairs]
         lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
     for index, port in enumerate(deck.CODE_PORTS):
-        values = [deck.code_bits(code)[index] for _, code in settings]
+        values = [deck.code_bits(code)[index] for _, code in band_code_pairs]
         lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
     lines += [".save v(ph0)", deck.transient(sum(windows) + 1e-9), ".control", "set wr_singlescale", "run",
               f"wrdata {name}.txt v(ph0)", ".endc"]
@@ -48,8 +51,7 @@ def tuning_run(run, name, settings):
     t, v = measure.read_wrdata(run.folder / f"{name}.txt", ["ph0"], single_scale=True)["ph0"]
     edges = measure.edge_times(t, v, vdd / 2)
     found = []
-    ends = np.cumsum(windows)
-    for (band, code), end in zip(settings, ends):
+    for (band, code), end in zip(band_code_pairs, np.cumsum(windows)):
         chosen = edges[(edges > end - WINDOW + SETTLE) & (edges < end)]
         if len(chosen) < 10:
             raise SimulationError(f"{name}: {len(chosen)} ring edges at band {band}, code {code}")
@@ -58,17 +60,23 @@ def tuning_run(run, name, settings):
 
 
 def preset_codes(run):
-    """The band nearest the target at mid code, then the integral code by interpolation in it."""
-    bands = list(range(16))
-    at_mid = dict(zip(bands, tuning_run(run, "tuning_bands", [(band, MID_CODE) for band in bands])))
-    band = min(bands, key=lambda one: abs(at_mid[one] - F_TARGET))
+    """The band whose mid code lies nearest the target, read off four bands, then the integral
+    code by interpolation within that band."""
+    sampled = [0, 5, 10, 15]
+    at_mid = tuning_run(run, "tuning_bands", [(band, MID_CODE) for band in sampled])
+    fit = np.polyfit(np.array(at_mid) / 1e6, sampled, 2)
+    band = int(np.clip(round(float(np.polyval(fit, F_TARGET / 1e6))), 0, 15))
     codes = [64 << 4, 128 << 4, 192 << 4]
-    frequencies = tuning_run(run, "tuning_codes", [(band, code) for code in codes])
-    fit = np.polyfit(np.array(frequencies) / 1e6, codes, 2)
-    code = int(round(np.polyval(fit, F_TARGET / 1e6)))
-    if not 0 <= code <= 0xFFF:
-        raise SimulationError(f"band {band} can't reach {F_TARGET / 1e6:.0f} MHz: "
-                              + ", ".join(f"{f / 1e6:.1f}" for f in frequencies) + " MHz at main codes 64, 128, 192")
+    for attempt in range(3):
+        frequencies = tuning_run(run, f"tuning_codes_{band}", [(band, code) for code in codes])
+        fit = np.polyfit(np.array(frequencies) / 1e6, codes, 2)
+        code = int(round(np.polyval(fit, F_TARGET / 1e6)))
+        if 0 <= code <= 0xFFF:
+            break
+        band = int(np.clip(band + (1 if code > 0xFFF else -1), 0, 15))
+    else:
+        raise SimulationError(f"no band reaches {F_TARGET / 1e6:.0f} MHz: " + ", ".join(
+            f"{f / 1e6:.1f}" for f in frequencies) + f" MHz at main codes 64, 128, 192 of band {band}")
     gain = (frequencies[2] - frequencies[0]) / (codes[2] - codes[0]) * 16
     return band, code, gain
 
