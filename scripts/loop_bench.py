@@ -16,10 +16,11 @@ from spicerun import ROOT, Run, SimulationError
 N = 16
 F_TARGET = N * deck.F_REF
 PHASE_STEP = 300e-12     # feedback late by this much at the first reference edge
-START = 50e-9            # ring settled before any measurement
+START = 100e-9           # ring settled before any measurement: its frequency creeps by 0.2%
+                         # over the first 60 ns after enable
 WINDOW = 40e-9           # one band or code setting in a tuning run
 SETTLE = 15e-9           # edges skipped after each step of a tuning run
-RELEASE = 40e-9          # the counter leaves reset
+RELEASE = 100e-9         # the counter leaves reset, once the ring has settled
 CYCLES = 32              # reference cycles in the closed-loop run
 SETTLED = 16             # reference cycles at the end that the figures use
 MID_CODE = 128 << 4
@@ -187,7 +188,7 @@ def fit_oscillator(run, band, code):
              "Xosc en_ring band3 band2 band1 band0 ibias iband idac vp ipump clk "
              + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
              "Vipump ipump ipump_pump 0",
-             "Xpump 0 vdd 0 vdd ipump_pump vp vcm 0 vdd 0 pump",
+             "Xpump 0 vdd 0 vdd ipump_pump vp vcm vdd vdd 0 pump",
              "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider",
              f"Ivp 0 vp pwl(0 0 {ends[1]:.6g} 0 {ends[1] + 1e-9:.6g} {FIT_VP_CURRENT:g})",
              "Cw_vp vp 0 8f", "Cw_idac idac 0 12f"]
