@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/poiseclk.toml
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lock behavioural test signoff clean
+.PHONY: all setup netlists lock tuning behavioural test signoff clean
 
 all: netlists
 
@@ -32,6 +32,12 @@ lock: setup netlists
 	rm -rf build/lock
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --out build/lock | tee build/lock.log
 	$(PYTHON) scripts/plot_lock.py build/lock plots/lock.png
+
+# Ring bench at tt, writing plots/tuning.png
+tuning: setup netlists
+	rm -rf build/tuning
+	signoff sim $(SIGNOFF_CONFIG) ring --corner tt --out build/tuning | tee build/tuning.log
+	$(PYTHON) scripts/plot_tuning.py build/tuning plots/tuning.png
 
 # Fallback settling run with the fitted behavioural oscillator and dividers
 behavioural: setup netlists

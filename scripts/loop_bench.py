@@ -21,11 +21,12 @@ START = 100e-9           # ring settled before any measurement: its frequency cr
 WINDOW = 40e-9           # one band or code setting in a tuning run
 SETTLE = 15e-9           # edges skipped after each step of a tuning run
 RELEASE = 100e-9         # the counter leaves reset, once the ring has settled
-CYCLES = 32              # reference cycles in the closed-loop run
+CYCLES = 40              # reference cycles in the closed-loop run
 SETTLED = 16             # reference cycles at the end that the figures use
 MID_CODE = 128 << 4
-PRESET_STEP = 4          # one fine code: the preset is read off the tuning runs, so no large
+PRESET_STEP = 5          # two fine codes: the preset is read off the tuning runs, so little
                          # frequency error is left for the integral path to take out
+REFINE_CODES = 24
 
 
 # Block measurements
@@ -79,6 +80,12 @@ def preset_codes(run):
         raise SimulationError(f"no band reaches {F_TARGET / 1e6:.0f} MHz: " + ", ".join(
             f"{f / 1e6:.1f}" for f in frequencies) + f" MHz at main codes 64, 128, 192 of band {band}")
     gain = (frequencies[2] - frequencies[0]) / (codes[2] - codes[0]) * 16
+
+    # The DAC's steps are not equal across its main carries, so the code is read again from two
+    # codes 1.5 main steps either side of the first estimate.
+    near = [int(np.clip(code + offset, 0, 0xFFF)) for offset in (-REFINE_CODES, REFINE_CODES)]
+    low, high = tuning_run(run, f"tuning_near_{band}", [(band, one) for one in near])
+    code = int(np.clip(round(near[0] + (F_TARGET - low) * (near[1] - near[0]) / (high - low)), 0, 0xFFF))
     return band, code, gain
 
 

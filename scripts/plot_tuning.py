@@ -28,7 +28,7 @@ def main(folder, target):
     axes.axhspan(500, 800, color="0.9", label="500 to 800 MHz")
     axes.set_xlabel("band (each bar: DAC code 0 to full scale)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Ring tuning, schematic with wire loads")
+    axes.set_title("Ring tuning: ring bench, schematic with wire loads")
     axes.legend()
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
