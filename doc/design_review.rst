@@ -31,7 +31,8 @@ later part of the design. A figure quoted here names the run that made it.
      - A 4-bit fine section of about 1/16 of the main step, fed by the accumulator's fine bits, with
        4 fraction bits below it and the decision registered once.
      - Covered now: the dac cell has the fine section, and the closed-loop run at tt (loop bench,
-       lock_typical) shows the integral code's ripple once settled. The jitter share waits for the model.
+       lock_typical, 12 locked cycles) settles with the phase within 31 ps, the integral path
+       stepping in fine codes. The jitter share waits for the model.
    * - DR-3
      - high
      - Relock from codes 1% off takes up to 3.4 us, because the integral path overshoots at full gain
@@ -53,8 +54,8 @@ later part of the design. A figure quoted here names the run that made it.
      - A DAC referenced to the bias has a fixed full scale, which can't be 20% of band currents that
        vary 2.5 to 4 times, so either the bottom ripple or the top of the range fails.
      - The ring exports a copy of its selected band current (iband) as the DAC's reference.
-     - Covered now: the ring cell feeds iband to the dac, and the ring bench's overlap_pct shows the
-       same relative span in every band.
+     - Covered now: the ring cell feeds iband to the dac, and the ring bench's overlap_pct is 55.8% at
+       tt, 54.4% at ss and 59.5% at ff (sign-off run, schematic).
    * - DR-6
      - medium
      - At lock the feedback and reference edges coincide, so a count read on the reference can be
@@ -69,7 +70,9 @@ later part of the design. A figure quoted here names the run that made it.
      - Take wire loads from a floorplan sketch of each route, design the schematic for 1 GHz at ss and
        400 MHz at ff, and size the band legs again from the extracted curve.
      - Covered now at tt: every cell carries its wire loads (doc/floorplan.rst), and the ring bench
-       reports the range. The corners and the extracted ring wait for the layout.
+       (sign-off run, schematic) gives 457 to 906 MHz at tt. The schematic does not reach the corner
+       targets yet (398 to 765 MHz at ss, 529 to 1064 MHz at ff), so range_low and range_high are
+       pending. The extracted ring waits for the layout.
 
 Second review of the plan
 -------------------------

@@ -30,7 +30,7 @@ def main(folder, target):
     bottom.set_ylabel("vp (V)")
     bottom.set_xlabel("time from the first reference edge (ns)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Closed loop on transistors, tt, N = 16 (schematic)")
+    figure.suptitle("Closed loop on transistors: loop bench, tt, N = 16, schematic")
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)
