@@ -66,7 +66,7 @@ Two commands do all the set-up on a fresh machine and then the work:
 | `make lock` | the main job: the closed loop on transistors at tt and N = 16, writing plots/lock.png |
 | `make test` | the tests: measurement code, the integral path's testbench, its synthesis and co-simulation |
 
-`make signoff` runs the whole sign-off, as CI does (about 40 minutes on 8 cores), `make tuning` the ring
+`make signoff` runs the whole sign-off, as CI does (about 45 minutes on 8 cores, over the 30 minutes aimed at), `make tuning` the ring
 bench at tt with plots/tuning.png, and `make behavioural` the behavioural loop, the fallback settling run
 with a fitted oscillator and ideal dividers.
 
