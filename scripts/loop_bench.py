@@ -2,7 +2,6 @@
 """loop bench: block measurements at the corner, then the closed loop at N = 16."""
 
 import argparse
-import os
 import resource
 import subprocess
 import sys
@@ -11,7 +10,7 @@ import numpy as np
 
 import loop_deck as deck
 import measure
-from spicerun import ROOT, Run, SimulationError
+from spicerun import ROOT, Run, SimulationError, measured
 
 N = 16
 F_TARGET = N * deck.F_REF
@@ -41,12 +40,7 @@ def tuning_run(run, name, band_code_pairs):
     windows = [START] + [WINDOW] * (len(band_code_pairs) - 1)
     lines = [deck.supplies(vdd), deck.enables(vdd, pump=True), "Vref ref 0 0", "Vrstb rstb 0 0",
              deck.divider_select(N, vdd), deck.core_instance(), pfd_cleared("xcore.", vdd)]
-    for index, port in enumerate(["band3", "band2", "band1", "band0"]):
-        values = [deck.band_bits(band)[index] for band, _ in band_code_pairs]
-        lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
-    for index, port in enumerate(deck.CODE_PORTS):
-        values = [deck.code_bits(code)[index] for _, code in band_code_pairs]
-        lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
+    lines += deck.setting_sources(band_code_pairs, windows, vdd)
     lines += [".save v(ph0)", deck.transient(sum(windows) + 1e-9), ".control", "set wr_singlescale", "run",
               f"wrdata {name}.txt v(ph0)", ".endc"]
     run.simulate(name, "\n".join(lines))
@@ -119,7 +113,7 @@ def closed_loop_deck(run, plant, vvp, reference_delay, stop, outputs):
 def transistor_plant(run, band):
     vdd = run.vdd
     return "\n".join([deck.divider_select(N, vdd),
-                      deck.static_sources(["band3", "band2", "band1", "band0"], deck.band_bits(band), vdd),
+                      deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
                       deck.core_instance(), pfd_cleared("xcore.", vdd)])
 
 
@@ -153,7 +147,6 @@ def reference_delay_of(run):
                       deck.transient(6e-9), ".control", "run",
                       f"meas tran buffer_delay trig v(ref_in) val={vdd / 2:g} rise=1 targ v(ref) val={vdd / 2:g} rise=1",
                       ".endc"])
-    from spicerun import measured
     return measured(run.simulate("reference_buffer", body), "buffer_delay")
 
 
@@ -188,7 +181,7 @@ def fit_oscillator(run, band, code):
     lines = [deck.supplies(vdd), deck.enables(vdd, pump=False),
              f"Vrstb rstb 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
              deck.divider_select(N, vdd),
-             deck.static_sources(["band3", "band2", "band1", "band0"], deck.band_bits(band), vdd),
+             deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
              "Xbias en_bias ibias vcm vdd 0 bias",
              "Xdac " + " ".join(deck.CODE_PORTS) + " iband_dac idac vdd 0 dac",
              "Viband iband iband_dac 0",

@@ -3,10 +3,10 @@
 from spicerun import ROOT
 
 F_REF = 50e6
-BITS_MAIN, BITS_FINE = 8, 4
 SEL = {10: "00", 12: "01", 14: "10", 16: "11"}
 
 # ngspice can't read a bus in an instance line, so the core's ports are plain names
+BAND_PORTS = ["band3", "band2", "band1", "band0"]
 CODE_PORTS = [f"code{bit}" for bit in range(11, -1, -1)]
 PHASES = [f"ph{index}" for index in range(7, -1, -1)]
 
@@ -26,6 +26,16 @@ def stepped(values, windows, vdd, edge=50e-12):
 
 def band_bits(band):
     return [(band >> bit) & 1 for bit in range(3, -1, -1)]
+
+
+def setting_sources(settings, windows, vdd):
+    """Band and code sources that step through (band, code, ...) settings, one window each."""
+    lines = []
+    for index, port in enumerate(BAND_PORTS):
+        lines.append(f"V{port} {port} 0 {stepped([band_bits(one[0])[index] for one in settings], windows, vdd)}")
+    for index, port in enumerate(CODE_PORTS):
+        lines.append(f"V{port} {port} 0 {stepped([code_bits(one[1])[index] for one in settings], windows, vdd)}")
+    return lines
 
 
 def code_bits(code):

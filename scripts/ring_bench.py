@@ -37,12 +37,7 @@ def rig(run, select_sources):
 
 def transient_with(run, name, lines, windows, settings, stop):
     vdd = run.vdd
-    for index, port in enumerate(["band3", "band2", "band1", "band0"]):
-        values = [deck.band_bits(band)[index] for band, _, _ in settings]
-        lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
-    for index, port in enumerate(deck.CODE_PORTS):
-        values = [deck.code_bits(code)[index] for _, code, _ in settings]
-        lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
+    lines += deck.setting_sources(settings, windows, vdd)
     for index, port in enumerate(["sel1", "sel0"]):
         values = [int(deck.SEL[n][index]) for _, _, n in settings]
         lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")

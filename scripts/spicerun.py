@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # Levels above the leaf cells, in the order a deck includes them
 LEVELS = ["spice/strobe_load.spice", "spice/oscillator.spice", "spice/feedback_divider.spice",
           "spice/poiseclk_core.spice"]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"unable to open|could not find a valid modelname|no such vector|"
@@ -37,10 +36,8 @@ class Run:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
-    def includes(self, levels=True, kit_cells=False):
+    def includes(self, levels=True):
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
-        if kit_cells:
-            lines.append(f'.include "{KIT_CELLS}"')
         if levels:
             lines += [f'.include "{ROOT / level}"' for level in LEVELS]
         return "\n".join(lines)
