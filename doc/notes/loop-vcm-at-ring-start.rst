@@ -1,7 +1,7 @@
 vcm pulled down when the ring starts
 ====================================
 
-In the first closed-loop run on transistors, vp had fallen from 0.90 V to 0.77 V by the first
+In the first closed-loop run on transistors (loop bench, tt, schematic), vp had fallen from 0.90 V to 0.77 V by the first
 reference edge, so the 300 ps step grew to 1.1 ns before the loop turned it round. The ring cut its
 copy of the header current to the pump while stopped, so the pump's sources came up together with the
 ring. Their two mirrors settle at different speeds, and the difference ran into vcm, whose divider has
