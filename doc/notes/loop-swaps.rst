@@ -7,7 +7,8 @@ and against vp, at the preset band and code) and an XSPICE divide-by-16, with th
 sampler and bias on transistors and the integral path in Icarus. That loop (``make behavioural``,
 tt) is what showed the PFD's power-up state (loop-pfd-power-up.rst) and the integral step
 (loop-integral-step.rst). The step was chosen in it: with a preset 0.2 MHz off in either direction,
-two fine codes gave 31 to 33 locked cycles out of 40, one main code rang.
+two fine codes gave 31 to 33 locked cycles out of 40 and one main code rang (behavioural loop, tt,
+oscillator fitted to the schematic ring).
 
 The oscillator and the dividers were then swapped for their transistors together (ring, eight phase
 buffers with the PHY's strobe loads, eight clock buffers, div2 and count58). The dividers were not
