@@ -138,3 +138,102 @@ for them at the time. Each one is kept here with the part that will cover it.
      - The dac cell has switches scaled with bit weight, and its 127 to 128 step is 1.000 main LSB
        at tt, ss and ff without mismatch (block runs). The mismatch bench waits (pending,
        review_dac_carry).
+
+Review of the first closed loop
+-------------------------------
+
+Once the first loop locked on transistors at tt, its netlists and the sign-off run's waveforms (ring
+and loop benches at tt, ss and ff, schematic) were read again as a design review, and the plan was
+read once more for its relock, drift, lock flag and step comparison. The cases below came from that
+reading. The last column gives the run that shows each fix, or says plainly that the fix is not made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F-1
+     - high
+     - The ring covers 398 to 765 MHz at ss and 529 to 1064 MHz at ff, so range_high fails at ss,
+       range_low fails at ff, and the ss loop finds no band at 800 MHz. The band legs span 2.67:1 of
+       current in equal steps, and the frequency follows the rail current only as its 0.58 power.
+     - Band legs spanning at least 5:1 of current in roughly equal ratios, aimed at 1 GHz at ss and
+       400 MHz at ff with wire loads.
+     - Not made yet (pending, repair_range). Attempt 1 is in doc/notes/ring-reband-linear.rst.
+   * - F-2
+     - high
+     - At each main-code borrow the phase jumps 35 to 85 ps in one reference cycle (tt and ff, no
+       mismatch), and ff ends with no locked cycle. Switch-gate charge on idac, multiplied by the
+       header's 20:1 mirror, accounts for about 90 ps, and the drivers pass a pair through both-off.
+     - Shield idac from the switches with a cascode, retime complementary drivers on one edge, and
+       make the top bits unary if needed.
+     - Not made yet (pending, repair_carry_kick). The dac bench's rows carry_kick and carry_step come
+       with the fix.
+   * - F-3
+     - high
+     - The first cycle after the 300 ps step corrects 14% at tt and 18% at ff, about 1.1 MHz of
+       bandwidth at tt against the 1.5 MHz floor, with two corners already 1.29:1 apart.
+     - Raise Ip or Rp/Rs about 1.6 times, hold the spread within 1.3:1, and read beta from every
+       corner's run.
+     - Not made yet (pending, repair_loop_gain). The model bench's bandwidth rows judge it.
+   * - F-4
+     - high
+     - After en rises the first ring period is 18% short and the ring is still 5% fast after seven
+       cycles, so the first feedback edge after a restart lands about 1 ns early.
+     - Keep the header in saturation while the ring is stopped, its current steered to a dummy load.
+     - Not made yet (pending, repair_restart).
+   * - F-5
+     - medium
+     - After the 300 ps step the phase overshoots to -104 ps and stays near -100 ps for ten cycles,
+       because the integral path integrates the sampler's sign while the proportional path settles.
+     - Choose the step schedule in the model for a phase step and a 1% frequency error, and use it in
+       the RTL and in every transistor run.
+     - Not made yet (pending, repair_step_schedule).
+   * - F-6
+     - medium
+     - The benches preset the PFD's latches with .ic because the circuit has no clear, and at power-up
+       the PFD can hold dn and pull vp down before the first reference edge.
+     - A clear input on the PFD, driven before the pump is enabled, and no .ic of inner nodes.
+     - Not made yet (pending, repair_pfd_clear).
+   * - F-7
+     - medium
+     - The CI run took 39 to 47 minutes with two corners' loops, with 8 minutes in each divider pass.
+     - Check the divider at the ends of the range, run a corner's runs side by side, and use the
+       two-run fallback where a corner's loop passes 30 minutes.
+     - Not made yet (pending, ci_time).
+   * - F-8
+     - high
+     - With stored codes 1% off, a cycle model with the plan's latency relocks in 1.7 to 12 us for
+       beta of 0.29 to 0.19 under the halving and doubling rule, and in about 1.1 us under the best
+       plain bang-bang schedule.
+     - A linear reading of the phase error (the PFD pulse quantised to a few bits) steps the
+       accumulator in relock and acquisition, then hands over to bang-bang at one fine code.
+     - Not made yet (pending, repair_relock_linear and relock_time).
+   * - F-9
+     - high
+     - A code accepted at 64 keeps 3.4% of reach toward zero, about 29 C of drift at 0.1% per C, so
+       lock taken at 27 C is lost near 61 C.
+     - A temperature coefficient on the band reference from the bias, so the DAC carries only the
+       remainder.
+     - Not made yet (pending, repair_drift_compensation).
+   * - F-10
+     - medium
+     - The sampler's balance over 64 cycles is even during 350 ps swings and up to 12 off when
+       settled, so no threshold on it separates lock from acquisition.
+     - Lock only after 64 cycles with no PFD pulse wider than about 40 ps and the right count.
+     - Not made yet (pending, repair_lock_flag).
+   * - F-11
+     - medium
+     - A 1.5 us comparison window costs 37 minutes a run on transistors, two runs a corner.
+     - Compare over 12 cycles from lock after a phase step and after a 0.2% frequency step.
+     - Not made yet (pending, repair_step_comparison).
+   * - F-12
+     - medium
+     - With the doubling rule a 5% error in beta makes the sequences differ by 3.5 to 110%, so a
+       sound model fails the comparison.
+     - Hold the tracking step through the 12 compared cycles, while the sampler's sign stays fixed.
+     - Not made yet (pending, repair_step_comparison).
