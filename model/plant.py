@@ -1,7 +1,7 @@
 """Cycle plant: the analog loop advanced one reference cycle per call."""
 
 from collections import deque
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -22,6 +22,20 @@ def typical_band_f0_hz() -> np.ndarray:
     return low_hz * ratio ** np.arange(16)
 
 
+def planned_band_f0_hz() -> np.ndarray:
+    """Band frequencies at code 0 at tt for the resized ring, equal ratios.
+
+    The ring is being resized to reach 1 GHz at ss and 400 MHz at ff, and the
+    corners scale the bands by 0.8 and 1.2, so at tt the bands run from 333 MHz
+    at code 0 of band 0 to 1250 MHz at full scale of band 15.
+    """
+    low_hz = 400e6 / 1.2
+    high_hz = 1000e6 / 0.8
+    span = 0.30
+    ratio = (high_hz / (1 + span) / low_hz) ** (1 / 15)
+    return low_hz * ratio ** np.arange(16)
+
+
 @dataclass
 class LoopParameters:
     f_ref: float = 50e6
@@ -33,10 +47,24 @@ class LoopParameters:
     sampler_offset_s: float = 0.0
     restart_error_s: float = 0.0
     latency_cycles: int = 1
+    feedback_high_ring_cycles: float = 2.0
+    proportional_range: float = 0.10
 
     @classmethod
     def typical(cls) -> "LoopParameters":
         return cls()
+
+    @classmethod
+    def corner(cls, name: str) -> "LoopParameters":
+        """tt, ss and ff of the resized ring: beta 0.22, 0.17, 0.29, bands scaled by 1, 0.8, 1.2."""
+        settings = {"tt": (0.22, 1.0), "ss": (0.17, 0.8), "ff": (0.29, 1.2)}
+        if name not in settings:
+            raise ValueError(f"unknown corner {name!r}")
+        beta, scale = settings[name]
+        return cls(beta=beta, band_f0_hz=planned_band_f0_hz() * scale)
+
+    def with_changes(self, **changes) -> "LoopParameters":
+        return replace(self, **changes)
 
     def ring_hz(self, band: int, code: int, temperature_c: float) -> float:
         """f = f0[band] * (1 + span * code / 4096) * (1 + tempco * (T - 27))."""
@@ -54,6 +82,8 @@ class Observation:
     feedback_count: int
     phase_error_s: float
     ring_hz: float
+    feedback_edges: tuple = ()
+    feedback_high_s: float = 0.0
 
 
 class Plant:
@@ -62,11 +92,15 @@ class Plant:
     Every feedback period is N / f, and the period that follows a PFD pulse
     is shortened by beta * e, which gives e[k+1] = e[k] (1 - beta) + (N / f - T).
     Edges are counted in a window that trails each reference edge by half a
-    period, so a locked loop counts exactly one edge per cycle.
+    period, so a locked loop counts exactly one edge per cycle. The sampler
+    reads the level of fb at the reference edge, and fb stays high for a few
+    ring cycles only, so a feedback edge far ahead of the reference reads late.
     """
 
     def __init__(self, parameters: LoopParameters, n: int = 16,
                  temperature_c: float = 27.0, seed: int = 0):
+        if n not in (10, 12, 14, 16):
+            raise ValueError(f"N = {n} is not one of 10, 12, 14, 16")
         self.parameters = parameters
         self.temperature_c = temperature_c
         self.reference_running = True
@@ -77,16 +111,27 @@ class Plant:
         self.error = 0.0
         self.pending_codes = deque()
         self.restart_pending = False
+        self.last_edge = -np.inf
+        self.stopped = False
 
         # ring starts at an arbitrary phase until the first restart
         self.next_edge = self.random.uniform(0.0, self.period_ref)
 
-    def restart(self, n: int) -> None:
-        """Restart ring and divider on the reference edge just passed."""
+    def restart(self, n: int, at_s: float | None = None) -> None:
+        """Restart ring and divider on a reference edge (by default the one just passed)."""
+        if n not in (10, 12, 14, 16):
+            raise ValueError(f"N = {n} is not one of 10, 12, 14, 16")
         self.n = n
         self.error = 0.0
-        self.next_edge = self.time_ref + self.parameters.restart_error_s
+        start = self.time_ref if at_s is None else at_s
+        self.next_edge = start + self.parameters.restart_error_s
         self.restart_pending = True
+        self.stopped = False
+
+    def stop(self) -> None:
+        """Ring or divider held: no feedback edges until the next restart."""
+        self.stopped = True
+        self.error = 0.0
 
     def cycle(self, band: int, code: int, pump_enable: bool) -> Observation:
         p = self.parameters
@@ -102,8 +147,19 @@ class Plant:
         band, code = self.pending_codes[0]
 
         ring_hz = p.ring_hz(band, code, self.temperature_c)
+
+        # with no reference the PFD sees only feedback edges and pulls the ring down
+        if pump_enable and not self.reference_running:
+            ring_hz *= 1 - p.proportional_range
         period_fb = self.n / ring_hz
+        high_s = p.feedback_high_ring_cycles / ring_hz
         gain = p.beta if (pump_enable and self.reference_running) else 0.0
+
+        window_start = self.time_ref - self.period_ref / 2
+        window_end = window_start + self.period_ref
+        self.time_ref += self.period_ref
+        if self.stopped:
+            return Observation(False, 0, 0, float("nan"), ring_hz, (), high_s)
 
         # a restart puts the divider's first edge one period after the reference edge
         if self.restart_pending:
@@ -113,16 +169,16 @@ class Plant:
         # proportional path shortens the period after the last paired edge
         correction = gain * self.error
 
-        window_start = self.time_ref - self.period_ref / 2
-        window_end = window_start + self.period_ref
-        self.time_ref += self.period_ref
         count = 0
+        edges = []
         step = period_fb - correction
         if self.next_edge > window_end:
             self.next_edge -= correction
         while self.next_edge <= window_end:
             if self.next_edge > window_start:
                 count += 1
+                edges.append(self.next_edge)
+            self.last_edge = self.next_edge
             self.next_edge += step
             step = period_fb
 
@@ -130,10 +186,19 @@ class Plant:
         effective_hz = self.n / (period_fb - correction) if period_fb > correction else np.inf
         if not self.reference_running:
             self.error = 0.0
-            return Observation(False, 0, count, float("nan"), effective_hz)
+            return Observation(False, 0, count, float("nan"), effective_hz, tuple(edges), high_s)
 
         self.error = self.next_edge - self.time_ref
         pulse_code = int(np.clip(np.round(self.error / p.pulse_lsb_s),
                                  -PULSE_CODE_LIMIT, PULSE_CODE_LIMIT))
-        early = self.error + p.sampler_offset_s < 0
-        return Observation(bool(early), pulse_code, count, self.error, effective_hz)
+        early = self.feedback_high_at(self.time_ref - p.sampler_offset_s, period_fb, high_s)
+        return Observation(early, pulse_code, count, self.error, effective_hz, tuple(edges), high_s)
+
+    def feedback_high_at(self, instant: float, period_fb: float, high_s: float) -> bool:
+        """Level of fb at an instant, from the last rising edge at or before it."""
+        rising = self.last_edge
+        edge = self.next_edge
+        while edge <= instant:
+            rising = edge
+            edge += period_fb
+        return bool(instant - rising < high_s) if rising <= instant else False

@@ -1,0 +1,480 @@
+"""Cycle-accurate mirror of poiseclk_ctrl, closed around the cycle plant."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.plant import LoopParameters, Plant
+
+N_OF_SELECT = (10, 12, 14, 16)
+SELECT_OF_N = {n: index for index, n in enumerate(N_OF_SELECT)}
+
+# Sequencer timing, in reference cycles
+BIAS_CYCLES = 15
+SEARCH_SETTLE = 4
+SEARCH_WINDOW = 32
+COUNT_LIMIT = 33
+RESTART_CYCLES = 2
+MEASURE_LEVELS = 3
+MEASURE_CYCLES = (2, 6, 10)
+SATURATION_CYCLES = 16
+LOCK_CYCLES = 64
+
+# Codes and steps (accumulator LSB = 1/16 fine code)
+CODE_MID = 0x800
+MAIN_LOW = 64
+MAIN_HIGH = 192
+BAND_STEP_CODES = 1100
+MEASURE_SHIFT = 8
+TRACK_STEP = 3
+
+# Sequencer states, numbered as in startup_seq
+BIAS, SEARCH, RESTART, MEASURE, TRACK, SLEEP, FAIL = range(7)
+STATE_NAMES = ("BIAS", "SEARCH", "RESTART", "MEASURE", "TRACK", "SLEEP", "FAIL")
+
+# Lock window of the specification, and the tail that must stay inside it
+LOCK_WINDOW_S = 50e-12
+SETTLED_TAIL_CYCLES = 100
+
+# Run lengths of the lock and relock figures
+LOCK_RUN_CYCLES = 1000
+RELOCK_RUN_CYCLES = 300
+SLEEP_CYCLES = 10
+DRIFT_CYCLES = 2000
+
+
+class NoLock(RuntimeError):
+    """The loop never settled inside the lock window in the cycles given."""
+
+
+class IntegPath:
+    """integ_path: bang-bang accumulator with halving and doubling steps."""
+
+    STEP_MAX = 11
+    RUN_LENGTH = 12
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.early_q = False
+        self.acc = 0x8000
+        self.step_log = 8
+        self.last_early = False
+        self.have_last = False
+        self.run = 0
+
+    @property
+    def code(self) -> int:
+        return self.acc >> 4
+
+    @property
+    def saturated(self) -> bool:
+        return self.acc in (0, 0xFFFF)
+
+    def clock(self, enable: bool, load: bool, load_code: int, load_step: int, early: bool):
+        if load:
+            self.acc = load_code << 4
+            self.step_log = min(load_step, self.STEP_MAX)
+            self.last_early = False
+            self.have_last = False
+            self.run = 0
+        elif enable:
+            step = self.step_log
+            if not self.have_last or self.early_q != self.last_early:
+                if self.have_last and step != 0:
+                    step -= 1
+                run = 1
+            elif self.run >= self.RUN_LENGTH:
+                if step != self.STEP_MAX:
+                    step += 1
+                run = 1
+            else:
+                run = self.run + 1
+            size = 1 << step
+            if self.early_q:
+                self.acc = max(self.acc - size, 0)
+            else:
+                self.acc = min(self.acc + size, 0xFFFF)
+            self.step_log = step
+            self.last_early = self.early_q
+            self.have_last = True
+            self.run = run
+        self.early_q = early
+
+
+@dataclass
+class Outputs:
+    en_bias: bool = False
+    en_ring: bool = False
+    en_pump: bool = False
+    pfd_clr: bool = True
+    div_rstb: bool = False
+    sel: int = 0
+    band: int = 0
+    code: int = CODE_MID
+    locked: bool = False
+    cal_fail: bool = False
+    ref_lost: bool = False
+
+
+class Controller:
+    """poiseclk_ctrl in the reference domain, one call per rising edge.
+
+    The inputs are those the flops see at that edge: the sampler and PFD words
+    of the previous reference edge, and the feedback count as the two falling-edge
+    capture flops hold it.
+    """
+
+    def __init__(self):
+        self.state = BIAS
+        self.timer = 0
+        self.active_select = 0
+        self.band = 0
+        self.search_bit = 3
+        self.search_result = 0
+        self.search_start = 0
+        self.search_phase = 0
+        self.linear_acc = CODE_MID << 4
+        self.level = 0
+        self.calibrating = False
+        self.pulse_first = 0
+        self.saturation = 0
+        self.integ = IntegPath()
+        self.count_q = 0
+        self.lock_count = 0
+        self.locked_q = False
+        self.stored_valid = [False] * 4
+        self.stored_band = [0] * 4
+        self.stored_code = [CODE_MID] * 4
+        self.outputs = self.make_outputs()
+
+    def clock(self, n_select: int, sr_req: bool, early: bool, pulse_code: int,
+              feedback_total: int) -> Outputs:
+        if not 0 <= n_select <= 3:
+            raise ValueError(f"n_select {n_select} out of range")
+        if not -7 <= pulse_code <= 7:
+            raise ValueError(f"pulse_code {pulse_code} out of range")
+        if not 0 <= feedback_total <= 0xFF:
+            raise ValueError(f"feedback_total {feedback_total} out of range")
+
+        integ_enable = False
+        integ_load = False
+        state = self.state
+        timer = min(self.timer + 1, 63)
+
+        # lock detect
+        count_delta = (feedback_total - self.count_q) & 0xFF
+        good = abs(pulse_code) <= 1 and count_delta <= 2
+        if self.state == TRACK:
+            lock_count = min(self.lock_count + 1, LOCK_CYCLES) if good else 0
+            locked = good and (self.locked_q or lock_count >= LOCK_CYCLES)
+        else:
+            lock_count = 0
+            locked = False
+
+        # code store follows the active code while locked
+        if self.locked_q:
+            self.store_active(self.band, self.integ.code)
+
+        running = self.state in (SEARCH, RESTART, MEASURE, TRACK)
+        if self.state == BIAS:
+            self.active_select = n_select
+            if self.timer >= BIAS_CYCLES - 1:
+                state, timer = self.start_search()
+        elif self.state == FAIL:
+            timer = 0
+        elif sr_req and self.state != SLEEP:
+            state, timer = SLEEP, 0
+        elif self.state == SLEEP:
+            timer = 0
+            if not sr_req:
+                self.active_select = n_select
+                state, timer = self.start_relock()
+        elif running and n_select != self.active_select:
+            self.active_select = n_select
+            state, timer = self.start_relock()
+        elif self.state == SEARCH:
+            state, timer = self.search_step(feedback_total)
+        elif self.state == RESTART:
+            if self.timer >= RESTART_CYCLES - 1:
+                state, timer = MEASURE, 0
+        elif self.state == MEASURE:
+            if self.timer == 2:
+                self.pulse_first = pulse_code
+            if self.timer >= MEASURE_CYCLES[self.level]:
+                estimate = pulse_code if self.level == 0 else pulse_code - self.pulse_first
+                state, timer = self.measure_step(estimate)
+                integ_load = state == TRACK
+        elif self.state == TRACK:
+            integ_enable = True
+            timer = 0
+            if self.integ.saturated:
+                self.saturation += 1
+                if self.saturation >= SATURATION_CYCLES:
+                    self.linear_acc = self.integ.code << 4
+                    state, timer = self.hop()
+            else:
+                self.saturation = 0
+
+        self.integ.clock(integ_enable, integ_load, self.linear_acc >> 4, TRACK_STEP, early)
+        self.count_q = feedback_total
+        self.state = state
+        self.timer = timer
+        self.lock_count = lock_count
+        self.locked_q = locked and state == TRACK
+        self.outputs = self.make_outputs()
+        return self.outputs
+
+    def start_search(self):
+        self.search_bit = 3
+        self.search_result = 0
+        self.search_phase = 0
+        self.band = 1 << 3
+        self.linear_acc = CODE_MID << 4
+        self.level = 0
+        self.saturation = 0
+        self.calibrating = True
+        return SEARCH, 0
+
+    def search_step(self, feedback_total):
+        timer = self.timer + 1
+        if self.search_phase == 0 and self.timer >= SEARCH_SETTLE - 1:
+            self.search_start = feedback_total
+            self.search_phase = 1
+            timer = 0
+        elif self.search_phase == 1 and self.timer >= SEARCH_WINDOW - 1:
+            count = (feedback_total - self.search_start) & 0xFF
+            bit = 1 << self.search_bit
+            if count < COUNT_LIMIT:
+                self.search_result |= bit
+            self.search_phase = 0
+            timer = 0
+            if self.search_bit == 0:
+                self.band = self.search_result
+                return RESTART, 0
+            self.search_bit -= 1
+            self.band = self.search_result | (1 << self.search_bit)
+        return SEARCH, timer
+
+    def start_relock(self):
+        select = self.active_select
+        if not self.stored_valid[select]:
+            return self.start_search()
+        self.band = self.stored_band[select]
+        self.linear_acc = self.stored_code[select] << 4
+        self.level = 0
+        self.saturation = 0
+        return RESTART, 0
+
+    def measure_step(self, pulse):
+        # the ring ran free with the pump off, so the pulse reads the frequency error
+        self.linear_acc = min(max(self.linear_acc + pulse * (1 << (MEASURE_SHIFT - self.level)), 0), 0xFFFF)
+        settled = abs(pulse) <= 1
+
+        if self.linear_acc in (0, 0xFFFF) and not settled:
+            self.saturation += 1
+            if self.saturation >= 2:
+                return self.hop()
+        else:
+            self.saturation = 0
+
+        # the code window is checked only after a search, so a relock never hops
+        if settled and self.level == MEASURE_LEVELS - 1:
+            main = self.linear_acc >> 8
+            if self.calibrating and ((main < MAIN_LOW and self.band > 0)
+                                     or (main >= MAIN_HIGH and self.band < 15)):
+                return self.hop()
+            self.calibrating = False
+            return TRACK, 0
+        if abs(pulse) <= 3 and self.level < MEASURE_LEVELS - 1:
+            self.level += 1
+        return RESTART, 0
+
+    def hop(self):
+        # one band towards the code's side, keeping the frequency
+        code = self.linear_acc >> 4
+        self.saturation = 0
+        self.level = 0
+        high = code >= CODE_MID
+        if high and self.band < 15:
+            self.band += 1
+            code = max(code - BAND_STEP_CODES, 0)
+        elif not high and self.band > 0:
+            self.band -= 1
+            code = min(code + BAND_STEP_CODES, 4095)
+        else:
+            return FAIL, 0
+        self.linear_acc = code << 4
+        return RESTART, 0
+
+    def store_active(self, band, code):
+        select = self.active_select
+        if self.stored_valid[select] and self.stored_band[select] == band:
+            delta = code - self.stored_code[select]
+            for other in range(4):
+                if other != select and self.stored_valid[other]:
+                    self.stored_band[other], self.stored_code[other] = shifted(
+                        self.stored_band[other], self.stored_code[other] + delta)
+        self.stored_valid[select] = True
+        self.stored_band[select] = band
+        self.stored_code[select] = code
+
+    def make_outputs(self) -> Outputs:
+        s = self.state
+        failed = s == FAIL
+        return Outputs(
+            en_bias=not failed,
+            en_ring=s in (SEARCH, RESTART, MEASURE, TRACK),
+            en_pump=s == TRACK,
+            pfd_clr=not ((s == MEASURE and self.timer >= 1) or s == TRACK),
+            div_rstb=s in (SEARCH, MEASURE, TRACK),
+            sel=self.active_select,
+            band=0 if failed else self.band,
+            code=0 if failed else (self.integ.code if s == TRACK else self.linear_acc >> 4),
+            locked=self.locked_q,
+            cal_fail=failed,
+            ref_lost=False,
+        )
+
+
+def shifted(band, code):
+    """A stored code moved by drift, changing band where it leaves the DAC's range."""
+    if code > 4095:
+        if band < 15:
+            return band + 1, max(code - BAND_STEP_CODES, 0)
+        return band, 4095
+    if code < 0:
+        if band > 0:
+            return band - 1, min(code + BAND_STEP_CODES, 4095)
+        return band, 0
+    return band, code
+
+
+class Loop:
+    """Controller and plant in the order the logic bench drives them.
+
+    Each step is one reference cycle. The plant runs on the outputs that the
+    previous rising edge left, the sampler and PFD words of a reference edge reach
+    the flops one edge later, and the falling-edge capture of the feedback count
+    trails the plant by two calls.
+    """
+
+    def __init__(self, parameters: LoopParameters, n: int = 16,
+                 temperature_c: float = 27.0, seed: int = 0):
+        if n not in SELECT_OF_N:
+            raise ValueError(f"N = {n} is not one of 10, 12, 14, 16")
+        self.parameters = parameters
+        self.plant = Plant(parameters, n, temperature_c, seed)
+        self.plant.stop()
+        self.controller = Controller()
+        self.select = SELECT_OF_N[n]
+        self.sr_req = False
+        self.cycle_index = 0
+        self.running = False
+        self.total = 0
+        self.totals = [0, 0]
+        self.observations = [None, None]
+        self.phase_errors = []
+
+    def step(self):
+        out = self.controller.outputs
+        plant = self.plant
+        plant.n = N_OF_SELECT[out.sel]
+        running = out.en_ring and out.div_rstb
+        if running and not self.running:
+            plant.restart(plant.n, plant.time_ref - plant.period_ref)
+        elif not running and self.running:
+            plant.stop()
+        self.running = running
+
+        observation = plant.cycle(out.band, out.code, out.en_pump)
+        self.phase_errors.append(observation.phase_error_s)
+        self.total = (self.total + observation.feedback_count) & 0xFF
+
+        previous = self.observations[0]
+        early = previous.early if previous else False
+        pulse = previous.pulse_code if previous else 0
+        self.controller.clock(self.select, self.sr_req, early, pulse, self.totals[0])
+        self.observations = [self.observations[1], observation]
+        self.totals = [self.totals[1], self.total]
+        self.cycle_index += 1
+        return observation
+
+    def run(self, cycles: int):
+        for _ in range(cycles):
+            self.step()
+
+
+def settle_cycles(phase_errors, start: int, tail: int = SETTLED_TAIL_CYCLES) -> int:
+    """Cycles from start until the phase error stays inside the lock window."""
+    errors = np.asarray(phase_errors[start:], dtype=float)
+    if len(errors) < tail:
+        raise ValueError("fewer cycles than the settled tail")
+    outside = ~(np.abs(errors) <= LOCK_WINDOW_S)
+    if outside[-tail:].any():
+        raise NoLock(f"phase error still outside {LOCK_WINDOW_S * 1e12:.0f} ps at the end of the run")
+    late = np.flatnonzero(outside)
+    return int(late[-1]) + 1 if len(late) else 0
+
+
+def lock_and_settle(loop: Loop, cycles: int) -> int:
+    loop.run(cycles)
+    if loop.controller.state == FAIL:
+        raise NoLock("calibration failed")
+    if not loop.controller.outputs.locked:
+        raise NoLock("lock flag not raised")
+    return settle_cycles(loop.phase_errors, 0)
+
+
+def lock_time_us(parameters: LoopParameters, n: int, temperature_c: float = 27.0,
+                 seed: int = 0) -> float:
+    """Lock from reset: reference cycles until the phase error stays within 50 ps."""
+    loop = Loop(parameters, n, temperature_c, seed)
+    cycles = lock_and_settle(loop, LOCK_RUN_CYCLES)
+    return cycles / parameters.f_ref * 1e6
+
+
+def relock(loop: Loop, change) -> float:
+    """Self-refresh entry, a change while asleep, then exit; time from the exit."""
+    loop.sr_req = True
+    loop.run(SLEEP_CYCLES)
+    change()
+    loop.sr_req = False
+    start = loop.cycle_index
+    loop.run(RELOCK_RUN_CYCLES)
+    if not loop.controller.outputs.locked:
+        raise NoLock("lock flag not raised after relock")
+    return settle_cycles(loop.phase_errors, start) / loop.parameters.f_ref * 1e6
+
+
+def relock_time_us(parameters: LoopParameters, n: int, frequency_error: float = 0.01,
+                   seed: int = 0) -> float:
+    """Relock from stored codes that are off by frequency_error (0.01 = ring 1% fast)."""
+    loop = Loop(parameters, n, seed=seed)
+    lock_and_settle(loop, LOCK_RUN_CYCLES)
+
+    # move the ring by the error at fixed codes, as a temperature change in self-refresh would
+    def drift():
+        loop.plant.temperature_c += frequency_error / parameters.tempco_per_c
+
+    return relock(loop, drift)
+
+
+def relock_after_n_change_us(parameters: LoopParameters, seed: int = 0) -> float:
+    """Lock at N = 10 and 25 C, change to N = 16, drift to 60 C, return to N = 10."""
+    loop = Loop(parameters, 10, temperature_c=25.0, seed=seed)
+    lock_and_settle(loop, LOCK_RUN_CYCLES)
+    loop.select = SELECT_OF_N[16]
+    loop.run(LOCK_RUN_CYCLES)
+    if not loop.controller.outputs.locked:
+        raise NoLock("no lock at N = 16")
+    for temperature in np.linspace(25.0, 60.0, DRIFT_CYCLES):
+        loop.plant.temperature_c = float(temperature)
+        loop.step()
+    loop.select = SELECT_OF_N[10]
+    start = loop.cycle_index
+    loop.run(RELOCK_RUN_CYCLES)
+    if not loop.controller.outputs.locked:
+        raise NoLock("lock flag not raised after the return to N = 10")
+    return settle_cycles(loop.phase_errors, start) / parameters.f_ref * 1e6
