@@ -147,6 +147,7 @@ class Controller:
         self.stored_valid = [False] * 4
         self.stored_band = [0] * 4
         self.stored_code = [CODE_MID] * 4
+        self.started = False
         self.outputs = self.make_outputs()
 
     def clock(self, n_select: int, sr_req: bool, early: bool, pulse_code: int,
@@ -173,9 +174,11 @@ class Controller:
             lock_count = 0
             locked = False
 
-        # code store follows the active code while locked
-        if self.locked_q:
-            self.store_active(self.band, self.integ.code)
+        # the store is written at the end of the edge, so a relock reads its old contents
+        store_write = self.locked_q
+        store_select = self.active_select
+        store_band = self.band
+        store_code = self.integ.code
 
         running = self.state in (SEARCH, RESTART, MEASURE, TRACK)
         if self.state == BIAS:
@@ -218,6 +221,9 @@ class Controller:
                 self.saturation = 0
 
         self.integ.clock(integ_enable, integ_load, self.linear_acc >> 4, TRACK_STEP, early)
+        if store_write:
+            self.store_active(store_select, store_band, store_code)
+        self.started = True
         self.count_q = feedback_total
         self.state = state
         self.timer = timer
@@ -308,8 +314,7 @@ class Controller:
         self.linear_acc = code << 4
         return RESTART, 0
 
-    def store_active(self, band, code):
-        select = self.active_select
+    def store_active(self, select, band, code):
         if self.stored_valid[select] and self.stored_band[select] == band:
             delta = code - self.stored_code[select]
             for other in range(4):
@@ -324,7 +329,7 @@ class Controller:
         s = self.state
         failed = s == FAIL
         return Outputs(
-            en_bias=not failed,
+            en_bias=self.started and not failed,
             en_ring=s in (SEARCH, RESTART, MEASURE, TRACK),
             en_pump=s == TRACK,
             pfd_clr=not ((s == MEASURE and self.timer >= 1) or s == TRACK),

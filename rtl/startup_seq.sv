@@ -1,0 +1,280 @@
+// Start-up and relock sequencer of poiseclk.
+//
+// After the bias settles we search the band with the DAC at mid code, then stop
+// the ring and the divider and release both on a reference edge. With the pump off,
+// the PFD pulse a few cycles after the release reads the frequency error, and we
+// step the code by it and restart, with longer runs and finer steps each time,
+// until the error is below one LSB. The bang-bang path then tracks with the pump on.
+// A relock after an N change or a self-refresh exit starts the same way from the
+// stored codes.
+
+`timescale 1ns / 1ps
+
+module startup_seq #(
+    parameter int BIAS_CYCLES = 15,
+    parameter int RESTART_CYCLES = 2,
+    parameter int SATURATION_CYCLES = 16,
+    parameter logic [12:0] BAND_STEP = 13'd1100,
+    parameter logic [7:0] MAIN_LOW = 8'd64,
+    parameter logic [7:0] MAIN_HIGH = 8'd192
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              hold,
+    input  logic [1:0]        n_select,
+    input  logic              sr_req,
+    input  logic signed [3:0] pulse_code,
+
+    // band search
+    output logic              search_start,
+    output logic              search_run,
+    input  logic [3:0]        search_trial,
+    input  logic              search_done,
+    input  logic [3:0]        search_result,
+
+    // code store
+    input  logic              stored_valid,
+    input  logic [3:0]        stored_band,
+    input  logic [11:0]       stored_code,
+
+    // integral path
+    input  logic [11:0]       integ_code,
+    input  logic              integ_saturated,
+    output logic              integ_enable,
+    output logic              integ_load,
+    output logic [11:0]       load_code,
+
+    output logic [2:0]        state,
+    output logic [2:0]        state_next,
+    output logic [1:0]        active_select,
+    output logic [3:0]        band,
+    output logic [11:0]       code,
+    output logic              started,
+    output logic              measuring
+);
+
+    localparam logic [2:0] BIAS = 3'd0, SEARCH = 3'd1, RESTART = 3'd2, MEASURE = 3'd3,
+                           TRACK = 3'd4, SLEEP = 3'd5, FAIL = 3'd6;
+    localparam logic [15:0] ACC_MID = 16'h8000;
+
+    logic [5:0]  timer, timer_next;
+    logic [1:0]  select_next;
+    logic [3:0]  band_reg, band_next;
+    logic [15:0] acc, acc_next;
+    logic [1:0]  level, level_next;
+    logic [4:0]  saturation, saturation_next;
+    logic        calibrating, calibrating_next;
+    logic signed [3:0] pulse_first;
+    logic        running;
+    logic        want_search;
+    logic        want_relock;
+    logic        want_hop;
+
+    // Measurement arithmetic
+    logic signed [4:0]  estimate;
+    logic [5:0]         measure_cycles;
+    logic signed [17:0] stepped;
+    logic [15:0]        acc_measured;
+    logic               settled;
+    logic               in_window;
+
+    // Hop arithmetic
+    logic [11:0] hop_from;
+    logic        hop_up;
+    logic        hop_possible;
+    logic [3:0]  hop_band;
+    logic [11:0] hop_code;
+
+    assign running = (state == SEARCH) || (state == RESTART) || (state == MEASURE) || (state == TRACK);
+    assign band = (state == FAIL) ? 4'd0 : (state == SEARCH) ? search_trial : band_reg;
+    assign code = (state == FAIL) ? 12'd0 : (state == TRACK) ? integ_code : acc[15:4];
+    assign measuring = (state == MEASURE) && (timer != 6'd0);
+    assign load_code = acc_next[15:4];
+
+    always_comb begin
+        case (level)
+            2'd0: measure_cycles = 6'd2;
+            2'd1: measure_cycles = 6'd6;
+            default: measure_cycles = 6'd10;
+        endcase
+    end
+
+    // After the first run the first pulse is taken off, which cancels the restart's own offset.
+    assign estimate = (level == 2'd0) ? 5'(pulse_code) : 5'(pulse_code) - 5'(pulse_first);
+    assign stepped = $signed({2'b00, acc}) + ($signed(18'(estimate)) <<< (4'd8 - 4'(level)));
+    assign acc_measured = (stepped < 0) ? 16'h0000 : (stepped > 18'sd65535) ? 16'hFFFF : stepped[15:0];
+    assign settled = (estimate >= -5'sd1) && (estimate <= 5'sd1);
+    assign in_window = (acc_measured[15:8] >= MAIN_LOW) && (acc_measured[15:8] < MAIN_HIGH);
+
+    // One band towards the code's side, keeping the frequency
+    assign hop_up = hop_from >= 12'h800;
+    assign hop_possible = hop_up ? (band_reg != 4'd15) : (band_reg != 4'd0);
+    assign hop_band = hop_up ? band_reg + 4'd1 : band_reg - 4'd1;
+    assign hop_code = hop_up ? ((hop_from < BAND_STEP[11:0]) ? 12'd0 : hop_from - BAND_STEP[11:0])
+                             : ((13'(hop_from) + BAND_STEP > 13'd4095) ? 12'd4095
+                                                                       : hop_from + BAND_STEP[11:0]);
+
+    always_comb begin
+        state_next = state;
+        timer_next = (timer == 6'd63) ? timer : timer + 6'd1;
+        select_next = active_select;
+        band_next = (state == SEARCH) ? search_trial : band_reg;
+        acc_next = acc;
+        level_next = level;
+        saturation_next = saturation;
+        calibrating_next = calibrating;
+        search_start = 1'b0;
+        search_run = 1'b0;
+        integ_enable = 1'b0;
+        integ_load = 1'b0;
+        hop_from = acc[15:4];
+        want_search = 1'b0;
+        want_relock = 1'b0;
+        want_hop = 1'b0;
+
+        // Events by priority
+        if (state == BIAS) begin
+            select_next = n_select;
+            if (timer >= 6'(BIAS_CYCLES - 1))
+                want_search = 1'b1;
+        end else if (state == FAIL) begin
+            timer_next = 6'd0;
+        end else if (hold && running) begin
+            // reference returning after a stop: relock from the codes in use
+            acc_next = {code, 4'b0000};
+            level_next = 2'd0;
+            saturation_next = 5'd0;
+            state_next = RESTART;
+            timer_next = 6'd0;
+        end else if (sr_req && state != SLEEP) begin
+            state_next = SLEEP;
+            timer_next = 6'd0;
+        end else if (state == SLEEP) begin
+            timer_next = 6'd0;
+            if (!sr_req) begin
+                select_next = n_select;
+                want_relock = 1'b1;
+            end
+        end else if (running && n_select != active_select) begin
+            select_next = n_select;
+            want_relock = 1'b1;
+        end else if (state == SEARCH) begin
+            search_run = 1'b1;
+            if (search_done) begin
+                band_next = search_result;
+                state_next = RESTART;
+                timer_next = 6'd0;
+            end
+        end else if (state == RESTART) begin
+            if (timer >= 6'(RESTART_CYCLES - 1)) begin
+                state_next = MEASURE;
+                timer_next = 6'd0;
+            end
+        end else if (state == MEASURE) begin
+            if (timer >= measure_cycles) begin
+                acc_next = acc_measured;
+                hop_from = acc_measured[15:4];
+                state_next = RESTART;
+                timer_next = 6'd0;
+                if ((acc_measured == 16'h0000 || acc_measured == 16'hFFFF) && !settled) begin
+                    saturation_next = saturation + 5'd1;
+                    if (saturation + 5'd1 >= 5'd2)
+                        want_hop = 1'b1;
+                end else begin
+                    saturation_next = 5'd0;
+                end
+
+                // the code window is checked only after a search, so a relock never hops
+                if (want_hop) begin
+                end else if (settled && level == 2'd2) begin
+                    if (calibrating && !in_window && hop_possible) begin
+                        want_hop = 1'b1;
+                    end else begin
+                        calibrating_next = 1'b0;
+                        state_next = TRACK;
+                        integ_load = 1'b1;
+                    end
+                end else if (estimate >= -5'sd3 && estimate <= 5'sd3 && level != 2'd2) begin
+                    level_next = level + 2'd1;
+                end
+            end
+        end else if (state == TRACK) begin
+            integ_enable = 1'b1;
+            timer_next = 6'd0;
+            if (integ_saturated) begin
+                saturation_next = saturation + 5'd1;
+                if (saturation + 5'd1 >= 5'(SATURATION_CYCLES)) begin
+                    hop_from = integ_code;
+                    want_hop = 1'b1;
+                end
+            end else begin
+                saturation_next = 5'd0;
+            end
+        end
+
+        // Relock from the store, or a full search for an N never locked
+        if (want_relock) begin
+            if (stored_valid) begin
+                band_next = stored_band;
+                acc_next = {stored_code, 4'b0000};
+                level_next = 2'd0;
+                saturation_next = 5'd0;
+                state_next = RESTART;
+                timer_next = 6'd0;
+            end else begin
+                want_search = 1'b1;
+            end
+        end
+
+        if (want_search) begin
+            search_start = 1'b1;
+            acc_next = ACC_MID;
+            level_next = 2'd0;
+            saturation_next = 5'd0;
+            calibrating_next = 1'b1;
+            state_next = SEARCH;
+            timer_next = 6'd0;
+        end
+
+        if (want_hop) begin
+            saturation_next = 5'd0;
+            level_next = 2'd0;
+            timer_next = 6'd0;
+            if (hop_possible) begin
+                band_next = hop_band;
+                acc_next = {hop_code, 4'b0000};
+                state_next = RESTART;
+            end else begin
+                state_next = FAIL;
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= BIAS;
+            timer <= 6'd0;
+            active_select <= 2'd0;
+            band_reg <= 4'd0;
+            acc <= ACC_MID;
+            level <= 2'd0;
+            saturation <= 5'd0;
+            calibrating <= 1'b0;
+            pulse_first <= 4'sd0;
+            started <= 1'b0;
+        end else begin
+            state <= state_next;
+            timer <= timer_next;
+            active_select <= select_next;
+            band_reg <= band_next;
+            acc <= acc_next;
+            level <= level_next;
+            saturation <= saturation_next;
+            calibrating <= calibrating_next;
+            started <= 1'b1;
+            if (state == MEASURE && timer == 6'd2)
+                pulse_first <= pulse_code;
+        end
+    end
+
+endmodule
