@@ -115,7 +115,7 @@ class Outputs:
     code: int = CODE_MID
     locked: bool = False
     cal_fail: bool = False
-    ref_lost: bool = False
+    ref_lost: bool = True
 
 
 class Controller:
@@ -142,12 +142,16 @@ class Controller:
         self.saturation = 0
         self.integ = IntegPath()
         self.count_q = 0
+        self.count_fast = False
+        self.count_slow = False
+        self.slip = 0
         self.lock_count = 0
         self.locked_q = False
         self.stored_valid = [False] * 4
         self.stored_band = [0] * 4
         self.stored_code = [CODE_MID] * 4
         self.started = False
+        self.release_edges = 0
         self.outputs = self.make_outputs()
 
     def clock(self, n_select: int, sr_req: bool, early: bool, pulse_code: int,
@@ -164,9 +168,13 @@ class Controller:
         state = self.state
         timer = min(self.timer + 1, 63)
 
-        # lock detect
+        # lock detect, with the count's running slip against one edge per cycle
         count_delta = (feedback_total - self.count_q) & 0xFF
-        good = abs(pulse_code) <= 1 and count_delta <= 2
+        if self.state == TRACK:
+            slip = min(max(self.slip + count_delta - 1, -3), 3)
+        else:
+            slip = 0
+        good = abs(pulse_code) <= 1 and abs(slip) <= 1
         if self.state == TRACK:
             lock_count = min(self.lock_count + 1, LOCK_CYCLES) if good else 0
             locked = good and (self.locked_q or lock_count >= LOCK_CYCLES)
@@ -179,6 +187,11 @@ class Controller:
         store_select = self.active_select
         store_band = self.band
         store_code = self.integ.code
+
+        # a feedback count off by a whole edge means the PFD word has aliased
+        counting = self.state == MEASURE and self.timer >= 2
+        fast_seen = self.count_fast or (counting and count_delta >= 2)
+        slow_seen = self.count_slow or (counting and count_delta == 0)
 
         running = self.state in (SEARCH, RESTART, MEASURE, TRACK)
         if self.state == BIAS:
@@ -207,6 +220,9 @@ class Controller:
                 self.pulse_first = pulse_code
             if self.timer >= MEASURE_CYCLES[self.level]:
                 estimate = pulse_code if self.level == 0 else pulse_code - self.pulse_first
+                if fast_seen or slow_seen:
+                    self.level = 0
+                    estimate = -7 if fast_seen else 7
                 state, timer = self.measure_step(estimate)
                 integ_load = state == TRACK
         elif self.state == TRACK:
@@ -224,7 +240,11 @@ class Controller:
         if store_write:
             self.store_active(store_select, store_band, store_code)
         self.started = True
+        self.release_edges = min(self.release_edges + 1, 2)
         self.count_q = feedback_total
+        self.count_fast = fast_seen and self.state == MEASURE
+        self.count_slow = slow_seen and self.state == MEASURE
+        self.slip = slip
         self.state = state
         self.timer = timer
         self.lock_count = lock_count
@@ -339,7 +359,7 @@ class Controller:
             code=0 if failed else (self.integ.code if s == TRACK else self.linear_acc >> 4),
             locked=self.locked_q,
             cal_fail=failed,
-            ref_lost=False,
+            ref_lost=self.release_edges < 2,
         )
 
 

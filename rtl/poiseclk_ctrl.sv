@@ -69,6 +69,19 @@ module poiseclk_ctrl (
             count[index] = count[index + 1] ^ gray_sync[index];
     end
 
+    // Feedback edges since the last reference edge
+    logic [7:0] count_q;
+    logic [7:0] count_delta;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            count_q <= 8'd0;
+        else
+            count_q <= count;
+    end
+
+    assign count_delta = count - count_q;
+
     // Reference toggle for the watchdog, a quarter of the reference rate
     logic [1:0] ref_divider;
 
@@ -134,6 +147,7 @@ module poiseclk_ctrl (
         .n_select(n_sel),
         .sr_req(sr_req),
         .pulse_code(pulse_code),
+        .count_delta(count_delta),
         .search_start(search_start),
         .search_run(search_run),
         .search_trial(search_trial),
@@ -185,7 +199,7 @@ module poiseclk_ctrl (
         .tracking(state == TRACK),
         .tracking_next(state_next == TRACK),
         .pulse_code(pulse_code),
-        .count(count),
+        .count_delta(count_delta),
         .locked(locked_q)
     );
 

@@ -24,6 +24,7 @@ module startup_seq #(
     input  logic [1:0]        n_select,
     input  logic              sr_req,
     input  logic signed [3:0] pulse_code,
+    input  logic [7:0]        count_delta,
 
     // band search
     output logic              search_start,
@@ -66,11 +67,19 @@ module startup_seq #(
     logic        calibrating, calibrating_next;
     logic signed [3:0] pulse_first;
     logic        running;
+    logic        held;
     logic        want_search;
     logic        want_relock;
     logic        want_hop;
 
     // Measurement arithmetic
+    logic               counting;
+    logic               count_fast;
+    logic               count_slow;
+    logic               fast_seen;
+    logic               slow_seen;
+    logic               count_error;
+    logic [1:0]         step_level;
     logic signed [4:0]  estimate;
     logic [5:0]         measure_cycles;
     logic signed [17:0] stepped;
@@ -99,9 +108,18 @@ module startup_seq #(
         endcase
     end
 
+    // A feedback count off by a whole edge means the PFD word has aliased, so the
+    // step is then a full one in the count's direction.
+    assign counting = (state == MEASURE) && (timer >= 6'd2);
+    assign fast_seen = count_fast || (counting && count_delta >= 8'd2);
+    assign slow_seen = count_slow || (counting && count_delta == 8'd0);
+    assign count_error = fast_seen || slow_seen;
+    assign step_level = count_error ? 2'd0 : level;
+
     // After the first run the first pulse is taken off, which cancels the restart's own offset.
-    assign estimate = (level == 2'd0) ? 5'(pulse_code) : 5'(pulse_code) - 5'(pulse_first);
-    assign stepped = $signed({2'b00, acc}) + ($signed(18'(estimate)) <<< (4'd8 - 4'(level)));
+    assign estimate = fast_seen ? -5'sd7 : slow_seen ? 5'sd7
+                    : (level == 2'd0) ? 5'(pulse_code) : 5'(pulse_code) - 5'(pulse_first);
+    assign stepped = $signed({2'b00, acc}) + ($signed(18'(estimate)) <<< (4'd8 - 4'(step_level)));
     assign acc_measured = (stepped < 0) ? 16'h0000 : (stepped > 18'sd65535) ? 16'hFFFF : stepped[15:0];
     assign settled = (estimate >= -5'sd1) && (estimate <= 5'sd1);
     assign in_window = (acc_measured[15:8] >= MAIN_LOW) && (acc_measured[15:8] < MAIN_HIGH);
@@ -140,7 +158,11 @@ module startup_seq #(
         end else if (state == FAIL) begin
             timer_next = 6'd0;
         end else if (hold && running) begin
-            // reference returning after a stop: relock from the codes in use
+            // The ring keeps running on frozen codes, because the watchdog needs
+            // feedback edges to see the reference return.
+            timer_next = timer;
+        end else if (held && running) begin
+            // reference back after a stop: relock from the codes in use
             acc_next = {code, 4'b0000};
             level_next = 2'd0;
             saturation_next = 5'd0;
@@ -194,6 +216,8 @@ module startup_seq #(
                         state_next = TRACK;
                         integ_load = 1'b1;
                     end
+                end else if (count_error) begin
+                    level_next = 2'd0;
                 end else if (estimate >= -5'sd3 && estimate <= 5'sd3 && level != 2'd2) begin
                     level_next = level + 2'd1;
                 end
@@ -262,7 +286,13 @@ module startup_seq #(
             calibrating <= 1'b0;
             pulse_first <= 4'sd0;
             started <= 1'b0;
+            held <= 1'b1;
+            count_fast <= 1'b0;
+            count_slow <= 1'b0;
         end else begin
+            count_fast <= fast_seen && (state == MEASURE);
+            count_slow <= slow_seen && (state == MEASURE);
+            held <= hold;
             state <= state_next;
             timer <= timer_next;
             active_select <= select_next;
