@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/poiseclk.toml
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lock tuning behavioural test signoff clean
+.PHONY: all setup netlists lock tuning behavioural logic test signoff clean
 
 all: netlists
 
@@ -43,6 +43,11 @@ tuning: setup netlists
 behavioural: setup netlists
 	rm -rf build/behavioural
 	signoff sim $(SIGNOFF_CONFIG) behavioural --corner tt --out build/behavioural
+
+# Start-up logic: cocotb cases around the cycle plant, then the reset test
+logic: setup
+	rm -rf build/logic
+	signoff sim $(SIGNOFF_CONFIG) logic --out build/logic | tee build/logic.log
 
 # Measurement code, the integral path's testbench, synthesis and co-simulation
 test: setup netlists
