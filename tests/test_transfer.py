@@ -113,3 +113,23 @@ def test_bad_frequencies_fail():
         transfer.closed_loop([1e6, float("nan")], 0.22, 20e6)
     with pytest.raises(TransferError):
         transfer.step_errors(0.22, 0, 20e6)
+
+
+# Measured kernel
+
+def test_geometric_kernel_matches_pole():
+    a = transfer.pole_factor(20e6)
+    kernel = (1 - a) * a ** np.arange(40)
+    assert transfer.bandwidth_hz(0.22, kernel=kernel) == pytest.approx(transfer.bandwidth_hz(0.22, 20e6), rel=1e-4)
+    assert transfer.step_errors(0.22, 30, kernel=kernel) == pytest.approx(
+        transfer.step_errors(0.22, 30, 20e6), abs=1e-9)
+
+
+def test_delayed_kernel_widens_bandwidth():
+    assert transfer.bandwidth_hz(0.22, kernel=[0.5, 0.5]) > transfer.bandwidth_hz(0.22, kernel=[1.0])
+
+
+@pytest.mark.parametrize("kernel", [[], [0.0, 1.0], [-0.5, 1.0], [0.5, float("nan")], "x"])
+def test_bad_kernel_fails(kernel):
+    with pytest.raises(TransferError):
+        transfer.bandwidth_hz(0.22, kernel=kernel)
