@@ -1,0 +1,340 @@
+"""Loop parameters of the model from short block runs at the corner."""
+
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import loop_deck as deck  # noqa: E402
+import measure  # noqa: E402
+from spicerun import SimulationError, measured  # noqa: E402
+
+F_REF = 50e6
+DIVIDERS = (10, 12, 14, 16)
+MID_CODE = 128 << 4
+TOP_CODE = 0xFFF
+MAP_BANDS = (0, 5, 10, 15)
+
+START = 100e-9           # the ring's frequency creeps by 0.2% over the first 60 ns after enable
+WINDOW = 30e-9
+SETTLE = 12e-9
+BAND_SETTLE = 30e-9
+CODE_STEP = 16 << 4      # 16 main codes, about 1.9% of the band current
+INJECTED = 25e-6         # from vcm into vp, about 50 mV across Rp
+HEADER_RATIO = 20        # ring rail current over the ipump copy (header mirror 80:4, copy 4:4)
+
+KERNEL_CHARGE_CURRENT = 500e-6
+KERNEL_PULSE = 200e-12
+KERNEL_EDGE = 10e-12
+KERNEL_DELAY = 5e-9
+KERNEL_CYCLES = 15
+KERNEL_STEP = 20e-12
+
+
+class BlockError(ValueError):
+    pass
+
+
+@dataclass
+class OperatingPoint:
+    """The ring near N x 50 MHz: base, one code step up, then a current into vp on top."""
+    n: int
+    band: int
+    code: int
+    f_hz: float
+    f_code_hz: float
+    f_injected_hz: float
+    ipump: float
+    ipump_code: float
+    ipump_injected: float
+    vp_code: float
+    vp_injected: float
+
+
+@dataclass
+class Parameters:
+    n: int
+    f_hz: float
+    beta: float
+    alpha: float
+    kv_hz_per_v: float
+    ip: float
+    k: float
+    rs_equivalent: float
+
+
+@dataclass
+class Filter:
+    rp: float
+    kernel: np.ndarray = field(repr=False)
+
+    @property
+    def pole_hz(self):
+        """The single pole that puts the same share of the correction into the first cycle."""
+        return -math.log(1 - self.kernel[0]) * F_REF / (2 * math.pi)
+
+    @property
+    def cp(self):
+        return 1 / (2 * math.pi * self.pole_hz * self.rp)
+
+
+# Arithmetic of the measured figures
+
+def _area(y, x):
+    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2))
+
+
+def _finite(name, value, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise BlockError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number) or (positive and number <= 0):
+        raise BlockError(f"{name} must be {'positive and ' if positive else ''}finite, got {value!r}")
+    return number
+
+
+def loop_parameters(point: OperatingPoint, ip: float, rp: float) -> Parameters:
+    """beta = Kv Ip Rp / f, alpha from the code step, and the leg's equivalent Rs.
+
+    The DAC's reference creeps for some 100 ns after a band change, and the ring follows the
+    creep through its current. The ipump copy is read in every window, so the creep is taken
+    out of the vp step with alpha before Kv is formed.
+    """
+    f = _finite("frequency", point.f_hz, positive=True)
+    ip = _finite("pump current", ip, positive=True)
+    rp = _finite("Rp", rp, positive=True)
+    f_code = _finite("frequency at the code step", point.f_code_hz, positive=True)
+    f_injected = _finite("frequency with current into vp", point.f_injected_hz, positive=True)
+    current = _finite("ipump", point.ipump, positive=True)
+    current_code = _finite("ipump at the code step", point.ipump_code, positive=True)
+    current_injected = _finite("ipump with current into vp", point.ipump_injected, positive=True)
+    swing = _finite("vp with current", point.vp_injected) - _finite("vp", point.vp_code)
+    if f_code <= f or current_code <= current:
+        raise BlockError(f"N = {point.n}: a code step up gave frequency x{f_code / f:.5f}, "
+                         f"current x{current_code / current:.5f}")
+    if swing <= 0:
+        raise BlockError(f"N = {point.n}: current into vp moved vp by {swing * 1e3:+.2f} mV, not up")
+
+    alpha = math.log(f_code / f) / math.log(current_code / current)
+    shift = f_code * (math.log(f_injected / f_code) - alpha * math.log(current_injected / current_code))
+    if shift <= 0:
+        raise BlockError(f"N = {point.n}: current into vp moved the ring by {shift / 1e6:+.3f} MHz, not up")
+    kv = shift / swing
+    beta = kv * ip * rp / f
+    k = ip / (HEADER_RATIO * current)
+    return Parameters(n=point.n, f_hz=f, beta=beta, alpha=alpha, kv_hz_per_v=kv, ip=ip, k=k,
+                      rs_equivalent=alpha * k * rp / beta)
+
+
+def kernel_from_response(t, v, charge, period=1 / F_REF, cycles=KERNEL_CYCLES, start=KERNEL_DELAY):
+    """Rp and the share of the correction in each reference period after a charge on vp.
+
+    vp is integrated over whole periods from the middle of the injected pulse, less its level
+    before the pulse. The last period must hold under 1% of the whole, so that the tail left
+    out is small.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    charge = _finite("charge", charge, positive=True)
+    if t.ndim != 1 or t.size != v.size or t.size < 10 or not np.all(np.isfinite(v)):
+        raise BlockError("vp response is missing or garbled")
+    if np.any(np.diff(t) <= 0):
+        raise BlockError("vp response time is not increasing")
+    middle = start + KERNEL_EDGE / 2 + KERNEL_PULSE / 2
+    if t[-1] < middle + cycles * period or t[0] > start / 2:
+        raise BlockError(f"vp response covers {t[0] * 1e9:.1f} to {t[-1] * 1e9:.1f} ns, "
+                         f"not {cycles} periods after the pulse")
+    before = float(np.mean(v[(t > start / 2) & (t < start)]))
+    grid = middle + period * np.arange(cycles + 1)
+    fine = np.concatenate([np.linspace(grid[index], grid[index + 1], 401)[:-1] for index in range(cycles)]
+                          + [grid[-1:]])
+    rise = np.interp(fine, t, v) - before
+    area = np.array([_area(rise[index * 400:(index + 1) * 400 + 1], fine[index * 400:(index + 1) * 400 + 1])
+                     for index in range(cycles)])
+
+    # the pulse's own rise up to its middle belongs to the first period
+    lead = (t >= start) & (t <= middle)
+    if np.count_nonzero(lead) >= 2:
+        area[0] += _area(v[lead] - before, t[lead])
+    total = area.sum()
+    if total <= 0 or area[0] <= 0:
+        raise BlockError(f"vp response to a positive charge integrates to {total:g} V s")
+    if abs(area[-1]) > 0.01 * total:
+        raise BlockError(f"vp still holds {area[-1] / total:.1%} of its response after {cycles} periods")
+    return Filter(rp=total / charge, kernel=area / total)
+
+
+def pump_current(up, down):
+    """The pump's current into vp: the mean of its up and down magnitudes."""
+    up = _finite("up current", up)
+    down = _finite("down current", down)
+    if up <= 0 or down >= 0:
+        raise BlockError(f"pump currents have the wrong sign: up {up:g} A, down {down:g} A")
+    return (up - down) / 2
+
+
+def choose_setting(map_hz, n):
+    """Band and code near N x 50 MHz from the band map at mid code.
+
+    The band index is read off a quadratic fit of band against frequency. Past either end
+    of the map the code is moved to that end of the DAC, leaving room for the code step.
+    """
+    bands = sorted(map_hz)
+    frequencies = np.array([_finite(f"band {band} frequency", map_hz[band], positive=True) for band in bands])
+    if len(bands) < 3 or np.any(np.diff(frequencies) <= 0):
+        raise BlockError("the band map must rise with band over three bands or more")
+    target = n * F_REF
+    position = float(np.polyval(np.polyfit(frequencies / 1e6, bands, 2), target / 1e6))
+    if position > 15.5:
+        return 15, TOP_CODE - CODE_STEP
+    if position < -0.5:
+        return 0, 0
+    return int(np.clip(round(position), 0, 15)), MID_CODE
+
+
+# Decks
+
+def rig(vdd):
+    """Oscillator, DAC, bias, pump and divider as in the core, with ammeters where the copies meet.
+
+    The pump is enabled with up and down off, so that its dump currents flow through vcm as in
+    the loop, and the counter is held in reset.
+    """
+    return [deck.supplies(vdd), deck.enables(vdd, pump=True), "Vrstb rstb 0 0", deck.divider_select(16, vdd),
+            "Xbias en_bias ibias vcm vdd 0 bias",
+            "Xdac " + " ".join(deck.CODE_PORTS) + " iband idac vdd 0 dac",
+            "Xosc en_ring band3 band2 band1 band0 ibias iband idac vp ipump clk "
+            + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
+            "Vipump ipump ipump_pump 0",
+            "Xpump 0 vdd 0 vdd ipump_pump vp vcm en_pump vdd 0 pump",
+            "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider",
+            "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f", "Cw_idac idac 0 12f", "Cw_iband iband 0 6f",
+            "Cw_ipump ipump 0 6f", "Cw_ibias ibias 0 6f", "Cw_vcm vcm 0 10f"]
+
+
+def held(values, windows, edge=100e-12):
+    """A PWL text that holds each value for its window."""
+    points, time = [(0.0, values[0])], 0.0
+    for index in range(1, len(values)):
+        time += windows[index - 1]
+        points += [(time, values[index - 1]), (time + edge, values[index])]
+    return "pwl(" + " ".join(f"{at:.6g} {value:.6g}" for at, value in points) + ")"
+
+
+def tuning_deck(vdd, settings, windows, name):
+    """settings are (band, code, injected current) held one window each."""
+    lines = rig(vdd) + deck.setting_sources([(band, code) for band, code, _ in settings], windows, vdd)
+    lines.append(f"Iinject vcm vp {held([current for _, _, current in settings], windows)}")
+    lines += [".save v(ph0) v(vp) i(vipump)", deck.transient(sum(windows) + 1e-9), ".control",
+              "set num_threads=1", "set wr_singlescale", "run", f"wrdata {name}.txt v(ph0) v(vp) i(vipump)", ".endc"]
+    return "\n".join(lines)
+
+
+def window_figures(waves, windows, vdd, settle=SETTLE):
+    """Frequency of ph0, mean vp and mean ipump current over the settled part of each window."""
+    edges = measure.edge_times(*waves["ph0"], vdd / 2)
+    t, vp = waves["vp"]
+    _, ipump = waves["ipump"]
+    figures = []
+    for index, end in enumerate(np.cumsum(windows)):
+        begin = end - WINDOW + settle
+        chosen = edges[(edges > begin) & (edges < end)]
+        inside = (t > begin) & (t < end)
+        if len(chosen) < 8 or np.count_nonzero(inside) < 8:
+            raise SimulationError(f"window {index}: {len(chosen)} ring edges, {np.count_nonzero(inside)} samples")
+        figures.append((measure.mean_frequency(chosen), float(np.mean(vp[inside])), float(abs(np.mean(ipump[inside])))))
+    return figures
+
+
+def pump_deck(vdd, references):
+    """Up and down currents of the pump at each reference current, vp held at vcm.
+
+    Each pump has its own bias, because the pumps' mismatch currents would otherwise add up in
+    the one vcm divider and move it.
+    """
+    lines = [deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", f"Ven_pump en_pump 0 {vdd:g}"]
+    prints = []
+    for index, reference in enumerate(references):
+        for side, ports in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
+            name = f"{side}{index}"
+            lines += [f"Xbias_{name} en_bias ibias_{name} vcm_{name} vdd 0 bias",
+                      f"XMload_{name} ibias_{name} ibias_{name} 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 "
+                      "ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=11 m=11",
+                      f"Iref_{name} vdd ref_{name} {reference:.6g}",
+                      f"Xpump_{name} {ports} ref_{name} vp_{name} vcm_{name} en_pump vdd 0 pump",
+                      f"Vhold_{name} vp_{name} vcm_{name} 0"]
+            prints.append(f"print_{name} = i(vhold_{name})")
+    lines += [".control", "set num_threads=1", "op"] + [f"let {one}" for one in prints]
+    lines += [f"print {one.split(' =')[0]}" for one in prints] + [".endc"]
+    return "\n".join(lines)
+
+
+def kernel_deck(vdd, reference):
+    """vp after a short charge from vcm into vp, with the pump on and idle."""
+    stop = KERNEL_DELAY + (KERNEL_CYCLES + 1) / F_REF
+    return "\n".join([
+        deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", f"Ven_pump en_pump 0 {vdd:g}",
+        "Xbias en_bias ibias vcm vdd 0 bias",
+        "XMload ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=11 m=11",
+        f"Iref vdd ref {reference:.6g}",
+        "Xpump 0 vdd 0 vdd ref vp vcm en_pump vdd 0 pump",
+        "Cw_vp vp 0 8f", "Cw_vcm vcm 0 10f",
+        f"Iinject vcm vp pulse(0 {KERNEL_CHARGE_CURRENT:g} {KERNEL_DELAY:g} {KERNEL_EDGE:g} {KERNEL_EDGE:g} "
+        f"{KERNEL_PULSE:g} 1)",
+        ".option method=trap", f".tran {KERNEL_STEP:g} {stop:.6g} 0 {KERNEL_STEP:g}",
+        ".save v(vp)", ".control", "set num_threads=1", "set wr_singlescale", "run", "wrdata kernel.txt v(vp)",
+        ".endc"])
+
+
+KERNEL_CHARGE = KERNEL_CHARGE_CURRENT * (KERNEL_PULSE + KERNEL_EDGE)
+
+
+# Runs
+
+def band_map(run):
+    windows = [START] + [WINDOW] * (len(MAP_BANDS) - 1)
+    settings = [(band, MID_CODE, 0.0) for band in MAP_BANDS]
+    run.simulate("band_map", tuning_deck(run.vdd, settings, windows, "band_map"))
+    waves = measure.read_wrdata(run.folder / "band_map.txt", ["ph0", "vp", "ipump"], single_scale=True)
+    return {band: figures[0] for band, figures in zip(MAP_BANDS, window_figures(waves, windows, run.vdd))}
+
+
+def operating_points(run, map_hz):
+    """Three windows for each N: base, code step, and current into vp with the code still up.
+
+    The code is never stepped down, because the DAC settles downward far slower than upward.
+    A band change gets a longer settle.
+    """
+    settings, windows, chosen = [], [], []
+    for n in DIVIDERS:
+        band, code = choose_setting(map_hz, n)
+        chosen.append((n, band, code))
+        settings += [(band, code, 0.0), (band, code + CODE_STEP, 0.0), (band, code + CODE_STEP, INJECTED)]
+        windows += [WINDOW + BAND_SETTLE, WINDOW, WINDOW]
+    windows[0] = START
+    run.simulate("operating", tuning_deck(run.vdd, settings, windows, "operating"))
+    waves = measure.read_wrdata(run.folder / "operating.txt", ["ph0", "vp", "ipump"], single_scale=True)
+    figures = window_figures(waves, windows, run.vdd)
+    points = []
+    for index, (n, band, code) in enumerate(chosen):
+        (f0, _, i0), (f1, vp1, i1), (f2, vp2, i2) = figures[3 * index:3 * index + 3]
+        points.append(OperatingPoint(n=n, band=band, code=code, f_hz=f0, f_code_hz=f1, f_injected_hz=f2,
+                                     ipump=i0, ipump_code=i1, ipump_injected=i2, vp_code=vp1, vp_injected=vp2))
+    return points
+
+
+def pump_currents(run, points):
+    text = run.simulate("pump", pump_deck(run.vdd, [point.ipump for point in points]))
+    return [pump_current(measured(text, f"print_up{index}"), measured(text, f"print_dn{index}"))
+            for index in range(len(points))]
+
+
+def filter_response(run, reference):
+    run.simulate("kernel", kernel_deck(run.vdd, reference))
+    t, v = measure.read_wrdata(run.folder / "kernel.txt", ["vp"], single_scale=True)["vp"]
+    return kernel_from_response(t, v, KERNEL_CHARGE)
