@@ -53,6 +53,16 @@ class OperatingPoint:
     ipump_injected: float
     vp_code: float
     vp_injected: float
+    gate: float = float("nan")
+    gate_code: float = float("nan")
+
+    @property
+    def gate_gain_hz_per_v(self):
+        """Ring frequency against the header's gate (idac), from the code step."""
+        swing = _finite("idac at the code step", self.gate_code) - _finite("idac", self.gate)
+        if abs(swing) < 1e-6:
+            raise BlockError(f"N = {self.n}: the code step moved idac by {swing * 1e3:.4f} mV")
+        return (self.f_code_hz - self.f_hz) / swing
 
 
 @dataclass
@@ -230,16 +240,18 @@ def tuning_deck(vdd, settings, windows, name):
     """settings are (band, code, injected current) held one window each."""
     lines = rig(vdd) + deck.setting_sources([(band, code) for band, code, _ in settings], windows, vdd)
     lines.append(f"Iinject vcm vp {held([current for _, _, current in settings], windows)}")
-    lines += [".save v(ph0) v(vp) i(vipump)", deck.transient(sum(windows) + 1e-9), ".control",
-              "set num_threads=1", "set wr_singlescale", "run", f"wrdata {name}.txt v(ph0) v(vp) i(vipump)", ".endc"]
+    lines += [".save v(ph0) v(vp) i(vipump) v(idac)", deck.transient(sum(windows) + 1e-9), ".control",
+              "set num_threads=1", "set wr_singlescale", "run", f"wrdata {name}.txt v(ph0) v(vp) i(vipump) v(idac)",
+              ".endc"]
     return "\n".join(lines)
 
 
 def window_figures(waves, windows, vdd, settle=SETTLE):
-    """Frequency of ph0, mean vp and mean ipump current over the settled part of each window."""
+    """Frequency of ph0, mean vp, ipump current and idac over the settled part of each window."""
     edges = measure.edge_times(*waves["ph0"], vdd / 2)
     t, vp = waves["vp"]
     _, ipump = waves["ipump"]
+    _, gate = waves["idac"]
     figures = []
     for index, end in enumerate(np.cumsum(windows)):
         begin = end - WINDOW + settle
@@ -247,7 +259,8 @@ def window_figures(waves, windows, vdd, settle=SETTLE):
         inside = (t > begin) & (t < end)
         if len(chosen) < 8 or np.count_nonzero(inside) < 8:
             raise SimulationError(f"window {index}: {len(chosen)} ring edges, {np.count_nonzero(inside)} samples")
-        figures.append((measure.mean_frequency(chosen), float(np.mean(vp[inside])), float(abs(np.mean(ipump[inside])))))
+        figures.append((measure.mean_frequency(chosen), float(np.mean(vp[inside])),
+                        float(abs(np.mean(ipump[inside]))), float(np.mean(gate[inside]))))
     return figures
 
 
@@ -291,6 +304,7 @@ def kernel_deck(vdd, reference):
         ".endc"])
 
 
+WAVES = ["ph0", "vp", "ipump", "idac"]
 KERNEL_CHARGE = KERNEL_CHARGE_CURRENT * (KERNEL_PULSE + KERNEL_EDGE)
 
 
@@ -300,7 +314,7 @@ def band_map(run):
     windows = [START] + [WINDOW] * (len(MAP_BANDS) - 1)
     settings = [(band, MID_CODE, 0.0) for band in MAP_BANDS]
     run.simulate("band_map", tuning_deck(run.vdd, settings, windows, "band_map"))
-    waves = measure.read_wrdata(run.folder / "band_map.txt", ["ph0", "vp", "ipump"], single_scale=True)
+    waves = measure.read_wrdata(run.folder / "band_map.txt", WAVES, single_scale=True)
     return {band: figures[0] for band, figures in zip(MAP_BANDS, window_figures(waves, windows, run.vdd))}
 
 
@@ -318,13 +332,14 @@ def operating_points(run, map_hz):
         windows += [WINDOW + BAND_SETTLE, WINDOW, WINDOW]
     windows[0] = START
     run.simulate("operating", tuning_deck(run.vdd, settings, windows, "operating"))
-    waves = measure.read_wrdata(run.folder / "operating.txt", ["ph0", "vp", "ipump"], single_scale=True)
+    waves = measure.read_wrdata(run.folder / "operating.txt", WAVES, single_scale=True)
     figures = window_figures(waves, windows, run.vdd)
     points = []
     for index, (n, band, code) in enumerate(chosen):
-        (f0, _, i0), (f1, vp1, i1), (f2, vp2, i2) = figures[3 * index:3 * index + 3]
+        (f0, _, i0, g0), (f1, vp1, i1, g1), (f2, vp2, i2, _) = figures[3 * index:3 * index + 3]
         points.append(OperatingPoint(n=n, band=band, code=code, f_hz=f0, f_code_hz=f1, f_injected_hz=f2,
-                                     ipump=i0, ipump_code=i1, ipump_injected=i2, vp_code=vp1, vp_injected=vp2))
+                                     ipump=i0, ipump_code=i1, ipump_injected=i2, vp_code=vp1, vp_injected=vp2,
+                                     gate=g0, gate_code=g1))
     return points
 
 
@@ -338,3 +353,28 @@ def filter_response(run, reference):
     run.simulate("kernel", kernel_deck(run.vdd, reference))
     t, v = measure.read_wrdata(run.folder / "kernel.txt", ["vp"], single_scale=True)["vp"]
     return kernel_from_response(t, v, KERNEL_CHARGE)
+
+
+def noise_deck(vdd, band, code):
+    """.noise at the header's gate with the ring stopped, so that an operating point exists.
+
+    Bias, band legs, DAC and header diode keep the currents they have while the ring runs. The
+    deck asks for the Sparse solver because KLU gives wrong .noise results.
+    """
+    lines = [deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", "Ven_ring en_ring 0 0", f"Ven_pump en_pump 0 {vdd:g}"]
+    lines += rig(vdd)[2:]
+    lines += [deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
+              deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
+              ".option sparse", ".control", "set num_threads=1", "noise v(idac) vsupply dec 20 1e4 2.5e7",
+              "setplot noise1", "wrdata gate_noise.txt onoise_spectrum", ".endc"]
+    return "\n".join(lines)
+
+
+def gate_noise(run, band, code):
+    """Frequencies and V^2/Hz at idac from bias, band legs, DAC and header diode."""
+    run.simulate("gate_noise", noise_deck(run.vdd, band, code))
+    data = measure.read_wrdata(run.folder / "gate_noise.txt", ["onoise"])["onoise"]
+    frequencies, density = data
+    if np.any(density < 0):
+        raise SimulationError("gate noise: a negative noise density")
+    return frequencies, density ** 2
