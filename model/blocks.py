@@ -179,6 +179,21 @@ def kernel_from_response(t, v, charge, period=1 / F_REF, cycles=KERNEL_CYCLES, s
     return Filter(rp=total / charge, kernel=area / total)
 
 
+def band_f0_hz(map_hz, span=0.30):
+    """Code-0 frequency of every band for the cycle plant, from the band map at mid code.
+
+    ln f is fitted against band by a quadratic, and the plant's straight line in code puts
+    mid code at 1 + span/2 of code 0.
+    """
+    bands = sorted(map_hz)
+    frequencies = np.array([_finite(f"band {band} frequency", map_hz[band], positive=True) for band in bands])
+    if len(bands) < 3 or np.any(np.diff(frequencies) <= 0):
+        raise BlockError("the band map must rise with band over three bands or more")
+    fit = np.polyfit(bands, np.log(frequencies), 2)
+    at_mid = np.exp(np.polyval(fit, np.arange(16)))
+    return at_mid / (1 + span * MID_CODE / 4096)
+
+
 def pump_current(up, down):
     """The pump's current into vp: the mean of its up and down magnitudes."""
     up = _finite("up current", up)
@@ -365,7 +380,9 @@ def noise_deck(vdd, band, code):
     lines += rig(vdd)[2:]
     lines += [deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
               deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
-              ".option sparse", ".control", "set num_threads=1", "noise v(idac) vsupply dec 20 1e4 2.5e7",
+              # .noise needs an input with an ac value; only the output noise is used
+              "Vnoise_input noise_input 0 dc 0 ac 1",
+              ".option sparse", ".control", "set num_threads=1", "noise v(idac) vnoise_input dec 20 1e4 2.5e7",
               "setplot noise1", "wrdata gate_noise.txt onoise_spectrum", ".endc"]
     return "\n".join(lines)
 

@@ -13,8 +13,8 @@ HIGH_HZ = 25e6
 CARRIER_HZ = 800e6
 N_CARRIER = 16
 
-CAVEAT = ("the tangential ISF neglects amplitude-to-phase coupling, and every figure here is an estimate "
-          "from simulated sensitivities and device noise, not a noise simulation of the running loop")
+CAVEAT = ("The tangential ISF neglects amplitude-to-phase coupling, and the jitter figures are estimates "
+          "from simulated sensitivities and device noise, not a noise simulation of the running loop.")
 
 
 class NoiseError(ValueError):

@@ -1,33 +1,94 @@
 #!/usr/bin/env python3
 """model bench: block runs at the corner, then the phase-domain model with their parameters."""
 
+import dataclasses
+import importlib
 import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
-from model import blocks, transfer  # noqa: E402
+from model import blocks, noise, transfer  # noqa: E402
+from model.plant import LoopParameters  # noqa: E402
 from spicerun import Run, SimulationError  # noqa: E402
+
+JITTER_CORNER = "tt"
 
 
 def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def measure_loop(run):
+def optional(name):
+    """A module that another part of the model brings. Its absence is reported, not fatal."""
+    try:
+        return importlib.import_module(name)
+    except ModuleNotFoundError as error:
+        if error.name not in (name, name.split(".")[-1]):
+            raise
+        return None
+
+
+def lock_figures(map_hz, parameters):
+    """Worst lock and relock time over N, from the sequence model with this corner's loop."""
+    sequence = optional("model.sequence")
+    if sequence is None:
+        print("model bench: model.sequence is not there yet, so lock_us and relock_us are not printed",
+              file=sys.stderr)
+        return {}
+    base = LoopParameters(band_f0_hz=blocks.band_f0_hz(map_hz))
+    locks, relocks = [], []
+    for one in parameters:
+        loop = dataclasses.replace(base, beta=one.beta)
+        locks.append(sequence.lock_time_us(loop, one.n, seed=0))
+        relocks.append(sequence.relock_time_us(loop, one.n, seed=0))
+    return {"lock_us": max(locks), "relock_us": max(relocks)}
+
+
+def jitter_figures(run, points, parameters, loop_filter):
+    """The budget at N = 16. The ring's own noise comes from the ring noise script when it exists."""
+    point = next(one for one in points if one.n == noise.N_CARRIER)
+    loop = next(one for one in parameters if one.n == noise.N_CARRIER)
+    gate_hz, gate_psd = blocks.gate_noise(run, point.band, point.code)
+    ring_dbc, isf_error = None, None
+    ring_noise = optional("ring_noise")
+    frequencies = noise.offsets()
+    if ring_noise is None:
+        print("model bench: scripts/ring_noise.py is not there yet, so the ring's phase noise, jitter_ps and "
+              "isf_error_pct are not printed", file=sys.stderr)
+    else:
+        found = ring_noise.measure(run)
+        try:
+            ring_dbc = np.interp(np.log(frequencies), np.log(found["offsets_hz"]), found["l_dbc"])
+            isf_error = float(found["isf_error_pct"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise noise.NoiseError(f"the ring noise script gave no usable offsets_hz, l_dbc and "
+                                   f"isf_error_pct: {error}") from None
+    frequencies, sources, jitter = noise.budget(
+        loop.beta, loop_filter.kernel, loop_filter.rp, loop_filter.pole_hz, loop.rs_equivalent, loop.kv_hz_per_v,
+        bias_noise=(gate_hz, gate_psd, point.gate_gain_hz_per_v), ring_dbc=ring_dbc, frequencies=frequencies)
+    errors = noise.limit_cycle_errors(loop.beta)
+    jitter["limit_cycle"] = noise.band_rms_s(errors)
+    np.savez(run.folder / "phase_noise.npz", offsets_hz=frequencies, errors_s=errors,
+             **{f"l_{name}": values for name, values in sources.items()})
+    figures = {f"jitter_{name}_ps": value * 1e12 for name, value in jitter.items()}
+    if ring_dbc is not None:
+        figures["jitter_ps"] = noise.total_s(jitter.values()) * 1e12
+        figures["isf_error_pct"] = isf_error
+    return figures
+
+
+def main():
+    run = Run()
     map_hz = blocks.band_map(run)
     points = blocks.operating_points(run, map_hz)
     pump = blocks.pump_currents(run, points)
     loop_filter = blocks.filter_response(run, points[-1].ipump)
     parameters = [blocks.loop_parameters(point, ip, loop_filter.rp) for point, ip in zip(points, pump)]
-    return points, parameters, loop_filter
-
-
-def main():
-    run = Run()
-    points, parameters, loop_filter = measure_loop(run)
     bandwidths = {one.n: transfer.bandwidth_hz(one.beta, kernel=loop_filter.kernel) for one in parameters}
 
     print(f"bw_min_mhz = {min(bandwidths.values()) / 1e6:.4f}")
@@ -49,12 +110,20 @@ def main():
         print(f"ip_n{n}_ua = {one.ip * 1e6:.2f}")
         print(f"k_n{n} = {one.k:.4f}")
         print(f"rs_equivalent_n{n}_ohm = {one.rs_equivalent:.0f}")
+
+    for name, value in lock_figures(map_hz, parameters).items():
+        print(f"{name} = {value:.4f}")
+    if run.corner == JITTER_CORNER:
+        print(f"note: {noise.CAVEAT}")
+        for name, value in jitter_figures(run, points, parameters, loop_filter).items():
+            print(f"{name} = {value:.4f}")
     print(f"block_cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, measure.MeasureError, blocks.BlockError, transfer.TransferError) as error:
+    except (SimulationError, measure.MeasureError, blocks.BlockError, transfer.TransferError,
+            noise.NoiseError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
