@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/poiseclk.toml
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lock tuning behavioural test signoff clean
+.PHONY: all setup netlists lock tuning behavioural model test signoff clean
 
 all: netlists
 
@@ -43,6 +43,12 @@ tuning: setup netlists
 behavioural: setup netlists
 	rm -rf build/behavioural
 	signoff sim $(SIGNOFF_CONFIG) behavioural --corner tt --out build/behavioural
+
+# Model bench at tt (block runs, bandwidth, jitter budget), writing plots/phase_noise.png
+model: setup netlists
+	rm -rf build/model
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --out build/model | tee build/model.log
+	$(PYTHON) scripts/plot_phase_noise.py build/model plots/phase_noise.png
 
 # Measurement code, the integral path's testbench, synthesis and co-simulation
 test: setup netlists

@@ -25,6 +25,7 @@ SETTLE = 12e-9
 BAND_SETTLE = 30e-9
 CODE_STEP = 16 << 4      # 16 main codes, about 1.9% of the band current
 INJECTED = 25e-6         # from vcm into vp, about 50 mV across Rp
+HEADER_DIODE = "m.xosc.xring.xmhd.msky130_fd_pr__pfet_01v8_lvt"
 HEADER_RATIO = 20        # ring rail current over the ipump copy (header mirror 80:4, copy 4:4)
 
 KERNEL_CHARGE_CURRENT = 500e-6
@@ -53,16 +54,6 @@ class OperatingPoint:
     ipump_injected: float
     vp_code: float
     vp_injected: float
-    gate: float = float("nan")
-    gate_code: float = float("nan")
-
-    @property
-    def gate_gain_hz_per_v(self):
-        """Ring frequency against the header's gate (idac), from the code step."""
-        swing = _finite("idac at the code step", self.gate_code) - _finite("idac", self.gate)
-        if abs(swing) < 1e-6:
-            raise BlockError(f"N = {self.n}: the code step moved idac by {swing * 1e3:.4f} mV")
-        return (self.f_code_hz - self.f_hz) / swing
 
 
 @dataclass
@@ -255,18 +246,17 @@ def tuning_deck(vdd, settings, windows, name):
     """settings are (band, code, injected current) held one window each."""
     lines = rig(vdd) + deck.setting_sources([(band, code) for band, code, _ in settings], windows, vdd)
     lines.append(f"Iinject vcm vp {held([current for _, _, current in settings], windows)}")
-    lines += [".save v(ph0) v(vp) i(vipump) v(idac)", deck.transient(sum(windows) + 1e-9), ".control",
-              "set num_threads=1", "set wr_singlescale", "run", f"wrdata {name}.txt v(ph0) v(vp) i(vipump) v(idac)",
+    lines += [".save v(ph0) v(vp) i(vipump)", deck.transient(sum(windows) + 1e-9), ".control",
+              "set num_threads=1", "set wr_singlescale", "run", f"wrdata {name}.txt v(ph0) v(vp) i(vipump)",
               ".endc"]
     return "\n".join(lines)
 
 
 def window_figures(waves, windows, vdd, settle=SETTLE):
-    """Frequency of ph0, mean vp, ipump current and idac over the settled part of each window."""
+    """Frequency of ph0, mean vp and mean ipump current over the settled part of each window."""
     edges = measure.edge_times(*waves["ph0"], vdd / 2)
     t, vp = waves["vp"]
     _, ipump = waves["ipump"]
-    _, gate = waves["idac"]
     figures = []
     for index, end in enumerate(np.cumsum(windows)):
         begin = end - WINDOW + settle
@@ -275,7 +265,7 @@ def window_figures(waves, windows, vdd, settle=SETTLE):
         if len(chosen) < 8 or np.count_nonzero(inside) < 8:
             raise SimulationError(f"window {index}: {len(chosen)} ring edges, {np.count_nonzero(inside)} samples")
         figures.append((measure.mean_frequency(chosen), float(np.mean(vp[inside])),
-                        float(abs(np.mean(ipump[inside]))), float(np.mean(gate[inside]))))
+                        float(abs(np.mean(ipump[inside])))))
     return figures
 
 
@@ -319,7 +309,7 @@ def kernel_deck(vdd, reference):
         ".endc"])
 
 
-WAVES = ["ph0", "vp", "ipump", "idac"]
+WAVES = ["ph0", "vp", "ipump"]
 KERNEL_CHARGE = KERNEL_CHARGE_CURRENT * (KERNEL_PULSE + KERNEL_EDGE)
 
 
@@ -351,10 +341,9 @@ def operating_points(run, map_hz):
     figures = window_figures(waves, windows, run.vdd)
     points = []
     for index, (n, band, code) in enumerate(chosen):
-        (f0, _, i0, g0), (f1, vp1, i1, g1), (f2, vp2, i2, _) = figures[3 * index:3 * index + 3]
+        (f0, _, i0), (f1, vp1, i1), (f2, vp2, i2) = figures[3 * index:3 * index + 3]
         points.append(OperatingPoint(n=n, band=band, code=code, f_hz=f0, f_code_hz=f1, f_injected_hz=f2,
-                                     ipump=i0, ipump_code=i1, ipump_injected=i2, vp_code=vp1, vp_injected=vp2,
-                                     gate=g0, gate_code=g1))
+                                     ipump=i0, ipump_code=i1, ipump_injected=i2, vp_code=vp1, vp_injected=vp2))
     return points
 
 
@@ -382,16 +371,23 @@ def noise_deck(vdd, band, code):
               deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
               # .noise needs an input with an ac value; only the output noise is used
               "Vnoise_input noise_input 0 dc 0 ac 1",
-              ".option sparse", ".control", "set num_threads=1", "noise v(idac) vnoise_input dec 20 1e4 2.5e7",
+              ".option sparse", ".control", "set num_threads=1", "op",
+              f"print @{HEADER_DIODE}[gm] @{HEADER_DIODE}[id]", "noise v(idac) vnoise_input dec 20 1e4 2.5e7",
               "setplot noise1", "wrdata gate_noise.txt onoise_spectrum", ".endc"]
     return "\n".join(lines)
 
 
 def gate_noise(run, band, code):
-    """Frequencies and V^2/Hz at idac from bias, band legs, DAC and header diode."""
-    run.simulate("gate_noise", noise_deck(run.vdd, band, code))
-    data = measure.read_wrdata(run.folder / "gate_noise.txt", ["onoise"])["onoise"]
-    frequencies, density = data
+    """Frequencies, V^2/Hz at idac from bias, band legs, DAC and header diode, and the diode's gm/Id.
+
+    gm/Id of the header diode turns the gate's noise into relative rail current noise. It is read
+    at the operating point, because the gate's voltage in the tuning run still settles for tens
+    of ns after a band change while the current has almost settled.
+    """
+    text = run.simulate("gate_noise", noise_deck(run.vdd, band, code))
+    gm = measured(text, f"@{HEADER_DIODE}[gm]")
+    current = measured(text, f"@{HEADER_DIODE}[id]")
+    frequencies, density = measure.read_wrdata(run.folder / "gate_noise.txt", ["onoise"])["onoise"]
     if np.any(density < 0):
         raise SimulationError("gate noise: a negative noise density")
-    return frequencies, density ** 2
+    return frequencies, density ** 2, _finite("header gm/Id", gm / abs(current), positive=True)

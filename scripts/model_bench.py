@@ -53,7 +53,7 @@ def jitter_figures(run, points, parameters, loop_filter):
     """The budget at N = 16. The ring's own noise comes from the ring noise script when it exists."""
     point = next(one for one in points if one.n == noise.N_CARRIER)
     loop = next(one for one in parameters if one.n == noise.N_CARRIER)
-    gate_hz, gate_psd = blocks.gate_noise(run, point.band, point.code)
+    gate_hz, gate_psd, gm_over_id = blocks.gate_noise(run, point.band, point.code)
     ring_dbc, isf_error = None, None
     ring_noise = optional("ring_noise")
     frequencies = noise.offsets()
@@ -70,12 +70,13 @@ def jitter_figures(run, points, parameters, loop_filter):
                                    f"isf_error_pct: {error}") from None
     frequencies, sources, jitter = noise.budget(
         loop.beta, loop_filter.kernel, loop_filter.rp, loop_filter.pole_hz, loop.rs_equivalent, loop.kv_hz_per_v,
-        bias_noise=(gate_hz, gate_psd, point.gate_gain_hz_per_v), ring_dbc=ring_dbc, frequencies=frequencies)
+        bias_noise=(gate_hz, gate_psd, loop.alpha * loop.f_hz * gm_over_id), ring_dbc=ring_dbc, frequencies=frequencies)
     errors = noise.limit_cycle_errors(loop.beta)
     jitter["limit_cycle"] = noise.band_rms_s(errors)
     np.savez(run.folder / "phase_noise.npz", offsets_hz=frequencies, errors_s=errors,
              **{f"l_{name}": values for name, values in sources.items()})
     figures = {f"jitter_{name}_ps": value * 1e12 for name, value in jitter.items()}
+    figures["header_gm_over_id"] = gm_over_id
     if ring_dbc is not None:
         figures["jitter_ps"] = noise.total_s(jitter.values()) * 1e12
         figures["isf_error_pct"] = isf_error
