@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/poiseclk.toml
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lock tuning behavioural logic test signoff clean
+.PHONY: all setup netlists lock tuning behavioural logic test signoff clean model
 
 all: netlists
 
@@ -48,6 +48,12 @@ behavioural: setup netlists
 logic: setup
 	rm -rf build/logic
 	signoff sim $(SIGNOFF_CONFIG) logic --out build/logic | tee build/logic.log
+
+# Model bench at tt (block runs, bandwidth, jitter budget), writing plots/phase_noise.png
+model: setup netlists
+	rm -rf build/model
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --out build/model | tee build/model.log
+	$(PYTHON) scripts/plot_phase_noise.py build/model plots/phase_noise.png
 
 # Measurement code, the integral path's testbench, synthesis and co-simulation
 test: setup netlists
