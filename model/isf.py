@@ -180,43 +180,71 @@ def _on_grid(values, phase):
 class PhaseNoise:
     """Single-sideband phase noise of a free-running oscillator, white and flicker parts."""
 
-    white: np.ndarray       # per node, 1/s^2/Hz: mean of (Gamma/q_max)^2 S_white over the cycle
-    flicker: np.ndarray     # per node, 1/s^2: (mean of (Gamma/q_max) sqrt(K_flicker))^2
+    white: np.ndarray             # per node, 1/s^2/Hz: mean of (Gamma/q_max)^2 S_white over the cycle
+    flicker: np.ndarray           # per node and frequency, 1/s^2/Hz: (mean of (Gamma/q_max) sqrt(S_flicker))^2
+    frequencies: np.ndarray
     caveat: str = CAVEAT
+
+    def flicker_density(self, offsets):
+        """Flicker part at the offsets, log-log interpolated; beyond the table the end slopes go on."""
+        total = np.sum(self.flicker, axis=0)
+        if np.all(total <= 0):
+            return np.zeros_like(offsets)
+        floor = 1e-30 * np.max(total)
+        logs = np.log(np.maximum(total, floor))
+        x = np.log(self.frequencies)
+        at = np.log(offsets)
+        inside = np.interp(at, x, logs)
+        low = logs[0] + (at - x[0]) * (logs[1] - logs[0]) / (x[1] - x[0])
+        high = logs[-1] + (at - x[-1]) * (logs[-1] - logs[-2]) / (x[-1] - x[-2])
+        result = np.where(at < x[0], low, np.where(at > x[-1], high, inside))
+        return np.exp(result)
 
     def dbc_hz(self, offsets_hz, part="total"):
         offsets = np.asarray(offsets_hz, dtype=float)
         if np.any(~np.isfinite(offsets)) or np.any(offsets <= 0):
             raise WaveformError("offsets must be positive")
         white = np.sum(self.white) * np.ones_like(offsets)
-        flicker = np.sum(self.flicker) / offsets
+        flicker = self.flicker_density(offsets)
         density = {"total": white + flicker, "white": white, "flicker": flicker}[part]
         with np.errstate(divide="ignore"):
             return 10 * np.log10(density / (2 * (2 * np.pi * offsets) ** 2))
 
 
-def phase_noise(gamma, q_max, white_psd, flicker_coefficient):
+def phase_noise(gamma, q_max, white_psd, flicker_psd, frequencies):
     """Phase noise from each node's noise current, white and flicker.
 
-    white_psd (A^2/Hz) and flicker_coefficient (A^2, so that S(f) = K/f) are given at K bias
-    points evenly spread over the cycle, shape (nodes, K), and are interpolated onto the ISF's
-    phase grid. With constant spectra this is
+    white_psd (A^2/Hz) has shape (nodes, K) and flicker_psd (A^2/Hz, the part above the white
+    level) has shape (nodes, K, F) at the given F frequencies, both at K bias points evenly spread
+    over the cycle. They are interpolated onto the ISF's phase grid. With spectra that do not
+    change over the cycle this is
 
-        L(df) = sum_i (Gamma_rms,i^2 S_i + Gamma_dc,i^2 K_i / df) / (2 q_max,i^2 (2 pi df)^2)
+        L(df) = sum_i (Gamma_rms,i^2 S_white,i + Gamma_dc,i^2 S_flicker,i(df)) / (2 q_max,i^2 (2 pi df)^2)
 
-    Nodes are taken as uncorrelated.
+    and for S_flicker = S_white f_corner / f it is the familiar 1/f^3 region. Nodes are taken as
+    uncorrelated.
     """
     gamma = np.asarray(gamma, dtype=float)
     q_max = np.asarray(q_max, dtype=float)
-    white_psd = np.atleast_2d(np.asarray(white_psd, dtype=float))
-    flicker_coefficient = np.atleast_2d(np.asarray(flicker_coefficient, dtype=float))
-    if white_psd.shape[0] != gamma.shape[0] or flicker_coefficient.shape[0] != gamma.shape[0]:
-        raise WaveformError("one noise spectrum is needed for every node")
-    for name, values in (("white noise", white_psd), ("flicker noise", flicker_coefficient)):
+    white_psd = np.asarray(white_psd, dtype=float)
+    flicker_psd = np.asarray(flicker_psd, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    nodes = gamma.shape[0]
+    if white_psd.ndim != 2 or white_psd.shape[0] != nodes:
+        raise WaveformError(f"white noise has shape {white_psd.shape}, one row per node needed")
+    if flicker_psd.shape != white_psd.shape + frequencies.shape or frequencies.ndim != 1 or frequencies.size < 2:
+        raise WaveformError(f"flicker noise has shape {flicker_psd.shape}, "
+                            f"{white_psd.shape + frequencies.shape} needed")
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise WaveformError("frequencies must be positive and increasing")
+    for name, values in (("white noise", white_psd), ("flicker noise", flicker_psd)):
         if not np.all(np.isfinite(values)) or np.any(values < 0):
             raise WaveformError(f"{name} must be finite and not negative")
     phase = 2 * np.pi * np.arange(gamma.shape[1]) / gamma.shape[1]
     weight = gamma / q_max[:, None]
     white = np.mean(weight ** 2 * _on_grid(white_psd, phase), axis=1)
-    flicker = np.mean(weight * np.sqrt(_on_grid(flicker_coefficient, phase)), axis=1) ** 2
-    return PhaseNoise(white, flicker)
+    flicker = np.empty((nodes, frequencies.size))
+    for column in range(frequencies.size):
+        root = np.sqrt(_on_grid(flicker_psd[:, :, column], phase))
+        flicker[:, column] = np.mean(weight * root, axis=1) ** 2
+    return PhaseNoise(white, flicker, frequencies)

@@ -137,7 +137,7 @@ def test_white_noise_of_a_sine():
     gamma = -np.sin(phase)[None, :]
     psd = 4e-24
     q_max = 1e-13
-    noise = isf.phase_noise(gamma, [q_max], np.full((1, 16), psd), np.zeros((1, 16)))
+    noise = isf.phase_noise(gamma, [q_max], np.full((1, 16), psd), np.zeros((1, 16, 2)), [1e3, 1e9])
     expected = 10 * np.log10(0.5 * psd / (2 * q_max ** 2 * (2 * np.pi * 1e6) ** 2))
     assert noise.dbc_hz([1e6])[0] == pytest.approx(expected, abs=0.01)
     assert noise.dbc_hz([1e5])[0] == pytest.approx(expected + 20, abs=0.01)
@@ -150,11 +150,14 @@ def test_flicker_noise_goes_through_gamma_dc():
     gamma = np.array([0.2 - np.sin(phase), -np.sin(phase)])
     corner = 1e6
     white = np.full((2, 16), 1e-23)
-    noise = isf.phase_noise(gamma, [1e-13, 1e-13], white, white * corner)
-    flicker = noise.dbc_hz([1e4], "flicker")[0]
-    expected = 10 * np.log10(0.2 ** 2 * 1e-23 * corner / 1e4 / (2 * 1e-26 * (2 * np.pi * 1e4) ** 2))
-    assert flicker == pytest.approx(expected, abs=0.01)
-    assert noise.flicker[1] == pytest.approx(0, abs=1e-12 * noise.flicker[0])
+    frequencies = np.array([1e3, 1e5, 1e7])
+    flicker_psd = white[:, :, None] * corner / frequencies
+    noise = isf.phase_noise(gamma, [1e-13, 1e-13], white, flicker_psd, frequencies)
+    for offset in (1e4, 3e5, 1e8):
+        flicker = noise.dbc_hz([offset], "flicker")[0]
+        expected = 10 * np.log10(0.2 ** 2 * 1e-23 * corner / offset / (2 * 1e-26 * (2 * np.pi * offset) ** 2))
+        assert flicker == pytest.approx(expected, abs=0.01)
+    assert np.all(noise.flicker[1] < 1e-12 * noise.flicker[0])
 
 
 def test_noise_weighted_by_the_cycle():
@@ -166,9 +169,9 @@ def test_noise_weighted_by_the_cycle():
     points = 2 * np.pi * np.arange(16) / 16
     at_crossing = np.where(np.cos(points) > 0.9, 1e-23, 0.0)[None, :]
     at_top = np.where(np.cos(points - np.pi / 2) > 0.9, 1e-23, 0.0)[None, :]
-    quiet = np.zeros((1, 16))
-    crossing = isf.phase_noise(gamma, [1e-13], at_crossing, quiet).white[0]
-    top = isf.phase_noise(gamma, [1e-13], at_top, quiet).white[0]
+    quiet = np.zeros((1, 16, 2))
+    crossing = isf.phase_noise(gamma, [1e-13], at_crossing, quiet, [1e3, 1e9]).white[0]
+    top = isf.phase_noise(gamma, [1e-13], at_top, quiet, [1e3, 1e9]).white[0]
     assert crossing > 3 * top
 
 
@@ -230,9 +233,16 @@ def test_bad_capacitance_raises():
 
 def test_bad_noise_raises():
     gamma = np.ones((2, 64))
+    q_max = [1e-13, 1e-13]
+    frequencies = [1e3, 1e6]
+    flicker = np.ones((2, 16, 2))
     with pytest.raises(WaveformError):
-        isf.phase_noise(gamma, [1e-13, 1e-13], np.ones((1, 16)), np.ones((2, 16)))
+        isf.phase_noise(gamma, q_max, np.ones((1, 16)), flicker, frequencies)
     with pytest.raises(WaveformError):
-        isf.phase_noise(gamma, [1e-13, 1e-13], np.full((2, 16), np.nan), np.ones((2, 16)))
+        isf.phase_noise(gamma, q_max, np.full((2, 16), np.nan), flicker, frequencies)
     with pytest.raises(WaveformError):
-        isf.phase_noise(gamma, [1e-13, 1e-13], -np.ones((2, 16)), np.ones((2, 16)))
+        isf.phase_noise(gamma, q_max, -np.ones((2, 16)), flicker, frequencies)
+    with pytest.raises(WaveformError):
+        isf.phase_noise(gamma, q_max, np.ones((2, 16)), flicker, [1e6, 1e3])
+    with pytest.raises(WaveformError):
+        isf.phase_noise(gamma, q_max, np.ones((2, 16)), flicker[:, :, :1], frequencies[:1])
