@@ -163,6 +163,33 @@ def gamma_dc(gamma):
     return np.mean(np.asarray(gamma), axis=-1)
 
 
+# ISF sampled by charge kicks
+
+def sampled_isf(phases, values, grid):
+    """A measured ISF (Gamma at scattered phases, rad) interpolated periodically onto `grid`."""
+    phases = _trace("kick phases", phases)
+    values = _trace("kick Gamma", values, phases.size)
+    wrapped = np.mod(phases, 2 * np.pi)
+    order = np.argsort(wrapped)
+    largest_gap = np.max(np.diff(np.concatenate([wrapped[order], wrapped[order][:1] + 2 * np.pi])))
+    if largest_gap > np.pi / 4:
+        raise WaveformError(f"the kicks leave a gap of {np.degrees(largest_gap):.0f} degrees in the cycle")
+    return np.interp(grid, wrapped[order], values[order], period=2 * np.pi)
+
+
+def lags(orbit):
+    """Phase (rad) by which each state lags the first, from the peak of their circular correlation."""
+    centred = orbit.states - orbit.states.mean(axis=1, keepdims=True)
+    spectra = np.fft.rfft(centred, axis=1)
+    correlation = np.fft.irfft(spectra * np.conj(spectra[0]), n=orbit.phase.size, axis=1)
+    return orbit.phase[np.argmax(correlation, axis=1)]
+
+
+def shifted(gamma, lag, phase):
+    """Gamma(x - lag) on the same phase grid, for a node that repeats the first one `lag` later."""
+    return np.interp(np.mod(phase - lag, 2 * np.pi), phase, gamma, period=2 * np.pi)
+
+
 # Phase noise from the ISF and the node noise currents
 
 def _on_grid(values, phase):

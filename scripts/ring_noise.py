@@ -86,7 +86,10 @@ def common_rig(run):
 # Tuning to 800 MHz
 
 def tuning(run):
-    """Band by bisection at mid code, then the code in that band or the next, within 0.5%."""
+    """Band by bisection at mid code, then the code in that band or the next, within 0.5%.
+
+    The period is read again at the best setting after 45 ns, where the start-up creep has gone,
+    because the kicks are spaced from it."""
     vdd = run.vdd
     bits = [f".param b{bit} = 0" for bit in range(4)] + [f".param c{bit} = 0" for bit in range(12)]
     sources = [f"V{port} {port} 0 {{{vdd:g}*b{3 - index}}}" for index, port in enumerate(deck.BAND_PORTS)]
@@ -192,19 +195,40 @@ while stage < 3
   end
   destroy all
 end
+let band = bestband
+let code = bestcode
+{apply}
+reset
+tran 24p 60n 0 24p
+let ta = -1
+let tb = -1
+meas tran settled_a when v(r0)={vdd / 2:g} rise=1 td=45n
+meas tran settled_b when v(r0)={vdd / 2:g} rise=11 td=45n
+let ta = settled_a
+let tb = settled_b
+if tb <= ta
+  echo Error: no ring edges at the tuned setting
+  quit 1
+end
+if ta < 0
+  echo Error: no ring edges at the tuned setting
+  quit 1
+end
 let tuned_band = bestband
 let tuned_code = bestcode
 let tuned_error_mhz = best
+let tuned_period = (tb - ta)/10
 print tuned_band
 print tuned_code
 print tuned_error_mhz
+print tuned_period
 .endc"""
     lines = bits + [deck.supplies(vdd), deck.enables(vdd, pump=False, start=START)] + sources + common_rig(run)
     text = run.simulate("tuning", "\n".join(lines) + control, "ring noise: band and code for 800 MHz")
     band, code = int(measured(text, "tuned_band")), int(measured(text, "tuned_code"))
     if not (0 <= band <= 15 and 0 <= code <= 4095) or measured(text, "tuned_error_mhz") > 0.02 * target:
         raise SimulationError(f"tuning found no setting within 2% of {target:g} MHz")
-    return band, code
+    return band, code, measured(text, "tuned_period")
 
 
 # Steady state and charge injection, one transient
@@ -347,19 +371,31 @@ class RingNoise:
     isf_error_pct: float
     rail_ripple_v: float
     noise: isf.PhaseNoise
+    kick_isf: np.ndarray            # node, phase: the kicked node's measured ISF, shifted to each node
+    kick_noise: isf.PhaseNoise
     caveat: str = isf.CAVEAT
 
-    def phase_noise_dbc_hz(self, offsets_hz, part="total"):
-        return self.noise.dbc_hz(offsets_hz, part)
+    @property
+    def gamma_rms_kick(self):
+        return isf.gamma_rms(self.kick_isf)
+
+    @property
+    def gamma_dc_kick(self):
+        return isf.gamma_dc(self.kick_isf)
+
+    def phase_noise_dbc_hz(self, offsets_hz, part="total", source="tangential"):
+        """L(df) in dBc/Hz from the tangential ISF, or with source="kicks" from the injected one."""
+        noise = {"tangential": self.noise, "kicks": self.kick_noise}[source]
+        return noise.dbc_hz(offsets_hz, part)
 
 
 def measure(run=None):
     """Tune the ring to 800 MHz, then extract its ISF, cross-check it and estimate its phase noise."""
     run = run or Run()
-    band, code = tuning(run)
+    band, code, period = tuning(run)
 
     # steady state ahead of the kicks
-    time, states, first, spacing = injection_run(run, band, code, 1 / TARGET_HZ)
+    time, states, first, spacing = injection_run(run, band, code, period)
     quiet = (time >= SETTLE) & (time <= first)
     orbit = isf.orbit(time[quiet], states[:len(NODES), quiet], cycles=6)
     period = orbit.period
@@ -398,10 +434,15 @@ def measure(run=None):
     tangential = np.interp(phases, orbit.phase, gamma[0], period=2 * np.pi)
     error = 100 * np.sqrt(np.mean((kick_gamma - tangential) ** 2) / np.mean(tangential ** 2))
 
+    # the kicked node's ISF, repeated on the other nodes by their lag
+    kicked = isf.sampled_isf(phases, kick_gamma, orbit.phase)
+    injected = np.array([isf.shifted(kicked, lag, orbit.phase) for lag in isf.lags(orbit)])
+
     noise = isf.phase_noise(gamma, q_max, white, flicker, frequencies)
+    kick_noise = isf.phase_noise(injected, q_max, white, flicker, frequencies)
     return RingNoise(1 / period, band, code, gamma, isf.gamma_rms(gamma), isf.gamma_dc(gamma), q_max,
                      capacitance, white, flicker, frequencies, rail_frequencies, rail,
-                     phases, kick_gamma, float(error), rail_ripple, noise)
+                     phases, kick_gamma, float(error), rail_ripple, noise, injected, kick_noise)
 
 
 def main():
@@ -413,7 +454,7 @@ def main():
         return 1
     np.savez(result_path := run.folder / "ring_noise.npz", gamma=result.gamma,
              kick_phases=result.kick_phases, kick_gamma=result.kick_gamma, capacitance=result.capacitance,
-             white=result.white_a2_hz, flicker=result.flicker_a2_hz, frequencies=result.flicker_frequencies,
+             kick_isf=result.kick_isf, white=result.white_a2_hz, flicker=result.flicker_a2_hz, frequencies=result.flicker_frequencies,
              rail_frequencies=result.rail_frequencies, rail=result.rail_a2_hz)
     print(f"# {result.caveat}")
     print(f"# band {result.band}, code {result.code}; kicks and ISF saved in {result_path.name}")
@@ -425,6 +466,11 @@ def main():
     print(f"phase_noise_1mhz_dbc_hz = {result.phase_noise_dbc_hz([1e6])[0]:.2f}")
     print(f"phase_noise_white_1mhz_dbc_hz = {result.phase_noise_dbc_hz([1e6], 'white')[0]:.2f}")
     print(f"phase_noise_flicker_1mhz_dbc_hz = {result.phase_noise_dbc_hz([1e6], 'flicker')[0]:.2f}")
+    print(f"gamma_rms_kick_n0 = {result.gamma_rms_kick[0]:.4f}")
+    print(f"gamma_dc_kick_n0 = {result.gamma_dc_kick[0]:.4f}")
+    print(f"phase_noise_kick_1mhz_dbc_hz = {result.phase_noise_dbc_hz([1e6], source='kicks')[0]:.2f}")
+    print(f"phase_noise_kick_flicker_1mhz_dbc_hz = "
+          f"{result.phase_noise_dbc_hz([1e6], 'flicker', 'kicks')[0]:.2f}")
     print(f"node_capacitance_ff = {result.capacitance[0, 0] * 1e15:.2f}")
     print(f"q_max_fc = {result.q_max[0] * 1e15:.2f}")
     print(f"rail_ripple_mv = {result.rail_ripple_v * 1e3:.2f}")

@@ -246,3 +246,32 @@ def test_bad_noise_raises():
         isf.phase_noise(gamma, q_max, np.ones((2, 16)), flicker, [1e6, 1e3])
     with pytest.raises(WaveformError):
         isf.phase_noise(gamma, q_max, np.ones((2, 16)), flicker[:, :, :1], frequencies[:1])
+
+
+# Sampled ISF and node lags
+
+def test_sampled_isf_and_lags():
+    samples = 512
+    phase = 2 * np.pi * np.arange(samples) / samples
+    kicks = np.linspace(0, 2 * np.pi, 40, endpoint=False) + 0.05
+    measured = isf.sampled_isf(kicks + 2 * np.pi, np.cos(kicks), phase)
+    assert measured == pytest.approx(np.cos(phase), abs=0.01)
+
+    # the second state lags the first by 45 degrees, the third leads it by 90
+    states = np.array([np.sin(phase), np.sin(phase - np.pi / 4), np.sin(phase + np.pi / 2)])
+    orbit = isf.Orbit(phase, states, 1e-9, 0.0)
+    found = np.degrees(isf.lags(orbit))
+    assert found == pytest.approx([0, 45, 270], abs=1)
+    later = isf.shifted(np.cos(phase), np.pi / 4, phase)
+    assert later == pytest.approx(np.cos(phase - np.pi / 4), abs=1e-3)
+
+
+def test_sampled_isf_with_a_gap_raises():
+    phase = 2 * np.pi * np.arange(256) / 256
+    kicks = np.linspace(0, np.pi, 20)
+    with pytest.raises(WaveformError, match="gap"):
+        isf.sampled_isf(kicks, np.cos(kicks), phase)
+    with pytest.raises(WaveformError):
+        isf.sampled_isf(kicks[:4], np.cos(kicks[:4]), phase)
+    with pytest.raises(WaveformError):
+        isf.sampled_isf(np.linspace(0, 6, 20), np.full(20, np.nan), phase)
