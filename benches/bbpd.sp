@@ -85,12 +85,12 @@ repeat 15
   let from_early = -1
   let ref_edge = -1
   let fb_edge = -1
-  meas tran set_late find v(early) at=2.9n
-  meas tran from_late find v(early) at=5.9n
-  meas tran set_early find v(early) at=8.9n
-  meas tran from_early find v(early) at=11.5n
-  meas tran ref_edge when v(ref)=$&half_vdd rise=4
-  meas tran fb_edge when v(fb)=$&half_vdd rise=4
+  meas tran set_late find v(early) at=2.9n > /dev/null
+  meas tran from_late find v(early) at=5.9n > /dev/null
+  meas tran set_early find v(early) at=8.9n > /dev/null
+  meas tran from_early find v(early) at=11.5n > /dev/null
+  meas tran ref_edge when v(ref)=$&half_vdd rise=4 > /dev/null
+  meas tran fb_edge when v(fb)=$&half_vdd rise=4 > /dev/null
   if set_late lt -0.5 or set_early lt -0.5 or from_late lt -0.5 or from_early lt -0.5 or ref_edge lt 0 or fb_edge lt 0
     echo "bbpd: a measurement failed at source skew $test"
     quit 1
@@ -137,10 +137,8 @@ end
 
 let offset_ps = ($low_pin + $high_pin) / 2 * 1e12
 let resolution_ps = ($high_pin - $low_pin) * 1e12
-let split_decisions = $mixed
+echo "bbpd: bracket $&resolution_ps ps wide, $mixed split decisions"
 print offset_ps
-print resolution_ps
-print split_decisions
 quit 0
 .endc
 .end

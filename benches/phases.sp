@@ -108,8 +108,8 @@ alterparam c11 = $&bit
   let half = v(vdd)[0]/2
   let ta = -1
   let tb = -1
-  meas tran trial_a when v(ph0)=$&half rise=1 td=16n
-  meas tran trial_b when v(ph0)=$&half rise=5 td=16n
+  meas tran trial_a when v(ph0)=$&half rise=1 td=16n > /dev/null
+  meas tran trial_b when v(ph0)=$&half rise=5 td=16n > /dev/null
   let ta = trial_a
   let tb = trial_b
   if ta < 0
@@ -178,7 +178,7 @@ end
 
 * phases at the tuned setting
 if best > 0.02*target
-  echo Error: tuning missed {target} MHz by more than 2 percent
+  echo Error: tuning missed $&target MHz by more than 2 percent
   quit 1
 end
 let band = bestband
@@ -220,8 +220,8 @@ tran 24p 50n 0 24p
 let half = v(vdd)[0]/2
 let t1 = -1
 let t9 = -1
-meas tran period_a when v(ph0)=$&half rise=1 td=38n
-meas tran period_b when v(ph0)=$&half rise=9 td=38n
+meas tran period_a when v(ph0)=$&half rise=1 td=38n > /dev/null
+meas tran period_b when v(ph0)=$&half rise=9 td=38n > /dev/null
 let t1 = period_a
 let t9 = period_b
 if t9 <= t1
@@ -245,7 +245,7 @@ foreach edge rise fall
   let cycle = 1
   while cycle <= 8
     let t0 = -1
-    meas tran edge_ref when v(ph0)=$&half $edge=$&cycle td=38n
+    meas tran edge_ref when v(ph0)=$&half $edge=$&cycle td=38n > /dev/null
     let t0 = edge_ref
     if t0 < 0
       echo Error: ph0 edge missing
@@ -254,7 +254,7 @@ foreach edge rise fall
     let k = 1
     foreach node ph1 ph2 ph3 ph4 ph5 ph6 ph7
       let tk = -1
-      meas tran edge_phase when v($node)=$&half $edge=1 td=$&t0
+      meas tran edge_phase when v($node)=$&half $edge=1 td=$&t0 > /dev/null
       let tk = edge_phase
       if tk < t0
         echo Error: $node edge missing
