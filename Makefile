@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/poiseclk.toml
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lock tuning behavioural test signoff clean
+.PHONY: all setup netlists lock tuning behavioural test signoff crossings clean
 
 all: netlists
 
@@ -50,6 +50,12 @@ test: setup netlists
 
 signoff: setup netlists
 	signoff run $(SIGNOFF_CONFIG)
+
+# Shortest benches at the corner crossings, outside CI. The ring bench takes about 40 minutes
+# a crossing, so it runs only when named (make crossings CROSSING_BENCHES="phases bbpd ring").
+CROSSING_BENCHES ?= phases bbpd
+crossings: setup netlists
+	$(PYTHON) scripts/crossings.py --bench $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
