@@ -283,10 +283,9 @@ def frozen_run(run, band, code, points):
     noise lands in its own source and the ring devices see their transient bias."""
     names = NODES + ["vr"]
     lines = static_rig(run, band, code, running=True)
-    rail_tap = "Vhold_vr xring.vr 0"
     for name, value in zip(names, points[0]):
-        net = "xring.vr" if name == "vr" else name
-        lines.append(f"Vhold_{name} {net} 0 dc {value:.6g} ac 0" if name != "vr" else f"{rail_tap} dc {value:.6g} ac 0")
+        net = RAIL if name == "vr" else name
+        lines.append(f"Vhold_{name} {net} 0 dc {value:.6g} ac 0")
         lines.append(f"Hsense_{name} sense_{name} 0 Vhold_{name} 1")
     lines += ["Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1k"]
     control = [".control", "set num_threads=1", "set wr_singlescale"]
