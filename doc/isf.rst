@@ -185,7 +185,10 @@ the disturbance turns into phase. That is amplitude-to-phase coupling, which the
 leaves out by construction. The tangential Gamma-dc of 0.0002 is therefore not a finding about
 the ring. The kicks give Gamma-dc = 0.106, more than half of their Gamma-rms, so the ring as
 sized does not have a small Gamma-dc, and its flicker upconversion is about 10 dB above the
-tangential estimate at 1 MHz. The stretch row for the cross-check (10%) is not met.
+tangential estimate at 1 MHz. The stretch row for the cross-check (10%) is not met. The kicks are in
+the linear range: a run with half the kick (200 uA, 3 fC, run build/rn_half, 4.8 minutes of CPU)
+gave Gamma-rms 0.1855 and Gamma-dc 0.1066 against 0.1849 and 0.1060, and ``isf_error_pct`` of
+111.
 
 Until the ring is changed, the model bench should take the phase noise from the kicks
 (``phase_noise_dbc_hz(offsets, source="kicks")``), because it is the larger of the two and it
