@@ -239,6 +239,7 @@ class Controller:
         self.integ.clock(integ_enable, integ_load, self.linear_acc >> 4, TRACK_STEP, early)
         if store_write:
             self.store_active(store_select, store_band, store_code)
+        # reset sets the watchdog's hold, which lets go on the second edge
         self.started = True
         self.release_edges = min(self.release_edges + 1, 2)
         self.count_q = feedback_total
