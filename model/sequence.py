@@ -51,7 +51,7 @@ class IntegPath:
     """integ_path: bang-bang accumulator with halving and doubling steps."""
 
     STEP_MAX = 11
-    RUN_LENGTH = 12
+    RUN_LENGTH = 24
 
     def __init__(self):
         self.reset()

@@ -4,7 +4,7 @@
 // 16-bit accumulator at the following edge, so a decision reaches the DAC one cycle
 // after its capture. The top 12 bits drive the DAC (8 main, 4 fine) and 4 fraction
 // bits sit below them. We step down when the feedback edge came first (early = 1)
-// and up otherwise, halve the step at each sign change and double it after 12 equal
+// and up otherwise, halve the step at each sign change and double it after 24 equal
 // decisions, so the loop acquires quickly and then settles to a small limit cycle.
 
 `timescale 1ns / 1ps
@@ -26,17 +26,17 @@ module integ_path (
     localparam logic [3:0]  STEP_RESET = 4'd8;
     localparam logic [3:0]  STEP_MIN = 4'd0;
     localparam logic [3:0]  STEP_MAX = 4'd11;
-    localparam logic [3:0]  RUN_LENGTH = 4'd12;
+    localparam logic [4:0]  RUN_LENGTH = 5'd24;
 
     logic        early_q;
     logic [15:0] acc;
     logic [3:0]  step_log;
     logic        last_early;
     logic        have_last;
-    logic [3:0]  run_count;
+    logic [4:0]  run_count;
 
     logic [3:0]  step_next;
-    logic [3:0]  run_next;
+    logic [4:0]  run_next;
     logic [15:0] step_size;
     logic [16:0] acc_up;
     logic [16:0] acc_down;
@@ -60,13 +60,13 @@ module integ_path (
         if (!have_last || early_q != last_early) begin
             if (have_last && step_log != STEP_MIN)
                 step_next = step_log - 4'd1;
-            run_next = 4'd1;
+            run_next = 5'd1;
         end else if (run_count >= RUN_LENGTH) begin
             if (step_log != STEP_MAX)
                 step_next = step_log + 4'd1;
-            run_next = 4'd1;
+            run_next = 5'd1;
         end else begin
-            run_next = run_count + 4'd1;
+            run_next = run_count + 5'd1;
         end
     end
 
@@ -87,13 +87,13 @@ module integ_path (
             step_log <= STEP_RESET;
             last_early <= 1'b0;
             have_last <= 1'b0;
-            run_count <= 4'd0;
+            run_count <= 5'd0;
         end else if (load) begin
             acc <= {load_code, 4'b0000};
             step_log <= load_step_clamped;
             last_early <= 1'b0;
             have_last <= 1'b0;
-            run_count <= 4'd0;
+            run_count <= 5'd0;
         end else if (enable) begin
             acc <= acc_next;
             step_log <= step_next;

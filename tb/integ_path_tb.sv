@@ -79,7 +79,7 @@ module integ_path_tb;
             end else if (model_early != model_last) begin
                 model_step = (model_step > 0) ? model_step - 1 : 0;
                 model_run = 1;
-            end else if (model_run == 12) begin
+            end else if (model_run == 24) begin
                 model_step = (model_step < 11) ? model_step + 1 : 11;
                 model_run = 1;
             end else begin
@@ -201,17 +201,18 @@ module integ_path_tb;
         // Doubling to the upper bound
         load_state(12'h000, 4'd4, 1'b0, "doubling load");
         expected = 0;
-        for (index = 0; index < 7; index = index + 1) begin
-            run(12, 1'b0, "doubling");
-            expected = expected + 12 * (1 << index);
-            check(code === expected[11:0], "doubling: code after each run of 12");
+        for (index = 0; index < 6; index = index + 1) begin
+            run(24, 1'b0, "doubling");
+            expected = expected + 24 * (1 << index);
+            check(code === expected[11:0], "doubling: code after each run of 24");
         end
-        check(dut.step_log === 4'd10, "doubling: step is 64 codes after seven runs");
-        run(1, 1'b0, "doubling to bound");
-        check(code === 12'd1652, "doubling: step reaches 128 codes");
-        run(11, 1'b0, "doubling at bound");
+        check(dut.step_log === 4'd9, "doubling: step is 32 codes after six runs");
+        run(1, 1'b0, "doubling again");
+        check(code === 12'd1576, "doubling: step reaches 64 codes");
+        load_state(12'h000, 4'd11, 1'b0, "bound load");
+        run(24, 1'b0, "doubling at bound");
         run(1, 1'b0, "doubling past bound");
-        check(code === 12'd1652 + 12'd12 * 12'd128, "upper bound: step stays 128 codes");
+        check(code === 12'd25 * 12'd128, "upper bound: step stays 128 codes");
         check(dut.step_log === 4'd11, "upper bound: step held at 8 main codes");
 
         // Saturation at the top

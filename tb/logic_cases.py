@@ -226,6 +226,20 @@ async def relock_n_change(dut):
         assert cycles <= RELOCK_LIMIT_CYCLES, f"relock at N = {n} took {cycles / 50:.2f} us"
 
 
+@cocotb.test()
+async def f5_phase_step(dut):
+    """A 300 ps phase step of either sign from lock, ss at N = 10."""
+    harness = await lock_from_reset(dut, LoopParameters.corner("ss"), 10)
+    for step in (300e-12, -300e-12):
+        harness.plant.next_edge += step
+        start = harness.cycle_index
+        await harness.run(200)
+        cycles = harness.settle(start)
+        dut._log.info("phase step %+.0f ps: settled after %d cycles", step * 1e12, cycles)
+        assert cycles <= RELOCK_LIMIT_CYCLES, f"phase step took {cycles} cycles"
+        assert harness.read()["locked"], "no lock flag after the phase step"
+
+
 async def calibration_fails(dut, scale):
     parameters = LoopParameters.corner("tt")
     parameters = parameters.with_changes(band_f0_hz=parameters.band_f0_hz * scale)

@@ -42,7 +42,7 @@ def test_synthesis_is_clean(tmp_path):
     assert "Build succeeded: 0 errors, 0 warnings" in log
     assert not re.search(r"\$_?DLATCH|\$dlatch", log, re.IGNORECASE)
     flops = sum(int(count) for count, _ in re.findall(r"(\d+)\s+\$_(SDFF|DFF)\w*", log)) // 2
-    assert flops == 27
+    assert flops == 28
 
 
 # Co-simulation through d_cosim
