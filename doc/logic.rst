@@ -98,14 +98,14 @@ prints failures and unknown_outputs, and the configuration's logic row holds bot
 every output of the RTL with it on each cycle of a lock from reset.
 
 The last run of the bench (tb/logic_cases.py at this commit, model, one Icarus run, 8 s of CPU)
-gave 0 failed cases of 29 and 0 unknown outputs.
+gave 0 failed cases of 28 and 0 unknown outputs.
 
 =======================  ======================================================  ===================
 Case                     What it checks                                          Result
 =======================  ======================================================  ===================
-lock_tt/ss/ff_n10..n16   lock from reset, beta 0.22 / 0.17 / 0.29, bands         3.60 to 4.44 us
+lock_tt/ss/ff_n10..n16   lock from reset, beta 0.22 / 0.17 / 0.29, bands         3.60 to 4.34 us
                          scaled 1 / 0.8 / 1.2, within 10 us
-relock_sleep_fast/slow   relock after self-refresh with the ring 1% off          0.72 / 0.46 us
+relock_sleep_fast/slow   relock after self-refresh with the ring 1% off          0.46 / 0.46 us
 relock_n_change          16, then 12 by search, then 16 with the ring 1% off,    0.70 / 0.36 us
                          then 12, each within 1 us
 f5_phase_step            300 ps phase step of each sign from lock, ss, N = 10    10 cycles each
@@ -115,9 +115,9 @@ r2_1_cold_to_hot,        lock at one temperature end, ramp to the other over    
 r2_1_hot_to_cold         3000 cycles, phase within 50 ps and lock held           ps, lock held
 r2_3_search_slow/fast    band plan scaled for the worst search error of each     locked
                          sign (-5.8% and +1.0%), restart error -50 / +50 ps
-r2_4_drift_between_n     lock 10 at 25 C, 16 through 60 C (-1e-3 per C),         0.36 us
+r2_4_drift_between_n     lock 10 at 25 C, 16 through 60 C (-1e-3 per C),         0.58 us
                          back to 10 within 1 us
-r2_5_reference_high/low  reference held for 20 cycles: ref_lost, pump off,       relock 0.70 / 0.72
+r2_5_reference_high/low  reference held for 20 cycles: ref_lost, pump off,       relock 0.44 / 0.46
                          lock off, ring within 0.1%, relock after                us
 f10_lock_flag            lock flag only with the error under 60 ps, and within   passed at tt and ss
                          80 cycles of the phase settling
