@@ -51,7 +51,7 @@ class IntegPath:
     """integ_path: bang-bang accumulator with halving and doubling steps."""
 
     STEP_MAX = 11
-    RUN_LENGTH = 12
+    RUN_LENGTH = 24
 
     def __init__(self):
         self.reset()
@@ -239,6 +239,7 @@ class Controller:
         self.integ.clock(integ_enable, integ_load, self.linear_acc >> 4, TRACK_STEP, early)
         if store_write:
             self.store_active(store_select, store_band, store_code)
+        # reset sets the watchdog's hold, which lets go on the second edge
         self.started = True
         self.release_edges = min(self.release_edges + 1, 2)
         self.count_q = feedback_total
