@@ -13,6 +13,6 @@ on it, so it is not a low-impedance return for Rp. The charge splits between Cp 
 capacitor, and the common part drains through the divider's 5.5 kOhm.
 
 The model now uses the measured share for each period (the kernel) in place of the pole, and the
-bench prints the equivalent pole as pole_mhz. With today's beta the kernel lowers the bandwidth by
-about 4% against a 20 MHz pole. A lower vcm impedance (a buffer, or a smaller divider) would bring
-the filter back to the planned shape; nothing in the circuits was changed here.
+bench prints the equivalent pole as pole_mhz. The kernel gives about 10% more bandwidth than a
+20 MHz pole would (1.47 against 1.34 MHz at beta 0.153, N = 16). A lower vcm impedance (a buffer,
+or a smaller divider) would bring the filter back to the planned shape. No circuit was changed.
