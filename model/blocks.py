@@ -28,6 +28,10 @@ INJECTED = 25e-6         # from vcm into vp, about 50 mV across Rp
 HEADER_DIODE = "m.xosc.xring.xmhd.msky130_fd_pr__pfet_01v8_lvt"
 HEADER_RATIO = 20        # ring rail current over the ipump copy (header mirror 80:4, copy 4:4)
 
+SKEW = 20e-12            # inside the PFD's steep region near zero
+SKEW_CYCLES = 3
+SKEW_STEP = 5e-12
+
 KERNEL_CHARGE_CURRENT = 500e-6
 KERNEL_PULSE = 200e-12
 KERNEL_EDGE = 10e-12
@@ -170,6 +174,19 @@ def kernel_from_response(t, v, charge, period=1 / F_REF, cycles=KERNEL_CYCLES, s
     return Filter(rp=total / charge, kernel=area / total)
 
 
+def pfd_gain(charge_late, charge_early, ip, skew=SKEW):
+    """Charge per second of skew near zero, over the pump's DC current.
+
+    The reset pulse's own charge (up against down mismatch) is common to both runs and drops out.
+    """
+    late = _finite("charge with feedback late", charge_late)
+    early = _finite("charge with feedback early", charge_early)
+    ip = _finite("pump current", ip, positive=True)
+    if late <= early:
+        raise BlockError(f"feedback late gave {late * 1e15:.2f} fC and early {early * 1e15:.2f} fC, not more")
+    return (late - early) / (2 * skew) / ip
+
+
 def band_f0_hz(map_hz, span=0.30):
     """Code-0 frequency of every band for the cycle plant, from the band map at mid code.
 
@@ -290,6 +307,44 @@ def pump_deck(vdd, references):
     lines += [".control", "set num_threads=1", "op"] + [f"let {one}" for one in prints]
     lines += [f"print {one.split(' =')[0]}" for one in prints] + [".endc"]
     return "\n".join(lines)
+
+
+def skew_deck(vdd, reference):
+    """PFD and pump with the feedback SKEW late and SKEW early, each with its own bias, vp held at vcm.
+
+    Both clocks pass through a two-inverter buffer of kit devices, as in the loop bench. The PFD
+    starts in whatever state the operating point leaves, so the charge is read in the last cycle.
+    """
+    period = 1 / F_REF
+    lines = [deck.SOURCE_INVERTER, deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", f"Ven_pump en_pump 0 {vdd:g}"]
+    for name, skew in (("late", SKEW), ("early", -SKEW)):
+        for clock, delay in (("ref", 1e-9), ("fb", 1e-9 + skew)):
+            lines += [f"V{clock}_{name} {clock}_in_{name} 0 pulse(0 {vdd:g} {delay:.6g} 100p 100p "
+                      f"{period / 2 - 100e-12:.6g} {period:.6g})",
+                      f"X{clock}_a_{name} {clock}_in_{name} {clock}_mid_{name} vdd_bench 0 source_inverter",
+                      f"X{clock}_b_{name} {clock}_mid_{name} {clock}_{name} vdd_bench 0 source_inverter",
+                      f"Cw_{clock}_{name} {clock}_{name} 0 6f"]
+        lines += [f"Xbias_{name} en_bias ibias_{name} vcm_{name} vdd 0 bias",
+                  f"XMload_{name} ibias_{name} ibias_{name} 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 "
+                  "ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=11 m=11",
+                  f"Xpfd_{name} ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pfd",
+                  f"Iref_{name} vdd iref_{name} {reference:.6g}",
+                  f"Xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} iref_{name} vp_{name} vcm_{name} "
+                  "en_pump vdd 0 pump",
+                  f"Vhold_{name} vp_{name} vcm_{name} 0"]
+        lines += [f"Cw_{node}_{name} {node}_{name} 0 2f" for node in ("up", "upb", "dn", "dnb")]
+    begin = 1e-9 + (SKEW_CYCLES - 1) * period - 2e-9
+    end = begin + period / 2
+    lines += [".option method=trap", f".tran {SKEW_STEP:g} {end + 1e-9:.6g} 0 {SKEW_STEP:g}", ".control",
+              "set num_threads=1", "run"]
+    lines += [f"meas tran charge_{name} integ i(vhold_{name}) from={begin:.6g} to={end:.6g}" for name in ("late", "early")]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def pump_gain(run, ip, reference):
+    text = run.simulate("skew", skew_deck(run.vdd, reference))
+    return pfd_gain(measured(text, "charge_late"), measured(text, "charge_early"), ip)
 
 
 def kernel_deck(vdd, reference):

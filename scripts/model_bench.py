@@ -90,10 +90,16 @@ def main():
     pump = blocks.pump_currents(run, points)
     loop_filter = blocks.filter_response(run, points[-1].ipump)
     parameters = [blocks.loop_parameters(point, ip, loop_filter.rp) for point, ip in zip(points, pump)]
+
+    # Near lock the PFD passes more than the skew itself, so the loop's small-signal gain is beta
+    # times the charge slope measured at N = 16.
+    gain = blocks.pump_gain(run, parameters[-1].ip, points[-1].ipump)
+    parameters = [dataclasses.replace(one, beta=one.beta * gain) for one in parameters]
     bandwidths = {one.n: transfer.bandwidth_hz(one.beta, kernel=loop_filter.kernel) for one in parameters}
 
     print(f"bw_min_mhz = {min(bandwidths.values()) / 1e6:.4f}")
     print(f"bw_max_mhz = {max(bandwidths.values()) / 1e6:.4f}")
+    print(f"pfd_gain = {gain:.4f}")
     print(f"rp_ohm = {loop_filter.rp:.1f}")
     print(f"pole_mhz = {loop_filter.pole_hz / 1e6:.3f}")
     print(f"cp_pf = {loop_filter.cp * 1e12:.3f}")
@@ -101,7 +107,8 @@ def main():
         print(f"kernel_{index} = {loop_filter.kernel[index]:.4f}")
     for point, one in zip(points, parameters):
         n = one.n
-        print(f"beta_n{n} = {one.beta:.4f}")
+        print(f"beta_n{n} = {one.beta / gain:.4f}")
+        print(f"loop_gain_n{n} = {one.beta:.4f}")
         print(f"bw_n{n}_mhz = {bandwidths[n] / 1e6:.4f}")
         print(f"f_n{n}_mhz = {one.f_hz / 1e6:.2f}")
         print(f"band_n{n} = {point.band}")

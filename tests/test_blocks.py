@@ -138,3 +138,19 @@ def test_band_map_out_of_order_fails():
         blocks.choose_setting({0: 850e6, 5: 690e6, 10: 560e6, 15: 450e6}, 12)
     with pytest.raises(BlockError):
         blocks.choose_setting({0: 450e6, 5: 560e6}, 12)
+
+
+# PFD and pump near zero skew
+
+def test_pfd_gain_is_charge_slope_over_current():
+    # 400 uA for 20 ps late plus 4 fC of reset mismatch, and the same early
+    late, early = 400e-6 * 20e-12 * 1.5 + 4e-15, -400e-6 * 20e-12 * 1.5 + 4e-15
+    assert blocks.pfd_gain(late, early, 400e-6) == pytest.approx(1.5)
+    assert blocks.pfd_gain(late, early, 200e-6) == pytest.approx(3.0)
+
+
+def test_pfd_gain_with_swapped_or_missing_charge_fails():
+    with pytest.raises(BlockError):
+        blocks.pfd_gain(-12e-15, 12e-15, 400e-6)
+    with pytest.raises(BlockError):
+        blocks.pfd_gain(float("nan"), 12e-15, 400e-6)
