@@ -32,7 +32,7 @@ def main(folder, target):
             jitter = noise.integrated_jitter_s(offsets, data[key]) * 1e12
             axis.semilogx(offsets, data[key], label=f"{label}, {jitter:.2f} ps")
             total += 10 ** (data[key] / 10)
-    axis.semilogx(offsets, 10 * np.log10(total), "k", linewidth=2, label="sum of the sources shown")
+    axis.semilogx(offsets, 10 * np.log10(total), "k--", linewidth=1, label="sum of the sources shown")
     limit_cycle = noise.band_rms_s(data["errors_s"]) * 1e12
     missing = "" if "l_ring" in data else ", ring not included yet"
     axis.set_title(f"Model at tt, N = 16: closed-loop phase noise by source{missing}\n"
