@@ -27,8 +27,10 @@ beta is measured directly rather than built from the ratio alpha·k·Rp/Rs ::
 
     beta = Kv · Ip · Rp / f
 
-Kv is the ring's frequency against vp, Ip the pump's current and Rp the filter's DC
-transimpedance. The bench also prints alpha, k = Ip/Iring and the leg's equivalent Rs (the value
+Kv is the ring's frequency against vp, Ip the pump's DC current and Rp the filter's DC
+transimpedance. Near lock the PFD and pump deliver more charge than Ip·e (a slope of about 1.6 at
+tt within 20 ps of zero), so the loop gain used for the bandwidth and the jitter is beta times that
+slope. The bench prints both, as beta_nXX and loop_gain_nXX. The bench also prints alpha, k = Ip/Iring and the leg's equivalent Rs (the value
 that makes alpha·k·Rp/Rs equal the measured beta, so it folds in the leg's 8:1 mirror and the
 leg transistor's 1/gm).
 
@@ -52,6 +54,9 @@ Every run is one ngspice process on one thread with trap integration.
    * - pump
      - one pump and bias for each N and side, vp held at vcm, reference at that N's ipump copy
      - Ip as the mean of the up and down currents
+   * - skew
+     - PFD and pump with buffered clocks, feedback 20 ps late and 20 ps early, at N = 16
+     - the charge slope near zero skew over Ip (pfd_gain)
    * - kernel
      - pump and bias, 105 fC put from vcm into vp
      - Rp and h[m] over 15 reference periods
@@ -67,7 +72,7 @@ the measured h[m]. The bench prints the single pole with the same first share as
 Jitter budget
 -------------
 
-The budget is taken at 800 MHz (N = 16) from 10 kHz to 25 MHz. Sources inside the loop are
+The budget is taken at 800 MHz (N = 16) from 10 kHz to 25 MHz with the loop gain at N = 16. Sources inside the loop are
 shaped by 1 - T, and the reference by N^2·T.
 
 .. list-table::
@@ -98,28 +103,69 @@ Results
 -------
 
 All figures below come from the model with parameters from schematic block runs at the corner
-named, one run each. No extracted layout is involved.
+named, one `signoff sim` run each (build/model_tt, build/model_ss, build/model_ff). No extracted
+layout is involved. The bandwidth rows are judged on bw_min_mhz and bw_max_mhz over the four N.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-   * - beta at N = 10, 12, 14, 16
-     - 0.179, 0.169, 0.164, 0.153
+     - ss
+     - ff
    * - bandwidth at N = 10, 12, 14, 16 (MHz)
-     - 1.74, 1.64, 1.58, 1.47
-   * - Rp (Ohm), equivalent pole (MHz)
-     - 1998, 8.8
+     - 2.83, 2.68, 2.60, 2.44
+     - 2.56, 2.44, 2.16, 2.15
+     - 3.10, 2.99, 2.88, 2.82
+   * - loop gain at N = 10, 12, 14, 16
+     - 0.293, 0.277, 0.268, 0.251
+     - 0.273, 0.258, 0.225, 0.224
+     - 0.308, 0.297, 0.287, 0.281
+   * - beta at N = 10, 12, 14, 16 (plan's definition, DC pump current)
+     - 0.179, 0.169, 0.164, 0.153
+     - 0.154, 0.146, 0.127, 0.126
+     - 0.193, 0.186, 0.180, 0.177
+   * - PFD and pump slope near zero skew
+     - 1.64
+     - 1.77
+     - 1.59
+   * - Rp (Ohm), equivalent pole (MHz), first share
+     - 1998, 8.8, 0.67
+     - 2335, 8.0, 0.63
+     - 1682, 9.8, 0.71
    * - Ip at N = 16 (uA), k, alpha
      - 372.5, 0.197, 0.565
-   * - jitter from bias, mirror, header and DAC (ps rms)
-     - 89.0
-   * - jitter from Rp, Rs and leg, reference (ps rms)
-     - 0.23, 0.20, 0.21
-   * - jitter from the integral path's limit cycle (ps rms)
-     - 1.28
+     - 433.0, 0.194, 0.471
+     - 302.6, 0.199, 0.571
+   * - block runs, CPU (s)
+     - 254
+     - 223
+     - 362
 
-bandwidth_low misses at tt (1.47 MHz at N = 16 against 1.5), because the loop gain has not yet
-been raised. The bias noise alone is far over the 12 ps row. The ring's own noise, lock and relock
-were not run, because their parts are not in the model yet.
+At ss no band reaches 800 MHz yet, so the N = 16 figures there are taken at 765 MHz, the top of
+band 15. Over the three corners and four N the loop gain spans 0.224 to 0.308, which is 1.38:1
+against the 1.3:1 that the plan allows, although every bandwidth lies inside 1.5 to 4 MHz.
+
+The jitter budget at tt (N = 16) gives these contributions, in ps rms from 10 kHz to 25 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter (ps rms)
+   * - bias, mirror, header and DAC
+     - 64.3
+   * - integral path's limit cycle
+     - 1.18
+   * - reference
+     - 0.26
+   * - Rp
+     - 0.18
+   * - Rs and leg
+     - 0.16
+   * - ring
+     - not run yet
+
+The bias, mirror, header and DAC noise alone is far over the specification's 12 ps, and the ring's
+own noise will add to it. The ring's noise, lock and relock were not run, because their parts are
+not in the model yet.
