@@ -1,0 +1,171 @@
+Phase-domain model
+==================
+
+The model describes the loop one reference cycle at a time. Its parameters are measured at each
+corner by short ngspice runs of the leaf cells, in the model bench (`signoff sim
+signoff/poiseclk.toml model --corner tt`, or `make model` at tt, which also draws
+plots/phase_noise.png). Nothing is taken from a fit made at another corner.
+
+Proportional path
+-----------------
+
+Phase error e is the feedback edge's time minus the reference edge's time. A PFD pulse of width e
+puts Ip·e of charge from vcm into vp. The ring integrates vp through its proportional leg, so the
+feedback edges that follow move by beta·e in all. The share that lands on edge k+1+m is h[m],
+and the loop gain is ::
+
+    L(z) = beta · H(z) / (z - 1),    H(z) = sum of h[m] z^-m
+
+Written as z^-1/(1 - z^-1), the 1/(z - 1) holds both the ring's integration and the PFD's
+one-cycle delay. With a plain
+Rp·Cp pole, h[m] = (1 - a) a^m with a = exp(-2 pi fp / f_ref), which is what the review's figures
+assume. The closed loop is L/(1 + L), sampled at the reference edges, and model/transfer.py finds
+its -3 dB point numerically below the Nyquist frequency. For example, beta 0.30 with a 20 MHz pole
+gives 2.96 MHz, and beta 0.22 gives 2.03 MHz.
+
+beta is measured directly rather than built from the ratio alpha·k·Rp/Rs ::
+
+    beta = Kv · Ip · Rp / f
+
+Kv is the ring's frequency against vp, Ip the pump's DC current and Rp the filter's DC
+transimpedance. Near lock the PFD and pump deliver more charge than Ip·e (a slope of about 1.6 at
+tt within 20 ps of zero), so the loop gain used for the bandwidth and the jitter is beta times that
+slope. The bench prints both, as beta_nXX and loop_gain_nXX. The bench also prints alpha, k = Ip/Iring and the leg's equivalent Rs (the value
+that makes alpha·k·Rp/Rs equal the measured beta, so it folds in the leg's 8:1 mirror and the
+leg transistor's 1/gm).
+
+Block runs
+----------
+
+Every run is one ngspice process on one thread with trap integration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - What it gives
+   * - band_map
+     - oscillator with DAC, bias, pump (idle) and divider, bands 0, 5, 10 and 15 at mid code
+     - the band nearest N x 50 MHz for each N
+   * - operating
+     - the same, three windows for each N: base, 16 main codes up, then 25 uA from vcm into vp
+     - f, alpha from the code step (against the ipump copy), Kv from the vp step
+   * - pump
+     - one pump and bias for each N and side, vp held at vcm, reference at that N's ipump copy
+     - Ip as the mean of the up and down currents
+   * - skew
+     - PFD and pump with buffered clocks, feedback 20 ps late and 20 ps early, at N = 16
+     - the charge slope near zero skew over Ip (pfd_gain)
+   * - kernel
+     - pump and bias, 105 fC put from vcm into vp
+     - Rp and h[m] over 15 reference periods
+   * - gate_noise (tt only)
+     - the oscillator deck with the ring stopped, .noise at idac with the Sparse solver
+     - bias, band leg, DAC and header noise, and the header diode's gm/Id
+
+The DAC's reference creeps for about 100 ns after a band change. The code is never stepped down
+inside a run, and the creep is taken out of the vp step through alpha and the ipump copy. The
+filter is not a single pole, because vcm is a 5.5 kOhm node with 6.4 pF on it, so the model uses
+the measured h[m]. The bench prints the single pole with the same first share as pole_mhz.
+
+Jitter budget
+-------------
+
+The budget is taken at 800 MHz (N = 16) from 10 kHz to 25 MHz with the loop gain at N = 16. Sources inside the loop are
+shaped by 1 - T, and the reference by N^2·T.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - How it enters
+   * - ring
+     - free-running phase noise from the ISF extractor's script, when it is there
+   * - reference
+     - crystal oscillator at -135 dBc/Hz at 10 kHz with a -150 dBc/Hz floor
+   * - Rp
+     - 4kTRp low-passed by the filter's pole, through Kv
+   * - Rs and leg
+     - 4kT times the equivalent Rs, referred to vp, through Kv
+   * - bias
+     - .noise at the header's gate, through alpha·f·gm/Id
+   * - limit cycle
+     - cycle run of model/plant.py under the integral path's step rule, band-limited rms
+
+The tangential ISF neglects amplitude-to-phase coupling, and every jitter figure is an estimate
+from simulated sensitivities and device noise. ngspice has no periodic noise analysis, so the
+running loop's noise is never simulated as such. The total (jitter_ps) and isf_error_pct are
+printed only once the ring's own noise is available. lock_us and relock_us come from the start-up
+sequence model and are printed only once it is there.
+
+Results
+-------
+
+All figures below come from the model with parameters from schematic block runs at the corner
+named, one `signoff sim` run each (build/model_tt, build/model_ss, build/model_ff). No extracted
+layout is involved. The bandwidth rows are judged on bw_min_mhz and bw_max_mhz over the four N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bandwidth at N = 10, 12, 14, 16 (MHz)
+     - 2.83, 2.68, 2.60, 2.44
+     - 2.56, 2.44, 2.16, 2.15
+     - 3.10, 2.99, 2.88, 2.82
+   * - loop gain at N = 10, 12, 14, 16
+     - 0.293, 0.277, 0.268, 0.251
+     - 0.273, 0.258, 0.225, 0.224
+     - 0.308, 0.297, 0.287, 0.281
+   * - beta at N = 10, 12, 14, 16 (plan's definition, DC pump current)
+     - 0.179, 0.169, 0.164, 0.153
+     - 0.154, 0.146, 0.127, 0.126
+     - 0.193, 0.186, 0.180, 0.177
+   * - PFD and pump slope near zero skew
+     - 1.64
+     - 1.77
+     - 1.59
+   * - Rp (Ohm), equivalent pole (MHz), first share
+     - 1998, 8.8, 0.67
+     - 2335, 8.0, 0.63
+     - 1682, 9.8, 0.71
+   * - Ip at N = 16 (uA), k, alpha
+     - 372.5, 0.197, 0.565
+     - 433.0, 0.194, 0.471
+     - 302.6, 0.199, 0.571
+   * - block runs, CPU (s)
+     - 254
+     - 223
+     - 362
+
+At ss no band reaches 800 MHz yet, so the N = 16 figures there are taken at 765 MHz, the top of
+band 15. Over the three corners and four N the loop gain spans 0.224 to 0.308, which is 1.38:1
+against the 1.3:1 that the plan allows, although every bandwidth lies inside 1.5 to 4 MHz.
+
+The jitter budget at tt (N = 16) gives these contributions, in ps rms from 10 kHz to 25 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter (ps rms)
+   * - bias, mirror, header and DAC
+     - 64.3
+   * - integral path's limit cycle
+     - 1.18
+   * - reference
+     - 0.26
+   * - Rp
+     - 0.18
+   * - Rs and leg
+     - 0.16
+   * - ring
+     - not run yet
+
+The bias, mirror, header and DAC noise alone is far over the specification's 12 ps, and the ring's
+own noise will add to it. The ring's noise, lock and relock were not run, because their parts are
+not in the model yet.
