@@ -1,0 +1,16 @@
+Phases: dummy clock buffers hardly load the ring
+================================================
+
+The clock buffer for the divider hangs on r0, and seven dummy buffers load the other ring nodes
+alike. We expected a node without its dummy to move the spacing well past the limit, but leaving
+out the dummy on r3 moved the worst phase only from 0.28 to 0.46 deg at tt (schematic, no
+mismatch, 791.6 MHz). The buffer's input is a 4 by 4 um MIM capacitor in series with a small
+self-biased inverter, so it adds only a few femtofarads to a ring node.
+
+The dummies stay, because they cost little and keep the nodes equal. The planted fault
+circuit_phase_dummy is not caught by the phase_spacing_corners row and is kept as a listed miss.
+The strobe load of ph3 wired to ph2 (fault circuit_phase_load) moved the worst phase to 17.5 deg
+at tt and is caught.
+
+Runs: ``signoff sim signoff/poiseclk.toml phases --corner tt --samples 0 -j 1`` in a copy of the
+project with each patch from tests/faults applied.
