@@ -2,7 +2,6 @@
 """model bench: block runs at the corner, then the phase-domain model with their parameters."""
 
 import dataclasses
-import importlib
 import resource
 import sys
 from pathlib import Path
@@ -12,8 +11,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
-from model import blocks, noise, transfer  # noqa: E402
+from model import blocks, noise, sequence, transfer  # noqa: E402
 from model.plant import LoopParameters  # noqa: E402
+import ring_noise  # noqa: E402
 from spicerun import Run, SimulationError  # noqa: E402
 
 JITTER_CORNER = "tt"
@@ -23,51 +23,33 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def optional(name):
-    """A module that another part of the model brings. Its absence is reported, not fatal."""
-    try:
-        return importlib.import_module(name)
-    except ModuleNotFoundError as error:
-        if error.name not in (name, name.split(".")[-1]):
-            raise
-        return None
-
-
 def lock_figures(map_hz, parameters):
     """Worst lock and relock time over N, from the sequence model with this corner's loop."""
-    sequence = optional("model.sequence")
-    if sequence is None:
-        print("model bench: model.sequence is not there yet, so lock_us and relock_us are not printed",
-              file=sys.stderr)
-        return {}
     base = LoopParameters(band_f0_hz=blocks.band_f0_hz(map_hz))
     locks, relocks = [], []
     for one in parameters:
         loop = dataclasses.replace(base, beta=one.beta)
         locks.append(sequence.lock_time_us(loop, one.n, seed=0))
-        relocks.append(sequence.relock_time_us(loop, one.n, seed=0))
-    return {"lock_us": max(locks), "relock_us": max(relocks)}
+        relocks.append(sequence.relock_time_us(loop, one.n, frequency_error=0.01, seed=0))
+        relocks.append(sequence.relock_time_us(loop, one.n, frequency_error=-0.01, seed=0))
+    n_change = sequence.relock_after_n_change_us(dataclasses.replace(base, beta=parameters[0].beta), seed=0)
+    return {"lock_us": max(locks), "relock_us": max(relocks + [n_change]), "relock_n_change_us": n_change}
 
 
 def jitter_figures(run, points, parameters, loop_filter):
-    """The budget at N = 16. The ring's own noise comes from the ring noise script when it exists."""
+    """The budget at N = 16. The ring's own noise comes from the ring noise bench."""
     point = next(one for one in points if one.n == noise.N_CARRIER)
     loop = next(one for one in parameters if one.n == noise.N_CARRIER)
     gate_hz, gate_psd, gm_over_id = blocks.gate_noise(run, point.band, point.code)
-    ring_dbc, isf_error = None, None
-    ring_noise = optional("ring_noise")
     frequencies = noise.offsets()
-    if ring_noise is None:
-        print("model bench: scripts/ring_noise.py is not there yet, so the ring's phase noise, jitter_ps and "
-              "isf_error_pct are not printed", file=sys.stderr)
-    else:
-        found = ring_noise.measure(run)
-        try:
-            ring_dbc = np.interp(np.log(frequencies), np.log(found["offsets_hz"]), found["l_dbc"])
-            isf_error = float(found["isf_error_pct"])
-        except (KeyError, TypeError, ValueError) as error:
-            raise noise.NoiseError(f"the ring noise script gave no usable offsets_hz, l_dbc and "
-                                   f"isf_error_pct: {error}") from None
+
+    # The injected ISF carries the amplitude-to-phase coupling that the tangential form leaves out,
+    # and gives the larger noise, so the budget takes it.
+    found = ring_noise.measure(run)
+    ring_dbc = found.phase_noise_dbc_hz(frequencies, "total", source="kicks")
+    isf_error = found.isf_error_pct
+    if not np.all(np.isfinite(ring_dbc)):
+        raise noise.NoiseError("the ring noise script gave a phase noise that is not finite")
     frequencies, sources, jitter = noise.budget(
         loop.beta, loop_filter.kernel, loop_filter.rp, loop_filter.pole_hz, loop.rs_equivalent, loop.kv_hz_per_v,
         bias_noise=(gate_hz, gate_psd, loop.alpha * loop.f_hz * gm_over_id), ring_dbc=ring_dbc, frequencies=frequencies)
@@ -77,9 +59,10 @@ def jitter_figures(run, points, parameters, loop_filter):
              **{f"l_{name}": values for name, values in sources.items()})
     figures = {f"jitter_{name}_ps": value * 1e12 for name, value in jitter.items()}
     figures["header_gm_over_id"] = gm_over_id
-    if ring_dbc is not None:
-        figures["jitter_ps"] = noise.total_s(jitter.values()) * 1e12
-        figures["isf_error_pct"] = isf_error
+    figures["jitter_ps"] = noise.total_s(jitter.values()) * 1e12
+    figures["isf_error_pct"] = isf_error
+    figures["ring_gamma_rms_kicks"] = float(np.mean(found.gamma_rms_kick))
+    figures["ring_gamma_dc_kicks"] = float(np.mean(found.gamma_dc_kick))
     return figures
 
 
@@ -119,7 +102,13 @@ def main():
         print(f"k_n{n} = {one.k:.4f}")
         print(f"rs_equivalent_n{n}_ohm = {one.rs_equivalent:.0f}")
 
-    for name, value in lock_figures(map_hz, parameters).items():
+    # A corner where the model never locks prints no lock or relock figure, so those rows fail there.
+    try:
+        timing = lock_figures(map_hz, parameters)
+    except sequence.NoLock as error:
+        print(f"model bench: the sequence model does not lock at this corner ({error})", file=sys.stderr)
+        timing = {}
+    for name, value in timing.items():
         print(f"{name} = {value:.4f}")
     if run.corner == JITTER_CORNER:
         print(f"note: {noise.CAVEAT}")
