@@ -2,6 +2,7 @@
 """ring bench: the ring with its buffers, strobe loads and divider, each band at both ends of the DAC."""
 
 import csv
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -17,7 +18,8 @@ START = 50e-9           # ring settled
 WINDOW = 50e-9          # one setting of the range pass
 SETTLE = 15e-9          # edges skipped after each step
 DIVIDERS = (10, 12, 14, 16)
-PERIODS = 2             # feedback periods counted at each band
+PERIODS = 2             # feedback periods counted at each setting
+JOBS = 2                # divider runs side by side
 
 
 def rig(run, select_sources):
@@ -64,22 +66,32 @@ def range_pass(run):
     return table
 
 
+def divider_settings(table, n):
+    """Both ends of the range, and the top code of every band that holds n times the reference."""
+    target = n * deck.F_REF
+    holding = [band for band in BANDS if table[band, 0] <= target <= table[band, TOP_CODE]]
+    if not holding:
+        raise SimulationError(f"no band holds {target / 1e6:.0f} MHz for N = {n}")
+    chosen = [(BANDS[0], 0)] + [(band, TOP_CODE) for band in holding] + [(BANDS[-1], TOP_CODE)]
+    return [(band, code, n) for band, code in dict.fromkeys(chosen)]
+
+
 def divider_pass(run, table, n):
-    """Feedback periods at the top of each band for one N, counting ring cycles in each.
+    """Feedback periods at a few settings for one N, counting ring cycles in each.
 
     N stays fixed through a run, because the counter's select may change only in reset.
     """
-    settings = [(band, TOP_CODE, n) for band in BANDS]
-    windows = [(PERIODS + 1.5) * n / table[band, TOP_CODE] + SETTLE for band in BANDS]
+    settings = divider_settings(table, n)
+    windows = [(PERIODS + 1.5) * n / table[band, code] + SETTLE for band, code, _ in settings]
     windows[0] += START
     waves = transient_with(run, f"divider_{n}", rig(run, []), windows, settings, sum(windows) + 1e-9)
     ring = measure.edge_times(*waves["ph0"], run.vdd / 2)
     feedback = measure.edge_times(*waves["fb"], run.vdd / 2)
     misses = 0
-    for (band, _, _), end, length in zip(settings, np.cumsum(windows), windows):
+    for (band, code, _), end, length in zip(settings, np.cumsum(windows), windows):
         edges = feedback[(feedback > end - length + SETTLE) & (feedback < end)]
         if len(edges) < 2:
-            raise SimulationError(f"divider pass: {len(edges)} feedback edges at band {band}, N = {n}")
+            raise SimulationError(f"divider pass: {len(edges)} feedback edges at band {band}, code {code}, N = {n}")
         misses += int(np.sum(measure.feedback_counts(ring, edges) != n))
     return misses
 
@@ -101,13 +113,14 @@ def main():
         writer.writerow(["band", "code", "f_mhz"])
         for (band, code), frequency in sorted(table.items()):
             writer.writerow([band, code, f"{frequency / 1e6:.3f}"])
-    # one ngspice process for each N, side by side
-    with ThreadPoolExecutor(len(DIVIDERS)) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         misses = sum(pool.map(lambda n: divider_pass(run, table, n), DIVIDERS))
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"f_low_mhz = {table[0, 0] / 1e6:.4f}")
     print(f"f_high_mhz = {table[15, TOP_CODE] / 1e6:.4f}")
     print(f"overlap_pct = {overlap(table):.3f}")
     print(f"div_miscounts = {misses}")
+    print(f"ring_cpu_s = {seconds:.1f}")
 
 
 if __name__ == "__main__":
