@@ -2,6 +2,7 @@
 """ring bench: the ring with its buffers, strobe loads and divider, each band at both ends of the DAC."""
 
 import csv
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,15 +20,21 @@ WINDOW = 50e-9          # one setting of the range pass
 SETTLE = 15e-9          # edges skipped after each step
 DIVIDERS = (10, 12, 14, 16)
 PERIODS = 2             # feedback periods counted at each setting
-JOBS = 2                # divider runs side by side
+RESTART_N = 16
+STOP = 60e-9            # ring stopped after running from 1 ns
+RESTART = 100e-9        # ring and divider restarted together
+RESTART_PERIODS = 10    # feedback periods after the restart
+FIT_FROM = 3            # feedback edges from here on set the settled line
 
 
-def rig(run, select_sources):
+def rig(run):
     vdd = run.vdd
     return [deck.supplies(vdd), deck.enables(vdd, pump=False),
-            f"Vrstb rstb 0 pwl(0 0 {START / 2:.4g} 0 {START / 2 + 100e-12:.4g} {vdd:g})",
-            *select_sources,
-            "Xbias en_bias ibias vcm vdd 0 bias",
+            f"Vrstb rstb 0 pwl(0 0 {START / 2:.4g} 0 {START / 2 + 100e-12:.4g} {vdd:g})", *blocks()]
+
+
+def blocks():
+    return ["Xbias en_bias ibias vcm vdd 0 bias",
             "Xdac " + " ".join(deck.CODE_PORTS) + " iband idac vdd 0 dac",
             "Xosc en_ring band3 band2 band1 band0 ibias iband idac vcm ipump clk "
             + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
@@ -53,7 +60,7 @@ def range_pass(run):
     """Frequency of every band at code 0 and at the top code."""
     settings = [(band, code, 16) for band in BANDS for code in (0, TOP_CODE)]
     windows = [START] + [WINDOW] * (len(settings) - 1)
-    waves = transient_with(run, "range", rig(run, []), windows, settings, sum(windows) + WINDOW)
+    waves = transient_with(run, "range", rig(run), windows, settings, sum(windows) + WINDOW)
     t, v = waves["ph0"]
     edges = measure.edge_times(t, v, run.vdd / 2)
     ends = np.cumsum(windows)
@@ -84,7 +91,7 @@ def divider_pass(run, table, n):
     settings = divider_settings(table, n)
     windows = [(PERIODS + 1.5) * n / table[band, code] + SETTLE for band, code, _ in settings]
     windows[0] += START
-    waves = transient_with(run, f"divider_{n}", rig(run, []), windows, settings, sum(windows) + 1e-9)
+    waves = transient_with(run, f"divider_{n}", rig(run), windows, settings, sum(windows) + 1e-9)
     ring = measure.edge_times(*waves["ph0"], run.vdd / 2)
     feedback = measure.edge_times(*waves["fb"], run.vdd / 2)
     misses = 0
@@ -94,6 +101,51 @@ def divider_pass(run, table, n):
             raise SimulationError(f"divider pass: {len(edges)} feedback edges at band {band}, code {code}, N = {n}")
         misses += int(np.sum(measure.feedback_counts(ring, edges) != n))
     return misses
+
+
+def restart_setting(table, target):
+    """The band whose span is split most evenly by target, with the code read off a straight line."""
+    def balance(band):
+        low, high = table[band, 0], table[band, TOP_CODE]
+        return abs((target - low) / (high - low) - 0.5)
+    band = min(BANDS, key=balance)
+    low, high = table[band, 0], table[band, TOP_CODE]
+    if not low <= target <= high:
+        raise SimulationError(f"restart pass: no band holds {target / 1e6:.0f} MHz")
+    return band, int(round((target - low) / (high - low) * TOP_CODE))
+
+
+def restart_error(edges, fit_from=FIT_FROM):
+    """First feedback edge minus its place on the line through the later, settled edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < fit_from + 3:
+        raise measure.MeasureError(f"{edges.size} feedback edges after the restart, at least {fit_from + 3} needed")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("feedback edges after the restart must be finite and increasing")
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index[fit_from:], edges[fit_from:], 1)
+    return float(edges[0] - offset)
+
+
+def restart_pass(run, table):
+    """The ring runs, stops, and restarts with the divider released at the same instant."""
+    vdd = run.vdd
+    band, code = restart_setting(table, RESTART_N * deck.F_REF)
+    stop = RESTART + (RESTART_PERIODS + 0.5) / deck.F_REF
+    enable = (f"pwl(0 0 1n 0 1.1n {vdd:g} {STOP:.4g} {vdd:g} {STOP + 100e-12:.4g} 0 "
+              f"{RESTART:.4g} 0 {RESTART + 100e-12:.4g} {vdd:g})")
+    lines = [deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", "Ven_pump en_pump 0 0", f"Ven_ring en_ring 0 {enable}",
+             f"Vrstb rstb 0 pwl(0 0 {RESTART:.4g} 0 {RESTART + 100e-12:.4g} {vdd:g})",
+             deck.divider_select(RESTART_N, vdd),
+             deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
+             deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
+             *blocks(),
+             ".save v(fb)", deck.transient(stop), ".control", "set wr_singlescale", "run",
+             "wrdata restart.txt v(fb)", ".endc"]
+    run.simulate("restart", "\n".join(lines))
+    t, v = measure.read_wrdata(run.folder / "restart.txt", ["fb"], single_scale=True)["fb"]
+    edges = measure.edge_times(t, v, vdd / 2)
+    return restart_error(edges[edges > RESTART]), band, code
 
 
 def overlap(table):
@@ -113,13 +165,19 @@ def main():
         writer.writerow(["band", "code", "f_mhz"])
         for (band, code), frequency in sorted(table.items()):
             writer.writerow([band, code, f"{frequency / 1e6:.3f}"])
-    with ThreadPoolExecutor(JOBS) as pool:
+    # ngspice runs side by side after the range pass
+    with ThreadPoolExecutor(int(os.environ.get("RING_BENCH_JOBS", "2"))) as pool:
+        restart = pool.submit(restart_pass, run, table)
         misses = sum(pool.map(lambda n: divider_pass(run, table, n), DIVIDERS))
+        error, band, code = restart.result()
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"f_low_mhz = {table[0, 0] / 1e6:.4f}")
     print(f"f_high_mhz = {table[15, TOP_CODE] / 1e6:.4f}")
     print(f"overlap_pct = {overlap(table):.3f}")
     print(f"div_miscounts = {misses}")
+    print(f"restart_band = {band}")
+    print(f"restart_code = {code}")
+    print(f"restart_error_ps = {error * 1e12:.2f}")
     print(f"ring_cpu_s = {seconds:.1f}")
 
 
