@@ -5,6 +5,47 @@ When en rises the first p[0] edge comes 0.36 ns later at tt, but the first perio
 and the ring is still 5% fast after seven cycles, so over 16 cycles the edges arrive about 1 ns
 early (band 10, DAC at 30%, schematic, tt). While stopped the header drain rises to vdd and the
 header leaves saturation, and when the rail switch closes the change of its gate charge pulls
-idac down by about 57 mV, which then recovers with a time constant of about 5 ns. This is not
-fixed in this version of the cell. A larger idac capacitor does not help, because the
-integrated error depends only on the charge step and the diode's transconductance.
+idac down by about 57 mV, which then recovers with a time constant of about 5 ns. A larger idac
+capacitor does not help, because the integrated error depends only on the charge step and the
+diode's transconductance.
+
+Fix
+---
+
+The fix below is part of the third re-band attempt, which has not landed because its closed loop
+at tt lost lock (see the note on band legs in equal ratios), so the product ring still restarts
+with the error described above.
+
+While the ring is stopped, a second switch of the rail switch's size now steers the header
+current into a dummy load, a 48 um NMOS diode that sits within about 0.1 V of the running rail
+between 0.7 and 3.3 mA at tt. The header drain therefore stays near its running voltage and the
+header stays in saturation. Its gate comes from a second inverter after en_n, so both switches
+conduct for one gate delay at a restart and the header current is never interrupted.
+
+Result
+------
+
+The ring bench now stops the ring after 60 ns, restarts it at 100 ns with the divider released at
+the same instant (N = 16, the band and code that put 800 MHz mid-band), and fits a line through
+the 4th to 11th feedback edges. The error is the first feedback edge minus that line, positive
+when late.
+
+======  ====  =====  ==============  ==================================
+Corner  Band  Code   First edge      Run
+======  ====  =====  ==============  ==================================
+tt      11    2183   +56.5 ps        ring bench, schematic
+ss      14    2470   +71.8 ps        ring bench, schematic
+ff      9     1236   +9.3 ps         ring bench, schematic
+======  ====  =====  ==============  ==================================
+
+The error is more than ten times smaller than before the fix, but at tt and ss it is still outside
+the 50 ps that the plan asks for. At tt the first period after the restart is 48 ps short of the
+settled 19.895 ns and the next one 7 ps short.
+
+A probe of the same ss run shows that the header is no longer the cause. idac moves by less than
+1 mV through the stop and the restart, and vh sits at 1.14 V while stopped against 1.21 V running.
+The rail is. While stopped, vr falls from 1.12 V to 0.37 V. We have not traced the path device by
+device, but the likely one is the stages whose PMOS devices drive p[0] and p[1] against the hold
+transistors. At the restart the rail recharges in about 1.5 ns, and the ring's first cycles run
+from a low rail. The next step is a hold that draws no current from vr, or a rail held at its
+running voltage while stopped.
