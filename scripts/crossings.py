@@ -102,9 +102,12 @@ def summary(results):
     lines = ["| Bench | Crossing | Row | Worst | Unit | Status | Exit | CPU (s) | Started |",
              "|---|---|---|---|---|---|---|---|---|"]
     for entry in results:
+        missing = "no row measured"
+        if entry["exit"] != 0:
+            missing = f"run failed, see {OUT}/{entry['bench']}_{entry['corner']}.log"
         cells = [(row[entry["header"].index("Row")], row[entry["header"].index("Worst")],
                   row[entry["header"].index("Unit")], row[entry["header"].index("Status")])
-                 for row in entry["rows"]] or [("", "", "", "no row measured")]
+                 for row in entry["rows"]] or [("", "", "", missing)]
         for row, worst, unit, status in cells:
             lines.append(f"| {entry['bench']} | {entry['corner']} | {row} | {worst} | {unit} | "
                          f"{status} | {entry['exit']} | {entry['cpu_s']:.0f} | {entry['started']} |")
