@@ -49,7 +49,8 @@ offset are recorded where no row of the specification holds them. The ring bench
     make crossings CROSSING_BENCHES="phases bbpd ring"
     python3 scripts/crossings.py --bench ring --corner ss_cold
 
-Each run leaves its log in build/crossings/BENCH_CROSSING.log and the table of all runs in
+Note that the ring bench's divider pass runs four ngspice processes side by side, so a ring
+crossing needs four free cores. Each run leaves its log in build/crossings/BENCH_CROSSING.log and the table of all runs in
 build/crossings/summary.md. The target fails when any run failed, after all of them have run.
 
 Results
@@ -127,9 +128,36 @@ The ring is slowest at ss_cold, not at the ss corner, and its top is 681 MHz the
 bench fails plainly at that crossing, with no figure. The band legs must be sized for 800 MHz at
 slow-cold when the ring is reworked for the range rows.
 
+Ring at slow and cold
+---------------------
+
+The ring bench was started at ss_cold on 2026-12-22 at 19:57 UTC with
+``python3 scripts/crossings.py --bench ring --corner ss_cold`` and stopped at 20:11 UTC during its
+divider pass. That pass runs four ngspice processes side by side, one for each N, and the run was
+held to one process. The range pass had finished (7 minutes, one process) and left its table in
+build/crossings/ring_ss_cold/spec/ring/ss_cold/tuning.csv. The figures below are read from that
+table, with the overlap worked out by the bench's own formula, so no row was judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - Row limit
+   * - lowest band at code 0
+     - 251.1 MHz
+     - at most 500 MHz
+   * - highest band at full code
+     - 669.9 MHz
+     - at least 800 MHz
+   * - least band overlap
+     - 50.8 %
+     - at least 20 %
+
+The top of the range misses by 16% at slow-cold, which agrees with the phases bench there.
+
 Not run
 -------
 
-The ring bench (range, overlap and divider rows) was started at ss_cold only, see below. It was
-not run at the other three crossings because each run takes about 40 minutes. The closed loop and
-the model were not run at any crossing.
+The ring's divider pass at ss_cold, and the ring bench at the other three crossings, were not run.
+The closed loop and the model were not run at any crossing.
