@@ -10,7 +10,13 @@ self-biased inverter, so it adds only a few femtofarads to a ring node.
 The dummies stay, because they cost little and keep the nodes equal. The planted fault
 circuit_phase_dummy is not caught by the phase_spacing_corners row and is kept as a listed miss.
 The strobe load of ph3 wired to ph2 (fault circuit_phase_load) moved the worst phase to 17.5 deg
-at tt and is caught.
+at tt and 13.9 deg at ff, where the dummy left out gave 0.74 deg at ff.
+
+Note that sign-off judges the row over all its corners, and the clean row has no value at ss
+(no band at 800 MHz). Until the ring reaches 800 MHz at ss, neither fault turns a passing item
+into a failing one, so the faults check cannot count them as caught.
 
 Runs: ``signoff sim signoff/poiseclk.toml phases --corner tt --samples 0 -j 1`` in a copy of the
-project with each patch from tests/faults applied.
+project with each patch from tests/faults applied, and the fault runs of
+``signoff run signoff/poiseclk.toml --only faults -j 1`` at tt, ss and ff (stopped in its clean
+baseline, which runs every bench).
