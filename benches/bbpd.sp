@@ -43,7 +43,7 @@ Cw_fbb fbb 0 6f
 
 * sampler, and the PFD on the same inputs
 Xbbpd ref fb fbb early vdd 0 bbpd
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb 0 up upb dn dnb vdd 0 pfd
 Cload_early early 0 5f
 
 .option method=trap

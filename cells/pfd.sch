@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -200 -200 0 0 {name=p320 lab=ref}
 C {ipin.sym} -200 -160 0 0 {name=p321 lab=fb}
+C {ipin.sym} -360 -160 0 0 {name=p328 lab=clr}
 C {opin.sym} -200 -120 0 0 {name=p322 lab=up}
 C {opin.sym} -200 -80 0 0 {name=p323 lab=upb}
 C {opin.sym} -200 -40 0 0 {name=p324 lab=dn}
@@ -216,23 +217,23 @@ C {lab_pin.sym} 400 1000 0 0 {name=l158 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 440 1030 2 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1000 2 0 {name=l160 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 160 1200 0 0 {name=MPG91 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 1170 2 0 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 1170 2 0 {name=l161 sig_type=std_logic lab=rs_p}
 C {lab_pin.sym} 140 1200 0 0 {name=l162 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 180 1230 2 0 {name=l163 sig_type=std_logic lab=rs0}
 C {lab_pin.sym} 180 1200 2 0 {name=l164 sig_type=std_logic lab=vdd}
 T {two stacks in swapped order, so a late ref and a late fb see the same delay} 120 1244 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1200 0 0 {name=MPG92 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1170 2 0 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 1170 2 0 {name=l165 sig_type=std_logic lab=rs_p}
 C {lab_pin.sym} 400 1200 0 0 {name=l166 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 440 1230 2 0 {name=l167 sig_type=std_logic lab=rs0}
 C {lab_pin.sym} 440 1200 2 0 {name=l168 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 680 1200 0 0 {name=MPG93 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1170 2 0 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 1170 2 0 {name=l169 sig_type=std_logic lab=rs_p}
 C {lab_pin.sym} 660 1200 0 0 {name=l170 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 700 1230 2 0 {name=l171 sig_type=std_logic lab=rs0}
 C {lab_pin.sym} 700 1200 2 0 {name=l172 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 940 1200 0 0 {name=MPG94 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 1170 2 0 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 1170 2 0 {name=l173 sig_type=std_logic lab=rs_p}
 C {lab_pin.sym} 920 1200 0 0 {name=l174 sig_type=std_logic lab=y2}
 C {lab_pin.sym} 960 1230 2 0 {name=l175 sig_type=std_logic lab=rs0}
 C {lab_pin.sym} 960 1200 2 0 {name=l176 sig_type=std_logic lab=vdd}
@@ -431,3 +432,41 @@ C {capa.sym} 1460 2600 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire lo
 C {lab_pin.sym} 1460 2570 2 0 {name=l318 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 1460 2630 2 0 {name=l319 sig_type=std_logic lab=vss}
 T {10 um route} 1420 2644 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 2800 0 0 {name=MPI3 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 2770 2 0 {name=l408 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 2800 0 0 {name=l409 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 180 2830 2 0 {name=l410 sig_type=std_logic lab=clrb}
+C {lab_pin.sym} 180 2800 2 0 {name=l411 sig_type=std_logic lab=vdd}
+T {clr enters inverted like ref and fb} 120 2844 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2800 0 0 {name=MNI3 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2770 2 0 {name=l412 sig_type=std_logic lab=clrb}
+C {lab_pin.sym} 400 2800 0 0 {name=l413 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 440 2830 2 0 {name=l414 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 2800 2 0 {name=l415 sig_type=std_logic lab=vss}
+C {capa.sym} 680 2800 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 680 2770 2 0 {name=l420 sig_type=std_logic lab=clrb}
+C {lab_pin.sym} 680 2830 2 0 {name=l421 sig_type=std_logic lab=vss}
+T {10 um route} 640 2844 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 2800 0 0 {name=MPI4 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 2770 2 0 {name=l430 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 2800 0 0 {name=l431 sig_type=std_logic lab=clrb}
+C {lab_pin.sym} 960 2830 2 0 {name=l432 sig_type=std_logic lab=clri}
+C {lab_pin.sym} 960 2800 2 0 {name=l433 sig_type=std_logic lab=vdd}
+T {restores the clear's polarity} 900 2844 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2800 0 0 {name=MNI4 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2770 2 0 {name=l434 sig_type=std_logic lab=clri}
+C {lab_pin.sym} 1180 2800 0 0 {name=l435 sig_type=std_logic lab=clrb}
+C {lab_pin.sym} 1220 2830 2 0 {name=l436 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2800 2 0 {name=l437 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 2800 0 0 {name=MPRC L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2770 2 0 {name=l438 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 2800 0 0 {name=l439 sig_type=std_logic lab=clri}
+C {lab_pin.sym} 1480 2830 2 0 {name=l440 sig_type=std_logic lab=rs_p}
+C {lab_pin.sym} 1480 2800 2 0 {name=l441 sig_type=std_logic lab=vdd}
+T {wide: in series with the NAND4 pull-ups, so it slows only the end of reset} 1420 2844 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 2800 0 0 {name=MNRC L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 2770 2 0 {name=l442 sig_type=std_logic lab=rs0}
+C {lab_pin.sym} 1700 2800 0 0 {name=l443 sig_type=std_logic lab=clri}
+C {lab_pin.sym} 1740 2830 2 0 {name=l444 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 2800 2 0 {name=l445 sig_type=std_logic lab=vss}
+T {holds rs0 low while cleared, off the reset's start path} 1680 2844 0 0 0.16 0.16 {}

@@ -21,6 +21,7 @@ WINDOW = 40e-9           # one band or code setting in a tuning run
 SETTLE = 15e-9           # edges skipped after each step of a tuning run
 RELEASE = 100e-9         # the counter leaves reset, once the ring has settled
 CYCLES = 40              # reference cycles in the closed-loop run
+STOPPED = 2              # reference cycles with the ring stopped in the restart run
 SETTLED = 16             # reference cycles at the end that the figures use
 MID_CODE = 128 << 4
 PRESET_STEP = 5          # two fine codes: the preset is read off the tuning runs, so little
@@ -38,8 +39,8 @@ def tuning_run(run, name, band_code_pairs):
     """
     vdd = run.vdd
     windows = [START] + [WINDOW] * (len(band_code_pairs) - 1)
-    lines = [deck.supplies(vdd), deck.enables(vdd, pump=True), "Vref ref 0 0", "Vrstb rstb 0 0",
-             deck.divider_select(N, vdd), deck.core_instance(), pfd_cleared("xcore.", vdd)]
+    lines = [deck.supplies(vdd), deck.enables(vdd, pump=True), deck.pfd_clear(vdd), "Vref ref 0 0",
+             "Vrstb rstb 0 0", deck.divider_select(N, vdd), deck.core_instance()]
     lines += deck.setting_sources(band_code_pairs, windows, vdd)
     lines += [".save v(ph0)", deck.transient(sum(windows) + 1e-9), ".control", "set wr_singlescale", "run",
               f"wrdata {name}.txt v(ph0)", ".endc"]
@@ -97,13 +98,35 @@ def compile_logic(run, code):
 OUTPUTS = ["ref", "fb", "ph0", "supply", "vp", "code4", "code3"]
 
 
-def closed_loop_deck(run, plant, vvp, reference_delay, stop, outputs):
-    """plant is the core on transistors, or the behavioural oscillator with its fitted figures."""
+def control_source(name, vdd, high_at_start, toggles, edge=100e-12):
+    """A logic-level PWL source that starts high or low and toggles at each time in toggles."""
+    level = vdd if high_at_start else 0.0
+    if not toggles:
+        return f"V{name} {name} 0 {level:g}"
+    points = [(0.0, level)]
+    for time in toggles:
+        points += [(time, level), (time + edge, vdd - level)]
+        level = vdd - level
+    return f"V{name} {name} 0 pwl(" + " ".join(f"{at:.6g} {volts:g}" for at, volts in points) + ")"
+
+
+def closed_loop_deck(run, plant, vvp, reference_delay, stop, outputs, restart=None):
+    """plant is the core on transistors, or the behavioural oscillator with its fitted figures.
+
+    restart holds the halt, restart and resume times of a restart run that follows the loop.
+    """
     vdd = run.vdd
+    halt, start, resume = (restart["halt"], restart["start"], restart["resume"]) if restart else (None,) * 3
+    ring_times = [1e-9] + ([halt, start] if restart else [])
+    clear_times = [RELEASE] + ([halt, resume] if restart else [])
+    counter_times = [RELEASE] + ([halt, start] if restart else [])
     return "\n".join([
-        deck.SOURCE_INVERTER, deck.supplies(vdd), deck.enables(vdd, pump=True),
-        f"Vrstb rstb 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
-        f"Vrst_n rst_n 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
+        deck.SOURCE_INVERTER, deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", f"Ven_pump en_pump 0 {vdd:g}",
+        control_source("en_ring", vdd, False, ring_times),
+        control_source("pfd_clr", vdd, True, clear_times),
+        control_source("rstb", vdd, False, counter_times),
+        control_source("rst_n", vdd, False, [RELEASE]),
+        control_source("integ_run", vdd, True, [halt] if restart else []),
         deck.reference_source(vdd, reference_delay), plant, deck.cosim(vvp, vdd),
         ".save v(ref) v(fb) v(ph0) i(vsupply) v(vp) v(code4) v(code3)",
         deck.transient(stop), ".control", "set wr_singlescale", "run",
@@ -114,19 +137,7 @@ def transistor_plant(run, band):
     vdd = run.vdd
     return "\n".join([deck.divider_select(N, vdd),
                       deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
-                      deck.core_instance(), pfd_cleared("xcore.", vdd)])
-
-
-def pfd_cleared(prefix, vdd):
-    """The PFD's state with both inputs low is bistable, and the operating point can leave dn set,
-    which would pull vp down for the whole wait for the first reference edge. Its two NAND latches
-    are preset to the state that a reset leaves, as after a relock."""
-    high = {"ub": vdd, "db": vdd, "x2": vdd, "y2": vdd, "upb": vdd, "dnb": vdd}
-    low = ["x1", "x3", "y1", "y3", "up", "dn"]
-    nodes = {f"{prefix}xpfd.{name}": volts for name, volts in high.items() if name not in ("upb", "dnb")}
-    nodes |= {f"{prefix}xpfd.{name}": 0 for name in low if name not in ("up", "dn")}
-    nodes |= {f"{prefix}{name}": vdd for name in ("upb", "dnb")} | {f"{prefix}{name}": 0 for name in ("up", "dn")}
-    return ".ic " + " ".join(f"v({node})={volts:g}" for node, volts in nodes.items())
+                      deck.core_instance()])
 
 
 def first_feedback_edge(run, plant, vvp):
@@ -143,22 +154,60 @@ def reference_delay_of(run):
     vdd = run.vdd
     body = "\n".join([deck.SOURCE_INVERTER, deck.supplies(vdd), deck.reference_source(vdd, 1e-9),
                       # the PFD's and the sampler's input inverters load the node as in the loop
-                      "Xpfd ref 0 up upb dn dnb vdd 0 pfd", "Xbbpd ref 0 vdd early vdd 0 bbpd",
+                      "Xpfd ref 0 0 up upb dn dnb vdd 0 pfd", "Xbbpd ref 0 vdd early vdd 0 bbpd",
                       deck.transient(6e-9), ".control", "run",
                       f"meas tran buffer_delay trig v(ref_in) val={vdd / 2:g} rise=1 targ v(ref) val={vdd / 2:g} rise=1",
                       ".endc"])
     return measured(run.simulate("reference_buffer", body), "buffer_delay")
 
 
-def closed_loop(run, plant, code):
+def closed_loop(run, plant, code, restart):
+    """The loop from a 300 ps step, and when restart is set, a restart run from its settled state.
+
+    The restart follows the sequencer: at a falling reference edge the PFD is cleared, the ring and
+    the integral path are stopped and the counter is held in reset. Ring and counter are released
+    together on a reference edge STOPPED cycles later, as that edge reaches the PFD, and the PFD
+    half a cycle after. The pump stays on behind the cleared PFD, so that vcm is not disturbed.
+    """
+    period = 1 / deck.F_REF
     vvp = compile_logic(run, code)
     first = first_feedback_edge(run, plant, vvp)
-    delay = first - PHASE_STEP - reference_delay_of(run) - 50e-12
-    stop = first + CYCLES / deck.F_REF
+    buffer = reference_delay_of(run)
+    delay = first - PHASE_STEP - buffer - 50e-12
+    end = first + CYCLES * period
+    times, stop = None, end
+    if restart:
+        halt = delay + 50e-12 + (np.ceil((end - delay) / period) + 0.5) * period
+        start = halt + (STOPPED + 0.5) * period + buffer - 50e-12
+        times = {"halt": halt, "start": start, "resume": start + period / 2, "edge": start + 50e-12}
+        stop = start + 1.25 * period
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run.simulate("loop", closed_loop_deck(run, plant, vvp, delay, stop, "loop.txt"))
+    run.simulate("loop", closed_loop_deck(run, plant, vvp, delay, stop, "loop.txt", times))
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return measure.read_wrdata(run.folder / "loop.txt", OUTPUTS, single_scale=True), seconds
+    waves = measure.read_wrdata(run.folder / "loop.txt", OUTPUTS, single_scale=True)
+    return until(waves, end), seconds, (restart_errors(run, waves, times) if restart else None)
+
+
+def until(waves, end):
+    return {name: (t[t <= end], v[t <= end]) for name, (t, v) in waves.items()}
+
+
+def restart_errors(run, waves, times):
+    """The counter's release edge against the restart edge, and the first compared edge's error.
+
+    The counter gives its first fb edge about one ring clock after its release, while the PFD is
+    still cleared. The first edge that the PFD compares comes N ring cycles later, so its error is
+    taken against the reference edge one period after the restart edge.
+    """
+    period = 1 / deck.F_REF
+    ref = measure.edge_times(*waves["ref"], run.vdd / 2)
+    fb = measure.edge_times(*waves["fb"], run.vdd / 2)
+    fb = fb[fb > times["start"]]
+    target = ref[(ref > times["edge"] + period / 2) & (ref < times["edge"] + 1.5 * period)]
+    if fb.size < 2 or target.size == 0:
+        raise SimulationError(f"restart run: {fb.size} feedback and {target.size} reference edges "
+                              "after the restart")
+    return float(fb[0] - times["edge"]), float(measure.phase_errors(target[:1], fb, period)[0])
 
 
 # Behavioural oscillator and dividers
@@ -223,7 +272,7 @@ def behavioural_plant(run, fit):
     return "\n".join([
         "Xbias en_bias ibias vcm vdd 0 bias",
         "XMibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "Xpfd ref fb pfd_clr up upb dn dnb vdd 0 pfd",
         "Xpump up upb dn dnb ipump vp vcm en_pump vdd 0 pump",
         "Xbbpd ref fb fbb early vdd 0 bbpd",
         f"Iipump vdd ipump {fit['ipump']:.6g}",
@@ -242,7 +291,7 @@ def behavioural_plant(run, fit):
         "Aout [fb_d fbb_d ring_d] [fb fbb ph0] out_bridge",
         f".model out_bridge dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         "input_load=1f t_rise=50p t_fall=50p)",
-        "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f", pfd_cleared("", vdd)])
+        "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f"])
 
 
 def loop_figures(run, waves, begin):
@@ -264,6 +313,7 @@ def loop_figures(run, waves, begin):
         "spur_dbc": measure.spur_dbc(settled_ring, deck.F_REF),
         "power_mw": measure.average_power(t, current, vdd, window_from, window_to) * 1e3,
         "initial_phase_ps": errors[0] * 1e12,
+        "beta": measure.first_cycle_correction(errors),
     }
 
 
@@ -280,12 +330,17 @@ def main():
         plant = behavioural_plant(run, fit)
         print(f"fit_mhz_per_volt = {fit['per_volt'] / 1e6:.5g}")
         print(f"fit_pump_reference_ua = {fit['ipump'] * 1e6:.5g}")
-    waves, seconds = closed_loop(run, plant, code)
+    # The fitted oscillator of the behavioural plant can't be stopped, so it has no restart run.
+    waves, seconds, restart = closed_loop(run, plant, code, restart=mode == "loop")
     figures = loop_figures(run, waves, RELEASE)
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
     print(f"dac_gain_mhz_per_main_code = {gain / 1e6:.5g}")
     print(f"loop_cpu_s = {seconds:.1f}")
+    if restart is not None:
+        print(f"restart_release_edge_ps = {restart[0] * 1e12:.6g}")
+        print(f"first_edge_ps = {restart[1] * 1e12:.6g}")
+    print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

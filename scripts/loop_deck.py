@@ -44,7 +44,7 @@ def code_bits(code):
 
 
 def core_instance():
-    return ("Xcore ref en_bias en_ring en_pump band3 band2 band1 band0\n+ " + " ".join(CODE_PORTS)
+    return ("Xcore ref en_bias en_ring en_pump pfd_clr band3 band2 band1 band0\n+ " + " ".join(CODE_PORTS)
             + "\n+ sel1 sel0 rstb early fb vp " + " ".join(PHASES) + " vdd vdd_phy 0 poiseclk_core")
 
 
@@ -57,11 +57,20 @@ def supplies(vdd):
 def enables(vdd, pump, start=1e-9):
     """The bias is on from the operating point, so that the bias, vcm and the DAC's reference start
     settled (its 7 pF reference gate would take some 250 ns to charge from the band current).
-    The ring starts shortly after, from its stopped state. The pump is on only in the closed loop."""
+    The ring starts shortly after, from its stopped state.
+
+    Where the pump is used it is on from the operating point too, because its sources coming up
+    disturb vcm for some 200 ns. Such a deck must hold the PFD's clear high from the operating point.
+    """
     lines = [f"Ven_bias en_bias 0 {vdd:g}",
              f"Ven_ring en_ring 0 pwl(0 0 {start:.4g} 0 {start + 100e-12:.4g} {vdd:g})",
              f"Ven_pump en_pump 0 {vdd if pump else 0:g}"]
     return "\n".join(lines)
+
+
+def pfd_clear(vdd):
+    """The PFD held cleared, as the sequencer holds it while the loop is open."""
+    return f"Vpfd_clr pfd_clr 0 {vdd:g}"
 
 
 def static_sources(names, bits, vdd):
@@ -92,12 +101,15 @@ def cosim(vvp, vdd):
     """The integral path in Icarus, joined through bridges whose delays and edges are all set.
 
     d_cosim hands the first node of each list to the top bit of the module's vector, and only an
-    absolute path to the .vvp loads.
+    absolute path to the .vvp loads. integ_run gates the clock, as the sequencer freezes the path.
+    It must only fall, or rise while ref is low, so that the gate makes no extra rising edge.
     """
     outputs = " ".join(f"code_d{bit}" for bit in range(11, -1, -1))
     return "\n".join([
-        "Alogic_in [ref rst_n early] [clk_d rst_n_d early_d] logic_in",
+        "Alogic_in [ref rst_n early integ_run] [ref_d rst_n_d early_d run_d] logic_in",
         f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
+        "Alogic_gate [ref_d run_d] clk_d logic_gate",
+        ".model logic_gate d_and(rise_delay=1p fall_delay=1p)",
         f"Alogic [clk_d rst_n_d early_d] [{outputs}] integ_logic",
         f'.model integ_logic d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=300p)',
         f"Alogic_out [{outputs}] [" + " ".join(CODE_PORTS) + "] logic_out",

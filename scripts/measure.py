@@ -218,6 +218,24 @@ def phase_errors(ref_edges, fb_edges, period=None):
     return errors
 
 
+def first_cycle_correction(errors, least=50e-12):
+    """beta of the proportional path, 1 - e1/e0, from the first two phase errors after a step.
+
+    The step e0 must be at least `least` so that the ratio is not noise, and e1 must keep its
+    sign: a loop that overshoots in one cycle has no meaningful beta of this form.
+    """
+    errors = _trace("phase errors", errors, 2)
+    least = _scalar("least step", least, positive=True)
+    step, next_error = errors[0], errors[1]
+    if abs(step) < least:
+        raise MeasureError(f"the first phase error {step * 1e12:+.1f} ps is under {least * 1e12:.0f} ps, "
+                           "so it is no step")
+    if next_error * step < 0:
+        raise MeasureError(f"the error changed sign in one cycle ({step * 1e12:+.1f} then "
+                           f"{next_error * 1e12:+.1f} ps)")
+    return float(1 - next_error / step)
+
+
 def feedback_counts(osc_edges, fb_edges):
     """Oscillator rising edges between consecutive feedback rising edges."""
     osc = _trace("oscillator edges", osc_edges, 1)

@@ -1,10 +1,10 @@
 * poiseclk analog core: every block of the loop, joined as in the block diagram
 * vp is brought out as an analog test port of the loop filter.
-.subckt poiseclk_core ref en_bias en_ring en_pump band3 band2 band1 band0
+.subckt poiseclk_core ref en_bias en_ring en_pump pfd_clr band3 band2 band1 band0
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + sel1 sel0 rstb early fb vp ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vdd vdd_phy vss
 Xbias en_bias ibias vcm vdd vss bias
-Xpfd ref fb up upb dn dnb vdd vss pfd
+Xpfd ref fb pfd_clr up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb ipump vp vcm en_pump vdd vss pump
 Xbbpd ref fb fbb early vdd vss bbpd
 Xdac code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
@@ -20,6 +20,7 @@ Cw_up up vss 2f
 Cw_upb upb vss 2f
 Cw_dn dn vss 2f
 Cw_dnb dnb vss 2f
+Cw_pfd_clr pfd_clr vss 4f
 Cw_vp vp vss 8f
 Cw_idac idac vss 12f
 Cw_iband iband vss 6f

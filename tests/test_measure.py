@@ -372,3 +372,27 @@ def test_worst_bad_input():
         measure.worst([1.0, 2.0], "largest")
     with pytest.raises(MeasureError, match="nan"):
         measure.worst({"tt": 1.0, "ss": math.nan}, "max")
+
+
+# First-cycle correction
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_first_cycle_correction_known(sign):
+    errors = sign * np.array([300, 234, 180, 140]) * PS
+    assert measure.first_cycle_correction(errors) == pytest.approx(0.22, abs=1e-12)
+
+
+def test_first_cycle_correction_order_matters():
+    assert measure.first_cycle_correction(np.array([300, 150]) * PS) == pytest.approx(0.5)
+    assert measure.first_cycle_correction(np.array([150, 300]) * PS) == pytest.approx(-1.0)
+
+
+def test_first_cycle_correction_bad_input():
+    with pytest.raises(MeasureError, match="no step"):
+        measure.first_cycle_correction(np.array([20, 10]) * PS)
+    with pytest.raises(MeasureError, match="changed sign"):
+        measure.first_cycle_correction(np.array([300, -40]) * PS)
+    with pytest.raises(MeasureError, match="at least 2"):
+        measure.first_cycle_correction(np.array([300]) * PS)
+    with pytest.raises(MeasureError, match="nan"):
+        measure.first_cycle_correction(np.array([300 * PS, math.nan]))
