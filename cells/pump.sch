@@ -143,15 +143,15 @@ C {lab_pin.sym} 960 370 2 0 {name=l93 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 400 0 0 {name=l94 sig_type=std_logic lab=gdnd}
 C {lab_pin.sym} 960 430 2 0 {name=l95 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 960 400 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=RP W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=RP W=1.41 L=12.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 370 2 0 {name=l97 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1200 430 2 0 {name=l98 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1180 400 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {Rp about 2 kOhm} 1160 444 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 400 0 0 {name=CP model=cap_mim_m3_1 W=31.5 L=31.5 MF=2 spiceprefix=X}
+T {Rp about 3.2 kOhm: with Ip = 4 ipump it sets beta near 0.22} 1160 444 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 400 0 0 {name=CP model=cap_mim_m3_1 W=25 L=25 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1460 370 2 0 {name=l100 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1460 430 2 0 {name=l101 sig_type=std_logic lab=vss}
-T {Cp about 4 pF, pole near 20 MHz with Rp} 1420 444 0 0 0.16 0.16 {}
+T {Cp about 2.5 pF, pole near 20 MHz with Rp} 1420 444 0 0 0.16 0.16 {}
 C {capa.sym} 160 600 0 0 {name=Cw1 m=1 value=8f footprint=1206 device="wire load"}
 C {lab_pin.sym} 160 570 2 0 {name=l102 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 160 630 2 0 {name=l103 sig_type=std_logic lab=vss}
