@@ -21,10 +21,13 @@ is its error against the reference edge one period after the restart edge (posit
    * - tt
      - 2045
      - +1213
+   * - ff
+     - 1374
+     - +497
 
-These come from the tt loop run of the new PFD and pump (schematic, band 13). Its bench printed
-an earlier form of first_edge_ps, so the two figures were taken again from that run's waveform with
-the bench's present code. The ring's first p[0] edge comes about 0.5 ns after the release and its
+Both come from the loop runs of the new PFD and pump (schematic, band 13 at tt, band 8 at ff). The
+tt run's bench printed an earlier form of first_edge_ps, so its two figures were taken again from
+that run's waveform with the bench's present code. At tt the ring's first p[0] edge comes about 0.5 ns after the release and its
 first period is 1.6 ns, so the counter's first edge is 2 ns late. The ring then runs about 4% fast
 (periods of 1.14 ns rising to 1.24 ns against 1.25 ns), which takes back 0.83 ns over the 16
 cycles. The net +1.2 ns is 24 times the 50 ps lock window. The start latency and the fast start

@@ -34,8 +34,14 @@ build/loop_C -j 1`):
      - 300.9, 225.0, 154.5, 98.5
      - 10
      - -11.9
+   * - ff
+     - 0.250
+     - 299.0, 224.3, 163.1, 107.5
+     - 36
+     - -0.1
 
-beta came out at 1.74 times the first loop's rather than 1.6, because the vp step is larger and
+The two corners now agree within 1.01:1 (0.14 against 0.18 before). ss was not run, and no N
+other than 16 was run. beta at tt came out at 1.74 times the first loop's rather than 1.6, because the vp step is larger and
 the leg's transconductance is not linear over it. At tt the error is inside 50 ps after five
 cycles. A main-code carry of the DAC at cycle 30 still throws it by +83 ps (from -27.4 to +55.1 ps),
 so only the last 10 of 40 cycles count as locked.
