@@ -28,33 +28,35 @@ Xref_b ref_mid ref vdd 0 source_inverter
 Cw_ref ref 0 10f
 
 * Codes change 0.3 ns after a reference rise, as the integral path's do, and reach the
-* switches at the following fall. Every code is held two periods. The pairs are a carry up
-* from main 128 fine 15 into main bit 0, a borrow from main 130 fine 0 down out of bit 1,
-* then alternately up and down at 131 (bit 2), 135 (bit 3), 143 (bit 4), 159 (bit 5),
-* 191 (bit 6) and 127 (bit 7). The sources are inverted by their buffers.
-Vcode11 code11_in 0 pwl(0 0 640.3n 0 640.35n {vdd})
+* switches at the following fall. The measured steps alternate up and down, one for each
+* main bit: 63/64 (bit 6), 96/95 (bit 5), 111/112 (bit 4), 120/119 (bit 3), 123/124 (bit 2),
+* 126/125 (bit 1), 126/127 with fine 15 to 0 (bit 0) and 128/127 (bit 7, the top borrow).
+* Between them the code jumps to the next pair, and the ring's idac node settles with a time
+* constant near 10 ns, so the hold after a jump of 32, 16 and 8 main codes is 100, 80 and 60 ns.
+* The sources are inverted by their buffers.
+Vcode11 code11_in 0 pwl(0 {vdd} 740.3n {vdd} 740.35n 0 780.3n 0 780.35n {vdd})
 Xcode11 code11_in code11 vdd 0 source_inverter
-Vcode10 code10_in 0 pwl(0 {vdd} 560.3n {vdd} 560.35n 0 600.3n 0 600.35n {vdd} 640.3n {vdd} 640.35n 0)
+Vcode10 code10_in 0 pwl(0 {vdd} 100.3n {vdd} 100.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
 Xcode10 code10_in code10 vdd 0 source_inverter
-Vcode9 code9_in 0 pwl(0 {vdd} 440.3n {vdd} 440.35n 0 480.3n 0 480.35n {vdd} 520.3n {vdd} 520.35n 0 560.3n 0 560.35n {vdd} 640.3n {vdd} 640.35n 0)
+Vcode9 code9_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 140.3n {vdd} 140.35n 0 240.3n 0 240.35n {vdd} 280.3n {vdd} 280.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
 Xcode9 code9_in code9 vdd 0 source_inverter
-Vcode8 code8_in 0 pwl(0 {vdd} 400.3n {vdd} 400.35n 0 440.3n 0 440.35n {vdd} 480.3n {vdd} 480.35n 0 560.3n 0 560.35n {vdd} 640.3n {vdd} 640.35n 0)
+Vcode8 code8_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 280.3n 0 280.35n {vdd} 360.3n {vdd} 360.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
 Xcode8 code8_in code8 vdd 0 source_inverter
-Vcode7 code7_in 0 pwl(0 {vdd} 280.3n {vdd} 280.35n 0 320.3n 0 320.35n {vdd} 360.3n {vdd} 360.35n 0 400.3n 0 400.35n {vdd} 480.3n {vdd} 480.35n 0 560.3n 0 560.35n {vdd} 640.3n {vdd} 640.35n 0)
+Vcode7 code7_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 400.3n {vdd} 400.35n 0 460.3n 0 460.35n {vdd} 500.3n {vdd} 500.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
 Xcode7 code7_in code7 vdd 0 source_inverter
-Vcode6 code6_in 0 pwl(0 {vdd} 240.3n {vdd} 240.35n 0 280.3n 0 280.35n {vdd} 320.3n {vdd} 320.35n 0 400.3n 0 400.35n {vdd} 480.3n {vdd} 480.35n 0 560.3n 0 560.35n {vdd} 640.3n {vdd} 640.35n 0)
+Vcode6 code6_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 500.3n 0 500.35n {vdd} 540.3n {vdd} 540.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
 Xcode6 code6_in code6 vdd 0 source_inverter
-Vcode5 code5_in 0 pwl(0 {vdd} 120.3n {vdd} 120.35n 0 160.3n 0 160.35n {vdd} 200.3n {vdd} 200.35n 0 240.3n 0 240.35n {vdd} 320.3n {vdd} 320.35n 0 400.3n 0 400.35n {vdd} 480.3n {vdd} 480.35n 0 560.3n 0 560.35n {vdd} 640.3n {vdd} 640.35n 0)
+Vcode5 code5_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 580.3n {vdd} 580.35n 0 620.3n 0 620.35n {vdd} 660.3n {vdd} 660.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
 Xcode5 code5_in code5 vdd 0 source_inverter
-Vcode4 code4_in 0 pwl(0 {vdd} 80.3n {vdd} 80.35n 0 120.3n 0 120.35n {vdd} 160.3n {vdd} 160.35n 0 240.3n 0 240.35n {vdd} 320.3n {vdd} 320.35n 0 400.3n 0 400.35n {vdd} 480.3n {vdd} 480.35n 0 560.3n 0 560.35n {vdd} 640.3n {vdd} 640.35n 0)
+Vcode4 code4_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 620.3n {vdd} 620.35n 0 660.3n 0 660.35n {vdd} 700.3n {vdd} 700.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
 Xcode4 code4_in code4 vdd 0 source_inverter
-Vcode3 code3_in 0 pwl(0 0 80.3n 0 80.35n {vdd} 160.3n {vdd} 160.35n 0 240.3n 0 240.35n {vdd} 320.3n {vdd} 320.35n 0 400.3n 0 400.35n {vdd} 480.3n {vdd} 480.35n 0 560.3n 0 560.35n {vdd} 640.3n {vdd} 640.35n 0)
+Vcode3 code3_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 620.3n {vdd} 620.35n 0 700.3n 0 700.35n {vdd} 780.3n {vdd} 780.35n 0)
 Xcode3 code3_in code3 vdd 0 source_inverter
-Vcode2 code2_in 0 pwl(0 0 80.3n 0 80.35n {vdd} 160.3n {vdd} 160.35n 0 240.3n 0 240.35n {vdd} 320.3n {vdd} 320.35n 0 400.3n 0 400.35n {vdd} 480.3n {vdd} 480.35n 0 560.3n 0 560.35n {vdd} 640.3n {vdd} 640.35n 0)
+Vcode2 code2_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 620.3n {vdd} 620.35n 0 700.3n 0 700.35n {vdd} 780.3n {vdd} 780.35n 0)
 Xcode2 code2_in code2 vdd 0 source_inverter
-Vcode1 code1_in 0 pwl(0 0 80.3n 0 80.35n {vdd} 160.3n {vdd} 160.35n 0 240.3n 0 240.35n {vdd} 320.3n {vdd} 320.35n 0 400.3n 0 400.35n {vdd} 480.3n {vdd} 480.35n 0 560.3n 0 560.35n {vdd} 640.3n {vdd} 640.35n 0)
+Vcode1 code1_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 620.3n {vdd} 620.35n 0 700.3n 0 700.35n {vdd} 780.3n {vdd} 780.35n 0)
 Xcode1 code1_in code1 vdd 0 source_inverter
-Vcode0 code0_in 0 pwl(0 0 80.3n 0 80.35n {vdd} 160.3n {vdd} 160.35n 0 240.3n 0 240.35n {vdd} 320.3n {vdd} 320.35n 0 400.3n 0 400.35n {vdd} 480.3n {vdd} 480.35n 0 560.3n 0 560.35n {vdd} 640.3n {vdd} 640.35n 0)
+Vcode0 code0_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 620.3n {vdd} 620.35n 0 700.3n 0 700.35n {vdd} 780.3n {vdd} 780.35n 0)
 Xcode0 code0_in code0 vdd 0 source_inverter
 
 * bias, DAC, ring and its loads
@@ -72,81 +74,97 @@ XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16
 .control
 set num_threads=1
 save ph0 ref idac vdd xdac.csum xdac.cdump xdac.vcas
-tran 24p 692n 0 24p
+tran 24p 832n 0 24p
 let half = v(vdd)[0]/2
 let worst = 0
-let step = 1
+* reference falls where the measured steps take effect
+let updates = vector(8)
+let updates[0] = 110n
+let updates[1] = 250n
+let updates[2] = 370n
+let updates[3] = 470n
+let updates[4] = 550n
+let updates[5] = 630n
+let updates[6] = 710n
+let updates[7] = 790n
+let bits = vector(8)
+let bits[0] = 6
+let bits[1] = 5
+let bits[2] = 4
+let bits[3] = 3
+let bits[4] = 2
+let bits[5] = 1
+let bits[6] = 0
+let bits[7] = 7
 
-* step k takes effect at the reference fall 50 + 40k ns, and the even ones jump to the next pair
-while step < 16
-  let kind = 1 - 2*(floor(step/2) - 2*floor(step/4))
-  if step - 2*floor(step/2) = 1
-    let tu = 50n + 40n*step
+let step = 0
+while step < 8
+  let tu = updates[step]
+  let order = bits[step]
+  let kind = 1 - 2*(step - 2*floor(step/2))
 
-    * period before, over about one reference period
-    let ta = -1
-    let tb = -1
-    let from = tu - 19.5n
-    meas tran before_a when v(ph0)=$&half rise=1 td=$&from
-    let ta = before_a
-    if ta lt 0
-      echo Error: no ring edges before step $&step
-      quit 1
-    end
-    meas tran before_rough when v(ph0)=$&half rise=2 td=$&from
-    let rough = before_rough - ta
-    let count = floor(19n/rough)
-    let from = ta + 1p
-    meas tran before_b when v(ph0)=$&half rise=$&count td=$&from
-    let tb = before_b
-    if tb le ta
-      echo Error: no ring edges before step $&step
-      quit 1
-    end
-    let period_a = (tb - ta)/count
+  * period before, over about one reference period
+  let ta = -1
+  let tb = -1
+  let from = tu - 19.5n
+  meas tran before_a when v(ph0)=$&half rise=1 td=$&from
+  let ta = before_a
+  if ta lt 0
+    echo Error: no ring edges before step $&step
+    quit 1
+  end
+  meas tran before_rough when v(ph0)=$&half rise=2 td=$&from
+  let rough = before_rough - ta
+  let count = floor(19n/rough)
+  let from = ta + 1p
+  meas tran before_b when v(ph0)=$&half rise=$&count td=$&from
+  let tb = before_b
+  if tb le ta
+    echo Error: no ring edges before step $&step
+    quit 1
+  end
+  let period_a = (tb - ta)/count
 
-    * period after, once the step has settled
-    let tc = -1
-    let te = -1
-    let from = tu + 20n
-    meas tran after_a when v(ph0)=$&half rise=1 td=$&from
-    let tc = after_a
-    if tc lt tu
-      echo Error: no ring edges after step $&step
-      quit 1
-    end
-    let from = tc + 1p
-    meas tran after_b when v(ph0)=$&half rise=$&count td=$&from
-    let te = after_b
-    if te le tc
-      echo Error: no ring edges after step $&step
-      quit 1
-    end
-    let period_b = (te - tc)/count
+  * period after, once the step has settled
+  let tc = -1
+  let te = -1
+  let from = tu + 20n
+  meas tran after_a when v(ph0)=$&half rise=1 td=$&from
+  let tc = after_a
+  if tc lt tu
+    echo Error: no ring edges after step $&step
+    quit 1
+  end
+  let from = tc + 1p
+  meas tran after_b when v(ph0)=$&half rise=$&count td=$&from
+  let te = after_b
+  if te le tc
+    echo Error: no ring edges after step $&step
+    quit 1
+  end
+  let period_b = (te - tc)/count
 
-    * the edge about one reference period on, against an instant change of period at tu
-    let t0 = -1
-    let from = tu - 1.5*period_a
-    meas tran origin when v(ph0)=$&half rise=1 td=$&from
-    let t0 = origin
-    let phase_u = (tu - t0)/period_a
-    let cycles = floor(phase_u + 20n/period_b + 0.5)
-    let tk = -1
-    let from = t0 + 1p
-    meas tran landed when v(ph0)=$&half rise=$&cycles td=$&from
-    let tk = landed
-    if tk le t0
-      echo Error: no ring edge after step $&step
-      quit 1
-    end
-    let kick = (tu + (cycles - phase_u)*period_b - tk)*1e12
-    let mhz_a = 1e-6/period_a
-    let mhz_b = 1e-6/period_b
-    let order = floor(step/2)
-    echo step $&step into main bit $&order direction $&kind $&mhz_a MHz to $&mhz_b MHz kick $&kick ps
-    if abs(kick) gt abs(worst)
-      let worst = kick
-    end
+  * the edge about one reference period on, against an instant change of period at tu
+  let t0 = -1
+  let from = tu - 1.5*period_a
+  meas tran origin when v(ph0)=$&half rise=1 td=$&from
+  let t0 = origin
+  let phase_u = (tu - t0)/period_a
+  let cycles = floor(phase_u + 20n/period_b + 0.5)
+  let tk = -1
+  let from = t0 + 1p
+  meas tran landed when v(ph0)=$&half rise=$&cycles td=$&from
+  let tk = landed
+  if tk le t0
+    echo Error: no ring edge after step $&step
+    quit 1
+  end
+  let kick = (tu + (cycles - phase_u)*period_b - tk)*1e12
+  let mhz_a = 1e-6/period_a
+  let mhz_b = 1e-6/period_b
+  echo step $&step into main bit $&order direction $&kind $&mhz_a MHz to $&mhz_b MHz kick $&kick ps
+  if abs(kick) gt abs(worst)
+    let worst = kick
   end
   let step = step + 1
 end

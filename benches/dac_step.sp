@@ -1,10 +1,13 @@
 * poiseclk dac: static current step at each main carry, in mean main steps
 
-* 80 uA band reference through a PMOS mirror like the ring's export
+* Band reference through a PMOS mirror like the ring's export. We take a low band's 20 uA,
+* where the atoms sit deepest in weak inversion and match worst.
+.param iband_ua = 20
 Vsupply vdd 0 {vdd}
-Iband ref_in 0 80u
+Iband ref_in 0 {iband_ua*1u}
 XMrd ref_in ref_in vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMro iband ref_in vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMro iband_src ref_in vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Viref iband_src iband 0
 
 * the header's diode as the load, with an ammeter
 Vmeas idac iout_load 0
@@ -33,6 +36,7 @@ set num_threads=1
 let supply = @vsupply[dc]
 let high = 0
 let amps = vector(256)
+let reference = vector(1)
 let code = 0
 while code < 256
   let bit = floor(code/1) - 2*floor(code/2)
@@ -61,6 +65,7 @@ while code < 256
   alter vcode11 dc = $&high
   op
   let amps[code] = -i(vmeas)
+  let reference[0] = i(viref)
   destroy all
   let code = code + 1
 end
@@ -82,7 +87,7 @@ while code < 255
   end
   let code = code + 2
 end
-let full_scale_ratio = amps[255]/80e-6
+let full_scale_ratio = amps[255]/reference[0]
 let worst_carry_step = worst
 print worst_code
 print full_scale_ratio
