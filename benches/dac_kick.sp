@@ -31,32 +31,34 @@ Cw_ref ref 0 10f
 * switches at the following fall. The measured steps alternate up and down, one for each
 * main bit: 63/64 (bit 6), 96/95 (bit 5), 111/112 (bit 4), 120/119 (bit 3), 123/124 (bit 2),
 * 126/125 (bit 1), 126/127 with fine 15 to 0 (bit 0) and 128/127 (bit 7, the top borrow).
-* Between them the code jumps to the next pair, and the ring's idac node settles with a time
-* constant near 10 ns, so the hold after a jump of 32, 16 and 8 main codes is 100, 80 and 60 ns.
+* Between pairs the code jumps to the next one. The ring's frequency keeps drifting for a
+* while after a start or a jump (roughly a 40 ns time constant, in proportion to the jump), and
+* that drift would read as a kick, so the wait before a pair is 250 ns after the start and 220,
+* 160, 80 and 60 ns after jumps of 32, 16, 8 and up to 4 main codes.
 * The sources are inverted by their buffers.
-Vcode11 code11_in 0 pwl(0 {vdd} 740.3n {vdd} 740.35n 0 780.3n 0 780.35n {vdd})
+Vcode11 code11_in 0 pwl(0 {vdd} 1160.3n {vdd} 1160.35n 0 1220.3n 0 1220.35n {vdd})
 Xcode11 code11_in code11 vdd 0 source_inverter
-Vcode10 code10_in 0 pwl(0 {vdd} 100.3n {vdd} 100.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
+Vcode10 code10_in 0 pwl(0 {vdd} 240.3n {vdd} 240.35n 0 1160.3n 0 1160.35n {vdd} 1220.3n {vdd} 1220.35n 0)
 Xcode10 code10_in code10 vdd 0 source_inverter
-Vcode9 code9_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 140.3n {vdd} 140.35n 0 240.3n 0 240.35n {vdd} 280.3n {vdd} 280.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
+Vcode9 code9_in 0 pwl(0 0 240.3n 0 240.35n {vdd} 280.3n {vdd} 280.35n 0 500.3n 0 500.35n {vdd} 540.3n {vdd} 540.35n 0 1160.3n 0 1160.35n {vdd} 1220.3n {vdd} 1220.35n 0)
 Xcode9 code9_in code9 vdd 0 source_inverter
-Vcode8 code8_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 280.3n 0 280.35n {vdd} 360.3n {vdd} 360.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
+Vcode8 code8_in 0 pwl(0 0 240.3n 0 240.35n {vdd} 500.3n {vdd} 500.35n 0 540.3n 0 540.35n {vdd} 700.3n {vdd} 700.35n 0 1160.3n 0 1160.35n {vdd} 1220.3n {vdd} 1220.35n 0)
 Xcode8 code8_in code8 vdd 0 source_inverter
-Vcode7 code7_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 400.3n {vdd} 400.35n 0 460.3n 0 460.35n {vdd} 500.3n {vdd} 500.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
+Vcode7 code7_in 0 pwl(0 0 240.3n 0 240.35n {vdd} 500.3n {vdd} 500.35n 0 700.3n 0 700.35n {vdd} 740.3n {vdd} 740.35n 0 820.3n 0 820.35n {vdd} 860.3n {vdd} 860.35n 0 1160.3n 0 1160.35n {vdd} 1220.3n {vdd} 1220.35n 0)
 Xcode7 code7_in code7 vdd 0 source_inverter
-Vcode6 code6_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 500.3n 0 500.35n {vdd} 540.3n {vdd} 540.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
+Vcode6 code6_in 0 pwl(0 0 240.3n 0 240.35n {vdd} 500.3n {vdd} 500.35n 0 700.3n 0 700.35n {vdd} 820.3n {vdd} 820.35n 0 860.3n 0 860.35n {vdd} 920.3n {vdd} 920.35n 0 1160.3n 0 1160.35n {vdd} 1220.3n {vdd} 1220.35n 0)
 Xcode6 code6_in code6 vdd 0 source_inverter
-Vcode5 code5_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 580.3n {vdd} 580.35n 0 620.3n 0 620.35n {vdd} 660.3n {vdd} 660.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
+Vcode5 code5_in 0 pwl(0 0 240.3n 0 240.35n {vdd} 500.3n {vdd} 500.35n 0 700.3n 0 700.35n {vdd} 820.3n {vdd} 820.35n 0 920.3n 0 920.35n {vdd} 960.3n {vdd} 960.35n 0 1020.3n 0 1020.35n {vdd} 1060.3n {vdd} 1060.35n 0 1160.3n 0 1160.35n {vdd} 1220.3n {vdd} 1220.35n 0)
 Xcode5 code5_in code5 vdd 0 source_inverter
-Vcode4 code4_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 620.3n {vdd} 620.35n 0 660.3n 0 660.35n {vdd} 700.3n {vdd} 700.35n 0 740.3n 0 740.35n {vdd} 780.3n {vdd} 780.35n 0)
+Vcode4 code4_in 0 pwl(0 0 240.3n 0 240.35n {vdd} 500.3n {vdd} 500.35n 0 700.3n 0 700.35n {vdd} 820.3n {vdd} 820.35n 0 920.3n 0 920.35n {vdd} 1020.3n {vdd} 1020.35n 0 1060.3n 0 1060.35n {vdd} 1120.3n {vdd} 1120.35n 0 1160.3n 0 1160.35n {vdd} 1220.3n {vdd} 1220.35n 0)
 Xcode4 code4_in code4 vdd 0 source_inverter
-Vcode3 code3_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 620.3n {vdd} 620.35n 0 700.3n 0 700.35n {vdd} 780.3n {vdd} 780.35n 0)
+Vcode3 code3_in 0 pwl(0 0 240.3n 0 240.35n {vdd} 500.3n {vdd} 500.35n 0 700.3n 0 700.35n {vdd} 820.3n {vdd} 820.35n 0 920.3n 0 920.35n {vdd} 1020.3n {vdd} 1020.35n 0 1120.3n 0 1120.35n {vdd} 1220.3n {vdd} 1220.35n 0)
 Xcode3 code3_in code3 vdd 0 source_inverter
-Vcode2 code2_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 620.3n {vdd} 620.35n 0 700.3n 0 700.35n {vdd} 780.3n {vdd} 780.35n 0)
+Vcode2 code2_in 0 pwl(0 0 240.3n 0 240.35n {vdd} 500.3n {vdd} 500.35n 0 700.3n 0 700.35n {vdd} 820.3n {vdd} 820.35n 0 920.3n 0 920.35n {vdd} 1020.3n {vdd} 1020.35n 0 1120.3n 0 1120.35n {vdd} 1220.3n {vdd} 1220.35n 0)
 Xcode2 code2_in code2 vdd 0 source_inverter
-Vcode1 code1_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 620.3n {vdd} 620.35n 0 700.3n 0 700.35n {vdd} 780.3n {vdd} 780.35n 0)
+Vcode1 code1_in 0 pwl(0 0 240.3n 0 240.35n {vdd} 500.3n {vdd} 500.35n 0 700.3n 0 700.35n {vdd} 820.3n {vdd} 820.35n 0 920.3n 0 920.35n {vdd} 1020.3n {vdd} 1020.35n 0 1120.3n 0 1120.35n {vdd} 1220.3n {vdd} 1220.35n 0)
 Xcode1 code1_in code1 vdd 0 source_inverter
-Vcode0 code0_in 0 pwl(0 0 100.3n 0 100.35n {vdd} 240.3n {vdd} 240.35n 0 360.3n 0 360.35n {vdd} 460.3n {vdd} 460.35n 0 540.3n 0 540.35n {vdd} 620.3n {vdd} 620.35n 0 700.3n 0 700.35n {vdd} 780.3n {vdd} 780.35n 0)
+Vcode0 code0_in 0 pwl(0 0 240.3n 0 240.35n {vdd} 500.3n {vdd} 500.35n 0 700.3n 0 700.35n {vdd} 820.3n {vdd} 820.35n 0 920.3n 0 920.35n {vdd} 1020.3n {vdd} 1020.35n 0 1120.3n 0 1120.35n {vdd} 1220.3n {vdd} 1220.35n 0)
 Xcode0 code0_in code0 vdd 0 source_inverter
 
 * bias, DAC, ring and its loads
@@ -74,19 +76,19 @@ XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16
 .control
 set num_threads=1
 save ph0 ref idac vdd xdac.csum xdac.cdump xdac.vcas
-tran 24p 832n 0 24p
+tran 24p 1272n 0 24p
 let half = v(vdd)[0]/2
 let worst = 0
 * reference falls where the measured steps take effect
 let updates = vector(8)
-let updates[0] = 110n
-let updates[1] = 250n
-let updates[2] = 370n
-let updates[3] = 470n
-let updates[4] = 550n
-let updates[5] = 630n
-let updates[6] = 710n
-let updates[7] = 790n
+let updates[0] = 250n
+let updates[1] = 510n
+let updates[2] = 710n
+let updates[3] = 830n
+let updates[4] = 930n
+let updates[5] = 1030n
+let updates[6] = 1130n
+let updates[7] = 1230n
 let bits = vector(8)
 let bits[0] = 6
 let bits[1] = 5
