@@ -21,14 +21,14 @@ Vband2 band2 0 0
 Vband1 band1 0 0
 Vband0 band0 0 0
 
-* 50 MHz reference through two inverters, as the logic and the DAC see it
+* 50 MHz reference through two inverters, as the logic sees it
 Vref_in ref_in 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 Xref_a ref_in ref_mid vdd 0 source_inverter
 Xref_b ref_mid ref vdd 0 source_inverter
 Cw_ref ref 0 10f
 
 * Codes change 0.3 ns after a reference rise, as the integral path's do, and reach the
-* switches at the following fall. The measured steps alternate up and down, one for each
+* switches at once. The measured steps alternate up and down, one for each
 * main bit: 63/64 (bit 6), 96/95 (bit 5), 111/112 (bit 4), 120/119 (bit 3), 123/124 (bit 2),
 * 126/125 (bit 1), 126/127 with fine 15 to 0 (bit 0) and 128/127 (bit 7, the top borrow).
 * Between pairs the code jumps to the next one. The ring's frequency keeps drifting for a
@@ -63,7 +63,7 @@ Xcode0 code0_in code0 vdd 0 source_inverter
 
 * bias, DAC, ring and its loads
 Xbias en_bias ibias vcm vdd 0 bias
-Xdac code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ref iband idac vdd 0 dac
+Xdac code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iband idac vdd 0 dac
 Xosc en_ring band3 band2 band1 band0 ibias iband idac vcm ipump clk
 + ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vdd vdd_phy 0 oscillator
 Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider
@@ -75,20 +75,20 @@ XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16
 
 .control
 set num_threads=1
-save ph0 ref idac vdd xdac.csum xdac.cdump xdac.vcas
+save ph0 ref idac vdd
 tran 24p 1272n 0 24p
 let half = v(vdd)[0]/2
 let worst = 0
-* reference falls where the measured steps take effect
+* code changes of the measured steps
 let updates = vector(8)
-let updates[0] = 250n
-let updates[1] = 510n
-let updates[2] = 710n
-let updates[3] = 830n
-let updates[4] = 930n
-let updates[5] = 1030n
-let updates[6] = 1130n
-let updates[7] = 1230n
+let updates[0] = 240.3n
+let updates[1] = 500.3n
+let updates[2] = 700.3n
+let updates[3] = 820.3n
+let updates[4] = 920.3n
+let updates[5] = 1020.3n
+let updates[6] = 1120.3n
+let updates[7] = 1220.3n
 let bits = vector(8)
 let bits[0] = 6
 let bits[1] = 5

@@ -26,8 +26,7 @@ def rig(run, select_sources):
             f"Vrstb rstb 0 pwl(0 0 {START / 2:.4g} 0 {START / 2 + 100e-12:.4g} {vdd:g})",
             *select_sources,
             "Xbias en_bias ibias vcm vdd 0 bias",
-            # the DAC's retiming latches stay transparent with clk low
-            "Xdac " + " ".join(deck.CODE_PORTS) + " 0 iband idac vdd 0 dac",
+            "Xdac " + " ".join(deck.CODE_PORTS) + " iband idac vdd 0 dac",
             "Xosc en_ring band3 band2 band1 band0 ibias iband idac vcm ipump clk "
             + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
             "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider",

@@ -19,11 +19,12 @@ cascode, and drove each pair from two series inverters. Two things went wrong at
   The on side (iout near 1 V) and the off side (vdd) also held a tail at different voltages,
   so every steered tail moved its drain charge through idac.
 
-Fix
----
+Retimed cell
+------------
 
-The new cell (cells/dac.sch, written by scripts/dac_schematic.py) keeps the multiplying
-structure and the ports of the plan, with clk added.
+The retimed cell keeps the multiplying structure and the ports of the plan, with clk added.
+It is not in cells/dac.sch yet, because the closed loop at tt lost lock with it (see the
+results below).
 
 - Every switch pair drains into one of two cascoded nodes. csum feeds iout through a W 20 L 0.5
   cascode, and cdump feeds vdd through an equal one on the same gate (vcas). Both nodes sit
@@ -49,10 +50,41 @@ the DAC's reference (see the note on the DAC reference start).
 Headroom
 --------
 
-In the dac_kick deck at band 8, idac sat at 0.98 V at tt and 0.91 V at ss, with csum at 0.54 and
+In a short run of the dac_kick deck at band 8 (retimed cell), idac sat at 0.98 V at tt and 0.91 V at ss, with csum at 0.54 and
 0.50 V and vcas at 1.26 and 1.18 V. The output cascode keeps about 0.4 V across it.
 
 Results
 -------
 
-RESULTS_TABLE
+All figures are from the schematic without mismatch unless a seed count is given.
+
+=====================================  ================================  ==============================
+Run                                    First cell (binary, no cascode)   Retimed cell
+=====================================  ================================  ==============================
+loop bench, tt, phase error at         +35 and +85 ps jumps              -26, -30, -8 and -10 ps
+main-code changes                                                        one-cycle glitches
+loop bench, tt, lock_cycles            12                                6
+loop bench, tt, static_phase_ps        -16.2                             -63.5
+loop bench, tt, spur_dbc, power_mw     -50.2, not recorded               -43.4, 10.8
+loop bench, ff, lock_cycles            0                                 not run
+dac_step, worst carry step, tt         0.982 (80 uA)                     1.003 (80 uA)
+dac_step, 30 seeds at tt, 80 uA        -0.13 to 2.21 (sigma 0.69)        not run
+dac_kick, worst kick, tt               KICK_OLD                          KICK_NEW
+=====================================  ================================  ==============================
+
+The retimed cell's loop run (loop bench, tt, build/loop_tt, 2440 s of CPU for the closed loop)
+shows no jump of the old size. What is left is a glitch of one cycle, always toward an early
+feedback edge, at each change of main bit 0 (about -26 and -30 ps while the integral step was
+large, -8 and -10 ps later) and about -5 ps at changes of fine bit 3. The run lost lock for a
+different reason. The phase overshot to -212 ps after the 300 ps step (the first cell's run
+reached -104 ps) and recovered at about 10 ps a cycle, so only the last six cycles fell within
+50 ps. We have not separated the causes. Candidates are the half cycle that the latch adds to
+the integral path, the fine step of 1/16 where the first cell had 1/14, and the glitches above.
+
+The dac_kick deck first waited only 40 ns after each jump between carry pairs, and read up to
+72 ps with the retimed cell. With 100, 80 and 60 ns after jumps of 32, 16 and 8 main codes it
+read 31 ps at bit 5, 9 ps at bit 4 and 67 ps at bit 6 (110 ns after the start), while the pairs
+reached through jumps of 4 codes or less read 2 ps or less and the top borrow 8 ps. The error
+shrank with a longer wait and grew with the size of the jump before the pair, so it was the
+ring still drifting after the jump rather than a kick. The deck now waits 250 ns after the
+start and 220, 160, 80 and 60 ns after jumps of 32, 16, 8 and up to 4 main codes.
