@@ -35,7 +35,7 @@ set num_threads=1
 let supply = @vsupply[dc]
 let high = 0
 let amps = vector(256)
-let reference = vector(1)
+let reference = vector(2)
 let code = 0
 while code < 256
   let bit = floor(code/1) - 2*floor(code/2)
