@@ -69,7 +69,8 @@ loop bench, tt, spur_dbc, power_mw     -50.2, not recorded               -43.4, 
 loop bench, ff, lock_cycles            0                                 not run
 dac_step, worst carry step, tt         0.982 (80 uA)                     1.003 (80 uA)
 dac_step, 30 seeds at tt, 80 uA        -0.13 to 2.21 (sigma 0.69)        not run
-dac_kick, worst kick, tt               KICK_OLD                          KICK_NEW
+dac_step, 30 seeds at tt, 20 uA        -0.52 to 2.64, 24 outside         not run
+dac_kick, worst kick, tt               340 ps                            65 ps
 =====================================  ================================  ==============================
 
 The retimed cell's loop run (loop bench, tt, build/loop_tt, 2440 s of CPU for the closed loop)
@@ -82,9 +83,11 @@ reached -104 ps) and recovered at about 10 ps a cycle, so only the last six cycl
 the integral path, the fine step of 1/16 where the first cell had 1/14, and the glitches above.
 
 The dac_kick deck first waited only 40 ns after each jump between carry pairs, and read up to
-72 ps with the retimed cell. With 100, 80 and 60 ns after jumps of 32, 16 and 8 main codes it
-read 31 ps at bit 5, 9 ps at bit 4 and 67 ps at bit 6 (110 ns after the start), while the pairs
-reached through jumps of 4 codes or less read 2 ps or less and the top borrow 8 ps. The error
-shrank with a longer wait and grew with the size of the jump before the pair, so it was the
-ring still drifting after the jump rather than a kick. The deck now waits 250 ns after the
-start and 220, 160, 80 and 60 ns after jumps of 32, 16, 8 and up to 4 main codes.
+72 ps with the retimed cell. With 250 ns after the start and 220, 160, 80 and 60 ns after jumps
+of 32, 16, 8 and up to 4 main codes (build/dac_tt3) it still read 65 ps at the bit 6 carry
+(segment 4 on), 30 ps at the bit 5 borrow and 9 ps at the bit 4 carry, against 4 ps or less at
+bits 0 to 3 and -6 ps at the top borrow. So those three are not drift left from the jumps. In the
+same pairs the frequency moved by less than half a main step, or the wrong way at bit 5, while
+the static deck (dac_step) gives every carry within 0.4% of a main step. Something slow in the
+segment switching at those codes remains to be found. The first cell read 340 ps in this deck
+(top borrow) and 41 to 78 ps at bits 1, 3, 5 and 6 (build/dac_old_tt).
