@@ -69,7 +69,7 @@ loop bench, tt, spur_dbc, power_mw     -50.2, not recorded               -43.4, 
 loop bench, ff, lock_cycles            0                                 not run
 dac_step, worst carry step, tt         0.982 (80 uA)                     1.003 (80 uA)
 dac_step, 30 seeds at tt, 80 uA        -0.13 to 2.21 (sigma 0.69)        not run
-dac_step, 30 seeds at tt, 20 uA        -0.52 to 2.64, 24 outside         not run
+dac_step, 30 seeds at tt, 20 uA        -0.52 to 2.64, 24 outside         0.59 to 1.40, all 30 within
 dac_kick, worst kick, tt               340 ps                            65 ps
 =====================================  ================================  ==============================
 
