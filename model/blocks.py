@@ -327,7 +327,7 @@ def skew_deck(vdd, reference):
         lines += [f"Xbias_{name} en_bias ibias_{name} vcm_{name} vdd 0 bias",
                   f"XMload_{name} ibias_{name} ibias_{name} 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 "
                   "ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=11 m=11",
-                  f"Xpfd_{name} ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pfd",
+                  f"Xpfd_{name} ref_{name} fb_{name} 0 up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pfd",
                   f"Iref_{name} vdd iref_{name} {reference:.6g}",
                   f"Xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} iref_{name} vp_{name} vcm_{name} "
                   "en_pump vdd 0 pump",

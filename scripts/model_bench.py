@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 from model import blocks, noise, sequence, transfer  # noqa: E402
 from model.plant import LoopParameters  # noqa: E402
+import ring_bench  # noqa: E402
 import ring_noise  # noqa: E402
 from spicerun import Run, SimulationError  # noqa: E402
 
@@ -23,9 +24,28 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def lock_figures(map_hz, parameters):
-    """Worst lock and relock time over N, from the sequence model with this corner's loop."""
-    base = LoopParameters(band_f0_hz=blocks.band_f0_hz(map_hz))
+def restart_error(run, point):
+    """First feedback edge after the ring and divider restart together, against one feedback period.
+
+    The settled edges give the period (a straight line through them). The error is the first edge
+    minus the restart instant plus that period, so it holds the ring's start, its early fast cycles
+    and the divider's delay: all that a relock on a reference edge starts from.
+    """
+    edges = ring_bench.restart_edges(run, point.band, point.code, point.n)
+    if edges.size < ring_bench.FIT_FROM + 3:
+        raise SimulationError(f"restart run: {edges.size} feedback edges after the restart")
+    index = np.arange(edges.size)
+    period, _ = np.polyfit(index[ring_bench.FIT_FROM:], edges[ring_bench.FIT_FROM:], 1)
+    return float(edges[0] - ring_bench.RESTART - period), float(ring_bench.restart_error(edges)), float(period)
+
+
+def lock_figures(map_hz, parameters, restart_error_s):
+    """Worst lock and relock time over N, from the sequence model with this corner's loop.
+
+    Every relock restarts the ring and the divider on a reference edge, and starts from the first
+    feedback edge's error of this corner's restart run.
+    """
+    base = LoopParameters(band_f0_hz=blocks.band_f0_hz(map_hz), restart_error_s=restart_error_s)
     locks, relocks = [], []
     for one in parameters:
         loop = dataclasses.replace(base, beta=one.beta)
@@ -102,9 +122,14 @@ def main():
         print(f"k_n{n} = {one.k:.4f}")
         print(f"rs_equivalent_n{n}_ohm = {one.rs_equivalent:.0f}")
 
+    first_edge, transient, period = restart_error(run, points[-1])
+    print(f"restart_first_edge_ps = {first_edge * 1e12:.2f}")
+    print(f"restart_transient_ps = {transient * 1e12:.2f}")
+    print(f"restart_period_ns = {period * 1e9:.4f}")
+
     # A corner where the model never locks prints no lock or relock figure, so those rows fail there.
     try:
-        timing = lock_figures(map_hz, parameters)
+        timing = lock_figures(map_hz, parameters, first_edge)
     except sequence.NoLock as error:
         print(f"model bench: the sequence model does not lock at this corner ({error})", file=sys.stderr)
         timing = {}

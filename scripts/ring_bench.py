@@ -129,14 +129,19 @@ def restart_error(edges, fit_from=FIT_FROM):
 
 def restart_pass(run, table):
     """The ring runs, stops, and restarts with the divider released at the same instant."""
-    vdd = run.vdd
     band, code = restart_setting(table, RESTART_N * deck.F_REF)
+    return restart_error(restart_edges(run, band, code)), band, code
+
+
+def restart_edges(run, band, code, n=RESTART_N):
+    """Feedback edges after the ring and the divider restart together at RESTART."""
+    vdd = run.vdd
     stop = RESTART + (RESTART_PERIODS + 0.5) / deck.F_REF
     enable = (f"pwl(0 0 1n 0 1.1n {vdd:g} {STOP:.4g} {vdd:g} {STOP + 100e-12:.4g} 0 "
               f"{RESTART:.4g} 0 {RESTART + 100e-12:.4g} {vdd:g})")
     lines = [deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", "Ven_pump en_pump 0 0", f"Ven_ring en_ring 0 {enable}",
              f"Vrstb rstb 0 pwl(0 0 {RESTART:.4g} 0 {RESTART + 100e-12:.4g} {vdd:g})",
-             deck.divider_select(RESTART_N, vdd),
+             deck.divider_select(n, vdd),
              deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
              deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
              *blocks(),
@@ -145,7 +150,7 @@ def restart_pass(run, table):
     run.simulate("restart", "\n".join(lines))
     t, v = measure.read_wrdata(run.folder / "restart.txt", ["fb"], single_scale=True)["fb"]
     edges = measure.edge_times(t, v, vdd / 2)
-    return restart_error(edges[edges > RESTART]), band, code
+    return edges[edges > RESTART]
 
 
 def overlap(table):
