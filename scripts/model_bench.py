@@ -25,18 +25,24 @@ def cpu_seconds():
 
 
 def restart_error(run, point):
-    """First feedback edge after the ring and divider restart together, against one feedback period.
+    """Error of the first feedback edge that the PFD compares after a restart, and the ring's own part.
 
-    The settled edges give the period (a straight line through them). The error is the first edge
-    minus the restart instant plus that period, so it holds the ring's start, its early fast cycles
-    and the divider's delay: all that a relock on a reference edge starts from.
+    The counter gives an edge about one ring clock after its release, while the PFD is still
+    cleared. The compared edge is the next one, whose place is the restart instant plus one
+    feedback period (the slope of a line through the settled edges). Its error holds the ring's
+    start, its early fast cycles and the counter's delay, which a relock on a reference edge starts
+    from. The ring's own part is the first edge against that line.
     """
     edges = ring_bench.restart_edges(run, point.band, point.code, point.n)
     if edges.size < ring_bench.FIT_FROM + 3:
         raise SimulationError(f"restart run: {edges.size} feedback edges after the restart")
     index = np.arange(edges.size)
     period, _ = np.polyfit(index[ring_bench.FIT_FROM:], edges[ring_bench.FIT_FROM:], 1)
-    return float(edges[0] - ring_bench.RESTART - period), float(ring_bench.restart_error(edges)), float(period)
+    if edges[0] - ring_bench.RESTART > period / 2:
+        raise SimulationError(f"restart run: the counter's first edge came {edges[0] - ring_bench.RESTART:.3g} s "
+                              "after its release, not within one ring clock")
+    compared = edges[1] - ring_bench.RESTART - period
+    return float(compared), float(ring_bench.restart_error(edges)), float(period)
 
 
 def lock_figures(map_hz, parameters, restart_error_s):
