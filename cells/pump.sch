@@ -143,11 +143,11 @@ C {lab_pin.sym} 960 370 2 0 {name=l93 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 400 0 0 {name=l94 sig_type=std_logic lab=gdnd}
 C {lab_pin.sym} 960 430 2 0 {name=l95 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 960 400 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=RP W=1.41 L=12.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=RP W=1.41 L=9.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 370 2 0 {name=l97 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1200 430 2 0 {name=l98 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1180 400 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {Rp about 3.2 kOhm: with Ip = 4 ipump it sets beta near 0.22} 1160 444 0 0 0.16 0.16 {}
+T {Rp about 2.4 kOhm: the PFD small-signal gain of 1.6 puts N = 10 at ff under 4 MHz} 1160 444 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 400 0 0 {name=CP model=cap_mim_m3_1 W=25 L=25 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1460 370 2 0 {name=l100 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1460 430 2 0 {name=l101 sig_type=std_logic lab=vss}
