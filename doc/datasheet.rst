@@ -1,0 +1,839 @@
+poiseclk datasheet
+==================
+
+poiseclk is a hybrid PLL for the DRAM interface PHY of a SKY130 chip at 1.8 V. It multiplies a
+50 MHz reference by N = 10, 12, 14 or 16 and delivers eight phases of 500, 600, 700 or 800 MHz,
+45 degrees apart, to the PHY's command path and strobe placement. The PHY changes frequency and
+leaves self-refresh often, so the loop keeps the band and DAC code of every N and relocks from them
+instead of starting again.
+
+Two paths drive one current-controlled ring. The proportional path is a NAND phase-frequency
+detector (PFD) with a clear input and a current-steering pump into Rp (res_high_po, about
+3.2 kOhm) and Cp (MIM, about 2.5 pF), both returned to vcm. The pump current is a copy of the
+ring's header current, so the proportional gain follows the ring current and with it N. The
+integral path is a sense-amplifier bang-bang sampler, a digital accumulator in the start-up logic
+and a 12-bit current DAC (8 main and 4 fine bits). The DAC takes its reference from a copy of the
+selected band current (iband), so its span is the same share of every band.
+
+The ring has four pseudo-differential current-starved stages with cross-coupled latches and
+16 switched current bands. Its eight nodes drive eight phase buffers, each loaded with the PHY's
+strobe drivers, and one clock buffer on node 0 feeds the divider. The divider is a TSPC
+divide-by-2 followed by a programmable counter of 5 to 8. A beta-multiplier supplies the bias
+current and vcm (half the supply).
+
+The start-up logic (poiseclk_ctrl, SystemVerilog) runs on the reference. It enables the blocks in
+turn, searches the band, measures the frequency error with the pump off, hands over to bang-bang
+tracking, raises the lock flag, stores the codes of each N and watches for a missing reference.
+
+The analog blocks are transistor-level circuits, with xschem leaf cells and SPICE levels above
+them. No block is drawn yet, so every transistor figure in this datasheet comes from the schematic
+with wire loads estimated from the floorplan sketch.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    ref 50 MHz --+---------------> PFD --up/dn--> pump --vp---+                 +--> phase buffers --> ph[7:0]
+                 |                  ^             Ip = k Iring | Rp to vcm, Cp  |
+                 |                  | fb                       v                 |
+                 +--> BB sampler ---+--early--> integ_path --code[11:0]--> DAC --> ring (4 stages, 16 bands)
+                 |        ^         |                                  ^ iband --+
+                 |        | fb      +------- count58 <-- div2 <-- clock buffer on ph0
+                 +--> logic clock
+    bias (beta multiplier): ibias to the band legs, vcm to the pump
+
+integ_path is part of poiseclk_ctrl. The other blocks of the diagram form the analog core
+(poiseclk_core).
+
+Pins
+----
+
+Analog core
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - 50 MHz reference, to the PFD and the sampler
+   * - en_bias
+     - in
+     - bias enable, vcm is pulled to vss while low
+   * - en_ring
+     - in
+     - ring enable, the ring stops while it is low, with p[0] and p[1] held low
+   * - en_pump
+     - in
+     - pump enable
+   * - pfd_clr
+     - in
+     - PFD clear, active high, holds up and dn low whatever ref and fb do
+   * - band3 to band0
+     - in
+     - ring band, 0 to 15
+   * - code11 to code0
+     - in
+     - DAC code, code11 to code4 main, code3 to code0 fine
+   * - sel1, sel0
+     - in
+     - counter select, N = 10, 12, 14, 16 for 00 to 11
+   * - rstb
+     - in
+     - divider reset, active low, the counter starts on its release
+   * - early
+     - out
+     - sampler decision, high when fb was already high at the reference edge
+   * - fb
+     - out
+     - feedback clock, the divider output
+   * - vp
+     - analog
+     - loop filter node, brought out as a test port
+   * - ph7 to ph0
+     - out
+     - eight phases, phase k lags ph0 by k times 45 degrees
+   * - vdd
+     - supply
+     - 1.8 V for every block of the core, phase buffers included
+   * - vdd_phy
+     - supply
+     - supply of the PHY's strobe-driver inputs that load the phases
+   * - vss
+     - supply
+     - ground
+
+Each phase output is loaded as in the PHY, with four strobe-driver input inverters (Wn 2 um,
+Wp 4 um) behind 100 fF of route.
+
+Start-up logic
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - 50 MHz reference, the logic's clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - n_sel[1:0]
+     - in
+     - N = 10, 12, 14, 16 for 00 to 11
+   * - sr_req
+     - in
+     - self-refresh request, high for the whole self-refresh
+   * - fb_clk
+     - in
+     - feedback clock, clocks the feedback counter and the watchdog
+   * - early
+     - in
+     - sampler decision
+   * - pulse_code[3:0]
+     - in
+     - PFD pulse width in two's complement, LSB about 40 ps, positive when fb is late,
+       -7 to +7
+   * - en_bias
+     - out
+     - bias enable
+   * - en_ring
+     - out
+     - ring enable
+   * - en_pump
+     - out
+     - pump enable, dropped at once when the reference stops
+   * - pfd_clr
+     - out
+     - PFD clear, released before the pump is enabled
+   * - div_rstb
+     - out
+     - divider run, released on a reference edge
+   * - sel[1:0]
+     - out
+     - divider select, the N in use
+   * - band[3:0]
+     - out
+     - ring band
+   * - code[11:0]
+     - out
+     - DAC code, 8 main and 4 fine bits
+   * - locked
+     - out
+     - lock flag
+   * - cal_fail
+     - out
+     - calibration failure, no band reaches the target
+   * - ref_lost
+     - out
+     - reference missing, high until two reference edges after it returns
+
+Connections
+~~~~~~~~~~~
+
+The logic and the core are joined as below. rst_n, n_sel, sr_req, locked, cal_fail and ref_lost
+go to the PHY.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic
+     - Core
+   * - clk_ref
+     - ref (the same reference)
+   * - en_bias, en_ring, en_pump, pfd_clr
+     - ports of the same names
+   * - div_rstb
+     - rstb
+   * - sel[1:0]
+     - sel1, sel0
+   * - band[3:0]
+     - band3 to band0
+   * - code[11:0]
+     - code11 to code0
+   * - fb_clk
+     - fb
+   * - early
+     - early
+   * - pulse_code[3:0]
+     - no source, the core has no PFD pulse quantiser yet
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply (vdd)
+     - 1.8 V within 5%, 1.71 to 1.89 V
+   * - Junction temperature
+     - -40 to 105 C
+   * - Reference
+     - 50 MHz, 20 ns period
+   * - Multiplication factor N
+     - 10, 12, 14 or 16
+   * - Output
+     - 500, 600, 700 or 800 MHz, eight phases 45 degrees apart
+   * - Load on each phase
+     - four strobe-driver inputs and 100 fF of route
+   * - Reference noise assumed in the jitter estimate
+     - -135 dBc/Hz at 10 kHz, -150 dBc/Hz floor
+
+.. list-table::
+   :header-rows: 1
+
+   * - n_sel, sel
+     - N
+     - Counter
+     - Output
+   * - 00
+     - 10
+     - 5
+     - 500 MHz
+   * - 01
+     - 12
+     - 6
+     - 600 MHz
+   * - 10
+     - 14
+     - 7
+     - 700 MHz
+   * - 11
+     - 16
+     - 8
+     - 800 MHz
+
+Every figure is judged at three corners, which pair slow transistors with low supply, heat and
+high passives, and fast transistors with high supply, cold and low passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss
+     - ss
+     - 1.71 V
+     - 105 C
+     - high
+   * - ff
+     - ff
+     - 1.89 V
+     - -40 C
+     - low
+
+The specification allows any supply and temperature within its ranges, so four crossings that
+these corners leave out (slow and cold, fast and hot at low supply, and passives against
+transistors both ways) are run outside sign-off, as described in Corner crossings. So far only the
+phases and sampler benches and the ring's range pass at slow and cold have run there.
+
+Modes and sequences
+-------------------
+
+All counts below are in reference cycles of 20 ns and come from the RTL. The times quoted from
+the logic bench come from poiseclk_ctrl in Icarus, closed around the cycle model of the loop
+(model/plant.py). On transistors the loop has so far run only with the integral path, from preset
+codes, so none of these sequences has run on the transistor core.
+
+The sequencer has seven states. The outputs in each are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - en_bias
+     - en_ring
+     - div_rstb
+     - en_pump
+     - pfd_clr
+     - DAC code
+   * - BIAS
+     - high from the first edge
+     - low
+     - low
+     - low
+     - high
+     - 0x800
+   * - SEARCH
+     - high
+     - high
+     - high
+     - low
+     - high
+     - 0x800, band under trial
+   * - RESTART
+     - high
+     - high
+     - low
+     - low
+     - high
+     - held
+   * - MEASURE
+     - high
+     - high
+     - high
+     - low
+     - high in the first cycle, then low
+     - held
+   * - TRACK
+     - high
+     - high
+     - high
+     - high unless the reference is lost
+     - low
+     - from integ_path
+   * - SLEEP
+     - high
+     - low
+     - low
+     - low
+     - high
+     - held
+   * - FAIL
+     - low
+     - low
+     - low
+     - low
+     - high
+     - 0, band 0
+
+In reset every enable is low, pfd_clr and ref_lost are high, the band is 0 and the code is 0x800.
+Reset also sets the watchdog's hold, so the pump cannot be enabled until two reference edges
+after reset is released.
+
+Lock from reset
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 62
+
+   * - Step
+     - Cycles
+     - Time
+     - Operation
+   * - Bias wait
+     - 15
+     - 0.3 us
+     - en_bias rises on the first reference edge after reset, and the bias settles
+   * - Band search
+     - 144
+     - 2.88 us
+     - four trials, band bit 3 first, each of 4 settling and 32 counting cycles with the DAC at
+       0x800. A trial bit is kept when fewer than 33 feedback edges are counted.
+   * - Frequency run 0
+     - 2 + 3
+     - 0.1 us
+     - divider held for 2 cycles and released on a reference edge, pump off. The PFD word at the
+       second feedback edge steps the code by 16 fine codes per LSB. Run 1 follows when the word
+       is within 3 LSB, otherwise run 0 repeats.
+   * - Frequency run 1
+     - 2 + 7
+     - 0.18 us
+     - the word at the sixth edge less the word at the second, 8 fine codes per LSB, run 2
+       follows within 3 LSB
+   * - Frequency run 2
+     - 2 + 11
+     - 0.26 us
+     - the word at the tenth edge less the word at the second, 4 fine codes per LSB, tracking
+       follows within 1 LSB
+   * - Tracking
+     - 
+     - 
+     - pump enabled, integ_path loaded with the code and steps by half a fine code
+   * - Lock flag
+     - 64
+     - 1.28 us
+     - locked rises after 64 good cycles in tracking
+
+A run whose word is outside its window is repeated from the new code. Subtracting the word at
+the second edge in runs 1 and 2 removes the restart's own offset. When a
+run counts two or more feedback edges in one reference cycle, or none, the PFD word has aliased,
+and the code takes a full step in the count's direction and the runs start again from run 0.
+
+In tracking, integ_path steps down when the sampler reports early and up otherwise. It halves
+its step at each change of sign and doubles it after 24 equal decisions, between 1/16 of a fine
+code and 8 main codes. A cycle is good for the lock flag when the PFD word is within 1 LSB (about
+40 ps) and the feedback count has slipped by at most one edge against one edge per reference
+cycle. locked falls on the first cycle that is not good.
+
+Two checks move the ring by one band, with the code shifted by 1100 codes the other way to keep
+the frequency:
+
+- a settled main code outside 64 to 191, checked only after a band search
+- a code held at either end of the DAC for 2 frequency runs, or for 16 cycles in tracking
+
+When the band to move to does not exist, the sequencer goes to FAIL (see below).
+
+In the logic bench, lock from reset took 3.60 to 4.34 us over tt, ss and ff and every N (model,
+cycle plant with beta 0.22, 0.17 and 0.29 and the band plan scaled by 1, 0.8 and 1.2). The lock
+flag rose only with the phase error under 60 ps, within 80 cycles of the phase settling, at tt and
+ss. The rows lock_time and relock_time are judged by the model bench, and their figures are open.
+
+Relock after an N change
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A change of n_sel while the ring runs (search, frequency runs or tracking) loads the stored band
+and code of the new N and starts at frequency run 0. The bias wait and the band search are
+skipped, and the code window is not checked, so a relock never changes band for the window alone.
+An N that has never locked gets the full band search.
+
+While locked, the code store rewrites the band and code of the active N on every cycle. When the
+band has not changed since the last write, the step of the code is also added to the stored code
+of every other N that has locked before, so those codes follow the ring's drift with temperature.
+A stored code pushed past either end of the DAC moves one band.
+
+In the logic bench an N change from 16 to 12 and back, with the ring 1% off, relocked in 0.70 and
+0.36 us, and a return from N = 16 at 60 C to N = 10 locked at 25 C took 0.58 us (model, cycle
+plant).
+
+Self-refresh
+~~~~~~~~~~~~
+
+While sr_req is high the sequencer is in SLEEP. The ring, the divider and the pump are off, the
+bias stays on, locked is low and the stored codes are kept. When sr_req falls, the sequencer takes
+n_sel as it is then and relocks from its stored codes as after an N change, starting at frequency
+run 0. In the logic bench the relock after self-refresh with the ring 1% fast and 1% slow took
+0.46 us in both cases (model, cycle plant).
+
+Reference loss
+~~~~~~~~~~~~~~
+
+The reference domain sends the watchdog a toggle at a quarter of the reference rate.
+ref_watchdog runs on fb_clk, passes the toggle through two flops and raises its flag after
+8 feedback cycles without a change (160 ns at lock). The flag sets a pair of hold flops in the
+reference domain asynchronously, because their clock has stopped. The hold drops en_pump and
+locked at once, raises ref_lost and freezes the integral path and the sequencer.
+
+The ring keeps running on its codes, because the watchdog needs feedback edges to see the
+reference come back. The hold is released two reference edges after the flag clears, and the
+sequencer then relocks from the codes in use, starting at frequency run 0. In the logic bench a
+reference held high or low for 20 cycles kept the ring within 0.1%, and relock took 0.44 and
+0.46 us (model, cycle plant).
+
+Calibration failure
+~~~~~~~~~~~~~~~~~~~
+
+When a band change is needed beyond band 0 or band 15, cal_fail is raised and every other output
+is put to rest (enables low, pfd_clr high, band 0, code 0, locked low). Only a reset leaves this
+state. The logic bench raised cal_fail, with nothing else driven, for band plans at 0.5 and
+3 times their nominal frequency.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is listed with the corners that it covers. A figure names the run
+that made it and its source. "open" marks a figure that has not been measured yet, and a dash a
+corner that the row does not cover. The model bench and the closed loop on transistors are being
+run again, so their rows are open here. Stretch rows are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 20 9 8 10 9 9 10 14
+
+   * - Row
+     - What it is
+     - Limit
+     - Corners
+     - tt
+     - ss
+     - ff
+     - Source
+     - Run
+   * - range_low
+     - lowest band at its lowest code
+     - at most 500 MHz
+     - tt, ss, ff
+     - 457.1
+     - 398.5
+     - 529.3, not met
+     - schematic
+     - sign-off run, ring bench
+   * - range_high
+     - highest band at its highest code
+     - at least 800 MHz
+     - tt, ss, ff
+     - 905.5
+     - 765.3, not met
+     - 1064.4
+     - schematic
+     - sign-off run, ring bench
+   * - band_overlap
+     - least overlap of adjacent bands, as a share of the lower band's span
+     - at least 20 %
+     - tt, ss, ff
+     - 55.8
+     - 54.4
+     - 59.5
+     - schematic
+     - sign-off run, ring bench
+   * - divider_range
+     - divider miscounts at the top of every band, each N
+     - 0
+     - tt, ss, ff
+     - 0
+     - 0
+     - 0
+     - schematic
+     - sign-off run, ring bench
+   * - phase_spacing
+     - worst of the eight phases against 45 degree steps at 800 MHz, mismatch, mean plus
+       3 sigma of 30 seeds
+     - at most 3 deg
+     - tt, ss, ff
+     - 15.6, not met
+     - open
+     - open
+     - schematic
+     - signoff sim, phases bench, 30 seeds at tt
+   * - phase_spacing_corners
+     - the same without mismatch
+     - at most 3 deg
+     - tt, ss, ff
+     - 0.276 at 790 MHz
+     - no value
+     - 0.343
+     - schematic
+     - signoff sim, phases bench, one run a corner
+   * - bandwidth_low
+     - least loop bandwidth over the four N
+     - at least 1.5 MHz
+     - tt, ss, ff
+     - open
+     - open
+     - open
+     - model
+     - open
+   * - bandwidth_high
+     - greatest loop bandwidth over the four N
+     - at most 4 MHz
+     - tt, ss, ff
+     - open
+     - open
+     - open
+     - model
+     - open
+   * - jitter
+     - integrated jitter, 10 kHz to 25 MHz at 800 MHz, an estimate from the ISF and .noise
+     - at most 12 ps rms
+     - tt
+     - open
+     - \-
+     - \-
+     - model
+     - open
+   * - jitter_stretch
+     - the same, stretch row
+     - at most 10 ps rms
+     - tt
+     - open
+     - \-
+     - \-
+     - model
+     - open
+   * - isf_agreement
+     - tangential ISF against direct charge injection, rms difference, stretch row
+     - at most 10 %
+     - tt
+     - open
+     - \-
+     - \-
+     - model
+     - open
+   * - lock_time
+     - lock from reset until the phase error stays within 50 ps
+     - at most 10 us
+     - tt, ss, ff
+     - open
+     - open
+     - open
+     - model
+     - open
+   * - relock_time
+     - relock from stored codes until the phase error stays within 50 ps
+     - at most 1 us
+     - tt, ss, ff
+     - open
+     - open
+     - open
+     - model
+     - open
+   * - relock_stretch
+     - the same, stretch row
+     - at most 0.5 us
+     - tt, ss, ff
+     - open
+     - open
+     - open
+     - model
+     - open
+   * - lock_typical
+     - reference cycles at the end of the closed-loop run (N = 16) with count N and phase
+       error within 50 ps
+     - at least 10 cycles
+     - tt
+     - open
+     - \-
+     - \-
+     - schematic, closed loop
+     - open
+   * - lock_corners
+     - the same at every corner
+     - at least 10 cycles
+     - tt, ss, ff
+     - open
+     - open
+     - open
+     - schematic, closed loop
+     - open
+   * - reference_spur
+     - reference spur at 800 MHz
+     - at most -32 dBc
+     - tt, ss, ff
+     - open
+     - open
+     - open
+     - schematic, closed loop
+     - open
+   * - static_phase
+     - systematic phase error, mean once settled
+     - -60 to 60 ps
+     - tt, ss, ff
+     - open
+     - open
+     - open
+     - schematic, closed loop
+     - open
+   * - power
+     - whole analog core at 800 MHz, phase buffers included
+     - at most 35 mW
+     - tt
+     - open
+     - \-
+     - \-
+     - schematic, closed loop
+     - open
+   * - model_phase_step
+     - model against transistors, response to a phase step
+     - at most 20 %
+     - tt, ss, ff
+     - open
+     - open
+     - open
+     - model and schematic
+     - open
+   * - model_freq_step
+     - model against transistors, response to a frequency step
+     - at most 20 %
+     - tt, ss, ff
+     - open
+     - open
+     - open
+     - model and schematic
+     - open
+   * - bb_offset
+     - random part of the sampler's time offset, one sigma of 30 seeds
+     - at most 20 ps
+     - tt, ss, ff
+     - 2.90, met
+     - open
+     - open
+     - schematic
+     - bbpd bench, 30 seeds at tt
+   * - static_phase_total
+     - goal, static_phase plus 3 times bb_offset
+     - at most 60 ps
+     - tt, ss, ff
+     - open
+     - open
+     - open
+     - schematic, closed loop and bbpd bench
+     - open
+   * - logic_bench
+     - failures of the self-checking logic bench
+     - 0
+     - no corner
+     - 0
+     - \-
+     - \-
+     - RTL with the cycle model
+     - signoff sim, logic bench, 2026-12-22
+   * - logic_reset
+     - unknown outputs in the reset test
+     - 0
+     - no corner
+     - 0
+     - \-
+     - \-
+     - RTL
+     - signoff sim, logic bench, 2026-12-22
+   * - logic_routed
+     - route violations in the kit's stock OpenROAD flow
+     - 0
+     - flow
+     - open
+     - \-
+     - \-
+     - logic flow
+     - open
+   * - logic_setup
+     - worst setup slack at the slow and fast corners, 5% derate
+     - at least 0 ns
+     - flow
+     - open
+     - \-
+     - \-
+     - logic flow
+     - open
+   * - logic_hold
+     - worst hold slack at the slow and fast corners, 5% derate
+     - at least 0 ns
+     - flow
+     - open
+     - \-
+     - \-
+     - logic flow
+     - open
+
+Units are those of the limit. The sign-off run is ``signoff run signoff/poiseclk.toml``, and
+signoff sim runs one bench of the same configuration. Every schematic figure is from xschem leaf
+cells with estimated wire loads, and none comes from an extracted layout. The logic rows have no
+process corner, and the flow times its own slow and fast corners, so each of them has one figure.
+
+Notes on the figures:
+
+- phase_spacing. Over the 30 seeds the worst phase had a mean of 8.27 deg and a sigma of
+  2.45 deg, so mean plus three sigma is 15.6 deg. The ring was tuned near 800 MHz for every seed.
+- phase_spacing_corners. At ss no band reaches 800 MHz (the top is 777 MHz), so the bench gives no
+  figure there and the row is not met.
+- range_low and range_high. The ring covers 500 to 800 MHz at tt only. The top falls short at ss
+  and the bottom at ff.
+
+The configuration adds two rows of its own on the DAC, and the PFD has its own bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 20 9 8 10 9 9 10 14
+
+   * - Row
+     - What it is
+     - Limit
+     - Corners
+     - tt
+     - ss
+     - ff
+     - Source
+     - Run
+   * - carry_kick
+     - worst phase kick of the ring within one reference period of a main carry or borrow
+     - at most 10 ps
+     - tt, ss, ff
+     - 340, not met
+     - open
+     - open
+     - schematic
+     - dac_kick bench
+   * - carry_step
+     - current step at the main carry farthest from the mean main step, 30 seeds
+     - 0.5 to 1.5 main steps
+     - tt, ss, ff
+     - -0.52 to 2.64, not met
+     - open
+     - open
+     - schematic
+     - dac_step bench, 30 seeds
+   * - PFD reset pulse
+     - width of the PFD's reset pulse, zero skew and 0.5 ns either way
+     - no row
+     - tt, ss, ff
+     - 100 to 200
+     - 100 to 200
+     - 100 to 200
+     - schematic
+     - pfd bench (benches/pfd.sp)
+
+Known limitations
+-----------------
+
+- The ring's range misses at the corners, with the top below 800 MHz at ss and the bottom above
+  500 MHz at ff, and the top is lower still at slow and cold. The re-band attempts have not landed.
+- A main carry or borrow of the DAC kicks the ring's phase far beyond the carry_kick row, and under
+  mismatch the carry step leaves the 0.5 to 1.5 main step window. The retimed DAC cell is not in
+  the product, because its closed loop at tt lost lock.
+- The spacing of the eight phases under mismatch misses the 3 degree row, and the small first
+  stages of the phase buffers are the first suspect.
+- The jitter estimate is dominated by noise of the bias, mirrors, header and DAC, which reaches the
+  ring through its current gain, and no circuit has been changed for it yet.
+- The tangential ISF misses the ring's amplitude-to-phase coupling, and charge injection shows that
+  the ring as sized does not have a small Gamma-dc.
+- The core has no PFD pulse quantiser cell, so the logic's pulse_code input, which the frequency
+  runs and the lock flag read, has no source on transistors.
+- The band reference has no temperature coefficient, so the DAC alone must carry the ring's drift
+  over temperature.
+- The ring's first cycles after it is enabled run fast because its header leaves saturation while
+  stopped, and the fix is not in the product ring.
+- No block is drawn. The ring has no Magic layout, so no figure comes from an extracted netlist and
+  the ring's own configuration waits for it.
+- The OpenROAD flow script of the logic is not written, so the logic has no routing or slack
+  figure.
+- The start-up sequences have run only against the cycle model, never on the transistor core.
+- The per-byte phase interpolator for strobe deskew is later work and not part of this IP.
