@@ -9,7 +9,7 @@ instead of starting again.
 
 Two paths drive one current-controlled ring. The proportional path is a NAND phase-frequency
 detector (PFD) with a clear input and a current-steering pump into Rp (res_high_po, about
-3.2 kOhm) and Cp (MIM, about 2.5 pF), both returned to vcm. The pump current is a copy of the
+2.4 kOhm) and Cp (MIM, about 2.5 pF), both returned to vcm. The pump current is a copy of the
 ring's header current, so the proportional gain follows the ring current and with it N. The
 integral path is a sense-amplifier bang-bang sampler, a digital accumulator in the start-up logic
 and a 12-bit current DAC (8 main and 4 fine bits). The DAC takes its reference from a copy of the
@@ -427,7 +427,8 @@ When the band to move to does not exist, the sequencer goes to FAIL (see below).
 In the logic bench, lock from reset took 3.60 to 4.34 us over tt, ss and ff and every N (model,
 cycle plant with beta 0.22, 0.17 and 0.29 and the band plan scaled by 1, 0.8 and 1.2). The lock
 flag rose only with the phase error under 60 ps, within 80 cycles of the phase settling, at tt and
-ss. The rows lock_time and relock_time are judged by the model bench, and their figures are open.
+ss. The rows lock_time and relock_time are judged by the model bench, which starts every relock from
+the measured restart error (see Known limitations).
 
 Relock after an N change
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -483,8 +484,7 @@ Electrical characteristics
 
 Every row of the specification is listed with the corners that it covers. A figure names the run
 that made it and its source. "open" marks a figure that has not been measured yet, and a dash a
-corner that the row does not cover. The model bench and the closed loop on transistors are being
-run again, so their rows are open here. Stretch rows are printed and gate nothing.
+corner that the row does not cover. Stretch rows are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -558,138 +558,138 @@ run again, so their rows are open here. Stretch rows are printed and gate nothin
      - least loop bandwidth over the four N
      - at least 1.5 MHz
      - tt, ss, ff
-     - open
-     - open
-     - open
+     - 2.93
+     - 2.44
+     - 3.29
      - model
-     - open
+     - model bench, signoff sim, 2026-12-22
    * - bandwidth_high
      - greatest loop bandwidth over the four N
      - at most 4 MHz
      - tt, ss, ff
-     - open
-     - open
-     - open
+     - 3.40
+     - 3.12
+     - 3.72
      - model
-     - open
+     - model bench, signoff sim, 2026-12-22
    * - jitter
      - integrated jitter, 10 kHz to 25 MHz at 800 MHz, an estimate from the ISF and .noise
      - at most 12 ps rms
      - tt
-     - open
+     - 56.1, not met
      - \-
      - \-
      - model
-     - open
+     - model bench, signoff sim, 2026-12-22
    * - jitter_stretch
      - the same, stretch row
      - at most 10 ps rms
      - tt
-     - open
+     - 56.1, not met
      - \-
      - \-
      - model
-     - open
+     - model bench, signoff sim, 2026-12-22
    * - isf_agreement
      - tangential ISF against direct charge injection, rms difference, stretch row
      - at most 10 %
      - tt
-     - open
+     - 110, not met
      - \-
      - \-
      - model
-     - open
+     - model bench, signoff sim, 2026-12-22
    * - lock_time
      - lock from reset until the phase error stays within 50 ps
      - at most 10 us
      - tt, ss, ff
-     - open
-     - open
-     - open
+     - 6.18
+     - no lock
+     - no lock
      - model
-     - open
+     - model bench, signoff sim, 2026-12-22
    * - relock_time
      - relock from stored codes until the phase error stays within 50 ps
      - at most 1 us
      - tt, ss, ff
-     - open
-     - open
-     - open
+     - 3.04, not met
+     - no lock
+     - no lock
      - model
-     - open
+     - model bench, signoff sim, 2026-12-22
    * - relock_stretch
      - the same, stretch row
      - at most 0.5 us
      - tt, ss, ff
-     - open
-     - open
-     - open
+     - 3.04, not met
+     - no lock
+     - no lock
      - model
-     - open
+     - model bench, signoff sim, 2026-12-22
    * - lock_typical
      - reference cycles at the end of the closed-loop run (N = 16) with count N and phase
        error within 50 ps
      - at least 10 cycles
-     - tt
+     - 13
      - open
      - \-
      - \-
-     - schematic, closed loop
+     - loop bench, signoff sim, 2026-12-22
      - open
    * - lock_corners
      - the same at every corner
      - at least 10 cycles
      - tt, ss, ff
-     - open
-     - open
-     - open
+     - 13
+     - no run, no band at 800 MHz
+     - 22
      - schematic, closed loop
-     - open
+     - loop bench, signoff sim, 2026-12-22
    * - reference_spur
      - reference spur at 800 MHz
      - at most -32 dBc
      - tt, ss, ff
-     - open
-     - open
-     - open
+     - -47.8
+     - no run
+     - -51.4
      - schematic, closed loop
-     - open
+     - loop bench, signoff sim, 2026-12-22
    * - static_phase
      - systematic phase error, mean once settled
      - -60 to 60 ps
      - tt, ss, ff
-     - open
-     - open
-     - open
+     - -27.5
+     - no run
+     - -17.3
      - schematic, closed loop
-     - open
+     - loop bench, signoff sim, 2026-12-22
    * - power
      - whole analog core at 800 MHz, phase buffers included
      - at most 35 mW
      - tt
-     - open
+     - 10.75
      - \-
      - \-
      - schematic, closed loop
-     - open
+     - loop bench, signoff sim, 2026-12-22
    * - model_phase_step
      - model against transistors, response to a phase step
      - at most 20 %
      - tt, ss, ff
-     - open
-     - open
-     - open
+     - not built
+     - not built
+     - not built
      - model and schematic
-     - open
+     - no run
    * - model_freq_step
      - model against transistors, response to a frequency step
      - at most 20 %
      - tt, ss, ff
-     - open
-     - open
-     - open
+     - not built
+     - not built
+     - not built
      - model and schematic
-     - open
+     - no run
    * - bb_offset
      - random part of the sampler's time offset, one sigma of 30 seeds
      - at most 20 ps
@@ -829,8 +829,9 @@ Known limitations
   runs and the lock flag read, has no source on transistors.
 - The band reference has no temperature coefficient, so the DAC alone must carry the ring's drift
   over temperature.
-- The ring's first cycles after it is enabled run fast because its header leaves saturation while
-  stopped, and the fix is not in the product ring.
+- After a restart the first compared feedback edge lands 0.8 to 2.5 ns late (model bench at tt, ss
+  and ff), mostly from the ring's start latency. The frequency runs read a PFD word that saturates
+  at 280 ps, so the model relocks in 3.04 us at tt and does not lock at ss and ff.
 - No block is drawn. The ring has no Magic layout, so no figure comes from an extracted netlist and
   the ring's own configuration waits for it.
 - The OpenROAD flow script of the logic is not written, so the logic has no routing or slack

@@ -22,8 +22,9 @@ later part of the design. A figure quoted here names the run that made it.
        passes the 4 MHz limit.
      - Aim beta at 0.22, hold its spread within 1.3:1, put the Rp Cp pole near 20 MHz, and compute
        the bandwidth from the exact sampled transfer.
-     - Waits for the model bench (rows bandwidth_low and bandwidth_high, pending). The pump's Rp and
-       Cp are sized for the 20 MHz pole now.
+     - The model bench computes the exact sampled transfer at every N from block runs at the
+       corner: 2.4 to 3.7 MHz at tt, ss and ff (bandwidth_low and bandwidth_high met). The pole
+       came out near 10 to 12 MHz rather than 20, because vcm is not a low impedance.
    * - DR-2
      - high
      - An 8-bit DAC alone moves the feedback edge by tens of ps per reference cycle, so the bang-bang
@@ -39,8 +40,9 @@ later part of the design. A figure quoted here names the run that made it.
        and drains slowly, and a divider released from the logic lands its first edge late.
      - Restart ring and divider together on a reference edge, halve the step at each sign change
        and double it after 12 equal decisions, rewrite stored codes while locked.
-     - The step control is in integ_path and its testbench now. Relock waits for the start-up logic and
-       the model (row relock_time, pending).
+     - The step control is in integ_path, and the logic restarts ring and divider together and
+       rewrites stored codes while locked. The model bench's relock from a measured restart misses
+       1 us (pending, relock_time and repair_restart).
    * - DR-4
      - high
      - With a 20% DAC span the next band's centre is out of reach, so some targets end in cal_fail
@@ -62,7 +64,9 @@ later part of the design. A figure quoted here names the run that made it.
        caught mid-transition, and signals cross between unrelated clocks.
      - Gray-code the count, capture it on the falling reference edge through two flip-flops, allow
        one count of error, and synchronise every crossing.
-     - Waits for lock_detect and the logic bench (rows logic_bench, logic_setup, logic_hold, pending).
+     - lock_detect keeps the count in Gray code and reads it on the falling reference edge through
+       two flops. The logic bench case dr6_edge_sweep moves fb from -100 to +100 ps about the
+       reference and passes. Timing of the logic waits for its flow (logic_setup, logic_hold).
    * - DR-7
      - medium
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a schematic aimed at 900 MHz
@@ -96,8 +100,9 @@ for them at the time. Each one is kept here with the part that will cover it.
        is left to carry the rest as several ns of static phase error.
      - The DAC span and the accepted code window must cover the whole drift in both directions, or
        the bias must compensate it.
-     - Not built yet: waits for band_search and a model case that locks at one extreme and tracks to
-       the other (pending, review_temperature_drift).
+     - The logic bench locks at one end and tracks the model's ring to the other (r2_1_cold_to_hot
+       and r2_1_hot_to_cold, phase within 21.5 ps, lock held). The ring's drift at fixed codes has
+       not been measured on transistors (pending, repair_drift_compensation).
    * - R2-2
      - high
      - Relative noise of the bias, band and DAC currents becomes frequency noise in a
@@ -105,7 +110,8 @@ for them at the time. Each one is kept here with the part that will cover it.
        mirror device alone can give several ps rms.
      - Add the .noise current of the whole bias, band, DAC and header path to the model through the
        ring's current-to-frequency gain, with a bias filter if it is needed.
-     - Not built yet: waits for the model (pending, review_bias_noise).
+     - The model bench adds the .noise of the bias and header path through the ring's current gain.
+       It dominates the jitter estimate at tt (pending, jitter and review_bias_noise).
    * - R2-3
      - high
      - A feedback pulse one count wide lets the sampler read fb after it has already fallen, so a
@@ -113,31 +119,33 @@ for them at the time. Each one is kept here with the part that will cover it.
      - fb high for about half the reference period at every N, the divider restarted on a reference
        edge, and the sampler modelled from fb's level.
      - The count58 cell holds fb high for 2 to 4 of its 5 to 8 counts (duty 0.41 to 0.51, block runs
-       at tt, ss and ff). The band-search cases of both signs wait for the model (pending,
-       review_sampler_sign).
+       at tt, ss and ff). The model's sampler reads fb's level, and the logic bench cases
+       r2_3_search_slow and r2_3_search_fast lock with the worst search errors of both signs.
    * - R2-4
      - medium
      - Codes stored for another N go stale when the junction warms after they were written, so a
        return to that N starts some 50 main codes off and misses the 1 us relock.
      - Apply the active code's relative drift to the stored codes of every N, changing band where
        needed, and run the relock row after the full drift.
-     - Not built yet: waits for code_store and the model (pending, review_stale_codes).
+     - code_store adds the active code's step to every stored code. The logic bench case
+       r2_4_drift_between_n relocks in 0.58 us around the model with an ideal restart.
    * - R2-5
      - high
      - lock_detect runs on the reference, so lock stays asserted when the reference stops, and the
        watchdog's flag can't pass a synchroniser whose clock has stopped.
      - The watchdog clears the lock output and the pump enable asynchronously, and only its release
        is synchronised. The logic bench holds the reference high and low.
-     - Not built yet: waits for ref_watchdog and the logic bench (pending, review_watchdog).
+     - ref_watchdog sets the hold asynchronously and synchronises only its release. The logic bench
+       cases r2_5_reference_high and r2_5_reference_low pass, and the planted fault with a
+       synchronous clear fails the logic bench.
    * - R2-6
      - medium
      - Mismatch can shrink the main 127 to 128 step so that the carry from main 127, fine 15 to main
        128, fine 0 lowers the current, throwing the phase some 100 ps off.
      - Bound the current jump at every main carry, mismatch included, and feed the worst jump to the
        model.
-     - The dac cell has switches scaled with bit weight, and its 127 to 128 step is 1.000 main LSB
-       at tt, ss and ff without mismatch (block runs). The mismatch bench waits (pending,
-       review_dac_carry).
+     - The dac_step deck runs 30 mismatch seeds: the product DAC gives -0.52 to 2.64 main steps at
+       tt (pending, carry_step).
 
 Review of the first closed loop
 -------------------------------
@@ -163,7 +171,11 @@ reading. The last column gives the run that shows each fix, or says plainly that
        current in equal steps, and the frequency follows the rail current only as its 0.58 power.
      - Band legs spanning at least 5:1 of current in roughly equal ratios, aimed at 1 GHz at ss and
        400 MHz at ff with wire loads.
-     - Not made yet (pending, repair_range). Attempt 1 is in doc/notes/ring-reband-linear.rst.
+     - Not made. Three attempts are recorded (linear legs of 15 to 60 units, then legs in equal
+       ratios with the header's diode switched by band, twice). Each reached the range at tt, ss and
+       ff in the ring bench, and each lost lock in the loop bench at tt, so the product ring is the
+       first one (doc/notes/ring-reband-linear.rst, doc/notes/ring-reband-ratio.rst). range_low
+       and range_high stay pending.
    * - F-2
      - high
      - At each main-code borrow the phase jumps 35 to 85 ps in one reference cycle (tt and ff, no
@@ -171,40 +183,58 @@ reading. The last column gives the run that shows each fix, or says plainly that
        header's 20:1 mirror, accounts for about 90 ps, and the drivers pass a pair through both-off.
      - Shield idac from the switches with a cascode, retime complementary drivers on one edge, and
        make the top bits unary if needed.
-     - Not made yet (pending, repair_carry_kick). The dac bench's rows carry_kick and carry_step come
-       with the fix.
+     - Not made in the product. The dac_kick and dac_step decks measure it, under the project's rows
+       carry_kick and carry_step: 340 ps and -0.52 to 2.64 main steps (30 seeds) at tt for the
+       product DAC. A retimed cell with a cascode, latches and unary top bits gave 65 ps and 0.59
+       to 1.40, and its loop at tt lost lock (doc/notes/dac-carry-kick.rst). Both rows are
+       pending.
    * - F-3
      - high
      - The first cycle after the 300 ps step corrects 14% at tt and 18% at ff, about 1.1 MHz of
        bandwidth at tt against the 1.5 MHz floor, with two corners already 1.29:1 apart.
      - Raise Ip or Rp/Rs about 1.6 times, hold the spread within 1.3:1, and read beta from every
        corner's run.
-     - Not made yet (pending, repair_loop_gain). The model bench's bandwidth rows judge it.
+     - Rp was raised to 3.2 kOhm (beta 0.252 at tt and 0.250 at ff in the loop bench). The model
+       bench then found the PFD's small-signal gain of about 1.6 and bandwidths up to 5.1 MHz at
+       ff, so Rp went back to 2.4 kOhm, and the model bench gives 2.4 to 3.7 MHz at tt, ss and ff
+       (doc/notes/pump-loop-gain.rst). The spread over corners and N is 1.53:1, over the 1.3:1
+       aimed at, and the rows are met.
    * - F-4
      - high
      - After en rises the first ring period is 18% short and the ring is still 5% fast after seven
        cycles, so the first feedback edge after a restart lands about 1 ns early.
      - Keep the header in saturation while the ring is stopped, its current steered to a dummy load.
-     - Not made yet (pending, repair_restart).
+     - Not made. The model bench now runs a restart at N = 16 and starts every relock from the
+       first compared feedback edge, which lands 0.8 to 2.5 ns late at tt, ss and ff, mostly from
+       the ring's start latency. A dummy load that keeps the header in saturation cut the ring's
+       own transient to 33 ps at ff but not the latency, so it is not in the product
+       (doc/notes/ring-restart.rst). Pending as repair_restart, lock_time and relock_time.
    * - F-5
      - medium
      - After the 300 ps step the phase overshoots to -104 ps and stays near -100 ps for ten cycles,
        because the integral path integrates the sampler's sign while the proportional path settles.
      - Choose the step schedule in the model for a phase step and a 1% frequency error, and use it in
        the RTL and in every transistor run.
-     - Not made yet (pending, repair_step_schedule).
+     - Chosen in the model (doc/notes/logic-step-schedule.rst): tracking starts at half a fine
+       code and doubles after 24 equal decisions. integ_path uses it in the RTL and in every
+       transistor run. On transistors at tt the phase still undershoots to -60 ps and creeps back
+       over 25 cycles, which the model does not show, and the step comparison that would judge it is
+       not built (pending, repair_step_comparison).
    * - F-6
      - medium
      - The benches preset the PFD's latches with .ic because the circuit has no clear, and at power-up
        the PFD can hold dn and pull vp down before the first reference edge.
      - A clear input on the PFD, driven before the pump is enabled, and no .ic of inner nodes.
-     - Not made yet (pending, repair_pfd_clear).
+     - Made. The PFD has a clear input (pfd_clr), the sequencer releases it before the pump, no
+       bench presets an inner node, and benches/pfd.sp gives a reset pulse of 100 to 200 ps at tt,
+       ss and ff (doc/notes/pfd-clear.rst).
    * - F-7
      - medium
      - The CI run took 39 to 47 minutes with two corners' loops, with 8 minutes in each divider pass.
      - Check the divider at the ends of the range, run a corner's runs side by side, and use the
        two-run fallback where a corner's loop passes 30 minutes.
-     - Not made yet (pending, ci_time).
+     - The divider is checked at the ends of the range and at the bands that hold each N, and the
+       long runs print their CPU time. The CI run time stays pending (ci_time).
    * - F-8
      - high
      - With stored codes 1% off, a cycle model with the plan's latency relocks in 1.7 to 12 us for
@@ -212,20 +242,26 @@ reading. The last column gives the run that shows each fix, or says plainly that
        plain bang-bang schedule.
      - A linear reading of the phase error (the PFD pulse quantised to a few bits) steps the
        accumulator in relock and acquisition, then hands over to bang-bang at one fine code.
-     - Not made yet (pending, repair_relock_linear and relock_time).
+     - In the logic, acquisition and relock measure the frequency with the pump off and read the
+       PFD's pulse word over 2, 4 and 8 periods (doc/notes/logic-step-schedule.rst). The logic bench
+       relocks in 0.44 to 0.70 us around the cycle model with an ideal restart. No cell makes the
+       pulse word yet (pending, pulse_quantiser).
    * - F-9
      - high
      - A code accepted at 64 keeps 3.4% of reach toward zero, about 29 C of drift at 0.1% per C, so
        lock taken at 27 C is lost near 61 C.
      - A temperature coefficient on the band reference from the bias, so the DAC carries only the
        remainder.
-     - Not made yet (pending, repair_drift_compensation).
+     - Not made (pending, repair_drift_compensation). The logic bench tracks the model's ring over
+       -40 to 105 C at a fixed tempco with the lock held.
    * - F-10
      - medium
      - The sampler's balance over 64 cycles is even during 350 ps swings and up to 12 off when
        settled, so no threshold on it separates lock from acquisition.
      - Lock only after 64 cycles with no PFD pulse wider than about 40 ps and the right count.
-     - Not made yet (pending, repair_lock_flag).
+     - Made in lock_detect: 64 cycles with the pulse word within one LSB (about 40 ps) and one
+       feedback edge per cycle. The logic bench case f10_lock_flag checks it against the model's
+       phase error. On transistors it waits for the pulse word (pending, pulse_quantiser).
    * - F-11
      - medium
      - A 1.5 us comparison window costs 37 minutes a run on transistors, two runs a corner.

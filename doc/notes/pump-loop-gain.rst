@@ -45,3 +45,42 @@ other than 16 was run. beta at tt came out at 1.74 times the first loop's rather
 the leg's transconductance is not linear over it. At tt the error is inside 50 ps after five
 cycles. A main-code carry of the DAC at cycle 30 still throws it by +83 ps (from -27.4 to +55.1 ps),
 so only the last 10 of 40 cycles count as locked.
+
+Rp back to 2.4 kOhm
+-------------------
+
+The model bench then measured the PFD and pump's charge slope near zero skew, which is about 1.6
+times what the 300 ps step shows, because near lock the PFD passes more than the skew itself. With
+Rp at 3.2 kOhm the exact sampled transfer gave 3.92 to 4.58 MHz at tt, 3.25 to 4.19 MHz at ss and
+4.67 to 5.10 MHz at ff over N = 10 to 16, so bandwidth_high failed at every corner. Rp is now
+2.4 kOhm (L 9.2 um), chosen to bring N = 10 at ff under 4 MHz. Cp is unchanged, so the Rp Cp pole
+moves up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth over N (model bench)
+     - beta (loop bench)
+     - Locked cycles
+     - Static phase (ps)
+   * - tt
+     - 2.93 to 3.40 MHz
+     - 0.201
+     - 13
+     - -27.5
+   * - ss
+     - 2.44 to 3.12 MHz
+     - no run (no band at 800 MHz)
+     -
+     -
+   * - ff
+     - 3.29 to 3.72 MHz
+     - 0.227
+     - 22
+     - -17.3
+
+All runs are `signoff sim signoff/poiseclk.toml BENCH --corner C -j 1` on the schematic. The
+spread over corners and N is 1.53:1, over the 1.3:1 aimed at. At tt the phase now undershoots to
+-77 ps after the step and creeps back at the tracking step, and a main-code carry at cycle 37
+throws it from -37 to +47 ps, which still counts as locked.

@@ -49,3 +49,27 @@ device, but the likely one is the stages whose PMOS devices drive p[0] and p[1] 
 transistors. At the restart the rail recharges in about 1.5 ns, and the ring's first cycles run
 from a low rail. The next step is a hold that draws no current from vr, or a rail held at its
 running voltage while stopped.
+
+Start latency
+-------------
+
+The model bench now runs the same restart at each corner at the band and code that hold N = 16,
+and starts every relock of the sequence model from the error of the first edge that the PFD
+compares, the counter's second edge, against one feedback period after the release. That error
+holds the ring's start latency, its first cycles and the counter's delay.
+
+======  ===============================  ===========================  ==============================
+Corner  Compared edge, product ring      First edge against the line  Run
+======  ===============================  ===========================  ==============================
+tt      +786 ps                          +974 ps                      model bench, schematic
+ss      +2549 ps                         +723 ps                      model bench, schematic
+ff      +1957 ps                         +712 ps                      model bench, schematic
+======  ===============================  ===========================  ==============================
+
+With the dummy load above added to the product ring alone (its bands unchanged), the first edge
+against the line fell to +33 ps at ff, and the compared edge came 1794 ps late against 1957 ps
+without it (model bench, ff, schematic). The latency of the start, not the header, sets the error,
+so the dummy load is not in the product yet. The frequency runs of the logic read the PFD word,
+which saturates at 280 ps, so a restart must land within a few LSB of the reference edge. The next
+step is a release of ring and counter ahead of the reference edge by the measured latency, or a
+first run that reads the latency and takes it off.

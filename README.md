@@ -25,37 +25,61 @@ integral path's SystemVerilog, a phase-domain model and a datasheet.
 
 ## Results
 
-All figures below come from the schematic (xschem leaf cells with estimated wire loads, SPICE
-levels above), simulated in the sign-off run `signoff run signoff/poiseclk.toml` (benches ring and
-loop) at tt (1.8 V, 27 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). No
-figure comes from the model or an extracted layout yet. The closed loop runs at N = 16 from a preset
-band and integral code with a 300 ps phase step, for 40 reference cycles.
+Transistor figures come from the schematic (xschem leaf cells with estimated wire loads, SPICE
+levels above). Model figures come from the phase-domain model in model/, fed with block runs of
+the same schematic at the corner by the model bench. No block is drawn yet, so no figure comes from
+an extracted layout. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, high R and C) and ff
+(1.89 V, -40 C, low R and C). The runs named below are `signoff sim signoff/poiseclk.toml BENCH
+--corner C -j 1` on the tree of the same date, except the ring rows, which come from the last whole
+sign-off run of the present ring. The closed loop runs at N = 16 from a preset band and integral
+code with a 300 ps phase step, for 40 reference cycles.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| range_low (ring bench) | at most 500 MHz | 457.1 | 398.5 | 529.3 | not met at ff, pending |
-| range_high (ring bench) | at least 800 MHz | 905.5 | 765.3 | 1064.4 | not met at ss, pending |
-| band_overlap (ring bench) | at least 20% | 55.8 | 54.4 | 59.5 | met |
-| divider_range (ring bench) | 0 miscounts | 0 | 0 | 0 | met |
-| lock_typical (loop bench) | at least 10 cycles | 12 | | | met |
-| lock_corners (loop bench) | at least 10 cycles | 12 | no run | 0 | not met, pending |
-| static_phase (loop bench) | within 60 ps | -16.2 | no run | +6.0 | no value at ss, pending |
-| reference_spur (loop bench) | at most -32 dBc | -50.2 | no run | -55.2 | no value at ss, pending |
-| power (loop bench) | at most 35 mW | 10.75 | | | met |
+| Row | Limit | tt | ss | ff | Source, run | Status |
+|---|---|---|---|---|---|---|
+| range_low | at most 500 MHz | 457.1 | 398.5 | 529.3 | schematic, ring bench, sign-off run | not met at ff, pending |
+| range_high | at least 800 MHz | 905.5 | 765.3 | 1064.4 | schematic, ring bench, sign-off run | not met at ss, pending |
+| band_overlap | at least 20% | 55.8 | 54.4 | 59.5 | schematic, ring bench, sign-off run | met |
+| divider_range | 0 miscounts | 0 | 0 | 0 | schematic, ring bench, sign-off run | met |
+| phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 15.6 | | | schematic, phases bench, 2026-12-22 | not met, pending |
+| phase_spacing_corners | at most 3 deg | 0.28 | no value | 0.34 | schematic, phases bench, 2026-12-22 | no band at 800 MHz at ss, pending |
+| bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench, 2026-12-22 | met |
+| bandwidth_low | at least 1.5 MHz | 2.93 | 2.44 | 3.29 | model, model bench, 2026-12-22 | met |
+| bandwidth_high | at most 4 MHz | 3.40 | 3.12 | 3.72 | model, model bench, 2026-12-22 | met |
+| jitter, 10 kHz to 25 MHz | at most 12 ps rms | 56.1 | | | model, model bench, 2026-12-22 | not met, pending |
+| isf_agreement | at most 10% | 110 | | | model, model bench, 2026-12-22 | not met, pending |
+| lock_time | at most 10 us | 6.18 | no lock | no lock | model, model bench, 2026-12-22 | no value at ss and ff, pending |
+| relock_time | at most 1 us | 3.04 | no lock | no lock | model, model bench, 2026-12-22 | not met, pending |
+| lock_typical | at least 10 cycles | 13 | | | schematic, loop bench, 2026-12-22 | met |
+| lock_corners | at least 10 cycles | 13 | no run | 22 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
+| static_phase | within 60 ps | -27.5 | no run | -17.3 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
+| reference_spur | at most -32 dBc | -47.8 | no run | -51.4 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
+| power | at most 35 mW | 10.75 | | | schematic, loop bench, 2026-12-22 | met |
+| model_phase_step, model_freq_step | at most 20% | | | | | comparison not built, pending |
+| logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench, 2026-12-22 | met |
+| logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
+| carry_kick (own row) | at most 10 ps | 340 | | | schematic, dac_kick deck, 2026-12-22 | not met, pending |
+| carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck, 2026-12-22 | not met, pending |
 
-At ss no band reaches 800 MHz, so the loop bench stops after its tuning runs there. At ff the loop
-does not hold the 50 ps window at the end of the run, because the phase jumps by 40 to 85 ps each
-time the integral code borrows across a main code of the DAC (doc/notes/loop-dac-carry-glitch.rst).
-The closed-loop run at tt took 1049 s of CPU. Every other row of the specification (phase spacing,
-bandwidth, jitter, lock and relock time, the model's agreement, the sampler's offset and the logic's
-rows) waits for a part that is not built yet, and signoff/pending lists each one with its reason.
+At ss no band reaches 800 MHz (748.5 MHz at the top of band 15), so the loop bench stops after its
+tuning runs there. The jitter estimate is dominated by noise of the bias, mirror and header path
+through the ring's current gain (56.0 ps), and it neglects amplitude-to-phase coupling, which the
+110% ISF disagreement shows this ring has. Every relock restarts ring and divider on a reference
+edge, and the first compared feedback edge lands 0.8 to 2.5 ns late (model bench), so the
+sequence model relocks in 3.04 us at tt and does not raise the lock flag at ss and ff. With an
+ideal restart the logic bench locks in 3.60 to 4.34 us and relocks in 0.44 to 0.70 us around the
+same model. The closed loop at tt took 1131 s of CPU for its transient and the model bench 632 s at
+tt. signoff/pending lists every open row and part with its reason, and doc/datasheet.rst gives the
+modes, sequences and pins.
 
 ![Lock transient](plots/lock.png)
 
 ![Tuning curves](plots/tuning.png)
 
-Both plots are generated: plots/lock.png by scripts/plot_lock.py and plots/tuning.png by
-scripts/plot_tuning.py, from the loop and ring bench folders of the sign-off run above.
+![Phase noise by source](plots/phase_noise.png)
+
+The plots are generated: plots/lock.png by scripts/plot_lock.py from a loop bench folder,
+plots/tuning.png by scripts/plot_tuning.py from a ring bench folder, and plots/phase_noise.png by
+scripts/plot_phase_noise.py from a model bench folder at tt.
 
 ## Commands
 
@@ -66,7 +90,7 @@ Two commands do all the set-up on a fresh machine and then the work:
 | `make lock` | the main job: the closed loop on transistors at tt and N = 16, writing plots/lock.png |
 | `make test` | the tests: measurement code, the integral path's testbench, its synthesis and co-simulation |
 
-`make signoff` runs the whole sign-off, as CI does (about 45 minutes on 8 cores, over the 30 minutes aimed at), `make tuning` the ring
+`make signoff` runs the whole sign-off, as CI does (its time is on the open list, over the 30 minutes aimed at), `make tuning` the ring
 bench at tt with plots/tuning.png, and `make behavioural` the behavioural loop, the fallback settling run
 with a fitted oscillator and ideal dividers.
 
