@@ -77,8 +77,8 @@ def divider_settings(table, n):
     """Both ends of the range, and the top code of every band that holds n times the reference."""
     target = n * deck.F_REF
     holding = [band for band in BANDS if table[band, 0] <= target <= table[band, TOP_CODE]]
-    if not holding:
-        raise SimulationError(f"no band holds {target / 1e6:.0f} MHz for N = {n}")
+    # A target outside the range is range_low's or range_high's miss. The ends of the range still
+    # hold the counter's fastest and slowest clocks, so they are checked alone.
     chosen = [(BANDS[0], 0)] + [(band, TOP_CODE) for band in holding] + [(BANDS[-1], TOP_CODE)]
     return [(band, code, n) for band, code in dict.fromkeys(chosen)]
 
@@ -110,9 +110,8 @@ def restart_setting(table, target):
         return abs((target - low) / (high - low) - 0.5)
     band = min(BANDS, key=balance)
     low, high = table[band, 0], table[band, TOP_CODE]
-    if not low <= target <= high:
-        raise SimulationError(f"restart pass: no band holds {target / 1e6:.0f} MHz")
-    return band, int(round((target - low) / (high - low) * TOP_CODE))
+    # outside the range the restart runs at the nearest end, which restart_band and restart_code show
+    return band, int(np.clip(round((target - low) / (high - low) * TOP_CODE), 0, TOP_CODE))
 
 
 def restart_error(edges, fit_from=FIT_FROM):

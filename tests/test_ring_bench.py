@@ -55,3 +55,20 @@ def test_divider_settings_take_both_ends_and_the_holding_bands():
         table[band, ring_bench.TOP_CODE] = (470 + 40 * band) * 1e6
     chosen = [(band, code) for band, code, _ in ring_bench.divider_settings(table, 12)]
     assert chosen == [(0, 0), (4, ring_bench.TOP_CODE), (5, ring_bench.TOP_CODE), (15, ring_bench.TOP_CODE)]
+
+
+def test_divider_settings_out_of_range_keep_the_ends():
+    table = {}
+    for band in ring_bench.BANDS:
+        table[band, 0] = (400 + 20 * band) * 1e6
+        table[band, ring_bench.TOP_CODE] = (450 + 20 * band) * 1e6
+    chosen = [(band, code) for band, code, _ in ring_bench.divider_settings(table, 16)]
+    assert chosen == [(0, 0), (15, ring_bench.TOP_CODE)]
+
+
+def test_restart_setting_out_of_range_takes_the_nearest_end():
+    table = {}
+    for band in ring_bench.BANDS:
+        table[band, 0] = (400 + 20 * band) * 1e6
+        table[band, ring_bench.TOP_CODE] = (450 + 20 * band) * 1e6
+    assert ring_bench.restart_setting(table, 800e6) == (15, ring_bench.TOP_CODE)
