@@ -30,16 +30,15 @@ levels above). Model figures come from the phase-domain model in model/, fed wit
 the same schematic at the corner by the model bench. No block is drawn yet, so no figure comes from
 an extracted layout. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, high R and C) and ff
 (1.89 V, -40 C, low R and C). The runs named below are `signoff sim signoff/poiseclk.toml BENCH
---corner C -j 1` on the tree of the same date, except the ring rows, which come from the last whole
-sign-off run of the present ring. The closed loop runs at N = 16 from a preset band and integral
+--corner C -j 1` on the tree of the same date. The closed loop runs at N = 16 from a preset band and integral
 code with a 300 ps phase step, for 40 reference cycles.
 
 | Row | Limit | tt | ss | ff | Source, run | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 457.1 | 398.5 | 529.3 | schematic, ring bench, sign-off run | not met at ff, pending |
-| range_high | at least 800 MHz | 905.5 | 765.3 | 1064.4 | schematic, ring bench, sign-off run | not met at ss, pending |
-| band_overlap | at least 20% | 55.8 | 54.4 | 59.5 | schematic, ring bench, sign-off run | met |
-| divider_range | 0 miscounts | 0 | 0 | 0 | schematic, ring bench, sign-off run | met |
+| range_low | at most 500 MHz | 457.1 | 398.5 | 529.3 | schematic, ring bench, 2026-12-22 | not met at ff, pending |
+| range_high | at least 800 MHz | 905.5 | 765.3 | 1064.4 | schematic, ring bench, 2026-12-22 | not met at ss, pending |
+| band_overlap | at least 20% | 55.8 | 54.4 | 59.5 | schematic, ring bench, 2026-12-22 | met |
+| divider_range | 0 miscounts | 0 | 0 | 0 | schematic, ring bench, 2026-12-22 | met |
 | phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 15.6 | | | schematic, phases bench, 2026-12-22 | not met, pending |
 | phase_spacing_corners | at most 3 deg | 0.28 | no value | 0.34 | schematic, phases bench, 2026-12-22 | no band at 800 MHz at ss, pending |
 | bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench, 2026-12-22 | met |
