@@ -34,10 +34,7 @@ def restart_error(run, point):
     from. The ring's own part is the first edge against that line.
     """
     edges = ring_bench.restart_edges(run, point.band, point.code, point.n)
-    if edges.size < ring_bench.FIT_FROM + 3:
-        raise SimulationError(f"restart run: {edges.size} feedback edges after the restart")
-    index = np.arange(edges.size)
-    period, _ = np.polyfit(index[ring_bench.FIT_FROM:], edges[ring_bench.FIT_FROM:], 1)
+    period, _ = ring_bench.settled_line(edges)
     if edges[0] - ring_bench.RESTART > period / 2:
         raise SimulationError(f"restart run: the counter's first edge came {edges[0] - ring_bench.RESTART:.3g} s "
                               "after its release, not within one ring clock")

@@ -116,14 +116,20 @@ def restart_setting(table, target):
 
 def restart_error(edges, fit_from=FIT_FROM):
     """First feedback edge minus its place on the line through the later, settled edges."""
+    _, offset = settled_line(edges, fit_from)
+    return float(np.asarray(edges, dtype=float)[0] - offset)
+
+
+def settled_line(edges, fit_from=FIT_FROM):
+    """Period and offset of the line through the settled feedback edges after a restart."""
     edges = np.asarray(edges, dtype=float)
     if edges.size < fit_from + 3:
         raise measure.MeasureError(f"{edges.size} feedback edges after the restart, at least {fit_from + 3} needed")
     if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise measure.MeasureError("feedback edges after the restart must be finite and increasing")
     index = np.arange(edges.size)
-    slope, offset = np.polyfit(index[fit_from:], edges[fit_from:], 1)
-    return float(edges[0] - offset)
+    period, offset = np.polyfit(index[fit_from:], edges[fit_from:], 1)
+    return float(period), float(offset)
 
 
 def restart_pass(run, table):

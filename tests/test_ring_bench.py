@@ -17,6 +17,15 @@ def settled(count=11, period=20 * NS, start=100 * NS):
     return start + period * np.arange(count)
 
 
+def band_table(bottom_mhz, span_mhz, step_mhz):
+    """Bands in equal steps, each spanning span_mhz from code 0 to the top code."""
+    table = {}
+    for band in ring_bench.BANDS:
+        table[band, 0] = (bottom_mhz + step_mhz * band) * 1e6
+        table[band, ring_bench.TOP_CODE] = (bottom_mhz + span_mhz + step_mhz * band) * 1e6
+    return table
+
+
 @pytest.mark.parametrize("shift", [-1000 * PS, -30 * PS, 45 * PS])
 def test_restart_error_known_answer(shift):
     edges = settled()
@@ -39,36 +48,24 @@ def test_restart_error_refuses_bad_edges(edges):
 
 
 def test_restart_setting_splits_the_band():
-    table = {}
-    for band in ring_bench.BANDS:
-        table[band, 0] = (500 + 30 * band) * 1e6
-        table[band, ring_bench.TOP_CODE] = (580 + 30 * band) * 1e6
+    table = band_table(500, 80, 30)
     band, code = ring_bench.restart_setting(table, 780e6)
     assert band == 8
     assert code == pytest.approx(ring_bench.TOP_CODE / 2, abs=2)
 
 
 def test_divider_settings_take_both_ends_and_the_holding_bands():
-    table = {}
-    for band in ring_bench.BANDS:
-        table[band, 0] = (400 + 40 * band) * 1e6
-        table[band, ring_bench.TOP_CODE] = (470 + 40 * band) * 1e6
+    table = band_table(400, 70, 40)
     chosen = [(band, code) for band, code, _ in ring_bench.divider_settings(table, 12)]
     assert chosen == [(0, 0), (4, ring_bench.TOP_CODE), (5, ring_bench.TOP_CODE), (15, ring_bench.TOP_CODE)]
 
 
 def test_divider_settings_out_of_range_keep_the_ends():
-    table = {}
-    for band in ring_bench.BANDS:
-        table[band, 0] = (400 + 20 * band) * 1e6
-        table[band, ring_bench.TOP_CODE] = (450 + 20 * band) * 1e6
+    table = band_table(400, 50, 20)
     chosen = [(band, code) for band, code, _ in ring_bench.divider_settings(table, 16)]
     assert chosen == [(0, 0), (15, ring_bench.TOP_CODE)]
 
 
 def test_restart_setting_out_of_range_takes_the_nearest_end():
-    table = {}
-    for band in ring_bench.BANDS:
-        table[band, 0] = (400 + 20 * band) * 1e6
-        table[band, ring_bench.TOP_CODE] = (450 + 20 * band) * 1e6
+    table = band_table(400, 50, 20)
     assert ring_bench.restart_setting(table, 800e6) == (15, ring_bench.TOP_CODE)
