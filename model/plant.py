@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 CODE_FULL_SCALE = 4096
-PULSE_CODE_LIMIT = 7
+PULSE_CODE_LIMIT = 127
 
 
 def typical_band_f0_hz() -> np.ndarray:

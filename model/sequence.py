@@ -16,7 +16,8 @@ SEARCH_WINDOW = 32
 COUNT_LIMIT = 33
 RESTART_CYCLES = 2
 MEASURE_LEVELS = 3
-MEASURE_CYCLES = (2, 6, 10)
+MEASURE_BASELINE = 2
+MEASURE_PERIODS = (2, 4, 8)
 SATURATION_CYCLES = 16
 LOCK_CYCLES = 64
 
@@ -27,6 +28,20 @@ MAIN_HIGH = 192
 BAND_STEP_CODES = 1100
 MEASURE_SHIFT = 8
 TRACK_STEP = 3
+
+# PFD word: two's complement, saturating at either end
+PULSE_LIMIT = 127
+# step of a run whose count aliased or whose word left the range, in LSB at level 0
+ALIAS_STEP = 32
+# a run goes on without a restart while the last word is within this
+CONTINUE_LIMIT = 96
+# a run with a step of at most this many LSB moves to the next level
+LEVEL_UP_LSB = 16
+# the last level hands over to tracking when its step is at most this many LSB
+SETTLED_LSB = 3
+# tracking holds the integral path until the word is within this many LSB, or this many cycles
+PULL_IN_LSB = 1
+PULL_IN_CYCLES = 32
 
 # Sequencer states, numbered as in startup_seq
 BIAS, SEARCH, RESTART, MEASURE, TRACK, SLEEP, FAIL = range(7)
@@ -139,6 +154,7 @@ class Controller:
         self.level = 0
         self.calibrating = False
         self.pulse_first = 0
+        self.pull_in = False
         self.saturation = 0
         self.integ = IntegPath()
         self.count_q = 0
@@ -158,7 +174,7 @@ class Controller:
               feedback_total: int) -> Outputs:
         if not 0 <= n_select <= 3:
             raise ValueError(f"n_select {n_select} out of range")
-        if not -7 <= pulse_code <= 7:
+        if not -PULSE_LIMIT <= pulse_code <= PULSE_LIMIT:
             raise ValueError(f"pulse_code {pulse_code} out of range")
         if not 0 <= feedback_total <= 0xFF:
             raise ValueError(f"feedback_total {feedback_total} out of range")
@@ -216,18 +232,18 @@ class Controller:
             if self.timer >= RESTART_CYCLES - 1:
                 state, timer = MEASURE, 0
         elif self.state == MEASURE:
-            if self.timer == 2:
+            if self.timer == MEASURE_BASELINE:
                 self.pulse_first = pulse_code
-            if self.timer >= MEASURE_CYCLES[self.level]:
-                estimate = pulse_code if self.level == 0 else pulse_code - self.pulse_first
-                if fast_seen or slow_seen:
-                    self.level = 0
-                    estimate = -7 if fast_seen else 7
-                state, timer = self.measure_step(estimate)
+            if self.timer >= MEASURE_BASELINE + MEASURE_PERIODS[self.level]:
+                state, timer = self.measure_step(pulse_code, fast_seen, slow_seen)
                 integ_load = state == TRACK
+                self.pull_in = True
         elif self.state == TRACK:
-            integ_enable = True
-            timer = 0
+            # the integral path waits while the proportional path takes the restart's phase in
+            if self.pull_in and (abs(pulse_code) <= PULL_IN_LSB or self.timer >= PULL_IN_CYCLES - 1):
+                self.pull_in = False
+            integ_enable = not self.pull_in
+            timer = min(self.timer + 1, 63) if self.pull_in else 0
             if self.integ.saturated:
                 self.saturation += 1
                 if self.saturation >= SATURATION_CYCLES:
@@ -294,10 +310,27 @@ class Controller:
         self.saturation = 0
         return RESTART, 0
 
-    def measure_step(self, pulse):
-        # the ring ran free with the pump off, so the pulse reads the frequency error
-        self.linear_acc = min(max(self.linear_acc + pulse * (1 << (MEASURE_SHIFT - self.level)), 0), 0xFFFF)
-        settled = abs(pulse) <= 1
+    def measure_step(self, pulse, fast_seen, slow_seen):
+        """One frequency run's word against its baseline: step the code, then go on, restart or track."""
+        # the ring ran free with the pump off, so the word moved by the frequency error alone
+        estimate = pulse - self.pulse_first
+        out_of_range = abs(pulse) >= PULSE_LIMIT or abs(self.pulse_first) >= PULSE_LIMIT
+        if fast_seen or slow_seen:
+            self.level = 0
+            estimate = -ALIAS_STEP if fast_seen else ALIAS_STEP
+        elif out_of_range and abs(estimate) < ALIAS_STEP:
+            # A word at either end makes the difference a lower bound of the error. Both at the
+            # same end after a restart means the first edge was already out of range, so the
+            # ring is that far off in the first word's direction.
+            if estimate == 0:
+                estimate = -ALIAS_STEP if self.pulse_first < 0 else ALIAS_STEP
+            else:
+                estimate = -ALIAS_STEP if estimate < 0 else ALIAS_STEP
+        trusted = not (fast_seen or slow_seen or out_of_range)
+        if not trusted:
+            self.level = 0
+        self.linear_acc = min(max(self.linear_acc + estimate * (1 << (MEASURE_SHIFT - self.level)), 0), 0xFFFF)
+        settled = trusted and abs(estimate) <= SETTLED_LSB
 
         if self.linear_acc in (0, 0xFFFF) and not settled:
             self.saturation += 1
@@ -314,8 +347,11 @@ class Controller:
                 return self.hop()
             self.calibrating = False
             return TRACK, 0
-        if abs(pulse) <= 3 and self.level < MEASURE_LEVELS - 1:
+        if trusted and abs(estimate) <= LEVEL_UP_LSB and self.level < MEASURE_LEVELS - 1:
             self.level += 1
+        # while the phase stays well inside the word's range the next run needs no restart
+        if trusted and abs(estimate) <= LEVEL_UP_LSB and abs(pulse) <= CONTINUE_LIMIT:
+            return MEASURE, MEASURE_BASELINE - 1
         return RESTART, 0
 
     def hop(self):
@@ -472,6 +508,15 @@ def relock(loop: Loop, change) -> float:
     if not loop.controller.outputs.locked:
         raise NoLock("lock flag not raised after relock")
     return settle_cycles(loop.phase_errors, start) / loop.parameters.f_ref * 1e6
+
+
+def relock_reachable(parameters: LoopParameters, n: int, frequency_error: float = 0.01,
+                     temperature_c: float = 27.0) -> bool:
+    """Whether some band and code put the ring at N x f_ref once it has drifted by frequency_error."""
+    drifted = temperature_c + frequency_error / parameters.tempco_per_c
+    target = n * parameters.f_ref
+    return any(parameters.ring_hz(band, 0, drifted) <= target <= parameters.ring_hz(band, 4095, drifted)
+               for band in range(len(parameters.band_f0_hz)))
 
 
 def relock_time_us(parameters: LoopParameters, n: int, frequency_error: float = 0.01,

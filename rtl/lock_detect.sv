@@ -14,7 +14,7 @@ module lock_detect #(
     input  logic             rst_n,
     input  logic             tracking,
     input  logic             tracking_next,
-    input  logic signed [3:0] pulse_code,
+    input  logic signed [7:0] pulse_code,
     input  logic [7:0]       count_delta,
     output logic             locked
 );
@@ -30,7 +30,7 @@ module lock_detect #(
     assign slip_sum = 10'(slip) + $signed({2'b00, count_delta}) - 10'sd1;
     assign slip_next = !tracking ? 3'sd0 : (slip_sum > 10'sd3) ? 3'sd3
                      : (slip_sum < -10'sd3) ? -3'sd3 : slip_sum[2:0];
-    assign narrow = (pulse_code >= -4'sd1) && (pulse_code <= 4'sd1);
+    assign narrow = (pulse_code >= -8'sd1) && (pulse_code <= 8'sd1);
     assign good = narrow && (slip_next >= -3'sd1) && (slip_next <= 3'sd1);
     assign lock_count_next = !(tracking && good) ? 7'd0
                            : (lock_count >= 7'(LOCK_CYCLES)) ? lock_count : lock_count + 7'd1;

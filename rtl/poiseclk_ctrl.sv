@@ -15,7 +15,7 @@ module poiseclk_ctrl (
     input  logic              sr_req,
     input  logic              fb_clk,
     input  logic              early,
-    input  logic signed [3:0] pulse_code,
+    input  logic signed [7:0] pulse_code,
     output logic              en_bias,
     output logic              en_ring,
     output logic              en_pump,

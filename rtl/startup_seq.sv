@@ -2,11 +2,14 @@
 //
 // After the bias settles we search the band with the DAC at mid code, then stop
 // the ring and the divider and release both on a reference edge. With the pump off,
-// the PFD pulse a few cycles after the release reads the frequency error, and we
-// step the code by it and restart, with longer runs and finer steps each time,
-// until the error is below one LSB. The bang-bang path then tracks with the pump on.
-// A relock after an N change or a self-refresh exit starts the same way from the
-// stored codes.
+// the PFD word moves by the frequency error every cycle. A run takes the word at a
+// baseline edge and again 2, 4 or 8 periods later, and steps the code by the
+// difference, so the restart's own phase offset (the ring's start latency, up to a
+// few ns) drops out. A small step goes straight on to the next, longer run without a
+// restart; a large one, or a word at either end of its range, restarts. When the
+// longest run steps by at most 3 LSB, the bang-bang path tracks with the pump on and
+// the proportional path takes the phase in. A relock after an N change or a
+// self-refresh exit starts the same way from the stored codes.
 
 `timescale 1ns / 1ps
 
@@ -16,14 +19,21 @@ module startup_seq #(
     parameter int SATURATION_CYCLES = 16,
     parameter logic [12:0] BAND_STEP = 13'd1100,
     parameter logic [7:0] MAIN_LOW = 8'd64,
-    parameter logic [7:0] MAIN_HIGH = 8'd192
+    parameter logic [7:0] MAIN_HIGH = 8'd192,
+    parameter int MEASURE_BASELINE = 2,
+    parameter int ALIAS_STEP = 32,
+    parameter int CONTINUE_LIMIT = 96,
+    parameter int LEVEL_UP_LSB = 16,
+    parameter int SETTLED_LSB = 3,
+    parameter int PULL_IN_LSB = 1,
+    parameter int PULL_IN_CYCLES = 32
 ) (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              hold,
     input  logic [1:0]        n_select,
     input  logic              sr_req,
-    input  logic signed [3:0] pulse_code,
+    input  logic signed [7:0] pulse_code,
     input  logic [7:0]        count_delta,
 
     // band search
@@ -65,7 +75,9 @@ module startup_seq #(
     logic [1:0]  level, level_next;
     logic [4:0]  saturation, saturation_next;
     logic        calibrating, calibrating_next;
-    logic signed [3:0] pulse_first;
+    logic        pull_in, pull_in_next;
+    logic        pull_in_done;
+    logic signed [7:0] pulse_first;
     logic        running;
     logic        held;
     logic        want_search;
@@ -79,12 +91,19 @@ module startup_seq #(
     logic               fast_seen;
     logic               slow_seen;
     logic               count_error;
+    logic               out_of_range;
+    logic               trusted;
     logic [1:0]         step_level;
-    logic signed [4:0]  estimate;
-    logic [5:0]         measure_cycles;
-    logic signed [17:0] stepped;
+    logic signed [8:0]  difference;
+    logic               difference_small;
+    logic signed [8:0]  estimate;
+    logic [5:0]         measure_periods;
+    logic               decide;
+    logic signed [18:0] stepped;
     logic [15:0]        acc_measured;
     logic               settled;
+    logic               small_step;
+    logic               phase_inside;
     logic               in_window;
 
     // Hop arithmetic
@@ -100,13 +119,16 @@ module startup_seq #(
     assign measuring = (state == MEASURE) && (timer != 6'd0);
     assign load_code = acc_next[15:4];
 
+    // Periods from the baseline word to the run's word: 2, 4, 8, at 16, 8, 4 fine codes per LSB
     always_comb begin
         case (level)
-            2'd0: measure_cycles = 6'd2;
-            2'd1: measure_cycles = 6'd6;
-            default: measure_cycles = 6'd10;
+            2'd0: measure_periods = 6'd2;
+            2'd1: measure_periods = 6'd4;
+            default: measure_periods = 6'd8;
         endcase
     end
+
+    assign decide = (state == MEASURE) && (timer >= 6'(MEASURE_BASELINE) + measure_periods);
 
     // A feedback count off by a whole edge means the PFD word has aliased, so the
     // step is then a full one in the count's direction.
@@ -114,15 +136,32 @@ module startup_seq #(
     assign fast_seen = count_fast || (counting && count_delta >= 8'd2);
     assign slow_seen = count_slow || (counting && count_delta == 8'd0);
     assign count_error = fast_seen || slow_seen;
-    assign step_level = count_error ? 2'd0 : level;
 
-    // After the first run the first pulse is taken off, which cancels the restart's own offset.
-    assign estimate = fast_seen ? -5'sd7 : slow_seen ? 5'sd7
-                    : (level == 2'd0) ? 5'(pulse_code) : 5'(pulse_code) - 5'(pulse_first);
-    assign stepped = $signed({2'b00, acc}) + ($signed(18'(estimate)) <<< (4'd8 - 4'(step_level)));
-    assign acc_measured = (stepped < 0) ? 16'h0000 : (stepped > 18'sd65535) ? 16'hFFFF : stepped[15:0];
-    assign settled = (estimate >= -5'sd1) && (estimate <= 5'sd1);
+    // The baseline word holds the restart's phase offset, which the difference takes off.
+    // A word at either end of its range makes the difference a lower bound of the error;
+    // both at the same end after a restart mean the first edge was already out of range,
+    // so the ring is that far off in the baseline's direction.
+    assign difference = 9'(pulse_code) - 9'(pulse_first);
+    assign out_of_range = (pulse_code >= 8'sd127) || (pulse_code <= -8'sd127)
+                       || (pulse_first >= 8'sd127) || (pulse_first <= -8'sd127);
+    assign difference_small = (difference > -9'(ALIAS_STEP)) && (difference < 9'(ALIAS_STEP));
+    assign estimate = fast_seen ? -9'(ALIAS_STEP) : slow_seen ? 9'(ALIAS_STEP)
+                    : !(out_of_range && difference_small) ? difference
+                    : (difference < 0 || (difference == 0 && pulse_first < 0)) ? -9'(ALIAS_STEP)
+                    : 9'(ALIAS_STEP);
+    assign trusted = !count_error && !out_of_range;
+    assign step_level = trusted ? level : 2'd0;
+    assign stepped = $signed({3'b000, acc}) + ($signed(19'(estimate)) <<< (4'd8 - 4'(step_level)));
+    assign acc_measured = (stepped < 0) ? 16'h0000 : (stepped > 19'sd65535) ? 16'hFFFF : stepped[15:0];
+    assign settled = trusted && (estimate >= -9'(SETTLED_LSB)) && (estimate <= 9'(SETTLED_LSB));
+    assign small_step = trusted && (estimate >= -9'(LEVEL_UP_LSB)) && (estimate <= 9'(LEVEL_UP_LSB));
+    assign phase_inside = (pulse_code >= -8'(CONTINUE_LIMIT)) && (pulse_code <= 8'(CONTINUE_LIMIT));
     assign in_window = (acc_measured[15:8] >= MAIN_LOW) && (acc_measured[15:8] < MAIN_HIGH);
+
+    // Tracking starts with the restart's phase offset, which the proportional path takes in.
+    // The integral path waits until the word is within one LSB, so it does not wind up on it.
+    assign pull_in_done = (pulse_code >= -8'(PULL_IN_LSB)) && (pulse_code <= 8'(PULL_IN_LSB))
+                       || (timer >= 6'(PULL_IN_CYCLES - 1));
 
     // One band towards the code's side, keeping the frequency
     assign hop_up = hop_from >= 12'h800;
@@ -141,6 +180,7 @@ module startup_seq #(
         level_next = level;
         saturation_next = saturation;
         calibrating_next = calibrating;
+        pull_in_next = pull_in;
         search_start = 1'b0;
         search_run = 1'b0;
         integ_enable = 1'b0;
@@ -193,7 +233,8 @@ module startup_seq #(
                 timer_next = 6'd0;
             end
         end else if (state == MEASURE) begin
-            if (timer >= measure_cycles) begin
+            if (decide) begin
+                pull_in_next = 1'b1;
                 acc_next = acc_measured;
                 hop_from = acc_measured[15:4];
                 state_next = RESTART;
@@ -216,15 +257,24 @@ module startup_seq #(
                         state_next = TRACK;
                         integ_load = 1'b1;
                     end
-                end else if (count_error) begin
-                    level_next = 2'd0;
-                end else if (estimate >= -5'sd3 && estimate <= 5'sd3 && level != 2'd2) begin
-                    level_next = level + 2'd1;
+                end else begin
+                    if (!trusted)
+                        level_next = 2'd0;
+                    else if (small_step && level != 2'd2)
+                        level_next = level + 2'd1;
+                    // while the phase stays well inside the word's range, the next run
+                    // needs no restart: its baseline is the word of this edge
+                    if (small_step && phase_inside) begin
+                        state_next = MEASURE;
+                        timer_next = 6'(MEASURE_BASELINE - 1);
+                    end
                 end
             end
         end else if (state == TRACK) begin
-            integ_enable = 1'b1;
-            timer_next = 6'd0;
+            if (pull_in && pull_in_done)
+                pull_in_next = 1'b0;
+            integ_enable = !pull_in_next;
+            timer_next = pull_in_next ? timer_next : 6'd0;
             if (integ_saturated) begin
                 saturation_next = saturation + 5'd1;
                 if (saturation + 5'd1 >= 5'(SATURATION_CYCLES)) begin
@@ -284,7 +334,8 @@ module startup_seq #(
             level <= 2'd0;
             saturation <= 5'd0;
             calibrating <= 1'b0;
-            pulse_first <= 4'sd0;
+            pull_in <= 1'b0;
+            pulse_first <= 8'sd0;
             started <= 1'b0;
             held <= 1'b1;
             count_fast <= 1'b0;
@@ -301,8 +352,9 @@ module startup_seq #(
             level <= level_next;
             saturation <= saturation_next;
             calibrating <= calibrating_next;
+            pull_in <= pull_in_next;
             started <= 1'b1;
-            if (state == MEASURE && timer == 6'd2)
+            if (state == MEASURE && timer == 6'(MEASURE_BASELINE))
                 pulse_first <= pulse_code;
         end
     end

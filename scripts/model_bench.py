@@ -42,21 +42,34 @@ def restart_error(run, point):
     return float(compared), float(ring_bench.restart_error(edges)), float(period)
 
 
-def lock_figures(map_hz, parameters, restart_error_s):
+def lock_figures(map_hz, parameters, restart_error_s, figures):
     """Worst lock and relock time over N, from the sequence model with this corner's loop.
 
     Every relock restarts the ring and the divider on a reference edge, and starts from the first
-    feedback edge's error of this corner's restart run.
+    feedback edge's error of this corner's restart run. A relock whose drifted ring cannot reach
+    N x f_ref at any band and code is a range failure: relock_us is then not given, and the worst
+    of the other relocks is printed as relock_reachable_us. The figures go into the dict given as
+    they are found, so a relock that does not lock leaves lock_us in place.
     """
     base = LoopParameters(band_f0_hz=blocks.band_f0_hz(map_hz), restart_error_s=restart_error_s)
-    locks, relocks = [], []
-    for one in parameters:
-        loop = dataclasses.replace(base, beta=one.beta)
-        locks.append(sequence.lock_time_us(loop, one.n, seed=0))
-        relocks.append(sequence.relock_time_us(loop, one.n, frequency_error=0.01, seed=0))
-        relocks.append(sequence.relock_time_us(loop, one.n, frequency_error=-0.01, seed=0))
-    n_change = sequence.relock_after_n_change_us(dataclasses.replace(base, beta=parameters[0].beta), seed=0)
-    return {"lock_us": max(locks), "relock_us": max(relocks + [n_change]), "relock_n_change_us": n_change}
+    loops = [(one.n, dataclasses.replace(base, beta=one.beta)) for one in parameters]
+    figures["lock_us"] = max(sequence.lock_time_us(loop, n, seed=0) for n, loop in loops)
+    relocks, unreachable = [], []
+    for n, loop in loops:
+        for error in (0.01, -0.01):
+            if sequence.relock_reachable(loop, n, error):
+                relocks.append(sequence.relock_time_us(loop, n, frequency_error=error, seed=0))
+            else:
+                unreachable.append(f"N = {n} with the ring {error:+.0%}")
+    n_change = sequence.relock_after_n_change_us(loops[0][1], seed=0)
+    figures["relock_n_change_us"] = n_change
+    figures["relock_reachable_us"] = max(relocks + [n_change])
+    figures["relock_unreachable"] = len(unreachable)
+    if unreachable:
+        print(f"model bench: no band and code reach the target for {', '.join(unreachable)}, "
+              "so relock_us is not given", file=sys.stderr)
+    else:
+        figures["relock_us"] = figures["relock_reachable_us"]
 
 
 def jitter_figures(run, points, parameters, loop_filter):
@@ -131,11 +144,12 @@ def main():
     print(f"restart_period_ns = {period * 1e9:.4f}")
 
     # A corner where the model never locks prints no lock or relock figure, so those rows fail there.
+    # lock_us is printed before the relocks run, so a relock that fails does not hide it.
+    timing = {}
     try:
-        timing = lock_figures(map_hz, parameters, first_edge)
+        lock_figures(map_hz, parameters, first_edge, timing)
     except sequence.NoLock as error:
         print(f"model bench: the sequence model does not lock at this corner ({error})", file=sys.stderr)
-        timing = {}
     for name, value in timing.items():
         print(f"{name} = {value:.4f}")
     if run.corner == JITTER_CORNER:

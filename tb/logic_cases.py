@@ -43,6 +43,9 @@ class Harness:
         self.clock_high = False
         self.mirror = Loop(parameters, n, temperature_c, seed) if mirror else None
         self.mismatches = 0
+        # the inputs the DUT holds, written at the end of the last step
+        self.applied_select = self.select
+        self.applied_sr_req = False
 
     def read(self) -> dict:
         return {name: int(getattr(self.dut, name).value) for name in OUTPUTS}
@@ -81,8 +84,9 @@ class Harness:
                 self.mismatches += 1
                 if self.mismatches <= 5:
                     dut._log.info("cycle %d: RTL %s, mirror %s", k, out, expected)
-            self.mirror.select = self.select
-            self.mirror.sr_req = self.sr_req
+            # the mirror's edge sees the inputs the DUT's edge sees
+            self.mirror.select = self.applied_select
+            self.mirror.sr_req = self.applied_sr_req
             self.mirror.step()
 
         plant.n = N_OF_SELECT[out["sel"]]
@@ -137,12 +141,14 @@ class Harness:
                 self.clock_high = bool(value)
             else:
                 dut.early.value = int(value.early)
-                dut.pulse_code.value = value.pulse_code & 0xF
+                dut.pulse_code.value = value.pulse_code & 0xFF
         if end > now:
             await Timer(end - now, unit="ps")
         self.counts.append(int(dut.count.value))
         dut.n_sel.value = self.select
         dut.sr_req.value = int(self.sr_req)
+        self.applied_select = self.select
+        self.applied_sr_req = self.sr_req
         self.cycle_index += 1
 
     async def run(self, cycles: int):
@@ -203,6 +209,41 @@ async def relock_sleep_fast(dut):
 @cocotb.test()
 async def relock_sleep_slow(dut):
     await relock_after_sleep(dut, -0.01)
+
+
+async def relock_after_late_restart(dut, late_s):
+    """Relock after self-refresh, 1% fast then 1% slow, with every restart's first compared
+    feedback edge late by late_s, and the RTL against the cycle mirror on every cycle."""
+    parameters = LoopParameters.corner("tt").with_changes(restart_error_s=late_s)
+    harness = Harness(dut, parameters, 16, mirror=True)
+    await harness.reset()
+    await harness.run(LOCK_LIMIT_CYCLES + 100)
+    assert harness.read()["locked"], "no lock flag"
+    for frequency_error in (0.01, -0.01):
+        harness.sr_req = True
+        await harness.run(10)
+        for plant in (harness.plant, harness.mirror.plant):
+            plant.temperature_c += frequency_error / parameters.tempco_per_c
+        harness.sr_req = False
+        start = harness.cycle_index
+        await harness.run(300)
+        assert harness.read()["locked"], "no lock flag after self-refresh exit"
+        cycles = harness.settle(start)
+        dut._log.info("restart %.1f ns late, %+.0f%%: relock in %.2f us", late_s * 1e9,
+                      frequency_error * 100, cycles / 50)
+        assert cycles <= RELOCK_LIMIT_CYCLES, f"relock took {cycles / 50:.2f} us"
+    dut._log.info("%d of %d cycles differ from the mirror", harness.mismatches, harness.cycle_index)
+    assert harness.mismatches == 0, f"{harness.mismatches} cycles differ from the mirror"
+
+
+@cocotb.test()
+async def relock_late_restart_0p8ns(dut):
+    await relock_after_late_restart(dut, 0.8e-9)
+
+
+@cocotb.test()
+async def relock_late_restart_2p6ns(dut):
+    await relock_after_late_restart(dut, 2.6e-9)
 
 
 @cocotb.test()

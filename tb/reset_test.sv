@@ -10,7 +10,7 @@ module reset_test;
     logic              sr_req = 1'b0;
     logic              fb_clk = 1'b0;
     logic              early = 1'b0;
-    logic signed [3:0] pulse_code = 4'sd0;
+    logic signed [7:0] pulse_code = 8'sd0;
 
     logic        en_bias, en_ring, en_pump, pfd_clr, div_rstb, locked, cal_fail, ref_lost;
     logic [1:0]  sel;

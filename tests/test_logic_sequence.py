@@ -27,6 +27,36 @@ def test_relock_after_drift_at_another_n():
     assert relock_after_n_change_us(TT) <= 1.0
 
 
+@pytest.mark.parametrize("error", [0.01, -0.01])
+@pytest.mark.parametrize("late", [0.8e-9, 2.6e-9])
+def test_relock_after_a_late_restart(late, error):
+    # the model bench measures the first compared edge 0.8 to 2.5 ns late after a restart
+    time = relock_time_us(TT.with_changes(restart_error_s=late), 16, error)
+    assert 0.1 < time <= 1.0
+
+
+def test_frequency_runs_take_the_restart_offset_off():
+    # a relock from codes that are right: the runs read no frequency error, whatever the offset
+    loop = sequence.Loop(TT.with_changes(restart_error_s=2.5e-9), 16)
+    sequence.lock_and_settle(loop, sequence.LOCK_RUN_CYCLES)
+    code = loop.controller.outputs.code
+    loop.sr_req = True
+    loop.run(sequence.SLEEP_CYCLES)
+    loop.sr_req = False
+    while loop.controller.state != sequence.TRACK:
+        loop.step()
+    assert abs(loop.controller.outputs.code - code) <= 4
+
+
+def test_relock_reachable():
+    # the ring can reach 800 MHz from either side, but no band and code put it at 500 MHz
+    # once the bottom band at code 0 runs 1% above that
+    assert sequence.relock_reachable(TT, 16, 0.01) and sequence.relock_reachable(TT, 16, -0.01)
+    low = TT.with_changes(band_f0_hz=TT.band_f0_hz * (500e6 / TT.band_f0_hz[0]))
+    assert sequence.relock_reachable(low, 10, -0.01)
+    assert not sequence.relock_reachable(low, 10, 0.01)
+
+
 def test_no_lock_raises():
     slow = TT.with_changes(band_f0_hz=TT.band_f0_hz * 0.5)
     with pytest.raises(NoLock):
@@ -60,6 +90,6 @@ def test_bad_inputs_fail():
     with pytest.raises(ValueError):
         controller.clock(4, False, False, 0, 0)
     with pytest.raises(ValueError):
-        controller.clock(0, False, False, 8, 0)
+        controller.clock(0, False, False, 128, 0)
     with pytest.raises(ValueError):
         lock_time_us(TT, 11)
