@@ -139,10 +139,10 @@ Start-up logic
    * - early
      - in
      - sampler decision
-   * - pulse_code[3:0]
+   * - pulse_code[7:0]
      - in
      - PFD pulse width in two's complement, LSB about 40 ps, positive when fb is late,
-       -7 to +7
+       -127 to +127 (about 5 ns)
    * - en_bias
      - out
      - bias enable
@@ -204,7 +204,7 @@ go to the PHY.
      - fb
    * - early
      - early
-   * - pulse_code[3:0]
+   * - pulse_code[7:0]
      - no source, the core has no PFD pulse quantiser yet
 
 Operating conditions
@@ -381,34 +381,39 @@ Lock from reset
      - four trials, band bit 3 first, each of 4 settling and 32 counting cycles with the DAC at
        0x800. A trial bit is kept when fewer than 33 feedback edges are counted.
    * - Frequency run 0
-     - 2 + 3
-     - 0.1 us
-     - divider held for 2 cycles and released on a reference edge, pump off. The PFD word at the
-       second feedback edge steps the code by 16 fine codes per LSB. Run 1 follows when the word
-       is within 3 LSB, otherwise run 0 repeats.
+     - 2 + 5
+     - 0.14 us
+     - divider held for 2 cycles and released on a reference edge, pump off. The PFD word 2
+       periods after the first compared feedback edge, less the word at that edge, steps the code
+       by 16 fine codes per LSB. Run 1 follows when the step is within 16 LSB, otherwise run 0
+       repeats.
    * - Frequency run 1
-     - 2 + 7
-     - 0.18 us
-     - the word at the sixth edge less the word at the second, 8 fine codes per LSB, run 2
-       follows within 3 LSB
+     - 6
+     - 0.12 us
+     - from the next edge without a restart while the word is within 96 LSB (otherwise 2 + 7):
+       the word 4 periods after a new baseline edge less the word there, 8 fine codes per LSB,
+       run 2 follows within 16 LSB
    * - Frequency run 2
-     - 2 + 11
-     - 0.26 us
-     - the word at the tenth edge less the word at the second, 4 fine codes per LSB, tracking
-       follows within 1 LSB
+     - 10
+     - 0.2 us
+     - as run 1 over 8 periods, 4 fine codes per LSB, tracking follows when the step is within
+       3 LSB
    * - Tracking
      - 
      - 
-     - pump enabled, integ_path loaded with the code and steps by half a fine code
+     - pump enabled, integ_path loaded with the code and steps by half a fine code. The
+       integral path is held until the word is within 1 LSB, at most 32 cycles.
    * - Lock flag
      - 64
      - 1.28 us
      - locked rises after 64 good cycles in tracking
 
-A run whose word is outside its window is repeated from the new code. Subtracting the word at
-the second edge in runs 1 and 2 removes the restart's own offset. When a
-run counts two or more feedback edges in one reference cycle, or none, the PFD word has aliased,
-and the code takes a full step in the count's direction and the runs start again from run 0.
+After a restart the first compared feedback edge comes 0.8 to 2.5 ns late (model bench), and
+the baseline word, which every run takes off, removes that offset. A run whose step is outside its
+window is repeated from the new code. When a run counts two or more feedback edges in one
+reference cycle, or none, the PFD word has aliased, and the code takes a step of 32 LSB in the
+count's direction and the runs restart from run 0. A word at either end of its range also
+restarts at run 0, with a step of at least 32 LSB in the difference's direction.
 
 In tracking, integ_path steps down when the sampler reports early and up otherwise. It halves
 its step at each change of sign and doubles it after 24 equal decisions, between 1/16 of a fine
@@ -424,7 +429,7 @@ the frequency:
 
 When the band to move to does not exist, the sequencer goes to FAIL (see below).
 
-In the logic bench, lock from reset took 3.60 to 4.34 us over tt, ss and ff and every N (model,
+In the logic bench, lock from reset took 3.76 to 3.94 us over tt, ss and ff and every N (model,
 cycle plant with beta 0.22, 0.17 and 0.29 and the band plan scaled by 1, 0.8 and 1.2). The lock
 flag rose only with the phase error under 60 ps, within 80 cycles of the phase settling, at tt and
 ss. The rows lock_time and relock_time are judged by the model bench, which starts every relock from
@@ -443,8 +448,8 @@ band has not changed since the last write, the step of the code is also added to
 of every other N that has locked before, so those codes follow the ring's drift with temperature.
 A stored code pushed past either end of the DAC moves one band.
 
-In the logic bench an N change from 16 to 12 and back, with the ring 1% off, relocked in 0.70 and
-0.36 us, and a return from N = 16 at 60 C to N = 10 locked at 25 C took 0.58 us (model, cycle
+In the logic bench an N change from 16 to 12 and back, with the ring 1% off, relocked in 0.78 and
+0.08 us, and a return from N = 16 at 60 C to N = 10 locked at 25 C took 0.54 us (model, cycle
 plant).
 
 Self-refresh
@@ -454,7 +459,8 @@ While sr_req is high the sequencer is in SLEEP. The ring, the divider and the pu
 bias stays on, locked is low and the stored codes are kept. When sr_req falls, the sequencer takes
 n_sel as it is then and relocks from its stored codes as after an N change, starting at frequency
 run 0. In the logic bench the relock after self-refresh with the ring 1% fast and 1% slow took
-0.46 us in both cases (model, cycle plant).
+0.74 us in both cases, and 0.66 to 0.84 us with every restart's first compared edge 0.8 or
+2.6 ns late (model, cycle plant).
 
 Reference loss
 ~~~~~~~~~~~~~~
@@ -468,8 +474,8 @@ locked at once, raises ref_lost and freezes the integral path and the sequencer.
 The ring keeps running on its codes, because the watchdog needs feedback edges to see the
 reference come back. The hold is released two reference edges after the flag clears, and the
 sequencer then relocks from the codes in use, starting at frequency run 0. In the logic bench a
-reference held high or low for 20 cycles kept the ring within 0.1%, and relock took 0.44 and
-0.46 us (model, cycle plant).
+reference held high or low for 20 cycles kept the ring within 0.1%, and relock took 0.16 and
+0.18 us (model, cycle plant).
 
 Calibration failure
 ~~~~~~~~~~~~~~~~~~~
@@ -603,29 +609,29 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - lock from reset until the phase error stays within 50 ps
      - at most 10 us
      - tt, ss, ff
-     - 6.18
-     - no lock
-     - no lock
+     - 3.92
+     - 4.38
+     - 4.08
      - model
-     - model bench, signoff sim, 2026-12-22
+     - model bench, signoff sim, 2026-12-23
    * - relock_time
      - relock from stored codes until the phase error stays within 50 ps
      - at most 1 us
      - tt, ss, ff
-     - 3.04, not met
-     - no lock
-     - no lock
+     - 0.68
+     - 0.76
+     - not given: N = 10 with the ring 1% fast is out of the ring's range; 0.68 over the rest
      - model
-     - model bench, signoff sim, 2026-12-22
+     - model bench, signoff sim, 2026-12-23
    * - relock_stretch
      - the same, stretch row
      - at most 0.5 us
      - tt, ss, ff
-     - 3.04, not met
-     - no lock
-     - no lock
+     - 0.68, not met
+     - 0.76, not met
+     - not given, as relock_time
      - model
-     - model bench, signoff sim, 2026-12-22
+     - model bench, signoff sim, 2026-12-23
    * - lock_typical
      - reference cycles at the end of the closed-loop run (N = 16) with count N and phase
        error within 50 ps
@@ -830,8 +836,10 @@ Known limitations
 - The band reference has no temperature coefficient, so the DAC alone must carry the ring's drift
   over temperature.
 - After a restart the first compared feedback edge lands 0.8 to 2.5 ns late (model bench at tt, ss
-  and ff), mostly from the ring's start latency. The frequency runs read a PFD word that saturates
-  at 280 ps, so the model relocks in 3.04 us at tt and does not lock at ss and ff.
+  and ff), mostly from the ring's start latency. The frequency runs take it off with an 8-bit PFD
+  word (about 5 ns of range), and the proportional path takes the phase in, which costs 13 to 16
+  cycles of every relock. At ff no band and code reach N = 10 (500 MHz), so that relock, and on
+  the schematic even that lock, is out of the ring's range.
 - No block is drawn. The ring has no Magic layout, so no figure comes from an extracted netlist and
   the ring's own configuration waits for it.
 - The OpenROAD flow script of the logic is not written, so the logic has no routing or slack

@@ -17,13 +17,20 @@ trial waits 4 cycles and counts feedback edges over the next 32, and a count bel
 bit. The search takes 144 cycles (2.9 us).
 
 Ring and divider are then held for 2 cycles (div_rstb low) and released together on a reference
-edge. With the pump still off, the ring runs free for 2 periods, and the PFD word (pulse_code)
-then reads the frequency error that the ring has piled up. We step the code by 16 fine codes per
-LSB and restart. Once the word is within 3 LSB the next run lasts 6 periods and steps 8 fine codes
-per LSB, and then 10 periods at 4 fine codes per LSB. From the second run on, the word at the
-second edge is taken off, which removes the restart's own offset. When the last run reads within
-one LSB, the PFD clear is already released, the pump is enabled, and integ_path tracks from that
-code with a step of half a fine code. doc/notes/logic-step-schedule.rst explains the choice.
+edge. The first feedback edge that the PFD compares comes 0.8 to 2.5 ns late (the ring's start
+latency, its fast first cycles and the counter's delay, model bench at tt, ss and ff). With the
+pump still off, the ring runs free, and the PFD word (pulse_code, 8 bits, about 40 ps LSB, up to
+about 5 ns) moves by the frequency error every cycle. A frequency run takes the word at a baseline
+edge and again 2, 4 or 8 periods later, and steps the code by the difference at 16, 8 or 4 fine
+codes per LSB, so the restart's offset, which sits in both words, drops out. A step of at most 16
+LSB moves to the next, longer run, and while the word is within 96 LSB that run goes straight on
+from the next edge without a restart. A larger step, a word at either end of its range or a
+feedback count off by a whole edge restarts at the first run. When the 8-period run steps by at
+most 3 LSB, the PFD clear is already released, the pump is enabled, and integ_path tracks from
+that code with a step of half a fine code. The integral path is held until the word is within one
+LSB (at most 32 cycles), while the proportional path takes the restart's phase offset in.
+doc/notes/logic-relock-restart.rst explains the choice, and doc/notes/logic-step-schedule.rst the
+schedule before it.
 
 After a search only, a settled main code outside 64 to 192 hops one band (code moved by 1100
 codes the other way to keep the frequency) and the frequency runs start again. A code held at
@@ -73,8 +80,8 @@ n_sel[1:0]  in         N = 10, 12, 14, 16 for 00 to 11
 sr_req      in         self-refresh request, high while in self-refresh
 fb_clk      in         divider output
 early       in         sampler decision, high when fb was already high at the reference edge
-pulse_code  in         PFD pulse width in two's complement, LSB about 40 ps, positive when
-                       fb is late, within -7 to +7
+pulse_code  in         PFD pulse width in two's complement, 8 bits, LSB about 40 ps,
+                       positive when fb is late, within -127 to +127 (about 5 ns)
 en_bias     out        bias enable
 en_ring     out        ring enable
 en_pump     out        pump enable, low at once when the reference stops
@@ -94,30 +101,34 @@ Verification
 scripts/logic_bench.py runs the cocotb cases in tb/logic_cases.py, with poiseclk_ctrl in Icarus
 closed around the cycle plant in model/plant.py, and then the reset test in tb/reset_test.sv. It
 prints failures and unknown_outputs, and the configuration's logic row holds both to zero
-(`make logic`). model/sequence.py mirrors the controller cycle by cycle, and one case compares
-every output of the RTL with it on each cycle of a lock from reset.
+(`make logic`). model/sequence.py mirrors the controller cycle by cycle, and three cases compare
+every output of the RTL with it on each cycle, of a lock from reset and of two relocks with a late
+restart.
 
-The last run of the bench (tb/logic_cases.py at this commit, model, one Icarus run, 8 s of CPU)
-gave 0 failed cases of 28 and 0 unknown outputs.
+The last run of the bench (tb/logic_cases.py at this commit, model, one Icarus run, 11 s of CPU)
+gave 0 failed cases of 30 and 0 unknown outputs.
 
 =======================  ======================================================  ===================
 Case                     What it checks                                          Result
 =======================  ======================================================  ===================
-lock_tt/ss/ff_n10..n16   lock from reset, beta 0.22 / 0.17 / 0.29, bands         3.60 to 4.34 us
+lock_tt/ss/ff_n10..n16   lock from reset, beta 0.22 / 0.17 / 0.29, bands         3.76 to 3.94 us
                          scaled 1 / 0.8 / 1.2, within 10 us
-relock_sleep_fast/slow   relock after self-refresh with the ring 1% off          0.46 / 0.46 us
-relock_n_change          16, then 12 by search, then 16 with the ring 1% off,    0.70 / 0.36 us
+relock_sleep_fast/slow   relock after self-refresh with the ring 1% off          0.74 / 0.74 us
+relock_late_restart_*    as above, 1% fast then 1% slow, first compared edge     0.66 / 0.78 us,
+                         0.8 ns (_0p8ns) and 2.6 ns (_2p6ns) late, RTL against   0.76 / 0.84 us,
+                         the mirror on every cycle                               0 of 1220 differ
+relock_n_change          16, then 12 by search, then 16 with the ring 1% off,    0.78 / 0.08 us
                          then 12, each within 1 us
 f5_phase_step            300 ps phase step of each sign from lock, ss, N = 10    10 cycles each
 cal_fail_ring_slow/fast  bands at 0.5 and 3 times, cal_fail with nothing else    raised, outputs
                          driven                                                  at rest
-r2_1_cold_to_hot,        lock at one temperature end, ramp to the other over     worst 21.5 / 19.3
+r2_1_cold_to_hot,        lock at one temperature end, ramp to the other over     worst 23.4 / 25.3
 r2_1_hot_to_cold         3000 cycles, phase within 50 ps and lock held           ps, lock held
 r2_3_search_slow/fast    band plan scaled for the worst search error of each     locked
                          sign (-5.8% and +1.0%), restart error -50 / +50 ps
-r2_4_drift_between_n     lock 10 at 25 C, 16 through 60 C (-1e-3 per C),         0.58 us
+r2_4_drift_between_n     lock 10 at 25 C, 16 through 60 C (-1e-3 per C),         0.54 us
                          back to 10 within 1 us
-r2_5_reference_high/low  reference held for 20 cycles: ref_lost, pump off,       relock 0.44 / 0.46
+r2_5_reference_high/low  reference held for 20 cycles: ref_lost, pump off,       relock 0.16 / 0.18
                          lock off, ring within 0.1%, relock after                us
 f10_lock_flag            lock flag only with the error under 60 ps, and within   passed at tt and ss
                          80 cycles of the phase settling

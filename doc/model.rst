@@ -60,6 +60,11 @@ Every run is one ngspice process on one thread with trap integration.
    * - kernel
      - pump and bias, 105 fC put from vcm into vp
      - Rp and h[m] over 15 reference periods
+   * - restart
+     - ring with DAC, bias and divider at the band and code nearest 800 MHz (N = 16), stopped at
+       60 ns and restarted with the divider at 100 ns
+     - the first compared feedback edge's error against one feedback period after the release
+       (restart_first_edge_ps), which every relock of the sequence model starts from
    * - gate_noise (tt only)
      - the oscillator deck with the ring stopped, .noise at idac with the Sparse solver
      - bias, band leg, DAC and header noise, and the header diode's gm/Id
@@ -96,8 +101,21 @@ shaped by 1 - T, and the reference by N^2·T.
 The tangential ISF neglects amplitude-to-phase coupling, and every jitter figure is an estimate
 from simulated sensitivities and device noise. ngspice has no periodic noise analysis, so the
 running loop's noise is never simulated as such. The total (jitter_ps) and isf_error_pct are
-printed only once the ring's own noise is available. lock_us and relock_us come from the start-up
-sequence model and are printed only once it is there.
+printed only once the ring's own noise is available.
+
+Lock and relock
+---------------
+
+lock_us and relock_us come from the start-up sequence model (model/sequence.py, which mirrors the
+RTL cycle by cycle) on the cycle plant, with the corner's band map, each N's loop gain and the
+restart run's first-edge error. lock_us is the worst lock from reset over the four N, and relock_us
+the worst of the relocks from codes that drifted by 1% of either sign at each N and of the N change
+(lock at N = 10 and 25 C, N = 16 through 60 C, back to N = 10, printed as relock_n_change_us).
+Times run until the phase error stays within 50 ps, and a case counts only if the lock flag is up
+at the end of its run. A relock whose drifted ring no band and code can put at N x 50 MHz is a
+range failure rather than a relock time: it is counted in relock_unreachable, relock_us is then not
+printed, and the worst of the other relocks is printed as relock_reachable_us. lock_us is printed
+even when a relock fails to lock.
 
 Results
 -------
@@ -167,5 +185,37 @@ The jitter budget at tt (N = 16) gives these contributions, in ps rms from 10 kH
      - not run yet
 
 The bias, mirror, header and DAC noise alone is far over the specification's 12 ps, and the ring's
-own noise will add to it. The ring's noise, lock and relock were not run, because their parts are
-not in the model yet.
+own noise will add to it.
+
+Lock and relock come from the model bench runs with the sequence model of
+doc/notes/logic-relock-restart.rst (build/model_tt, build/model_ss, build/model_ff, blocks from
+the schematic). Those runs are newer than the table above, and their loop gains run from 0.26 to
+0.36.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - first compared edge after a restart (ps)
+     - +786
+     - +2549
+     - +1957
+   * - lock_us
+     - 3.92
+     - 4.38
+     - 4.08
+   * - relock_us
+     - 0.68
+     - 0.76
+     - not given, N = 10 with the ring 1% fast is out of range
+   * - relock_reachable_us
+     - 0.68
+     - 0.76
+     - 0.68
+   * - relock_n_change_us
+     - 0.62
+     - 0.68
+     - 0.64

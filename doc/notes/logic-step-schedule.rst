@@ -1,6 +1,10 @@
 Start-up logic: frequency runs and the tracking step
 ====================================================
 
+The runs below read a 4-bit word and restarted between runs. They have since been replaced by
+difference reads of an 8-bit word without restarts, because the restart's first edge comes 0.8 to
+2.5 ns late (see logic-relock-restart.rst). The tracking step and the search below still hold.
+
 We first acquired with a linear integral path, stepping the code by the PFD word every cycle
 (from 1 to 4 fine codes per LSB, halved at each sign change down to 1/4 to 1 fine code) and
 handing over to bang-bang tracking once the word stayed within one LSB for 4 or 8 cycles. In

@@ -72,4 +72,5 @@ without it (model bench, ff, schematic). The latency of the start, not the heade
 so the dummy load is not in the product yet. The frequency runs of the logic read the PFD word,
 which saturates at 280 ps, so a restart must land within a few LSB of the reference edge. The next
 step is a release of ring and counter ahead of the reference edge by the measured latency, or a
-first run that reads the latency and takes it off.
+first run that reads the latency and takes it off. The logic now does the latter: an 8-bit word, and every
+run takes off the word at its baseline edge (logic-relock-restart.rst).

@@ -46,8 +46,8 @@ code with a 300 ps phase step, for 40 reference cycles.
 | bandwidth_high | at most 4 MHz | 3.40 | 3.12 | 3.72 | model, model bench, 2026-12-22 | met |
 | jitter, 10 kHz to 25 MHz | at most 12 ps rms | 56.1 | | | model, model bench, 2026-12-22 | not met, pending |
 | isf_agreement | at most 10% | 110 | | | model, model bench, 2026-12-22 | not met, pending |
-| lock_time | at most 10 us | 6.18 | no lock | no lock | model, model bench, 2026-12-22 | no value at ss and ff, pending |
-| relock_time | at most 1 us | 3.04 | no lock | no lock | model, model bench, 2026-12-22 | not met, pending |
+| lock_time | at most 10 us | 3.92 | 4.38 | 4.08 | model, model bench, 2026-12-23 | met |
+| relock_time | at most 1 us | 0.68 | 0.76 | out of range at N = 10 (0.68 over the rest) | model, model bench, 2026-12-23 | no value at ff, pending |
 | lock_typical | at least 10 cycles | 13 | | | schematic, loop bench, 2026-12-22 | met |
 | lock_corners | at least 10 cycles | 13 | no run | 22 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
 | static_phase | within 60 ps | -27.5 | no run | -17.3 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
@@ -63,10 +63,11 @@ At ss no band reaches 800 MHz (748.5 MHz at the top of band 15), so the loop ben
 tuning runs there. The jitter estimate is dominated by noise of the bias, mirror and header path
 through the ring's current gain (56.0 ps), and it neglects amplitude-to-phase coupling, which the
 110% ISF disagreement shows this ring has. Every relock restarts ring and divider on a reference
-edge, and the first compared feedback edge lands 0.8 to 2.5 ns late (model bench), so the
-sequence model relocks in 3.04 us at tt and does not raise the lock flag at ss and ff. With an
-ideal restart the logic bench locks in 3.60 to 4.34 us and relocks in 0.44 to 0.70 us around the
-same model. The closed loop at tt took 1131 s of CPU for its transient and the model bench 632 s at
+edge, and the first compared feedback edge lands 0.8 to 2.5 ns late (model bench). The frequency
+runs take that offset off with an 8-bit PFD word, so the sequence model locks in 3.92 to 4.38 us
+and relocks in 0.68 us at tt and 0.76 us at ss. At ff no band and code reach 500 MHz at N = 10
+once the ring is 1% fast, so relock_time has no value there, and the other relocks take at most
+0.68 us. The closed loop at tt took 1131 s of CPU for its transient and the model bench 632 s at
 tt. signoff/pending lists every open row and part with its reason, and doc/datasheet.rst gives the
 modes, sequences and pins.
 
