@@ -101,9 +101,9 @@ Verification
 scripts/logic_bench.py runs the cocotb cases in tb/logic_cases.py, with poiseclk_ctrl in Icarus
 closed around the cycle plant in model/plant.py, and then the reset test in tb/reset_test.sv. It
 prints failures and unknown_outputs, and the configuration's logic row holds both to zero
-(`make logic`). model/sequence.py mirrors the controller cycle by cycle, and three cases compare
-every output of the RTL with it on each cycle, of a lock from reset and of two relocks with a late
-restart.
+(`make logic`). model/sequence.py mirrors the controller cycle by cycle, and eight cases compare
+every output of the RTL with it on each cycle: the lock from reset, the two relocks with a late
+restart, the N change, both search-error locks and both calibration failures.
 
 The last run of the bench (tb/logic_cases.py at this commit, model, one Icarus run, 11 s of CPU)
 gave 0 failed cases of 30 and 0 unknown outputs.

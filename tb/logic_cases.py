@@ -250,14 +250,15 @@ async def relock_late_restart_2p6ns(dut):
 async def relock_n_change(dut):
     """Lock at 16, then 12 from a full search, back to 16 with the ring 1% off, then 12."""
     parameters = LoopParameters.corner("tt")
-    harness = await lock_from_reset(dut, parameters, 16)
+    harness = await lock_from_reset(dut, parameters, 16, mirror=True)
     harness.select = SELECT_OF_N[12]
     await harness.run(LOCK_LIMIT_CYCLES + 100)
     assert harness.read()["locked"], "no lock at N = 12"
 
     for n in (16, 12):
         if n == 16:
-            harness.plant.temperature_c += -0.01 / parameters.tempco_per_c
+            for plant in (harness.plant, harness.mirror.plant):
+                plant.temperature_c += -0.01 / parameters.tempco_per_c
         harness.select = SELECT_OF_N[n]
         start = harness.cycle_index
         await harness.run(300)
@@ -265,6 +266,7 @@ async def relock_n_change(dut):
         cycles = harness.settle(start)
         dut._log.info("relock at N = %d: %.2f us", n, cycles / 50)
         assert cycles <= RELOCK_LIMIT_CYCLES, f"relock at N = {n} took {cycles / 50:.2f} us"
+    assert harness.mismatches == 0, f"{harness.mismatches} cycles differ from the mirror"
 
 
 @cocotb.test()
@@ -284,11 +286,12 @@ async def f5_phase_step(dut):
 async def calibration_fails(dut, scale):
     parameters = LoopParameters.corner("tt")
     parameters = parameters.with_changes(band_f0_hz=parameters.band_f0_hz * scale)
-    harness = Harness(dut, parameters, 16)
+    harness = Harness(dut, parameters, 16, mirror=True)
     await harness.reset()
     await harness.run(LOCK_LIMIT_CYCLES)
     out = harness.read()
     assert out["cal_fail"], "cal_fail not raised"
+    assert harness.mismatches == 0, f"{harness.mismatches} cycles differ from the mirror"
     driven = {name: out[name] for name in ("en_bias", "en_ring", "en_pump", "div_rstb", "band",
                                            "code", "locked")}
     assert not any(driven.values()), f"outputs still driven: {driven}"
@@ -355,7 +358,8 @@ async def search_error(dut, side):
     base = LoopParameters.corner("tt")
     parameters = base.with_changes(band_f0_hz=base.band_f0_hz * scale, sampler_offset_s=10e-12,
                                    restart_error_s=50e-12 * side)
-    await lock_from_reset(dut, parameters, 16)
+    harness = await lock_from_reset(dut, parameters, 16, mirror=True)
+    assert harness.mismatches == 0, f"{harness.mismatches} cycles differ from the mirror"
 
 
 @cocotb.test()
