@@ -14,9 +14,10 @@ word at the second edge, but that word was saturated as well, so the difference 
 The runs handed over to tracking with the code off (tt, N = 16, ring 1% fast: 1859 against the
 1829 it settled at), and the bang-bang path, at half a fine code a cycle, took 3.04 us to settle.
 
-At ss and ff the same misreads left the code further off, the word stayed at its end for more
-than 200 cycles, and the lock flag first rose 374 cycles (ss, N = 10) and 323 cycles (ff,
-N = 16) after the relock started, beyond the sequence model's 300-cycle relock run. At ss and
+At ss and ff the same misreads left the code further off, the word stayed at its end for some
+270 cycles (ss, N = 10, ring 1% fast), and the lock flag first rose 374 cycles (ss, N = 10) and
+323 cycles (ff, N = 16) after the relock started, beyond the sequence model's 300-cycle relock
+run. At ss and
 N = 16 the lock from reset read +7 in every run, from the offset alone, walked the code to the
 DAC's top and failed, because no band lies above 15. The cause was in the logic. One case is not:
 at ff and N = 10 with the ring 1% fast, no band and code reach 500 MHz (band 0 at code 0 is
@@ -66,7 +67,8 @@ no band and code reach it.
 =====  ================================================================  ====  ====  ====
 Try    Change                                                            tt    ss    ff
 =====  ================================================================  ====  ====  ====
-0      schedule before this change                                       3.04  none  none
+0      schedule before this change                                       3.04  no    no
+                                                                               lock  lock
 1      8-bit word, difference reads, no restart after a step of at most  0.74  0.86  0.76
        3 LSB, integral path held during the pull-in
 2      a step of up to 16 LSB moves to the next run                      0.66  0.76  0.68
@@ -81,10 +83,11 @@ word after every restart was already at the end, both words of the run were equa
 restarted without a step for ever. Try 3 was 0.02 us faster at ss, but on the logic bench's ss
 corner (beta 0.17) the bang-bang path wound up during the pull-in and relocks took 1.34 to 1.58 us
 over restart errors of 0 to 3.5 ns, against 0.86 to 1.02 us with the hold, so the hold stays.
-Against the final 0.68, 0.76 and 0.68 us, runs of 2 and 8 periods alone gave 0.68, 0.88 and
-0.74 us; 1, 3 and 8 gave 0.86, 0.98 and 0.86 us; 2, 4, 8 and 8 gave 0.88, 1.00 and 0.88 us. Runs
-of 2, 4 and 6 gave 0.64, 0.72 and 0.64 us, but at 4 fine codes per LSB the last run then corrects
-only three quarters of its error, and the 6-period step is not a shift, so 2, 4 and 8 stay.
+Against the final 0.68, 0.76 and 0.68 us, with each run's step per LSB scaled to its length, runs
+of 2 and 8 periods alone gave 0.68, 0.88 and 0.74 us, and 2, 4, 8 and 8 gave 0.86, 1.00 and
+0.90 us. Runs of 1, 4 and 8 periods (32, 8 and 4 fine codes per LSB) gave 0.64, 0.74 and 0.66 us,
+and 1, 2 and 8 gave 0.60, 0.70 and 0.76 us. These gain at most 0.06 us and were not carried into
+the RTL and the model bench.
 
 Results
 -------
