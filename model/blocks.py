@@ -187,6 +187,24 @@ def pfd_gain(charge_late, charge_early, ip, skew=SKEW):
     return (late - early) / (2 * skew) / ip
 
 
+def dac_span(points):
+    """The DAC's full scale as a share of the code-0 frequency, for the plant's straight line in code.
+
+    Each operating point steps the code by CODE_STEP, so the local slope over 4096 codes is the
+    span. The mean over the points is taken, because the slope falls slowly toward full scale.
+    """
+    spans = []
+    for point in points:
+        f = _finite("frequency", point.f_hz, positive=True)
+        f_code = _finite("frequency at the code step", point.f_code_hz, positive=True)
+        if f_code <= f:
+            raise BlockError(f"N = {point.n}: a code step up gave frequency x{f_code / f:.5f}")
+        spans.append((f_code / f - 1) * 4096 / CODE_STEP)
+    if not spans:
+        raise BlockError("no operating point to read the DAC's span from")
+    return float(np.mean(spans))
+
+
 def band_f0_hz(map_hz, span=0.30):
     """Code-0 frequency of every band for the cycle plant, from the band map at mid code.
 

@@ -6,6 +6,9 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 CODE_FULL_SCALE = 4096
+
+# DAC full scale over code 0 of a band, from the model bench's code steps (schematic, tt, ss, ff)
+DAC_SPAN = {"tt": 0.165, "ss": 0.137, "ff": 0.174}
 PULSE_CODE_LIMIT = 127
 
 
@@ -17,7 +20,7 @@ def typical_band_f0_hz() -> np.ndarray:
     """
     low_hz = 457e6
     high_hz = 905e6
-    span = 0.30
+    span = DAC_SPAN["tt"]
     ratio = (high_hz / (1 + span) / low_hz) ** (1 / 15)
     return low_hz * ratio ** np.arange(16)
 
@@ -31,7 +34,7 @@ def planned_band_f0_hz() -> np.ndarray:
     """
     low_hz = 400e6 / 1.2
     high_hz = 1000e6 / 0.8
-    span = 0.30
+    span = DAC_SPAN["tt"]
     ratio = (high_hz / (1 + span) / low_hz) ** (1 / 15)
     return low_hz * ratio ** np.arange(16)
 
@@ -41,7 +44,7 @@ class LoopParameters:
     f_ref: float = 50e6
     beta: float = 0.22
     band_f0_hz: np.ndarray = field(default_factory=typical_band_f0_hz)
-    band_span: float = 0.30
+    band_span: float = DAC_SPAN["tt"]
     tempco_per_c: float = -2e-4
     pulse_lsb_s: float = 40e-12
     sampler_offset_s: float = 0.0
@@ -56,12 +59,13 @@ class LoopParameters:
 
     @classmethod
     def corner(cls, name: str) -> "LoopParameters":
-        """tt, ss and ff of the resized ring: beta 0.22, 0.17, 0.29, bands scaled by 1, 0.8, 1.2."""
+        """tt, ss and ff of the resized ring: beta 0.22, 0.17, 0.29, bands scaled by 1, 0.8, 1.2,
+        and the DAC's span at each corner."""
         settings = {"tt": (0.22, 1.0), "ss": (0.17, 0.8), "ff": (0.29, 1.2)}
         if name not in settings:
             raise ValueError(f"unknown corner {name!r}")
         beta, scale = settings[name]
-        return cls(beta=beta, band_f0_hz=planned_band_f0_hz() * scale)
+        return cls(beta=beta, band_f0_hz=planned_band_f0_hz() * scale, band_span=DAC_SPAN[name])
 
     def with_changes(self, **changes) -> "LoopParameters":
         return replace(self, **changes)

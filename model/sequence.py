@@ -26,7 +26,7 @@ CODE_MID = 0x800
 MAIN_LOW = 64
 MAIN_HIGH = 192
 BAND_STEP_CODES = 1100
-MEASURE_SHIFT = 8
+MEASURE_SHIFT = 9
 TRACK_STEP = 3
 
 # PFD word: two's complement, saturating at either end
@@ -153,6 +153,7 @@ class Controller:
         self.linear_acc = CODE_MID << 4
         self.level = 0
         self.calibrating = False
+        self.window_hop = 0
         self.pulse_first = 0
         self.pull_in = False
         self.saturation = 0
@@ -278,6 +279,7 @@ class Controller:
         self.level = 0
         self.saturation = 0
         self.calibrating = True
+        self.window_hop = 0
         return SEARCH, 0
 
     def search_step(self, feedback_total):
@@ -342,8 +344,12 @@ class Controller:
         # the code window is checked only after a search, so a relock never hops
         if settled and self.level == MEASURE_LEVELS - 1:
             main = self.linear_acc >> 8
-            if self.calibrating and ((main < MAIN_LOW and self.band > 0)
-                                     or (main >= MAIN_HIGH and self.band < 15)):
+            direction = (-1 if main < MAIN_LOW and self.band > 0
+                         else 1 if main >= MAIN_HIGH and self.band < 15 else 0)
+            # a target between two bands' windows would hop back and forth, so a code that
+            # asks to go back to the band just left is accepted where it is
+            if self.calibrating and direction and direction != -self.window_hop:
+                self.window_hop = direction
                 return self.hop()
             self.calibrating = False
             return TRACK, 0

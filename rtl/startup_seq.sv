@@ -21,6 +21,7 @@ module startup_seq #(
     parameter logic [7:0] MAIN_LOW = 8'd64,
     parameter logic [7:0] MAIN_HIGH = 8'd192,
     parameter int MEASURE_BASELINE = 2,
+    parameter int MEASURE_SHIFT = 9,
     parameter int ALIAS_STEP = 32,
     parameter int CONTINUE_LIMIT = 96,
     parameter int LEVEL_UP_LSB = 16,
@@ -75,6 +76,8 @@ module startup_seq #(
     logic [1:0]  level, level_next;
     logic [4:0]  saturation, saturation_next;
     logic        calibrating, calibrating_next;
+    logic [1:0]  window_hop, window_hop_next;
+    logic        window_back;
     logic        pull_in, pull_in_next;
     logic        pull_in_done;
     logic signed [7:0] pulse_first;
@@ -151,7 +154,7 @@ module startup_seq #(
                     : 9'(ALIAS_STEP);
     assign trusted = !count_error && !out_of_range;
     assign step_level = trusted ? level : 2'd0;
-    assign stepped = $signed({3'b000, acc}) + ($signed(19'(estimate)) <<< (4'd8 - 4'(step_level)));
+    assign stepped = $signed({3'b000, acc}) + ($signed(19'(estimate)) <<< (4'(MEASURE_SHIFT) - 4'(step_level)));
     assign acc_measured = (stepped < 0) ? 16'h0000 : (stepped > 19'sd65535) ? 16'hFFFF : stepped[15:0];
     assign settled = trusted && (estimate >= -9'(SETTLED_LSB)) && (estimate <= 9'(SETTLED_LSB));
     assign small_step = trusted && (estimate >= -9'(LEVEL_UP_LSB)) && (estimate <= 9'(LEVEL_UP_LSB));
@@ -167,6 +170,7 @@ module startup_seq #(
     assign hop_up = hop_from >= 12'h800;
     assign hop_possible = hop_up ? (band_reg != 4'd15) : (band_reg != 4'd0);
     assign hop_band = hop_up ? band_reg + 4'd1 : band_reg - 4'd1;
+    assign window_back = hop_up ? window_hop[1] : window_hop[0];
     assign hop_code = hop_up ? ((hop_from < BAND_STEP[11:0]) ? 12'd0 : hop_from - BAND_STEP[11:0])
                              : ((13'(hop_from) + BAND_STEP > 13'd4095) ? 12'd4095
                                                                        : hop_from + BAND_STEP[11:0]);
@@ -180,6 +184,7 @@ module startup_seq #(
         level_next = level;
         saturation_next = saturation;
         calibrating_next = calibrating;
+        window_hop_next = window_hop;
         pull_in_next = pull_in;
         search_start = 1'b0;
         search_run = 1'b0;
@@ -250,8 +255,11 @@ module startup_seq #(
                 // the code window is checked only after a search, so a relock never hops
                 if (want_hop) begin
                 end else if (settled && level == 2'd2) begin
-                    if (calibrating && !in_window && hop_possible) begin
+                    // A target between two bands' windows would hop back and forth, so a code
+                    // that asks to go back to the band just left is accepted where it is.
+                    if (calibrating && !in_window && hop_possible && !window_back) begin
                         want_hop = 1'b1;
+                        window_hop_next = hop_up ? 2'b01 : 2'b10;
                     end else begin
                         calibrating_next = 1'b0;
                         state_next = TRACK;
@@ -306,6 +314,7 @@ module startup_seq #(
             level_next = 2'd0;
             saturation_next = 5'd0;
             calibrating_next = 1'b1;
+            window_hop_next = 2'b00;
             state_next = SEARCH;
             timer_next = 6'd0;
         end
@@ -334,6 +343,7 @@ module startup_seq #(
             level <= 2'd0;
             saturation <= 5'd0;
             calibrating <= 1'b0;
+            window_hop <= 2'b00;
             pull_in <= 1'b0;
             pulse_first <= 8'sd0;
             started <= 1'b0;
@@ -352,6 +362,7 @@ module startup_seq #(
             level <= level_next;
             saturation <= saturation_next;
             calibrating <= calibrating_next;
+            window_hop <= window_hop_next;
             pull_in <= pull_in_next;
             started <= 1'b1;
             if (state == MEASURE && timer == 6'(MEASURE_BASELINE))

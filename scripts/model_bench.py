@@ -42,34 +42,53 @@ def restart_error(run, point):
     return float(compared), float(ring_bench.restart_error(edges)), float(period)
 
 
-def lock_figures(map_hz, parameters, restart_error_s, figures):
+def lock_figures(map_hz, span, parameters, restart_error_s, figures):
     """Worst lock and relock time over N, from the sequence model with this corner's loop.
 
     Every relock restarts the ring and the divider on a reference edge, and starts from the first
-    feedback edge's error of this corner's restart run. A relock whose drifted ring cannot reach
-    N x f_ref at any band and code is a range failure: relock_us is then not given, and the worst
-    of the other relocks is printed as relock_reachable_us. The figures go into the dict given as
-    they are found, so a relock that does not lock leaves lock_us in place.
+    feedback edge's error of this corner's restart run. A lock or relock whose ring cannot reach
+    N x f_ref at any band and code is a range failure: lock_us or relock_us is then not given, and
+    the worst of the others is printed as lock_reachable_us or relock_reachable_us. The figures go
+    into the dict given as they are found, so a relock that does not lock leaves lock_us in place.
     """
-    base = LoopParameters(band_f0_hz=blocks.band_f0_hz(map_hz), restart_error_s=restart_error_s)
+    base = LoopParameters(band_f0_hz=blocks.band_f0_hz(map_hz, span), band_span=span,
+                          restart_error_s=restart_error_s)
     loops = [(one.n, dataclasses.replace(base, beta=one.beta)) for one in parameters]
-    figures["lock_us"] = max(sequence.lock_time_us(loop, n, seed=0) for n, loop in loops)
-    relocks, unreachable = [], []
+    locks, unreachable = [], []
+    for n, loop in loops:
+        if sequence.relock_reachable(loop, n, 0.0):
+            locks.append(sequence.lock_time_us(loop, n, seed=0))
+        else:
+            unreachable.append(f"lock at N = {n}")
+    if locks:
+        figures["lock_reachable_us"] = max(locks)
+    figures["lock_unreachable"] = len(unreachable)
+    if not unreachable:
+        figures["lock_us"] = figures["lock_reachable_us"]
+    relocks, relocks_unreachable = [], []
     for n, loop in loops:
         for error in (0.01, -0.01):
             if sequence.relock_reachable(loop, n, error):
                 relocks.append(sequence.relock_time_us(loop, n, frequency_error=error, seed=0))
             else:
-                unreachable.append(f"N = {n} with the ring {error:+.0%}")
-    n_change = sequence.relock_after_n_change_us(loops[0][1], seed=0)
-    figures["relock_n_change_us"] = n_change
-    figures["relock_reachable_us"] = max(relocks + [n_change])
-    figures["relock_unreachable"] = len(unreachable)
+                relocks_unreachable.append(f"relock at N = {n} with the ring {error:+.0%}")
+    # the drift case runs at N = 10 and 16 from 25 to 60 C
+    first = loops[0][1]
+    drifted = 35 * first.tempco_per_c
+    if all(sequence.relock_reachable(first, n, error) for n in (10, 16) for error in (0.0, drifted)):
+        figures["relock_n_change_us"] = sequence.relock_after_n_change_us(first, seed=0)
+        relocks.append(figures["relock_n_change_us"])
+    else:
+        relocks_unreachable.append("the N change between 10 and 16")
+    if relocks:
+        figures["relock_reachable_us"] = max(relocks)
+    figures["relock_unreachable"] = len(relocks_unreachable)
+    if not relocks_unreachable:
+        figures["relock_us"] = figures["relock_reachable_us"]
+    unreachable += relocks_unreachable
     if unreachable:
         print(f"model bench: no band and code reach the target for {', '.join(unreachable)}, "
-              "so relock_us is not given", file=sys.stderr)
-    else:
-        figures["relock_us"] = figures["relock_reachable_us"]
+              "so those figures are not given", file=sys.stderr)
 
 
 def jitter_figures(run, points, parameters, loop_filter):
@@ -106,6 +125,7 @@ def main():
     run = Run()
     map_hz = blocks.band_map(run)
     points = blocks.operating_points(run, map_hz)
+    span = blocks.dac_span(points)
     pump = blocks.pump_currents(run, points)
     loop_filter = blocks.filter_response(run, points[-1].ipump)
     parameters = [blocks.loop_parameters(point, ip, loop_filter.rp) for point, ip in zip(points, pump)]
@@ -119,6 +139,7 @@ def main():
     print(f"bw_min_mhz = {min(bandwidths.values()) / 1e6:.4f}")
     print(f"bw_max_mhz = {max(bandwidths.values()) / 1e6:.4f}")
     print(f"pfd_gain = {gain:.4f}")
+    print(f"dac_span = {span:.4f}")
     print(f"rp_ohm = {loop_filter.rp:.1f}")
     print(f"pole_mhz = {loop_filter.pole_hz / 1e6:.3f}")
     print(f"cp_pf = {loop_filter.cp * 1e12:.3f}")
@@ -147,7 +168,7 @@ def main():
     # lock_us is printed before the relocks run, so a relock that fails does not hide it.
     timing = {}
     try:
-        lock_figures(map_hz, parameters, first_edge, timing)
+        lock_figures(map_hz, span, parameters, first_edge, timing)
     except sequence.NoLock as error:
         print(f"model bench: the sequence model does not lock at this corner ({error})", file=sys.stderr)
     for name, value in timing.items():

@@ -54,7 +54,7 @@ def test_slow_ring_reads_late_and_positive():
 def test_code_raises_the_frequency():
     parameters = LoopParameters.typical()
     assert parameters.ring_hz(3, 4000, 27.0) / parameters.ring_hz(3, 0, 27.0) == pytest.approx(
-        1 + 0.30 * 4000 / 4096)
+        1 + parameters.band_span * 4000 / 4096)
 
 
 def test_feedback_edges_are_the_counted_ones():
