@@ -5,12 +5,17 @@ import argparse
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-import loop_deck as deck
-import measure
-from spicerun import ROOT, Run, SimulationError, measured
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import loop_deck as deck  # noqa: E402
+import measure  # noqa: E402
+from model import blocks, step  # noqa: E402
+from spicerun import ROOT, Run, SimulationError, measured  # noqa: E402
 
 N = 16
 F_TARGET = N * deck.F_REF
@@ -27,6 +32,8 @@ MID_CODE = 128 << 4
 PRESET_STEP = 5          # two fine codes: the preset is read off the tuning runs, so little
                          # frequency error is left for the integral path to take out
 REFINE_CODES = 24
+COMPARED = 12            # cycles of each step that the model is held to
+FREQUENCY_STEP = 0.002   # reference frequency step of the comparison run
 
 
 # Block measurements
@@ -80,8 +87,9 @@ def preset_codes(run):
     # codes 1.5 main steps either side of the first estimate.
     near = [int(np.clip(code + offset, 0, 0xFFF)) for offset in (-REFINE_CODES, REFINE_CODES)]
     low, high = tuning_run(run, f"tuning_near_{band}", [(band, one) for one in near])
-    code = int(np.clip(round(near[0] + (F_TARGET - low) * (near[1] - near[0]) / (high - low)), 0, 0xFFF))
-    return band, code, gain
+    per_code = (high - low) / (near[1] - near[0])
+    code = int(np.clip(round(near[0] + (F_TARGET - low) / per_code), 0, 0xFFF))
+    return band, code, gain, {"hz_per_code": per_code, "ring_hz": low + (code - near[0]) * per_code}
 
 
 # Closed loop
@@ -110,7 +118,7 @@ def control_source(name, vdd, high_at_start, toggles, edge=100e-12):
     return f"V{name} {name} 0 pwl(" + " ".join(f"{at:.6g} {volts:g}" for at, volts in points) + ")"
 
 
-def closed_loop_deck(run, plant, vvp, reference_delay, stop, outputs, restart=None):
+def closed_loop_deck(run, plant, vvp, reference_delay, stop, outputs, restart=None, period=1 / deck.F_REF):
     """plant is the core on transistors, or the behavioural oscillator with its fitted figures.
 
     restart holds the halt, restart and resume times of a restart run that follows the loop.
@@ -127,7 +135,7 @@ def closed_loop_deck(run, plant, vvp, reference_delay, stop, outputs, restart=No
         control_source("rstb", vdd, False, counter_times),
         control_source("rst_n", vdd, False, [RELEASE]),
         control_source("integ_run", vdd, True, [halt] if restart else []),
-        deck.reference_source(vdd, reference_delay), plant, deck.cosim(vvp, vdd),
+        deck.reference_source(vdd, reference_delay, period), plant, deck.cosim(vvp, vdd),
         ".save v(ref) v(fb) v(ph0) i(vsupply) v(vp) v(code4) v(code3)",
         deck.transient(stop), ".control", "set wr_singlescale", "run",
         f"wrdata {outputs} v(ref) v(fb) v(ph0) i(vsupply) v(vp) v(code4) v(code3)", ".endc"])
@@ -161,7 +169,7 @@ def reference_delay_of(run):
     return measured(run.simulate("reference_buffer", body), "buffer_delay")
 
 
-def closed_loop(run, plant, code, restart):
+def closed_loop(run, plant, vvp, first, buffer, restart):
     """The loop from a 300 ps step, and when restart is set, a restart run from its settled state.
 
     The restart follows the sequencer: at a falling reference edge the PFD is cleared, the ring and
@@ -170,9 +178,6 @@ def closed_loop(run, plant, code, restart):
     half a cycle after. The pump stays on behind the cleared PFD, so that vcm is not disturbed.
     """
     period = 1 / deck.F_REF
-    vvp = compile_logic(run, code)
-    first = first_feedback_edge(run, plant, vvp)
-    buffer = reference_delay_of(run)
     delay = first - PHASE_STEP - buffer - 50e-12
     end = first + CYCLES * period
     times, stop = None, end
@@ -186,6 +191,40 @@ def closed_loop(run, plant, code, restart):
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     waves = measure.read_wrdata(run.folder / "loop.txt", OUTPUTS, single_scale=True)
     return until(waves, end), seconds, (restart_errors(run, waves, times) if restart else None)
+
+
+def frequency_step(run, plant, vvp, first, buffer):
+    """Phase errors from lock after the reference steps up by FREQUENCY_STEP at the first compared edge."""
+    period = 1 / (deck.F_REF * (1 + FREQUENCY_STEP))
+    delay = first - buffer - 50e-12
+    stop = first + (COMPARED + 1.5) * period
+    run.simulate("frequency_step", closed_loop_deck(run, plant, vvp, delay, stop, "frequency_step.txt",
+                                                    period=period))
+    waves = measure.read_wrdata(run.folder / "frequency_step.txt", OUTPUTS, single_scale=True)
+    ref = measure.edge_times(*waves["ref"], run.vdd / 2)
+    fb = measure.edge_times(*waves["fb"], run.vdd / 2)
+    ref = ref[ref > RELEASE][:COMPARED + 1]
+    if ref.size < COMPARED + 1:
+        raise SimulationError(f"frequency step run: {ref.size} reference edges after the release")
+    return measure.phase_errors(ref, fb, period), period
+
+
+def model_loop(run):
+    """beta, the PFD's slope near zero and the filter's kernel at N = 16, from the model's block runs."""
+    map_hz = blocks.band_map(run)
+    point = next(one for one in blocks.operating_points(run, map_hz) if one.n == N)
+    ip = blocks.pump_currents(run, [point])[0]
+    loop_filter = blocks.filter_response(run, point.ipump)
+    parameters = blocks.loop_parameters(point, ip, loop_filter.rp)
+    gain = blocks.pump_gain(run, parameters.ip, point.ipump)
+    return {"beta": parameters.beta, "pfd_gain": gain, "kernel": loop_filter.kernel}
+
+
+def step_comparison(model, preset, code, errors, reference_period):
+    predicted = step.response(model["beta"], model["kernel"], preset["ring_hz"], N, preset["hz_per_code"],
+                              code, PRESET_STEP, errors[0], reference_period, COMPARED,
+                              pfd_gain=model["pfd_gain"], skew_s=blocks.SKEW)
+    return predicted, step.error_pct(predicted, errors[:COMPARED + 1])
 
 
 def until(waves, end):
@@ -294,6 +333,13 @@ def behavioural_plant(run, fit):
         "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f"])
 
 
+def loop_errors(run, waves, begin):
+    ref = measure.edge_times(*waves["ref"], run.vdd / 2)
+    fb = measure.edge_times(*waves["fb"], run.vdd / 2)
+    ref = ref[(ref > begin) & (ref < fb[-1] + 1 / (2 * deck.F_REF))]
+    return measure.phase_errors(ref, fb, 1 / deck.F_REF)
+
+
 def loop_figures(run, waves, begin):
     vdd = run.vdd
     ref = measure.edge_times(*waves["ref"], vdd / 2)
@@ -322,7 +368,7 @@ def main():
     parser.add_argument("mode", choices=["loop", "behavioural"])
     mode = parser.parse_args().mode
     run = Run()
-    band, code, gain = preset_codes(run)
+    band, code, gain, preset = preset_codes(run)
     if mode == "loop":
         plant = transistor_plant(run, band)
     else:
@@ -330,9 +376,21 @@ def main():
         plant = behavioural_plant(run, fit)
         print(f"fit_mhz_per_volt = {fit['per_volt'] / 1e6:.5g}")
         print(f"fit_pump_reference_ua = {fit['ipump'] * 1e6:.5g}")
+    vvp = compile_logic(run, code)
+    first = first_feedback_edge(run, plant, vvp)
+    buffer = reference_delay_of(run)
+
+    # On transistors the model's block runs and the frequency step run go beside the long run.
     # The fitted oscillator of the behavioural plant can't be stopped, so it has no restart run.
-    waves, seconds, restart = closed_loop(run, plant, code, restart=mode == "loop")
-    figures = loop_figures(run, waves, RELEASE)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        if mode == "loop":
+            model_job = pool.submit(model_loop, run)
+            frequency_job = pool.submit(frequency_step, run, plant, vvp, first, buffer)
+        waves, seconds, restart = closed_loop(run, plant, vvp, first, buffer, restart=mode == "loop")
+        figures = loop_figures(run, waves, RELEASE)
+        if mode == "loop":
+            model = model_job.result()
+            frequency_errors, frequency_period = frequency_job.result()
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
     print(f"dac_gain_mhz_per_main_code = {gain / 1e6:.5g}")
@@ -340,6 +398,16 @@ def main():
     if restart is not None:
         print(f"restart_release_edge_ps = {restart[0] * 1e12:.6g}")
         print(f"first_edge_ps = {restart[1] * 1e12:.6g}")
+    if mode == "loop":
+        phase_errors = loop_errors(run, waves, RELEASE)
+        phase_model, phase_pct = step_comparison(model, preset, code, phase_errors, 1 / deck.F_REF)
+        frequency_model, frequency_pct = step_comparison(model, preset, code, frequency_errors, frequency_period)
+        np.savez(run.folder / "step_comparison.npz", phase_transistors=phase_errors[:COMPARED + 1],
+                 phase_model=phase_model, frequency_transistors=frequency_errors, frequency_model=frequency_model)
+        print(f"model_beta = {model['beta']:.4f}")
+        print(f"model_pfd_gain = {model['pfd_gain']:.4f}")
+        print(f"phase_step_error_pct = {phase_pct:.2f}")
+        print(f"freq_step_error_pct = {frequency_pct:.2f}")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -348,6 +416,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, measure.MeasureError, subprocess.CalledProcessError) as error:
+    except (SimulationError, measure.MeasureError, subprocess.CalledProcessError, blocks.BlockError,
+            step.StepError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+from model import step
+
+PERIOD = 20e-9
+RING = 800e6
+
+
+def run(**changes):
+    settings = dict(beta=0.2, kernel=[1.0], ring_hz=RING, n=16, hz_per_code=0.0, preset_code=0x800,
+                    load_step=5, initial_error_s=300e-12, reference_period_s=PERIOD, cycles=12)
+    settings.update(changes)
+    return step.response(**settings)
+
+
+def test_phase_step_decays_by_beta_each_cycle():
+    errors = run()
+    assert errors == pytest.approx(300e-12 * 0.8 ** np.arange(13), rel=1e-9)
+
+
+def test_frequency_step_settles_at_ramp_over_beta():
+    faster = PERIOD / 1.002
+    errors = run(initial_error_s=0.0, reference_period_s=faster, cycles=200)
+    assert errors[-1] == pytest.approx((PERIOD - faster) / 0.2, rel=1e-6)
+
+
+def test_integral_path_reaches_the_ring_two_edges_after_a_decision():
+    plain = run()
+    integral = run(hz_per_code=30e3)
+    # the load's own step lands at edge 1, the first measured decision at edge 2
+    assert integral[1] == pytest.approx(plain[1], rel=1e-12)
+    assert integral[2] < plain[2]
+
+
+def test_kernel_spreads_the_correction():
+    errors = run(kernel=[0.5, 0.5], cycles=2)
+    assert errors[1] == pytest.approx(300e-12 - 0.2 * 0.5 * 300e-12)
+    assert errors[2] == pytest.approx(errors[1] - 0.2 * 0.5 * (errors[1] + 300e-12))
+
+
+def test_pfd_slope_near_zero_joins_the_large_signal_line():
+    inside = step.pfd_phase(20e-12, 1.6, 20e-12)
+    outside = step.pfd_phase(20e-12 + 1e-15, 1.6, 20e-12)
+    assert inside == pytest.approx(32e-12)
+    assert outside == pytest.approx(inside, rel=1e-3)
+    assert step.pfd_phase(-100e-12, 1.6, 20e-12) == pytest.approx(-112e-12)
+
+
+def test_identical_sequences_differ_by_nothing():
+    errors = run()
+    assert step.error_pct(errors, errors) == 0.0
+
+
+def test_error_pct_is_relative_to_the_transistors():
+    transistors = np.array([300e-12, 100e-12, -100e-12])
+    model = np.array([300e-12, 110e-12, -90e-12])
+    assert step.error_pct(model, transistors) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    ([1e-12, 2e-12], [1e-12, 2e-12, 3e-12]),
+    ([1e-12, float("nan")], [1e-12, 2e-12]),
+    ([1e-12, 1e-12], [1e-12, 0.0]),
+])
+def test_bad_sequences_fail(model, transistors):
+    with pytest.raises(step.StepError):
+        step.error_pct(model, transistors)
+
+
+@pytest.mark.parametrize("changes", [{"beta": 0.0}, {"kernel": []}, {"kernel": [float("nan")]},
+                                     {"cycles": 0}, {"ring_hz": -1.0}])
+def test_bad_parameters_fail(changes):
+    with pytest.raises(step.StepError):
+        run(**changes)
