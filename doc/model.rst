@@ -99,6 +99,17 @@ running loop's noise is never simulated as such. The total (jitter_ps) and isf_e
 printed only once the ring's own noise is available. lock_us and relock_us come from the start-up
 sequence model and are printed only once it is there.
 
+Step comparison
+---------------
+
+The loop bench holds the model to the closed loop on transistors over the 12 reference cycles
+after a 300 ps phase step and after a 0.2% reference frequency step, both from preset codes at
+N = 16. It runs the model's block decks beside its own transient, so the model's beta, PFD slope
+and kernel come from the same corner, and model/step.py advances the phase error one cycle at a
+time with integ_path's own steps. The figures phase_step_error_pct and freq_step_error_pct are
+the rms difference over the transistors' rms, after the shared first error. The first run and
+its reading are in the note on the model's step comparison.
+
 Results
 -------
 
