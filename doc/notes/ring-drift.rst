@@ -29,11 +29,12 @@ side is 0.36 of the drift against the 1.2 that the plan asks for. A code accepte
 of the window at one extreme of temperature runs out of DAC at the other.
 
 The supply currents come from a probe run of the same deck at band 11 and code 2560 (average over
-16 ns, ring, buffers and bias together). The ring's current rises with temperature because the
-beta multiplier's does, and at a fixed current the ring runs about 1% faster at -40 C and 5% slower
-at 105 C than at 27 C (from frequency scaling as the 0.58 power of current). To hold the frequency
-the band reference would have to fall by about 13% from 27 to -40 C and by about 2% from 27 to
-105 C, so a linear temperature coefficient from the bias removes only part of the drift.
+16 ns of the ring, its buffers and the bias together, so only a stand-in for the rail current).
+They rise with temperature as the beta multiplier's current does. Taking frequency as the 0.58
+power of current, the ring at a fixed current would run about 1% faster at -40 C and 5% slower at
+105 C than at 27 C. To hold the frequency, the current would have to fall by only about 1.5% from
+27 to -40 C, where it now falls by 14%, and rise by about 9% to 105 C, where it now rises by 12%.
+A linear temperature coefficient from the bias therefore removes only part of the drift.
 
 Open
 ----
