@@ -45,8 +45,8 @@ cycle to 0.45 at the fifth. The model corrects 0.186 of the error in every cycle
 fixed offset near zero. In the frequency step run the first cycle moved by 26 ps where the 0.2%
 step alone gives 40 ps, with no correction yet, so the ring ran about 0.07% fast at the preset
 code there (the tuning runs read the preset's frequency with the PFD held cleared). Taking the
-ring's frequency from that first cycle brought the frequency step only to 28% (a check run by
-hand on the same waveforms, not in the bench). Both point at the proportional path on transistors
+ring's frequency from that first cycle brought the frequency step only to 28% (a check on the same waveforms outside
+the bench). Both point at the proportional path on transistors
 being stronger than beta from the block decks once the error has lasted a cycle, which the
 filter's kernel (first share 0.77, the rest spread over 14 cycles) does not hold. The kernel deck
 charges vp with a single 200 ps pulse from an ideal source, while in the loop the pump drives vp
