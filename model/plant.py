@@ -7,6 +7,9 @@ import numpy as np
 
 CODE_FULL_SCALE = 4096
 
+# Ring at fixed codes against temperature, over its 27 C frequency (drift deck, schematic, tt)
+MEASURED_DRIFT = ((-40.0, 0.9224), (0.0, 0.9803), (27.0, 1.0), (65.0, 1.0126), (105.0, 1.0130))
+
 # DAC full scale over code 0 of a band, from the model bench's code steps (schematic, tt, ss, ff)
 DAC_SPAN = {"tt": 0.165, "ss": 0.137, "ff": 0.174}
 PULSE_CODE_LIMIT = 127
@@ -46,6 +49,7 @@ class LoopParameters:
     band_f0_hz: np.ndarray = field(default_factory=typical_band_f0_hz)
     band_span: float = DAC_SPAN["tt"]
     tempco_per_c: float = -2e-4
+    drift: tuple = ()
     pulse_lsb_s: float = 40e-12
     sampler_offset_s: float = 0.0
     restart_error_s: float = 0.0
@@ -71,12 +75,17 @@ class LoopParameters:
         return replace(self, **changes)
 
     def ring_hz(self, band: int, code: int, temperature_c: float) -> float:
-        """f = f0[band] * (1 + span * code / 4096) * (1 + tempco * (T - 27))."""
-        return (
-            self.band_f0_hz[band]
-            * (1 + self.band_span * code / CODE_FULL_SCALE)
-            * (1 + self.tempco_per_c * (temperature_c - 27.0))
-        )
+        """f = f0[band] * (1 + span * code / 4096) * (1 + tempco * (T - 27)).
+
+        A drift table of (temperature, frequency over its 27 C value) pairs, when given, replaces
+        the straight line in temperature.
+        """
+        if self.drift:
+            temperatures, ratios = zip(*self.drift)
+            factor = float(np.interp(temperature_c, temperatures, ratios))
+        else:
+            factor = 1 + self.tempco_per_c * (temperature_c - 27.0)
+        return self.band_f0_hz[band] * (1 + self.band_span * code / CODE_FULL_SCALE) * factor
 
 
 @dataclass
