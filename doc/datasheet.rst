@@ -385,18 +385,18 @@ Lock from reset
      - 0.14 us
      - divider held for 2 cycles and released on a reference edge, pump off. The PFD word 2
        periods after the first compared feedback edge, less the word at that edge, steps the code
-       by 16 fine codes per LSB. Run 1 follows when the step is within 16 LSB, otherwise run 0
+       by 32 fine codes per LSB. Run 1 follows when the step is within 16 LSB, otherwise run 0
        repeats.
    * - Frequency run 1
      - 6
      - 0.12 us
      - from the next edge without a restart while the word is within 96 LSB (otherwise 2 + 7):
-       the word 4 periods after a new baseline edge less the word there, 8 fine codes per LSB,
+       the word 4 periods after a new baseline edge less the word there, 16 fine codes per LSB,
        run 2 follows within 16 LSB
    * - Frequency run 2
      - 10
      - 0.2 us
-     - as run 1 over 8 periods, 4 fine codes per LSB, tracking follows when the step is within
+     - as run 1 over 8 periods, 8 fine codes per LSB, tracking follows when the step is within
        3 LSB
    * - Tracking
      - 
@@ -424,7 +424,8 @@ cycle. locked falls on the first cycle that is not good.
 Two checks move the ring by one band, with the code shifted by 1100 codes the other way to keep
 the frequency:
 
-- a settled main code outside 64 to 191, checked only after a band search
+- a settled main code outside 64 to 191, checked only after a band search, unless it asks to go
+  back to the band that the last such move left (a target between two bands' windows)
 - a code held at either end of the DAC for 2 frequency runs, or for 16 cycles in tracking
 
 When the band to move to does not exist, the sequencer goes to FAIL (see below).

@@ -21,7 +21,7 @@ edge. The first feedback edge that the PFD compares comes 0.8 to 2.5 ns late (th
 latency, its fast first cycles and the counter's delay, model bench at tt, ss and ff). With the
 pump still off, the ring runs free, and the PFD word (pulse_code, 8 bits, about 40 ps LSB, up to
 about 5 ns) moves by the frequency error every cycle. A frequency run takes the word at a baseline
-edge and again 2, 4 or 8 periods later, and steps the code by the difference at 16, 8 or 4 fine
+edge and again 2, 4 or 8 periods later, and steps the code by the difference at 32, 16 or 8 fine
 codes per LSB, so the restart's offset, which sits in both words, drops out. A step of at most 16
 LSB moves to the next, longer run, and while the word is within 96 LSB that run goes straight on
 from the next edge without a restart. A larger step, a word at either end of its range or a
@@ -33,7 +33,9 @@ doc/notes/logic-relock-restart.rst explains the choice, and doc/notes/logic-step
 schedule before it.
 
 After a search only, a settled main code outside 64 to 192 hops one band (code moved by 1100
-codes the other way to keep the frequency) and the frequency runs start again. A code held at
+codes the other way to keep the frequency) and the frequency runs start again. A target that
+falls between two bands' windows would then hop back and forth, so a settled code that asks to go
+back to the band just left is accepted where it is. A code held at
 either end of the DAC for 2 runs, or for 16 cycles while tracking, also hops. When the band to
 hop to does not exist, cal_fail is raised and every other output is put to rest.
 
