@@ -92,6 +92,11 @@ the RTL and the model bench.
 Results
 -------
 
+The figures below came with the plant's DAC span at 30% of the code-0 frequency. The measured
+span is about half of that, and the frequency runs now step twice as far per LSB. The note on the
+model's DAC span gives the figures after that change (relock 0.66 us at tt, and no lock or relock
+value at ss and ff, where N = 16 and N = 10 lie out of the ring's range).
+
 Model bench, blocks from the schematic, code at commit 2c972af (one `signoff sim ... model
 --corner X -j 1` run each). relock_us is the worst over N = 10 to 16, both signs and the N change.
 
