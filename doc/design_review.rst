@@ -101,8 +101,12 @@ for them at the time. Each one is kept here with the part that will cover it.
      - The DAC span and the accepted code window must cover the whole drift in both directions, or
        the bias must compensate it.
      - The logic bench locks at one end and tracks the model's ring to the other (r2_1_cold_to_hot
-       and r2_1_hot_to_cold, phase within 21.5 ps, lock held). The ring's drift at fixed codes has
-       not been measured on transistors (pending, repair_drift_compensation).
+       and r2_1_hot_to_cold, phase within 21.5 ps, lock held), with the model's straight-line
+       drift. The drift deck measures the ring at fixed codes on the schematic at tt: +9.1% from
+       -40 to 105 C, against 4.0% and 3.3% of DAC reach outside the accepted window
+       (doc/notes/ring-drift.rst). With that drift in the cycle model the lock taken at 105 C runs
+       out of DAC at -22 C (tests/test_drift.py, a listed miss). Neither fix is made (pending,
+       repair_drift_compensation).
    * - R2-2
      - high
      - Relative noise of the bias, band and DAC currents becomes frequency noise in a
@@ -243,17 +247,20 @@ reading. The last column gives the run that shows each fix, or says plainly that
      - A linear reading of the phase error (the PFD pulse quantised to a few bits) steps the
        accumulator in relock and acquisition, then hands over to bang-bang at one fine code.
      - In the logic, acquisition and relock measure the frequency with the pump off and read the
-       PFD's pulse word over 2, 4 and 8 periods (doc/notes/logic-step-schedule.rst). The logic bench
-       relocks in 0.44 to 0.70 us around the cycle model with an ideal restart. No cell makes the
-       pulse word yet (pending, pulse_quantiser).
+       8-bit PFD word at a baseline edge and 2, 4 and 8 periods later, so the restart's late first
+       edge drops out (doc/notes/logic-relock-restart.rst). The model bench relocks in 0.66 us at
+       tt from the measured restart error and the measured DAC span (doc/notes/model-dac-span.rst).
+       At ss and ff one N lies outside the ring's range, so relock_time has no value there (0.74
+       and 0.82 us for the rest). No cell makes the pulse word yet (pending, pulse_quantiser).
    * - F-9
      - high
      - A code accepted at 64 keeps 3.4% of reach toward zero, about 29 C of drift at 0.1% per C, so
        lock taken at 27 C is lost near 61 C.
      - A temperature coefficient on the band reference from the bias, so the DAC carries only the
        remainder.
-     - Not made (pending, repair_drift_compensation). The logic bench tracks the model's ring over
-       -40 to 105 C at a fixed tempco with the lock held.
+     - Not made (pending, repair_drift_compensation). The drift deck gives the temperature sweep
+       at fixed codes at tt: +9.1% of drift against 0.36 of it in DAC reach
+       (doc/notes/ring-drift.rst). The row that compares the two comes with the compensation.
    * - F-10
      - medium
      - The sampler's balance over 64 cycles is even during 350 ps swings and up to 12 off when
@@ -266,10 +273,15 @@ reading. The last column gives the run that shows each fix, or says plainly that
      - medium
      - A 1.5 us comparison window costs 37 minutes a run on transistors, two runs a corner.
      - Compare over 12 cycles from lock after a phase step and after a 0.2% frequency step.
-     - Not made yet (pending, repair_step_comparison).
+     - The loop bench compares the model with the transistors over the first 12 cycles of the
+       300 ps run and of a 0.2% frequency step run from the same preset, with the model's block
+       decks beside them: 37.3% and 30.1% at tt, against 20% (doc/notes/model-step-comparison.rst).
+       Both rows are pending.
    * - F-12
      - medium
      - With the doubling rule a 5% error in beta makes the sequences differ by 3.5 to 110%, so a
        sound model fails the comparison.
      - Hold the tracking step through the 12 compared cycles, while the sampler's sign stays fixed.
-     - Not made yet (pending, repair_step_comparison).
+     - Not made. The model runs integ_path's own step rule from the same load, so the two agree on
+       the steps while their signs agree. After the phase step the sign changes within the 12
+       cycles (cycle 7 on transistors, 9 in the model at tt), so the halving is in both sequences.
