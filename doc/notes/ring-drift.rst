@@ -36,6 +36,13 @@ power of current, the ring at a fixed current would run about 1% faster at -40 C
 27 to -40 C, where it now falls by 14%, and rise by about 9% to 105 C, where it now rises by 12%.
 A linear temperature coefficient from the bias therefore removes only part of the drift.
 
+A straight-line coefficient is not enough on its own. The best one, -0.064% per C applied to the
+frequency, leaves the ring 3.8% low at both ends of the range against 27 C (-3.8, -0.3, 0, -1.2
+and -3.8% at -40, 0, 27, 65 and 105 C, computed from the table above). That remainder is still
+more than the 3.3% of reach above main code 192, and the plan's 20% to spare would need 2.75% or
+less. A compensation therefore needs a bow (more current in the cold and at the hot end than the
+straight line gives) or a DAC span about 40% wider as well.
+
 Open
 ----
 
