@@ -46,14 +46,14 @@ code with a 300 ps phase step, for 40 reference cycles.
 | bandwidth_high | at most 4 MHz | 3.40 | 3.12 | 3.72 | model, model bench, 2026-12-22 | met |
 | jitter, 10 kHz to 25 MHz | at most 12 ps rms | 56.1 | | | model, model bench, 2026-12-22 | not met, pending |
 | isf_agreement | at most 10% | 110 | | | model, model bench, 2026-12-22 | not met, pending |
-| lock_time | at most 10 us | 3.92 | 4.38 | 4.08 | model, model bench, 2026-12-23 | met |
-| relock_time | at most 1 us | 0.68 | 0.76 | out of range at N = 10 (0.68 over the rest) | model, model bench, 2026-12-23 | no value at ff, pending |
+| lock_time | at most 10 us | 3.94 | no value (N = 16 out of range; 3.90 for the rest) | no value (N = 10 out of range; 4.04 for the rest) | model, model bench, 2026-12-23 | no value at ss and ff, pending |
+| relock_time | at most 1 us | 0.66 | no value (N = 16 out of range; 0.74 for the rest) | no value (N = 10 out of range; 0.82 for the rest) | model, model bench, 2026-12-23 | no value at ss and ff, pending |
 | lock_typical | at least 10 cycles | 13 | | | schematic, loop bench, 2026-12-22 | met |
 | lock_corners | at least 10 cycles | 13 | no run | 22 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
 | static_phase | within 60 ps | -27.5 | no run | -17.3 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
 | reference_spur | at most -32 dBc | -47.8 | no run | -51.4 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
 | power | at most 35 mW | 10.75 | | | schematic, loop bench, 2026-12-22 | met |
-| model_phase_step, model_freq_step | at most 20% | | | | | comparison not built, pending |
+| model_phase_step, model_freq_step | at most 20% | 37.3, 30.1 | no run | see note | model against schematic, loop bench, 2026-12-23 | not met at tt, pending |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench, 2026-12-22 | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
 | carry_kick (own row) | at most 10 ps | 340 | | | schematic, dac_kick deck, 2026-12-22 | not met, pending |
@@ -64,11 +64,14 @@ tuning runs there. The jitter estimate is dominated by noise of the bias, mirror
 through the ring's current gain (56.0 ps), and it neglects amplitude-to-phase coupling, which the
 110% ISF disagreement shows this ring has. Every relock restarts ring and divider on a reference
 edge, and the first compared feedback edge lands 0.8 to 2.5 ns late (model bench). The frequency
-runs take that offset off with an 8-bit PFD word, so the sequence model locks in 3.92 to 4.38 us
-and relocks in 0.68 us at tt and 0.76 us at ss. At ff no band and code reach 500 MHz at N = 10
-once the ring is 1% fast, so relock_time has no value there, and the other relocks take at most
-0.68 us. The closed loop at tt took 1131 s of CPU for its transient and the model bench 632 s at
-tt. signoff/pending lists every open row and part with its reason, and doc/datasheet.rst gives the
+runs take that offset off with an 8-bit PFD word, and with the DAC's measured span (16.5% of a
+band's frequency at tt) the sequence model locks in 3.94 us and relocks in 0.66 us at tt. At ss
+and ff one N lies outside the ring's range (16 at ss, 10 at ff), so lock_time and relock_time have
+no value there. The model misses the transistors by 37% after a phase step and 30% after a
+frequency step at tt, because the transistors' proportional correction grows after the first
+cycle. The ring drifts 9.1% at fixed codes from -40 to 105 C (drift deck, tt), about three times
+what the DAC can follow from an accepted code. The closed loop at tt took 1676 s of CPU for its transient and the model bench 604 s at
+tt, on a machine shared with other runs. signoff/pending lists every open row and part with its reason, and doc/datasheet.rst gives the
 modes, sequences and pins.
 
 ![Lock transient](plots/lock.png)
