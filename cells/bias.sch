@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} 1940 30 0 0 {name=l32 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l33 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1940 -30 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1940 0 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 0 0 0 {name=M5 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 30 0 0 {name=l36 sig_type=std_logic lab=ibias}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 0 0 0 {name=M5 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=16 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 30 0 0 {name=l36 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l37 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 2180 -30 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l39 sig_type=std_logic lab=vdd}
-T {2 x core: 20 uA out} 2200 40 0 0 0.3 0.3 {}
+T {16 x core: 160 uA into MBD} 2200 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MKP L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l40 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l41 sig_type=std_logic lab=en_b}
@@ -123,3 +123,65 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 240 0 0 {name=CV model=cap_mim_m3_1 W=40 
 C {devices/lab_pin.sym} 2400 210 0 0 {name=l82 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2400 270 0 0 {name=l83 sig_type=std_logic lab=vss}
 T {holds vcm through pump pulses} 2440 280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MBD L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=88 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l84 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} -20 480 0 0 {name=l85 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 20 510 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l87 sig_type=std_logic lab=vss}
+T {L 2 W 1 as the ring's legs, 11 per 20 uA: ibias sits at the legs' own Vgs} 40 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 240 480 0 0 {name=RF W=0.35 L=2000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 450 0 0 {name=l88 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 240 510 0 0 {name=l89 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 220 480 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {2 Mohm with CF: pole near 4 kHz, under the loop's reach} 280 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 480 0 0 {name=MCF L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=6 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 450 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 480 0 0 {name=l92 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 500 510 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 480 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {20 pF of gate oxide, 4x denser than MIM} 520 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=MFB L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 450 0 0 {name=l95 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 700 480 0 0 {name=l96 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 740 510 0 0 {name=l97 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 740 480 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {shorts RF at start} 760 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 480 0 0 {name=MTC L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 450 0 0 {name=l99 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 940 480 0 0 {name=l100 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 980 510 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 480 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {about 1 uA from the core, so the delay tracks the bias} 1000 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=MTR L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 510 0 0 {name=l103 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 1180 480 0 0 {name=l104 sig_type=std_logic lab=en_on}
+C {devices/lab_pin.sym} 1220 450 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 480 0 0 {name=l106 sig_type=std_logic lab=vdd}
+T {timer held high while off} 1240 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 480 0 0 {name=MCT L=8 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 450 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 480 0 0 {name=l108 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 1460 510 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1460 480 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {0.6 pF: bypass opens about 450 ns after en at tt} 1480 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 480 0 0 {name=MTIP L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 510 0 0 {name=l111 sig_type=std_logic lab=tdone}
+C {devices/lab_pin.sym} 1660 480 0 0 {name=l112 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 1700 450 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1700 480 0 0 {name=l114 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 480 0 0 {name=MTIN L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 450 0 0 {name=l115 sig_type=std_logic lab=tdone}
+C {devices/lab_pin.sym} 1900 480 0 0 {name=l116 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 1940 510 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 480 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 480 0 0 {name=MBYP L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 510 0 0 {name=l119 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 2140 480 0 0 {name=l120 sig_type=std_logic lab=tdone}
+C {devices/lab_pin.sym} 2180 450 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 480 0 0 {name=l122 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 480 0 0 {name=MBYN L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 450 0 0 {name=l123 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 2380 480 0 0 {name=l124 sig_type=std_logic lab=tdone}
+C {devices/lab_pin.sym} 2420 510 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 480 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {two inverters give MFB a full gate swing} 2440 520 0 0 0.3 0.3 {}

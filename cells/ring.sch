@@ -42,7 +42,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=MNB30 L=0.15 W=0.5 nf=1 ad=0.
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=MPB30 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 -700 0 0 {name=MNB31 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 -800 0 0 {name=MPB31 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MBD L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=11 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 150 -400 0 0 {name=MLB L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=18 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 150 -500 0 0 {name=MSB L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=9 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 150 -150 0 0 {name=MRLB L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=9 model=nfet_01v8 spiceprefix=X}
@@ -197,10 +196,6 @@ C {devices/lab_pin.sym} 1370 -770 0 0 {name=l69 sig_type=std_logic lab=band_on3}
 C {devices/lab_pin.sym} 1330 -800 0 0 {name=l70 sig_type=std_logic lab=band_n3}
 C {devices/lab_pin.sym} 1370 -830 0 0 {name=l71 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1370 -800 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 -430 0 0 {name=l73 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l74 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 20 -370 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -400 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 -430 0 0 {name=l77 sig_type=std_logic lab=legB}
 C {devices/lab_pin.sym} 130 -400 0 0 {name=l78 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 170 -370 0 0 {name=l79 sig_type=std_logic lab=vss}
@@ -512,7 +507,7 @@ C {devices/lab_pin.sym} 1950 570 0 0 {name=l388 sig_type=std_logic lab=p[3]}
 C {devices/lab_pin.sym} 1950 630 0 0 {name=l389 sig_type=std_logic lab=vss}
 T {drives the rail switch gate} 40 -820 0 0 0.2 0.2 {}
 T {Digital inputs buffered by two inverters each} 0 -880 0 0 0.2 0.2 {}
-T {L 2 for mirror accuracy. 11 devices set the leg unit (two devices) to 2/11 of ibias.} 40 -420 0 0 0.2 0.2 {}
+T {L 2 for mirror accuracy. ibias is the filtered gate line from the bias, whose diode (88 devices at 160 uA) sets the leg unit (two devices) to 3.6 uA.} 40 -420 0 0 0.2 0.2 {}
 T {Base leg switch is tied on so every leg sees the same drain drop} 150 -580 0 0 0.2 0.2 {}
 T {Replica legs at half scale feed the 2:1 iband mirror} 150 -80 0 0 0.2 0.2 {}
 T {2:1} 940 -270 0 0 0.2 0.2 {}

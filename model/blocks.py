@@ -27,6 +27,8 @@ CODE_STEP = 16 << 4      # 16 main codes, about 1.9% of the band current
 INJECTED = 25e-6         # from vcm into vp, about 50 mV across Rp
 HEADER_DIODE = "m.xosc.xring.xmhd.msky130_fd_pr__pfet_01v8_lvt"
 HEADER_RATIO = 20        # ring rail current over the ipump copy (header mirror 80:4, copy 4:4)
+BIAS_RUN = 2e-6
+BIAS_TOLERANCE = 0.005
 
 SKEW = 20e-12            # inside the PFD's steep region near zero
 SKEW_CYCLES = 3
@@ -298,8 +300,6 @@ def pump_deck(vdd, references):
         for side, ports in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
             name = f"{side}{index}"
             lines += [f"Xbias_{name} en_bias ibias_{name} vcm_{name} vdd 0 bias",
-                      f"XMload_{name} ibias_{name} ibias_{name} 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 "
-                      "ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=11 m=11",
                       f"Iref_{name} vdd ref_{name} {reference:.6g}",
                       f"Xpump_{name} {ports} ref_{name} vp_{name} vcm_{name} en_pump vdd 0 pump",
                       f"Vhold_{name} vp_{name} vcm_{name} 0"]
@@ -325,8 +325,6 @@ def skew_deck(vdd, reference):
                       f"X{clock}_b_{name} {clock}_mid_{name} {clock}_{name} vdd_bench 0 source_inverter",
                       f"Cw_{clock}_{name} {clock}_{name} 0 6f"]
         lines += [f"Xbias_{name} en_bias ibias_{name} vcm_{name} vdd 0 bias",
-                  f"XMload_{name} ibias_{name} ibias_{name} 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 "
-                  "ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=11 m=11",
                   f"Xpfd_{name} ref_{name} fb_{name} 0 up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pfd",
                   f"Iref_{name} vdd iref_{name} {reference:.6g}",
                   f"Xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} iref_{name} vp_{name} vcm_{name} "
@@ -353,7 +351,6 @@ def kernel_deck(vdd, reference):
     return "\n".join([
         deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", f"Ven_pump en_pump 0 {vdd:g}",
         "Xbias en_bias ibias vcm vdd 0 bias",
-        "XMload ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=11 m=11",
         f"Iref vdd ref {reference:.6g}",
         "Xpump 0 vdd 0 vdd ref vp vcm en_pump vdd 0 pump",
         "Cw_vp vp 0 8f", "Cw_vcm vcm 0 10f",
@@ -412,6 +409,46 @@ def filter_response(run, reference):
     run.simulate("kernel", kernel_deck(run.vdd, reference))
     t, v = measure.read_wrdata(run.folder / "kernel.txt", ["vp"], single_scale=True)["vp"]
     return kernel_from_response(t, v, KERNEL_CHARGE)
+
+
+def bias_start_deck(vdd, band, code, start=1e-9):
+    """The bias and pump enabled at start with the ring stopped, band and code held.
+
+    The header diode's current carries the bias, band legs and DAC together.
+    """
+    lines = [deck.supplies(vdd), f"Ven_bias en_bias 0 pwl(0 0 {start:.4g} 0 {start + 100e-12:.4g} {vdd:g})",
+             "Ven_ring en_ring 0 0", f"Ven_pump en_pump 0 pwl(0 0 {start:.4g} 0 {start + 100e-12:.4g} {vdd:g})"]
+    lines += rig(vdd)[2:]
+    lines += [deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
+              deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
+              ".option method=trap", f".tran 1n {BIAS_RUN:g} 0 2n", f".save @{HEADER_DIODE}[id]", ".control",
+              "set num_threads=1", "set wr_singlescale", "run", f"wrdata bias_start.txt @{HEADER_DIODE}[id]", ".endc"]
+    return "\n".join(lines)
+
+
+def settling_time(t, current, start, tolerance=BIAS_TOLERANCE):
+    """Time from start after which the current stays within tolerance of its value at the end of the run.
+
+    The end is taken over the last tenth of the run, and the current must have settled before it.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    tail = t > t[-1] - (t[-1] - t[0]) / 10
+    if t.size < 10 or np.count_nonzero(tail) < 2 or not np.all(np.isfinite(current)):
+        raise BlockError("bias start run is missing or garbled")
+    final = float(np.mean(current[tail]))
+    if final <= 0:
+        raise BlockError("bias start run: no current in the header diode")
+    outside = np.nonzero(np.abs(current / final - 1) > tolerance)[0]
+    if outside.size and t[outside[-1]] >= t[tail][0]:
+        raise BlockError(f"bias start run: the current is not within {tolerance:.1%} by the end of the run")
+    return float(t[outside[-1]] - start) if outside.size else 0.0
+
+
+def bias_start(run, band, code, start=1e-9):
+    run.simulate("bias_start", bias_start_deck(run.vdd, band, code, start))
+    t, current = measure.read_wrdata(run.folder / "bias_start.txt", ["id"], single_scale=True)["id"]
+    return settling_time(t, current, start)
 
 
 def noise_deck(vdd, band, code):

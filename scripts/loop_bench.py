@@ -271,7 +271,6 @@ def behavioural_plant(run, fit):
                f" + {fit['per_volt']:.8g}*(v(vp) - {fit['vp0']:.8g}))/1e9")
     return "\n".join([
         "Xbias en_bias ibias vcm vdd 0 bias",
-        "XMibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "Xpfd ref fb pfd_clr up upb dn dnb vdd 0 pfd",
         "Xpump up upb dn dnb ipump vp vcm en_pump vdd 0 pump",
         "Xbbpd ref fb fbb early vdd 0 bbpd",

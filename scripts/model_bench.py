@@ -125,6 +125,11 @@ def main():
         print(f"k_n{n} = {one.k:.4f}")
         print(f"rs_equivalent_n{n}_ohm = {one.rs_equivalent:.0f}")
 
+    # The sequencer waits a fixed BIAS state before the band search, so the lock figures hold only
+    # when the bias has settled inside it.
+    settle = blocks.bias_start(run, points[-1].band, points[-1].code)
+    print(f"bias_start_ns = {settle * 1e9:.1f}")
+
     first_edge, transient, period = restart_error(run, points[-1])
     print(f"restart_first_edge_ps = {first_edge * 1e12:.2f}")
     print(f"restart_transient_ps = {transient * 1e12:.2f}")
@@ -132,6 +137,9 @@ def main():
 
     # A corner where the model never locks prints no lock or relock figure, so those rows fail there.
     try:
+        if settle > sequence.BIAS_CYCLES / blocks.F_REF:
+            raise sequence.NoLock(f"the bias takes {settle * 1e9:.0f} ns, longer than the sequencer's "
+                                  f"{sequence.BIAS_CYCLES} reference cycles")
         timing = lock_figures(map_hz, parameters, first_edge)
     except sequence.NoLock as error:
         print(f"model bench: the sequence model does not lock at this corner ({error})", file=sys.stderr)
