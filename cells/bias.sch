@@ -29,29 +29,29 @@ C {devices/lab_pin.sym} 740 -30 0 0 {name=l13 sig_type=std_logic lab=en_on}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l14 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M1 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M1 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l17 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l18 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {L 2: low output conductance} 1000 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l21 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l23 sig_type=std_logic lab=rsrc}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {K = 4} 1240 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=RS W=1 L=35.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=RS W=1 L=35.7 model=res_high_po spiceprefix=X mult=2}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l25 sig_type=std_logic lab=rsrc}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {sets 10 uA per branch} 1480 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=M3 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {sets 10 uA per branch unit. Core doubled in parallel, so pgate settles against M5's load at start.} 1480 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=M3 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l28 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l29 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=M4 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=M4 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 30 0 0 {name=l32 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l33 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1940 -30 0 0 {name=l34 sig_type=std_logic lab=vdd}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 2180 30 0 0 {name=l36 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l37 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 2180 -30 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l39 sig_type=std_logic lab=vdd}
-T {16 x core: 160 uA into MBD} 2200 40 0 0 0.3 0.3 {}
+T {8 x M3: 160 uA into MBD} 2200 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MKP L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l40 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l41 sig_type=std_logic lab=en_b}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 20 210 0 0 {name=l44 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l45 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 240 0 0 {name=MSU L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 240 0 0 {name=MSU L=1 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 210 0 0 {name=l48 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 220 240 0 0 {name=l49 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 260 270 0 0 {name=l50 sig_type=std_logic lab=vss}
@@ -158,12 +158,12 @@ C {devices/lab_pin.sym} 1180 480 0 0 {name=l104 sig_type=std_logic lab=en_on}
 C {devices/lab_pin.sym} 1220 450 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 480 0 0 {name=l106 sig_type=std_logic lab=vdd}
 T {timer held high while off} 1240 520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 480 0 0 {name=MCT L=8 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 480 0 0 {name=MCT L=8 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 450 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 480 0 0 {name=l108 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 1460 510 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 480 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {0.6 pF: bypass opens about 450 ns after en at tt} 1480 520 0 0 0.3 0.3 {}
+T {0.9 pF: bypass opens about 0.7 us after en at tt, once the core has settled} 1480 520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 480 0 0 {name=MTIP L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 510 0 0 {name=l111 sig_type=std_logic lab=tdone}
 C {devices/lab_pin.sym} 1660 480 0 0 {name=l112 sig_type=std_logic lab=timer}
@@ -185,3 +185,4 @@ C {devices/lab_pin.sym} 2380 480 0 0 {name=l124 sig_type=std_logic lab=tdone}
 C {devices/lab_pin.sym} 2420 510 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 480 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {two inverters give MFB a full gate swing} 2440 520 0 0 0.3 0.3 {}
+T {W 1.68: fastest start with the doubled core} 280 280 0 0 0.3 0.3 {}

@@ -60,6 +60,10 @@ Every run is one ngspice process on one thread with trap integration.
    * - kernel
      - pump and bias, 105 fC put from vcm into vp
      - Rp and h[m] over 15 reference periods
+   * - bias_start
+     - the oscillator deck with the ring stopped, bias and pump enabled at 1 ns, band and code of N = 16
+     - bias_start_ns, the time after which the header diode's current stays within 0.5% of its value
+       over the last tenth of a 2 us run
    * - gate_noise (tt only)
      - the oscillator deck with the ring stopped, .noise at idac with the Sparse solver
      - bias, band leg, DAC and header noise, and the header diode's gm/Id
@@ -97,7 +101,8 @@ The tangential ISF neglects amplitude-to-phase coupling, and every jitter figure
 from simulated sensitivities and device noise. ngspice has no periodic noise analysis, so the
 running loop's noise is never simulated as such. The total (jitter_ps) and isf_error_pct are
 printed only once the ring's own noise is available. lock_us and relock_us come from the start-up
-sequence model and are printed only once it is there.
+sequence model and are printed only once it is there. The sequence model waits a fixed 15 reference cycles
+(300 ns) for the bias, so a corner whose bias_start_ns is longer prints no lock or relock figure.
 
 Results
 -------

@@ -154,3 +154,20 @@ def test_pfd_gain_with_swapped_or_missing_charge_fails():
         blocks.pfd_gain(-12e-15, 12e-15, 400e-6)
     with pytest.raises(BlockError):
         blocks.pfd_gain(float("nan"), 12e-15, 400e-6)
+
+
+# Bias start
+
+def test_settling_time_of_an_exponential():
+    # 100 uA rising with a 50 ns time constant from 1 ns: within 0.5% after ln(200) time constants
+    t = np.linspace(0, 2e-6, 2001)
+    current = 100e-6 * (1 - np.exp(-np.maximum(t - 1e-9, 0) / 50e-9))
+    assert blocks.settling_time(t, current, 1e-9) == pytest.approx(50e-9 * math.log(200), abs=2e-9)
+
+
+def test_settling_time_of_an_unsettled_or_empty_run_fails():
+    t = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(BlockError):
+        blocks.settling_time(t, 100e-6 * t / t[-1], 1e-9)
+    with pytest.raises(BlockError):
+        blocks.settling_time(t, np.zeros_like(t), 1e-9)
