@@ -133,7 +133,7 @@ C {sky130_fd_pr/res_high_po.sym} 240 480 0 0 {name=RF W=0.35 L=2000 model=res_hi
 C {devices/lab_pin.sym} 240 450 0 0 {name=l88 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 240 510 0 0 {name=l89 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 220 480 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {2 Mohm with CF: pole near 4 kHz, under the loop's reach} 280 520 0 0 0.3 0.3 {}
+T {2 Mohm with MCF: pole near 4 kHz, below the 10 kHz band edge} 280 520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 480 0 0 {name=MCF L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 450 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 480 0 0 {name=l92 sig_type=std_logic lab=ibias}

@@ -101,8 +101,9 @@ The tangential ISF neglects amplitude-to-phase coupling, and every jitter figure
 from simulated sensitivities and device noise. ngspice has no periodic noise analysis, so the
 running loop's noise is never simulated as such. The total (jitter_ps) and isf_error_pct are
 printed only once the ring's own noise is available. lock_us and relock_us come from the start-up
-sequence model and are printed only once it is there. The sequence model waits a fixed 15 reference cycles
-(300 ns) for the bias, so a corner whose bias_start_ns is longer prints no lock or relock figure.
+sequence model and are printed only once it is there. The sequence model waits a fixed 15
+reference cycles (300 ns) for the bias, so a corner whose bias_start_ns is longer prints no lock
+or relock figure.
 
 Results
 -------

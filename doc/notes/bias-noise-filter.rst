@@ -199,17 +199,24 @@ At the other corners the model bench gives the following (jitter is judged at tt
      - lock_us
    * - build/model_ss
      - ss
-     - BWMIN_SS
-     - BWMAX_SS
-     - START_SS
-     - LOCK_SS
+     - 2.47
+     - 3.13
+     - 355 ns
+     - none (2)
    * - build/model_ff
      - ff
-     - BWMIN_FF
-     - BWMAX_FF
-     - START_FF
-     - LOCK_FF
+     - 3.32
+     - 3.73
+     - 267 ns
+     - none (3)
 
-Before the change the same deck gave 304 ns at ss and 207 ns at ff (scratch runs), so the bias
-already took longer than the BIAS state at ss. The loop bench was not run, so its lock cycles,
-static phase, spur and power are not measured with the new bias.
+(2) The bias takes longer than the BIAS state, so the bench prints no lock figure. The sequence
+model run by hand on this run's band map, loop gains and restart error does not raise its lock
+flag after a relock either, as before the change. (3) The sequence model does not raise its lock
+flag after a relock, as before the change.
+
+The project's results table gave 2.44 and 3.12 MHz at ss and 3.29 and 3.72 MHz at ff before the
+change. At tt the bandwidth moved from 2.93 and 3.40 MHz to 2.89 and 3.41 MHz. The bias start deck
+gave 304 ns at ss and 207 ns at ff with the old cells (scratch runs at band 13, where the bench
+uses the band of N = 16, which is 15 at ss and 8 at ff), so the bias already took longer than the
+BIAS state at ss.
