@@ -9,19 +9,19 @@ bias's output current (160 uA from M5) runs into its own diode MBD, whose unit (
 4 kHz. The ring's own diode is gone, so every device ahead of the line (the beta multiplier, M5,
 RS and MBD) reaches the ring's current only through the filter. The band currents are unchanged:
 the header diode carries 93.80 uA at tt, 92.11 uA at ss and 95.75 uA at ff, as before, within
-0.02% (.noise deck operating point, band 13, mid code).
+0.02% (operating point of the model bench's .noise deck at band 13 and mid code, scratch runs).
 
 Cause
 -----
 
 The model bench forms the bias part of the jitter from .noise at the header's gate (idac) with the
 ring stopped, through alpha, f and the header diode's gm/Id. Before the change the beta multiplier
-gave most of it (M1 37.5 ps, M3 23.4 ps, M2 19.7 ps, M4 15.6 ps and RS 15.5 ps taken alone),
+gave most of it (each device taken alone in a scratch run of the same deck, M1 37.5 ps, M3 23.4 ps, M2 19.7 ps, M4 15.6 ps and RS 15.5 ps),
 followed by the ring's diode MBD at 14.5 ps and M5 at 6.0 ps. The legs, the header diode and the
 DAC were 1.4 to 4.2 ps each. Every band current and the DAC's reference were mirrored from the
 diode's node, so the relative noise of 20 uA reached the whole rail current. The noise was spread
-over the band (21, 31 and 41 ps below 100 kHz, 100 kHz to 1 MHz and above 1 MHz), so the loop's
-high-pass took little of it.
+over the band (21, 31 and 41 ps below 100 kHz, 100 kHz to 1 MHz and above 1 MHz, from the
+build/model_tt_base run's gate noise), so the loop's high-pass took little of it.
 
 Start-up
 --------
@@ -30,15 +30,16 @@ The filter's time constant is about 40 us, far longer than the 300 ns that the s
 state gives the bias. An NMOS switch (MFB, W 4 um) shorts RF from enable until a timer in the bias
 cell runs out. The timer's 0.9 pF (MCT) is held at vdd while the bias is off and is discharged by
 about 1 uA mirrored from the core (MTC), so its delay follows the bias current. Two inverters give
-MFB a full gate swing. It opens about 0.68 us after enable at tt (0.69 us at ss, 0.65 us at ff),
-well after the current has settled. No logic signal is needed, and in the benches that start from
+MFB a full gate swing. It opens about 0.68 us after enable at tt (0.69 us at ss, 0.65 us at ff,
+scratch runs), well after the current has settled. No logic signal is needed, and in the benches that start from
 the operating point the bypass is already open.
 
 While the bypass is on, the 20 pF sits on the diode node. The output current was raised from
 20 uA to 160 uA, with the diode eight times larger at the same current density, so that the
 capacitor charges in about 100 ns. M5's larger gate then slowed the core, and the core was
 doubled in parallel (M1 to M4 and RS twice, so every density stays the same) with a stronger
-start-up pull-down (MSU W 1.68 um). The bias draws about 160 uA more by the devices' ratios, 0.29 mW at 1.8 V.
+start-up pull-down (MSU W 1.68 um). By the devices' ratios the bias draws about 160 uA more,
+0.29 mW at 1.8 V.
 
 When MFB opens, its gate charge and the last of the settling stay on the line and decay with the
 filter. The header current 3 us after enable sits 0.14% low at tt, 0.09% at ss and 0.18% at ff
@@ -56,12 +57,13 @@ replica leg now has a switch (L 1 um) that steers its current to vdd while the b
 its drain moves by about 0.1 V. The same sequence now moves ibias by 41 uV.
 
 The rail current also settles more slowly after a band change than it did, because the DAC's
-reference (7 pF) no longer gets the brief overshoot that the diode's kick gave the legs. 12 ns
+reference (7 pF) no longer gets the brief overshoot that the diode's kick gave the legs. At 12 ns
 after a change it is 4.6% low against the old cells, 0.3% low after 50 ns and 0.05% low after
 100 ns (ring stopped, bands 0, 5, 10 and 15 for 100 ns each, scratch runs). The sequencer waits
 80 ns after a band change before it counts. The model bench's band map averages each window from
-12 to 30 ns after the change, which put bands 5, 10 and 15 about 1.2% lower, and its
-N = 14 point moved from band 8 to band 9.
+12 to 30 ns after the change, which puts bands 5, 10 and 15 about 1.2% lower
+(611, 729 and 833 MHz against 619, 738 and 842 MHz), and its N = 14 point moved from band 8 to
+band 9.
 
 Devices
 -------
@@ -112,10 +114,9 @@ longer hang a diode on ibias, because ibias is now a gate line.
 Results
 -------
 
-Every figure below is from the model bench on the schematic at tt (signoff sim with the model
-bench), except where the table says otherwise. bias_start_ns is the model bench's own run (see
-the model's run table). The first row has no bias_start_ns from the bench, because the figure was
-added with this change, and its value comes from the same deck run in a scratch folder.
+Each row is one model bench run on the schematic at tt (source: model bench, schematic), except
+where marked. The bias start is the bench's bias_start_ns (see the model's run table). The first
+run predates that figure, so its value comes from the same deck run in a scratch folder.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +181,11 @@ Jitter in ps rms, 10 kHz to 25 MHz at 800 MHz. (1) The a2 run was stopped during
 run, so it printed no jitter. Its bias figure is the bench's formula applied to that run's own
 gate_noise output and loop parameters.
 
+The final run also gives relock_us 3.08 us (3.04 us before, a row already missed) and bandwidths
+of 2.89 to 3.41 MHz (2.93 to 3.40 MHz before). The jitter row and its 10 ps stretch are met at tt.
+
 In the final run the bias part is 8.63 ps. A scratch .noise run of the same deck, each device taken
-alone with the first run's loop parameters, puts the band legs first (MLB 4.2 ps, ML3 3.9 ps, ML2
+alone with build/model_tt_base's loop parameters, puts the band legs first (MLB 4.2 ps, ML3 3.9 ps, ML2
 2.8 ps and ML0 1.4 ps), then RF's thermal noise at 3.0 ps, the header diode at 2.6 ps and the DAC's
 MSB source and reference at 2.3 and 1.6 ps. The beta multiplier is below 2 ps. The legs' own
 flicker is now the limit, so the legs' area is the next thing to try.
@@ -216,7 +220,8 @@ flag after a relock either, as before the change. (3) The sequence model does no
 flag after a relock, as before the change.
 
 The project's results table gave 2.44 and 3.12 MHz at ss and 3.29 and 3.72 MHz at ff before the
-change. At tt the bandwidth moved from 2.93 and 3.40 MHz to 2.89 and 3.41 MHz. The bias start deck
-gave 304 ns at ss and 207 ns at ff with the old cells (scratch runs at band 13, where the bench
-uses the band of N = 16, which is 15 at ss and 8 at ff), so the bias already took longer than the
-BIAS state at ss.
+change. At tt the bandwidth moved from 2.93 and 3.40 MHz to 2.89 and 3.41 MHz. With the old cells the bias start deck
+gives 253 ns at tt, 304 ns at ss and 254 ns at ff at each corner's band and code for N = 16
+(scratch runs, which give the bench's own 271, 355 and 267 ns for the new cells). The bias already
+took longer than the BIAS state at ss, and the new cells add 18 ns at tt, 51 ns at ss and 13 ns at
+ff.
