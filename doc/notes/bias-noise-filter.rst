@@ -188,7 +188,10 @@ In the final run the bias part is 8.63 ps. A scratch .noise run of the same deck
 alone with build/model_tt_base's loop parameters, puts the band legs first (MLB 4.2 ps, ML3 3.9 ps, ML2
 2.8 ps and ML0 1.4 ps), then RF's thermal noise at 3.0 ps, the header diode at 2.6 ps and the DAC's
 MSB source and reference at 2.3 and 1.6 ps. The beta multiplier is below 2 ps. The legs' own
-flicker is now the limit, so the legs' area is the next thing to try.
+noise is now the limit. Every leg, replica and the diode at W 2 um and L 4 um (four times the
+area, same W/L) gave 7.65 ps in the same scratch run, with MLB at 3.4 ps, and moved the header
+current by 0.2%. That was not taken, because the gain is small against the area and the band
+currents would move.
 
 At the other corners the model bench gives the following (jitter is judged at tt only).
 
@@ -220,7 +223,7 @@ flag after a relock either, as before the change. (3) The sequence model does no
 flag after a relock, as before the change.
 
 The project's results table gave 2.44 and 3.12 MHz at ss and 3.29 and 3.72 MHz at ff before the
-change. At tt the bandwidth moved from 2.93 and 3.40 MHz to 2.89 and 3.41 MHz. With the old cells the bias start deck
+change. With the old cells the bias start deck
 gives 253 ns at tt, 304 ns at ss and 254 ns at ff at each corner's band and code for N = 16
 (scratch runs, which give the bench's own 271, 355 and 267 ns for the new cells). The bias already
 took longer than the BIAS state at ss, and the new cells add 18 ns at tt, 51 ns at ss and 13 ns at
