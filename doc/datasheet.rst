@@ -372,8 +372,8 @@ Lock from reset
      - Time
      - Operation
    * - Bias wait
-     - 15
-     - 0.3 us
+     - 24
+     - 0.48 us
      - en_bias rises on the first reference edge after reset, and the bias settles
    * - Band search
      - 144

@@ -11,7 +11,7 @@ the codes of each N, and ref_watchdog watches the reference.
 Lock from reset
 ---------------
 
-After reset the bias is enabled and we wait 15 cycles (0.3 us). The band search then enables the
+After reset the bias is enabled and we wait 24 cycles (0.48 us, about 35% over the 355 ns that the bias takes at ss with its filter). The band search then enables the
 ring and the divider with the DAC at mid code (0x800) and tries each band bit from the top. Every
 trial waits 4 cycles and counts feedback edges over the next 32, and a count below 33 keeps the
 bit. The search takes 144 cycles (2.9 us).

@@ -65,6 +65,10 @@ Every run is one ngspice process on one thread with trap integration.
        60 ns and restarted with the divider at 100 ns
      - the first compared feedback edge's error against one feedback period after the release
        (restart_first_edge_ps), which every relock of the sequence model starts from
+   * - bias_start
+     - the oscillator deck with the ring stopped, bias and pump enabled at 1 ns, band and code of N = 16
+     - bias_start_ns, the time after which the header diode's current stays within 0.5% of its value
+       over the last tenth of a 2 us run
    * - gate_noise (tt only)
      - the oscillator deck with the ring stopped, .noise at idac with the Sparse solver
      - bias, band leg, DAC and header noise, and the header diode's gm/Id
@@ -115,7 +119,8 @@ Times run until the phase error stays within 50 ps, and a case counts only if th
 at the end of its run. A relock whose drifted ring no band and code can put at N x 50 MHz is a
 range failure rather than a relock time: it is counted in relock_unreachable, relock_us is then not
 printed, and the worst of the other relocks is printed as relock_reachable_us. lock_us is printed
-even when a relock fails to lock.
+even when a relock fails to lock. The sequence model waits BIAS_CYCLES reference cycles for the
+bias, so a corner whose bias_start_ns is longer prints no lock or relock figure.
 
 Step comparison
 ---------------

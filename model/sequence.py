@@ -10,7 +10,7 @@ N_OF_SELECT = (10, 12, 14, 16)
 SELECT_OF_N = {n: index for index, n in enumerate(N_OF_SELECT)}
 
 # Sequencer timing, in reference cycles
-BIAS_CYCLES = 15
+BIAS_CYCLES = 24
 SEARCH_SETTLE = 4
 SEARCH_WINDOW = 32
 COUNT_LIMIT = 33

@@ -14,7 +14,7 @@
 `timescale 1ns / 1ps
 
 module startup_seq #(
-    parameter int BIAS_CYCLES = 15,
+    parameter int BIAS_CYCLES = 24,
     parameter int RESTART_CYCLES = 2,
     parameter int SATURATION_CYCLES = 16,
     parameter logic [12:0] BAND_STEP = 13'd1100,

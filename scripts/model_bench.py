@@ -159,6 +159,11 @@ def main():
         print(f"k_n{n} = {one.k:.4f}")
         print(f"rs_equivalent_n{n}_ohm = {one.rs_equivalent:.0f}")
 
+    # The sequencer waits a fixed BIAS state before the band search, so the lock figures hold only
+    # when the bias has settled inside it.
+    settle = blocks.bias_start(run, points[-1].band, points[-1].code)
+    print(f"bias_start_ns = {settle * 1e9:.1f}")
+
     first_edge, transient, period = restart_error(run, points[-1])
     print(f"restart_first_edge_ps = {first_edge * 1e12:.2f}")
     print(f"restart_transient_ps = {transient * 1e12:.2f}")
@@ -168,6 +173,9 @@ def main():
     # lock_us is printed before the relocks run, so a relock that fails does not hide it.
     timing = {}
     try:
+        if settle > sequence.BIAS_CYCLES / blocks.F_REF:
+            raise sequence.NoLock(f"the bias takes {settle * 1e9:.0f} ns, longer than the sequencer's "
+                                  f"{sequence.BIAS_CYCLES} reference cycles")
         lock_figures(map_hz, span, parameters, first_edge, timing)
     except sequence.NoLock as error:
         print(f"model bench: the sequence model does not lock at this corner ({error})", file=sys.stderr)
