@@ -1,6 +1,7 @@
 * Ring with its phase buffers, the PHY's strobe loads and the divider's clock buffer
 * The clock buffer hangs on p[0]. Seven equal buffers on the other nodes keep every ring node
 * equally loaded; their outputs see the wire load plus the divider's input inverter (about 3 fF).
+* The clock buffer is the lighter cell, because only the phase buffers need the matching.
 .subckt oscillator en band3 band2 band1 band0 ibias iband idac vp ipump clk
 + ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vdd vdd_phy vss
 Xring en band3 band2 band1 band0 ibias iband idac vp ipump r7 r6 r5 r4 r3 r2 r1 r0 vdd vss ring
@@ -24,14 +25,14 @@ Xload6 ph6 vdd_phy vss strobe_load
 Xload7 ph7 vdd_phy vss strobe_load
 
 * clock buffer and its dummies
-Xclk0 r0 clk vdd vss phase_buf
-Xclk1 r1 dummy1 vdd vss phase_buf
-Xclk2 r2 dummy2 vdd vss phase_buf
-Xclk3 r3 dummy3 vdd vss phase_buf
-Xclk4 r4 dummy4 vdd vss phase_buf
-Xclk5 r5 dummy5 vdd vss phase_buf
-Xclk6 r6 dummy6 vdd vss phase_buf
-Xclk7 r7 dummy7 vdd vss phase_buf
+Xclk0 r0 clk vdd vss clock_buf
+Xclk1 r1 dummy1 vdd vss clock_buf
+Xclk2 r2 dummy2 vdd vss clock_buf
+Xclk3 r3 dummy3 vdd vss clock_buf
+Xclk4 r4 dummy4 vdd vss clock_buf
+Xclk5 r5 dummy5 vdd vss clock_buf
+Xclk6 r6 dummy6 vdd vss clock_buf
+Xclk7 r7 dummy7 vdd vss clock_buf
 Cw_clk clk vss 10f
 Cw_dummy1 dummy1 vss 13f
 Cw_dummy2 dummy2 vss 13f
