@@ -216,7 +216,10 @@ alterparam c10 = $&bit
 let bit = floor(code/2048) - 2*floor(code/4096)
 alterparam c11 = $&bit
 reset
-tran 24p 50n 0 24p
+
+* The phases run at 6 ps steps, 200 a cycle. At 24 ps the crossings of the sharp buffer outputs
+* wobble by about half a degree from cycle to cycle, which the worst-case figure picks up.
+tran 6p 50n 0 6p
 let half = v(vdd)[0]/2
 let t1 = -1
 let t9 = -1
