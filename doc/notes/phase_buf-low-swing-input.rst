@@ -11,3 +11,7 @@ own trip point. The crossing then follows the mean of the ring waveform, and the
 within 47 to 51% from 372 MHz to 1.04 GHz over all of these corners (schematic, scratch testbench
 with the ring cell, two buffers and 4 fF on every node). After en rises the coupled node takes about five
 ring cycles to settle, and the first output pulse is high for up to 71% of its period.
+
+The phase buffer's stages were later enlarged against mismatch (see the note "Phases: spacing
+under mismatch"). The duty-cycle figures above belong to the old sizes, which the clock buffer and
+its dummies keep.
