@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l10 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l12 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {3/4: self-biased at its trip point by RF. Its trip-point mismatch dominates the phase spacing, hence the area.} 40 340 0 0 0.3 0.3 {}
+T {3/4: self-biased at its trip point by RF. Its trip-point mismatch dominates the phase spacing, hence the area. Wide NMOS for the ring's slower rising edge.} 40 340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l14 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 420 270 0 0 {name=l18 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l20 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {2.4/2: trip well below stage 1, so a stopped ring gives out low. Wide enough that b stays sharp.} 440 340 0 0 0.3 0.3 {}
+T {2.4/2: trip well below stage 1, so a stopped ring gives out low. Kept under stage 1's size, so b stays sharp.} 440 340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP3 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l22 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l23 sig_type=std_logic lab=vdd}

@@ -16,6 +16,11 @@ Note that sign-off judges the row over all its corners, and the clean row has no
 (no band at 800 MHz). Until the ring reaches 800 MHz at ss, neither fault turns a passing item
 into a failing one, so the faults check cannot count them as caught.
 
+With the enlarged phase buffers, the clock buffer's own cell and the bench's 6 ps phase step,
+the dummy left out on r3 moved the worst phase from 0.055 to 0.38 deg at tt, and the strobe load
+of ph3 wired to ph2 gave 13.3 deg at tt (schematic, no mismatch, each in a copy of the project with
+its patch applied). Neither fault was run again at ff.
+
 Runs: ``signoff sim signoff/poiseclk.toml phases --corner tt --samples 0 -j 1`` in a copy of the
 project with each patch from tests/faults applied, and the fault runs of
 ``signoff run signoff/poiseclk.toml --only faults -j 1`` at tt, ss and ff (stopped in its clean
