@@ -39,8 +39,8 @@ code with a 300 ps phase step, for 40 reference cycles.
 | range_high | at least 800 MHz | 905.5 | 765.3 | 1064.4 | schematic, ring bench, 2026-12-22 | not met at ss, pending |
 | band_overlap | at least 20% | 55.8 | 54.4 | 59.5 | schematic, ring bench, 2026-12-22 | met |
 | divider_range | 0 miscounts | 0 | 0 | 0 | schematic, ring bench, 2026-12-22 | met |
-| phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 15.6 | | | schematic, phases bench, 2026-12-22 | not met, pending |
-| phase_spacing_corners | at most 3 deg | 0.28 | no value | 0.34 | schematic, phases bench, 2026-12-22 | no band at 800 MHz at ss, pending |
+| phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.59 | | | schematic, phases bench, 2026-12-23 | met |
+| phase_spacing_corners | at most 3 deg | 0.055 | no value | 0.066 | schematic, phases bench, 2026-12-23 | no band at 800 MHz at ss, pending |
 | bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench, 2026-12-22 | met |
 | bandwidth_low | at least 1.5 MHz | 2.93 | 2.44 | 3.29 | model, model bench, 2026-12-22 | met |
 | bandwidth_high | at most 4 MHz | 3.40 | 3.12 | 3.72 | model, model bench, 2026-12-22 | met |
