@@ -223,8 +223,12 @@ flag after a relock either, as before the change. (3) The sequence model does no
 flag after a relock, as before the change.
 
 The project's results table gave 2.44 and 3.12 MHz at ss and 3.29 and 3.72 MHz at ff before the
-change. With the old cells the bias start deck
-gives 253 ns at tt, 304 ns at ss and 254 ns at ff at each corner's band and code for N = 16
-(scratch runs, which give the bench's own 271, 355 and 267 ns for the new cells). The bias already
-took longer than the BIAS state at ss, and the new cells add 18 ns at tt, 51 ns at ss and 13 ns at
-ff.
+change. With the old cells the bias start deck gives 253 ns at tt, 304 ns at ss and 254 ns at ff
+at each corner's band and code for N = 16 (scratch runs, which give the bench's own 271, 355 and
+267 ns for the new cells). The bias already took longer than the BIAS state at ss, and the new
+cells add 18 ns at tt, 51 ns at ss and 13 ns at ff.
+
+The bias current, the bypass and the steered legs all reach the closed loop, so the loop bench was
+run once at tt (build/loop_tt, loop bench, schematic). It gives 15 locked cycles, a static phase of
+-17.7 ps, a spur of -47.96 dBc and 11.06 mW, against 13 cycles, -27.5 ps, -47.8 dBc and 10.75 mW
+before the change. The 0.31 mW is the bias's added current.
