@@ -477,6 +477,10 @@ def gate_noise(run, band, code):
     of ns after a band change while the current has almost settled.
     """
     text = run.simulate("gate_noise", noise_deck(run.vdd, band, code))
+    # .noise solves its own operating point. Where that falls back to a transient, the 40 us bias
+    # filter has not settled and the noise comes out wrong without any error, so the run fails.
+    if "Transient op started" in text:
+        raise SimulationError("gate noise: the operating point fell back to a transient op")
     gm = measured(text, f"@{HEADER_DIODE}[gm]")
     current = measured(text, f"@{HEADER_DIODE}[id]")
     frequencies, density = measure.read_wrdata(run.folder / "gate_noise.txt", ["onoise"])["onoise"]

@@ -171,3 +171,16 @@ def test_settling_time_of_an_unsettled_or_empty_run_fails():
         blocks.settling_time(t, 100e-6 * t / t[-1], 1e-9)
     with pytest.raises(BlockError):
         blocks.settling_time(t, np.zeros_like(t), 1e-9)
+
+
+def test_gate_noise_on_a_transient_operating_point_fails():
+    class Run:
+        vdd = 1.8
+        folder = Path(".")
+
+        def simulate(self, name, body):
+            return "Note: Transient op started\nNote: Transient op finished successfully\n"
+
+    from spicerun import SimulationError
+    with pytest.raises(SimulationError):
+        blocks.gate_noise(Run(), 13, 2048)

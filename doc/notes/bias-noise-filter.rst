@@ -45,7 +45,9 @@ When MFB opens, its gate charge and the last of the settling stay on the line an
 filter. The header current 3 us after enable sits 0.14% low at tt, 0.09% at ss and 0.18% at ff
 (scratch runs of the bias start deck), a drift that the integral path follows. A half-size shorted
 dummy on the inverted gate cut this to under 0.05%, but it made the DC solution of the .noise
-deck fall back to a transient operating point that did not settle, and it was left out.
+deck fall back to a transient operating point that did not settle, and it was left out. The
+model bench's gate noise run now fails when its operating point falls back that way, because the
+noise then comes out wrong (26 ps instead of 9 ps in that scratch run) with no error.
 
 Band changes
 ------------
