@@ -36,6 +36,12 @@ phase_step_error_pct is 37.3 and freq_step_error_pct 30.1, against at most 20 fo
 model misses both rows at tt. The closed loop's transient took 1676 s of CPU, and the whole bench
 2025 s with the block decks and the frequency step run beside it.
 
+The same bench at ff (``--corner ff --out build/loop_ff``, band 8, code 1308, model beta 0.207,
+PFD slope 1.57) gives 44.5% and 92.5%. After the phase step the transistors reach -3.3 ps at
+cycle 6 where the model is at +50.9 ps, and after the frequency step they settle near 80 ps while
+the model climbs to 163 ps. The closed loop's transient took 3362 s of CPU there, on a machine
+shared with other runs.
+
 What the difference shows
 -------------------------
 

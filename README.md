@@ -53,7 +53,7 @@ code with a 300 ps phase step, for 40 reference cycles.
 | static_phase | within 60 ps | -27.5 | no run | -17.3 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
 | reference_spur | at most -32 dBc | -47.8 | no run | -51.4 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
 | power | at most 35 mW | 10.75 | | | schematic, loop bench, 2026-12-22 | met |
-| model_phase_step, model_freq_step | at most 20% | 37.3, 30.1 | no run | see note | model against schematic, loop bench, 2026-12-23 | not met at tt, pending |
+| model_phase_step, model_freq_step | at most 20% | 37.3, 30.1 | no run | 44.5, 92.5 | model against schematic, loop bench, 2026-12-23 | not met, pending |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench, 2026-12-22 | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
 | carry_kick (own row) | at most 10 ps | 340 | | | schematic, dac_kick deck, 2026-12-22 | not met, pending |
