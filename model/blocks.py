@@ -481,7 +481,9 @@ def noise_deck(vdd, band, code):
               deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
               # .noise needs an input with an ac value; only the output noise is used
               "Vnoise_input noise_input 0 dc 0 ac 1",
-              ".option sparse", ".control", "set num_threads=1", "op",
+              # With the filtered bias line the noise analysis's own operating point failed gmin
+              # and source stepping and fell back to a transient; more DC iterations reach it.
+              ".option sparse itl1=1000", ".control", "set num_threads=1", "op",
               f"print @{HEADER_DIODE}[gm] @{HEADER_DIODE}[id]", "noise v(idac) vnoise_input dec 20 1e4 2.5e7",
               "setplot noise1", "wrdata gate_noise.txt onoise_spectrum", ".endc"]
     return "\n".join(lines)
