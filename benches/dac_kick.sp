@@ -28,14 +28,14 @@ Xref_b ref_mid ref vdd 0 source_inverter
 Cw_ref ref 0 10f
 
 * Codes change 0.3 ns after a reference rise, as the integral path's do, and the DAC's latches
-* pass them on about 1.5 ns later. The kick is taken against an instant change of current at the
-* code change, so the latch delay counts toward it. The measured steps alternate up and down, one for each
-* main bit: 63/64 (bit 6), 96/95 (bit 5), 111/112 (bit 4), 120/119 (bit 3), 123/124 (bit 2),
-* 126/125 (bit 1), 126/127 with fine 15 to 0 (bit 0) and 128/127 (bit 7, the top borrow).
-* Between pairs the code jumps to the next one. The ring's frequency keeps drifting for a
-* while after a start or a jump (roughly a 40 ns time constant, in proportion to the jump), and
-* that drift would read as a kick, so the wait before a pair is 250 ns after the start and 220,
-* 160, 80 and 60 ns after jumps of 32, 16, 8 and up to 4 main codes.
+* pass them on about 1.7 ns after the rise. The kick is taken against an instant change of
+* current at the code change, so the latch delay counts toward it. The measured steps alternate
+* up and down, one for each main bit: 63/64 (bit 6), 96/95 (bit 5), 111/112 (bit 4), 120/119
+* (bit 3), 123/124 (bit 2), 126/125 (bit 1), 126/127 with fine 15 to 0 (bit 0) and 128/127
+* (bit 7, the top borrow). Between pairs the code jumps to the next one. The ring's frequency
+* keeps drifting for a while after a start or a jump (roughly a 40 ns time constant, in
+* proportion to the jump), and that drift would read as a kick, so the wait before a pair is
+* 250 ns after the start and 220, 160, 80 and 60 ns after jumps of 32, 16, 8 and up to 4 main codes.
 * The sources are inverted by their buffers.
 Vcode11 code11_in 0 pwl(0 {vdd} 1160.3n {vdd} 1160.35n 0 1220.3n 0 1220.35n {vdd})
 Xcode11 code11_in code11 vdd 0 source_inverter
@@ -119,7 +119,10 @@ while step < 8
   meas tran before_rough when v(ph0)=$&half rise=2 td=$&from
   let rough = before_rough - ta
   let count = floor(19n/rough)
-  let from = ta + 1p
+  * Counts start half a ring period after the edge they are taken from, so a crossing within a
+  * few ps of that edge is never taken as the next one. With td 1 ps after the edge, the top
+  * borrow at ss once read 1628 ps, one ring period too many.
+  let from = ta + rough/2
   meas tran before_b when v(ph0)=$&half rise=$&count td=$&from
   let tb = before_b
   if tb le ta
@@ -138,7 +141,7 @@ while step < 8
     echo Error: no ring edges after step $&step
     quit 1
   end
-  let from = tc + 1p
+  let from = tc + rough/2
   meas tran after_b when v(ph0)=$&half rise=$&count td=$&from
   let te = after_b
   if te le tc
@@ -155,7 +158,7 @@ while step < 8
   let phase_u = (tu - t0)/period_a
   let cycles = floor(phase_u + 20n/period_b + 0.5)
   let tk = -1
-  let from = t0 + 1p
+  let from = t0 + period_a/2
   meas tran landed when v(ph0)=$&half rise=$&cycles td=$&from
   let tk = landed
   if tk le t0

@@ -72,9 +72,9 @@ class Sheet:
 
     # Logic
 
-    def inverter(self, name, a, y, why=LOGIC, pw=0.84, nw=0.42, pl=0.15, nl=0.15):
-        self.mos(f"MP{name}", "p", y, a, "vdd", "vdd", pl, pw, why)
-        self.mos(f"MN{name}", "n", y, a, "vss", "vss", nl, nw, why)
+    def inverter(self, name, a, y, why=LOGIC, pw=0.84, nw=0.42, pl=0.15, nl=0.15, mult=1):
+        self.mos(f"MP{name}", "p", y, a, "vdd", "vdd", pl, pw, why, mult)
+        self.mos(f"MN{name}", "n", y, a, "vss", "vss", nl, nw, why, mult)
 
     def nand(self, name, a, b, y, why=LOGIC + ", stacked pull-down doubled", pw=0.84, nw=0.84):
         self.mos(f"MP{name}a", "p", y, a, "vdd", "vdd", 0.15, pw, why)
@@ -102,7 +102,7 @@ class Sheet:
         self.inverter(f"{name}b", f"{name.lower()}_b", name.lower(), why)
         return name.lower(), f"{name.lower()}_b"
 
-    def latch(self, name, data, data_b, on, off):
+    def latch(self, name, data, data_b, on, off, units):
         """Both rails written at once while clk_open is high, so on and off switch together. The L 1
         keepers must lose to a decoder output through its pass gate at ff and -40 C."""
         self.mos(f"MT{name}a", "n", f"{name}_x", "clk_open", data, "vss", 0.15, 0.84,
@@ -112,9 +112,11 @@ class Sheet:
         keeper = "L 1 W 0.42: weak keeper, loses to a pass gate"
         self.inverter(f"K{name}a", f"{name}_x", f"{name}_xb", keeper, pw=0.42, nw=0.42, pl=1, nl=1)
         self.inverter(f"K{name}b", f"{name}_xb", f"{name}_x", keeper, pw=0.42, nw=0.42, pl=1, nl=1)
-        driver = "Wp 1.5, Wn 0.42 at L 0.5: fast rise, slow fall, so a pair crosses high"
-        self.inverter(f"D{name}a", f"{name}_xb", on, driver, pw=1.5, nw=0.42, nl=0.5)
-        self.inverter(f"D{name}b", f"{name}_x", off, driver, pw=1.5, nw=0.42, nl=0.5)
+        drive = max(1, units // 2)
+        driver = (f"Wp 1.5, Wn 0.42 at L 0.5: fast rise, slow fall, so a pair crosses high. "
+                  f"{drive} for {units} switch units, so every pair switches on the same edges")
+        self.inverter(f"D{name}a", f"{name}_xb", on, driver, pw=1.5, nw=0.42, nl=0.5, mult=drive)
+        self.inverter(f"D{name}b", f"{name}_x", off, driver, pw=1.5, nw=0.42, nl=0.5, mult=drive)
 
     def cell(self, name, atoms, gate, on, off, switch_mult, why):
         """Current source and its steering pair into the two cascoded nodes."""
@@ -171,9 +173,10 @@ def build():
     sheet.text("retiming latches: transparent while clk_open is high. Drivers rise fast and fall slowly "
                "(Wp 1.5, Wn 0.42 at L 0.5), so a pair crosses high and never passes through both-off")
     for level in range(1, SEGMENTS + 1):
-        sheet.latch(f"u{level}", *segment[level], f"on_u{level}", f"off_u{level}")
+        sheet.latch(f"u{level}", *segment[level], f"on_u{level}", f"off_u{level}", 16)
     for bit in range(8):
-        sheet.latch(f"b{bit}", *sheet.delayed(f"R{bit}", f"c{bit}"), f"on_b{bit}", f"off_b{bit}")
+        units = BINARY_ATOMS[bit - 4] // 2 if bit >= 4 else 1
+        sheet.latch(f"b{bit}", *sheet.delayed(f"R{bit}", f"c{bit}"), f"on_b{bit}", f"off_b{bit}", units)
 
     # reference, segments and binary bits
     sheet.text(f"main atoms L {ATOM_L} W {ATOM_W}: long for matching, so a carry step under mismatch "
