@@ -21,21 +21,20 @@ Vband2 band2 0 0
 Vband1 band1 0 0
 Vband0 band0 0 0
 
-* 50 MHz reference through two inverters, as the logic and the DAC see it
+* 50 MHz reference through two inverters, as the logic sees it
 Vref_in ref_in 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 Xref_a ref_in ref_mid vdd 0 source_inverter
 Xref_b ref_mid ref vdd 0 source_inverter
 Cw_ref ref 0 10f
 
-* Codes change 0.3 ns after a reference rise, as the integral path's do, and the DAC's latches
-* pass them on about 1.7 ns after the rise. The kick is taken against an instant change of
-* current at the code change, so the latch delay counts toward it. The measured steps alternate
-* up and down, one for each main bit: 63/64 (bit 6), 96/95 (bit 5), 111/112 (bit 4), 120/119
-* (bit 3), 123/124 (bit 2), 126/125 (bit 1), 126/127 with fine 15 to 0 (bit 0) and 128/127
-* (bit 7, the top borrow). Between pairs the code jumps to the next one. The ring's frequency
-* keeps drifting for a while after a start or a jump (roughly a 40 ns time constant, in
-* proportion to the jump), and that drift would read as a kick, so the wait before a pair is
-* 250 ns after the start and 220, 160, 80 and 60 ns after jumps of 32, 16, 8 and up to 4 main codes.
+* Codes change 0.3 ns after a reference rise, as the integral path's do, and reach the
+* switches at once. The measured steps alternate up and down, one for each
+* main bit: 63/64 (bit 6), 96/95 (bit 5), 111/112 (bit 4), 120/119 (bit 3), 123/124 (bit 2),
+* 126/125 (bit 1), 126/127 with fine 15 to 0 (bit 0) and 128/127 (bit 7, the top borrow).
+* Between pairs the code jumps to the next one. The ring's frequency keeps drifting for a
+* while after a start or a jump (roughly a 40 ns time constant, in proportion to the jump), and
+* that drift would read as a kick, so the wait before a pair is 250 ns after the start and 220,
+* 160, 80 and 60 ns after jumps of 32, 16, 8 and up to 4 main codes.
 * The sources are inverted by their buffers.
 Vcode11 code11_in 0 pwl(0 {vdd} 1160.3n {vdd} 1160.35n 0 1220.3n 0 1220.35n {vdd})
 Xcode11 code11_in code11 vdd 0 source_inverter
@@ -64,7 +63,7 @@ Xcode0 code0_in code0 vdd 0 source_inverter
 
 * bias, DAC, ring and its loads
 Xbias en_bias ibias vcm vdd 0 bias
-Xdac code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ref iband idac vdd 0 dac
+Xdac code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iband idac vdd 0 dac
 Xosc en_ring band3 band2 band1 band0 ibias iband idac vcm ipump clk
 + ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vdd vdd_phy 0 oscillator
 Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider

@@ -14,7 +14,7 @@ Vmeas idac iout_load 0
 XMhd iout_load iout_load vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMhb iout_load iout_load vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* codes held, with the latches transparent while clk is low
+* codes held
 Vcode11 code11 0 0
 Vcode10 code10 0 0
 Vcode9 code9 0 0
@@ -28,7 +28,7 @@ Vcode2 code2 0 0
 Vcode1 code1 0 0
 Vcode0 code0 0 0
 
-Xdac code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 0 iband idac vdd 0 dac
+Xdac code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iband idac vdd 0 dac
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ Vcode0 code0 0 {vdd*c0}
 
 * bias, DAC, ring and its loads
 Xbias en_bias ibias vcm vdd 0 bias
-Xdac code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 0 iband idac vdd 0 dac
+Xdac code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iband idac vdd 0 dac
 Xosc en_ring band3 band2 band1 band0 ibias iband idac vcm ipump clk
 + ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vdd vdd_phy 0 oscillator
 Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider

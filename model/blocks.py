@@ -240,7 +240,7 @@ def rig(vdd):
     """
     return [deck.supplies(vdd), deck.enables(vdd, pump=True), "Vrstb rstb 0 0", deck.divider_select(16, vdd),
             "Xbias en_bias ibias vcm vdd 0 bias",
-            "Xdac " + " ".join(deck.CODE_PORTS) + " 0 iband idac vdd 0 dac",
+            "Xdac " + " ".join(deck.CODE_PORTS) + " iband idac vdd 0 dac",
             "Xosc en_ring band3 band2 band1 band0 ibias iband idac vp ipump clk "
             + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
             "Vipump ipump ipump_pump 0",

@@ -232,7 +232,7 @@ def fit_oscillator(run, band, code):
              deck.divider_select(N, vdd),
              deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
              "Xbias en_bias ibias vcm vdd 0 bias",
-             "Xdac " + " ".join(deck.CODE_PORTS) + " 0 iband_dac idac vdd 0 dac",
+             "Xdac " + " ".join(deck.CODE_PORTS) + " iband_dac idac vdd 0 dac",
              "Viband iband iband_dac 0",
              "Xosc en_ring band3 band2 band1 band0 ibias iband idac vp ipump clk "
              + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",

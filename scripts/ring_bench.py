@@ -35,7 +35,7 @@ def rig(run):
 
 def blocks():
     return ["Xbias en_bias ibias vcm vdd 0 bias",
-            "Xdac " + " ".join(deck.CODE_PORTS) + " 0 iband idac vdd 0 dac",
+            "Xdac " + " ".join(deck.CODE_PORTS) + " iband idac vdd 0 dac",
             "Xosc en_ring band3 band2 band1 band0 ibias iband idac vcm ipump clk "
             + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
             "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider",

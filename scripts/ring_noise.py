@@ -77,7 +77,7 @@ def static_rig(run, band, code, running=False):
 
 def common_rig(run):
     return ["Xbias en_bias ibias vcm vdd 0 bias",
-            "Xdac " + " ".join(deck.CODE_PORTS) + " 0 iband idac vdd 0 dac",
+            "Xdac " + " ".join(deck.CODE_PORTS) + " iband idac vdd 0 dac",
             oscillator_body(),
             # the pump's diode stands in as the load of the ring's pump current
             "XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]

@@ -8,7 +8,7 @@ Xpfd ref fb pfd_clr up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb ipump vp vcm en_pump vdd vss pump
 Xbbpd ref fb fbb early vdd vss bbpd
 Xdac code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ ref iband idac vdd vss dac
++ iband idac vdd vss dac
 Xosc en_ring band3 band2 band1 band0 ibias iband idac vp ipump clk
 + ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vdd vdd_phy vss oscillator
 Xfeedback clk sel1 sel0 rstb fb fbb vdd vss feedback_divider
