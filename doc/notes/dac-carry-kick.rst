@@ -151,7 +151,7 @@ Other runs of the current cell:
 ==================================================  =================  =====================
 Run (schematic, tt)                                 Figure             Run folder
 ==================================================  =================  =====================
-dac_step, 16 of 30 seeds, worst carry step    0.72 to 1.30 (1)    build/step_s6_tt
+dac_step, 16 of 30 seeds, worst carry step          0.72 to 1.30 (1)   build/step_s6_tt
 dac_step, seed 1, full-scale ratio                  1.247              build/step_s6_tt
 loop bench, closed loop from the 300 ps step        no figure          build/loop_s5_tt
 model bench                                         not run
