@@ -118,7 +118,10 @@ while step < 8
   meas tran before_rough when v(ph0)=$&half rise=2 td=$&from
   let rough = before_rough - ta
   let count = floor(19n/rough)
-  let from = ta + 1p
+  * Counts start half a ring period after the edge they are taken from, so a crossing within a
+  * few ps of that edge is never taken as the next one. With td 1 ps after the edge, the top
+  * borrow at ss once read 1628 ps, one ring period too many.
+  let from = ta + rough/2
   meas tran before_b when v(ph0)=$&half rise=$&count td=$&from
   let tb = before_b
   if tb le ta
@@ -137,7 +140,7 @@ while step < 8
     echo Error: no ring edges after step $&step
     quit 1
   end
-  let from = tc + 1p
+  let from = tc + rough/2
   meas tran after_b when v(ph0)=$&half rise=$&count td=$&from
   let te = after_b
   if te le tc
@@ -154,7 +157,7 @@ while step < 8
   let phase_u = (tu - t0)/period_a
   let cycles = floor(phase_u + 20n/period_b + 0.5)
   let tk = -1
-  let from = t0 + 1p
+  let from = t0 + period_a/2
   meas tran landed when v(ph0)=$&half rise=$&cycles td=$&from
   let tk = landed
   if tk le t0
