@@ -22,8 +22,9 @@ cascode, and drove each pair from two series inverters. Two things went wrong at
 Retimed cell
 ------------
 
-The retimed cell keeps the multiplying structure and the ports of the plan, with clk added. It is
-written by scripts/dac_schematic.py and is not in cells/dac.sch yet (see the results below).
+The retimed cell keeps the multiplying structure and the ports of the plan, with clk added. Its
+sheet is cells/dac.sch at commit 905f587 of the history, and it is not in the product yet (see the
+results below).
 
 - Every switch pair drains into one of two cascoded nodes. csum feeds iout through a W 20 L 0.5
   cascode, and cdump feeds vdd through an equal one, so idac only sees the cascode's drain.
@@ -164,5 +165,5 @@ runs took 22 minutes, and the sign-off command stopped the bench at its 60-minut
 closed loop was still running, so there is no lock figure for the retimed cell yet. The first
 cell's figures in the same bench at tt are 13 locked cycles, -27.5 ps of static phase, a spur of
 -47.8 dBc and 10.75 mW (loop bench, sign-off run, schematic). Because the loop has not been shown
-to lock with the retimed cell, cells/dac.sch still holds the first cell, and the retimed cell is
-kept in scripts/dac_schematic.py and the sheet of commit 905f587.
+to lock with the retimed cell, cells/dac.sch still holds the first cell, and the retimed cell's
+sheet is kept in the history at commit 905f587.
