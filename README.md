@@ -42,12 +42,12 @@ code with a 300 ps phase step, for 40 reference cycles.
 | phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.59 | | | schematic, phases bench, 2026-12-23 | met |
 | phase_spacing_corners | at most 3 deg | 0.055 | no value | 0.066 | schematic, phases bench, 2026-12-23 | no band at 800 MHz at ss, pending |
 | bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench, 2026-12-22 | met |
-| bandwidth_low | at least 1.5 MHz | 2.93 | 2.44 | 3.29 | model, model bench, 2026-12-22 | met |
-| bandwidth_high | at most 4 MHz | 3.40 | 3.12 | 3.72 | model, model bench, 2026-12-22 | met |
-| jitter, 10 kHz to 25 MHz | at most 12 ps rms | 56.1 | | | model, model bench, 2026-12-22 | not met, pending |
-| isf_agreement | at most 10% | 110 | | | model, model bench, 2026-12-22 | not met, pending |
-| lock_time | at most 10 us | 3.94 | no value (N = 16 out of range; 3.90 for the rest) | no value (N = 10 out of range; 4.04 for the rest) | model, model bench, 2026-12-23 | no value at ss and ff, pending |
-| relock_time | at most 1 us | 0.66 | no value (N = 16 out of range; 0.74 for the rest) | no value (N = 10 out of range; 0.82 for the rest) | model, model bench, 2026-12-23 | no value at ss and ff, pending |
+| bandwidth_low | at least 1.5 MHz | 2.96 | 2.49 | 3.33 | model, model bench, 2026-12-23 | met |
+| bandwidth_high | at most 4 MHz | 3.37 | 3.02 | 3.70 | model, model bench, 2026-12-23 | met |
+| jitter, 10 kHz to 25 MHz | at most 12 ps rms | 8.66 | | | model, model bench, 2026-12-23 | met |
+| isf_agreement | at most 10% | 113 | | | model, model bench, 2026-12-23 | not met, pending |
+| lock_time | at most 10 us | 4.10 | no value (N = 16 out of range; 4.06 for the rest) | no value (N = 10 out of range; 4.18 for the rest) | model, model bench, 2026-12-23 | no value at ss and ff, pending |
+| relock_time | at most 1 us | 0.68 | no value (N = 16 out of range; 0.74 for the rest) | no value (N = 10 out of range; 0.64 for the rest) | model, model bench, 2026-12-23 | no value at ss and ff, pending |
 | lock_typical | at least 10 cycles | 13 | | | schematic, loop bench, 2026-12-22 | met |
 | lock_corners | at least 10 cycles | 13 | no run | 22 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
 | static_phase | within 60 ps | -27.5 | no run | -17.3 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
@@ -60,12 +60,12 @@ code with a 300 ps phase step, for 40 reference cycles.
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck, 2026-12-22 | not met, pending |
 
 At ss no band reaches 800 MHz (748.5 MHz at the top of band 15), so the loop bench stops after its
-tuning runs there. The jitter estimate is dominated by noise of the bias, mirror and header path
-through the ring's current gain (56.0 ps), and it neglects amplitude-to-phase coupling, which the
-110% ISF disagreement shows this ring has. Every relock restarts ring and divider on a reference
+tuning runs there. The jitter estimate (8.66 ps at tt) comes mostly from the band legs' own noise, now that the
+bias line into the ring is filtered at about 4 kHz, and it neglects amplitude-to-phase coupling,
+which the 113% ISF disagreement shows this ring has. Every relock restarts ring and divider on a reference
 edge, and the first compared feedback edge lands 0.8 to 2.5 ns late (model bench). The frequency
 runs take that offset off with an 8-bit PFD word, and with the DAC's measured span (16.5% of a
-band's frequency at tt) the sequence model locks in 3.94 us and relocks in 0.66 us at tt. At ss
+band's frequency at tt) the sequence model locks in 4.10 us and relocks in 0.68 us at tt. At ss
 and ff one N lies outside the ring's range (16 at ss, 10 at ff), so lock_time and relock_time have
 no value there. The model misses the transistors by 37% after a phase step and 30% after a
 frequency step at tt, because the transistors' proportional correction grows after the first
