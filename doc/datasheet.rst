@@ -547,20 +547,20 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
        3 sigma of 30 seeds
      - at most 3 deg
      - tt, ss, ff
-     - 15.6, not met
+     - 2.59
      - open
      - open
      - schematic
-     - signoff sim, phases bench, 30 seeds at tt
+     - signoff sim, phases bench, 30 seeds at tt, 2026-12-23
    * - phase_spacing_corners
      - the same without mismatch
      - at most 3 deg
      - tt, ss, ff
-     - 0.276 at 790 MHz
+     - 0.055
      - no value
-     - 0.343
+     - 0.066
      - schematic
-     - signoff sim, phases bench, one run a corner
+     - signoff sim, phases bench, one run a corner, 2026-12-23
    * - bandwidth_low
      - least loop bandwidth over the four N
      - at least 1.5 MHz
@@ -583,20 +583,20 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - integrated jitter, 10 kHz to 25 MHz at 800 MHz, an estimate from the ISF and .noise
      - at most 12 ps rms
      - tt
-     - 56.1, not met
+     - 8.75
      - \-
      - \-
      - model
-     - model bench, signoff sim, 2026-12-22
+     - model bench, signoff sim, 2026-12-23
    * - jitter_stretch
      - the same, stretch row
      - at most 10 ps rms
      - tt
-     - 56.1, not met
+     - 8.75
      - \-
      - \-
      - model
-     - model bench, signoff sim, 2026-12-22
+     - model bench, signoff sim, 2026-12-23
    * - isf_agreement
      - tangential ISF against direct charge injection, rms difference, stretch row
      - at most 10 %
@@ -610,9 +610,9 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - lock from reset until the phase error stays within 50 ps
      - at most 10 us
      - tt, ss, ff
-     - 3.92
-     - 4.38
-     - 4.08
+     - 4.10
+     - no value: N = 16 is out of the ring's range; 4.06 for the rest
+     - no value: N = 10 is out of the ring's range; 4.18 for the rest
      - model
      - model bench, signoff sim, 2026-12-23
    * - relock_time
@@ -620,8 +620,8 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - at most 1 us
      - tt, ss, ff
      - 0.68
-     - 0.76
-     - not given: N = 10 with the ring 1% fast is out of the ring's range; 0.68 over the rest
+     - no value: N = 16 is out of the ring's range; 0.74 for the rest
+     - no value: N = 10 is out of the ring's range; 0.64 for the rest
      - model
      - model bench, signoff sim, 2026-12-23
    * - relock_stretch
@@ -629,8 +629,8 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - at most 0.5 us
      - tt, ss, ff
      - 0.68, not met
-     - 0.76, not met
-     - not given, as relock_time
+     - no value, as relock_time
+     - no value, as relock_time
      - model
      - model bench, signoff sim, 2026-12-23
    * - lock_typical
@@ -768,8 +768,9 @@ process corner, and the flow times its own slow and fast corners, so each of the
 
 Notes on the figures:
 
-- phase_spacing. Over the 30 seeds the worst phase had a mean of 8.27 deg and a sigma of
-  2.45 deg, so mean plus three sigma is 15.6 deg. The ring was tuned near 800 MHz for every seed.
+- phase_spacing. Over the 30 seeds the worst phase had a mean of 1.48 deg and a sigma of
+  0.37 deg, so mean plus three sigma is 2.59 deg. The ring was tuned to 791 to 797 MHz for every
+  seed.
 - phase_spacing_corners. At ss no band reaches 800 MHz (the top is 777 MHz), so the bench gives no
   figure there and the row is not met.
 - range_low and range_high. The ring covers 500 to 800 MHz at tt only. The top falls short at ss
@@ -826,10 +827,8 @@ Known limitations
 - A main carry or borrow of the DAC kicks the ring's phase far beyond the carry_kick row, and under
   mismatch the carry step leaves the 0.5 to 1.5 main step window. The retimed DAC cell is not in
   the product, because its closed loop at tt lost lock.
-- The spacing of the eight phases under mismatch misses the 3 degree row, and the small first
-  stages of the phase buffers are the first suspect.
-- The jitter estimate is dominated by noise of the bias, mirrors, header and DAC, which reaches the
-  ring through its current gain, and no circuit has been changed for it yet.
+- The jitter estimate (8.75 ps at tt) is led by the band legs' own noise, which reaches the ring
+  through its current gain after the bias line's 4 kHz filter.
 - The tangential ISF misses the ring's amplitude-to-phase coupling, and charge injection shows that
   the ring as sized does not have a small Gamma-dc.
 - The core has no PFD pulse quantiser cell, so the logic's pulse_code input, which the frequency

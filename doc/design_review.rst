@@ -115,7 +115,9 @@ for them at the time. Each one is kept here with the part that will cover it.
      - Add the .noise current of the whole bias, band, DAC and header path to the model through the
        ring's current-to-frequency gain, with a bias filter if it is needed.
      - The model bench adds the .noise of the bias and header path through the ring's current gain.
-       It dominates the jitter estimate at tt (pending, jitter and review_bias_noise).
+       The bias now filters the legs' gate line at about 4 kHz (2 MOhm, 20 pF) with a timed bypass
+       at start, so the bias path gives 8.56 ps and the whole estimate 8.66 ps at tt (model bench,
+       schematic, doc/notes/bias-noise-filter.rst), within the jitter row and its stretch.
    * - R2-3
      - high
      - A feedback pulse one count wide lets the sampler read fb after it has already fallen, so a
