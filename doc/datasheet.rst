@@ -430,7 +430,7 @@ the frequency:
 
 When the band to move to does not exist, the sequencer goes to FAIL (see below).
 
-In the logic bench, lock from reset took 3.76 to 3.94 us over tt, ss and ff and every N (model,
+In the logic bench, lock from reset took 3.54 to 4.98 us over tt, ss and ff and every N (model,
 cycle plant with beta 0.22, 0.17 and 0.29 and the band plan scaled by 1, 0.8 and 1.2). The lock
 flag rose only with the phase error under 60 ps, within 80 cycles of the phase settling, at tt and
 ss. The rows lock_time and relock_time are judged by the model bench, which starts every relock from
@@ -449,9 +449,9 @@ band has not changed since the last write, the step of the code is also added to
 of every other N that has locked before, so those codes follow the ring's drift with temperature.
 A stored code pushed past either end of the DAC moves one band.
 
-In the logic bench an N change from 16 to 12 and back, with the ring 1% off, relocked in 0.78 and
-0.08 us, and a return from N = 16 at 60 C to N = 10 locked at 25 C took 0.54 us (model, cycle
-plant).
+In the logic bench an N change from 16 to 12 and back, with the ring 1% off, relocked in 0.72 and
+0.54 us, and a return from N = 16 at 60 C to N = 10 locked at 25 C took 0.08 us (model, cycle
+plant, logic bench run of 2026-12-23).
 
 Self-refresh
 ~~~~~~~~~~~~
@@ -460,8 +460,8 @@ While sr_req is high the sequencer is in SLEEP. The ring, the divider and the pu
 bias stays on, locked is low and the stored codes are kept. When sr_req falls, the sequencer takes
 n_sel as it is then and relocks from its stored codes as after an N change, starting at frequency
 run 0. In the logic bench the relock after self-refresh with the ring 1% fast and 1% slow took
-0.74 us in both cases, and 0.66 to 0.84 us with every restart's first compared edge 0.8 or
-2.6 ns late (model, cycle plant).
+0.70 and 0.72 us, and 0.60 to 0.84 us with every restart's first compared edge 0.8 or 2.6 ns
+late (model, cycle plant).
 
 Reference loss
 ~~~~~~~~~~~~~~
