@@ -192,8 +192,11 @@ reading. The last column gives the run that shows each fix, or says plainly that
      - Not made in the product. The dac_kick and dac_step decks measure it, under the project's rows
        carry_kick and carry_step: 340 ps and -0.52 to 2.64 main steps (30 seeds) at tt for the
        product DAC. A retimed cell with a cascode, latches and unary top bits gave 65 ps and 0.59
-       to 1.40, and its loop at tt lost lock (doc/notes/dac-carry-kick.rst). Both rows are
-       pending.
+       to 1.40, and its loop at tt lost lock. The kick at bits 4 to 6 came from the two cascoded
+       nodes sitting apart while the overlapping pairs shorted them. With a servo that holds the
+       dump node at the summing node the cell gives 6.8 ps at tt and 8.2 ps at ff, and 0.72 to
+       1.30 main steps over 16 seeds, but its closed loop ran past the bench's 60 minutes at tt
+       without a figure (doc/notes/dac-carry-kick.rst). Both rows are pending.
    * - F-3
      - high
      - The first cycle after the 300 ps step corrects 14% at tt and 18% at ff, about 1.1 MHz of
