@@ -35,12 +35,12 @@ code with a 300 ps phase step, for 40 reference cycles.
 
 | Row | Limit | tt | ss | ff | Source, run | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 457.1 | 398.5 | 529.3 | schematic, ring bench, 2026-12-22 | not met at ff, pending |
-| range_high | at least 800 MHz | 905.5 | 765.3 | 1064.4 | schematic, ring bench, 2026-12-22 | not met at ss, pending |
-| band_overlap | at least 20% | 55.8 | 54.4 | 59.5 | schematic, ring bench, 2026-12-22 | met |
-| divider_range | 0 miscounts | 0 | 0 | 0 | schematic, ring bench, 2026-12-22 | met |
-| phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.59 | | | schematic, phases bench, 2026-12-23 | met |
-| phase_spacing_corners | at most 3 deg | 0.055 | no value | 0.066 | schematic, phases bench, 2026-12-23 | no band at 800 MHz at ss, pending |
+| range_low | at most 500 MHz | 448.4 | 390.3 | 520.9 | schematic, ring bench, 2026-12-23 | not met at ff, pending |
+| range_high | at least 800 MHz | 891.4 | 753.5 | 1047.9 | schematic, ring bench, 2026-12-23 | not met at ss, pending |
+| band_overlap | at least 20% | 56.6 | 55.9 | 60.1 | schematic, ring bench, 2026-12-23 | met |
+| divider_range | 0 miscounts | 0 | 0 | 0 | schematic, ring bench, 2026-12-23 | met |
+| phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.45 | | | schematic, phases bench, 2026-12-23 | met |
+| phase_spacing_corners | at most 3 deg | 0.050 | no value | 0.065 | schematic, phases bench, 2026-12-23 | no band at 800 MHz at ss, pending |
 | bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench, 2026-12-22 | met |
 | bandwidth_low | at least 1.5 MHz | 2.96 | 2.49 | 3.33 | model, model bench, 2026-12-23 | met |
 | bandwidth_high | at most 4 MHz | 3.37 | 3.02 | 3.70 | model, model bench, 2026-12-23 | met |
@@ -56,10 +56,10 @@ code with a 300 ps phase step, for 40 reference cycles.
 | model_phase_step, model_freq_step | at most 20% | 37.3, 30.1 | no run | 44.5, 92.5 | model against schematic, loop bench, 2026-12-23 | not met, pending |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench, 2026-12-22 | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
-| carry_kick (own row) | at most 10 ps | 340 | | | schematic, dac_kick deck, 2026-12-22 | not met, pending |
-| carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck, 2026-12-22 | not met, pending |
+| carry_kick (own row) | at most 10 ps | 218 | 201 | 195 | schematic, dac_kick deck, 2026-12-23 | not met, pending |
+| carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck, 2026-12-23 | not met, pending |
 
-At ss no band reaches 800 MHz (748.5 MHz at the top of band 15), so the loop bench stops after its
+At ss no band reaches 800 MHz (736.8 MHz at main code 192 of band 15), so the loop bench stops after its
 tuning runs there. The jitter estimate (8.66 ps at tt) comes mostly from the band legs' own noise, now that the
 bias line into the ring is filtered at about 4 kHz, and it neglects amplitude-to-phase coupling,
 which the 113% ISF disagreement shows this ring has. Every relock restarts ring and divider on a reference
