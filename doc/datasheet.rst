@@ -408,7 +408,7 @@ Lock from reset
      - 1.28 us
      - locked rises after 64 good cycles in tracking
 
-After a restart the first compared feedback edge comes 0.8 to 2.5 ns late (model bench), and
+After a restart the first compared feedback edge comes 0.3 to 2.6 ns late (model bench), and
 the baseline word, which every run takes off, removes that offset. A run whose step is outside its
 window is repeated from the new code. When a run counts two or more feedback edges in one
 reference cycle, or none, the PFD word has aliased, and the code takes a step of 32 LSB in the
@@ -835,7 +835,7 @@ Known limitations
   runs and the lock flag read, has no source on transistors.
 - The band reference has no temperature coefficient, so the DAC alone must carry the ring's drift
   over temperature.
-- After a restart the first compared feedback edge lands 0.8 to 2.5 ns late (model bench at tt, ss
+- After a restart the first compared feedback edge lands 0.3 to 2.6 ns late (model bench at tt, ss
   and ff), mostly from the ring's start latency. The frequency runs take it off with an 8-bit PFD
   word (about 5 ns of range), and the proportional path takes the phase in, which costs 13 to 16
   cycles of every relock. At ff no band and code reach N = 10 (500 MHz), so that relock, and on

@@ -17,7 +17,7 @@ trial waits 4 cycles and counts feedback edges over the next 32, and a count bel
 bit. The search takes 144 cycles (2.9 us).
 
 Ring and divider are then held for 2 cycles (div_rstb low) and released together on a reference
-edge. The first feedback edge that the PFD compares comes 0.8 to 2.5 ns late (the ring's start
+edge. The first feedback edge that the PFD compares comes 0.3 to 2.6 ns late (the ring's start
 latency, its fast first cycles and the counter's delay, model bench at tt, ss and ff). With the
 pump still off, the ring runs free, and the PFD word (pulse_code, 8 bits, about 40 ps LSB, up to
 about 5 ns) moves by the frequency error every cycle. A frequency run takes the word at a baseline

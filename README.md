@@ -48,13 +48,13 @@ code with a 300 ps phase step, for 40 reference cycles.
 | isf_agreement | at most 10% | 113 | | | model, model bench, 2026-12-23 | not met, pending |
 | lock_time | at most 10 us | 4.10 | no value (N = 16 out of range; 4.06 for the rest) | no value (N = 10 out of range; 4.18 for the rest) | model, model bench, 2026-12-23 | no value at ss and ff, pending |
 | relock_time | at most 1 us | 0.68 | no value (N = 16 out of range; 0.74 for the rest) | no value (N = 10 out of range; 0.64 for the rest) | model, model bench, 2026-12-23 | no value at ss and ff, pending |
-| lock_typical | at least 10 cycles | 13 | | | schematic, loop bench, 2026-12-22 | met |
-| lock_corners | at least 10 cycles | 13 | no run | 22 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
-| static_phase | within 60 ps | -27.5 | no run | -17.3 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
-| reference_spur | at most -32 dBc | -47.8 | no run | -51.4 | schematic, loop bench, 2026-12-22 | no value at ss, pending |
-| power | at most 35 mW | 10.75 | | | schematic, loop bench, 2026-12-22 | met |
-| model_phase_step, model_freq_step | at most 20% | 37.3, 30.1 | no run | 44.5, 92.5 | model against schematic, loop bench, 2026-12-23 | not met, pending |
-| logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench, 2026-12-22 | met |
+| lock_typical | at least 10 cycles | 24 | | | schematic, loop bench, 2026-12-23 | met |
+| lock_corners | at least 10 cycles | 24 | no run | 3 | schematic, loop bench, 2026-12-23 | not met at ff, no value at ss, pending |
+| static_phase | within 60 ps | -8.7 | no run | -73.5 | schematic, loop bench, 2026-12-23 | not met at ff, no value at ss, pending |
+| reference_spur | at most -32 dBc | -53.7 | no run | -40.9 | schematic, loop bench, 2026-12-23 | no value at ss, pending |
+| power | at most 35 mW | 11.93 | | | schematic, loop bench, 2026-12-23 | met |
+| model_phase_step, model_freq_step | at most 20% | 18.3, 12.1 | no run | 89.5, 1160 | model against schematic, loop bench, 2026-12-23 | met at tt, not at ff, pending |
+| logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench, 2026-12-23 | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
 | carry_kick (own row) | at most 10 ps | 218 | 201 | 195 | schematic, dac_kick deck, 2026-12-23 | not met, pending |
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck, 2026-12-23 | not met, pending |
@@ -63,15 +63,14 @@ At ss no band reaches 800 MHz (736.8 MHz at main code 192 of band 15), so the lo
 tuning runs there. The jitter estimate (8.66 ps at tt) comes mostly from the band legs' own noise, now that the
 bias line into the ring is filtered at about 4 kHz, and it neglects amplitude-to-phase coupling,
 which the 113% ISF disagreement shows this ring has. Every relock restarts ring and divider on a reference
-edge, and the first compared feedback edge lands 0.8 to 2.5 ns late (model bench). The frequency
+edge, and the first compared feedback edge lands 0.3 to 2.6 ns late (model bench). The frequency
 runs take that offset off with an 8-bit PFD word, and with the DAC's measured span (16.5% of a
 band's frequency at tt) the sequence model locks in 4.10 us and relocks in 0.68 us at tt. At ss
 and ff one N lies outside the ring's range (16 at ss, 10 at ff), so lock_time and relock_time have
-no value there. The model misses the transistors by 37% after a phase step and 30% after a
-frequency step at tt, because the transistors' proportional correction grows after the first
-cycle. The ring drifts 9.1% at fixed codes from -40 to 105 C (drift deck, tt), about three times
-what the DAC can follow from an accepted code. The closed loop at tt took 1676 s of CPU for its transient and the model bench 604 s at
-tt, on a machine shared with other runs. signoff/pending lists every open row and part with its reason, and doc/datasheet.rst gives the
+no value there. The model meets both step comparisons at tt (18.3% and 12.1%). At ff the closed loop starts
+about 0.16% fast at its preset code, overshoots the phase step and keeps only 3 locked cycles
+(doc/notes/loop-ff-after-bias-filter.rst). The ring drifts 9.1% at fixed codes from -40 to 105 C (drift deck, tt), about three times
+what the DAC can follow from an accepted code. The closed loops took 2310 s (tt) and 2759 s (ff) of CPU for their transients in the CI run. signoff/pending lists every open row and part with its reason, and doc/datasheet.rst gives the
 modes, sequences and pins.
 
 ![Lock transient](plots/lock.png)
