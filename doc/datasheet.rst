@@ -510,27 +510,27 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - lowest band at its lowest code
      - at most 500 MHz
      - tt, ss, ff
-     - 457.1
-     - 398.5
-     - 529.3, not met
+     - 448.4
+     - 390.3
+     - 520.9, not met
      - schematic
      - sign-off run, ring bench
    * - range_high
      - highest band at its highest code
      - at least 800 MHz
      - tt, ss, ff
-     - 905.5
-     - 765.3, not met
-     - 1064.4
+     - 891.4
+     - 753.5, not met
+     - 1047.9
      - schematic
      - sign-off run, ring bench
    * - band_overlap
      - least overlap of adjacent bands, as a share of the lower band's span
      - at least 20 %
      - tt, ss, ff
-     - 55.8
-     - 54.4
-     - 59.5
+     - 56.6
+     - 55.9
+     - 60.1
      - schematic
      - sign-off run, ring bench
    * - divider_range
@@ -547,7 +547,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
        3 sigma of 30 seeds
      - at most 3 deg
      - tt, ss, ff
-     - 2.59
+     - 2.45
      - open
      - open
      - schematic
@@ -556,9 +556,9 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - the same without mismatch
      - at most 3 deg
      - tt, ss, ff
-     - 0.055
+     - 0.050
      - no value
-     - 0.066
+     - 0.065
      - schematic
      - signoff sim, phases bench, one run a corner, 2026-12-23
    * - bandwidth_low
@@ -637,66 +637,66 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - reference cycles at the end of the closed-loop run (N = 16) with count N and phase
        error within 50 ps
      - at least 10 cycles
-     - 13
-     - open
+     - tt
+     - 24
      - \-
      - \-
-     - loop bench, signoff sim, 2026-12-22
-     - open
+     - schematic, closed loop
+     - sign-off run (CI), 2026-12-23, loop bench
    * - lock_corners
      - the same at every corner
      - at least 10 cycles
      - tt, ss, ff
-     - 13
+     - 24
      - no run, no band at 800 MHz
-     - 22
+     - 3, not met
      - schematic, closed loop
-     - loop bench, signoff sim, 2026-12-22
+     - sign-off run (CI), 2026-12-23, loop bench
    * - reference_spur
      - reference spur at 800 MHz
      - at most -32 dBc
      - tt, ss, ff
-     - -47.8
+     - -53.7
      - no run
-     - -51.4
+     - -40.9
      - schematic, closed loop
-     - loop bench, signoff sim, 2026-12-22
+     - sign-off run (CI), 2026-12-23, loop bench
    * - static_phase
      - systematic phase error, mean once settled
      - -60 to 60 ps
      - tt, ss, ff
-     - -27.5
+     - -8.7
      - no run
-     - -17.3
+     - -73.5, not met
      - schematic, closed loop
-     - loop bench, signoff sim, 2026-12-22
+     - sign-off run (CI), 2026-12-23, loop bench
    * - power
      - whole analog core at 800 MHz, phase buffers included
      - at most 35 mW
      - tt
-     - 10.75
+     - 11.93
      - \-
      - \-
      - schematic, closed loop
-     - loop bench, signoff sim, 2026-12-22
+     - sign-off run (CI), 2026-12-23, loop bench
    * - model_phase_step
-     - model against transistors, response to a phase step
+     - model against transistors, 12 cycles after a 300 ps phase step
      - at most 20 %
      - tt, ss, ff
-     - not built
-     - not built
-     - not built
-     - model and schematic
+     - 18.3
      - no run
+     - 89.5, not met
+     - model and schematic
+     - sign-off run (CI), 2026-12-23, loop bench
    * - model_freq_step
-     - model against transistors, response to a frequency step
+     - model against transistors, 12 cycles after a 0.2% reference frequency step
      - at most 20 %
      - tt, ss, ff
-     - not built
-     - not built
-     - not built
-     - model and schematic
+     - 12.1
      - no run
+     - 1160, not met
+     - model and schematic
+     - sign-off run (CI), 2026-12-23, loop bench
    * - bb_offset
      - random part of the sampler's time offset, one sigma of 30 seeds
      - at most 20 ps
@@ -768,11 +768,11 @@ process corner, and the flow times its own slow and fast corners, so each of the
 
 Notes on the figures:
 
-- phase_spacing. Over the 30 seeds the worst phase had a mean of 1.48 deg and a sigma of
-  0.37 deg, so mean plus three sigma is 2.59 deg. The ring was tuned to 791 to 797 MHz for every
-  seed.
-- phase_spacing_corners. At ss no band reaches 800 MHz (the top is 777 MHz), so the bench gives no
-  figure there and the row is not met.
+- phase_spacing. Over the 30 seeds of the sign-off run the worst phase had a mean of 1.38 deg
+  and a sigma of 0.36 deg, so mean plus three sigma is 2.45 deg. The ring was tuned within 1% of
+  800 MHz for every seed.
+- phase_spacing_corners. At ss no band reaches 800 MHz (the ring bench's top is 753.5 MHz), so
+  the bench gives no figure there and the row is not met.
 - range_low and range_high. The ring covers 500 to 800 MHz at tt only. The top falls short at ss
   and the bottom at ff.
 
@@ -795,9 +795,9 @@ The configuration adds two rows of its own on the DAC, and the PFD has its own b
      - worst phase kick of the ring within one reference period of a main carry or borrow
      - at most 10 ps
      - tt, ss, ff
-     - 340, not met
-     - open
-     - open
+     - 218, not met
+     - 201, not met
+     - 195, not met
      - schematic
      - dac_kick bench
    * - carry_step
@@ -824,9 +824,13 @@ Known limitations
 
 - The ring's range misses at the corners, with the top below 800 MHz at ss and the bottom above
   500 MHz at ff, and the top is lower still at slow and cold. The re-band attempts have not landed.
-- A main carry or borrow of the DAC kicks the ring's phase far beyond the carry_kick row, and under
-  mismatch the carry step leaves the 0.5 to 1.5 main step window. The retimed DAC cell is not in
-  the product, because its closed loop at tt lost lock.
+- A main carry or borrow of the DAC kicks the ring's phase by about 200 ps, far beyond the
+  carry_kick row, and under mismatch the carry step leaves the 0.5 to 1.5 main step window. A
+  retimed cell with a servo on its dump cascode meets the kick row at tt and ff, but it is not in
+  the product, because its closed loop has not been run to the end.
+- At ff the closed loop starts about 0.16% fast at the preset code that the loop bench reads off
+  its tuning runs, overshoots the 300 ps step and keeps only 3 locked cycles, so lock_corners and
+  static_phase miss at ff.
 - The jitter estimate (8.75 ps at tt) is led by the band legs' own noise, which reaches the ring
   through its current gain after the bias line's 4 kHz filter.
 - The tangential ISF misses the ring's amplitude-to-phase coupling, and charge injection shows that
