@@ -59,19 +59,21 @@ code with a 300 ps phase step, for 40 reference cycles.
 | carry_kick (own row) | at most 10 ps | 218 | 201 | 195 | schematic, dac_kick deck, 2026-12-23 | not met, pending |
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck, 2026-12-23 | not met, pending |
 
-At ss no band reaches 800 MHz (736.8 MHz at main code 192 of band 15), so the loop bench stops after its
-tuning runs there. The jitter estimate (8.66 ps at tt) comes mostly from the band legs' own noise, now that the
-bias line into the ring is filtered at about 4 kHz, and it neglects amplitude-to-phase coupling,
-which the 113% ISF disagreement shows this ring has. Every relock restarts ring and divider on a reference
-edge, and the first compared feedback edge lands 0.3 to 2.6 ns late (model bench). The frequency
-runs take that offset off with an 8-bit PFD word, and with the DAC's measured span (16.5% of a
-band's frequency at tt) the sequence model locks in 4.10 us and relocks in 0.68 us at tt. At ss
-and ff one N lies outside the ring's range (16 at ss, 10 at ff), so lock_time and relock_time have
-no value there. The model meets both step comparisons at tt (18.3% and 12.1%). At ff the closed loop starts
-about 0.16% fast at its preset code, overshoots the phase step and keeps only 3 locked cycles
-(doc/notes/loop-ff-after-bias-filter.rst). The ring drifts 9.1% at fixed codes from -40 to 105 C (drift deck, tt), about three times
-what the DAC can follow from an accepted code. The closed loops took 2310 s (tt) and 2759 s (ff) of CPU for their transients in the CI run. signoff/pending lists every open row and part with its reason, and doc/datasheet.rst gives the
-modes, sequences and pins.
+At ss no band reaches 800 MHz (736.8 MHz at main code 192 of band 15), so the loop bench stops after
+its tuning runs there. The jitter estimate (8.66 ps at tt) comes mostly from the band legs' own
+noise, now that the bias line into the ring is filtered at about 4 kHz, and it neglects
+amplitude-to-phase coupling, which the 113% ISF disagreement shows this ring has. Every relock
+restarts ring and divider on a reference edge, and the first compared feedback edge lands 0.3 to 2.6
+ns late (model bench). The frequency runs take that offset off with an 8-bit PFD word, and with the
+DAC's measured span (16.5% of a band's frequency at tt) the sequence model locks in 4.10 us and
+relocks in 0.68 us at tt. At ss and ff one N lies outside the ring's range (16 at ss, 10 at ff), so
+lock_time and relock_time have no value there. The model meets both step comparisons at tt (18.3%
+and 12.1%). At ff the closed loop starts about 0.16% fast at its preset code, overshoots the phase
+step and keeps only 3 locked cycles (doc/notes/loop-ff-after-bias-filter.rst). The ring drifts 9.1%
+at fixed codes from -40 to 105 C (drift deck, tt), about three times what the DAC can follow from an
+accepted code. The closed loops took 2310 s (tt) and 2759 s (ff) of CPU for their transients in the
+CI run. signoff/pending lists every open row and part with its reason, and doc/datasheet.rst gives
+the modes, sequences and pins.
 
 ![Lock transient](plots/lock.png)
 
