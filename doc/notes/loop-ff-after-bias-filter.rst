@@ -26,9 +26,14 @@ Cause and next step
 -------------------
 
 The preset code comes from the loop bench's tuning runs, which read each setting 15 to 40 ns after
-a change. The bias cell's note gives the rail current 4.6% low 12 ns after a band change and 0.3%
-low after 50 ns with the filtered line, so a reading taken early is low and the code chosen for
-800 MHz comes out high. This fits the sign of the error but has not been checked against the
-tuning runs' waveforms, and no run was made with longer windows. The next step is a tuning window
-that starts after the DAC's reference has settled (for example 80 ns), then the loop bench again
-at tt and ff.
+a change, and the bias cell's note gives the rail current 4.6% low 12 ns after a band change with
+the filtered line. A probe of the bench with 80 ns windows read from 50 ns after each change chose
+band 8 and code 1775 at ff, against 1773 in the sign-off run, so the tuning windows are not the
+cause. (The same probe at tt chose band 13 and code 2011 where the sign-off run chose band 14 and
+code 1351. Its closed loops were stopped before they ended, and the bench keeps its 40 ns windows.)
+
+The offset therefore comes from a difference between the tuning runs and the closed loop at ff
+that we have not found. One suspect is the filtered bias line. Both decks start from the operating
+point, but the ring's start and the pump's first pulses can leave a disturbance on that line, and
+with a 40 us time constant it decays only very slowly. The next step is to probe ibias and the
+header's current through the tuning run and the closed loop at ff.
