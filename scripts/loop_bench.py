@@ -332,14 +332,8 @@ def behavioural_plant(run, fit):
         "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f"])
 
 
-def loop_errors(run, waves, begin):
-    ref = measure.edge_times(*waves["ref"], run.vdd / 2)
-    fb = measure.edge_times(*waves["fb"], run.vdd / 2)
-    ref = ref[(ref > begin) & (ref < fb[-1] + 1 / (2 * deck.F_REF))]
-    return measure.phase_errors(ref, fb, 1 / deck.F_REF)
-
-
 def loop_figures(run, waves, begin):
+    """The loop's figures, and the phase error at every reference edge from begin on."""
     vdd = run.vdd
     ref = measure.edge_times(*waves["ref"], vdd / 2)
     fb = measure.edge_times(*waves["fb"], vdd / 2)
@@ -352,7 +346,7 @@ def loop_figures(run, waves, begin):
     t, current = waves["supply"]
     np.savez(run.folder / "lock.npz", ref=ref, errors=errors, counts=counts,
              t=waves["vp"][0], vp=waves["vp"][1])
-    return {
+    figures = {
         "lock_cycles": measure.lock_cycles(errors, counts, N),
         "static_phase_ps": measure.static_phase(errors, SETTLED) * 1e12,
         "spur_dbc": measure.spur_dbc(settled_ring, deck.F_REF),
@@ -360,6 +354,7 @@ def loop_figures(run, waves, begin):
         "initial_phase_ps": errors[0] * 1e12,
         "beta": measure.first_cycle_correction(errors),
     }
+    return figures, errors
 
 
 def main():
@@ -386,7 +381,7 @@ def main():
             model_job = pool.submit(model_loop, run)
             frequency_job = pool.submit(frequency_step, run, plant, vvp, first, buffer)
         waves, seconds, restart = closed_loop(run, plant, vvp, first, buffer, restart=mode == "loop")
-        figures = loop_figures(run, waves, RELEASE)
+        figures, phase_errors = loop_figures(run, waves, RELEASE)
         if mode == "loop":
             model = model_job.result()
             frequency_errors, frequency_period = frequency_job.result()
@@ -398,7 +393,6 @@ def main():
         print(f"restart_release_edge_ps = {restart[0] * 1e12:.6g}")
         print(f"first_edge_ps = {restart[1] * 1e12:.6g}")
     if mode == "loop":
-        phase_errors = loop_errors(run, waves, RELEASE)
         phase_model, phase_pct = step_comparison(model, preset, code, phase_errors, 1 / deck.F_REF)
         frequency_model, frequency_pct = step_comparison(model, preset, code, frequency_errors, frequency_period)
         np.savez(run.folder / "step_comparison.npz", phase_transistors=phase_errors[:COMPARED + 1],
