@@ -137,8 +137,9 @@ Results
 -------
 
 All figures below come from the model with parameters from schematic block runs at the corner
-named, one `signoff sim` run each (build/model_tt, build/model_ss, build/model_ff). No extracted
-layout is involved. The bandwidth rows are judged on bw_min_mhz and bw_max_mhz over the four N.
+named, in the CI run of 2026-12-23 (``signoff run signoff/poiseclk.toml`` on a clean clone of
+commit 1053a5f). No extracted layout is involved. The bandwidth rows are judged on bw_min_mhz and
+bw_max_mhz over the four N.
 
 .. list-table::
    :header-rows: 1
@@ -148,37 +149,37 @@ layout is involved. The bandwidth rows are judged on bw_min_mhz and bw_max_mhz o
      - ss
      - ff
    * - bandwidth at N = 10, 12, 14, 16 (MHz)
-     - 2.83, 2.68, 2.60, 2.44
-     - 2.56, 2.44, 2.16, 2.15
-     - 3.10, 2.99, 2.88, 2.82
+     - 3.37, 3.16, 3.06, 2.96
+     - 3.02, 2.77, 2.58, 2.49
+     - 3.70, 3.60, 3.40, 3.33
    * - loop gain at N = 10, 12, 14, 16
-     - 0.293, 0.277, 0.268, 0.251
-     - 0.273, 0.258, 0.225, 0.224
-     - 0.308, 0.297, 0.287, 0.281
+     - 0.342, 0.322, 0.312, 0.302
+     - 0.316, 0.291, 0.271, 0.260
+     - 0.361, 0.352, 0.335, 0.329
    * - beta at N = 10, 12, 14, 16 (plan's definition, DC pump current)
-     - 0.179, 0.169, 0.164, 0.153
-     - 0.154, 0.146, 0.127, 0.126
-     - 0.193, 0.186, 0.180, 0.177
+     - 0.213, 0.200, 0.194, 0.188
+     - 0.184, 0.169, 0.157, 0.151
+     - 0.230, 0.225, 0.213, 0.210
    * - PFD and pump slope near zero skew
-     - 1.64
-     - 1.77
-     - 1.59
+     - 1.61
+     - 1.72
+     - 1.57
    * - Rp (Ohm), equivalent pole (MHz), first share
-     - 1998, 8.8, 0.67
-     - 2335, 8.0, 0.63
-     - 1682, 9.8, 0.71
+     - 2393, 11.6, 0.77
+     - 2809, 10.6, 0.74
+     - 2009, 12.8, 0.80
    * - Ip at N = 16 (uA), k, alpha
-     - 372.5, 0.197, 0.565
-     - 433.0, 0.194, 0.471
-     - 302.6, 0.199, 0.571
+     - 387.7, 0.197, 0.572
+     - 433.2, 0.194, 0.477
+     - 319.1, 0.199, 0.587
    * - block runs, CPU (s)
-     - 254
-     - 223
-     - 362
+     - 661
+     - 282
+     - 494
 
-At ss no band reaches 800 MHz yet, so the N = 16 figures there are taken at 765 MHz, the top of
-band 15. Over the three corners and four N the loop gain spans 0.224 to 0.308, which is 1.38:1
-against the 1.3:1 that the plan allows, although every bandwidth lies inside 1.5 to 4 MHz.
+At ss no band reaches 800 MHz, so the N = 16 figures there are taken at the top of band 15. Over
+the three corners and four N the loop gain spans 0.260 to 0.361, which is 1.39:1 against the 1.3:1
+that the plan allows, although every bandwidth lies inside 1.5 to 4 MHz.
 
 The jitter budget at tt (N = 16) gives these contributions, in ps rms from 10 kHz to 25 MHz.
 
@@ -188,25 +189,26 @@ The jitter budget at tt (N = 16) gives these contributions, in ps rms from 10 kH
    * - Source
      - Jitter (ps rms)
    * - bias, mirror, header and DAC
-     - 64.3
+     - 8.56
+   * - ring (injected ISF and .noise)
+     - 1.10
    * - integral path's limit cycle
-     - 1.18
+     - 0.54
    * - reference
-     - 0.26
+     - 0.29
    * - Rp
      - 0.18
    * - Rs and leg
-     - 0.16
-   * - ring
-     - not run yet
+     - 0.15
+   * - total
+     - 8.66
 
-The bias, mirror, header and DAC noise alone is far over the specification's 12 ps, and the ring's
-own noise will add to it.
+The bias path is led by the band legs' own noise now that the bias line is filtered (see the note
+on the bias noise filter).
 
-Lock and relock come from the model bench runs with the sequence model of
-doc/notes/logic-relock-restart.rst (build/model_tt, build/model_ss, build/model_ff, blocks from
-the schematic). Those runs are newer than the table above, and their loop gains run from 0.26 to
-0.36.
+Lock and relock in the same run, from the sequence model with each corner's band map, DAC span,
+loop gains and restart error. At ss and ff one N lies outside the ring's range (16 at ss, 10 at
+ff), so lock_us and relock_us are not given there, and the worst of the other cases is shown.
 
 .. list-table::
    :header-rows: 1
@@ -215,23 +217,25 @@ the schematic). Those runs are newer than the table above, and their loop gains 
      - tt
      - ss
      - ff
+   * - DAC span over code 0 of a band
+     - 0.168
+     - 0.141
+     - 0.177
    * - first compared edge after a restart (ps)
-     - +786
-     - +2549
-     - +1957
-   * - lock_us
-     - 3.92
-     - 4.38
-     - 4.08
-   * - relock_us
+     - +1950
+     - +2559
+     - +258
+   * - lock_us (lock_reachable_us)
+     - 4.10
+     - not given (4.06)
+     - not given (4.18)
+   * - relock_us (relock_reachable_us)
      - 0.68
-     - 0.76
-     - not given, N = 10 with the ring 1% fast is out of range
-   * - relock_reachable_us
-     - 0.68
-     - 0.76
-     - 0.68
+     - not given (0.74)
+     - not given (0.64)
    * - relock_n_change_us
-     - 0.62
-     - 0.68
      - 0.64
+     - not run, N = 16 out of range
+     - not run, N = 10 out of range
+
+The step comparison's figures are in the note on the model's step comparison.
