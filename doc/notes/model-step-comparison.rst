@@ -42,6 +42,12 @@ cycle 6 where the model is at +50.9 ps, and after the frequency step they settle
 the model climbs to 163 ps. The closed loop's transient took 3362 s of CPU there, on a machine
 shared with other runs.
 
+In the CI run of 2026-12-23 (commit 1053a5f, with the filtered bias line and the larger phase
+buffers) the same bench gave 18.3% and 12.1% at tt, within the rows, and 89.5% and 1160% at ff.
+There the ring started about 0.16% fast at its preset code, which the model does not know, and
+the loop itself lost lock (see the note on the loop at ff after the bias filter). The reading
+below belongs to the first runs.
+
 What the difference shows
 -------------------------
 
