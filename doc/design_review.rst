@@ -256,7 +256,7 @@ reading. The last column gives the run that shows each fix, or says plainly that
        edge drops out (doc/notes/logic-relock-restart.rst). The model bench relocks in 0.66 us at
        tt from the measured restart error and the measured DAC span (doc/notes/model-dac-span.rst).
        At ss and ff one N lies outside the ring's range, so relock_time has no value there (0.74
-       and 0.82 us for the rest). No cell makes the pulse word yet (pending, pulse_quantiser).
+       and 0.82 us for the rest). No cell makes the pulse word yet (pending, tdc).
    * - F-9
      - high
      - A code accepted at 64 keeps 3.4% of reach toward zero, about 29 C of drift at 0.1% per C, so
@@ -273,7 +273,7 @@ reading. The last column gives the run that shows each fix, or says plainly that
      - Lock only after 64 cycles with no PFD pulse wider than about 40 ps and the right count.
      - Made in lock_detect: 64 cycles with the pulse word within one LSB (about 40 ps) and one
        feedback edge per cycle. The logic bench case f10_lock_flag checks it against the model's
-       phase error. On transistors it waits for the pulse word (pending, pulse_quantiser).
+       phase error. On transistors it waits for the pulse word (pending, tdc).
    * - F-11
      - medium
      - A 1.5 us comparison window costs 37 minutes a run on transistors, two runs a corner.
