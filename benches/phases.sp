@@ -52,25 +52,45 @@ XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16
 set num_threads=1
 save vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 let target = 800
-let blo = -1
-let bhi = 16
-let band = 8
-let code = 2048
-let clo = 0
-let chi = 0
-let stage = 0
-let best = 1e9
-let bestband = -1
-let bestcode = -1
 
-* band at mid code, then the code in one band or its neighbour
-while stage < 3
-  if stage = 0
-    let band = floor((blo + bhi)/2)
-    let code = 2048
-  else
-    let code = floor((clo + chi)/2)
-  end
+* The ring starts from a preset band and code for the corner, which the deck tells apart by
+* the supply alone (1.8 V tt, 1.89 V ff, 1.71 V ss). Each preset runs the ring within about
+* 0.5% of 800 MHz at its corner without mismatch. Every run below is a full phase run. One
+* within 1% of the target is measured as it is. Otherwise the code is corrected by
+* interpolation, along the line through the last two runs of the band or along the tuning
+* model f = A (band + 24) (1 + 3.5e-5 (code - 2048)), which also picks a new band when the
+* code would leave 0 to 4095. At most three runs are made, and the last must be within 2%.
+let supply = @vsupply[dc]
+let band = 12
+let code = 2656
+if supply > 1.85
+  let band = 7
+  let code = 2464
+end
+if supply < 1.75
+  let band = 15
+  let code = 4095
+end
+let legs = 24
+let gain = 3.5e-5
+let runs = 0
+let tuned = 0
+let lastband = -1
+let lastcode = -1
+let lastmhz = 0
+let nextband = band
+let nextcode = code
+let tuned_mhz = 0
+
+* The ring's current settles with a time constant of about 6 ns after the enable, so the
+* window opens at 34 ns. Earlier, the drift of the period inside the window reads as
+* spacing error (0.09 deg at 32 ns against 0.05 at 34 ns, tt without mismatch).
+let settle = 34n
+let cycles = 4
+let last = cycles + 1
+
+while tuned = 0
+  let runs = runs + 1
 let bit = floor(band/1) - 2*floor(band/2)
 alterparam b0 = $&bit
 let bit = floor(band/2) - 2*floor(band/4)
@@ -104,141 +124,82 @@ alterparam c10 = $&bit
 let bit = floor(code/2048) - 2*floor(code/4096)
 alterparam c11 = $&bit
   reset
-  tran 24p 30n 0 24p
-  let half = v(vdd)[0]/2
-  let ta = -1
-  let tb = -1
-  meas tran trial_a when v(ph0)=$&half rise=1 td=16n > /dev/null
-  meas tran trial_b when v(ph0)=$&half rise=5 td=16n > /dev/null
-  let ta = trial_a
-  let tb = trial_b
-  if ta < 0
-    echo Error: no ring edges at band $&band code $&code
-    quit 1
-  end
-  if tb <= ta
-    echo Error: no ring edges at band $&band code $&code
-    quit 1
-  end
-  let f = 4/(tb - ta)/1e6
-  echo trial band $&band code $&code $&f MHz
-  if abs(f - target) < best
-    let best = abs(f - target)
-    let bestband = band
-    let bestcode = code
-  end
-
-  if stage = 0
-    if f < target
-      let blo = band
-    else
-      let bhi = band
-    end
-    if bhi - blo <= 1
-      if blo >= 0
-        let band = blo
-        let clo = 2048
-        let chi = 4096
-        let stage = 1
-      else
-        let band = 0
-        let clo = -1
-        let chi = 2048
-        let stage = 2
-      end
-    end
-  else
-    if f < target
-      let clo = code
-    else
-      let chi = code
-    end
-    if abs(f - target) < 0.005*target
-      let stage = 3
-    end
-    if stage < 3
-      if chi - clo <= 1
-        if stage = 1
-          if bhi <= 15
-            let band = bhi
-            let clo = -1
-            let chi = 2048
-            let stage = 2
-          else
-            let stage = 3
-          end
-        else
-          let stage = 3
-        end
-      end
-    end
-  end
-  destroy all
-end
-
-* phases at the tuned setting
-if best > 0.02*target
-  echo Error: tuning missed $&target MHz by more than 2 percent
-  quit 1
-end
-let band = bestband
-let code = bestcode
-let bit = floor(band/1) - 2*floor(band/2)
-alterparam b0 = $&bit
-let bit = floor(band/2) - 2*floor(band/4)
-alterparam b1 = $&bit
-let bit = floor(band/4) - 2*floor(band/8)
-alterparam b2 = $&bit
-let bit = floor(band/8) - 2*floor(band/16)
-alterparam b3 = $&bit
-let bit = floor(code/1) - 2*floor(code/2)
-alterparam c0 = $&bit
-let bit = floor(code/2) - 2*floor(code/4)
-alterparam c1 = $&bit
-let bit = floor(code/4) - 2*floor(code/8)
-alterparam c2 = $&bit
-let bit = floor(code/8) - 2*floor(code/16)
-alterparam c3 = $&bit
-let bit = floor(code/16) - 2*floor(code/32)
-alterparam c4 = $&bit
-let bit = floor(code/32) - 2*floor(code/64)
-alterparam c5 = $&bit
-let bit = floor(code/64) - 2*floor(code/128)
-alterparam c6 = $&bit
-let bit = floor(code/128) - 2*floor(code/256)
-alterparam c7 = $&bit
-let bit = floor(code/256) - 2*floor(code/512)
-alterparam c8 = $&bit
-let bit = floor(code/512) - 2*floor(code/1024)
-alterparam c9 = $&bit
-let bit = floor(code/1024) - 2*floor(code/2048)
-alterparam c10 = $&bit
-let bit = floor(code/2048) - 2*floor(code/4096)
-alterparam c11 = $&bit
-reset
 
 * The phases run at 6 ps steps, 200 a cycle. At 24 ps the crossings of the sharp buffer outputs
 * wobble by about half a degree from cycle to cycle, which the worst-case figure picks up.
-tran 6p 50n 0 6p
-let half = v(vdd)[0]/2
-let t1 = -1
-let t9 = -1
-meas tran period_a when v(ph0)=$&half rise=1 td=38n > /dev/null
-meas tran period_b when v(ph0)=$&half rise=9 td=38n > /dev/null
-let t1 = period_a
-let t9 = period_b
-if t9 <= t1
-  echo Error: no period at the tuned setting
-  quit 1
+  tran 6p 42n 0 6p
+  let half = v(vdd)[0]/2
+  let t1 = -1
+  let tn = -1
+  meas tran period_a when v(ph0)=$&half rise=1 td=$&settle > /dev/null
+  meas tran period_b when v(ph0)=$&half rise=$&last td=$&settle > /dev/null
+  let t1 = period_a
+  let tn = period_b
+  if t1 < 0
+    echo Error: no period at band $&band code $&code
+    quit 1
+  end
+  if tn <= t1
+    echo Error: no period at band $&band code $&code
+    quit 1
+  end
+  let period = (tn - t1)/cycles
+  let tuned_mhz = 1e-6/period
+  echo run $&runs at band $&band code $&code: $&tuned_mhz MHz
+
+* next band and code
+  if abs(tuned_mhz - target) <= 0.01*target
+    let tuned = 1
+  end
+  if runs >= 3
+    let tuned = 1
+  end
+  if tuned = 0
+    let slope = tuned_mhz*gain/(1 + gain*(code - 2048))
+    if band = lastband
+      if code <> lastcode
+        if (tuned_mhz - lastmhz)/(code - lastcode) > 0
+          let slope = (tuned_mhz - lastmhz)/(code - lastcode)
+        end
+      end
+    end
+    let nextband = band
+    let nextcode = floor(code + (target - tuned_mhz)/slope + 0.5)
+    if nextcode < 0 or nextcode > 4095
+      let need = target*(band + legs)*(1 + gain*(code - 2048))/tuned_mhz
+      let nextband = floor(need - legs + 0.5)
+      if nextband > 15
+        let nextband = 15
+      end
+      if nextband < 0
+        let nextband = 0
+      end
+      let nextcode = floor(2048 + (need/(nextband + legs) - 1)/gain + 0.5)
+    end
+    if nextcode > 4095
+      let nextcode = 4095
+    end
+    if nextcode < 0
+      let nextcode = 0
+    end
+    if nextband = band
+      if nextcode = code
+        let tuned = 1
+      end
+    end
+  end
+  if tuned = 0
+    let lastband = band
+    let lastcode = code
+    let lastmhz = tuned_mhz
+    let band = nextband
+    let code = nextcode
+    destroy all
+  end
 end
-if t1 < 0
-  echo Error: no period at the tuned setting
-  quit 1
-end
-let period = (t9 - t1)/8
-let tuned_mhz = 1e-6/period
+
 if abs(tuned_mhz - target) > 0.02*target
-  echo Error: tuned ring runs at $&tuned_mhz MHz
+  echo Error: tuned ring runs at $&tuned_mhz MHz at band $&band code $&code, more than 2 percent from $&target MHz
   quit 1
 end
 
@@ -246,9 +207,9 @@ end
 let worst = 0
 foreach edge rise fall
   let cycle = 1
-  while cycle <= 8
+  while cycle <= cycles
     let t0 = -1
-    meas tran edge_ref when v(ph0)=$&half $edge=$&cycle td=38n > /dev/null
+    meas tran edge_ref when v(ph0)=$&half $edge=$&cycle td=$&settle > /dev/null
     let t0 = edge_ref
     if t0 < 0
       echo Error: ph0 edge missing
