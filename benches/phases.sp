@@ -199,7 +199,7 @@ alterparam c11 = $&bit
 end
 
 if abs(tuned_mhz - target) > 0.02*target
-  echo Error: tuned ring runs at $&tuned_mhz MHz at band $&band code $&code, more than 2 percent from $&target MHz
+  echo Error: tuned ring runs at $&tuned_mhz MHz at band $&band code $&code which is more than 2 percent from $&target MHz
   quit 1
 end
 
