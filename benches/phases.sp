@@ -53,13 +53,14 @@ set num_threads=1
 save vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 let target = 800
 
-* The ring starts from a preset band and code for the corner, which the deck tells apart by
-* the supply alone (1.8 V tt, 1.89 V ff, 1.71 V ss). Each preset runs the ring within about
-* 0.5% of 800 MHz at its corner without mismatch. Every run below is a full phase run. One
-* within 1% of the target is measured as it is. Otherwise the code is corrected by
-* interpolation, along the line through the last two runs of the band or along the tuning
-* model f = A (band + 24) (1 + 3.5e-5 (code - 2048)), which also picks a new band when the
-* code would leave 0 to 4095. At most three runs are made, and the last must be within 2%.
+* The ring starts from a preset band and code for the corner, which the deck tells apart by the
+* supply alone (1.8 V tt, 1.89 V ff, 1.71 V ss). The tt and ff presets run the ring within 0.5%
+* of 800 MHz without mismatch, and the ss preset is the top of the range, which falls short at ss.
+* Every run below is a full phase run, and one within 1% of the target is measured as it stands.
+* Otherwise the next band and code come from the tuning model
+* f = A (band + 24) (1 + gain (code - 2048)), with A taken from the last run and gain fitted to
+* the last two runs of the same band (3.5e-5 until there are two). The band changes only when the
+* code would leave 0 to 4095. After at most four runs, the last must be within 2%.
 let supply = @vsupply[dc]
 let band = 12
 let code = 2656
@@ -80,93 +81,88 @@ let lastcode = -1
 let lastmhz = 0
 let nextband = band
 let nextcode = code
-let tuned_mhz = 0
 
-* The ring's current settles with a time constant of about 6 ns after the enable, so the
-* window opens at 34 ns. Earlier, the drift of the period inside the window reads as
-* spacing error (0.09 deg at 32 ns against 0.05 at 34 ns, tt without mismatch).
+* The ring's current settles with a time constant of about 6 ns after the enable, and the drift
+* of the period inside the window reads as spacing error, so the window opens at 34 ns.
 let settle = 34n
 let cycles = 4
 let last = cycles + 1
 
 while tuned = 0
   let runs = runs + 1
-let bit = floor(band/1) - 2*floor(band/2)
-alterparam b0 = $&bit
-let bit = floor(band/2) - 2*floor(band/4)
-alterparam b1 = $&bit
-let bit = floor(band/4) - 2*floor(band/8)
-alterparam b2 = $&bit
-let bit = floor(band/8) - 2*floor(band/16)
-alterparam b3 = $&bit
-let bit = floor(code/1) - 2*floor(code/2)
-alterparam c0 = $&bit
-let bit = floor(code/2) - 2*floor(code/4)
-alterparam c1 = $&bit
-let bit = floor(code/4) - 2*floor(code/8)
-alterparam c2 = $&bit
-let bit = floor(code/8) - 2*floor(code/16)
-alterparam c3 = $&bit
-let bit = floor(code/16) - 2*floor(code/32)
-alterparam c4 = $&bit
-let bit = floor(code/32) - 2*floor(code/64)
-alterparam c5 = $&bit
-let bit = floor(code/64) - 2*floor(code/128)
-alterparam c6 = $&bit
-let bit = floor(code/128) - 2*floor(code/256)
-alterparam c7 = $&bit
-let bit = floor(code/256) - 2*floor(code/512)
-alterparam c8 = $&bit
-let bit = floor(code/512) - 2*floor(code/1024)
-alterparam c9 = $&bit
-let bit = floor(code/1024) - 2*floor(code/2048)
-alterparam c10 = $&bit
-let bit = floor(code/2048) - 2*floor(code/4096)
-alterparam c11 = $&bit
+  let bit = floor(band/1) - 2*floor(band/2)
+  alterparam b0 = $&bit
+  let bit = floor(band/2) - 2*floor(band/4)
+  alterparam b1 = $&bit
+  let bit = floor(band/4) - 2*floor(band/8)
+  alterparam b2 = $&bit
+  let bit = floor(band/8) - 2*floor(band/16)
+  alterparam b3 = $&bit
+  let bit = floor(code/1) - 2*floor(code/2)
+  alterparam c0 = $&bit
+  let bit = floor(code/2) - 2*floor(code/4)
+  alterparam c1 = $&bit
+  let bit = floor(code/4) - 2*floor(code/8)
+  alterparam c2 = $&bit
+  let bit = floor(code/8) - 2*floor(code/16)
+  alterparam c3 = $&bit
+  let bit = floor(code/16) - 2*floor(code/32)
+  alterparam c4 = $&bit
+  let bit = floor(code/32) - 2*floor(code/64)
+  alterparam c5 = $&bit
+  let bit = floor(code/64) - 2*floor(code/128)
+  alterparam c6 = $&bit
+  let bit = floor(code/128) - 2*floor(code/256)
+  alterparam c7 = $&bit
+  let bit = floor(code/256) - 2*floor(code/512)
+  alterparam c8 = $&bit
+  let bit = floor(code/512) - 2*floor(code/1024)
+  alterparam c9 = $&bit
+  let bit = floor(code/1024) - 2*floor(code/2048)
+  alterparam c10 = $&bit
+  let bit = floor(code/2048) - 2*floor(code/4096)
+  alterparam c11 = $&bit
   reset
 
 * The phases run at 6 ps steps, 200 a cycle. At 24 ps the crossings of the sharp buffer outputs
 * wobble by about half a degree from cycle to cycle, which the worst-case figure picks up.
-  tran 6p 42n 0 6p
+  tran 6p 41n 0 6p
   let half = v(vdd)[0]/2
-  let t1 = -1
-  let tn = -1
-  meas tran period_a when v(ph0)=$&half rise=1 td=$&settle > /dev/null
-  meas tran period_b when v(ph0)=$&half rise=$&last td=$&settle > /dev/null
-  let t1 = period_a
-  let tn = period_b
-  if t1 < 0
-    echo Error: no period at band $&band code $&code
+  let rise_a = -1
+  let rise_b = -1
+  meas tran rise_a when v(ph0)=$&half rise=1 td=$&settle > /dev/null
+  meas tran rise_b when v(ph0)=$&half rise=2 td=$&settle > /dev/null
+  if rise_a < 0
+    echo Error: no ring period at band $&band code $&code
     quit 1
   end
-  if tn <= t1
-    echo Error: no period at band $&band code $&code
+  if rise_b <= rise_a
+    echo Error: no ring period at band $&band code $&code
     quit 1
   end
-  let period = (tn - t1)/cycles
-  let tuned_mhz = 1e-6/period
-  echo run $&runs at band $&band code $&code: $&tuned_mhz MHz
+  let run_mhz = 1e-6/(rise_b - rise_a)
+  echo run $&runs at band $&band code $&code: $&run_mhz MHz
 
 * next band and code
-  if abs(tuned_mhz - target) <= 0.01*target
+  if abs(run_mhz - target) <= 0.01*target
     let tuned = 1
   end
-  if runs >= 3
+  if runs >= 4
     let tuned = 1
   end
   if tuned = 0
-    let slope = tuned_mhz*gain/(1 + gain*(code - 2048))
-    if band = lastband
-      if code <> lastcode
-        if (tuned_mhz - lastmhz)/(code - lastcode) > 0
-          let slope = (tuned_mhz - lastmhz)/(code - lastcode)
-        end
+    if band = lastband and code <> lastcode
+      let ratio = run_mhz/lastmhz
+      let fitted = (ratio - 1)/((code - 2048) - ratio*(lastcode - 2048))
+      if fitted > 1e-5 and fitted < 1e-4
+        let gain = fitted
       end
     end
+    let scale = run_mhz/((band + legs)*(1 + gain*(code - 2048)))
+    let need = target/scale
     let nextband = band
-    let nextcode = floor(code + (target - tuned_mhz)/slope + 0.5)
+    let nextcode = floor(2048 + (need/(band + legs) - 1)/gain + 0.5)
     if nextcode < 0 or nextcode > 4095
-      let need = target*(band + legs)*(1 + gain*(code - 2048))/tuned_mhz
       let nextband = floor(need - legs + 0.5)
       if nextband > 15
         let nextband = 15
@@ -182,22 +178,41 @@ alterparam c11 = $&bit
     if nextcode < 0
       let nextcode = 0
     end
-    if nextband = band
-      if nextcode = code
-        let tuned = 1
-      end
+    if nextband = band and nextcode = code
+      let tuned = 1
     end
   end
   if tuned = 0
     let lastband = band
     let lastcode = code
-    let lastmhz = tuned_mhz
+    let lastmhz = run_mhz
     let band = nextband
     let code = nextcode
     destroy all
   end
 end
 
+* last run against the target
+if abs(run_mhz - target) > 0.02*target
+  echo Error: tuned ring runs at $&run_mhz MHz at band $&band code $&code which is more than 2 percent from $&target MHz
+  quit 1
+end
+
+* period over the window
+let period_a = -1
+let period_b = -1
+meas tran period_a when v(ph0)=$&half rise=1 td=$&settle > /dev/null
+meas tran period_b when v(ph0)=$&half rise=$&last td=$&settle > /dev/null
+if period_a < 0
+  echo Error: no period at band $&band code $&code
+  quit 1
+end
+if period_b <= period_a
+  echo Error: no period at band $&band code $&code
+  quit 1
+end
+let period = (period_b - period_a)/cycles
+let tuned_mhz = 1e-6/period
 if abs(tuned_mhz - target) > 0.02*target
   echo Error: tuned ring runs at $&tuned_mhz MHz at band $&band code $&code which is more than 2 percent from $&target MHz
   quit 1
@@ -208,23 +223,22 @@ let worst = 0
 foreach edge rise fall
   let cycle = 1
   while cycle <= cycles
-    let t0 = -1
+    let edge_ref = -1
     meas tran edge_ref when v(ph0)=$&half $edge=$&cycle td=$&settle > /dev/null
-    let t0 = edge_ref
-    if t0 < 0
+    if edge_ref < 0
       echo Error: ph0 edge missing
       quit 1
     end
+    let t0 = edge_ref
     let k = 1
     foreach node ph1 ph2 ph3 ph4 ph5 ph6 ph7
-      let tk = -1
+      let edge_phase = -1
       meas tran edge_phase when v($node)=$&half $edge=1 td=$&t0 > /dev/null
-      let tk = edge_phase
-      if tk < t0
+      if edge_phase < t0
         echo Error: $node edge missing
         quit 1
       end
-      let error = (tk - t0)/period*360 - 45*k
+      let error = (edge_phase - t0)/period*360 - 45*k
       if error > 180
         let error = error - 360
       end
