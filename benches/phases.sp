@@ -58,11 +58,9 @@ let target = 800
 * of 800 MHz without mismatch, and the ss preset is the top of the range, which falls short at ss.
 * Every run below is a full phase run, and one within 1% of the target is measured as it stands.
 * Otherwise the next band and code come from the tuning model
-* f = A (band + legs) (1 + gain (code - 2048)), with A taken from the last run. Gain is fitted to
-* the last two runs of the same band (3.5e-5 until there are two), and once it is, legs is fitted
-* to the last run in another band (24 until then, but about 80 at ss with low R and C). The band
-* changes only when the code would leave 0 to 4095. After at most four runs, the last must be
-* within 2%.
+* f = A (band + 24) (1 + gain (code - 2048)), with A taken from the last run and gain fitted to
+* the last two runs of the same band (3.5e-5 until there are two). The band changes only when the
+* code would leave 0 to 4095. After at most four runs, the last must be within 2%.
 let supply = @vsupply[dc]
 let band = 12
 let code = 2656
@@ -81,10 +79,6 @@ let tuned = 0
 let lastband = -1
 let lastcode = -1
 let lastmhz = 0
-let otherband = -1
-let othercode = -1
-let othermhz = 0
-let fitted = 0
 let nextband = band
 let nextcode = code
 
@@ -159,19 +153,9 @@ while tuned = 0
   if tuned = 0
     if band = lastband and code <> lastcode
       let ratio = run_mhz/lastmhz
-      let estimate = (ratio - 1)/((code - 2048) - ratio*(lastcode - 2048))
-      if estimate > 1e-5 and estimate < 1e-4
-        let gain = estimate
-        let fitted = 1
-      end
-    end
-    if fitted = 1 and otherband >= 0
-      let ratio = run_mhz/(1 + gain*(code - 2048))/(othermhz/(1 + gain*(othercode - 2048)))
-      if ratio <> 1
-        let estimate = (band - ratio*otherband)/(ratio - 1)
-        if estimate > 0 and estimate < 1000
-          let legs = estimate
-        end
+      let fitted = (ratio - 1)/((code - 2048) - ratio*(lastcode - 2048))
+      if fitted > 1e-5 and fitted < 1e-4
+        let gain = fitted
       end
     end
     let scale = run_mhz/((band + legs)*(1 + gain*(code - 2048)))
@@ -199,11 +183,6 @@ while tuned = 0
     end
   end
   if tuned = 0
-    if nextband <> band
-      let otherband = band
-      let othercode = code
-      let othermhz = run_mhz
-    end
     let lastband = band
     let lastcode = code
     let lastmhz = run_mhz
