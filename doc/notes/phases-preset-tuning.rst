@@ -143,6 +143,46 @@ clock buffer of r3 left out (circuit_phase_dummy) gave 0.394 deg at 802.2 MHz, a
 So the first still fails the row at tt and ff, and the second still passes it and stays a listed
 miss.
 
+Corner crossings
+----------------
+
+The crossings are where the supply names the wrong preset, so they exercise the band changes.
+Every figure below is without mismatch, from the new bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Runs (band, code, MHz)
+     - Result
+     - CPU (s)
+   * - ff_rc_high
+     - 7, 2464, 599.1; 15, 4095, 797.8
+     - 0.062 deg at 797.7 MHz
+     - 47.1
+   * - ff_hot_low
+     - 15, 4095, 988.9; 10, 1890, 849.3; 10, 242, 804.5
+     - 0.048 deg at 804.4 MHz
+     - 63.7
+   * - ss_rc_low
+     - 15, 4095, 935.1; 12, 1853, 855.1; 12, 25, 813.3; 10, 1503, 813.7
+     - 0.035 deg at 813.6 MHz
+     - 89.0
+   * - ss_cold
+     - 15, 4095, 662.9
+     - Error line, no value
+     - 22.0
+
+At ss_rc_low the bands lie closer together than the model's offset of 24 says, so the deck spent
+all four runs and ended 1.7% fast, inside the 2% check. Note also that ff_rc_high only just
+reaches 800 MHz, at the top of band 15.
+
+We tried fitting the offset as well, from the last run in another band once the gain was known.
+At ss_rc_low it came to about 82 from bands 15 and 12, and the fourth run went to band 5 at code
+2244, which ran at 722.9 MHz, so the deck failed there. The ring's frequency grows less than in
+proportion to the band current, so an offset fitted at the top of the range overstates it lower
+down. The bench keeps the fixed offset.
+
 Checks of the control section
 -----------------------------
 
@@ -182,4 +222,6 @@ Runs: ``signoff sim signoff/poiseclk.toml phases --corner C --samples 0 -j 1`` a
 new one, with the CPU of each seed from ``ngspice -b`` on that seed's deck in its sign-off run
 folder. The faults ran as ``signoff sim signoff/poiseclk.toml phases --corner C --samples 0 -j 1``
 at tt and ff in copies of the project at commit e863054 with each patch from tests/faults applied
-by ``patch -p1``.
+by ``patch -p1``. The crossings ran as ``signoff sim CONFIG phases --corner C --samples 0
+-j 1`` with the configuration that scripts/crossings.py writes, at commit e863054 and, for the
+fitted offset, at commit 37cfb5f.
