@@ -153,23 +153,23 @@ Every figure below is without mismatch, from the new bench.
    :header-rows: 1
 
    * - Crossing
-     - Runs (band, code, MHz)
+     - Runs
      - Result
      - CPU (s)
    * - ff_rc_high
-     - 7, 2464, 599.1; 15, 4095, 797.8
+     - band 7 code 2464 at 599.1 MHz, then band 15 code 4095 at 797.8 MHz
      - 0.062 deg at 797.7 MHz
      - 47.1
    * - ff_hot_low
-     - 15, 4095, 988.9; 10, 1890, 849.3; 10, 242, 804.5
+     - band 15 code 4095 at 988.9 MHz, then band 10 code 1890 at 849.3 MHz, then band 10 code 242 at 804.5 MHz
      - 0.048 deg at 804.4 MHz
      - 63.7
    * - ss_rc_low
-     - 15, 4095, 935.1; 12, 1853, 855.1; 12, 25, 813.3; 10, 1503, 813.7
+     - band 15 code 4095 at 935.1 MHz, then band 12 code 1853 at 855.1 MHz, then band 12 code 25 at 813.3 MHz, then band 10 code 1503 at 813.7 MHz
      - 0.035 deg at 813.6 MHz
      - 89.0
    * - ss_cold
-     - 15, 4095, 662.9
+     - band 15 code 4095 at 662.9 MHz
      - Error line, no value
      - 22.0
 

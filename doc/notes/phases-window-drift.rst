@@ -84,8 +84,8 @@ belongs to the ring's start-up and is not changed by the bench.
 
 Runs: copies of the sign-off run folders of ``signoff sim signoff/poiseclk.toml phases --corner
 tt --samples 4 -j 2`` and ``--corner ff --samples 0`` (commit 506821f, schematic), with the
-control section replaced by one run of 60 to 70 ns at 6 ps steps (tt band 12, code 2560 for the
-nominal run and seed 1 and code 2304 for seeds 2 to 4, the codes the old search chose; ff band 7,
-code 2304), run with ``ngspice -b`` and sign-off's start-up file, so each seed draws the same
-mismatch as in the bench. The node voltages come from one more such run at tt that saved every
-node at 24 ps steps.
+control section replaced by one run of 60 to 70 ns at 6 ps steps at the band and code that the old
+search chose. That was band 12 at code 2560 for the run without mismatch and seed 1, band 12 at
+code 2304 for seeds 2 to 4 and band 7 at code 2304 at ff. Each ran with ``ngspice -b`` and
+sign-off's start-up file, so each seed draws the same mismatch as in the bench. The node voltages
+come from one more such run at tt that saved every node at 24 ps steps.
