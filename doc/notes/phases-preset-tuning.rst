@@ -54,6 +54,12 @@ a second run, and every one of those landed within 0.1% of 800 MHz on it. We kep
 which holds the measured frequency within 1% of the target. A 1.5% window would have saved 5
 of the 45 runs.
 
+A separate frequency trial ahead of the phase run would have to wait out the same settling
+(a trial read at 16 ns runs 0.8% fast), so at 24 ps steps it would cost about 9 s on every run,
+an estimate from the old trials. Using the phase run as its own trial costs a second phase run on
+half of the seeds instead, which comes to about the same under mismatch and less on the runs
+without it.
+
 The phase run keeps its 6 ps steps and its measurement, and the window is now 4 cycles from
 34 ns in place of 8 cycles from 38 ns. The note on the ring's drift in the window gives the
 reasons and the figures for other windows.
