@@ -358,9 +358,14 @@ def skew_deck(vdd, reference):
     return "\n".join(lines)
 
 
-def pump_gain(run, ip, reference):
+def skew_charges(run, reference):
+    """Charge into vp with the feedback late and early, from the skew run."""
     text = run.simulate("skew", skew_deck(run.vdd, reference))
-    return pfd_gain(measured(text, "charge_late"), measured(text, "charge_early"), ip)
+    return measured(text, "charge_late"), measured(text, "charge_early")
+
+
+def pump_gain(run, ip, reference):
+    return pfd_gain(*skew_charges(run, reference), ip)
 
 
 def kernel_deck(vdd, reference):

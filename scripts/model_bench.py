@@ -2,8 +2,10 @@
 """model bench: block runs at the corner, then the phase-domain model with their parameters."""
 
 import dataclasses
+import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +26,7 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def restart_error(run, point):
+def restart_error(run, band, code, n):
     """Error of the first feedback edge that the PFD compares after a restart, and the ring's own part.
 
     The counter gives an edge about one ring clock after its release, while the PFD is still
@@ -33,7 +35,7 @@ def restart_error(run, point):
     start, its early fast cycles and the counter's delay, which a relock on a reference edge starts
     from. The ring's own part is the first edge against that line.
     """
-    edges = ring_bench.restart_edges(run, point.band, point.code, point.n)
+    edges = ring_bench.restart_edges(run, band, code, n)
     period, _ = ring_bench.settled_line(edges)
     if edges[0] - ring_bench.RESTART > period / 2:
         raise SimulationError(f"restart run: the counter's first edge came {edges[0] - ring_bench.RESTART:.3g} s "
@@ -91,16 +93,14 @@ def lock_figures(map_hz, span, parameters, restart_error_s, figures):
               "so those figures are not given", file=sys.stderr)
 
 
-def jitter_figures(run, points, parameters, loop_filter):
-    """The budget at N = 16. The ring's own noise comes from the ring noise bench."""
-    point = next(one for one in points if one.n == noise.N_CARRIER)
+def jitter_figures(run, parameters, loop_filter, gate, found):
+    """The budget at N = 16, from the gate noise run and the ring noise bench's result."""
     loop = next(one for one in parameters if one.n == noise.N_CARRIER)
-    gate_hz, gate_psd, gm_over_id = blocks.gate_noise(run, point.band, point.code)
+    gate_hz, gate_psd, gm_over_id = gate
     frequencies = noise.offsets()
 
     # The injected ISF carries the amplitude-to-phase coupling that the tangential form leaves out,
     # and gives the larger noise, so the budget takes it.
-    found = ring_noise.measure(run)
     ring_dbc = found.phase_noise_dbc_hz(frequencies, "total", source="kicks")
     isf_error = found.isf_error_pct
     if not np.all(np.isfinite(ring_dbc)):
@@ -123,16 +123,40 @@ def jitter_figures(run, points, parameters, loop_filter):
 
 def main():
     run = Run()
-    map_hz = blocks.band_map(run)
-    points = blocks.operating_points(run, map_hz)
+    jobs = int(os.environ.get("MODEL_BENCH_JOBS", "2"))
+    with ThreadPoolExecutor(jobs) as pool:
+        try:
+            return bench(run, pool)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+
+
+def bench(run, pool):
+    # The ring noise bench tunes its own ring, so it starts at once at the jitter corner. The runs
+    # at N = 16 need only the band map's setting, and go beside the operating points.
+    jitter = run.corner == JITTER_CORNER
+    ring = pool.submit(ring_noise.measure, run) if jitter else None
+    map_hz = pool.submit(blocks.band_map, run).result()
+    band, code = blocks.choose_setting(map_hz, noise.N_CARRIER)
+    operating = pool.submit(blocks.operating_points, run, map_hz)
+    restart = pool.submit(restart_error, run, band, code, noise.N_CARRIER)
+    bias = pool.submit(blocks.bias_start, run, band, code)
+    gate = pool.submit(blocks.gate_noise, run, band, code) if jitter else None
+
+    points = operating.result()
+    if (points[-1].n, points[-1].band, points[-1].code) != (noise.N_CARRIER, band, code):
+        raise blocks.BlockError(f"the last operating point is N = {points[-1].n}, band {points[-1].band}, "
+                                f"code {points[-1].code}, not the setting of the runs at N = {noise.N_CARRIER}")
+    skew = pool.submit(blocks.skew_charges, run, points[-1].ipump)
+    pump = pool.submit(blocks.pump_currents, run, points)
+    loop_filter = pool.submit(blocks.filter_response, run, points[-1].ipump).result()
     span = blocks.dac_span(points)
-    pump = blocks.pump_currents(run, points)
-    loop_filter = blocks.filter_response(run, points[-1].ipump)
-    parameters = [blocks.loop_parameters(point, ip, loop_filter.rp) for point, ip in zip(points, pump)]
+    parameters = [blocks.loop_parameters(point, ip, loop_filter.rp) for point, ip in zip(points, pump.result())]
 
     # Near lock the PFD passes more than the skew itself, so the loop's small-signal gain is beta
     # times the charge slope measured at N = 16.
-    gain = blocks.pump_gain(run, parameters[-1].ip, points[-1].ipump)
+    gain = blocks.pfd_gain(*skew.result(), parameters[-1].ip)
     parameters = [dataclasses.replace(one, beta=one.beta * gain) for one in parameters]
     bandwidths = {one.n: transfer.bandwidth_hz(one.beta, kernel=loop_filter.kernel) for one in parameters}
 
@@ -161,10 +185,10 @@ def main():
 
     # The sequencer waits a fixed BIAS state before the band search, so the lock figures hold only
     # when the bias has settled inside it.
-    settle = blocks.bias_start(run, points[-1].band, points[-1].code)
+    settle = bias.result()
     print(f"bias_start_ns = {settle * 1e9:.1f}")
 
-    first_edge, transient, period = restart_error(run, points[-1])
+    first_edge, transient, period = restart.result()
     print(f"restart_first_edge_ps = {first_edge * 1e12:.2f}")
     print(f"restart_transient_ps = {transient * 1e12:.2f}")
     print(f"restart_period_ns = {period * 1e9:.4f}")
@@ -181,9 +205,9 @@ def main():
         print(f"model bench: the sequence model does not lock at this corner ({error})", file=sys.stderr)
     for name, value in timing.items():
         print(f"{name} = {value:.4f}")
-    if run.corner == JITTER_CORNER:
+    if jitter:
         print(f"note: {noise.CAVEAT}")
-        for name, value in jitter_figures(run, points, parameters, loop_filter).items():
+        for name, value in jitter_figures(run, parameters, loop_filter, gate.result(), ring.result()).items():
             print(f"{name} = {value:.4f}")
     print(f"block_cpu_s = {cpu_seconds():.1f}")
 

@@ -19,7 +19,7 @@ TARGET_HZ = 800e6
 NODES = [f"r{index}" for index in range(8)]
 RAIL = "xring.vr"
 
-STEP = 5e-12            # 250 steps per 800 MHz cycle
+STEP = 6.25e-12         # 200 steps per 800 MHz cycle
 START = 1e-9            # ring enable
 SETTLE = 60e-9          # start-up creep gone
 RECORD = 10e-9          # steady-state cycles before the first kick
@@ -241,7 +241,8 @@ def injection_run(run, band, code, period):
     lines.append(f"Ikick 0 r0 pulse(0 {KICK_AMPS:g} {first:.6g} {KICK_RISE:g} {KICK_RISE:g} "
                  f"{KICK_WIDTH:g} {spacing:.9g})")
     saved = " ".join(f"v({node})" for node in NODES + [RAIL])
-    lines += [f".save {saved}", ".option method=trap", f".tran {STEP:g} {stop:.6g} 0 {STEP:g}",
+    # KLU is used for this transient only; the frozen-point run's .noise needs the default solver.
+    lines += [f".save {saved}", ".option method=trap klu", f".tran {STEP:g} {stop:.6g} 0 {STEP:g}",
               ".control", "set num_threads=1", "set wr_singlescale", "run",
               f"wrdata injection.txt {saved}", ".endc"]
     run.simulate("injection", "\n".join(lines), "ring noise: steady state, then charge kicks into r0")
