@@ -23,7 +23,7 @@ bias start (2 us at 2 ns)          4      4      5
 restart (ring bench's deck)        81     60     124
 gate noise                         2      none   none
 ring noise: tuning                 50     none   none
-ring noise: kicks (392 ns)         192    not    not
+ring noise: kicks (392 ns)         192    none   none
 ring noise: frozen points          21     none   none
 whole bench, CPU                   589    246    473
 whole bench, wall                  594    250    475
