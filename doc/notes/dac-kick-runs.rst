@@ -4,7 +4,7 @@ DAC kick: one short run per carry
 Cause
 -----
 
-The kick deck (benches/dac_kick.sp) ran the ring and the DAC through all eight measured carries
+The earlier kick deck (one ngspice deck, since replaced by scripts/dac_kick.py) ran the ring and the DAC through all eight measured carries
 and borrows in one transient of 1272 ns at band 8. Between two measured steps the code jumped on
 to the next pair. The ring's frequency drifts for a while after a start or a jump, and that drift
 would read as a kick, so the deck waited 250 ns after the start and 60 to 220 ns after each jump. Three quarters of the run were
