@@ -15,22 +15,38 @@ from spicerun import Run, SimulationError
 
 BANDS = range(16)
 TOP_CODE = 0xFFF
-START = 50e-9           # ring settled
-WINDOW = 50e-9          # one setting of the range pass
-SETTLE = 15e-9          # edges skipped after each step
+RANGE_N = 16
+RELEASE = 5e-9          # divider out of reset, ring running
 DIVIDERS = (10, 12, 14, 16)
-PERIODS = 2             # feedback periods counted at each setting
+PERIODS = 2             # feedback periods counted at each end of the range
 RESTART_N = 16
 STOP = 60e-9            # ring stopped after running from 1 ns
 RESTART = 100e-9        # ring and divider restarted together
 RESTART_PERIODS = 10    # feedback periods after the restart
 FIT_FROM = 3            # feedback edges from here on set the settled line
 
+# The enable kicks idac down, and the ring comes back with a time constant of 7 to 11 ns, slowest
+# at band 0 and code 0 at ss. From 60 ns on it is within 0.05% of its frequency at 150 ns.
+SETTLED = 60e-9
+WINDOW = 12e-9
+RANGE_EDGES = 4         # fewest ring edges in a window
+DRIFT_LIMIT = 0.002     # largest change from the window before, as a share
 
-def rig(run):
-    vdd = run.vdd
-    return [deck.supplies(vdd), deck.enables(vdd, pump=False),
-            f"Vrstb rstb 0 pwl(0 0 {START / 2:.4g} 0 {START / 2 + 100e-12:.4g} {vdd:g})", *blocks()]
+
+def jobs():
+    return int(os.environ.get("RING_BENCH_JOBS", "2"))
+
+
+def side_by_side(calls):
+    """Run (function, arguments) pairs at most jobs() at a time; the first failure cancels the rest."""
+    with ThreadPoolExecutor(jobs()) as pool:
+        futures = [pool.submit(function, *arguments) for function, *arguments in calls]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
 
 def blocks():
@@ -44,63 +60,96 @@ def blocks():
             "Cw_fb fb 0 12f", "Cw_fbb fbb 0 12f"]
 
 
-def transient_with(run, name, lines, windows, settings, stop):
+def setting_run(run, name, band, code, n, stop, vectors):
+    """Band, code and N static from the operating point, the ring enabled at 1 ns."""
     vdd = run.vdd
-    lines += deck.setting_sources(settings, windows, vdd)
-    for index, port in enumerate(["sel1", "sel0"]):
-        values = [int(deck.SEL[n][index]) for _, _, n in settings]
-        lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
-    lines += [".save v(ph0) v(fb)", deck.transient(stop), ".control", "set wr_singlescale", "run",
-              f"wrdata {name}.txt v(ph0) v(fb)", ".endc"]
+    saved = " ".join(f"v({vector})" for vector in vectors)
+    lines = [deck.supplies(vdd), deck.enables(vdd, pump=False),
+             f"Vrstb rstb 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
+             deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
+             deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
+             deck.divider_select(n, vdd),
+             *blocks(),
+             f".save {saved}", deck.transient(stop), ".control", "set num_threads=1", "set wr_singlescale", "run",
+             f"wrdata {name}.txt {saved}", ".endc"]
     run.simulate(name, "\n".join(lines))
-    return measure.read_wrdata(run.folder / f"{name}.txt", ["ph0", "fb"], single_scale=True)
+    waves = measure.read_wrdata(run.folder / f"{name}.txt", vectors, single_scale=True)
+    return {vector: measure.edge_times(*waves[vector], vdd / 2) for vector in vectors}
 
 
-def range_pass(run):
-    """Frequency of every band at code 0 and at the top code."""
-    settings = [(band, code, 16) for band in BANDS for code in (0, TOP_CODE)]
-    windows = [START] + [WINDOW] * (len(settings) - 1)
-    waves = transient_with(run, "range", rig(run), windows, settings, sum(windows) + WINDOW)
-    t, v = waves["ph0"]
-    edges = measure.edge_times(t, v, run.vdd / 2)
-    ends = np.cumsum(windows)
-    table = {}
-    for (band, code, _), end in zip(settings, ends):
-        chosen = edges[(edges > end - WINDOW + SETTLE) & (edges < end)]
-        if len(chosen) < 8:
-            raise SimulationError(f"range pass: {len(chosen)} ring edges in the window of band {band}, code {code}")
-        table[band, code] = 1 / np.mean(np.diff(chosen))
-    return table
+def window_frequency(edges, start, stop, least=RANGE_EDGES):
+    """Mean frequency of the rising edges from start to stop."""
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("ring edges must be finite and increasing")
+    chosen = edges[(edges >= start) & (edges <= stop)]
+    if chosen.size < least:
+        raise measure.MeasureError(f"{chosen.size} ring edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, "
+                                   f"at least {least} needed")
+    return float((chosen.size - 1) / (chosen[-1] - chosen[0]))
+
+
+def settled_frequency(edges, settled=SETTLED, window=WINDOW, limit=DRIFT_LIMIT):
+    """Frequency over the window after settled, refused while the ring still drifts from the window before."""
+    frequency = window_frequency(edges, settled, settled + window)
+    before = window_frequency(edges, settled - window, settled)
+    if abs(before / frequency - 1) > limit:
+        raise measure.MeasureError(f"ring still drifting: {before / 1e6:.3f} MHz in the window before, "
+                                   f"{frequency / 1e6:.3f} MHz in the measured one")
+    return frequency
+
+
+def range_point(run, band, code):
+    edges = setting_run(run, f"range_{band}_{code}", band, code, RANGE_N, SETTLED + WINDOW, ["ph0"])
+    try:
+        return settled_frequency(edges["ph0"])
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"range run of band {band}, code {code}: {error}") from None
+
+
+def range_table(run):
+    """Frequency of every band at code 0 and at the top code, each from its own run."""
+    settings = [(band, code) for band in BANDS for code in (0, TOP_CODE)]
+    frequencies = side_by_side([(range_point, run, band, code) for band, code in settings])
+    return dict(zip(settings, frequencies))
+
+
+def range_ends(table):
+    """The settings of the slowest and the fastest ring clock."""
+    return min(table, key=table.get), max(table, key=table.get)
 
 
 def divider_settings(table, n):
-    """Both ends of the range, and the top code of every band that holds n times the reference."""
-    target = n * deck.F_REF
-    holding = [band for band in BANDS if table[band, 0] <= target <= table[band, TOP_CODE]]
-    # A target outside the range is range_low's or range_high's miss. The ends of the range still
-    # hold the counter's fastest and slowest clocks, so they are checked alone.
-    chosen = [(BANDS[0], 0)] + [(band, TOP_CODE) for band in holding] + [(BANDS[-1], TOP_CODE)]
-    return [(band, code, n) for band, code in dict.fromkeys(chosen)]
+    """The counter's slowest and fastest clocks for one N.
 
-
-def divider_pass(run, table, n):
-    """Feedback periods at a few settings for one N, counting ring cycles in each.
-
-    N stays fixed through a run, because the counter's select may change only in reset.
+    A target outside the range is range_low's or range_high's miss, and the ends of the range
+    still hold the counter's extreme clocks, so every N is checked at both ends alone.
     """
-    settings = divider_settings(table, n)
-    windows = [(PERIODS + 1.5) * n / table[band, code] + SETTLE for band, code, _ in settings]
-    windows[0] += START
-    waves = transient_with(run, f"divider_{n}", rig(run), windows, settings, sum(windows) + 1e-9)
-    ring = measure.edge_times(*waves["ph0"], run.vdd / 2)
-    feedback = measure.edge_times(*waves["fb"], run.vdd / 2)
-    misses = 0
-    for (band, code, _), end, length in zip(settings, np.cumsum(windows), windows):
-        edges = feedback[(feedback > end - length + SETTLE) & (feedback < end)]
-        if len(edges) < 2:
-            raise SimulationError(f"divider pass: {len(edges)} feedback edges at band {band}, code {code}, N = {n}")
-        misses += int(np.sum(measure.feedback_counts(ring, edges) != n))
-    return misses
+    return [(band, code, n) for band, code in range_ends(table)]
+
+
+def divider_stop(n, frequency):
+    """Long enough for the counter's first edge and PERIODS whole periods after the release."""
+    return RELEASE + (PERIODS + 1.5) * n / frequency
+
+
+def divider_misses(ring, feedback, n, release=RELEASE, periods=PERIODS):
+    """Feedback periods after the release that hold other than n ring edges."""
+    feedback = np.asarray(feedback, dtype=float)
+    if not np.all(np.isfinite(feedback)):
+        raise measure.MeasureError("feedback edges must be finite")
+    counted = feedback[feedback > release]
+    if counted.size < periods + 1:
+        raise measure.MeasureError(f"{counted.size} feedback edges after the release, at least {periods + 1} needed")
+    return int(np.sum(measure.feedback_counts(ring, counted) != n))
+
+
+def divider_point(run, band, code, n, frequency):
+    edges = setting_run(run, f"divider_{n}_{band}_{code}", band, code, n, divider_stop(n, frequency), ["ph0", "fb"])
+    try:
+        return divider_misses(edges["ph0"], edges["fb"], n)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"divider run at band {band}, code {code}, N = {n}: {error}") from None
 
 
 def restart_setting(table, target):
@@ -150,7 +199,7 @@ def restart_edges(run, band, code, n=RESTART_N):
              deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
              deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
              *blocks(),
-             ".save v(fb)", deck.transient(stop), ".control", "set wr_singlescale", "run",
+             ".save v(fb)", deck.transient(stop), ".control", "set num_threads=1", "set wr_singlescale", "run",
              "wrdata restart.txt v(fb)", ".endc"]
     run.simulate("restart", "\n".join(lines))
     t, v = measure.read_wrdata(run.folder / "restart.txt", ["fb"], single_scale=True)["fb"]
@@ -169,22 +218,24 @@ def overlap(table):
 
 def main():
     run = Run()
-    table = range_pass(run)
+    table = range_table(run)
     with open(run.folder / "tuning.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["band", "code", "f_mhz"])
         for (band, code), frequency in sorted(table.items()):
             writer.writerow([band, code, f"{frequency / 1e6:.3f}"])
-    # ngspice runs side by side after the range pass
-    with ThreadPoolExecutor(int(os.environ.get("RING_BENCH_JOBS", "2"))) as pool:
-        restart = pool.submit(restart_pass, run, table)
-        misses = sum(pool.map(lambda n: divider_pass(run, table, n), DIVIDERS))
-        error, band, code = restart.result()
+
+    # the restart is the longest run, so it goes first
+    calls = [(restart_pass, run, table)]
+    calls += [(divider_point, run, band, code, n, table[band, code])
+              for n in DIVIDERS for band, code, _ in divider_settings(table, n)]
+    (error, band, code), *misses = side_by_side(calls)
+
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"f_low_mhz = {table[0, 0] / 1e6:.4f}")
     print(f"f_high_mhz = {table[15, TOP_CODE] / 1e6:.4f}")
     print(f"overlap_pct = {overlap(table):.3f}")
-    print(f"div_miscounts = {misses}")
+    print(f"div_miscounts = {sum(misses)}")
     print(f"restart_band = {band}")
     print(f"restart_code = {code}")
     print(f"restart_error_ps = {error * 1e12:.2f}")

@@ -54,18 +54,113 @@ def test_restart_setting_splits_the_band():
     assert code == pytest.approx(ring_bench.TOP_CODE / 2, abs=2)
 
 
-def test_divider_settings_take_both_ends_and_the_holding_bands():
+def test_divider_settings_take_the_ends_alone():
     table = band_table(400, 70, 40)
-    chosen = [(band, code) for band, code, _ in ring_bench.divider_settings(table, 12)]
-    assert chosen == [(0, 0), (4, ring_bench.TOP_CODE), (5, ring_bench.TOP_CODE), (15, ring_bench.TOP_CODE)]
+    chosen = [(band, code, n) for band, code, n in ring_bench.divider_settings(table, 12)]
+    assert chosen == [(0, 0, 12), (15, ring_bench.TOP_CODE, 12)]
 
 
-def test_divider_settings_out_of_range_keep_the_ends():
+@pytest.mark.parametrize("order", [1, -1])
+def test_range_ends_find_the_slowest_and_fastest_anywhere(order):
     table = band_table(400, 50, 20)
-    chosen = [(band, code) for band, code, _ in ring_bench.divider_settings(table, 16)]
-    assert chosen == [(0, 0), (15, ring_bench.TOP_CODE)]
+    table[3, 0], table[12, ring_bench.TOP_CODE] = (300e6, 1200e6)[::order]
+    slow, fast = ((3, 0), (12, ring_bench.TOP_CODE))[::order]
+    assert ring_bench.range_ends(table) == (slow, fast)
 
 
 def test_restart_setting_out_of_range_takes_the_nearest_end():
     table = band_table(400, 50, 20)
     assert ring_bench.restart_setting(table, 800e6) == (15, ring_bench.TOP_CODE)
+
+
+def ring_edges(frequency_mhz, start=1 * NS, stop=60 * NS):
+    return np.arange(start, stop, 1e-6 / frequency_mhz)
+
+
+@pytest.mark.parametrize("frequency_mhz", [442.3, 891.4])
+def test_window_frequency_known_answer(frequency_mhz):
+    frequency = ring_bench.window_frequency(ring_edges(frequency_mhz), 40 * NS, 52 * NS)
+    assert frequency == pytest.approx(frequency_mhz * 1e6, rel=1e-9)
+
+
+def test_window_frequency_ignores_edges_outside_the_window():
+    edges = np.r_[ring_edges(600, stop=40 * NS), ring_edges(500, start=40.5 * NS)]
+    assert ring_bench.window_frequency(edges, 40.2 * NS, 52 * NS) == pytest.approx(500e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [ring_edges(300, stop=48 * NS), np.r_[ring_edges(500)[:90], np.nan, ring_edges(500)[91:]],
+                                   ring_edges(500)[::-1], np.array([])])
+def test_window_frequency_refuses_few_or_bad_edges(edges):
+    with pytest.raises(MeasureError):
+        ring_bench.window_frequency(edges, 40 * NS, 52 * NS)
+
+
+def drifting_edges(final_mhz, share, tau=7 * NS, stop=80 * NS):
+    """Edges of a ring that starts share fast and settles to final_mhz with time constant tau."""
+    edges, time = [], 1 * NS
+    while time < stop:
+        edges.append(time)
+        time += 1e-6 / final_mhz / (1 + share * np.exp(-(time - 1 * NS) / tau))
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("tau", [5 * NS, 10.5 * NS])
+def test_settled_frequency_takes_a_settled_ring(tau):
+    edges = drifting_edges(385.2, 0.11, tau=tau)
+    assert ring_bench.settled_frequency(edges) == pytest.approx(385.2e6, rel=5e-4)
+
+
+@pytest.mark.parametrize("tau", [30 * NS, 60 * NS])
+def test_settled_frequency_refuses_a_drifting_ring(tau):
+    with pytest.raises(MeasureError, match="drifting"):
+        ring_bench.settled_frequency(drifting_edges(442.3, 0.10, tau=tau))
+
+
+@pytest.mark.parametrize("share", [0.10, -0.10])
+def test_settled_frequency_drift_in_both_directions(share):
+    with pytest.raises(MeasureError, match="drifting"):
+        ring_bench.settled_frequency(drifting_edges(600, share, tau=30 * NS))
+
+
+def divided(n, counts, start=6 * NS, period=1.2 * NS):
+    """Ring edges and feedback edges that enclose the given ring counts."""
+    ring = start + period * np.arange(n * (len(counts) + 3))
+    places = np.r_[n // 2, n // 2 + np.cumsum(counts)]
+    return ring, ring[places] + 0.3 * NS
+
+
+@pytest.mark.parametrize("n", [10, 16])
+def test_divider_misses_none_when_every_period_holds_n(n):
+    ring, feedback = divided(n, [n, n, n])
+    assert ring_bench.divider_misses(ring, feedback, n) == 0
+
+
+@pytest.mark.parametrize("counts", [[16, 17], [15, 16], [16, 8]])
+def test_divider_misses_counts_each_wrong_period(counts):
+    ring, feedback = divided(16, counts)
+    assert ring_bench.divider_misses(ring, feedback, 16) == 1
+
+
+def test_divider_misses_a_double_count_is_one_period():
+    ring, feedback = divided(10, [20, 10])
+    assert ring_bench.divider_misses(ring, feedback, 10) == 1
+
+
+def test_divider_misses_ignore_edges_before_the_release():
+    ring, feedback = divided(12, [12, 12], start=1 * NS)
+    early = np.r_[ring[1] + 0.3 * NS, feedback]
+    assert ring_bench.divider_misses(ring, early, 12, release=ring[3]) == 0
+
+
+@pytest.mark.parametrize("feedback", [np.array([20 * NS, 30 * NS]), np.array([20 * NS, 30 * NS, np.nan, 50 * NS, 60 * NS]),
+                                      np.array([40 * NS, 30 * NS, 20 * NS]), np.array([])])
+def test_divider_misses_refuse_few_or_bad_edges(feedback):
+    ring = 6 * NS + 1.2 * NS * np.arange(100)
+    with pytest.raises(MeasureError):
+        ring_bench.divider_misses(ring, feedback, 16)
+
+
+@pytest.mark.parametrize("n, frequency, stop", [(16, 448.4e6, 5 * NS + 3.5 * 16 / 448.4e6),
+                                                 (10, 891.4e6, 5 * NS + 3.5 * 10 / 891.4e6)])
+def test_divider_stop_holds_the_counted_periods(n, frequency, stop):
+    assert ring_bench.divider_stop(n, frequency) == pytest.approx(stop, rel=1e-12)
