@@ -125,7 +125,7 @@ def divider_settings(table, n):
     A target outside the range is range_low's or range_high's miss, and the ends of the range
     still hold the counter's extreme clocks, so every N is checked at both ends alone.
     """
-    return [(band, code, n) for band, code in range_ends(table)]
+    return [(band, code, n) for band, code in dict.fromkeys(range_ends(table))]
 
 
 def divider_stop(n, frequency):

@@ -60,6 +60,11 @@ def test_divider_settings_take_the_ends_alone():
     assert chosen == [(0, 0, 12), (15, ring_bench.TOP_CODE, 12)]
 
 
+def test_divider_settings_run_a_single_setting_once():
+    table = {(band, code): 600e6 for band in ring_bench.BANDS for code in (0, ring_bench.TOP_CODE)}
+    assert len(ring_bench.divider_settings(table, 10)) == 1
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_range_ends_find_the_slowest_and_fastest_anywhere(order):
     table = band_table(400, 50, 20)
