@@ -129,18 +129,23 @@ def divider_settings(table, n):
 
 
 def divider_stop(n, frequency):
-    """Long enough for the counter's first edge and PERIODS whole periods after the release."""
+    """Long enough for the counter's first edge and PERIODS + 1 whole periods after it."""
     return RELEASE + (PERIODS + 1.5) * n / frequency
 
 
 def divider_misses(ring, feedback, n, release=RELEASE, periods=PERIODS):
-    """Feedback periods after the release that hold other than n ring edges."""
+    """Feedback periods that hold other than n ring edges, from the second feedback edge after the release.
+
+    The first edge after the release comes up to about 0.3 ns later than the settled ones (the
+    restart figure holds that latency), so a ring edge next to it can fall outside the first
+    period. The count therefore starts at the second edge.
+    """
     feedback = np.asarray(feedback, dtype=float)
     if not np.all(np.isfinite(feedback)):
         raise measure.MeasureError("feedback edges must be finite")
-    counted = feedback[feedback > release]
+    counted = feedback[feedback > release][1:]
     if counted.size < periods + 1:
-        raise measure.MeasureError(f"{counted.size} feedback edges after the release, at least {periods + 1} needed")
+        raise measure.MeasureError(f"{counted.size} feedback edges after the counter's first one, at least {periods + 1} needed")
     return int(np.sum(measure.feedback_counts(ring, counted) != n))
 
 

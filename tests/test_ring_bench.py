@@ -140,24 +140,29 @@ def test_divider_misses_none_when_every_period_holds_n(n):
     assert ring_bench.divider_misses(ring, feedback, n) == 0
 
 
-@pytest.mark.parametrize("counts", [[16, 17], [15, 16], [16, 8]])
+@pytest.mark.parametrize("counts", [[16, 17, 16], [16, 16, 15], [16, 8, 16]])
 def test_divider_misses_counts_each_wrong_period(counts):
     ring, feedback = divided(16, counts)
     assert ring_bench.divider_misses(ring, feedback, 16) == 1
 
 
 def test_divider_misses_a_double_count_is_one_period():
-    ring, feedback = divided(10, [20, 10])
+    ring, feedback = divided(10, [10, 20, 10])
     assert ring_bench.divider_misses(ring, feedback, 10) == 1
 
 
+def test_divider_misses_leave_out_the_first_period_after_the_release():
+    ring, feedback = divided(16, [15, 16, 16])
+    assert ring_bench.divider_misses(ring, feedback, 16) == 0
+
+
 def test_divider_misses_ignore_edges_before_the_release():
-    ring, feedback = divided(12, [12, 12], start=1 * NS)
+    ring, feedback = divided(12, [11, 12, 12], start=1 * NS)
     early = np.r_[ring[1] + 0.3 * NS, feedback]
     assert ring_bench.divider_misses(ring, early, 12, release=ring[3]) == 0
 
 
-@pytest.mark.parametrize("feedback", [np.array([20 * NS, 30 * NS]), np.array([20 * NS, 30 * NS, np.nan, 50 * NS, 60 * NS]),
+@pytest.mark.parametrize("feedback", [np.array([20 * NS, 30 * NS, 40 * NS]), np.array([20 * NS, 30 * NS, np.nan, 50 * NS, 60 * NS]),
                                       np.array([40 * NS, 30 * NS, 20 * NS]), np.array([])])
 def test_divider_misses_refuse_few_or_bad_edges(feedback):
     ring = 6 * NS + 1.2 * NS * np.arange(100)
