@@ -26,7 +26,7 @@ RESTART_PERIODS = 10    # feedback periods after the restart
 FIT_FROM = 3            # feedback edges from here on set the settled line
 
 # The enable kicks idac down, and the ring comes back with a time constant of 7 to 11 ns, slowest
-# at band 0 and code 0 at ss. From 60 ns on it is within 0.05% of its frequency at 150 ns.
+# at band 0 and code 0. From 60 ns on that setting is within 0.04% of its frequency at 150 ns.
 SETTLED = 60e-9
 WINDOW = 12e-9
 RANGE_EDGES = 4         # fewest ring edges in a window
@@ -100,8 +100,8 @@ def settled_frequency(edges, settled=SETTLED, window=WINDOW, limit=DRIFT_LIMIT):
 
 
 def range_point(run, band, code):
-    edges = setting_run(run, f"range_{band}_{code}", band, code, RANGE_N, SETTLED + WINDOW, ["ph0"])
     try:
+        edges = setting_run(run, f"range_{band}_{code}", band, code, RANGE_N, SETTLED + WINDOW, ["ph0"])
         return settled_frequency(edges["ph0"])
     except measure.MeasureError as error:
         raise measure.MeasureError(f"range run of band {band}, code {code}: {error}") from None
@@ -150,8 +150,8 @@ def divider_misses(ring, feedback, n, release=RELEASE, periods=PERIODS):
 
 
 def divider_point(run, band, code, n, frequency):
-    edges = setting_run(run, f"divider_{n}_{band}_{code}", band, code, n, divider_stop(n, frequency), ["ph0", "fb"])
     try:
+        edges = setting_run(run, f"divider_{n}_{band}_{code}", band, code, n, divider_stop(n, frequency), ["ph0", "fb"])
         return divider_misses(edges["ph0"], edges["fb"], n)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"divider run at band {band}, code {code}, N = {n}: {error}") from None

@@ -174,3 +174,20 @@ def test_divider_misses_refuse_few_or_bad_edges(feedback):
                                                  (10, 891.4e6, 5 * NS + 3.5 * 10 / 891.4e6)])
 def test_divider_stop_holds_the_counted_periods(n, frequency, stop):
     assert ring_bench.divider_stop(n, frequency) == pytest.approx(stop, rel=1e-12)
+
+
+def test_side_by_side_keeps_the_order(monkeypatch):
+    monkeypatch.setenv("RING_BENCH_JOBS", "2")
+    assert ring_bench.side_by_side([(pow, 2, power) for power in range(6)]) == [1, 2, 4, 8, 16, 32]
+
+
+def test_side_by_side_fails_when_one_run_fails(monkeypatch):
+    monkeypatch.setenv("RING_BENCH_JOBS", "2")
+
+    def run(index):
+        if index == 3:
+            raise ring_bench.SimulationError("ngspice run range_1_4095 failed")
+        return index
+
+    with pytest.raises(ring_bench.SimulationError, match="range_1_4095"):
+        ring_bench.side_by_side([(run, index) for index in range(8)])
