@@ -125,6 +125,7 @@ module poiseclk_ctrl (
     logic [1:0]  active_select;
     logic        started;
     logic        measuring;
+    logic        pump_run;
     logic        search_start;
     logic        search_run;
     logic [3:0]  search_trial;
@@ -167,7 +168,8 @@ module poiseclk_ctrl (
         .band(band),
         .code(code),
         .started(started),
-        .measuring(measuring)
+        .measuring(measuring),
+        .pump_run(pump_run)
     );
 
     band_search search (
@@ -219,8 +221,8 @@ module poiseclk_ctrl (
     // Outputs
     assign en_bias = started && (state != FAIL);
     assign en_ring = (state == SEARCH) || (state == RESTART) || (state == MEASURE) || (state == TRACK);
-    assign en_pump = (state == TRACK) && !hold;
-    assign pfd_clr = !(measuring || state == TRACK);
+    assign en_pump = ((state == TRACK) || pump_run) && !hold;
+    assign pfd_clr = !((measuring && !pump_run) || state == TRACK);
     assign div_rstb = (state == SEARCH) || (state == MEASURE) || (state == TRACK);
     assign sel = active_select;
     assign locked = locked_q && !hold;

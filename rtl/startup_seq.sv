@@ -62,7 +62,8 @@ module startup_seq #(
     output logic [3:0]        band,
     output logic [11:0]       code,
     output logic              started,
-    output logic              measuring
+    output logic              measuring,
+    output logic              pump_run
 );
 
     localparam logic [2:0] BIAS = 3'd0, SEARCH = 3'd1, RESTART = 3'd2, MEASURE = 3'd3,
@@ -120,6 +121,10 @@ module startup_seq #(
     assign band = (state == FAIL) ? 4'd0 : (state == SEARCH) ? search_trial : band_reg;
     assign code = (state == FAIL) ? 12'd0 : (state == TRACK) ? integ_code : acc[15:4];
     assign measuring = (state == MEASURE) && (timer != 6'd0);
+
+    // The pump's dump currents shift vcm and so the ring by some 50 fine codes, so the
+    // last run and its restart read the frequency with the pump on behind a cleared PFD.
+    assign pump_run = ((state == RESTART) || (state == MEASURE)) && (level == 2'd2);
     assign load_code = acc_next[15:4];
 
     // Periods from the baseline word to the run's word: 2, 4, 8, at 32, 16, 8 fine codes per LSB

@@ -97,7 +97,7 @@ class Harness:
             plant.stop()
         self.running = running
         plant.reference_running = self.reference == "run"
-        observation = plant.cycle(out["band"], out["code"], bool(out["en_pump"]))
+        observation = plant.cycle(out["band"], out["code"], bool(out["en_pump"] and not out["pfd_clr"]))
         self.phase_errors.append(observation.phase_error_s)
         self.ring_hz.append(observation.ring_hz)
         self.locked.append(out["locked"])

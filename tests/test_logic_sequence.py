@@ -93,3 +93,17 @@ def test_bad_inputs_fail():
         controller.clock(0, False, False, 128, 0)
     with pytest.raises(ValueError):
         lock_time_us(TT, 11)
+
+
+def test_last_frequency_run_has_the_pump_on_behind_a_cleared_pfd():
+    loop = sequence.Loop(TT, 16)
+    seen = {level: set() for level in range(sequence.MEASURE_LEVELS)}
+    while loop.controller.state != sequence.TRACK:
+        loop.step()
+        controller, out = loop.controller, loop.controller.outputs
+        if controller.state in (sequence.RESTART, sequence.MEASURE) and controller.timer >= 1:
+            seen[controller.level].add((out.en_pump, out.pfd_clr))
+    assert seen[0] and seen[1] and seen[2]
+    assert seen[0] | seen[1] <= {(False, True), (False, False)}
+    assert seen[2] == {(True, True)}
+    assert out.en_pump and not out.pfd_clr
