@@ -314,7 +314,7 @@ class Controller:
 
     def measure_step(self, pulse, fast_seen, slow_seen):
         """One frequency run's word against its baseline: step the code, then go on, restart or track."""
-        # the ring ran free with the pump off or behind the cleared PFD, so the word moved by the
+        # the ring ran free with the pump behind the cleared PFD, so the word moved by the
         # frequency error alone
         estimate = pulse - self.pulse_first
         out_of_range = abs(pulse) >= PULSE_LIMIT or abs(self.pulse_first) >= PULSE_LIMIT
@@ -392,13 +392,12 @@ class Controller:
     def make_outputs(self) -> Outputs:
         s = self.state
         failed = s == FAIL
-        # the last run reads with the pump on behind the cleared PFD, as tracking will run
-        pump_run = s in (RESTART, MEASURE) and self.level == MEASURE_LEVELS - 1
         return Outputs(
             en_bias=self.started and not failed,
             en_ring=s in (SEARCH, RESTART, MEASURE, TRACK),
-            en_pump=s == TRACK or pump_run,
-            pfd_clr=not ((s == MEASURE and self.timer >= 1 and not pump_run) or s == TRACK),
+            # behind the cleared PFD the pump only holds vcm where tracking will find it
+            en_pump=s in (SEARCH, RESTART, MEASURE, SLEEP, TRACK),
+            pfd_clr=s != TRACK,
             div_rstb=s in (SEARCH, MEASURE, TRACK),
             sel=self.active_select,
             band=0 if failed else self.band,

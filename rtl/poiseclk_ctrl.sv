@@ -30,7 +30,7 @@ module poiseclk_ctrl (
 );
 
     localparam logic [2:0] SEARCH = 3'd1, RESTART = 3'd2, MEASURE = 3'd3, TRACK = 3'd4,
-                           FAIL = 3'd6;
+                           SLEEP = 3'd5, FAIL = 3'd6;
     localparam logic [3:0] TRACK_STEP = 4'd3;
 
     // Feedback count in the feedback domain
@@ -125,7 +125,6 @@ module poiseclk_ctrl (
     logic [1:0]  active_select;
     logic        started;
     logic        measuring;
-    logic        pump_run;
     logic        search_start;
     logic        search_run;
     logic [3:0]  search_trial;
@@ -168,8 +167,7 @@ module poiseclk_ctrl (
         .band(band),
         .code(code),
         .started(started),
-        .measuring(measuring),
-        .pump_run(pump_run)
+        .measuring(measuring)
     );
 
     band_search search (
@@ -221,8 +219,12 @@ module poiseclk_ctrl (
     // Outputs
     assign en_bias = started && (state != FAIL);
     assign en_ring = (state == SEARCH) || (state == RESTART) || (state == MEASURE) || (state == TRACK);
-    assign en_pump = ((state == TRACK) || pump_run) && !hold;
-    assign pfd_clr = !((measuring && !pump_run) || state == TRACK);
+    // The pump shifts the ring by up to 0.56% through vcm, and turning it on pulls vcm
+    // down for some 300 ns, so it stays on behind the cleared PFD from the search on and
+    // every frequency run reads the ring as tracking will run it.
+    assign en_pump = ((state == SEARCH) || (state == RESTART) || (state == MEASURE) || (state == SLEEP)
+                      || (state == TRACK)) && !hold;
+    assign pfd_clr = state != TRACK;
     assign div_rstb = (state == SEARCH) || (state == MEASURE) || (state == TRACK);
     assign sel = active_select;
     assign locked = locked_q && !hold;

@@ -1,14 +1,15 @@
 // Start-up and relock sequencer of poiseclk.
 //
 // After the bias settles we search the band with the DAC at mid code, then stop
-// the ring and the divider and release both on a reference edge. With the pump off,
-// the PFD word moves by the frequency error every cycle. A run takes the word at a
+// the ring and the divider and release both on a reference edge. With the PFD cleared
+// and the pump only holding vcm, the word (reference to feedback edge) moves by the
+// frequency error every cycle. A run takes the word at a
 // baseline edge and again 2, 4 or 8 periods later, and steps the code by the
 // difference, so the restart's own phase offset (the ring's start latency, up to a
 // few ns) drops out. A small step goes straight on to the next, longer run without a
 // restart; a large one, or a word at either end of its range, restarts. When the
-// longest run steps by at most 3 LSB, the bang-bang path tracks with the pump on and
-// the proportional path takes the phase in. A relock after an N change or a
+// longest run steps by at most 3 LSB, the PFD is released, the bang-bang path tracks
+// and the proportional path takes the phase in. A relock after an N change or a
 // self-refresh exit starts the same way from the stored codes.
 
 `timescale 1ns / 1ps
@@ -62,8 +63,7 @@ module startup_seq #(
     output logic [3:0]        band,
     output logic [11:0]       code,
     output logic              started,
-    output logic              measuring,
-    output logic              pump_run
+    output logic              measuring
 );
 
     localparam logic [2:0] BIAS = 3'd0, SEARCH = 3'd1, RESTART = 3'd2, MEASURE = 3'd3,
@@ -121,10 +121,6 @@ module startup_seq #(
     assign band = (state == FAIL) ? 4'd0 : (state == SEARCH) ? search_trial : band_reg;
     assign code = (state == FAIL) ? 12'd0 : (state == TRACK) ? integ_code : acc[15:4];
     assign measuring = (state == MEASURE) && (timer != 6'd0);
-
-    // The pump's dump currents shift vcm and so the ring by some 50 fine codes, so the
-    // last run and its restart read the frequency with the pump on behind a cleared PFD.
-    assign pump_run = ((state == RESTART) || (state == MEASURE)) && (level == 2'd2);
     assign load_code = acc_next[15:4];
 
     // Periods from the baseline word to the run's word: 2, 4, 8, at 32, 16, 8 fine codes per LSB

@@ -95,15 +95,21 @@ def test_bad_inputs_fail():
         lock_time_us(TT, 11)
 
 
-def test_last_frequency_run_has_the_pump_on_behind_a_cleared_pfd():
+
+def test_frequency_runs_have_the_pump_on_behind_a_cleared_pfd():
     loop = sequence.Loop(TT, 16)
-    seen = {level: set() for level in range(sequence.MEASURE_LEVELS)}
+    seen = {}
     while loop.controller.state != sequence.TRACK:
         loop.step()
-        controller, out = loop.controller, loop.controller.outputs
-        if controller.state in (sequence.RESTART, sequence.MEASURE) and controller.timer >= 1:
-            seen[controller.level].add((out.en_pump, out.pfd_clr))
-    assert seen[0] and seen[1] and seen[2]
-    assert seen[0] | seen[1] <= {(False, True), (False, False)}
-    assert seen[2] == {(True, True)}
+        out = loop.controller.outputs
+        seen.setdefault(loop.controller.state, set()).add((out.en_pump, out.pfd_clr))
+    assert seen.pop(sequence.BIAS) == {(False, True)}
+    assert seen.pop(sequence.TRACK) == {(True, False)}
+    assert set(seen) == {sequence.SEARCH, sequence.RESTART, sequence.MEASURE}
+    assert all(pairs == {(True, True)} for pairs in seen.values())
     assert out.en_pump and not out.pfd_clr
+
+    loop.sr_req = True
+    loop.run(sequence.SLEEP_CYCLES)
+    out = loop.controller.outputs
+    assert loop.controller.state == sequence.SLEEP and out.en_pump and out.pfd_clr
