@@ -253,11 +253,14 @@ def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference
     return Reading(band, code, float(ring_hz), float(drift), found)
 
 
-def settle(run, band, code, target, n, reads, label):
-    """Reads in one band from code on until the drift is within one LSB, or the DAC's end holds it."""
+def settle(run, band, code, target, n, reads, label, pump=False):
+    """Reads in one band from code on until the drift is within one LSB, or the DAC's end holds it.
+
+    reads maps (band, code) to the readings so far, and gains the new ones.
+    """
     for _ in range(READS):
         if (band, code) not in reads:
-            reads[band, code] = frequency_run(run, f"{label}_{band}_{code}", band, code, n)
+            reads[band, code] = frequency_run(run, f"{label}_{band}_{code}", band, code, n, pump)
         reading = reads[band, code]
         if abs(reading.drift_s) <= LSB:
             return code, True
