@@ -13,6 +13,7 @@ from spicerun import SimulationError
 LSB = 40e-12             # PFD word
 BASELINE = 2             # compared edge that a run starts from, as the logic's MEASURE_BASELINE
 PERIODS = 8              # the longest frequency run
+STOP_MARGIN = 1.5        # periods after the last compared edge: a ring 10% slow still gives it
 REFERENCE_DELAY = 10e-9  # first reference edge
 RESTART_EDGE = 1         # reference edge that ring and counter restart on
 FLOP_DELAY = 200e-12     # release after the reference source's edge: buffer and the sequencer's flops
@@ -214,7 +215,7 @@ def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference
     period = 1 / deck.F_REF
     edge = REFERENCE_DELAY + RESTART_EDGE * period
     release = edge + FLOP_DELAY
-    stop = edge + (BASELINE + PERIODS + 0.5) * period
+    stop = edge + (BASELINE + PERIODS + STOP_MARGIN) * period
     nodes = ["ref", "fb", "ph0", *probes]
     lines = [deck.SOURCE_INVERTER, deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}",
              f"Ven_pump en_pump 0 {vdd if pump else 0:g}" if pump_from is None
