@@ -17,6 +17,10 @@ STOP_MARGIN = 1.5        # periods after the last compared edge: a ring 10% slow
 REFERENCE_DELAY = 10e-9  # first reference edge
 RESTART_EDGE = 1         # reference edge that ring and counter restart on
 FLOP_DELAY = 200e-12     # release after the reference source's edge: buffer and the sequencer's flops
+# Trap integration reads the ring 0.2% slow at the 24 ps step of the other decks (ff, 800 MHz),
+# where the closed loop's d_cosim events hold the step near 5 ps. At 6 ps the error is some
+# 0.01%, within half an LSB of an 8-period run.
+TIME_STEP = 6e-12
 TOP_CODE = 0xFFF
 MID_CODE = 128 << 4
 MAIN_LOW, MAIN_HIGH = 64, 192
@@ -228,7 +232,7 @@ def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference
              deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
              deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
              deck.core_instance(),
-             ".save " + " ".join(f"v({node})" for node in nodes), deck.transient(stop), ".control",
+             ".save " + " ".join(f"v({node})" for node in nodes), deck.transient(stop, TIME_STEP), ".control",
              "set wr_singlescale", "run", f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes), ".endc"]
     run.simulate(name, "\n".join(lines))
     waves = measure.read_wrdata(run.folder / f"{name}.txt", nodes, single_scale=True)
