@@ -173,6 +173,20 @@ def search_band(map_hz, target):
 
 # Runs
 
+def waves_of(run, name, nodes):
+    try:
+        return measure.read_wrdata(run.folder / f"{name}.txt", nodes, single_scale=True)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+
+def crossings(waves, node, vdd):
+    try:
+        return measure.edge_times(*waves[node], vdd / 2)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{node}: {error}") from None
+
+
 def band_map(run, bands=MAP_BANDS):
     """Ring frequency of each band at mid code, one window each, pump off and counter in reset."""
     vdd = run.vdd
@@ -184,8 +198,8 @@ def band_map(run, bands=MAP_BANDS):
              ".save v(ph0)", deck.transient(sum(windows)), ".control", "set wr_singlescale", "run",
              "wrdata preset_map.txt v(ph0)", ".endc"]
     run.simulate("preset_map", "\n".join(lines))
-    t, v = measure.read_wrdata(run.folder / "preset_map.txt", ["ph0"], single_scale=True)["ph0"]
-    edges = measure.edge_times(t, v, vdd / 2)
+    waves = waves_of(run, "preset_map", ["ph0"])
+    edges = crossings(waves, "ph0", vdd)
     found = {}
     for band, end, length in zip(bands, np.cumsum(windows), windows):
         chosen = edges[(edges > end - length + MAP_SETTLE) & (edges < end)]
@@ -235,17 +249,15 @@ def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference
              ".save " + " ".join(f"v({node})" for node in nodes), deck.transient(stop, TIME_STEP), ".control",
              "set wr_singlescale", "run", f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes), ".endc"]
     run.simulate(name, "\n".join(lines))
-    waves = measure.read_wrdata(run.folder / f"{name}.txt", nodes, single_scale=True)
+    waves = waves_of(run, name, nodes)
 
     begin, end = edge + BASELINE * period, edge + (BASELINE + PERIODS) * period
     drift = math.nan
     if reference and counter:
-        ref = measure.edge_times(*waves["ref"], vdd / 2)
-        fb = measure.edge_times(*waves["fb"], vdd / 2)
-        drift, measured = drift_of(ref, fb, release)
+        drift, measured = drift_of(crossings(waves, "ref", vdd), crossings(waves, "fb", vdd), release)
         ring_hz = ring_frequency(drift, PERIODS, n, measured)
     else:
-        ring = measure.edge_times(*waves["ph0"], vdd / 2)
+        ring = crossings(waves, "ph0", vdd)
         chosen = ring[(ring >= begin) & (ring < end)]
         if chosen.size < 10:
             raise SimulationError(f"{name}: {chosen.size} ring edges in the run")

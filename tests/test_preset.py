@@ -169,3 +169,21 @@ def test_search_band_keeps_the_highest_band_below_the_count_limit():
 def test_search_band_needs_three_bands():
     with pytest.raises(SimulationError):
         preset.search_band({0: 500e6, 15: 900e6}, 800e6)
+
+
+# Waveforms
+
+def test_crossings_of_a_dead_ring_fail():
+    t = np.linspace(0, 10 * NS, 101)
+    with pytest.raises(SimulationError, match="ph0"):
+        preset.crossings({"ph0": (t, np.full(t.size, 0.2))}, "ph0", 1.8)
+    edges = preset.crossings({"ph0": (t, 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * t))}, "ph0", 1.8)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 1 * NS), rel=1e-3)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    class Folder:
+        folder = tmp_path
+
+    with pytest.raises(SimulationError, match="absent"):
+        preset.waves_of(Folder(), "absent", ["ph0"])
