@@ -48,11 +48,15 @@ a ring slow at coarse steps, roughly by the square of the step:
 
 So the tuning runs read this ring 0.21% slow against the converged value (about 801.68 MHz by
 the square law), and the closed loop, with its fine steps, ran 0.2% faster than the preset it was
-given. The frequency runs of scripts/preset.py now use a 6 ps step (0.01% slow, 0.4 LSB of an
-8-period run), at about 1.6 times the CPU of a 24 ps run. The loop bench's own tuning runs still
-use 24 ps, so a preset taken from them keeps the offset, and the bench should take its preset from
-read_preset. Every frequency that another deck reads at 24 ps, such as the ring bench's range
-pass, is slow by the same order.
+given. At tt the error is far smaller, which fits only the ff loop showing it: read_preset settled
+on band 14, code 1284 at 24 ps and on code 1277 at 6 ps, about 0.02% apart.
+
+The frequency runs of scripts/preset.py now use a 6 ps step (0.01% slow at ff, 0.4 LSB of an
+8-period run). A read_preset at tt then took 1902 s of CPU in nine runs against 812 s in eight at 24 ps (both
+on a shared machine). The loop bench's own tuning runs still use 24 ps, so a preset taken
+from them keeps the offset, and the bench should take its preset from read_preset. Every frequency
+that another deck reads at 24 ps at ff, such as the ring bench's range pass, is slow by the same
+order.
 
 The states of the closed loop
 -----------------------------
@@ -155,9 +159,45 @@ follows vp.
      - 0.9435 V, 0.9280 V
 
 The PFD running with the pump off (the frequency runs as the logic had them) read 804.469 MHz at
-ff, as the PFD cleared. In fine codes the shift is -50.2 at tt (read_preset, band 14, code 1284,
-32.04 kHz per fine code, 24 ps). That is far more than the 3 LSB that the last frequency run
-accepts, so the logic handed tracking a code that ran 0.2 to 0.56% off once the pump came on.
+ff, as the PFD cleared. At the 6 ps step the shift in fine codes is as follows (1/16 of a main
+code, with the slope from a second read 24 codes away):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, code
+     - Pump off
+     - Pump on
+     - Shift
+     - Slope
+     - Shift in fine codes
+   * - tt (read_preset, commit 8436539)
+     - 14, 1277
+     - 799.974 MHz
+     - 798.386 MHz
+     - -1985 ppm
+     - 26.99 kHz
+     - -58.8
+   * - ff (at the sign-off run's preset)
+     - 8, 1773
+     - 806.102 MHz
+     - 801.592 MHz
+     - -5595 ppm
+     - 28.60 kHz
+     - -157.7
+   * - ss (the nearest end)
+     - 15, 4095
+     - 759.461 MHz
+     - SS_ON
+     - SS_PPM
+     - SS_SLOPE
+     - SS_CODES
+
+At ss no band reaches 800 MHz, so read_preset fails there and the shift is read at the top of
+band 15. At tt the same read at 24 ps gave band 14, code 1284 and -50.2 fine codes (commit
+d7374ec). Every shift is far more than the 3 LSB that the last frequency run accepts, so the logic
+handed tracking a code that ran 0.2 to 0.56% off once the pump came on.
 
 Turning the pump on is worse. It pulls vcm from 0.9435 V to about 0.60 V at ff within 20 ns, and
 vcm comes back with a time constant of about 40 ns, still 3 mV short after 200 ns. Enabled at the
