@@ -52,11 +52,11 @@ given. At tt the error is far smaller, which fits only the ff loop showing it: r
 on band 14, code 1284 at 24 ps and on code 1277 at 6 ps, about 0.02% apart.
 
 The frequency runs of scripts/preset.py now use a 6 ps step (0.01% slow at ff, 0.4 LSB of an
-8-period run). A read_preset at tt then took 1902 s of CPU in nine runs against 812 s in eight at 24 ps (both
-on a shared machine). The loop bench's own tuning runs still use 24 ps, so a preset taken
-from them keeps the offset, and the bench should take its preset from read_preset. Every frequency
-that another deck reads at 24 ps at ff, such as the ring bench's range pass, is slow by the same
-order.
+8-period run). A read_preset at tt then took 1902 s of CPU in nine runs against 812 s in eight at
+24 ps (both on a shared machine). The loop bench's own tuning runs still use 24 ps, so a preset
+taken from them keeps the offset, and the bench should take its preset from read_preset. Every
+frequency that another deck reads at 24 ps at ff, such as the ring bench's range pass, is slow by
+the same order.
 
 The states of the closed loop
 -----------------------------
@@ -136,8 +136,8 @@ Pump on and pump off
 --------------------
 
 The pump enabled behind the cleared PFD dumps both its source and its sink into vcm, and their
-mismatch pulls vcm down through the divider's 6 kOhm. vp follows it through Rp, and the ring
-follows vp.
+mismatch moves vcm through the divider's 6 kOhm (down at tt and ff, up by 11.1 mV at ss). vp
+follows it through Rp, and the ring follows vp.
 
 .. list-table::
    :header-rows: 1
@@ -189,15 +189,15 @@ code, with the slope from a second read 24 codes away):
    * - ss (the nearest end)
      - 15, 4095
      - 759.461 MHz
-     - SS_ON
-     - SS_PPM
-     - SS_SLOPE
-     - SS_CODES
+     - 760.547 MHz
+     - +1430 ppm
+     - 21.15 kHz
+     - +51.4
 
 At ss no band reaches 800 MHz, so read_preset fails there and the shift is read at the top of
 band 15. At tt the same read at 24 ps gave band 14, code 1284 and -50.2 fine codes (commit
 d7374ec). Every shift is far more than the 3 LSB that the last frequency run accepts, so the logic
-handed tracking a code that ran 0.2 to 0.56% off once the pump came on.
+handed tracking a code that ran 0.14 to 0.56% off once the pump came on.
 
 Turning the pump on is worse. It pulls vcm from 0.9435 V to about 0.60 V at ff within 20 ns, and
 vcm comes back with a time constant of about 40 ns, still 3 mV short after 200 ns. Enabled at the
