@@ -1,14 +1,15 @@
 // Start-up and relock sequencer of poiseclk.
 //
 // After the bias settles we search the band with the DAC at mid code, then stop
-// the ring and the divider and release both on a reference edge. With the pump off,
-// the PFD word moves by the frequency error every cycle. A run takes the word at a
+// the ring and the divider and release both on a reference edge. With the PFD cleared
+// and the pump only holding vcm, the word (reference to feedback edge) moves by the
+// frequency error every cycle. A run takes the word at a
 // baseline edge and again 2, 4 or 8 periods later, and steps the code by the
 // difference, so the restart's own phase offset (the ring's start latency, up to a
 // few ns) drops out. A small step goes straight on to the next, longer run without a
 // restart; a large one, or a word at either end of its range, restarts. When the
-// longest run steps by at most 3 LSB, the bang-bang path tracks with the pump on and
-// the proportional path takes the phase in. A relock after an N change or a
+// longest run steps by at most 3 LSB, the PFD is released, the bang-bang path tracks
+// and the proportional path takes the phase in. A relock after an N change or a
 // self-refresh exit starts the same way from the stored codes.
 
 `timescale 1ns / 1ps

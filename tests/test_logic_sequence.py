@@ -93,3 +93,23 @@ def test_bad_inputs_fail():
         controller.clock(0, False, False, 128, 0)
     with pytest.raises(ValueError):
         lock_time_us(TT, 11)
+
+
+
+def test_frequency_runs_have_the_pump_on_behind_a_cleared_pfd():
+    loop = sequence.Loop(TT, 16)
+    seen = {}
+    while loop.controller.state != sequence.TRACK:
+        loop.step()
+        out = loop.controller.outputs
+        seen.setdefault(loop.controller.state, set()).add((out.en_pump, out.pfd_clr))
+    assert seen.pop(sequence.BIAS) == {(False, True)}
+    assert seen.pop(sequence.TRACK) == {(True, False)}
+    assert set(seen) == {sequence.SEARCH, sequence.RESTART, sequence.MEASURE}
+    assert all(pairs == {(True, True)} for pairs in seen.values())
+    assert out.en_pump and not out.pfd_clr
+
+    loop.sr_req = True
+    loop.run(sequence.SLEEP_CYCLES)
+    out = loop.controller.outputs
+    assert loop.controller.state == sequence.SLEEP and out.en_pump and out.pfd_clr
