@@ -78,8 +78,9 @@ module startup_seq #(
     logic        calibrating, calibrating_next;
     logic [1:0]  window_hop, window_hop_next;
     logic        window_back;
-    logic        pull_in, pull_in_next;
-    logic        pull_in_done;
+    logic        pull_in_arm;
+    logic        pull_in_track;
+    logic        pull_in_release;
     logic signed [7:0] pulse_first;
     logic        running;
     logic        held;
@@ -161,10 +162,18 @@ module startup_seq #(
     assign phase_inside = (pulse_code >= -8'(CONTINUE_LIMIT)) && (pulse_code <= 8'(CONTINUE_LIMIT));
     assign in_window = (acc_measured[15:8] >= MAIN_LOW) && (acc_measured[15:8] < MAIN_HIGH);
 
-    // Tracking starts with the restart's phase offset, which the proportional path takes in.
-    // The integral path waits until the word is within one LSB, so it does not wind up on it.
-    assign pull_in_done = (pulse_code >= -8'(PULL_IN_LSB)) && (pulse_code <= 8'(PULL_IN_LSB))
-                       || (timer >= 6'(PULL_IN_CYCLES - 1));
+    pull_in #(
+        .PULL_IN_LSB(PULL_IN_LSB),
+        .PULL_IN_CYCLES(PULL_IN_CYCLES)
+    ) rule (
+        .clk(clk),
+        .rst_n(rst_n),
+        .arm(pull_in_arm),
+        .track(pull_in_track),
+        .pulse_code(pulse_code),
+        .waiting(),
+        .integ_enable(pull_in_release)
+    );
 
     // One band towards the code's side, keeping the frequency
     assign hop_up = hop_from >= 12'h800;
@@ -185,7 +194,8 @@ module startup_seq #(
         saturation_next = saturation;
         calibrating_next = calibrating;
         window_hop_next = window_hop;
-        pull_in_next = pull_in;
+        pull_in_arm = 1'b0;
+        pull_in_track = 1'b0;
         search_start = 1'b0;
         search_run = 1'b0;
         integ_enable = 1'b0;
@@ -239,7 +249,7 @@ module startup_seq #(
             end
         end else if (state == MEASURE) begin
             if (decide) begin
-                pull_in_next = 1'b1;
+                pull_in_arm = 1'b1;
                 acc_next = acc_measured;
                 hop_from = acc_measured[15:4];
                 state_next = RESTART;
@@ -279,10 +289,9 @@ module startup_seq #(
                 end
             end
         end else if (state == TRACK) begin
-            if (pull_in && pull_in_done)
-                pull_in_next = 1'b0;
-            integ_enable = !pull_in_next;
-            timer_next = pull_in_next ? timer_next : 6'd0;
+            pull_in_track = 1'b1;
+            integ_enable = pull_in_release;
+            timer_next = 6'd0;
             if (integ_saturated) begin
                 saturation_next = saturation + 5'd1;
                 if (saturation + 5'd1 >= 5'(SATURATION_CYCLES)) begin
@@ -344,7 +353,6 @@ module startup_seq #(
             saturation <= 5'd0;
             calibrating <= 1'b0;
             window_hop <= 2'b00;
-            pull_in <= 1'b0;
             pulse_first <= 8'sd0;
             started <= 1'b0;
             held <= 1'b1;
@@ -363,7 +371,6 @@ module startup_seq #(
             saturation <= saturation_next;
             calibrating <= calibrating_next;
             window_hop <= window_hop_next;
-            pull_in <= pull_in_next;
             started <= 1'b1;
             if (state == MEASURE && timer == 6'(MEASURE_BASELINE))
                 pulse_first <= pulse_code;
