@@ -2,6 +2,7 @@
 """loop bench: block measurements at the corner, then the closed loop at N = 16."""
 
 import argparse
+import re
 import resource
 import subprocess
 import sys
@@ -19,19 +20,18 @@ from spicerun import ROOT, Run, SimulationError, measured  # noqa: E402
 
 N = 16
 F_TARGET = N * deck.F_REF
-PHASE_STEP = 300e-12     # feedback late by this much at the first reference edge
+PERIOD = 1 / deck.F_REF
+PHASE_STEP = 300e-12     # first compared feedback edge this much late after the late restart
 START = 100e-9           # ring settled before any measurement: its frequency creeps by 0.2%
                          # over the first 60 ns after enable
 WINDOW = 40e-9           # one band or code setting in a tuning run
 SETTLE = 15e-9           # edges skipped after each step of a tuning run
-RELEASE = 100e-9         # the counter leaves reset, once the ring has settled
-CYCLES = 40              # reference cycles in the closed-loop run
-STOPPED = 2              # reference cycles with the ring stopped in the restart run
-SETTLED = 16             # reference cycles at the end that the figures use
 MID_CODE = 128 << 4
-PRESET_STEP = 5          # two fine codes: the preset is read off the tuning runs, so little
-                         # frequency error is left for the integral path to take out
 REFINE_CODES = 24
+RELEASE = 5e-9           # ring and counter leave their stopped state at the operating point
+LATE_CYCLES = 30         # reference cycles after the late restart's first compared edge
+SETTLED = 10             # reference cycles at the end that the figures use
+STEADY = 6               # cycles from the on-time restart to its phase or frequency step
 COMPARED = 12            # cycles of each step that the model is held to
 FREQUENCY_STEP = 0.002   # reference frequency step of the comparison run
 
@@ -49,7 +49,8 @@ def tuning_run(run, name, band_code_pairs):
     lines = [deck.supplies(vdd), deck.enables(vdd, pump=True), deck.pfd_clear(vdd), "Vref ref 0 0",
              "Vrstb rstb 0 0", deck.divider_select(N, vdd), deck.core_instance()]
     lines += deck.setting_sources(band_code_pairs, windows, vdd)
-    lines += [".save v(ph0)", deck.transient(sum(windows) + 1e-9), ".control", "set wr_singlescale", "run",
+    lines += [".save v(ph0)", deck.transient(sum(windows) + 1e-9), ".control", "set num_threads=1",
+              "set wr_singlescale", "run",
               f"wrdata {name}.txt v(ph0)", ".endc"]
     run.simulate(name, "\n".join(lines))
     t, v = measure.read_wrdata(run.folder / f"{name}.txt", ["ph0"], single_scale=True)["ph0"]
@@ -94,16 +95,35 @@ def preset_codes(run):
 
 # Closed loop
 
-def compile_logic(run, code):
+def rtl_parameter(path, name):
+    """The whole-number value of parameter or localparam NAME in an RTL file."""
+    text = Path(path).read_text()
+    found = re.findall(rf"\b(?:parameter|localparam)\b[^;]*?\b{re.escape(name)}\s*=\s*"
+                       rf"(?:\d*'[sS]?[dDhH])?([0-9A-Fa-f_]+)\s*[,;)\n]", text)
+    if len(found) != 1:
+        raise SimulationError(f"{path}: {len(found)} definitions of {name} where one is needed")
+    based = re.search(rf"\b{re.escape(name)}\s*=\s*\d*'[sS]?[hH]", text)
+    return int(found[0].replace("_", ""), 16 if based else 10)
+
+
+def tracking_schedule():
+    """The tracking step and the pull-in limits, read from the product's RTL."""
+    return {"TRACK_STEP": rtl_parameter(ROOT / "rtl/poiseclk_ctrl.sv", "TRACK_STEP"),
+            "PULL_IN_LSB": rtl_parameter(ROOT / "rtl/startup_seq.sv", "PULL_IN_LSB"),
+            "PULL_IN_CYCLES": rtl_parameter(ROOT / "rtl/startup_seq.sv", "PULL_IN_CYCLES")}
+
+
+def compile_logic(run, code, schedule):
     vvp = run.folder / "loop_cosim.vvp"
-    subprocess.run(["iverilog", "-g2012", f"-Ploop_cosim.PRESET_CODE=12'd{code}",
-                    f"-Ploop_cosim.PRESET_STEP={PRESET_STEP}", "-o", str(vvp),
-                    str(ROOT / "tb/loop_cosim.sv"), str(ROOT / "rtl/integ_path.sv")],
+    overrides = [f"-Ploop_cosim.PRESET_CODE=12'd{code}"]
+    overrides += [f"-Ploop_cosim.{name}={value}" for name, value in schedule.items()]
+    subprocess.run(["iverilog", "-g2012", *overrides, "-o", str(vvp), str(ROOT / "tb/loop_cosim.sv"),
+                    str(ROOT / "rtl/pull_in.sv"), str(ROOT / "rtl/integ_path.sv")],
                    check=True, capture_output=True, text=True)
     return vvp
 
 
-OUTPUTS = ["ref", "fb", "ph0", "supply", "vp", "code4", "code3"]
+OUTPUTS = ["ref", "fb", "ph0", "supply", "vp", "early", "integ_hold", "integ_stepped"] + deck.CODE_PORTS
 
 
 def control_source(name, vdd, high_at_start, toggles, edge=100e-12):
@@ -118,27 +138,28 @@ def control_source(name, vdd, high_at_start, toggles, edge=100e-12):
     return f"V{name} {name} 0 pwl(" + " ".join(f"{at:.6g} {volts:g}" for at, volts in points) + ")"
 
 
-def closed_loop_deck(run, plant, vvp, reference_delay, stop, outputs, restart=None, period=1 / deck.F_REF):
-    """plant is the core on transistors, or the behavioural oscillator with its fitted figures.
+def restart_deck(run, plant, vvp, code, reference, stop, outputs):
+    """The loop from a restart: plant is the core on transistors, or the behavioural oscillator.
 
-    restart holds the halt, restart and resume times of a restart run that follows the loop.
+    Bias and pump are on from the operating point, with the PFD cleared. Ring and counter are
+    stopped there and released together at RELEASE, and the PFD half a reference cycle later, as
+    the sequencer does. reference holds the rising edges at the reference buffer's input, or is
+    empty for a run without a reference.
     """
     vdd = run.vdd
-    halt, start, resume = (restart["halt"], restart["start"], restart["resume"]) if restart else (None,) * 3
-    ring_times = [1e-9] + ([halt, start] if restart else [])
-    clear_times = [RELEASE] + ([halt, resume] if restart else [])
-    counter_times = [RELEASE] + ([halt, start] if restart else [])
+    source = deck.reference_edges(vdd, reference) if len(reference) else "\n".join(
+        ["Vref_in ref_in 0 0", *deck.REFERENCE_BUFFER])
+    saved = " ".join(f"v({name})" for name in OUTPUTS if name != "supply") + " i(vsupply)"
     return "\n".join([
         deck.SOURCE_INVERTER, deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", f"Ven_pump en_pump 0 {vdd:g}",
-        control_source("en_ring", vdd, False, ring_times),
-        control_source("pfd_clr", vdd, True, clear_times),
-        control_source("rstb", vdd, False, counter_times),
+        control_source("en_ring", vdd, False, [RELEASE]),
+        control_source("rstb", vdd, False, [RELEASE]),
         control_source("rst_n", vdd, False, [RELEASE]),
-        control_source("integ_run", vdd, True, [halt] if restart else []),
-        deck.reference_source(vdd, reference_delay, period), plant, deck.cosim(vvp, vdd),
-        ".save v(ref) v(fb) v(ph0) i(vsupply) v(vp) v(code4) v(code3)",
-        deck.transient(stop), ".control", "set wr_singlescale", "run",
-        f"wrdata {outputs} v(ref) v(fb) v(ph0) i(vsupply) v(vp) v(code4) v(code3)", ".endc"])
+        control_source("pfd_clr", vdd, True, [RELEASE + PERIOD / 2]),
+        source, plant, deck.cosim(vvp, vdd, code),
+        f".save {saved}", deck.transient(stop), ".control", "set num_threads=1", "set wr_singlescale", "run",
+        f"wrdata {outputs} " + " ".join(f"v({name})" if name != "supply" else "i(vsupply)" for name in OUTPUTS),
+        ".endc"])
 
 
 def transistor_plant(run, band):
@@ -148,13 +169,23 @@ def transistor_plant(run, band):
                       deck.core_instance()])
 
 
-def first_feedback_edge(run, plant, vvp):
-    """Where the first feedback edge lands after the counter's release, with no reference yet."""
-    stop = RELEASE + 2 / deck.F_REF
-    run.simulate("loop_first_edge", closed_loop_deck(run, plant, vvp, 1.0, stop, "first_edge.txt"))
-    t, v = measure.read_wrdata(run.folder / "first_edge.txt", OUTPUTS, single_scale=True)["fb"]
-    edges = measure.edge_times(t, v, run.vdd / 2)
-    return float(edges[edges > RELEASE][0])
+def read_waves(run, outputs):
+    return measure.read_wrdata(run.folder / outputs, OUTPUTS, single_scale=True)
+
+
+def restart_latency(run, plant, vvp, code):
+    """The counter's first feedback edge and the first compared one, from the release, with no reference.
+
+    The counter gives its first edge about one ring clock after its release, while the PFD is still
+    cleared. The edge that the PFD compares first is the next one, N ring cycles later.
+    """
+    run.simulate("loop_first_edge", restart_deck(run, plant, vvp, code, [], RELEASE + 1.5 * PERIOD,
+                                                 "first_edge.txt"))
+    edges = measure.edge_times(*read_waves(run, "first_edge.txt")["fb"], run.vdd / 2)
+    edges = edges[edges > RELEASE]
+    if edges.size < 2:
+        raise SimulationError(f"first edge run: {edges.size} feedback edges after the release")
+    return float(edges[0] - RELEASE), float(edges[1] - RELEASE)
 
 
 def reference_delay_of(run):
@@ -163,50 +194,75 @@ def reference_delay_of(run):
     body = "\n".join([deck.SOURCE_INVERTER, deck.supplies(vdd), deck.reference_source(vdd, 1e-9),
                       # the PFD's and the sampler's input inverters load the node as in the loop
                       "Xpfd ref 0 0 up upb dn dnb vdd 0 pfd", "Xbbpd ref 0 vdd early vdd 0 bbpd",
-                      deck.transient(6e-9), ".control", "run",
+                      deck.transient(6e-9), ".control", "set num_threads=1", "run",
                       f"meas tran buffer_delay trig v(ref_in) val={vdd / 2:g} rise=1 targ v(ref) val={vdd / 2:g} rise=1",
                       ".endc"])
     return measured(run.simulate("reference_buffer", body), "buffer_delay")
 
 
-def closed_loop(run, plant, vvp, first, buffer, restart):
-    """The loop from a 300 ps step, and when restart is set, a restart run from its settled state.
+def reference_edges(latency, late, cycles, step_at=None, phase_step=0.0, frequency_step=0.0):
+    """Rising reference edges at the PFD, numbered from the first compared edge.
 
-    The restart follows the sequencer: at a falling reference edge the PFD is cleared, the ring and
-    the integral path are stopped and the counter is held in reset. Ring and counter are released
-    together on a reference edge STOPPED cycles later, as that edge reaches the PFD, and the PFD
-    half a cycle after. The pump stays on behind the cleared PFD, so that vcm is not disturbed.
+    The first compared edge comes `late` before the first compared feedback edge, which lands
+    `latency` after the release. Edge -1 is the restart's own edge. From edge step_at on, the edges
+    come phase_step earlier, or every period is shorter by frequency_step.
     """
-    period = 1 / deck.F_REF
-    delay = first - PHASE_STEP - buffer - 50e-12
-    end = first + CYCLES * period
-    times, stop = None, end
-    if restart:
-        halt = delay + 50e-12 + (np.ceil((end - delay) / period) + 0.5) * period
-        start = halt + (STOPPED + 0.5) * period + buffer - 50e-12
-        times = {"halt": halt, "start": start, "resume": start + period / 2, "edge": start + 50e-12}
-        stop = start + 1.25 * period
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run.simulate("loop", closed_loop_deck(run, plant, vvp, delay, stop, "loop.txt", times))
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    waves = measure.read_wrdata(run.folder / "loop.txt", OUTPUTS, single_scale=True)
-    return until(waves, end), seconds, (restart_errors(run, waves, times) if restart else None)
+    compared = RELEASE + latency - late
+    if not RELEASE + PERIOD / 2 < compared < RELEASE + 1.5 * PERIOD:
+        raise SimulationError(f"the first compared edge lands {(compared - RELEASE) * 1e9:.2f} ns after the "
+                              "release, so it is not the first edge after the PFD's release")
+    index = np.arange(-1, cycles + 1)
+    edges = compared + index * PERIOD
+    if step_at is not None:
+        after = index >= step_at
+        short = PERIOD / (1 + frequency_step)
+        edges[after] = compared + step_at * PERIOD + (index[after] - step_at) * short - phase_step
+    return edges
 
 
-def frequency_step(run, plant, vvp, first, buffer):
-    """Phase errors from lock after the reference steps up by FREQUENCY_STEP at the first compared edge."""
-    period = 1 / (deck.F_REF * (1 + FREQUENCY_STEP))
-    delay = first - buffer - 50e-12
-    stop = first + (COMPARED + 1.5) * period
-    run.simulate("frequency_step", closed_loop_deck(run, plant, vvp, delay, stop, "frequency_step.txt",
-                                                    period=period))
-    waves = measure.read_wrdata(run.folder / "frequency_step.txt", OUTPUTS, single_scale=True)
-    ref = measure.edge_times(*waves["ref"], run.vdd / 2)
-    fb = measure.edge_times(*waves["fb"], run.vdd / 2)
-    ref = ref[ref > RELEASE][:COMPARED + 1]
-    if ref.size < COMPARED + 1:
-        raise SimulationError(f"frequency step run: {ref.size} reference edges after the release")
-    return measure.phase_errors(ref, fb, period), period
+def loop_run(run, name, plant, vvp, code, edges, buffer):
+    """One closed-loop transient to half a period past the last edge; its waves and edges."""
+    outputs = f"{name}.txt"
+    stop = edges[-1] + PERIOD / 2
+    run.simulate(name, restart_deck(run, plant, vvp, code, edges[edges > 0] - buffer, stop, outputs))
+    return read_waves(run, outputs)
+
+
+def edge_record(run, waves, compared):
+    """Per reference edge from the first compared one: phase error, the sampler's decision that
+    the logic read there, and whether the integral path moved and was held at that edge."""
+    vdd = run.vdd
+    ref = measure.edge_times(*waves["ref"], vdd / 2)
+    fb = measure.edge_times(*waves["fb"], vdd / 2)
+    ref = ref[(ref > compared - PERIOD / 4) & (ref < fb[-1] + PERIOD / 4)]
+    errors = measure.phase_errors(ref, fb, PERIOD)
+    early = measure.levels_at(*waves["early"], ref, vdd / 2)
+    stepped = measure.levels_at(*waves["integ_stepped"], ref + PERIOD / 2, vdd / 2)
+    held = measure.levels_at(*waves["integ_hold"], ref + PERIOD / 2, vdd / 2)
+    return {"ref": ref, "errors": errors, "early": early, "stepped": stepped, "held": held}
+
+
+def loop_figures(run, waves, record):
+    """The loop's figures from the late restart's run."""
+    vdd = run.vdd
+    ref, errors = record["ref"], record["errors"]
+    fb = measure.edge_times(*waves["fb"], vdd / 2)
+    ring = measure.edge_times(*waves["ph0"], vdd / 2)
+    counts = measure.feedback_counts(ring, fb[(fb > ref[0] - PERIOD / 2) & (fb <= ring[-1])])
+    window_from, window_to = ref[-SETTLED - 1], ref[-1]
+    settled_ring = ring[(ring >= window_from) & (ring < window_to)]
+    t, current = waves["supply"]
+    moved = np.flatnonzero(record["stepped"])
+    np.savez(run.folder / "lock.npz", ref=ref, errors=errors, counts=counts,
+             t=waves["vp"][0], vp=waves["vp"][1])
+    return {
+        "lock_cycles": measure.lock_cycles(errors, counts, N),
+        "static_phase_ps": measure.static_phase(errors, SETTLED) * 1e12,
+        "spur_dbc": measure.spur_dbc(settled_ring, deck.F_REF),
+        "power_mw": measure.average_power(t, current, vdd, window_from, window_to) * 1e3,
+        "initial_phase_ps": errors[0] * 1e12,
+        "pull_in_cycles": float(moved[0]) if moved.size else float("nan"),
+    }
 
 
 def model_loop(run):
@@ -220,33 +276,19 @@ def model_loop(run):
     return {"beta": parameters.beta, "pfd_gain": gain, "kernel": loop_filter.kernel}
 
 
-def step_comparison(model, preset, code, errors, reference_period):
+def step_comparison(model, preset, code, schedule, record, reference_period):
+    """The model's errors over the COMPARED cycles after edge STEADY, and their difference from
+    the transistors'. The model replays the transistors' integral path up to that edge."""
+    history = step.History(errors=record["errors"][:STEADY], early=record["early"][:STEADY + 1],
+                           stepped=record["stepped"][:STEADY + 1])
+    transistors = record["errors"][STEADY:STEADY + COMPARED + 1]
+    if transistors.size < COMPARED + 1:
+        raise SimulationError(f"{transistors.size} phase errors after the step, {COMPARED + 1} needed")
     predicted = step.response(model["beta"], model["kernel"], preset["ring_hz"], N, preset["hz_per_code"],
-                              code, PRESET_STEP, errors[0], reference_period, COMPARED,
-                              pfd_gain=model["pfd_gain"], skew_s=blocks.SKEW)
-    return predicted, step.error_pct(predicted, errors[:COMPARED + 1])
-
-
-def until(waves, end):
-    return {name: (t[t <= end], v[t <= end]) for name, (t, v) in waves.items()}
-
-
-def restart_errors(run, waves, times):
-    """The counter's release edge against the restart edge, and the first compared edge's error.
-
-    The counter gives its first fb edge about one ring clock after its release, while the PFD is
-    still cleared. The first edge that the PFD compares comes N ring cycles later, so its error is
-    taken against the reference edge one period after the restart edge.
-    """
-    period = 1 / deck.F_REF
-    ref = measure.edge_times(*waves["ref"], run.vdd / 2)
-    fb = measure.edge_times(*waves["fb"], run.vdd / 2)
-    fb = fb[fb > times["start"]]
-    target = ref[(ref > times["edge"] + period / 2) & (ref < times["edge"] + 1.5 * period)]
-    if fb.size < 2 or target.size == 0:
-        raise SimulationError(f"restart run: {fb.size} feedback and {target.size} reference edges "
-                              "after the restart")
-    return float(fb[0] - times["edge"]), float(measure.phase_errors(target[:1], fb, period)[0])
+                              code, schedule["TRACK_STEP"], transistors[0], reference_period, COMPARED,
+                              pfd_gain=model["pfd_gain"], skew_s=blocks.SKEW, history=history,
+                              pull_in_lsb=schedule["PULL_IN_LSB"], pull_in_cycles=schedule["PULL_IN_CYCLES"])
+    return transistors, predicted, step.error_pct(predicted, transistors)
 
 
 # Behavioural oscillator and dividers
@@ -283,7 +325,8 @@ def fit_oscillator(run, band, code):
     for index, port in enumerate(deck.CODE_PORTS):
         values = [deck.code_bits(one)[index] for one in codes]
         lines.append(f"V{port} {port} 0 {deck.stepped(values, windows, vdd)}")
-    lines += [".save v(ph0) v(vp) i(vipump)", deck.transient(ends[-1]), ".control", "set wr_singlescale", "run",
+    lines += [".save v(ph0) v(vp) i(vipump)", deck.transient(ends[-1]), ".control", "set num_threads=1",
+              "set wr_singlescale", "run",
               "wrdata fit.txt v(ph0) v(vp) i(vipump)", ".endc"]
     run.simulate("fit_oscillator", "\n".join(lines))
     waves = measure.read_wrdata(run.folder / "fit.txt", ["ph0", "vp", "ipump"], single_scale=True)
@@ -332,31 +375,6 @@ def behavioural_plant(run, fit):
         "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f"])
 
 
-def loop_figures(run, waves, begin):
-    """The loop's figures, and the phase error at every reference edge from begin on."""
-    vdd = run.vdd
-    ref = measure.edge_times(*waves["ref"], vdd / 2)
-    fb = measure.edge_times(*waves["fb"], vdd / 2)
-    ring = measure.edge_times(*waves["ph0"], vdd / 2)
-    ref = ref[(ref > begin) & (ref < fb[-1] + 1 / (2 * deck.F_REF))]
-    errors = measure.phase_errors(ref, fb, 1 / deck.F_REF)
-    counts = measure.feedback_counts(ring, fb[(fb > begin - 1 / (2 * deck.F_REF)) & (fb <= ring[-1])])
-    window_from, window_to = ref[-SETTLED - 1], ref[-1]
-    settled_ring = ring[(ring >= window_from) & (ring < window_to)]
-    t, current = waves["supply"]
-    np.savez(run.folder / "lock.npz", ref=ref, errors=errors, counts=counts,
-             t=waves["vp"][0], vp=waves["vp"][1])
-    figures = {
-        "lock_cycles": measure.lock_cycles(errors, counts, N),
-        "static_phase_ps": measure.static_phase(errors, SETTLED) * 1e12,
-        "spur_dbc": measure.spur_dbc(settled_ring, deck.F_REF),
-        "power_mw": measure.average_power(t, current, vdd, window_from, window_to) * 1e3,
-        "initial_phase_ps": errors[0] * 1e12,
-        "beta": measure.first_cycle_correction(errors),
-    }
-    return figures, errors
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["loop", "behavioural"])
@@ -370,40 +388,56 @@ def main():
         plant = behavioural_plant(run, fit)
         print(f"fit_mhz_per_volt = {fit['per_volt'] / 1e6:.5g}")
         print(f"fit_pump_reference_ua = {fit['ipump'] * 1e6:.5g}")
-    vvp = compile_logic(run, code)
-    first = first_feedback_edge(run, plant, vvp)
+    schedule = tracking_schedule()
+    vvp = compile_logic(run, code, schedule)
+    release_edge, latency = restart_latency(run, plant, vvp, code)
     buffer = reference_delay_of(run)
 
-    # On transistors the model's block runs and the frequency step run go beside the long run.
-    # The fitted oscillator of the behavioural plant can't be stopped, so it has no restart run.
+    # The late restart settles and locks. The on-time restart carries the phase step and gives the
+    # drift that beta is corrected for, and a second one carries the frequency step.
+    runs = {"loop_late": reference_edges(latency, PHASE_STEP, LATE_CYCLES)}
+    if mode == "loop":
+        runs["loop_on_time"] = reference_edges(latency, 0.0, STEADY + COMPARED, STEADY, phase_step=PHASE_STEP)
+        runs["loop_frequency_step"] = reference_edges(latency, 0.0, STEADY + COMPARED, STEADY,
+                                                      frequency_step=FREQUENCY_STEP)
     with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer)
+                for name, edges in runs.items()}
         if mode == "loop":
             model_job = pool.submit(model_loop, run)
-            frequency_job = pool.submit(frequency_step, run, plant, vvp, first, buffer)
-        waves, seconds, restart = closed_loop(run, plant, vvp, first, buffer, restart=mode == "loop")
-        figures, phase_errors = loop_figures(run, waves, RELEASE)
-        if mode == "loop":
-            model = model_job.result()
-            frequency_errors, frequency_period = frequency_job.result()
+        waves = {name: job.result() for name, job in jobs.items()}
+        model = model_job.result() if mode == "loop" else None
+    records = {name: edge_record(run, waves[name], edges[1]) for name, edges in runs.items()}
+    late = records["loop_late"]
+    figures = loop_figures(run, waves["loop_late"], late)
+
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
     print(f"dac_gain_mhz_per_main_code = {gain / 1e6:.5g}")
-    print(f"loop_cpu_s = {seconds:.1f}")
-    if restart is not None:
-        print(f"restart_release_edge_ps = {restart[0] * 1e12:.6g}")
-        print(f"first_edge_ps = {restart[1] * 1e12:.6g}")
+    print(f"restart_release_edge_ps = {release_edge * 1e12:.6g}")
+    print(f"restart_latency_ps = {latency * 1e12:.6g}")
+    print(f"track_step = {schedule['TRACK_STEP']}")
+    print("note: the pull-in rule reads a stand-in pulse quantiser in the co-simulation (40 ps, 8 bits "
+          "signed, from the ref and fb nodes), because no cell makes the PFD word yet")
+    print(f"beta_raw = {measure.first_cycle_correction(late['errors']):.4f}")
     if mode == "loop":
-        phase_model, phase_pct = step_comparison(model, preset, code, phase_errors, 1 / deck.F_REF)
-        frequency_model, frequency_pct = step_comparison(model, preset, code, frequency_errors, frequency_period)
-        np.savez(run.folder / "step_comparison.npz", phase_transistors=phase_errors[:COMPARED + 1],
-                 phase_model=phase_model, frequency_transistors=frequency_errors, frequency_model=frequency_model)
+        on_time = records["loop_on_time"]
+        print(f"on_time_drift_ps = {(on_time['errors'][1] - on_time['errors'][0]) * 1e12:.4g}")
+        print(f"beta = {measure.drift_corrected_correction(late['errors'], on_time['errors']):.4f}")
+        phase = step_comparison(model, preset, code, schedule, on_time, PERIOD)
+        frequency = step_comparison(model, preset, code, schedule, records["loop_frequency_step"],
+                                    PERIOD / (1 + FREQUENCY_STEP))
+        np.savez(run.folder / "step_comparison.npz", phase_transistors=phase[0], phase_model=phase[1],
+                 frequency_transistors=frequency[0], frequency_model=frequency[1])
         print(f"model_beta = {model['beta']:.4f}")
         print(f"model_pfd_gain = {model['pfd_gain']:.4f}")
-        print(f"phase_step_error_pct = {phase_pct:.2f}")
-        print(f"freq_step_error_pct = {frequency_pct:.2f}")
-    print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+        print(f"phase_step_error_pct = {phase[2]:.2f}")
+        print(f"freq_step_error_pct = {frequency[2]:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"loop_cpu_s = {run.cpu_seconds['loop_late']:.1f}")
+    print(f"closed_loops_cpu_s = {sum(run.cpu_seconds[name] for name in ['loop_first_edge', *runs]):.1f}")
+    print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":

@@ -85,10 +85,35 @@ def reference_source(vdd, delay, period=1 / F_REF, edge=100e-12):
     """The reference through a buffer of kit transistors, so that it has a real source impedance."""
     return "\n".join([
         f"Vref_in ref_in 0 pulse(0 {vdd:g} {delay:.6g} {edge:g} {edge:g} {period / 2 - edge:.6g} {period:.6g})",
-        "Xref_a ref_in ref_mid vdd_bench 0 source_inverter",
-        "Xref_b ref_mid ref vdd_bench 0 source_inverter",
-        "Cw_ref ref 0 10f",
-    ])
+        *REFERENCE_BUFFER])
+
+
+def reference_edges(vdd, rising, edge=100e-12):
+    """The reference buffer driven with rising edges at the given times (50% points at ref_in).
+
+    Each high phase lasts half the interval to the next rising edge, so a phase or frequency step
+    can be placed on any edge. The last interval is repeated once to close the last high phase.
+    """
+    rising = [float(time) for time in rising]
+    if len(rising) < 2 or any(later <= earlier for earlier, later in zip(rising, rising[1:])):
+        raise ValueError("the reference needs at least two rising edges in increasing order")
+    if rising[0] < edge:
+        raise ValueError(f"the first reference edge at {rising[0]:.4g} s leaves no room for its ramp")
+    points = [(0.0, 0.0)]
+    for index, time in enumerate(rising):
+        interval = (rising[index + 1] if index + 1 < len(rising) else 2 * time - rising[index - 1]) - time
+        fall = time + interval / 2
+        points += [(time - edge / 2, 0.0), (time + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    return "\n".join([
+        "Vref_in ref_in 0 pwl(" + " ".join(f"{at:.9g} {volts:g}" for at, volts in points) + ")",
+        *REFERENCE_BUFFER])
+
+
+REFERENCE_BUFFER = [
+    "Xref_a ref_in ref_mid vdd_bench 0 source_inverter",
+    "Xref_b ref_mid ref vdd_bench 0 source_inverter",
+    "Cw_ref ref 0 10f",
+]
 
 
 SOURCE_INVERTER = """.subckt source_inverter in out vdd vss
@@ -97,30 +122,39 @@ XMp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.
 .ends source_inverter"""
 
 
-def cosim(vvp, vdd):
-    """The integral path in Icarus, joined through bridges whose delays and edges are all set.
+def cosim(vvp, vdd, preset_code):
+    """The tracking logic in Icarus, joined through bridges whose delays and edges are all set.
 
     d_cosim hands the first node of each list to the top bit of the module's vector, and only an
-    absolute path to the .vvp loads. integ_run gates the clock, as the sequencer freezes the path.
-    It must only fall, or rise while ref is low, so that the gate makes no extra rising edge.
+    absolute path to the .vvp loads. d_cosim starts its outputs at zero at the operating point, so
+    the container sends the code's difference from the preset and inverters on the preset's ones
+    restore it. The DAC then holds the preset from the operating point on, as in the tuning runs.
     """
-    outputs = " ".join(f"code_d{bit}" for bit in range(11, -1, -1))
-    return "\n".join([
-        "Alogic_in [ref rst_n early integ_run] [ref_d rst_n_d early_d run_d] logic_in",
+    flips = [f"flip_d{bit}" for bit in range(11, -1, -1)]
+    codes = [f"code_d{bit}" for bit in range(11, -1, -1)]
+    lines = [
+        "Alogic_in [ref rst_n early fb pfd_clr] [ref_d rst_n_d early_d fb_d clr_d] logic_in",
         f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
-        "Alogic_gate [ref_d run_d] clk_d logic_gate",
-        ".model logic_gate d_and(rise_delay=1p fall_delay=1p)",
-        f"Alogic [clk_d rst_n_d early_d] [{outputs}] integ_logic",
+        f"Alogic [ref_d rst_n_d early_d fb_d clr_d] [stepped_d hold_d {' '.join(flips)}] integ_logic",
         f'.model integ_logic d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=300p)',
-        f"Alogic_out [{outputs}] [" + " ".join(CODE_PORTS) + "] logic_out",
+    ]
+    for bit, flip, code in zip(code_bits(preset_code), flips, codes):
+        lines.append(f"A{code} {flip} {code} {'restore_one' if bit else 'restore_zero'}")
+    lines += [
+        ".model restore_one d_inverter(rise_delay=1p fall_delay=1p)",
+        ".model restore_zero d_buffer(rise_delay=1p fall_delay=1p)",
+        f"Alogic_out [stepped_d hold_d {' '.join(codes)}] [integ_stepped integ_hold " + " ".join(CODE_PORTS) + "] logic_out",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         "input_load=1f t_rise=50p t_fall=50p)",
-    ])
+    ]
+    return "\n".join(lines)
 
 
 def transient(stop, step=24e-12):
     """Trap integration and a step of at most 24 ps, 52 steps for each 800 MHz cycle.
 
-    A 20 ps step made d_cosim stop with 'timestep too small' on the reference edges.
+    A 20 ps step made d_cosim stop with 'timestep too small' on the reference edges. ngspice
+    lowers trtol from 7 to 1 in a deck with any XSPICE device, which more than doubled the time
+    points of the closed loop, so xtrtol keeps the tuning runs' 7 there too.
     """
-    return f".option method=trap\n.tran {step:.3g} {stop:.6g} 0 {step:.3g}"
+    return f".option method=trap xtrtol=7\n.tran {step:.3g} {stop:.6g} 0 {step:.3g}"

@@ -236,6 +236,33 @@ def first_cycle_correction(errors, least=50e-12):
     return float(1 - next_error / step)
 
 
+def drift_corrected_correction(errors, reference, least=50e-12):
+    """beta as in first_cycle_correction, from a step run less a reference run without the step.
+
+    The reference run starts from the same preset on time, so its first two errors hold the drift
+    of the ring's restart, which the step run carries too.
+    """
+    errors = _trace("phase errors", errors, 2)
+    reference = _trace("reference phase errors", reference, 2)
+    return first_cycle_correction(errors[:2] - reference[:2], least)
+
+
+def levels_at(t, v, times, threshold):
+    """Whether the signal is above threshold at each of the given times, by linear interpolation."""
+    t = _trace("time", t, 2)
+    v = _trace("signal", v, 2)
+    times = _trace("sample times", times, 1)
+    threshold = _scalar("threshold", threshold)
+    if t.size != v.size:
+        raise MeasureError(f"time has {t.size} points and the signal {v.size}")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not sorted")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError(f"sample times from {times.min():.6g} to {times.max():.6g} s lie outside "
+                           f"the wave ({t[0]:.6g} to {t[-1]:.6g} s)")
+    return np.interp(times, t, v) > threshold
+
+
 def feedback_counts(osc_edges, fb_edges):
     """Oscillator rising edges between consecutive feedback rising edges."""
     osc = _trace("oscillator edges", osc_edges, 1)

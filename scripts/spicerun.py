@@ -35,6 +35,7 @@ class Run:
         self.corner = os.environ["SIGNOFF_CORNER"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        self.cpu_seconds = {}
 
     def includes(self, levels=True):
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
@@ -48,11 +49,15 @@ class Run:
         log = self.folder / f"{name}.log"
         deck.write_text(f"* {title or name}\n{self.includes()}\n{body}\n.end\n")
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
+                                       stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
+            # wait4 gives this run's own CPU time, also while other runs go on beside it
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds[name] = usage.ru_utime
         text = log.read_text(errors="replace")
-        if done.returncode != 0 or (found := ERROR.search(text)):
-            where = found.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        if process.returncode != 0 or (found := ERROR.search(text)):
+            where = found.group(0).strip() if process.returncode == 0 else f"exit code {process.returncode}"
             raise SimulationError(f"ngspice run {name} failed ({where}); see {log}")
         return text
 

@@ -396,3 +396,48 @@ def test_first_cycle_correction_bad_input():
         measure.first_cycle_correction(np.array([300]) * PS)
     with pytest.raises(MeasureError, match="nan"):
         measure.first_cycle_correction(np.array([300 * PS, math.nan]))
+
+
+# beta less the restart's drift
+
+def test_drift_corrected_correction_known():
+    # beta 0.2 with 25 ps of drift a cycle, which the raw figure reads as a weaker correction
+    drift = np.array([4, 29]) * PS
+    stepped = np.array([304, 304 * 0.8 + 29 - 4 * 0.8]) * PS
+    assert measure.drift_corrected_correction(stepped, drift) == pytest.approx(0.2, abs=1e-9)
+    assert measure.first_cycle_correction(stepped) == pytest.approx(1 - stepped[1] / stepped[0])
+
+
+def test_drift_corrected_correction_order_matters():
+    stepped = np.array([300, 200]) * PS
+    drift = np.array([0, 30]) * PS
+    assert measure.drift_corrected_correction(stepped, drift) == pytest.approx(1 - 170 / 300)
+    with pytest.raises(MeasureError, match="no step"):
+        measure.drift_corrected_correction(drift, drift)
+
+
+def test_drift_corrected_correction_bad_input():
+    with pytest.raises(MeasureError, match="at least 2"):
+        measure.drift_corrected_correction(np.array([300, 200]) * PS, np.array([0]) * PS)
+    with pytest.raises(MeasureError, match="nan"):
+        measure.drift_corrected_correction(np.array([300, 200]) * PS, np.array([0, math.nan]))
+
+
+# Logic levels at given instants
+
+def test_levels_at_known():
+    t = np.array([0, 1, 2, 3, 4]) * NS
+    v = np.array([0, 0, 1.8, 1.8, 0])
+    found = measure.levels_at(t, v, np.array([0.5, 1.4, 1.6, 3.2, 3.6]) * NS, 0.9)
+    assert found.tolist() == [False, False, True, True, False]
+
+
+@pytest.mark.parametrize("t, v, times", [
+    (np.array([0, 1, 2]) * NS, np.array([0, 1.8]), np.array([1]) * NS),
+    (np.array([0, 2, 1]) * NS, np.array([0, 1.8, 0]), np.array([1]) * NS),
+    (np.array([0, 1, 2]) * NS, np.array([0, 1.8, 0]), np.array([3]) * NS),
+    (np.array([0, 1, 2]) * NS, np.array([0, math.nan, 0]), np.array([1]) * NS),
+])
+def test_levels_at_bad_input(t, v, times):
+    with pytest.raises(MeasureError):
+        measure.levels_at(t, v, times, 0.9)

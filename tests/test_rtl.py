@@ -48,20 +48,22 @@ def test_synthesis_is_clean(tmp_path):
 # Co-simulation through d_cosim
 
 DECK = """\
-* integ_path d_cosim smoke test
+* loop_cosim d_cosim smoke test
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include {cells}
 .option method=trap
 vdd vdd 0 1.8
 vss vss 0 0
 vclk clk_a 0 pulse(0 1.8 10n 50p 50p 9.95n 20n)
+vfb fb_a 0 pulse(0 1.8 {fb_delay} 50p 50p 9.95n 20n)
 vrst rst_a 0 pwl(0 0 95n 0 95.05n 1.8)
+vclr clr_a 0 pwl(0 1.8 95n 1.8 95.05n 0)
 vearly early_a 0 dc 0
-aadc [clk_a rst_a early_a] [clk_d rst_d early_d] ref_adc
+aadc [clk_a rst_a early_a fb_a clr_a] [clk_d rst_d early_d fb_d clr_d] ref_adc
 .model ref_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
-acosim [clk_d rst_d early_d] [c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] integ
+acosim [clk_d rst_d early_d fb_d clr_d] [s h c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] integ
 .model integ d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=300p)
-adac [c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] [a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] code_dac
+adac [s h c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] [as ah a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] code_dac
 .model code_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=50p t_fall=50p)
 {inverters}
 .control
@@ -73,19 +75,25 @@ quit
 .end
 """
 
+PRESET = 0x9A0
 
-def test_cosim_counts_up_from_preset(tmp_path):
-    build = run(["iverilog", "-g2012", "-Ploop_cosim.PRESET_CODE=12'h9A0",
-                 "-Ploop_cosim.PRESET_STEP=4", "-o", "loop_cosim.vvp",
-                 str(WRAPPER), str(RTL)], tmp_path)
+
+# fb late by 30 ps reads 1 LSB and ends the pull-in at once; by 70 ps it reads 2 LSB, so the
+# path waits out PULL_IN_CYCLES = 4, the last three tracking edges and the load's.
+@pytest.mark.parametrize("fb_delay_ps, held", [(30, 0), (-30, 0), (70, 3), (-70, 3)])
+def test_cosim_pull_in_then_counts_up_from_preset(tmp_path, fb_delay_ps, held):
+    rtl = [ROOT / "rtl" / "pull_in.sv", RTL]
+    build = run(["iverilog", "-g2012", f"-Ploop_cosim.PRESET_CODE=12'h{PRESET:X}",
+                 "-Ploop_cosim.TRACK_STEP=4", "-Ploop_cosim.PULL_IN_CYCLES=4", "-o", "loop_cosim.vvp",
+                 str(WRAPPER), *map(str, rtl)], tmp_path)
     assert build.returncode == 0, build.stderr
 
-    bits = range(11, -1, -1)
-    inverters = "\n".join(f"x{b} a{b} vss vss vdd vdd y{b} sky130_fd_sc_hd__inv_1" for b in bits)
-    outputs = " ".join(f"v(y{b})" for b in bits)
+    names = ["s", "h"] + [str(b) for b in range(11, -1, -1)]
+    inverters = "\n".join(f"x{b} a{b} vss vss vdd vdd y{b} sky130_fd_sc_hd__inv_1" for b in names)
+    outputs = " ".join(f"v(y{b})" for b in names)
     cells = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    deck = DECK.format(cells=cells, vvp=tmp_path / "loop_cosim.vvp",
-                       inverters=inverters, outputs=outputs)
+    deck = DECK.format(cells=cells, vvp=tmp_path / "loop_cosim.vvp", inverters=inverters, outputs=outputs,
+                       fb_delay=f"{10000 + fb_delay_ps}p")
     (tmp_path / "smoke.cir").write_text(deck)
     (tmp_path / ".spiceinit").write_text(
         "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -97,10 +105,16 @@ def test_cosim_counts_up_from_preset(tmp_path):
     data = np.loadtxt(tmp_path / "codes.txt")
     time = data[:, 0]
     levels = data[:, 1::2]
-    codes = []
+    codes, holds = [], []
     for cycle in range(14):
         row = levels[np.searchsorted(time, (19 + 20 * cycle) * 1e-9)]
         assert np.all((row < 0.3) | (row > 1.5))
-        codes.append(sum(1 << (11 - n) for n in range(12) if row[n] < 0.9))
-    assert codes[:5] == [0x9A0] * 5
-    assert codes[5:] == [0x9A0 + n for n in range(9)]
+        bits = row < 0.9
+        holds.append(bool(bits[1]))
+        codes.append(PRESET ^ sum(1 << (11 - n) for n in range(12) if bits[n + 2]))
+    # the load comes at the edge of 110 ns, the first with the PFD released
+    first = 6 + held
+    assert codes[:first] == [PRESET] * first
+    assert codes[first:] == [PRESET + n for n in range(1, 15 - first)]
+    # the load arms the rule, so it holds for one cycle even when the first word ends it
+    assert holds == [False] * 5 + [True] * (held + 1) + [False] * (8 - held)

@@ -7,11 +7,15 @@ PERIOD = 20e-9
 RING = 800e6
 
 
+def settings(**changes):
+    chosen = dict(beta=0.2, kernel=[1.0], ring_hz=RING, n=16, hz_per_code=0.0, preset_code=0x800,
+                  load_step=5, initial_error_s=300e-12, reference_period_s=PERIOD, cycles=12)
+    chosen.update(changes)
+    return chosen
+
+
 def run(**changes):
-    settings = dict(beta=0.2, kernel=[1.0], ring_hz=RING, n=16, hz_per_code=0.0, preset_code=0x800,
-                    load_step=5, initial_error_s=300e-12, reference_period_s=PERIOD, cycles=12)
-    settings.update(changes)
-    return step.response(**settings)
+    return step.response(**settings(**changes))
 
 
 def test_phase_step_decays_by_beta_each_cycle():
@@ -26,11 +30,52 @@ def test_frequency_step_settles_at_ramp_over_beta():
 
 
 def test_integral_path_reaches_the_ring_two_edges_after_a_decision():
-    plain = run()
-    integral = run(hz_per_code=30e3)
+    # a start within one LSB ends the pull-in at once
+    plain = run(initial_error_s=30e-12)
+    integral = run(initial_error_s=30e-12, hz_per_code=30e3)
     # the load's own step lands at edge 1, the first measured decision at edge 2
     assert integral[1] == pytest.approx(plain[1], rel=1e-12)
     assert integral[2] < plain[2]
+
+
+def test_pull_in_holds_the_path_until_the_word_is_within_one_lsb():
+    record = step.simulate(**settings(hz_per_code=30e3, cycles=20))
+    words = [step.pulse_word(one) for one in record.errors]
+    first = int(np.argmax(record.stepped))
+    # edge k reads the word of edge k - 1
+    assert abs(words[first - 1]) <= 1
+    assert all(abs(word) > 1 for word in words[:first - 1])
+    assert np.all(record.codes[:first] == 0x800)
+
+
+def test_pull_in_ends_after_its_cycle_limit():
+    # a ring 0.2% slow keeps the word far from zero
+    record = step.simulate(**settings(ring_hz=RING * 0.998, cycles=40, pull_in_cycles=8))
+    assert not record.stepped[:8].any()
+    assert record.stepped[8:].all()
+
+
+def test_history_replay_continues_the_same_run():
+    whole = step.simulate(**settings(hz_per_code=30e3, cycles=30, initial_error_s=-120e-12))
+    start = 17
+    history = step.History(errors=whole.errors[:start], early=whole.early[:start + 1],
+                           stepped=whole.stepped[:start + 1])
+    rest = step.simulate(**settings(hz_per_code=30e3, cycles=13, initial_error_s=whole.errors[start],
+                                    history=history))
+    assert rest.errors == pytest.approx(whole.errors[start:], rel=1e-12, abs=1e-18)
+    assert np.array_equal(rest.codes, whole.codes[start:])
+
+
+def test_history_of_mismatched_lengths_fails():
+    history = step.History(errors=[1e-12, 2e-12], early=[False, True], stepped=[False, True, True])
+    with pytest.raises(step.StepError):
+        run(history=history)
+
+
+@pytest.mark.parametrize("error, word", [(0.0, 0), (19e-12, 0), (21e-12, 1), (-21e-12, -1), (60e-12, 2),
+                                         (-100e-12, -3), (1e-6, 127), (-1e-6, -127)])
+def test_pulse_word_rounds_to_the_nearest_lsb_and_saturates(error, word):
+    assert step.pulse_word(error) == word
 
 
 def test_kernel_spreads_the_correction():

@@ -1,0 +1,88 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import loop_bench  # noqa: E402
+import loop_deck  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+
+
+def test_schedule_comes_from_the_rtl():
+    assert loop_bench.tracking_schedule() == {"TRACK_STEP": 3, "PULL_IN_LSB": 1, "PULL_IN_CYCLES": 32}
+
+
+@pytest.mark.parametrize("text, value", [
+    ("localparam logic [3:0] TRACK_STEP = 4'd3;", 3),
+    ("    parameter int PULL_IN_CYCLES = 32,\n", 32),
+    ("parameter logic [12:0] BAND_STEP = 13'h44C\n", 0x44C),
+    ("parameter int SIZE = 1_024)", 1024),
+])
+def test_rtl_parameter_reads_each_form(tmp_path, text, value):
+    (tmp_path / "one.sv").write_text(f"module one #(\n{text}\n);\nendmodule\n")
+    assert loop_bench.rtl_parameter(tmp_path / "one.sv", text.split("=")[0].split()[-1]) == value
+
+
+@pytest.mark.parametrize("text", [
+    "parameter int OTHER = 3;",
+    "parameter int STEP = 3;\nlocalparam int STEP = 4;",
+    "parameter int STEP = three;",
+    "// STEP = 3",
+])
+def test_rtl_parameter_refuses_missing_or_garbled(tmp_path, text):
+    (tmp_path / "one.sv").write_text(text + "\n")
+    with pytest.raises(SimulationError):
+        loop_bench.rtl_parameter(tmp_path / "one.sv", "STEP")
+
+
+def test_reference_edges_place_the_first_compared_edge():
+    latency = 21.5 * NS
+    edges = loop_bench.reference_edges(latency, 300 * PS, 4)
+    compared = loop_bench.RELEASE + latency - 300 * PS
+    assert edges[1] == pytest.approx(compared)
+    assert np.diff(edges) == pytest.approx(np.full(5, loop_bench.PERIOD))
+
+
+def test_reference_edges_phase_step_makes_the_feedback_late():
+    plain = loop_bench.reference_edges(21.5 * NS, 0.0, 6)
+    stepped = loop_bench.reference_edges(21.5 * NS, 0.0, 6, 3, phase_step=300 * PS)
+    # entries start at edge -1, so edge 3 is entry 4
+    assert stepped[:4] == pytest.approx(plain[:4])
+    assert stepped[4:] - plain[4:] == pytest.approx(np.full(4, -300 * PS))
+
+
+def test_reference_edges_frequency_step_shortens_every_period_after_the_step():
+    stepped = loop_bench.reference_edges(21.5 * NS, 0.0, 6, 3, frequency_step=0.002)
+    periods = np.diff(stepped)
+    assert periods[:4] == pytest.approx(np.full(4, loop_bench.PERIOD))
+    assert periods[4:] == pytest.approx(np.full(3, loop_bench.PERIOD / 1.002))
+
+
+@pytest.mark.parametrize("latency", [8 * NS, 36 * NS])
+def test_reference_edges_refuse_a_compared_edge_outside_its_cycle(latency):
+    with pytest.raises(SimulationError):
+        loop_bench.reference_edges(latency, 0.0, 4)
+
+
+def test_reference_source_holds_each_half_interval():
+    text = loop_deck.reference_edges(1.8, [10 * NS, 30 * NS, 49 * NS]).splitlines()[0]
+    values = [float(one) for one in text.split("pwl(")[1].rstrip(")").split()]
+    times = np.array(values[0::2])
+    levels = np.array(values[1::2])
+    rising = times[1:][(levels[1:] > 0.9) & (levels[:-1] < 0.9)]
+    falling = times[1:][(levels[1:] < 0.9) & (levels[:-1] > 0.9)]
+    assert rising - 50 * PS == pytest.approx([10 * NS, 30 * NS, 49 * NS])
+    assert falling - 50 * PS == pytest.approx([20 * NS, 39.5 * NS, 58.5 * NS])
+
+
+@pytest.mark.parametrize("rising", [[10 * NS], [30 * NS, 10 * NS], [0.0, 20 * NS]])
+def test_reference_source_refuses_bad_edges(rising):
+    with pytest.raises(ValueError):
+        loop_deck.reference_edges(1.8, rising)
