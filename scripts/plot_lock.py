@@ -28,9 +28,9 @@ def main(folder, target):
     keep = t >= start - 20e-9
     bottom.plot((t[keep] - start) * 1e9, vp[keep], linewidth=0.8)
     bottom.set_ylabel("vp (V)")
-    bottom.set_xlabel("time from the first reference edge (ns)")
+    bottom.set_xlabel("time from the first compared reference edge (ns)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Closed loop on transistors: loop bench, tt, N = 16, schematic")
+    figure.suptitle("Closed loop on transistors from a restart 300 ps late: loop bench, tt, N = 16, schematic")
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)
