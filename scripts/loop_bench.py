@@ -221,9 +221,12 @@ def reference_edges(latency, late, cycles, step_at=None, phase_step=0.0, frequen
 
 
 def loop_run(run, name, plant, vvp, code, edges, buffer):
-    """One closed-loop transient to half a period past the last edge; its waves and edges."""
+    """One closed-loop transient to 3/4 of a period past the last edge, and its waves.
+
+    The logic's outputs of the last edge are read half a period after it.
+    """
     outputs = f"{name}.txt"
-    stop = edges[-1] + PERIOD / 2
+    stop = edges[-1] + 0.75 * PERIOD
     run.simulate(name, restart_deck(run, plant, vvp, code, edges[edges > 0] - buffer, stop, outputs))
     return read_waves(run, outputs)
 
@@ -234,7 +237,8 @@ def edge_record(run, waves, compared):
     vdd = run.vdd
     ref = measure.edge_times(*waves["ref"], vdd / 2)
     fb = measure.edge_times(*waves["fb"], vdd / 2)
-    ref = ref[(ref > compared - PERIOD / 4) & (ref < fb[-1] + PERIOD / 4)]
+    end = waves["integ_stepped"][0][-1]
+    ref = ref[(ref > compared - PERIOD / 4) & (ref < fb[-1] + PERIOD / 4) & (ref + PERIOD / 2 <= end)]
     errors = measure.phase_errors(ref, fb, PERIOD)
     early = measure.levels_at(*waves["early"], ref, vdd / 2)
     stepped = measure.levels_at(*waves["integ_stepped"], ref + PERIOD / 2, vdd / 2)
@@ -400,11 +404,13 @@ def main():
         runs["loop_on_time"] = reference_edges(latency, 0.0, STEADY + COMPARED, STEADY, phase_step=PHASE_STEP)
         runs["loop_frequency_step"] = reference_edges(latency, 0.0, STEADY + COMPARED, STEADY,
                                                       frequency_step=FREQUENCY_STEP)
+    # The model's block runs go third, so that the two workers end at about the same time.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer)
-                for name, edges in runs.items()}
-        if mode == "loop":
-            model_job = pool.submit(model_loop, run)
+        jobs = {}
+        for name, edges in runs.items():
+            jobs[name] = pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer)
+            if name == "loop_on_time":
+                model_job = pool.submit(model_loop, run)
         waves = {name: job.result() for name, job in jobs.items()}
         model = model_job.result() if mode == "loop" else None
     records = {name: edge_record(run, waves[name], edges[1]) for name, edges in runs.items()}
