@@ -29,7 +29,8 @@ SETTLE = 15e-9           # edges skipped after each step of a tuning run
 MID_CODE = 128 << 4
 REFINE_CODES = 24
 RELEASE = 5e-9           # ring and counter leave their stopped state at the operating point
-LATE_CYCLES = 30         # reference cycles after the late restart's first compared edge
+LATE_CYCLES = 16         # reference cycles after the late restart's first compared edge: it was
+                         # inside 50 ps from edge 5 at tt and edge 6 at ff, so 16 shows at least 11
 SETTLED = 10             # reference cycles at the end that the figures use
 STEADY = 6               # cycles from the on-time restart to its phase or frequency step
 COMPARED = 12            # cycles of each step that the model is held to
