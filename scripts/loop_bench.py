@@ -16,18 +16,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop_deck as deck  # noqa: E402
 import measure  # noqa: E402
 from model import blocks, step  # noqa: E402
+from preset import read_preset  # noqa: E402
 from spicerun import ROOT, Run, SimulationError, measured  # noqa: E402
 
 N = 16
-F_TARGET = N * deck.F_REF
 PERIOD = 1 / deck.F_REF
 PHASE_STEP = 300e-12     # first compared feedback edge this much late after the late restart
-START = 100e-9           # ring settled before any measurement: its frequency creeps by 0.2%
-                         # over the first 60 ns after enable
-WINDOW = 40e-9           # one band or code setting in a tuning run
-SETTLE = 15e-9           # edges skipped after each step of a tuning run
-MID_CODE = 128 << 4
-REFINE_CODES = 24
 RELEASE = 5e-9           # ring and counter leave their stopped state at the operating point
 LATE_CYCLES = 16         # reference cycles after the late restart's first compared edge: it was
                          # inside 50 ps from edge 5 at tt and edge 6 at ff, so 16 shows at least 11
@@ -37,61 +31,15 @@ COMPARED = 12            # cycles of each step that the model is held to
 FREQUENCY_STEP = 0.002   # reference frequency step of the comparison run
 
 
-# Block measurements
+def loaded_code(preset):
+    """The code that tracking starts from, and the ring's frequency there with the pump on.
 
-def tuning_run(run, name, band_code_pairs):
-    """Frequency of ph0 for each (band, code) setting, one window each, in one transient.
-
-    The pump is enabled with the PFD cleared and the counter held in reset, so that vcm carries
-    the pump's dump currents as it will in the closed loop, and vp sits where the loop starts it.
+    The preset is read with the pump off, and the pump's dump currents move the ring by
+    shift_fine_codes. The logic's last frequency run reads with the pump on, so the code it
+    hands over is the preset less that shift.
     """
-    vdd = run.vdd
-    windows = [START] + [WINDOW] * (len(band_code_pairs) - 1)
-    lines = [deck.supplies(vdd), deck.enables(vdd, pump=True), deck.pfd_clear(vdd), "Vref ref 0 0",
-             "Vrstb rstb 0 0", deck.divider_select(N, vdd), deck.core_instance()]
-    lines += deck.setting_sources(band_code_pairs, windows, vdd)
-    lines += [".save v(ph0)", deck.transient(sum(windows) + 1e-9), ".control", "set num_threads=1",
-              "set wr_singlescale", "run",
-              f"wrdata {name}.txt v(ph0)", ".endc"]
-    run.simulate(name, "\n".join(lines))
-    t, v = measure.read_wrdata(run.folder / f"{name}.txt", ["ph0"], single_scale=True)["ph0"]
-    edges = measure.edge_times(t, v, vdd / 2)
-    found = []
-    for (band, code), end in zip(band_code_pairs, np.cumsum(windows)):
-        chosen = edges[(edges > end - WINDOW + SETTLE) & (edges < end)]
-        if len(chosen) < 10:
-            raise SimulationError(f"{name}: {len(chosen)} ring edges at band {band}, code {code}")
-        found.append(measure.mean_frequency(chosen))
-    return found
-
-
-def preset_codes(run):
-    """The band whose mid code lies nearest the target, read off four bands, then the integral
-    code by interpolation within that band."""
-    sampled = [0, 5, 10, 15]
-    at_mid = tuning_run(run, "tuning_bands", [(band, MID_CODE) for band in sampled])
-    fit = np.polyfit(np.array(at_mid) / 1e6, sampled, 2)
-    band = int(np.clip(round(float(np.polyval(fit, F_TARGET / 1e6))), 0, 15))
-    codes = [64 << 4, 128 << 4, 192 << 4]
-    for attempt in range(3):
-        frequencies = tuning_run(run, f"tuning_codes_{band}", [(band, code) for code in codes])
-        fit = np.polyfit(np.array(frequencies) / 1e6, codes, 2)
-        code = int(round(np.polyval(fit, F_TARGET / 1e6)))
-        if 0 <= code <= 0xFFF:
-            break
-        band = int(np.clip(band + (1 if code > 0xFFF else -1), 0, 15))
-    else:
-        raise SimulationError(f"no band reaches {F_TARGET / 1e6:.0f} MHz: " + ", ".join(
-            f"{f / 1e6:.1f}" for f in frequencies) + f" MHz at main codes 64, 128, 192 of band {band}")
-    gain = (frequencies[2] - frequencies[0]) / (codes[2] - codes[0]) * 16
-
-    # The DAC's steps are not equal across its main carries, so the code is read again from two
-    # codes 1.5 main steps either side of the first estimate.
-    near = [int(np.clip(code + offset, 0, 0xFFF)) for offset in (-REFINE_CODES, REFINE_CODES)]
-    low, high = tuning_run(run, f"tuning_near_{band}", [(band, one) for one in near])
-    per_code = (high - low) / (near[1] - near[0])
-    code = int(np.clip(round(near[0] + (F_TARGET - low) / per_code), 0, 0xFFF))
-    return band, code, gain, {"hz_per_code": per_code, "ring_hz": low + (code - near[0]) * per_code}
+    code = int(np.clip(round(preset.code - preset.shift_fine_codes), 0, 0xFFF))
+    return code, preset.ring_hz_pump_on + preset.hz_per_code * (code - preset.code)
 
 
 # Closed loop
@@ -281,7 +229,7 @@ def model_loop(run):
     return {"beta": parameters.beta, "pfd_gain": gain, "kernel": loop_filter.kernel}
 
 
-def step_comparison(model, preset, code, schedule, record, reference_period):
+def step_comparison(model, ring_hz, hz_per_code, code, schedule, record, reference_period):
     """The model's errors over the COMPARED cycles after edge STEADY, and their difference from
     the transistors'. The model replays the transistors' integral path up to that edge."""
     history = step.History(errors=record["errors"][:STEADY], early=record["early"][:STEADY + 1],
@@ -289,7 +237,7 @@ def step_comparison(model, preset, code, schedule, record, reference_period):
     transistors = record["errors"][STEADY:STEADY + COMPARED + 1]
     if transistors.size < COMPARED + 1:
         raise SimulationError(f"{transistors.size} phase errors after the step, {COMPARED + 1} needed")
-    predicted = step.response(model["beta"], model["kernel"], preset["ring_hz"], N, preset["hz_per_code"],
+    predicted = step.response(model["beta"], model["kernel"], ring_hz, N, hz_per_code,
                               code, schedule["TRACK_STEP"], transistors[0], reference_period, COMPARED,
                               pfd_gain=model["pfd_gain"], skew_s=blocks.SKEW, history=history,
                               pull_in_lsb=schedule["PULL_IN_LSB"], pull_in_cycles=schedule["PULL_IN_CYCLES"])
@@ -298,6 +246,8 @@ def step_comparison(model, preset, code, schedule, record, reference_period):
 
 # Behavioural oscillator and dividers
 
+START = 100e-9           # ring settled before the fit's first window
+SETTLE = 15e-9           # edges skipped after each change of the fit
 FIT_WINDOW = 80e-9
 FIT_STEP_CODES = 32      # two main codes
 FIT_VP_CURRENT = 25e-6   # into vp, about 50 mV across Rp
@@ -385,7 +335,9 @@ def main():
     parser.add_argument("mode", choices=["loop", "behavioural"])
     mode = parser.parse_args().mode
     run = Run()
-    band, code, gain, preset = preset_codes(run)
+    preset = read_preset(run, N, jobs=2)
+    band = preset.band
+    code, ring_hz = loaded_code(preset)
     if mode == "loop":
         plant = transistor_plant(run, band)
     else:
@@ -419,8 +371,11 @@ def main():
     figures = loop_figures(run, waves["loop_late"], late)
 
     print(f"preset_band = {band}")
-    print(f"preset_code = {code}")
-    print(f"dac_gain_mhz_per_main_code = {gain / 1e6:.5g}")
+    print(f"preset_code = {preset.code}")
+    print(f"pump_shift_fine_codes = {preset.shift_fine_codes:.4g}")
+    print(f"preset_drift_lsb = {preset.drift_lsb:.4g}")
+    print(f"loaded_code = {code}")
+    print(f"dac_gain_mhz_per_main_code = {preset.hz_per_code * 16 / 1e6:.5g}")
     print(f"restart_release_edge_ps = {release_edge * 1e12:.6g}")
     print(f"restart_latency_ps = {latency * 1e12:.6g}")
     print(f"track_step = {schedule['TRACK_STEP']}")
@@ -431,9 +386,9 @@ def main():
         on_time = records["loop_on_time"]
         print(f"on_time_drift_ps = {(on_time['errors'][1] - on_time['errors'][0]) * 1e12:.4g}")
         print(f"beta = {measure.drift_corrected_correction(late['errors'], on_time['errors']):.4f}")
-        phase = step_comparison(model, preset, code, schedule, on_time, PERIOD)
-        frequency = step_comparison(model, preset, code, schedule, records["loop_frequency_step"],
-                                    PERIOD / (1 + FREQUENCY_STEP))
+        phase = step_comparison(model, ring_hz, preset.hz_per_code, code, schedule, on_time, PERIOD)
+        frequency = step_comparison(model, ring_hz, preset.hz_per_code, code, schedule,
+                                    records["loop_frequency_step"], PERIOD / (1 + FREQUENCY_STEP))
         np.savez(run.folder / "step_comparison.npz", phase_transistors=phase[0], phase_model=phase[1],
                  frequency_transistors=frequency[0], frequency_model=frequency[1])
         print(f"model_beta = {model['beta']:.4f}")

@@ -86,3 +86,19 @@ def test_reference_source_holds_each_half_interval():
 def test_reference_source_refuses_bad_edges(rising):
     with pytest.raises(ValueError):
         loop_deck.reference_edges(1.8, rising)
+
+
+def test_loaded_code_takes_the_pump_shift_off():
+    from preset import Preset
+    preset = Preset(band=9, code=2000, ring_hz=800e6, hz_per_code=27e3, ring_hz_pump_on=801.35e6,
+                    shift_fine_codes=50.4, drift_lsb=0.3)
+    code, ring_hz = loop_bench.loaded_code(preset)
+    assert code == 1950
+    assert ring_hz == pytest.approx(801.35e6 - 50 * 27e3)
+
+
+def test_loaded_code_stays_on_the_dac():
+    from preset import Preset
+    preset = Preset(band=0, code=10, ring_hz=500e6, hz_per_code=20e3, ring_hz_pump_on=500.5e6,
+                    shift_fine_codes=25.0, drift_lsb=0.0)
+    assert loop_bench.loaded_code(preset)[0] == 0
