@@ -19,7 +19,7 @@ Runs
 ----
 
 100 ns of the loop deck at tt from commit 506821f (band 14, code 1351, ring enabled at 1 ns,
-reference from 40 ns, counter in reset), schematic, started by hand outside sign-off, one or two
+reference from 40 ns, counter in reset), schematic, run by a profiling script outside sign-off, one or two
 at a time on the shared machine. Outside sign-off the decks ran on two threads unless the row says
 one, because only sign-off's own .spiceinit sets num_threads=1; the bench's CI runs were already
 single-threaded. CPU is the ngspice process's user time, including about 8 s of netlist parsing
