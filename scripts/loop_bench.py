@@ -23,8 +23,9 @@ N = 16
 PERIOD = 1 / deck.F_REF
 PHASE_STEP = 300e-12     # first compared feedback edge this much late after the late restart
 RELEASE = 5e-9           # ring and counter leave their stopped state at the operating point
-LATE_CYCLES = 16         # reference cycles after the late restart's first compared edge: it was
-                         # inside 50 ps from edge 5 at tt and edge 6 at ff, so 16 shows at least 11
+LATE_CYCLES = 20         # reference cycles after the late restart's first compared edge: from the
+                         # preset read as the frequency runs read it, it was inside 50 ps from edge 8
+                         # at tt, so 20 shows 13 locked cycles there
 SETTLED = 10             # reference cycles at the end that the figures use
 STEADY = 6               # cycles from the on-time restart to its phase or frequency step
 COMPARED = 12            # cycles of each step that the model is held to
