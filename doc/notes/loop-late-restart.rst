@@ -35,37 +35,71 @@ and a second on-time run a 0.2% reference frequency step at the same edge. model
 the integral path and the filter's memory from the transistors' sampler decisions and steps up to
 that edge, and predicts the 12 cycles after it with the same schedule.
 
+The preset comes from read_preset (scripts/preset.py), which reads band and code with the pump off
+after a restart, as the frequency runs do, and the same codes again with the pump on. The pump's
+dump currents slow the ring by about 50 fine codes at tt, and the logic's last frequency run now
+reads with the pump on, so the bench loads the preset code less that shift, and the model takes
+the ring's pump-on frequency at the loaded code.
+
 Results
 -------
 
-``signoff sim signoff/poiseclk.toml loop --corner tt --out build/loop-tt1 -j 1``, schematic, tt,
-commit 82d451d, late run of 30 cycles. The preset came from the tuning runs (band 14, code 1351).
+Each run is ``signoff sim signoff/poiseclk.toml loop --corner C --out build/loop-NAME -j 1`` on the
+schematic. The first runs read the preset from the bench's former tuning runs (pump on, ring
+running 100 ns first), the later ones from read_preset.
 
-The late restart's errors in ps, from the first compared edge: 296, 220, 166, 120, 82, 47, 21,
--1, -2, -15, -25, then between -33 and -17 to the end. The word of edge 5 was within one LSB, so
-the integral path first moved at edge 6 (pull_in_cycles 6). The error stays inside 50 ps from
-edge 5 on.
+The late restart's errors in ps, from the first compared edge, with the edge at which the
+integral path first moved:
 
-========================  ==========
-Figure                    tt
-========================  ==========
-lock_cycles               26
-static_phase_ps           -24.7
-spur_dbc                  -56.5
-power_mw                  11.94
-beta_raw                  0.256
-on_time_drift_ps          -31
-beta                      0.151
-model_beta                0.188
-phase_step_error_pct      42.8
-freq_step_error_pct       40.1
-loop_cpu_s (late run)     278.5
-closed_loops_cpu_s        647.1
-bench_cpu_s               1097.8
-========================  ==========
+=====  ======  =============================================================  =========
+Run    Corner  Errors (ps)                                                    Path from
+=====  ======  =============================================================  =========
+tt1    tt      296, 220, 166, 120, 82, 47, 21, -1, -2, -15, -25, then -33     edge 6
+               to -17 to edge 30
+ff1    ff      301, 213, 163, 121, 85, 57, 40, 24, 19, 9, 1, -1, -24, 15,     edge 6
+               then -9 to 4 to edge 29
+tt3    tt      298, 234, 188, 151, 119, 90, 70, 54, 37, 26, 23, 15, 25, 16,   edge 8
+               15, 9, 11
+=====  ======  =============================================================  =========
 
-The on-time restart at tt runs 31 ps fast in its first cycle and then sits near -40 ps, so the
-ring at the preset code runs about 0.035% fast in the closed loop. The model takes the preset's
-frequency from the tuning runs, with the pump off, and so decays to zero after the phase step
-where the transistors settle at -30 ps. That offset makes up most of both step comparisons'
-misses at tt.
+With the tuning runs' preset the ring ran about 0.035% fast in the closed loop (the on-time
+restart sat near -40 ps at tt), which helped the late restart down. read_preset's preset puts the
+ring closer to the target, and the late restart then needs 8 cycles at tt to come inside 50 ps,
+at about 0.8 of the error a cycle.
+
+========================  ==========  ==========  ==========
+Figure                    tt1         tt2         tt3
+========================  ==========  ==========  ==========
+Commit                    82d451d     f20623f     4c404a0
+Preset                    tuning      tuning      read_preset
+Late run, cycles          30          16          16
+preset band, code         14, 1351    14, 1351    14, 1284
+pump_shift_fine_codes                             -50.2
+loaded_code               1351        1351        1334
+lock_cycles               26          12          9
+static_phase_ps           -24.7       -21.2       22.9
+spur_dbc                  -56.5       -55.7       -49.8
+power_mw                  11.94       11.94       11.95
+beta_raw                  0.256       0.256       0.215
+on_time_drift_ps          -31         -31         -16.6
+beta                      0.151       0.151       0.158
+model_beta                0.188       0.188       0.188
+phase_step_error_pct      42.8        42.8        3.29
+freq_step_error_pct       40.1        40.1        1.17
+loop_cpu_s (late run)     278.5       171.9       146.7
+closed_loops_cpu_s        647.1       545.9       497.7
+bench_cpu_s               1097.8      1018.4      1563.3
+wall time (min)           12.7        11.1        19.0
+========================  ==========  ==========  ==========
+
+tt3 missed lock_typical with 9 locked cycles, because 16 cycles left only 9 after its settling,
+so the late run now runs 20 cycles. ff1 was stopped after its late and on-time runs (its
+frequency step run read the outputs of its last edge past the run's end, fixed in e47b016); its
+figures above come from the bench's own functions on its waves: 24 locked cycles, -6.9 ps,
+-72.9 dBc, 12.23 mW, beta_raw 0.293.
+
+With the tuning runs' preset, the model decayed to zero after the phase step where the
+transistors settled at -30 ps, because it took the preset's frequency from the tuning runs. With
+read_preset's pump-on frequency at the loaded code, the model follows the transistors within 8 ps
+over both steps at tt (3.3% and 1.2%). The preset reading itself now takes most of the bench's
+CPU (about 800 s at tt, its runs one after another).
