@@ -400,6 +400,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"loop_cpu_s = {run.cpu_seconds['loop_late']:.1f}")
     print(f"closed_loops_cpu_s = {sum(run.cpu_seconds[name] for name in ['loop_first_edge', *runs]):.1f}")
+    print(f"preset_cpu_s = {sum(seconds for name, seconds in run.cpu_seconds.items() if name.startswith('preset')):.1f}")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

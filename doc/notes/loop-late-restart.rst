@@ -101,5 +101,5 @@ figures above come from the bench's own functions on its waves: 24 locked cycles
 With the tuning runs' preset, the model decayed to zero after the phase step where the
 transistors settled at -30 ps, because it took the preset's frequency from the tuning runs. With
 read_preset's pump-on frequency at the loaded code, the model follows the transistors within 8 ps
-over both steps at tt (3.3% and 1.2%). The preset reading itself now takes most of the bench's
-CPU (about 800 s at tt, its runs one after another).
+over both steps at tt (3.3% and 1.2%). The preset reading itself now takes most of the rest of the
+bench's CPU, its runs one after another, so the bench prints preset_cpu_s as well.
