@@ -60,6 +60,8 @@ ff1    ff      301, 213, 163, 121, 85, 57, 40, 24, 19, 9, 1, -1, -24, 15,     ed
                then -9 to 4 to edge 29
 tt3    tt      298, 234, 188, 151, 119, 90, 70, 54, 37, 26, 23, 15, 25, 16,   edge 8
                15, 9, 11
+ff4    ff      298, 219, 174, 136, 108, 83, 62, 51, 40, 38, 27, 34, 26, 25,   edge 7
+               19, 21, 15, 12, 7, 13, 9
 =====  ======  =============================================================  =========
 
 With the tuning runs' preset the ring ran about 0.035% fast in the closed loop (the on-time
