@@ -69,33 +69,35 @@ restart sat near -40 ps at tt), which helped the late restart down. read_preset'
 ring closer to the target, and the late restart then needs 8 cycles at tt to come inside 50 ps,
 at about 0.8 of the error a cycle.
 
-========================  ==========  ==========  ==========
-Figure                    tt1         tt2         tt3
-========================  ==========  ==========  ==========
-Commit                    82d451d     f20623f     4c404a0
-Preset                    tuning      tuning      read_preset
-Late run, cycles          30          16          16
-preset band, code         14, 1351    14, 1351    14, 1284
-pump_shift_fine_codes                             -50.2
-loaded_code               1351        1351        1334
-lock_cycles               26          12          9
-static_phase_ps           -24.7       -21.2       22.9
-spur_dbc                  -56.5       -55.7       -49.8
-power_mw                  11.94       11.94       11.95
-beta_raw                  0.256       0.256       0.215
-on_time_drift_ps          -31         -31         -16.6
-beta                      0.151       0.151       0.158
-model_beta                0.188       0.188       0.188
-phase_step_error_pct      42.8        42.8        3.29
-freq_step_error_pct       40.1        40.1        1.17
-loop_cpu_s (late run)     278.5       171.9       146.7
-closed_loops_cpu_s        647.1       545.9       497.7
-bench_cpu_s               1097.8      1018.4      1563.3
-wall time (min)           12.7        11.1        19.0
-========================  ==========  ==========  ==========
+=======================  ========  ========  ===========  ===========  ===========
+Figure                   tt1       tt2       tt3          tt4          ff4
+=======================  ========  ========  ===========  ===========  ===========
+Commit                   82d451d   f20623f   4c404a0      7c723aa      7c723aa
+Preset                   tuning    tuning    read_preset  read_preset  read_preset
+Late run, cycles         30        16        16           20           20
+preset band, code        14, 1351  14, 1351  14, 1284     14, 1284     8, 1628
+pump_shift_fine_codes                        -50.2        -50.2        -138.3
+loaded_code              1351      1351      1334         1334         1766
+lock_cycles              26        12        9            13           13
+static_phase_ps          -24.7     -21.2     22.9         9.7          18.1
+spur_dbc                 -56.5     -55.7     -49.8        -60.0        -53.0
+power_mw                 11.94     11.94     11.95        11.94        12.23
+beta_raw                 0.256     0.256     0.215        0.215        0.265
+on_time_drift_ps         -31       -31       -16.6        -16.6        -23.7
+beta                     0.151     0.151     0.158        0.158        0.185
+model_beta               0.188     0.188     0.188        0.188        0.210
+phase_step_error_pct     42.8      42.8      3.29         3.29         9.59
+freq_step_error_pct      40.1      40.1      1.17         1.17         8.28
+loop_cpu_s (late run)    278.5     171.9     146.7        184.1        334.3
+closed_loops_cpu_s       647.1     545.9     497.7        524.8        947.3
+preset_cpu_s                                              811.8        1142.7
+bench_cpu_s              1097.8    1018.4    1563.3       1564.3       2454.8
+wall time (min)          12.7      11.1      19.0         18.9         30.6
+=======================  ========  ========  ===========  ===========  ===========
 
 tt3 missed lock_typical with 9 locked cycles, because 16 cycles left only 9 after its settling,
-so the late run now runs 20 cycles. ff1 was stopped after its late and on-time runs (its
+so the late run now runs 20 cycles (tt4, ff4: 13 locked cycles each). The ff4 bench ran on a
+machine shared with other runs, which its wall time shows. ff1 was stopped after its late and on-time runs (its
 frequency step run read the outputs of its last edge past the run's end, fixed in e47b016); its
 figures above come from the bench's own functions on its waves: 24 locked cycles, -6.9 ps,
 -72.9 dBc, 12.23 mW, beta_raw 0.293.
@@ -103,5 +105,7 @@ figures above come from the bench's own functions on its waves: 24 locked cycles
 With the tuning runs' preset, the model decayed to zero after the phase step where the
 transistors settled at -30 ps, because it took the preset's frequency from the tuning runs. With
 read_preset's pump-on frequency at the loaded code, the model follows the transistors within 8 ps
-over both steps at tt (3.3% and 1.2%). The preset reading itself now takes most of the rest of the
+over both steps at tt (3.3% and 1.2%). At ff the model's beta (0.210) is above the measured 0.185,
+so it runs ahead of the transistors after the phase step (9.6% and 8.3%). The pump's shift at ff is
+138 fine codes. The preset reading itself now takes most of the rest of the
 bench's CPU, its runs one after another, so the bench prints preset_cpu_s as well.
