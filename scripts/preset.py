@@ -17,10 +17,9 @@ STOP_MARGIN = 1.5        # periods after the last compared edge: a ring 10% slow
 REFERENCE_DELAY = 10e-9  # first reference edge
 RESTART_EDGE = 1         # reference edge that ring and counter restart on
 FLOP_DELAY = 200e-12     # release after the reference source's edge: buffer and the sequencer's flops
-# Trap integration reads the ring 0.2% slow at the 24 ps step of the other decks (ff, 800 MHz),
-# where the closed loop's d_cosim events hold the step near 5 ps. At 6 ps the error is some
-# 0.01%, within half an LSB of an 8-period run.
-TIME_STEP = 6e-12
+# Trap reads the ring about 0.2% slow at ff at a 24 ps step. The closed loop runs at the same
+# step (xtrtol keeps its XSPICE devices from cutting it), so the preset must be read there too.
+TIME_STEP = 24e-12
 TOP_CODE = 0xFFF
 MID_CODE = 128 << 4
 MAIN_LOW, MAIN_HIGH = 64, 192

@@ -51,12 +51,14 @@ the square law), and the closed loop, with its fine steps, ran 0.2% faster than 
 given. At tt the error is far smaller, which fits only the ff loop showing it: read_preset settled
 on band 14, code 1284 at 24 ps and on code 1277 at 6 ps, about 0.02% apart.
 
-The frequency runs of scripts/preset.py now use a 6 ps step (0.01% slow at ff, 0.4 LSB of an
-8-period run). A read_preset at tt then took 1902 s of CPU in nine runs against 812 s in eight at
-24 ps (both on a shared machine). The loop bench's own tuning runs still use 24 ps, so a preset
-taken from them keeps the offset, and the bench should take its preset from read_preset. Every
-frequency that another deck reads at 24 ps at ff, such as the ring bench's range pass, is slow by
-the same order.
+The closed-loop decks now set xtrtol=7 (see the note on the closed loop's CPU time), so they
+take about as many time points as the tuning runs and read the ring with the same error. What
+the loop needs is a preset read at the closed loop's own step, so the frequency runs of
+scripts/preset.py use the same 24 ps step. A read at 6 ps (1902 s of CPU in nine runs at tt,
+against 812 s in eight at 24 ps) would put the preset 0.2% off the closed loop at ff again,
+the other way. Every frequency that a deck reads at 24 ps at ff, such as the ring bench's
+range runs, is slow by about 0.2% against a converged step, and the range rows keep that
+error.
 
 The states of the closed loop
 -----------------------------
