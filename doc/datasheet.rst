@@ -22,7 +22,7 @@ divide-by-2 followed by a programmable counter of 5 to 8. A beta-multiplier supp
 current and vcm (half the supply).
 
 The start-up logic (poiseclk_ctrl, SystemVerilog) runs on the reference. It enables the blocks in
-turn, searches the band, measures the frequency error with the pump off, hands over to bang-bang
+turn, searches the band, measures the frequency error with the pump on behind the cleared PFD, hands over to bang-bang
 tracking, raises the lock flag, stores the codes of each N and watches for a missing reference.
 
 The analog blocks are transistor-level circuits, with xschem leaf cells and SPICE levels above
@@ -154,7 +154,7 @@ Start-up logic
      - pump enable, dropped at once when the reference stops
    * - pfd_clr
      - out
-     - PFD clear, released before the pump is enabled
+     - PFD clear, released only in tracking
    * - div_rstb
      - out
      - divider run, released on a reference edge
@@ -317,22 +317,22 @@ The sequencer has seven states. The outputs in each are given below.
      - high
      - high
      - high
-     - low
+     - high
      - high
      - 0x800, band under trial
    * - RESTART
      - high
      - high
      - low
-     - low
+     - high
      - high
      - held
    * - MEASURE
      - high
      - high
      - high
-     - low
-     - high in the first cycle, then low
+     - high
+     - high
      - held
    * - TRACK
      - high
@@ -345,7 +345,7 @@ The sequencer has seven states. The outputs in each are given below.
      - high
      - low
      - low
-     - low
+     - high
      - high
      - held
    * - FAIL
@@ -357,6 +357,11 @@ The sequencer has seven states. The outputs in each are given below.
      - 0, band 0
 
 In reset every enable is low, pfd_clr and ref_lost are high, the band is 0 and the code is 0x800.
+The pump is enabled behind the cleared PFD from the band search on, and stays on through every
+restart, frequency run and self-refresh. Its dump currents move vcm and with it the ring (about
+50 fine codes at tt and 138 at ff, loop bench at commit 7c723aa), and switching it on pulls vcm
+down for some 300 ns, so every frequency run reads the ring as tracking will run it. en_pump
+drops only while the reference is lost.
 Reset also sets the watchdog's hold, so the pump cannot be enabled until two reference edges
 after reset is released.
 
@@ -383,7 +388,7 @@ Lock from reset
    * - Frequency run 0
      - 2 + 5
      - 0.14 us
-     - divider held for 2 cycles and released on a reference edge, pump off. The PFD word 2
+     - divider held for 2 cycles and released on a reference edge, pump on behind the cleared PFD. The PFD word 2
        periods after the first compared feedback edge, less the word at that edge, steps the code
        by 32 fine codes per LSB. Run 1 follows when the step is within 16 LSB, otherwise run 0
        repeats.
@@ -401,7 +406,7 @@ Lock from reset
    * - Tracking
      - 
      - 
-     - pump enabled, integ_path loaded with the code and steps by half a fine code. The
+     - PFD released, integ_path loaded with the code and steps by half a fine code. The
        integral path is held until the word is within 1 LSB, at most 32 cycles.
    * - Lock flag
      - 64
@@ -456,8 +461,8 @@ plant, logic bench run of 2026-12-23).
 Self-refresh
 ~~~~~~~~~~~~
 
-While sr_req is high the sequencer is in SLEEP. The ring, the divider and the pump are off, the
-bias stays on, locked is low and the stored codes are kept. When sr_req falls, the sequencer takes
+While sr_req is high the sequencer is in SLEEP. The ring and the divider are off, the bias and
+the pump (behind the cleared PFD) stay on, locked is low and the stored codes are kept. When sr_req falls, the sequencer takes
 n_sel as it is then and relocks from its stored codes as after an N change, starting at frequency
 run 0. In the logic bench the relock after self-refresh with the ring 1% fast and 1% slow took
 0.70 and 0.72 us, and 0.60 to 0.84 us with every restart's first compared edge 0.8 or 2.6 ns

@@ -251,9 +251,9 @@ reading. The last column gives the run that shows each fix, or says plainly that
        plain bang-bang schedule.
      - A linear reading of the phase error (the PFD pulse quantised to a few bits) steps the
        accumulator in relock and acquisition, then hands over to bang-bang at one fine code.
-     - In the logic, acquisition and relock measure the frequency with the pump off and read the
-       8-bit PFD word at a baseline edge and 2, 4 and 8 periods later, so the restart's late first
-       edge drops out (doc/notes/logic-relock-restart.rst). The model bench relocks in 0.66 us at
+     - In the logic, acquisition and relock measure the frequency with the pump on behind the
+       cleared PFD and read the 8-bit PFD word at a baseline edge and 2, 4 and 8 periods later, so
+       the restart's late first edge drops out (doc/notes/logic-relock-restart.rst). The model bench relocks in 0.66 us at
        tt from the measured restart error and the measured DAC span (doc/notes/model-dac-span.rst).
        At ss and ff one N lies outside the ring's range, so relock_time has no value there (0.74
        and 0.82 us for the rest). No cell makes the pulse word yet (pending, tdc).
@@ -278,15 +278,144 @@ reading. The last column gives the run that shows each fix, or says plainly that
      - medium
      - A 1.5 us comparison window costs 37 minutes a run on transistors, two runs a corner.
      - Compare over 12 cycles from lock after a phase step and after a 0.2% frequency step.
-     - The loop bench compares the model with the transistors over the first 12 cycles of the
-       300 ps run and of a 0.2% frequency step run from the same preset, with the model's block
-       decks beside them: 37.3% and 30.1% at tt, against 20% (doc/notes/model-step-comparison.rst).
-       Both rows are pending.
+     - Made. The loop bench applies a 300 ps phase step and a 0.2% reference frequency step from
+       lock (an on-time restart at the preset) and compares 12 cycles after each: 3.29% and 1.17%
+       at tt, 9.59% and 8.28% at ff, against 20% (loop bench, commit 7c723aa). ss waits for the
+       ring of F-14.
    * - F-12
      - medium
      - With the doubling rule a 5% error in beta makes the sequences differ by 3.5 to 110%, so a
        sound model fails the comparison.
      - Hold the tracking step through the 12 compared cycles, while the sampler's sign stays fixed.
-     - Not made. The model runs integ_path's own step rule from the same load, so the two agree on
-       the steps while their signs agree. After the phase step the sign changes within the 12
-       cycles (cycle 7 on transistors, 9 in the model at tt), so the halving is in both sequences.
+     - Made. In the 12 compared cycles the integral path runs at the tracking step of half a
+       fine code, which doubles only after 24 equal decisions, and model/step.py replays the
+       transistors' decisions and steps up to the step and predicts the 12 cycles with the same
+       schedule. The figures are those of F-11.
+
+Review of the loop at the corners
+---------------------------------
+
+After the start-up logic, the model and the first corner runs landed, a clean-clone CI run of
+commit 506821f and its notes, netlists and loop waveforms were read as a design review (141
+minutes and 606 CPU-minutes on a slower machine of the same kind, where three benches stopped at
+their time limits; 66 minutes in the project's own run). A further reading hunted faults between
+the parts in ordinary operation, by hand and with two small cycle models of the sequencer
+(F-19 to F-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F-13
+     - high
+     - The transistor loop started in a state the product never enters: band and code came from
+       tuning runs with the counter held in reset and the reference held, and the integral path
+       started at two fine codes with doubling. At tt two presets 17 fine codes apart gave 0 and
+       11 locked cycles, and at ff the loop ran about 0.16% fast at a preset the tuning runs put on
+       target, overshot to -152 ps and kept 3 locked cycles.
+     - Read the preset as the frequency runs do (restart on a reference edge, reference running,
+       pump off, PFD cleared), find the ff offset, and start the integral path at the tracking
+       step, held through pull-in. Enter tracking through poiseclk_ctrl's own relock path once
+       the tdc exists.
+     - Made at tt and ff. scripts/preset.py reads band and code as the frequency runs do, and the
+       closed loop starts from a restart placed 300 ps late, with the integral path loaded at the
+       tracking step and held through pull-in by rtl/pull_in.sv, the rule the sequencer uses. The
+       word that rule reads comes from a stand-in quantiser in the co-simulation container until
+       the tdc exists (pending, tdc). lock_typical is 13 cycles at tt and lock_corners 13 at ff
+       (loop bench, commit 7c723aa; doc/notes/loop-late-restart.rst). The ff offset was trap
+       integration reading the ring 0.2% slow at the tuning runs' 24 ps step, where the old closed
+       loop ran at about 5 ps (doc/notes/loop-ff-offset.rst). ss waits for the ring of F-14, and
+       the entry through poiseclk_ctrl for the tdc (pending, loop_cosim_ctrl).
+   * - F-14
+     - high
+     - Repairs that meet their rows stayed out of the product because the loop run gated them. The
+       equal-ratio ring covers 348.6 to 1045.6 MHz at tt, 302.6 to 859.2 at ss and 406.7 to
+       1251.5 at ff, and the retimed DAC with its servo kicks 6.8 ps at tt and 8.2 ps at ff, while
+       the product keeps a ring at 753.5 MHz top at ss and a DAC that kicks 195 to 218 ps.
+     - Take both into the product together, judged by the loop run with F-13's start.
+     - Not made yet. The next piece of work puts both cells in the product and judges them by
+       range_low, range_high, band_overlap, carry_kick, carry_step and every row at ss.
+   * - F-15
+     - high
+     - The logic's frequency runs and lock flag read an 8-bit PFD word that no cell makes, so
+       lock_time and relock_time rest on a block that does not exist.
+     - The tdc block of the plan, with its bench at every corner; the model takes its measured
+       transfer.
+     - Not made yet (pending, tdc). The transistor loop's pull-in reads a stand-in quantiser in
+       its co-simulation container until the cell exists.
+   * - F-16
+     - medium
+     - beta read from the first cycle after the step held the preset's frequency error: the
+       equal-ratio ring fell 80 ps a cycle at tt against 45 ps for the landed ring.
+     - Subtract the drift that the same preset shows without the step.
+     - Made. The loop bench prints beta from the late restart's first two compared errors, raw and
+       less the on-time restart's drift at the same preset: 0.215 and 0.158 at tt, 0.265 and 0.185
+       at ff, against the model's 0.188 and 0.210 (loop bench, commit 7c723aa).
+   * - F-17
+     - medium
+     - The CI run took 66 minutes here and 141 minutes on a slower machine; the tt and ff closed
+       loops took 2310 and 2759 s of CPU, and ss had no loop yet.
+     - Each corner's closed loop within 20 minutes of CPU or the two-run fallback, short windows
+       in the ring and phases benches, the kick deck's carries side by side, faults aimed at
+       short benches.
+     - COVER_F17
+   * - F-18
+     - medium
+     - The jitter estimate of 8.66 ps at tt is 8.56 ps from the bias, mirror, header and DAC path
+       against its 2 ps budget, because the header's 20:1 mirror multiplies its diode's and legs'
+       current noise by 400 in power.
+     - A lower header ratio with a larger diode and longer legs, or more of the band current from
+       legs behind the filter.
+     - Not made yet. It comes with the ring of F-14 and stays inside the jitter row (8.66 ps
+       against 12 ps, model bench at tt).
+   * - F-19
+     - high
+     - The logic steps a fixed number of fine codes per LSB of the PFD word, while an inverter
+       line's LSB runs about 40 ps at tt, 80 at ss and 30 at ff. A cycle model relocks under 1 us
+       only for an LSB of 38 to 80 ps at tt and 32 to 48 ps at ss.
+     - An LSB set against the reference (a line locked to its period, 9-bit word) or the ring's
+       period (sampled ring phases), or a step per LSB scaled from the logic's own first run.
+     - Not made yet (pending, tdc). The tdc bench at every corner and relock_time with its
+       measured transfer will cover it.
+   * - F-20
+     - high
+     - The bench read its preset with the pump enabled and started at 300 ps with the integral
+       path running, where the logic measures with the pump off, enters tracking at the phase its
+       restart leaves and holds the integral path through pull-in. A shift between pump on and
+       pump off reaches the product but not the bench.
+     - Read the preset as the frequency runs do, print the pump on/off shift at each corner, start
+       from a late restart with pull-in, and make the logic's last run with the pump on if the
+       shift is more than a few fine codes.
+     - Made. The pump's shift at the same codes is -50.2 fine codes at tt and -138.3 at ff (loop
+       bench, commit 7c723aa), and +51.4 at ss at the top of band 15 (doc/notes/loop-ff-offset.rst),
+       far more than the 3 LSB a frequency run accepts. Switching the pump on pulls vcm down for
+       some 300 ns, so the logic keeps the pump on behind the cleared PFD from the band search on,
+       in the RTL and in the model (logic bench 0 failures). lock_corners as for F-13.
+   * - F-21
+     - high
+     - At ss the equal-ratio ring tops out at 859 MHz, where its slope is about 0.39 against the
+       0.49 the model assumed, so beta at N = 16 falls to about 0.14 and the bandwidth to 1.2 to
+       1.3 MHz, with a 2.1:1 spread to ff.
+     - Reach 1 GHz at ss, or switch the pump mirror's fingers with band[3:2] so that k times alpha
+       holds; check ss at N = 16 in the spread.
+     - Not made yet. It comes with the ring of F-14, judged by bandwidth_low at ss and N = 16.
+   * - F-22
+     - medium
+     - lock_detect counts a cycle good when the word is within one LSB, a phase within 1.5 LSB
+       with rounding (60 ps at 40 ps, 120 ps at 80 ps), so the flag can rise in acquisition swings.
+     - A pulse comparator with a matched delay of about 40 ps for the lock flag (lock_cmp), or a
+       word LSB of at most 33 ps at every corner.
+     - Not made yet (pending, lock_cmp). Its bench and the logic bench's flag case will cover it.
+   * - F-23
+     - medium
+     - The retimed DAC's 6.8 and 8.2 ps were measured at the landed ring's band 8 (20:1 header);
+       the equal-ratio ring uses band 12 at tt (33:1) and band 9 at ff, which scales the kick to
+       about 9.0 and 9.5 ps, and the servo's offset moves it about 2 ps per mV.
+     - Run the kick deck at the band each N uses at each corner under 30 seeds, and size the servo
+       pair or the diode current for it.
+     - Not made yet. It comes with the DAC of F-14, judged by carry_kick and carry_step.
