@@ -43,8 +43,8 @@ Running them
 configuration and adds these corners, and runs the phases and sampler benches at each crossing,
 one process at a time and without mismatch. The configuration also adds two stretch rows with no
 bound (tuned_frequency and bb_offset_nominal), so that the tuned ring frequency and the sampler's
-offset are recorded where no row of the specification holds them. The ring bench takes about
-40 minutes a crossing and runs only when named, for example::
+offset are recorded where no row of the specification holds them. The ring bench takes 13 to 23
+CPU-minutes a corner and runs only when named, for example::
 
     make crossings CROSSING_BENCHES="phases bbpd ring"
     python3 scripts/crossings.py --bench ring --corner ss_cold
