@@ -29,51 +29,51 @@ Transistor figures come from the schematic (xschem leaf cells with estimated wir
 levels above). Model figures come from the phase-domain model in model/, fed with block runs of
 the same schematic at the corner by the model bench. No block is drawn yet, so no figure comes from
 an extracted layout. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, high R and C) and ff
-(1.89 V, -40 C, low R and C). The runs named below are `signoff sim signoff/poiseclk.toml BENCH
---corner C -j 1` on the tree of the same date. The closed loop runs at N = 16 from a preset band and integral
-code with a 300 ps phase step, for 40 reference cycles.
+(1.89 V, -40 C, low R and C). The closed loop runs at N = 16 from a restart placed 300 ps late,
+for 20 reference cycles after its first compared edge.
 
 | Row | Limit | tt | ss | ff | Source, run | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 448.4 | 390.3 | 520.9 | schematic, ring bench, 2026-12-23 | not met at ff, pending |
-| range_high | at least 800 MHz | 891.4 | 753.5 | 1047.9 | schematic, ring bench, 2026-12-23 | not met at ss, pending |
-| band_overlap | at least 20% | 56.6 | 55.9 | 60.1 | schematic, ring bench, 2026-12-23 | met |
-| divider_range | 0 miscounts | 0 | 0 | 0 | schematic, ring bench, 2026-12-23 | met |
-| phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.45 | | | schematic, phases bench, 2026-12-23 | met |
-| phase_spacing_corners | at most 3 deg | 0.050 | no value | 0.065 | schematic, phases bench, 2026-12-23 | no band at 800 MHz at ss, pending |
-| bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench, 2026-12-22 | met |
-| bandwidth_low | at least 1.5 MHz | 2.96 | 2.49 | 3.33 | model, model bench, 2026-12-23 | met |
-| bandwidth_high | at most 4 MHz | 3.37 | 3.02 | 3.70 | model, model bench, 2026-12-23 | met |
-| jitter, 10 kHz to 25 MHz | at most 12 ps rms | 8.66 | | | model, model bench, 2026-12-23 | met |
-| isf_agreement | at most 10% | 113 | | | model, model bench, 2026-12-23 | not met, pending |
-| lock_time | at most 10 us | 4.10 | no value (N = 16 out of range; 4.06 for the rest) | no value (N = 10 out of range; 4.18 for the rest) | model, model bench, 2026-12-23 | no value at ss and ff, pending |
-| relock_time | at most 1 us | 0.68 | no value (N = 16 out of range; 0.74 for the rest) | no value (N = 10 out of range; 0.64 for the rest) | model, model bench, 2026-12-23 | no value at ss and ff, pending |
-| lock_typical | at least 10 cycles | 24 | | | schematic, loop bench, 2026-12-23 | met |
-| lock_corners | at least 10 cycles | 24 | no run | 3 | schematic, loop bench, 2026-12-23 | not met at ff, no value at ss, pending |
-| static_phase | within 60 ps | -8.7 | no run | -73.5 | schematic, loop bench, 2026-12-23 | not met at ff, no value at ss, pending |
-| reference_spur | at most -32 dBc | -53.7 | no run | -40.9 | schematic, loop bench, 2026-12-23 | no value at ss, pending |
-| power | at most 35 mW | 11.93 | | | schematic, loop bench, 2026-12-23 | met |
-| model_phase_step, model_freq_step | at most 20% | 18.3, 12.1 | no run | 89.5, 1160 | model against schematic, loop bench, 2026-12-23 | met at tt, not at ff, pending |
-| logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench, 2026-12-23 | met |
+| range_low | at most 500 MHz | 444.4 | 385.3 | 517.6 | schematic, ring bench | not met at ff, pending |
+| range_high | at least 800 MHz | 895.7 | 758.3 | 1051.3 | schematic, ring bench | not met at ss, pending |
+| band_overlap | at least 20% | 64.2 | 63.7 | 65.2 | schematic, ring bench | met |
+| divider_range | 0 miscounts | 0 | 0 | 0 | schematic, ring bench | met |
+| phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.46 | | | schematic, phases bench | met |
+| phase_spacing_corners | at most 3 deg | 0.053 | no value (760.2 MHz top) | 0.053 | schematic, phases bench | no band at 800 MHz at ss, pending |
+| bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench | met |
+| bandwidth_low | at least 1.5 MHz | 2.96 | 2.49 | 3.33 | model, model bench | met |
+| bandwidth_high | at most 4 MHz | 3.37 | 3.02 | 3.70 | model, model bench | met |
+| jitter, 10 kHz to 25 MHz | at most 12 ps rms | 8.66 | | | model, model bench | met |
+| isf_agreement (stretch) | at most 10% | 113 | | | model, model bench | not met, pending |
+| lock_time | at most 10 us | 4.10 | no value (N = 16 out of range; 4.06 for the rest) | no value (N = 10 out of range; 4.18 for the rest) | model, model bench | no value at ss and ff, pending |
+| relock_time | at most 1 us | 0.68 | no value (0.74 for the rest) | no value (0.64 for the rest) | model, model bench | no value at ss and ff, pending |
+| lock_typical | at least 10 cycles | 13 | | | schematic, loop bench | met |
+| lock_corners | at least 10 cycles | 13 | no value | 13 | schematic, loop bench | no value at ss, pending |
+| static_phase | within 60 ps | 9.7 | no value | 18.1 | schematic, loop bench | no value at ss, pending |
+| reference_spur | at most -32 dBc | -60.0 | no value | -53.0 | schematic, loop bench | no value at ss, pending |
+| power | at most 35 mW | 11.94 | | | schematic, loop bench | met |
+| model_phase_step, model_freq_step | at most 20% | 3.29, 1.17 | no value | 9.59, 8.28 | model against schematic, loop bench | no value at ss, pending |
+| logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
-| carry_kick (own row) | at most 10 ps | 218 | 201 | 195 | schematic, dac_kick deck, 2026-12-23 | not met, pending |
-| carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck, 2026-12-23 | not met, pending |
+| carry_kick (own row) | at most 10 ps | 219.7 | 199.3 | 193.7 | schematic, dac_kick bench | not met, pending |
+| carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck | not met, pending |
 
-At ss no band reaches 800 MHz (736.8 MHz at main code 192 of band 15), so the loop bench stops after
-its tuning runs there. The jitter estimate (8.66 ps at tt) comes mostly from the band legs' own
-noise, now that the bias line into the ring is filtered at about 4 kHz, and it neglects
-amplitude-to-phase coupling, which the 113% ISF disagreement shows this ring has. Every relock
-restarts ring and divider on a reference edge, and the first compared feedback edge lands 0.3 to 2.6
-ns late (model bench). The frequency runs take that offset off with an 8-bit PFD word, and with the
-DAC's measured span (16.5% of a band's frequency at tt) the sequence model locks in 4.10 us and
-relocks in 0.68 us at tt. At ss and ff one N lies outside the ring's range (16 at ss, 10 at ff), so
-lock_time and relock_time have no value there. The model meets both step comparisons at tt (18.3%
-and 12.1%). At ff the closed loop starts about 0.16% fast at its preset code, overshoots the phase
-step and keeps only 3 locked cycles (doc/notes/loop-ff-after-bias-filter.rst). The ring drifts 9.1%
-at fixed codes from -40 to 105 C (drift deck, tt), about three times what the DAC can follow from an
-accepted code. The closed loops took 2310 s (tt) and 2759 s (ff) of CPU for their transients in the
-CI run. signoff/pending lists every open row and part with its reason, and doc/datasheet.rst gives
-the modes, sequences and pins.
+Every figure above comes from the CI run of `bash .ci/run` on a clean clone of commit 67bbd9f
+(2026-12-23, 8 cores). At ss no band reaches 800 MHz (758.4 MHz at the top of band 15 in the loop
+bench's preset reading), so the loop bench and the phases deck stop there. The closed loop starts
+as the logic hands over to tracking: the preset band and code are read as the frequency runs read
+them (ring and divider restarted on a reference edge, reference running, PFD cleared), the ring
+restarts 300 ps late, and the integral path is loaded at its tracking step of half a fine code and
+held through pull-in by the RTL's own rule (rtl/pull_in.sv). The PFD word that the rule reads
+comes from a stand-in quantiser in the co-simulation container, because no cell makes it yet.
+The pump's dump currents shift the ring by -50 fine codes at tt and -138 at ff at the same codes,
+so the logic now keeps the pump on behind the cleared PFD from the band search on. beta from the
+first cycles after the start, less the drift of an on-time restart at the same preset, is 0.158
+at tt and 0.185 at ff (the model's 0.188 and 0.210). The jitter estimate (8.66 ps at tt) comes
+mostly from the band legs' own noise and neglects amplitude-to-phase coupling, which the 113% ISF
+disagreement shows this ring has. The ring drifts 9.1% at fixed codes from -40 to 105 C (drift
+deck, tt), about three times what the DAC can follow from an accepted code. signoff/pending lists
+every open row and part with its reason, and doc/datasheet.rst gives the modes, sequences and pins.
 
 ![Lock transient](plots/lock.png)
 
@@ -84,6 +84,31 @@ the modes, sequences and pins.
 The plots are generated: plots/lock.png by scripts/plot_lock.py from a loop bench folder,
 plots/tuning.png by scripts/plot_tuning.py from a ring bench folder, and plots/phase_noise.png by
 scripts/plot_phase_noise.py from a model bench folder at tt.
+
+## CI run time
+
+The CI run of commit 67bbd9f (`time bash .ci/run` on a clean clone, HOME unset, 8 cores) took
+63.2 minutes of wall time and 290.2 CPU-minutes of user time, against the 45 minutes and 240
+CPU-minutes it must fit, so its time stays on the open list (ci_time). The command benches print
+their own CPU time (the ngspice runs' user time). For the decks the table gives the summed wall
+time of their runs, an upper bound on their CPU time.
+
+| Bench | Runs | tt | ss | ff | CPU-minutes, all corners |
+|---|---|---|---|---|---|
+| ring | one a corner, 32 settings and 8 divider runs | 23.1 | 18.3 | 32.0 | 73.5 |
+| model | one a corner | 13.1 | 6.3 | 11.2 | 30.5 |
+| loop | one a corner (stops at ss after the preset reading) | 38.2 | at most 9.7 | 46.5 | at most 94.4 |
+| dac_kick | one a corner, 8 carries | at most 9.3 | at most 7.5 | at most 11.8 | at most 28.6 |
+| phases | 30 seeds and one run a corner | | | | at most 31.7 |
+| bbpd | 30 seeds | | | | at most 18.7 |
+| dac_step | 30 seeds | | | | at most 4.6 |
+| logic | one | | | | 0.2 |
+| faults | four, each rerunning its row at every corner | | | | 10.2 minutes of wall time |
+
+Most of the loop bench's time goes to reading the preset (1360 s of CPU at tt and 1506 s at ff),
+and the closed-loop transients took 676 s at tt and 898 s at ff. Run alone, the same benches took
+about a quarter less CPU (ring bench 1010 s at tt), because sign-off starts a run on every core
+and the ring, model and loop benches run two ngspice processes each.
 
 ## Commands
 
