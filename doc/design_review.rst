@@ -363,7 +363,12 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
      - Each corner's closed loop within 20 minutes of CPU or the two-run fallback, short windows
        in the ring and phases benches, the kick deck's carries side by side, faults aimed at
        short benches.
-     - COVER_F17
+     - Partly made. The closed loops now take 676 s of CPU at tt and 898 s at ff (xtrtol keeps the
+       co-simulation's XSPICE devices from cutting the step; doc/notes/loop-cpu.rst), the phases
+       deck starts from a preset code, the kick bench runs one short deck per carry, and the ring
+       bench reads each setting in its own short run. The CI run of commit 67bbd9f still took 63.2
+       minutes and 290.2 CPU-minutes against 45 and 240, mostly in the ring bench and the loop
+       bench's preset reading (README, CI run time; pending, ci_time).
    * - F-18
      - medium
      - The jitter estimate of 8.66 ps at tt is 8.56 ps from the bias, mirror, header and DAC path
