@@ -76,18 +76,6 @@ def compile_logic(run, code, schedule):
 OUTPUTS = ["ref", "fb", "ph0", "supply", "vp", "early", "integ_hold", "integ_stepped"] + deck.CODE_PORTS
 
 
-def control_source(name, vdd, high_at_start, toggles, edge=100e-12):
-    """A logic-level PWL source that starts high or low and toggles at each time in toggles."""
-    level = vdd if high_at_start else 0.0
-    if not toggles:
-        return f"V{name} {name} 0 {level:g}"
-    points = [(0.0, level)]
-    for time in toggles:
-        points += [(time, level), (time + edge, vdd - level)]
-        level = vdd - level
-    return f"V{name} {name} 0 pwl(" + " ".join(f"{at:.6g} {volts:g}" for at, volts in points) + ")"
-
-
 def restart_deck(run, plant, vvp, code, reference, stop, outputs):
     """The loop from a restart: plant is the core on transistors, or the behavioural oscillator.
 
@@ -102,10 +90,10 @@ def restart_deck(run, plant, vvp, code, reference, stop, outputs):
     saved = " ".join(f"v({name})" for name in OUTPUTS if name != "supply") + " i(vsupply)"
     return "\n".join([
         deck.SOURCE_INVERTER, deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", f"Ven_pump en_pump 0 {vdd:g}",
-        control_source("en_ring", vdd, False, [RELEASE]),
-        control_source("rstb", vdd, False, [RELEASE]),
-        control_source("rst_n", vdd, False, [RELEASE]),
-        control_source("pfd_clr", vdd, True, [RELEASE + PERIOD / 2]),
+        deck.control_source("en_ring", vdd, False, [RELEASE]),
+        deck.control_source("rstb", vdd, False, [RELEASE]),
+        deck.control_source("rst_n", vdd, False, [RELEASE]),
+        deck.control_source("pfd_clr", vdd, True, [RELEASE + PERIOD / 2]),
         source, plant, deck.cosim(vvp, vdd, code),
         f".save {saved}", deck.transient(stop), ".control", "set num_threads=1", "set wr_singlescale", "run",
         f"wrdata {outputs} " + " ".join(f"v({name})" if name != "supply" else "i(vsupply)" for name in OUTPUTS),

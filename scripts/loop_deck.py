@@ -73,6 +73,18 @@ def pfd_clear(vdd):
     return f"Vpfd_clr pfd_clr 0 {vdd:g}"
 
 
+def control_source(name, vdd, high_at_start, toggles, edge=100e-12):
+    """A logic-level PWL source that starts high or low and toggles at each time in toggles."""
+    level = vdd if high_at_start else 0.0
+    if not toggles:
+        return f"V{name} {name} 0 {level:g}"
+    points = [(0.0, level)]
+    for time in toggles:
+        points += [(time, level), (time + edge, vdd - level)]
+        level = vdd - level
+    return f"V{name} {name} 0 pwl(" + " ".join(f"{at:.6g} {volts:g}" for at, volts in points) + ")"
+
+
 def static_sources(names, bits, vdd):
     return "\n".join(f"V{name} {name} 0 {level(bit, vdd)}" for name, bit in zip(names, bits))
 

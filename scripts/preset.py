@@ -208,15 +208,6 @@ def band_map(run, bands=MAP_BANDS):
     return found
 
 
-def control(name, vdd, low_until=None, high_until=None):
-    """A logic-level source that rises at low_until or falls at high_until (static without either)."""
-    if low_until is not None:
-        return f"V{name} {name} 0 pwl(0 0 {low_until:.6g} 0 {low_until + 100e-12:.6g} {vdd:g})"
-    if high_until is not None:
-        return f"V{name} {name} 0 pwl(0 {vdd:g} {high_until:.6g} {vdd:g} {high_until + 100e-12:.6g} 0)"
-    return f"V{name} {name} 0 {vdd:g}"
-
-
 def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference=True, counter=True,
                   restart=True, pump_from=None, probes=()):
     """One frequency run at static band and code.
@@ -236,10 +227,10 @@ def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference
     nodes = ["ref", "fb", "ph0", *probes]
     lines = [deck.SOURCE_INVERTER, deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}",
              f"Ven_pump en_pump 0 {vdd if pump else 0:g}" if pump_from is None
-             else control("en_pump", vdd, low_until=edge + pump_from * period),
-             control("en_ring", vdd, low_until=release if restart else 1e-9),
-             control("pfd_clr", vdd) if clear else control("pfd_clr", vdd, high_until=release + period),
-             control("rstb", vdd, low_until=release) if counter else "Vrstb rstb 0 0",
+             else deck.control_source("en_pump", vdd, False, [edge + pump_from * period]),
+             deck.control_source("en_ring", vdd, False, [release if restart else 1e-9]),
+             deck.control_source("pfd_clr", vdd, True, [] if clear else [release + period]),
+             deck.control_source("rstb", vdd, False, [release]) if counter else "Vrstb rstb 0 0",
              deck.reference_source(vdd, REFERENCE_DELAY) if reference else "Vref ref 0 0",
              deck.divider_select(n, vdd),
              deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
