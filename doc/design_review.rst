@@ -280,7 +280,7 @@ reading. The last column gives the run that shows each fix, or says plainly that
      - Compare over 12 cycles from lock after a phase step and after a 0.2% frequency step.
      - Made. The loop bench applies a 300 ps phase step and a 0.2% reference frequency step from
        lock (an on-time restart at the preset) and compares 12 cycles after each: 3.29% and 1.17%
-       at tt, 9.59% and 8.28% at ff, against 20% (loop bench, commit 7c723aa). ss waits for the
+       at tt, 9.59% and 8.28% at ff, against 20% (model against schematic, loop bench, commit 7c723aa). ss waits for the
        ring of F-14.
    * - F-12
      - medium
@@ -327,7 +327,7 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        tracking step and held through pull-in by rtl/pull_in.sv, the rule the sequencer uses. The
        word that rule reads comes from a stand-in quantiser in the co-simulation container until
        the tdc exists (pending, tdc). lock_typical is 13 cycles at tt and lock_corners 13 at ff
-       (loop bench, commit 7c723aa; doc/notes/loop-late-restart.rst). The ff offset was trap
+       (schematic, loop bench, commit 7c723aa; doc/notes/loop-late-restart.rst). The ff offset was trap
        integration reading the ring 0.2% slow at the tuning runs' 24 ps step, where the old closed
        loop ran at about 5 ps (doc/notes/loop-ff-offset.rst). ss waits for the ring of F-14, and
        the entry through poiseclk_ctrl for the tdc (pending, loop_cosim_ctrl).
@@ -355,7 +355,7 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
      - Subtract the drift that the same preset shows without the step.
      - Made. The loop bench prints beta from the late restart's first two compared errors, raw and
        less the on-time restart's drift at the same preset: 0.215 and 0.158 at tt, 0.265 and 0.185
-       at ff, against the model's 0.188 and 0.210 (loop bench, commit 7c723aa).
+       at ff, against the model's 0.188 and 0.210 (schematic, loop bench, commit 7c723aa).
    * - F-17
      - medium
      - The CI run took 66 minutes here and 141 minutes on a slower machine; the tt and ff closed
@@ -396,8 +396,9 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
      - Read the preset as the frequency runs do, print the pump on/off shift at each corner, start
        from a late restart with pull-in, and make the logic's last run with the pump on if the
        shift is more than a few fine codes.
-     - Made. The pump's shift at the same codes is -50.2 fine codes at tt and -138.3 at ff (loop
-       bench, commit 7c723aa), and +51.4 at ss at the top of band 15 (doc/notes/loop-ff-offset.rst),
+     - Made. The pump's shift at the same codes is -50.2 fine codes at tt and -138.3 at ff
+       (schematic, loop bench, commit 7c723aa), and +51.4 at ss at the top of band 15 (schematic,
+       hand run at a 6 ps step, doc/notes/loop-ff-offset.rst),
        far more than the 3 LSB a frequency run accepts. Switching the pump on pulls vcm down for
        some 300 ns, so the logic keeps the pump on behind the cleared PFD from the band search on,
        in the RTL and in the model (logic bench 0 failures). lock_corners as for F-13.
