@@ -62,7 +62,7 @@ test: setup netlists
 signoff: setup netlists
 	signoff run $(SIGNOFF_CONFIG)
 
-# Shortest benches at the corner crossings, outside CI. The ring bench takes 13 to 23 CPU-minutes
+# Shortest benches at the corner crossings, outside CI. The ring bench takes 10 to 12 CPU-minutes
 # a crossing, so it runs only when named (make crossings CROSSING_BENCHES="phases bbpd ring").
 CROSSING_BENCHES ?= phases bbpd
 crossings: setup netlists

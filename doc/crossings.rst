@@ -43,14 +43,14 @@ Running them
 configuration and adds these corners, and runs the phases and sampler benches at each crossing,
 one process at a time and without mismatch. The configuration also adds two stretch rows with no
 bound (tuned_frequency and bb_offset_nominal), so that the tuned ring frequency and the sampler's
-offset are recorded where no row of the specification holds them. The ring bench takes 13 to 23
+offset are recorded where no row of the specification holds them. The ring bench takes 10 to 12
 CPU-minutes a corner and runs only when named, for example::
 
     make crossings CROSSING_BENCHES="phases bbpd ring"
     python3 scripts/crossings.py --bench ring --corner ss_cold
 
-Note that the ring bench's divider pass runs four ngspice processes side by side, so a ring
-crossing needs four free cores. Each run leaves its log in build/crossings/BENCH_CROSSING.log and the table of all runs in
+Note that the ring bench runs two ngspice processes side by side (RING_BENCH_JOBS), so a ring
+crossing needs two free cores. Each run leaves its log in build/crossings/BENCH_CROSSING.log and the table of all runs in
 build/crossings/summary.md. The target fails when any run failed, after all of them have run.
 
 Results

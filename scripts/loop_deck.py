@@ -10,6 +10,11 @@ BAND_PORTS = ["band3", "band2", "band1", "band0"]
 CODE_PORTS = [f"code{bit}" for bit in range(11, -1, -1)]
 PHASES = [f"ph{index}" for index in range(7, -1, -1)]
 
+# The ring enabled from the operating point starts from r0 and r1 held low, the state that its stop
+# circuit holds. An enable edge would kick idac down through the header, and the ring would take
+# 7 to 11 ns to recover from it.
+HELD_START = ".ic v(xosc.r0)=0 v(xosc.r1)=0"
+
 
 def level(bit, vdd):
     return f"{vdd:g}" if bit else "0"

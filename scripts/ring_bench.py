@@ -19,16 +19,21 @@ RANGE_N = 16
 RELEASE = 5e-9          # divider out of reset, ring running
 DIVIDERS = (10, 12, 14, 16)
 PERIODS = 2             # feedback periods counted at each end of the range
+SPARE_CLOCKS = 5        # ring clocks after the last counted period, before the reset
+RESET_HOLD = 2e-9       # counter held in reset between two N
 RESTART_N = 16
 STOP = 60e-9            # ring stopped after running from 1 ns
 RESTART = 100e-9        # ring and divider restarted together
 RESTART_PERIODS = 10    # feedback periods after the restart
 FIT_FROM = 3            # feedback edges from here on set the settled line
 
-# The enable kicks idac down, and the ring comes back with a time constant of 7 to 11 ns, slowest
-# at band 0 and code 0. From 60 ns on that setting is within 0.04% of its frequency at 150 ns.
-SETTLED = 60e-9
+# From the held start (loop_deck.HELD_START) band 0 at code 0 (ss), the slowest setting, is within
+# 0.05% of its settled frequency from 8 ns on.
+SETTLED = 18e-9
 WINDOW = 12e-9
+# The deck's 24 ps step reads the ring up to 0.15% slow, and near 900 MHz a 12 ns window wanders
+# by 0.04% with the step grid. At 12 ps a reading is within 0.035% of one at 6 ps.
+RANGE_STEP = 12e-12
 RANGE_EDGES = 4         # fewest ring edges in a window
 DRIFT_LIMIT = 0.002     # largest change from the window before, as a share
 
@@ -60,21 +65,41 @@ def blocks():
             "Cw_fb fb 0 12f", "Cw_fbb fbb 0 12f"]
 
 
-def setting_run(run, name, band, code, n, stop, vectors):
-    """Band, code and N static from the operating point, the ring enabled at 1 ns."""
+def running_sources(vdd, band, code, controls):
+    """Bias and ring on from the operating point, band and code static, and the counter's controls."""
+    return [deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", f"Ven_ring en_ring 0 {vdd:g}", "Ven_pump en_pump 0 0",
+            *controls,
+            deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
+            deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
+            *blocks(), deck.HELD_START]
+
+
+def range_batch(run, name, settings, stop=SETTLED + WINDOW):
+    """The ph0 rising edges of each (band, code) setting, each from its own operating point.
+
+    All settings go through one ngspice process, which alters the band and code sources between
+    transients, because reading the kit's models costs some 9 s of every process.
+    """
     vdd = run.vdd
-    saved = " ".join(f"v({vector})" for vector in vectors)
-    lines = [deck.supplies(vdd), deck.enables(vdd, pump=False),
-             f"Vrstb rstb 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
-             deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
-             deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
-             deck.divider_select(n, vdd),
-             *blocks(),
-             f".save {saved}", deck.transient(stop), ".control", "set num_threads=1", "set wr_singlescale", "run",
-             f"wrdata {name}.txt {saved}", ".endc"]
+    option, tran = deck.transient(stop, RANGE_STEP).splitlines()
+    controls = [deck.control_source("rstb", vdd, False, [RELEASE]), deck.divider_select(RANGE_N, vdd)]
+    lines = [*running_sources(vdd, *settings[0], controls), ".save v(ph0)", option,
+             ".control", "set num_threads=1", "set wr_singlescale"]
+    for band, code in settings:
+        for port, bit in zip(deck.BAND_PORTS + deck.CODE_PORTS, deck.band_bits(band) + deck.code_bits(code)):
+            lines.append(f"alter v{port} dc = {deck.level(bit, vdd)}")
+        lines += [f"echo range run of band {band}, code {code}", tran.lstrip("."),
+                  f"wrdata {name}_{band}_{code}.txt v(ph0)", "destroy all"]
+    lines.append(".endc")
     run.simulate(name, "\n".join(lines))
-    waves = measure.read_wrdata(run.folder / f"{name}.txt", vectors, single_scale=True)
-    return {vector: measure.edge_times(*waves[vector], vdd / 2) for vector in vectors}
+    edges = {}
+    for band, code in settings:
+        try:
+            waves = measure.read_wrdata(run.folder / f"{name}_{band}_{code}.txt", ["ph0"], single_scale=True)
+            edges[band, code] = measure.edge_times(*waves["ph0"], vdd / 2)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"range run of band {band}, code {code}: {error}") from None
+    return edges
 
 
 def window_frequency(edges, start, stop, least=RANGE_EDGES):
@@ -90,28 +115,33 @@ def window_frequency(edges, start, stop, least=RANGE_EDGES):
 
 
 def settled_frequency(edges, settled=SETTLED, window=WINDOW, limit=DRIFT_LIMIT):
-    """Frequency over the window after settled, refused while the ring still drifts from the window before."""
+    """Frequency over the window after settled, and over the window before it.
+
+    A ring that still drifts from the window before to the measured one is refused.
+    """
     frequency = window_frequency(edges, settled, settled + window)
     before = window_frequency(edges, settled - window, settled)
     if abs(before / frequency - 1) > limit:
         raise measure.MeasureError(f"ring still drifting: {before / 1e6:.3f} MHz in the window before, "
                                    f"{frequency / 1e6:.3f} MHz in the measured one")
-    return frequency
-
-
-def range_point(run, band, code):
-    try:
-        edges = setting_run(run, f"range_{band}_{code}", band, code, RANGE_N, SETTLED + WINDOW, ["ph0"])
-        return settled_frequency(edges["ph0"])
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"range run of band {band}, code {code}: {error}") from None
+    return frequency, before
 
 
 def range_table(run):
-    """Frequency of every band at code 0 and at the top code, each from its own run."""
+    """Frequency of every band at code 0 and at the top code, and of the window before each reading."""
     settings = [(band, code) for band in BANDS for code in (0, TOP_CODE)]
-    frequencies = side_by_side([(range_point, run, band, code) for band, code in settings])
-    return dict(zip(settings, frequencies))
+    batches = [settings[index::jobs()] for index in range(jobs())]
+    found = {}
+    calls = [(range_batch, run, f"range_{index}", batch) for index, batch in enumerate(batches) if batch]
+    for edges in side_by_side(calls):
+        found.update(edges)
+    table, before = {}, {}
+    for band, code in settings:
+        try:
+            table[band, code], before[band, code] = settled_frequency(found[band, code])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"range run of band {band}, code {code}: {error}") from None
+    return table, before
 
 
 def range_ends(table):
@@ -119,22 +149,65 @@ def range_ends(table):
     return min(table, key=table.get), max(table, key=table.get)
 
 
-def divider_settings(table, n):
-    """The counter's slowest and fastest clocks for one N.
+def divider_ends(table):
+    """The counter's slowest and fastest clocks, where every N is checked.
 
     A target outside the range is range_low's or range_high's miss, and the ends of the range
     still hold the counter's extreme clocks, so every N is checked at both ends alone.
     """
-    return [(band, code, n) for band, code in dict.fromkeys(range_ends(table))]
+    return list(dict.fromkeys(range_ends(table)))
 
 
-def divider_stop(n, frequency):
-    """Long enough for the counter's first edge and PERIODS + 1 whole periods after it."""
-    return RELEASE + (PERIODS + 1.5) * n / frequency
+def divider_schedule(frequency, dividers=DIVIDERS, release=RELEASE):
+    """(N, release, reset) for each N in turn, at a ring clock of the given frequency.
+
+    The counter's first edge comes up to about two ring clocks after its release, and PERIODS + 1
+    whole periods follow it before the reset.
+    """
+    schedule = []
+    for n in dividers:
+        reset = release + ((PERIODS + 1) * n + SPARE_CLOCKS) / frequency
+        schedule.append((n, release, reset))
+        release = reset + RESET_HOLD
+    return schedule
 
 
-def divider_misses(ring, feedback, n, release=RELEASE, periods=PERIODS):
-    """Feedback periods that hold other than n ring edges, from the second feedback edge after the release.
+def divider_controls(schedule, vdd):
+    """rstb for the schedule, and the select lines, which change in the middle of each reset."""
+    toggles = [time for _, release, reset in schedule for time in (release, reset)][:-1]
+    changes = [(reset + following[1]) / 2 for (_, _, reset), following in zip(schedule, schedule[1:])]
+    lines = [deck.control_source("rstb", vdd, False, toggles)]
+    for index, port in enumerate(["sel1", "sel0"]):
+        bits = [int(deck.SEL[n][index]) for n, _, _ in schedule]
+        flips = [time for time, before, after in zip(changes, bits, bits[1:]) if before != after]
+        lines.append(deck.control_source(port, vdd, bits[0], flips))
+    return lines
+
+
+def divider_run(run, band, code, frequency):
+    """Miscounts at one setting, from one run that releases and resets the counter once for each N."""
+    vdd = run.vdd
+    name = f"divider_{band}_{code}"
+    schedule = divider_schedule(frequency)
+    lines = [*running_sources(vdd, band, code, divider_controls(schedule, vdd)), ".save v(ph0) v(fb)",
+             deck.transient(schedule[-1][2]), ".control", "set num_threads=1", "set wr_singlescale", "run",
+             f"wrdata {name}.txt v(ph0) v(fb)", ".endc"]
+    run.simulate(name, "\n".join(lines))
+    waves = measure.read_wrdata(run.folder / f"{name}.txt", ["ph0", "fb"], single_scale=True)
+    ring = measure.edge_times(*waves["ph0"], vdd / 2)
+    feedback = measure.edge_times(*waves["fb"], vdd / 2)
+    misses = 0
+    for n, release, reset in schedule:
+        try:
+            misses += divider_misses(ring, feedback, n, release, reset)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"divider run at band {band}, code {code}, N = {n}: {error}") from None
+    return misses
+
+
+def divider_misses(ring, feedback, n, release=RELEASE, reset=np.inf, periods=PERIODS):
+    """Feedback periods that hold other than n ring edges, from the second feedback edge after the
+    release to the last one before the reset.
 
     The first edge after the release comes up to about 0.3 ns later than the settled ones (the
     restart figure holds that latency), so a ring edge next to it can fall outside the first
@@ -143,29 +216,10 @@ def divider_misses(ring, feedback, n, release=RELEASE, periods=PERIODS):
     feedback = np.asarray(feedback, dtype=float)
     if not np.all(np.isfinite(feedback)):
         raise measure.MeasureError("feedback edges must be finite")
-    counted = feedback[feedback > release][1:]
+    counted = feedback[(feedback > release) & (feedback < reset)][1:]
     if counted.size < periods + 1:
         raise measure.MeasureError(f"{counted.size} feedback edges after the counter's first one, at least {periods + 1} needed")
     return int(np.sum(measure.feedback_counts(ring, counted) != n))
-
-
-def divider_point(run, band, code, n, frequency):
-    try:
-        edges = setting_run(run, f"divider_{n}_{band}_{code}", band, code, n, divider_stop(n, frequency), ["ph0", "fb"])
-        return divider_misses(edges["ph0"], edges["fb"], n)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"divider run at band {band}, code {code}, N = {n}: {error}") from None
-
-
-def restart_setting(table, target):
-    """The band whose span is split most evenly by target, with the code read off a straight line."""
-    def balance(band):
-        low, high = table[band, 0], table[band, TOP_CODE]
-        return abs((target - low) / (high - low) - 0.5)
-    band = min(BANDS, key=balance)
-    low, high = table[band, 0], table[band, TOP_CODE]
-    # outside the range the restart runs at the nearest end, which restart_band and restart_code show
-    return band, int(np.clip(round((target - low) / (high - low) * TOP_CODE), 0, TOP_CODE))
 
 
 def restart_error(edges, fit_from=FIT_FROM):
@@ -184,12 +238,6 @@ def settled_line(edges, fit_from=FIT_FROM):
     index = np.arange(edges.size)
     period, offset = np.polyfit(index[fit_from:], edges[fit_from:], 1)
     return float(period), float(offset)
-
-
-def restart_pass(run, table):
-    """The ring runs, stops, and restarts with the divider released at the same instant."""
-    band, code = restart_setting(table, RESTART_N * deck.F_REF)
-    return restart_error(restart_edges(run, band, code)), band, code
 
 
 def restart_edges(run, band, code, n=RESTART_N):
@@ -223,27 +271,26 @@ def overlap(table):
 
 def main():
     run = Run()
-    table = range_table(run)
+    table, before = range_table(run)
     with open(run.folder / "tuning.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["band", "code", "f_mhz"])
-        for (band, code), frequency in sorted(table.items()):
-            writer.writerow([band, code, f"{frequency / 1e6:.3f}"])
+        writer.writerow(["band", "code", "f_mhz", "f_window_before_mhz"])
+        for band, code in sorted(table):
+            writer.writerow([band, code, f"{table[band, code] / 1e6:.3f}", f"{before[band, code] / 1e6:.3f}"])
 
-    # the restart is the longest run, so it goes first
-    calls = [(restart_pass, run, table)]
-    calls += [(divider_point, run, band, code, n, table[band, code])
-              for n in DIVIDERS for band, code, _ in divider_settings(table, n)]
-    (error, band, code), *misses = side_by_side(calls)
+    misses = side_by_side([(divider_run, run, band, code, table[band, code]) for band, code in divider_ends(table)])
+
+    with open(run.folder / "runs.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["run", "cpu_s"])
+        for name, seconds in sorted(run.cpu_seconds.items()):
+            writer.writerow([name, f"{seconds:.1f}"])
 
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"f_low_mhz = {table[0, 0] / 1e6:.4f}")
     print(f"f_high_mhz = {table[15, TOP_CODE] / 1e6:.4f}")
     print(f"overlap_pct = {overlap(table):.3f}")
     print(f"div_miscounts = {sum(misses)}")
-    print(f"restart_band = {band}")
-    print(f"restart_code = {code}")
-    print(f"restart_error_ps = {error * 1e12:.2f}")
     print(f"ring_cpu_s = {seconds:.1f}")
 
 

@@ -47,22 +47,14 @@ def test_restart_error_refuses_bad_edges(edges):
         ring_bench.restart_error(edges)
 
 
-def test_restart_setting_splits_the_band():
-    table = band_table(500, 80, 30)
-    band, code = ring_bench.restart_setting(table, 780e6)
-    assert band == 8
-    assert code == pytest.approx(ring_bench.TOP_CODE / 2, abs=2)
-
-
-def test_divider_settings_take_the_ends_alone():
+def test_divider_ends_take_the_ends_alone():
     table = band_table(400, 70, 40)
-    chosen = [(band, code, n) for band, code, n in ring_bench.divider_settings(table, 12)]
-    assert chosen == [(0, 0, 12), (15, ring_bench.TOP_CODE, 12)]
+    assert ring_bench.divider_ends(table) == [(0, 0), (15, ring_bench.TOP_CODE)]
 
 
-def test_divider_settings_run_a_single_setting_once():
+def test_divider_ends_run_a_single_setting_once():
     table = {(band, code): 600e6 for band in ring_bench.BANDS for code in (0, ring_bench.TOP_CODE)}
-    assert len(ring_bench.divider_settings(table, 10)) == 1
+    assert len(ring_bench.divider_ends(table)) == 1
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -71,11 +63,6 @@ def test_range_ends_find_the_slowest_and_fastest_anywhere(order):
     table[3, 0], table[12, ring_bench.TOP_CODE] = (300e6, 1200e6)[::order]
     slow, fast = ((3, 0), (12, ring_bench.TOP_CODE))[::order]
     assert ring_bench.range_ends(table) == (slow, fast)
-
-
-def test_restart_setting_out_of_range_takes_the_nearest_end():
-    table = band_table(400, 50, 20)
-    assert ring_bench.restart_setting(table, 800e6) == (15, ring_bench.TOP_CODE)
 
 
 def ring_edges(frequency_mhz, start=1 * NS, stop=60 * NS):
@@ -109,13 +96,16 @@ def drifting_edges(final_mhz, share, tau=7 * NS, stop=80 * NS):
     return np.array(edges)
 
 
-@pytest.mark.parametrize("tau", [5 * NS, 10.5 * NS])
+@pytest.mark.parametrize("tau", [2 * NS, 3 * NS])
 def test_settled_frequency_takes_a_settled_ring(tau):
-    edges = drifting_edges(385.2, 0.11, tau=tau)
-    assert ring_bench.settled_frequency(edges) == pytest.approx(385.2e6, rel=5e-4)
+    edges = drifting_edges(385.2, -0.02, tau=tau)
+    frequency, before = ring_bench.settled_frequency(edges)
+    assert frequency == pytest.approx(385.2e6, rel=5e-4)
+    start = ring_bench.SETTLED - ring_bench.WINDOW
+    assert before == ring_bench.window_frequency(edges, start, ring_bench.SETTLED)
 
 
-@pytest.mark.parametrize("tau", [30 * NS, 60 * NS])
+@pytest.mark.parametrize("tau", [10.5 * NS, 30 * NS, 60 * NS])
 def test_settled_frequency_refuses_a_drifting_ring(tau):
     with pytest.raises(MeasureError, match="drifting"):
         ring_bench.settled_frequency(drifting_edges(442.3, 0.10, tau=tau))
@@ -124,7 +114,7 @@ def test_settled_frequency_refuses_a_drifting_ring(tau):
 @pytest.mark.parametrize("share", [0.10, -0.10])
 def test_settled_frequency_drift_in_both_directions(share):
     with pytest.raises(MeasureError, match="drifting"):
-        ring_bench.settled_frequency(drifting_edges(600, share, tau=30 * NS))
+        ring_bench.settled_frequency(drifting_edges(600, share, tau=10 * NS))
 
 
 def divided(n, counts, start=6 * NS, period=1.2 * NS):
@@ -170,10 +160,94 @@ def test_divider_misses_refuse_few_or_bad_edges(feedback):
         ring_bench.divider_misses(ring, feedback, 16)
 
 
-@pytest.mark.parametrize("n, frequency, stop", [(16, 448.4e6, 5 * NS + 3.5 * 16 / 448.4e6),
-                                                 (10, 891.4e6, 5 * NS + 3.5 * 10 / 891.4e6)])
-def test_divider_stop_holds_the_counted_periods(n, frequency, stop):
-    assert ring_bench.divider_stop(n, frequency) == pytest.approx(stop, rel=1e-12)
+def test_divider_misses_end_at_the_reset():
+    ring, feedback = divided(12, [12, 12, 12, 11])
+    assert ring_bench.divider_misses(ring, feedback, 12, reset=feedback[-1] - 0.1 * NS) == 0
+    assert ring_bench.divider_misses(ring, feedback, 12, reset=feedback[-1] + 0.1 * NS) == 1
+
+
+def test_divider_misses_refuse_a_reset_before_the_counted_periods():
+    ring, feedback = divided(12, [12, 12, 12])
+    with pytest.raises(MeasureError):
+        ring_bench.divider_misses(ring, feedback, 12, reset=feedback[2] + 0.1 * NS)
+
+
+@pytest.mark.parametrize("frequency", [385.3e6, 1051.3e6])
+def test_divider_schedule_holds_the_counted_periods(frequency):
+    schedule = ring_bench.divider_schedule(frequency)
+    assert [n for n, _, _ in schedule] == list(ring_bench.DIVIDERS)
+    assert schedule[0][1] == ring_bench.RELEASE
+    for (n, release, reset), following in zip(schedule, schedule[1:] + [None]):
+        # the first edge up to two ring clocks after the release, then PERIODS + 1 periods
+        assert reset - release >= ((ring_bench.PERIODS + 1) * n + 2.5) / frequency
+        if following:
+            assert following[1] - reset == pytest.approx(ring_bench.RESET_HOLD)
+
+
+def pwl_level(line, time):
+    """Level of a deck PWL source line at the given time."""
+    values = [float(value) for value in line[line.index("pwl(") + 4:-1].split()]
+    return float(np.interp(time, values[0::2], values[1::2]))
+
+
+def test_divider_controls_release_and_select_each_n():
+    vdd = 1.8
+    schedule = ring_bench.divider_schedule(600e6)
+    rstb, sel1, sel0 = ring_bench.divider_controls(schedule, vdd)
+    assert rstb.startswith("Vrstb rstb 0 pwl(") and sel1.startswith("Vsel1 sel1 0 ")
+    for n, release, reset in schedule:
+        middle = (release + reset) / 2
+        assert pwl_level(rstb, middle) == vdd
+        assert pwl_level(rstb, release - 0.2 * NS) == 0
+        level = [pwl_level(line, middle) if "pwl(" in line else float(line.split()[-1]) for line in (sel1, sel0)]
+        assert "".join("1" if volts == vdd else "0" for volts in level) == ring_bench.deck.SEL[n]
+    for (_, _, reset), (_, release, _) in zip(schedule, schedule[1:]):
+        assert pwl_level(rstb, (reset + release) / 2) == 0
+
+
+class FakeRun:
+    """Writes what a deck asks for, a ring of one frequency per band and code, and keeps the deck."""
+
+    def __init__(self, folder):
+        self.folder, self.vdd, self.decks = folder, 1.8, {}
+
+    def simulate(self, name, body):
+        self.decks[name] = body
+        for line in body.splitlines():
+            if line.startswith("wrdata "):
+                _, file, *_ = line.split()
+                band, code = (int(part) for part in file[:-4].split("_")[-2:])
+                self.write(file, (400 + 30 * band + code / 100) * 1e6)
+
+    def write(self, file, frequency):
+        t = np.arange(0, ring_bench.SETTLED + ring_bench.WINDOW, 10e-12)
+        v = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)
+        np.savetxt(self.folder / file, np.c_[t, v])
+
+
+def test_range_batch_runs_each_setting_from_its_own_operating_point(tmp_path):
+    run = FakeRun(tmp_path)
+    settings = [(0, 0), (7, ring_bench.TOP_CODE), (15, 0)]
+    edges = ring_bench.range_batch(run, "range_0", settings)
+    body = run.decks["range_0"]
+    assert body.count("\ntran ") == 3 and "\n.tran" not in body
+    assert ring_bench.deck.HELD_START in body and "Ven_ring en_ring 0 1.8" in body
+    # every band and code source altered before each transient
+    assert body.count("alter vband0 dc") == 3 and body.count("alter vcode11 dc") == 3
+    written = [line.split()[1] for line in body.splitlines() if line.startswith("wrdata ")]
+    assert written == [f"range_0_{band}_{code}.txt" for band, code in settings]
+    for band, code in settings:
+        frequency = ring_bench.window_frequency(edges[band, code], ring_bench.SETTLED, ring_bench.SETTLED + ring_bench.WINDOW)
+        assert frequency == pytest.approx((400 + 30 * band + code / 100) * 1e6, rel=1e-6)
+
+
+def test_range_batch_sets_the_bits_of_each_setting(tmp_path):
+    run = FakeRun(tmp_path)
+    ring_bench.range_batch(run, "range_1", [(5, 0x0A5)])
+    body = run.decks["range_1"]
+    alters = {line.split()[1]: line.split()[-1] for line in body.splitlines() if line.startswith("alter ")}
+    assert [alters[f"vband{bit}"] for bit in (3, 2, 1, 0)] == ["0", "1.8", "0", "1.8"]
+    assert "".join("1" if alters[f"vcode{bit}"] == "1.8" else "0" for bit in range(11, -1, -1)) == "000010100101"
 
 
 def test_side_by_side_keeps_the_order(monkeypatch):
