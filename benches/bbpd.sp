@@ -55,28 +55,45 @@ set num_threads=1
 * The skew is searched at the source and reported at the pins, where the two paths' own delays
 * and the source inverters' mismatch are taken out. Each tran makes a new plot, so the search
 * state is kept in shell variables.
-set low = -200e-12
-set high = 200e-12
-set low_early = 0
+* The first bracket is 32 ps wide about zero skew at the source. The 30 seeds flip between -5.2
+* and 6.5 ps at the pins (sigma 2.9 ps), a few ps from the source skew, and eight bisections take
+* the bracket to 0.125 ps. An end of the bracket is run only if no bisection reached it, to show
+* that the bracket holds the flip. Where it does not, the search starts again on a 400 ps bracket
+* with twelve bisections.
+set low = -16e-12
+set high = 16e-12
+set start_low = $low
+set start_high = $high
+set steps = 8
+set wide = 0
+set low_run = 0
+set high_run = 0
 set low_pin = 0
 set high_pin = 0
 set mixed = 0
-set step = -2
+set runs = 0
+set step = 0
+set searching = 1
 
-repeat 15
-  if $step = -2
-    let test = $low
+while $searching = 1
+  if $step lt $steps
+    set probe = 0
+    let test = ($low + $high) / 2
   else
-    if $step = -1
-      let test = $high
+    if $low_run = 0
+      set probe = -1
+      let test = $low
     else
-      let test = ($low + $high) / 2
+      set probe = 1
+      let test = $high
     end
   end
   set test = "$&test"
   alterparam skew = $test
   reset
   tran 1p 11.6n 0 4p
+  let runs = $runs + 1
+  set runs = "$&runs"
 
   let half_vdd = v(vdd)[0] / 2
   let set_late = -1
@@ -111,33 +128,61 @@ repeat 15
   * A split decision counts as early, so the search stays on the side of the late calls.
   let is_early = decided gt 0
   set is_early = "$&is_early"
-  if $step = -2
-    set low_early = $is_early
-    set low_pin = $pin
-  else
-    if $step = -1
-      set high_pin = $pin
-      if $is_early = $low_early
-        echo "bbpd: no flip between $low_pin and $high_pin s at the pins"
-        quit 1
-      end
+  set held = 1
+  if $probe = 0
+    if $is_early = 1
+      set low = $test
+      set low_pin = $pin
+      set low_run = 1
     else
-      if $is_early = $low_early
-        set low = $test
-        set low_pin = $pin
-      else
-        set high = $test
-        set high_pin = $pin
-      end
+      set high = $test
+      set high_pin = $pin
+      set high_run = 1
+    end
+    let step = $step + 1
+    set step = "$&step"
+  end
+  if $probe = -1
+    set low_pin = $pin
+    set low_run = 1
+    if $is_early = 0
+      set held = 0
     end
   end
-  let step = $step + 1
-  set step = "$&step"
+  if $probe = 1
+    set high_pin = $pin
+    set high_run = 1
+    if $is_early = 1
+      set held = 0
+    end
+  end
+
+  * no flip in the bracket
+  if $held = 0
+    if $wide = 1
+      echo "bbpd: no flip between $start_low and $start_high s at the source"
+      quit 1
+    end
+    echo "bbpd: no flip between $start_low and $start_high s at the source, so the 400 ps bracket is taken"
+    set wide = 1
+    set low = -200e-12
+    set high = 200e-12
+    set start_low = $low
+    set start_high = $high
+    set steps = 12
+    set step = 0
+    set low_run = 0
+    set high_run = 0
+  end
+
+  if $step ge $steps and $low_run = 1 and $high_run = 1
+    set searching = 0
+  end
 end
 
 let offset_ps = ($low_pin + $high_pin) / 2 * 1e12
 let resolution_ps = ($high_pin - $low_pin) * 1e12
-echo "bbpd: bracket $&resolution_ps ps wide, $mixed split decisions"
+echo "bbpd: bracket $&resolution_ps ps wide, $mixed split decisions, $runs runs"
 print offset_ps
 quit 0
 .endc

@@ -3,36 +3,32 @@
 .include spice/oscillator.spice
 .include spice/feedback_divider.spice
 
-* band and DAC code bits, set from the control block
-.param b3 = 1 b2 = 0 b1 = 0 b0 = 0
-.param c11 = 1 c10 = 0 c9 = 0 c8 = 0 c7 = 0 c6 = 0 c5 = 0 c4 = 0 c3 = 0 c2 = 0 c1 = 0 c0 = 0
-
 * supplies and enables
 Vsupply vdd 0 {vdd}
 Vphy vdd_phy 0 {vdd}
 Ven_bias en_bias 0 {vdd}
-Ven_ring en_ring 0 pwl(0 0 1n 0 1.1n {vdd})
-Vrstb rstb 0 pwl(0 0 25n 0 25.1n {vdd})
+Ven_ring en_ring 0 {vdd}
+Vrstb rstb 0 pwl(0 0 5n 0 5.1n {vdd})
 Vsel1 sel1 0 {vdd}
 Vsel0 sel0 0 {vdd}
 
-* band and code
-Vband3 band3 0 {vdd*b3}
-Vband2 band2 0 {vdd*b2}
-Vband1 band1 0 {vdd*b1}
-Vband0 band0 0 {vdd*b0}
-Vcode11 code11 0 {vdd*c11}
-Vcode10 code10 0 {vdd*c10}
-Vcode9 code9 0 {vdd*c9}
-Vcode8 code8 0 {vdd*c8}
-Vcode7 code7 0 {vdd*c7}
-Vcode6 code6 0 {vdd*c6}
-Vcode5 code5 0 {vdd*c5}
-Vcode4 code4 0 {vdd*c4}
-Vcode3 code3 0 {vdd*c3}
-Vcode2 code2 0 {vdd*c2}
-Vcode1 code1 0 {vdd*c1}
-Vcode0 code0 0 {vdd*c0}
+* band and code bits, set from the control block
+Vband3 band3 0 0
+Vband2 band2 0 0
+Vband1 band1 0 0
+Vband0 band0 0 0
+Vcode11 code11 0 0
+Vcode10 code10 0 0
+Vcode9 code9 0 0
+Vcode8 code8 0 0
+Vcode7 code7 0 0
+Vcode6 code6 0 0
+Vcode5 code5 0 0
+Vcode4 code4 0 0
+Vcode3 code3 0 0
+Vcode2 code2 0 0
+Vcode1 code1 0 0
+Vcode0 code0 0 0
 
 * bias, DAC, ring and its loads
 Xbias en_bias ibias vcm vdd 0 bias
@@ -46,6 +42,11 @@ Cw_fbb fbb 0 12f
 * the pump's diode stands in as the load of the ring's pump current
 XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* The ring is enabled from the operating point with r0 and r1 held low, the state that its stop
+* circuit holds. An enable edge would kick idac through the header, and the ring would take 7 to
+* 11 ns to recover.
+.ic v(xosc.r0)=0 v(xosc.r1)=0
+
 .options method=trap
 
 .control
@@ -58,19 +59,22 @@ let target = 800
 * of 800 MHz without mismatch, and the ss preset is the top of the range, which falls short at ss.
 * Every run below is a full phase run, and one within 1% of the target is measured as it stands.
 * Otherwise the next band and code come from the tuning model
-* f = A (band + 24) (1 + gain (code - 2048)), with A taken from the last run and gain fitted to
-* the last two runs of the same band (3.5e-5 until there are two). The band changes only when the
-* code would leave 0 to 4095. After at most four runs, the last must be within 2%.
+* f = A (band + 24) (1 + gain (code - 2048)), with A taken from the last reading and gain fitted
+* to the last two readings of the same band (3.5e-5 until there are two). The band changes only
+* when the code would leave 0 to 4095. After at most four runs, the last must be within 2%.
 let supply = @vsupply[dc]
 let band = 12
 let code = 2656
+let startup = 0.988
 if supply > 1.85
   let band = 7
   let code = 2464
+  let startup = 0.993
 end
 if supply < 1.75
   let band = 15
   let code = 4095
+  let startup = 0.984
 end
 let legs = 24
 let gain = 3.5e-5
@@ -82,75 +86,93 @@ let lastmhz = 0
 let nextband = band
 let nextcode = code
 
-* The ring's current settles with a time constant of about 6 ns after the enable, and the drift
-* of the period inside the window reads as spacing error, so the window opens at 34 ns.
-let settle = 34n
+* The first run is read early as well, from its third cycle (about 1.5 to 3 ns). That cycle runs
+* slow by a ratio to the settled reading (startup above), which was 0.9876 to 0.9883 at tt over
+* the preset and four seeds, 0.9926 at ff and 0.9840 at ss. Where the early reading is more than
+* 1.1% from the target, the run would miss the 1% window at 16 ns, so it stops at 4.5 ns and the
+* next run starts at the setting that the reading gives. Otherwise the run goes on.
+let early = 0
+let stopped = 0
+
+* From the held start the ring is within 0.01% of its settled period by 12 ns. Any drift of the
+* period inside the window reads as spacing error, so the window opens at 16 ns.
+let settle = 16n
 let cycles = 4
 let last = cycles + 1
 
 while tuned = 0
-  let runs = runs + 1
-  let bit = floor(band/1) - 2*floor(band/2)
-  alterparam b0 = $&bit
-  let bit = floor(band/2) - 2*floor(band/4)
-  alterparam b1 = $&bit
-  let bit = floor(band/4) - 2*floor(band/8)
-  alterparam b2 = $&bit
-  let bit = floor(band/8) - 2*floor(band/16)
-  alterparam b3 = $&bit
-  let bit = floor(code/1) - 2*floor(code/2)
-  alterparam c0 = $&bit
-  let bit = floor(code/2) - 2*floor(code/4)
-  alterparam c1 = $&bit
-  let bit = floor(code/4) - 2*floor(code/8)
-  alterparam c2 = $&bit
-  let bit = floor(code/8) - 2*floor(code/16)
-  alterparam c3 = $&bit
-  let bit = floor(code/16) - 2*floor(code/32)
-  alterparam c4 = $&bit
-  let bit = floor(code/32) - 2*floor(code/64)
-  alterparam c5 = $&bit
-  let bit = floor(code/64) - 2*floor(code/128)
-  alterparam c6 = $&bit
-  let bit = floor(code/128) - 2*floor(code/256)
-  alterparam c7 = $&bit
-  let bit = floor(code/256) - 2*floor(code/512)
-  alterparam c8 = $&bit
-  let bit = floor(code/512) - 2*floor(code/1024)
-  alterparam c9 = $&bit
-  let bit = floor(code/1024) - 2*floor(code/2048)
-  alterparam c10 = $&bit
-  let bit = floor(code/2048) - 2*floor(code/4096)
-  alterparam c11 = $&bit
-  reset
+  if stopped = 1
+    let stopped = 0
+    let early = 0
+    resume
+  else
+    let runs = runs + 1
+    if runs > 1
+      reset
+    end
+    let weight = 1
+    foreach source vband0 vband1 vband2 vband3
+      let level = supply*(floor(band/weight) - 2*floor(band/(2*weight)))
+      alter $source dc = $&level
+      let weight = 2*weight
+    end
+    let weight = 1
+    foreach source vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vcode6 vcode7 vcode8 vcode9 vcode10 vcode11
+      let level = supply*(floor(code/weight) - 2*floor(code/(2*weight)))
+      alter $source dc = $&level
+      let weight = 2*weight
+    end
+    if runs = 1
+      let early = 1
+      stop when time > 4.5n
+    end
 
 * The phases run at 6 ps steps, 200 a cycle. At 24 ps the crossings of the sharp buffer outputs
 * wobble by about half a degree from cycle to cycle, which the worst-case figure picks up.
-  tran 6p 41n 0 6p
+    tran 6p 23n 0 6p
+  end
   let half = v(vdd)[0]/2
-  let rise_a = -1
-  let rise_b = -1
-  meas tran rise_a when v(ph0)=$&half rise=1 td=$&settle > /dev/null
-  meas tran rise_b when v(ph0)=$&half rise=2 td=$&settle > /dev/null
-  if rise_a < 0
-    echo Error: no ring period at band $&band code $&code
-    quit 1
+
+* early reading of the first run
+  if early = 1
+    delete all
+    let rise_a = -1
+    let rise_b = -1
+    meas tran rise_a when v(ph0)=$&half rise=2 > /dev/null
+    meas tran rise_b when v(ph0)=$&half rise=3 > /dev/null
+    let stopped = 1
+    if rise_a > 0 and rise_b > rise_a
+      let run_mhz = 1e-6/(rise_b - rise_a)/startup
+      echo run 1 at band $&band code $&code: $&run_mhz MHz from its third cycle
+      if abs(run_mhz - target) > 0.011*target
+        let stopped = 0
+      end
+    end
+  else
+    let rise_a = -1
+    let rise_b = -1
+    meas tran rise_a when v(ph0)=$&half rise=1 td=$&settle > /dev/null
+    meas tran rise_b when v(ph0)=$&half rise=2 td=$&settle > /dev/null
+    if rise_a < 0
+      echo Error: no ring period at band $&band code $&code
+      quit 1
+    end
+    if rise_b <= rise_a
+      echo Error: no ring period at band $&band code $&code
+      quit 1
+    end
+    let run_mhz = 1e-6/(rise_b - rise_a)
+    echo run $&runs at band $&band code $&code: $&run_mhz MHz
+    if abs(run_mhz - target) <= 0.01*target
+      let tuned = 1
+    end
+    if runs >= 4
+      let tuned = 1
+    end
   end
-  if rise_b <= rise_a
-    echo Error: no ring period at band $&band code $&code
-    quit 1
-  end
-  let run_mhz = 1e-6/(rise_b - rise_a)
-  echo run $&runs at band $&band code $&code: $&run_mhz MHz
 
 * next band and code
-  if abs(run_mhz - target) <= 0.01*target
-    let tuned = 1
-  end
-  if runs >= 4
-    let tuned = 1
-  end
-  if tuned = 0
+  if tuned = 0 and stopped = 0
     if band = lastband and code <> lastcode
       let ratio = run_mhz/lastmhz
       let fitted = (ratio - 1)/((code - 2048) - ratio*(lastcode - 2048))
@@ -179,15 +201,20 @@ while tuned = 0
       let nextcode = 0
     end
     if nextband = band and nextcode = code
-      let tuned = 1
+      if early = 1
+        let stopped = 1
+      else
+        let tuned = 1
+      end
     end
   end
-  if tuned = 0
+  if tuned = 0 and stopped = 0
     let lastband = band
     let lastcode = code
     let lastmhz = run_mhz
     let band = nextband
     let code = nextcode
+    let early = 0
     destroy all
   end
 end

@@ -60,6 +60,11 @@ an estimate from the old trials. Using the phase run as its own trial costs a se
 half of the seeds instead, which comes to about the same under mismatch and less on the runs
 without it.
 
+The first run is now also read from its third cycle, and a run that this early reading puts more
+than 1.1% from the target stops at 4.5 ns in place of 41 ns. The second run then starts at the
+setting that the early reading gives. The note "Phases and bbpd benches: cost" gives the reading,
+its ratios at each corner and the runs.
+
 The phase run keeps its 6 ps steps and its measurement, and the window is now 4 cycles from
 34 ns in place of 8 cycles from 38 ns. The note on the ring's drift in the window gives the
 reasons and the figures for other windows.
