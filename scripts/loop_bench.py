@@ -2,6 +2,7 @@
 """loop bench: block measurements at the corner, then the closed loop at N = 16."""
 
 import argparse
+import os
 import re
 import resource
 import subprocess
@@ -35,12 +36,10 @@ FREQUENCY_STEP = 0.002   # reference frequency step of the comparison run
 def loaded_code(preset):
     """The code that tracking starts from, and the ring's frequency there with the pump on.
 
-    The preset is read with the pump off, and the pump's dump currents move the ring by
-    shift_fine_codes. The logic's last frequency run reads with the pump on, so the code it
-    hands over is the preset less that shift.
+    The logic's frequency runs read with the pump on behind the cleared PFD, and so does the
+    preset reading, so the accepted code is handed over as it is, with its own measured frequency.
     """
-    code = int(np.clip(round(preset.code - preset.shift_fine_codes), 0, 0xFFF))
-    return code, preset.ring_hz_pump_on + preset.hz_per_code * (code - preset.code)
+    return preset.code, preset.ring_hz_pump_on
 
 
 # Closed loop
@@ -210,6 +209,7 @@ def loop_figures(run, waves, record):
 def model_loop(run):
     """beta, the PFD's slope near zero and the filter's kernel at N = 16, from the model's block runs."""
     map_hz = blocks.band_map(run)
+    # all four N, as the model bench runs them, because each point follows the windows before it
     point = next(one for one in blocks.operating_points(run, map_hz) if one.n == N)
     ip = blocks.pump_currents(run, [point])[0]
     loop_filter = blocks.filter_response(run, point.ipump)
@@ -324,20 +324,32 @@ def main():
     parser.add_argument("mode", choices=["loop", "behavioural"])
     mode = parser.parse_args().mode
     run = Run()
-    preset = read_preset(run, N, jobs=2)
+    # Four workers let the three closed loops and the model's block runs go side by side, and the
+    # preset's accepting, pump-off and slope reads. This bench is the longest of the sign-off run.
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_BENCH_JOBS", "4"))) as pool:
+        try:
+            return bench(run, mode, pool)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+
+
+def bench(run, mode, pool):
+    preset = read_preset(run, N, pool)
     band = preset.band
     code, ring_hz = loaded_code(preset)
     if mode == "loop":
         plant = transistor_plant(run, band)
     else:
-        fit = fit_oscillator(run, band, code)
+        fit = pool.submit(fit_oscillator, run, band, code).result()
         plant = behavioural_plant(run, fit)
         print(f"fit_mhz_per_volt = {fit['per_volt'] / 1e6:.5g}")
         print(f"fit_pump_reference_ua = {fit['ipump'] * 1e6:.5g}")
     schedule = tracking_schedule()
     vvp = compile_logic(run, code, schedule)
-    release_edge, latency = restart_latency(run, plant, vvp, code)
-    buffer = reference_delay_of(run)
+    buffer_job = pool.submit(reference_delay_of, run)
+    release_edge, latency = pool.submit(restart_latency, run, plant, vvp, code).result()
+    buffer = buffer_job.result()
 
     # The late restart settles and locks. The on-time restart carries the phase step and gives the
     # drift that beta is corrected for, and a second one carries the frequency step.
@@ -346,15 +358,12 @@ def main():
         runs["loop_on_time"] = reference_edges(latency, 0.0, STEADY + COMPARED, STEADY, phase_step=PHASE_STEP)
         runs["loop_frequency_step"] = reference_edges(latency, 0.0, STEADY + COMPARED, STEADY,
                                                       frequency_step=FREQUENCY_STEP)
-    # The model's block runs go third, so that the two workers end at about the same time.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {}
-        for name, edges in runs.items():
-            jobs[name] = pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer)
-            if name == "loop_on_time":
-                model_job = pool.submit(model_loop, run)
-        waves = {name: job.result() for name, job in jobs.items()}
-        model = model_job.result() if mode == "loop" else None
+
+    # closed loops and the model's block runs
+    jobs = {name: pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer) for name, edges in runs.items()}
+    model_job = pool.submit(model_loop, run) if mode == "loop" else None
+    waves = {name: job.result() for name, job in jobs.items()}
+    model = model_job.result() if model_job else None
     records = {name: edge_record(run, waves[name], edges[1]) for name, edges in runs.items()}
     late = records["loop_late"]
     figures = loop_figures(run, waves["loop_late"], late)
@@ -390,6 +399,8 @@ def main():
     print(f"closed_loops_cpu_s = {sum(run.cpu_seconds[name] for name in ['loop_first_edge', *runs]):.1f}")
     print(f"preset_cpu_s = {sum(seconds for name, seconds in run.cpu_seconds.items() if name.startswith('preset')):.1f}")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    (run.folder / "cpu_seconds.txt").write_text("".join(f"{name} {seconds:.1f}\n"
+                                                        for name, seconds in run.cpu_seconds.items()))
 
 
 if __name__ == "__main__":

@@ -88,17 +88,47 @@ def test_reference_source_refuses_bad_edges(rising):
         loop_deck.reference_edges(1.8, rising)
 
 
-def test_loaded_code_takes_the_pump_shift_off():
+def test_loaded_code_is_the_code_accepted_with_the_pump_on():
     from preset import Preset
     preset = Preset(band=9, code=2000, ring_hz=800e6, hz_per_code=27e3, ring_hz_pump_on=801.35e6,
-                    shift_fine_codes=50.4, drift_lsb=0.3)
+                    shift_fine_codes=50.0, drift_lsb=0.3)
     code, ring_hz = loop_bench.loaded_code(preset)
-    assert code == 1950
-    assert ring_hz == pytest.approx(801.35e6 - 50 * 27e3)
+    assert code == 2000
+    assert ring_hz == 801.35e6
 
 
-def test_loaded_code_stays_on_the_dac():
-    from preset import Preset
-    preset = Preset(band=0, code=10, ring_hz=500e6, hz_per_code=20e3, ring_hz_pump_on=500.5e6,
-                    shift_fine_codes=25.0, drift_lsb=0.0)
-    assert loop_bench.loaded_code(preset)[0] == 0
+class Capture:
+    vdd = 1.8
+
+    def __init__(self):
+        self.decks = {}
+
+    def simulate(self, name, body):
+        self.decks[name] = body
+        raise SimulationError("captured")
+
+
+def operating_deck(dividers=None):
+    from model import blocks
+    run = Capture()
+    map_hz = {0: 490e6, 5: 600e6, 10: 720e6, 15: 825e6}
+    with pytest.raises(SimulationError, match="captured"):
+        if dividers is None:
+            blocks.operating_points(run, map_hz)
+        else:
+            blocks.operating_points(run, map_hz, dividers)
+    return run.decks["operating"]
+
+
+def tran_stop(deck):
+    return float(next(one for one in deck.splitlines() if one.startswith(".tran")).split()[2])
+
+
+def test_operating_points_of_one_divider_run_its_three_windows_alone():
+    from model import blocks
+    one = operating_deck([loop_bench.N])
+    assert tran_stop(one) == pytest.approx(blocks.START + 2 * blocks.WINDOW + 1e-9)
+    assert tran_stop(operating_deck()) == pytest.approx(blocks.START + 2 * blocks.WINDOW
+                                                        + 3 * (blocks.WINDOW + blocks.BAND_SETTLE + 2 * blocks.WINDOW)
+                                                        + 1e-9)
+    assert operating_deck(blocks.DIVIDERS) == operating_deck()

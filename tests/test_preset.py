@@ -187,3 +187,184 @@ def test_missing_waveform_file_fails(tmp_path):
 
     with pytest.raises(SimulationError, match="absent"):
         preset.waves_of(Folder(), "absent", ["ph0"])
+
+
+# The model's line and the first code
+
+SPAN = 0.165
+
+
+def test_line_code_inverts_line_hz():
+    for code in (0, 700, 2048, 4000):
+        hz = preset.line_hz(800e6, code, SPAN)
+        assert preset.line_code(2048, 800e6, hz, SPAN) == pytest.approx(code, abs=1e-6)
+    assert preset.line_hz(800e6, preset.MID_CODE, SPAN) == pytest.approx(800e6)
+
+
+@pytest.mark.parametrize("hz", [math.nan, 0.0, -1.0, "800e6"])
+def test_line_code_refuses_garbled_input(hz):
+    with pytest.raises(SimulationError):
+        preset.line_code(2048, hz, 800e6, SPAN)
+
+
+def map_of(mid_hz):
+    return {band: mid_hz(band) for band in preset.MAP_BANDS}
+
+
+def test_first_code_puts_the_mapped_band_on_the_target():
+    map_hz = map_of(lambda band: 600e6 + 15e6 * band)
+    code = preset.first_code(map_hz, 13, 800e6, SPAN)
+    assert preset.line_hz(795e6, code, SPAN) == pytest.approx(800e6, rel=2e-5)
+    # a map that reads 2% low is taken out by the scale of a read
+    low = map_of(lambda band: (600e6 + 15e6 * band) / 1.02)
+    assert preset.first_code(low, 13, 800e6, SPAN, 1.02) == code
+
+
+def test_first_code_stays_on_the_dac():
+    map_hz = map_of(lambda band: 600e6 + 15e6 * band)
+    assert preset.first_code(map_hz, 0, 800e6, SPAN) == preset.TOP_CODE
+    assert preset.first_code(map_hz, 15, 500e6, SPAN) == 0
+
+
+def test_map_scale_of_a_read_on_the_map_is_one():
+    map_hz = map_of(lambda band: 600e6 + 15e6 * band)
+    hz = preset.line_hz(795e6, 1500, SPAN)
+    assert preset.map_scale(map_hz, preset.Reading(13, 1500, hz, 0.0, {}), SPAN) == pytest.approx(1.0)
+    assert preset.map_scale(map_hz, preset.Reading(13, 1500, 1.02 * hz, 0.0, {}), SPAN) == pytest.approx(1.02)
+
+
+def test_estimate_from_one_read_follows_the_line():
+    hz = preset.line_hz(780e6, 1000, SPAN)
+    found, error = preset.estimate([(1000, hz)], preset.line_hz(780e6, 1200, SPAN), SPAN)
+    assert found == pytest.approx(1200, abs=1e-6)
+    assert error == pytest.approx(preset.PLANT_SHARE * 200 + 1)
+
+
+def test_estimate_from_two_reads_takes_the_secant():
+    found, error = preset.estimate([(1000, 790e6), (1100, 800e6), (1400, 830e6)], 795e6, SPAN)
+    assert found == pytest.approx(1050)
+    assert error == pytest.approx(preset.SECANT_SHARE * 50 + 1)
+
+
+def test_crossing_may_leave_the_dac():
+    assert preset.crossing([(3900, 790e6), (4000, 791e6)], 800e6) == pytest.approx(4900)
+    assert preset.next_code([(3900, 790e6), (4000, 791e6)], 800e6) == preset.TOP_CODE
+
+
+# Band decisions
+
+@pytest.mark.parametrize("band, code, settled, left, expected", [
+    (14, 1300, True, 0, False),      # inside the window
+    (15, 700, True, 0, True),        # below it, one band down
+    (0, 700, True, 0, False),        # no band below
+    (14, 3500, True, 0, True),       # above it, one band up
+    (14, 3500, True, -1, False),     # above it just after a hop down: kept, as the logic does
+    (14, 4095, False, -1, True),     # held at the DAC's top just after a hop down: up again
+    (15, 4095, False, 0, False),     # held at the top of the top band: the search ends there
+    (14, 1300, False, 0, True),      # not settled is never inside
+])
+def test_leaves_follows_the_logic(band, code, settled, left, expected):
+    assert preset.leaves(band, code, settled, left) is expected
+
+
+def test_only_a_full_run_within_one_lsb_accepts():
+    assert preset.Reading(14, 1300, 800e6, 39 * PS, {}, 8).accepted
+    assert not preset.Reading(14, 1300, 800e6, 41 * PS, {}, 8).accepted
+    assert not preset.Reading(14, 1300, 800e6, 1 * PS, {}, 2).accepted
+
+
+# The whole search on a stand-in ring
+
+class Ring:
+    """A ring on the model's line in every band, read without a simulator."""
+
+    def __init__(self, f0, pump_hz=-1.6e6):
+        self.f0, self.pump_hz, self.log = f0, pump_hz, []
+
+    def hz(self, band, code):
+        return self.f0(band) * (1 + SPAN * code / 4096)
+
+    def frequency_run(self, run, name, band, code, n=16, pump=False, periods=8, margin=1.5, **_):
+        self.log.append((name, band, code, pump, periods, margin))
+        hz = self.hz(band, code) + (self.pump_hz if pump else 0.0)
+        return preset.Reading(band, code, hz, periods * (n / hz - PERIOD), {}, periods)
+
+
+class Corner:
+    corner = "tt"
+
+
+def search(monkeypatch, f0, map_scale=1.0, pump_hz=-1.6e6):
+    ring = Ring(f0, pump_hz)
+    map_hz = {band: ring.hz(band, preset.MID_CODE) / map_scale for band in preset.MAP_BANDS}
+    monkeypatch.setattr(preset, "frequency_run", ring.frequency_run)
+    monkeypatch.setattr(preset, "band_map", lambda run: map_hz)
+    return ring
+
+
+def test_search_hops_and_accepts_a_full_run(monkeypatch):
+    # band 15 needs code 784, below the window, and band 14 code 1512; the map reads 3% low
+    ring = search(monkeypatch, lambda band: 450e6 + 22e6 * band - 2e4 * band ** 2, map_scale=1.03)
+    found = preset.read_preset(Corner(), 16)
+    assert found.band == 14
+    # accepted with the pump on, as the logic reads
+    assert abs((ring.hz(found.band, found.code) + ring.pump_hz) / 800e6 - 1) * 8 * PERIOD <= preset.LSB
+    assert found.shift_fine_codes == pytest.approx(-1.6e6 / found.hz_per_code, rel=1e-3)
+    names = [one[0] for one in ring.log]
+    assert len(names) == len(set(names))
+    assert [one[1] for one in ring.log][0] == 15
+    # far reads are short, the accepting, pump-off and slope reads full
+    assert ring.log[0][4] == 2
+    assert ring.log[0][5] == preset.STOP_MARGIN
+    assert all(one[3] for one in ring.log[:-2])
+    assert [one[4] for one in ring.log if one[1:4] == (14, found.code, True)][-1] == 8
+    assert [one[4] for one in ring.log if not one[3]] == [8]
+    assert sum(1 for one in ring.log if one[4] == 8 and one[3]) >= 2
+
+
+def test_search_reads_a_full_run_where_a_short_one_is_on_target(monkeypatch):
+    # band 14 runs 805.5 MHz at mid code, and 800 MHz at code 1866
+    ring = search(monkeypatch, lambda band: 440e6 + 22e6 * band - 2e4 * band ** 2, pump_hz=0.0)
+    found = preset.read_preset(Corner(), 16)
+    assert (found.band, found.code) == (14, 1866)
+    assert [one[4] for one in ring.log if one[1:4] == (14, 1866, True)] == [2, 8]
+    assert len(ring.log) == 4
+
+
+def test_search_fails_where_no_band_reaches(monkeypatch):
+    ring = search(monkeypatch, lambda band: 400e6 + 15e6 * band)
+    with pytest.raises(SimulationError, match="no band reaches 800.0 MHz"):
+        preset.read_preset(Corner(), 16)
+    assert [one[1:3] for one in ring.log] == [(15, preset.TOP_CODE)]
+
+
+def test_a_failed_read_fails_the_search(monkeypatch):
+    search(monkeypatch, lambda band: 440e6 + 22e6 * band)
+
+    def broken(*arguments, **keywords):
+        raise SimulationError("ngspice run preset failed")
+
+    monkeypatch.setattr(preset, "frequency_run", broken)
+    with pytest.raises(SimulationError, match="ngspice run preset failed"):
+        preset.read_preset(Corner(), 16)
+
+
+class Capture:
+    corner, vdd = "tt", 1.8
+
+    def __init__(self):
+        self.decks = {}
+
+    def simulate(self, name, body):
+        self.decks[name] = body
+        raise SimulationError("captured")
+
+
+@pytest.mark.parametrize("periods, margin, stop", [(8, 1.5, 260e-9), (2, 1.5, 140e-9), (8, 0.5, 240e-9),
+                                                   (2, 0.5, 120e-9)])
+def test_frequency_run_stops_after_its_last_edge(periods, margin, stop):
+    run = Capture()
+    with pytest.raises(SimulationError, match="captured"):
+        preset.frequency_run(run, "one", 14, 1300, periods=periods, margin=margin)
+    line = next(one for one in run.decks["one"].splitlines() if one.startswith(".tran"))
+    assert float(line.split()[2]) == pytest.approx(stop)

@@ -55,6 +55,8 @@ Fix
 - The closed loop starts from a restart at 5 ns rather than from a ring that ran 100 ns first,
   and stops once lock is shown (see the note on the closed loop from a late restart).
 
-About 24 s of the remaining 44.6 s go to the PFD, which with its clear held brings some 2000
-rejected time points per 100 ns; without it the deck has 20. We have not found the node that
-sets the truncation limit there. It is the circuit's own accuracy, so it stays.
+The rows above with the pump left out, and the one of the oscillator alone, had a stopped ring:
+without the loop filter vp sits at 0.18 V at the operating point and the ring never starts, so
+those decks ran at the 24 ps maximum step throughout. The rejected time points of the loop deck
+come from the running ring's edges at the trap step, not from the PFD (see the note on the PFD's
+rejected time points). The PFD costs time in proportion to its size, like any other block.
