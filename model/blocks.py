@@ -398,14 +398,15 @@ def band_map(run):
     return {band: figures[0] for band, figures in zip(MAP_BANDS, window_figures(waves, windows, run.vdd))}
 
 
-def operating_points(run, map_hz):
+def operating_points(run, map_hz, dividers=DIVIDERS):
     """Three windows for each N: base, code step, and current into vp with the code still up.
 
     The code is never stepped down, because the DAC settles downward far slower than upward.
-    A band change gets a longer settle.
+    A band change gets a longer settle. A point's figures depend on the windows ahead of it, so
+    one N alone reads within the runs' numerical noise of the same N among all four.
     """
     settings, windows, chosen = [], [], []
-    for n in DIVIDERS:
+    for n in dividers:
         band, code = choose_setting(map_hz, n)
         chosen.append((n, band, code))
         settings += [(band, code, 0.0), (band, code + CODE_STEP, 0.0), (band, code + CODE_STEP, INJECTED)]

@@ -72,3 +72,40 @@ wall                9:55       5:04       4:10       3:00       7:55       5:11
 Every figure from the block decks is the same to the last printed digit at all three corners. The
 ring noise figures moved by less than 0.3% (Gamma-rms of the kicks 0.1884 to 0.1887, Gamma-dc
 0.1088 to 0.1086). At ss and ff the CPU is that of the same decks, and only the wall time falls.
+
+Held start of the tuning runs
+-----------------------------
+
+We tried starting the band map and the operating point deck like the ring bench, with the ring
+enabled from the operating point and r0 and r1 held low by an initial condition (the state that
+its stop circuit holds). With no enable edge idac gets no kick through the header, so the first
+window can be 30 ns like the others. At ss band 0 then read 422.28, 422.88, 423.01 and 423.02 MHz
+in 6 ns slices from 6 to 30 ns, so the 12 to 30 ns window is within 0.02% of its end. Neither
+change is kept, because the figures moved by more than their own scatter. The decks are as
+before. Every run below is ``signoff sim signoff/poiseclk.toml model --corner C -j 1`` on the
+schematic, with the folder named.
+
+With both decks changed (commit bae4fcb, build/model-ss-full and build/model-ff-full), alpha and
+Kv moved far more than the frequencies did. At ss alpha at N = 12 went from 0.5690 to 0.5506
+(3.2%), bw_n12_mhz from 2.7735 to 2.8458 (2.6%) and bw_max_mhz from 3.0150 to 3.0484 (1.1%),
+while every f_nN stayed within 0.035%. At ff alpha at N = 10 went from 0.5868 to 0.6092 (3.7%)
+against build/model-ff-before.
+alpha at N = 16 (ss) moved by 2.7% as well, although its windows start more than 300 ns after the
+ring and its settings are the same. These moves come from the time points rather than from the
+start, so alpha in this deck carries about 3% of numerical scatter.
+
+With the band map alone changed (commit cd39b6f, build/model-C-map), the band and code chosen for
+every N stayed the same at ss, ff and tt, the operating point deck was the same text, and every
+bandwidth, alpha, Kv, pump, kernel, restart and jitter figure was equal to the last printed digit.
+The band map took 35% fewer time points (9821 to 6375 at tt, 8655 to 5512 at ss). The lock runs,
+however, take each band's frequency from the map for their cycle plant, and there the change
+showed. At tt lock_us went from 4.10 to 4.24 and relock_us from 0.68 to 0.82 (build/model-tt-before
+at commit 54e6814 against build/model-tt-map). relock_reachable_us went from 0.64 to 0.82 at ff
+and from 0.74 to 0.76 at ss.
+
+The map moved because the ring is still settling after each band step, through the whole 12 to 30
+ns read window. At ss band 5 read 505.3, 518.3 and 524.9 MHz in the 6 ns slices from 12 to 30 ns
+after the step, while ipump rose from 53.8 to 57.0 uA. The mean over such a ramp depends on where
+the edges fall, and with the held start the map moved by -0.05% at band 0, +0.22% at band 5,
++0.13% at band 10 and +0.09% at band 15 (ss). A shorter band map needs longer settles after the
+band steps first, and a shorter operating point deck needs alpha read with less numerical scatter.
