@@ -243,7 +243,7 @@ reading. The last column gives the run that shows each fix, or says plainly that
      - Check the divider at the ends of the range, run a corner's runs side by side, and use the
        two-run fallback where a corner's loop passes 30 minutes.
      - The divider is checked at the ends of the range and at the bands that hold each N, and the
-       long runs print their CPU time. The CI run time stays pending (ci_time).
+       long runs print their CPU time. The CI run of commit e22c385 took 39.3 minutes (F-17).
    * - F-8
      - high
      - With stored codes 1% off, a cycle model with the plan's latency relocks in 1.7 to 12 us for
@@ -363,12 +363,14 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
      - Each corner's closed loop within 20 minutes of CPU or the two-run fallback, short windows
        in the ring and phases benches, the kick deck's carries side by side, faults aimed at
        short benches.
-     - Partly made. The closed loops now take 676 s of CPU at tt and 898 s at ff (xtrtol keeps the
-       co-simulation's XSPICE devices from cutting the step; doc/notes/loop-cpu.rst), the phases
-       deck starts from a preset code, the kick bench runs one short deck per carry, and the ring
-       bench reads each setting in its own short run. The CI run of commit 67bbd9f still took 63.2
-       minutes and 290.2 CPU-minutes against 45 and 240, mostly in the ring bench and the loop
-       bench's preset reading (README, CI run time; pending, ci_time).
+     - Made. xtrtol keeps the co-simulation's XSPICE devices from cutting the loop's step
+       (doc/notes/loop-cpu.rst). The ring, phases and kick decks start the ring from its held
+       state, which removes the enable's kick and its slow recovery, and batch their settings
+       (doc/notes/ring-bench-cost.rst, phases-held-start.rst, dac-kick-cost.rst). The preset
+       reading takes short runs far from the target and runs with the pump on
+       (doc/notes/loop-preset-cost.rst), and the bbpd search starts on a narrow bracket
+       (doc/notes/decks-cost.rst). The CI run of commit e22c385 took 39.3 minutes and 210.4
+       CPU-minutes (README, CI run time), against 63.2 and 290.2 for commit 67bbd9f.
    * - F-18
      - medium
      - The jitter estimate of 8.66 ps at tt is 8.56 ps from the bias, mirror, header and DAC path
@@ -425,3 +427,69 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
      - Run the kick deck at the band each N uses at each corner under 30 seeds, and size the servo
        pair or the diode current for it.
      - Not made yet. It comes with the DAC of F-14, judged by carry_kick and carry_step.
+
+Findings of the bench cost work
+-------------------------------
+
+Cutting the benches' CPU time to fit CI's budget meant reading each bench's runs closely. These
+cases came out of that work. Each was found by a run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F-24
+     - medium
+     - The loop bench read the preset with the pump off and moved the loaded code by the pump's
+       shift (50 fine codes at tt, 150 at ff) along a slope read over 24 codes, across main carries
+       whose steps differ. Two presets inside the one-LSB acceptance gave phase_step_error_pct
+       3.29% and 22.11% at tt (loop bench, commits cd1d751 and 0eadf29), and 22.36% at ff
+       (commit 25a89d2).
+     - Read the preset with the pump on behind the cleared PFD, as the logic's frequency runs
+       read it, and load the accepted code with its own measured frequency. The pump-off read
+       only gives the printed shift.
+     - Made. Loop bench at tt, commit 2bbb6aa (schematic): loaded code 1335, step errors 13.75%
+       and 9.01%, lock 13 cycles; at ff 6.88% and 4.75%, lock 15 cycles (CI run of commit
+       f8d8915, loaded code 1773, shift -160.4 fine codes). The step errors still move by about ten
+       points between presets inside one LSB, and the cause is not found (pending,
+       step_comparison_spread).
+   * - F-25
+     - low
+     - Trap integration at the decks' 24 ps maximum step reads the ring up to 0.17% slow (ring
+       bench, doc/notes/ring-bench-cost.rst; the same cause as the ff offset of F-13).
+     - The ring bench's range runs take a 12 ps step. The loop bench reads its preset and runs its
+       closed loop at the same 24 ps step, so the two agree with each other.
+     - Ring bench made (commit 7e88e2c). The model bench's band map and operating deck still read
+       at 24 ps (pending, bench_time_step).
+   * - F-26
+     - medium
+     - The model bench reads its band map while the ring still settles after each band step (ss,
+       band 5: 505.3, 518.3 and 524.9 MHz in 6 ns slices of the window), and the lock runs take
+       each band's frequency from that map. A 0.2% shift of the map moved relock_us from 0.68 to
+       0.82 us at tt and relock_reachable_us from 0.64 to 0.82 us at ff. alpha from the operating
+       deck carries about 3% of numerical scatter.
+     - Read each band's settled frequency, and alpha over a larger code step or at a finer time
+       step.
+     - Not made (pending, model_band_map). The runs are in doc/notes/model-bench-time.rst.
+   * - F-27
+     - low
+     - The ring has static states besides its running one. Enabled from an operating point with
+       r0 forced to 0.9 V it stayed still for 72 ns at band 0, code 0, tt, its stages fighting with
+       the rail at 0.83 V (scratch deck of the ring bench work), and with vp at 0.18 V, where no
+       loop filter holds it, it never starts (doc/notes/pfd-time-step.rst).
+     - The product holds r0 and r1 low while the ring is stopped and vp on vcm through the pump,
+       so neither state is entered in operation. The drawn ring's start-up runs take both cases.
+     - Not made (pending, ring_start_states).
+   * - F-28
+     - low
+     - The dac_kick bench's zero run (code held) scatters by 1.5 ps rms at tt over the update
+       instant, and the start of the transient moved single kicks by up to 4.7 ps
+       (doc/notes/dac-kick-cost.rst). The retimed DAC kicks 6.8 to 8.2 ps against the 10 ps row.
+     - Judge the retimed DAC's kick over several update instants, or from the mean of kicks
+       measured over several periods.
+     - Not made (pending, dac_kick_resolution). It comes with the DAC of F-14.

@@ -34,12 +34,12 @@ for 20 reference cycles after its first compared edge.
 
 | Row | Limit | tt | ss | ff | Source, run | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 444.4 | 385.3 | 517.6 | schematic, ring bench | not met at ff, pending |
-| range_high | at least 800 MHz | 895.7 | 758.3 | 1051.3 | schematic, ring bench | not met at ss, pending |
-| band_overlap | at least 20% | 64.2 | 63.7 | 65.2 | schematic, ring bench | met |
+| range_low | at most 500 MHz | 444.3 | 385.3 | 517.5 | schematic, ring bench | not met at ff, pending |
+| range_high | at least 800 MHz | 895.7 | 759.2 | 1051.6 | schematic, ring bench | not met at ss, pending |
+| band_overlap | at least 20% | 64.3 | 63.6 | 65.2 | schematic, ring bench | met |
 | divider_range | 0 miscounts | 0 | 0 | 0 | schematic, ring bench | met |
-| phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.46 | | | schematic, phases bench | met |
-| phase_spacing_corners | at most 3 deg | 0.053 | no value (760.2 MHz top) | 0.053 | schematic, phases bench | no band at 800 MHz at ss, pending |
+| phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.43 | | | schematic, phases bench | met |
+| phase_spacing_corners | at most 3 deg | 0.012 | no value (759.3 MHz top) | 0.013 | schematic, phases bench | no band at 800 MHz at ss, pending |
 | bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench | met |
 | bandwidth_low | at least 1.5 MHz | 2.96 | 2.49 | 3.33 | model, model bench | met |
 | bandwidth_high | at most 4 MHz | 3.37 | 3.02 | 3.70 | model, model bench | met |
@@ -48,21 +48,22 @@ for 20 reference cycles after its first compared edge.
 | lock_time | at most 10 us | 4.10 | no value (N = 16 out of range; 4.06 for the rest) | no value (N = 10 out of range; 4.18 for the rest) | model, model bench | no value at ss and ff, pending |
 | relock_time | at most 1 us | 0.68 | no value (0.74 for the rest) | no value (0.64 for the rest) | model, model bench | no value at ss and ff, pending |
 | lock_typical | at least 10 cycles | 13 | | | schematic, loop bench | met |
-| lock_corners | at least 10 cycles | 13 | no value | 13 | schematic, loop bench | no value at ss, pending |
-| static_phase | within 60 ps | 9.7 | no value | 18.1 | schematic, loop bench | no value at ss, pending |
-| reference_spur | at most -32 dBc | -60.0 | no value | -53.0 | schematic, loop bench | no value at ss, pending |
+| lock_corners | at least 10 cycles | 13 | no value | 15 | schematic, loop bench | no value at ss, pending |
+| static_phase | within 60 ps | 7.0 | no value | -1.5 | schematic, loop bench | no value at ss, pending |
+| reference_spur | at most -32 dBc | -54.6 | no value | -64.2 | schematic, loop bench | no value at ss, pending |
 | power | at most 35 mW | 11.94 | | | schematic, loop bench | met |
-| model_phase_step, model_freq_step | at most 20% | 3.29, 1.17 | no value | 9.59, 8.28 | model against schematic, loop bench | no value at ss, pending |
+| model_phase_step, model_freq_step | at most 20% | 13.75, 9.01 | no value | 6.88, 4.75 | model against schematic, loop bench | no value at ss, pending |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
-| carry_kick (own row) | at most 10 ps | 219.7 | 199.3 | 193.7 | schematic, dac_kick bench | not met, pending |
+| carry_kick (own row) | at most 10 ps | 218.1 | 198.9 | 195.6 | schematic, dac_kick bench | not met, pending |
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck | not met, pending |
 
-Every figure above comes from the CI run of `bash .ci/run` on a clean clone of commit 67bbd9f
-(2026-12-23, 8 cores). At ss no band reaches 800 MHz (758.4 MHz at the top of band 15 in the loop
+Every figure above comes from the CI run of `bash .ci/run` on a clean clone of commit f8d8915
+(2026-12-23, 8 cores). At ss no band reaches 800 MHz (759.6 MHz at the top of band 15 in the loop
 bench's preset reading), so the loop bench and the phases deck stop there. The closed loop starts
 as the logic hands over to tracking: the preset band and code are read as the frequency runs read
-them (ring and divider restarted on a reference edge, reference running, PFD cleared), the ring
+them (ring and divider restarted on a reference edge, reference running, pump enabled behind the
+cleared PFD), the ring
 restarts 300 ps late, and the integral path is loaded at its tracking step of half a fine code and
 held through pull-in by the RTL's own rule (rtl/pull_in.sv). The PFD word that the rule reads
 comes from a stand-in quantiser in the co-simulation container, because no cell makes it yet.
@@ -87,28 +88,28 @@ scripts/plot_phase_noise.py from a model bench folder at tt.
 
 ## CI run time
 
-The CI run of commit 67bbd9f (`time bash .ci/run` on a clean clone, HOME unset, 8 cores) took
-63.2 minutes of wall time and 290.2 CPU-minutes of user time, against the 45 minutes and 240
-CPU-minutes it must fit, so its time stays on the open list (ci_time). The command benches print
-their own CPU time (the ngspice runs' user time). For the decks the table gives the summed wall
-time of their runs, an upper bound on their CPU time.
+The CI run of commit e22c385 (`time bash .ci/run` on a clean clone, HOME unset, 8 cores) took
+39.3 minutes of wall time and 210.4 CPU-minutes of user time, within the 45 minutes and 240
+CPU-minutes it must fit. The sign-off part took 28.4 minutes and the planted faults 9.9. The
+table gives each bench's CPU time in that run: the user and system time of its processes, sampled
+once a second from /proc while the run went on. The figures of the results table are the same in
+this run and in the run of f8d8915, which differs only in the loop bench's number of workers.
 
 | Bench | Runs | tt | ss | ff | CPU-minutes, all corners |
 |---|---|---|---|---|---|
-| ring | one a corner, 32 settings and 8 divider runs | 23.1 | 18.3 | 32.0 | 73.5 |
-| model | one a corner | 13.1 | 6.3 | 11.2 | 30.5 |
-| loop | one a corner (stops at ss after the preset reading) | 38.2 | at most 9.7 | 46.5 | at most 94.4 |
-| dac_kick | one a corner, 8 carries | at most 9.3 | at most 7.5 | at most 11.8 | at most 28.6 |
-| phases | 30 seeds and one run a corner | | | | at most 31.7 |
-| bbpd | 30 seeds | | | | at most 18.7 |
-| dac_step | 30 seeds | | | | at most 4.6 |
-| logic | one | | | | 0.2 |
-| faults | four, each rerunning its row at every corner | | | | 10.2 minutes of wall time |
+| ring | 32 settings in two processes, one divider run for each end | 13.0 | 12.4 | 15.9 | 41.3 |
+| loop | preset reading, three closed loops, the model's block runs (stops at ss after the preset reading) | 29.7 | 2.6 | 42.1 | 74.4 |
+| model | block runs and the model | 12.6 | 6.4 | 10.6 | 29.6 |
+| dac_kick | 8 carries in two processes | 4.0 | 3.2 | 5.7 | 12.9 |
+| phases | 30 seeds at tt and one run a corner | 12.0 | 0.4 | 0.4 | 12.8 |
+| bbpd | 30 seeds | 8.5 | | | 8.5 |
+| dac_step | 30 seeds | 2.8 | | | 2.8 |
+| logic | one | 0.1 | | | 0.1 |
+| faults | circuit_rp_width reruns the model bench at every corner, the two phase faults the phases deck | 12.0 | 5.5 | 9.2 | 26.7 |
+| make test, sign-off's own processes | | | | | 1.7 |
 
-Most of the loop bench's time goes to reading the preset (1360 s of CPU at tt and 1506 s at ff),
-and the closed-loop transients took 676 s at tt and 898 s at ff. Run alone, the same benches took
-about a quarter less CPU (ring bench 1010 s at tt), because sign-off starts a run on every core
-and the ring, model and loop benches run two ngspice processes each.
+The loop bench at ff is the run's longest: it starts about 8 minutes into sign-off, after the ring,
+phases and model runs that the rows before it ask for, and runs on four workers.
 
 ## Commands
 
