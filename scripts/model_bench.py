@@ -60,6 +60,7 @@ def lock_figures(map_hz, span, parameters, restart_error_s, figures):
     for n, loop in loops:
         if sequence.relock_reachable(loop, n, 0.0):
             locks.append(sequence.lock_time_us(loop, n, seed=0))
+            figures[f"lock_n{n}_us"] = locks[-1]
         else:
             unreachable.append(f"lock at N = {n}")
     if locks:
@@ -72,6 +73,7 @@ def lock_figures(map_hz, span, parameters, restart_error_s, figures):
         for error in (0.01, -0.01):
             if sequence.relock_reachable(loop, n, error):
                 relocks.append(sequence.relock_time_us(loop, n, frequency_error=error, seed=0))
+                figures[f"relock_n{n}_us"] = max(relocks[-1], figures.get(f"relock_n{n}_us", 0.0))
             else:
                 relocks_unreachable.append(f"relock at N = {n} with the ring {error:+.0%}")
     # the drift case runs at N = 10 and 16 from 25 to 60 C
