@@ -59,7 +59,7 @@ let target = 800
 * of 800 MHz without mismatch, and the ss preset is the top of the range, which falls short at ss.
 * Every run below is a full phase run, and one within 1% of the target is measured as it stands.
 * Otherwise the next band and code come from the tuning model
-* f = A (band + 24) (1 + gain (code - 2048)), with A taken from the last reading and gain fitted
+* f = A exp(step band) (1 + gain (code - 2048)), with A taken from the last reading and gain fitted
 * to the last two readings of the same band (3.5e-5 until there are two). The band changes only
 * when the code would leave 0 to 4095. After at most four runs, the last must be within 2%.
 let supply = @vsupply[dc]
@@ -76,7 +76,8 @@ if supply < 1.75
   let code = 4095
   let startup = 0.984
 end
-let legs = 24
+* bands step in equal ratios of about 1.075
+let step = 0.072
 let gain = 3.5e-5
 let runs = 0
 let tuned = 0
@@ -180,19 +181,19 @@ while tuned = 0
         let gain = fitted
       end
     end
-    let scale = run_mhz/((band + legs)*(1 + gain*(code - 2048)))
+    let scale = run_mhz/(exp(step*band)*(1 + gain*(code - 2048)))
     let need = target/scale
     let nextband = band
-    let nextcode = floor(2048 + (need/(band + legs) - 1)/gain + 0.5)
+    let nextcode = floor(2048 + (need/exp(step*band) - 1)/gain + 0.5)
     if nextcode < 0 or nextcode > 4095
-      let nextband = floor(need - legs + 0.5)
+      let nextband = floor(ln(need)/step + 0.5)
       if nextband > 15
         let nextband = 15
       end
       if nextband < 0
         let nextband = 0
       end
-      let nextcode = floor(2048 + (need/(nextband + legs) - 1)/gain + 0.5)
+      let nextcode = floor(2048 + (need/exp(step*nextband) - 1)/gain + 0.5)
     end
     if nextcode > 4095
       let nextcode = 4095

@@ -23,10 +23,11 @@ START = 100e-9           # the ring's frequency creeps by 0.2% over the first 60
 WINDOW = 30e-9
 SETTLE = 12e-9
 BAND_SETTLE = 30e-9
+MAP_FIRST_READ = 60e-9
 CODE_STEP = 16 << 4      # 16 main codes, about 1.9% of the band current
 INJECTED = 25e-6         # from vcm into vp, about 50 mV across Rp
 HEADER_DIODE = "m.xosc.xring.xmhd.msky130_fd_pr__pfet_01v8_lvt"
-HEADER_RATIO = 20        # ring rail current over the ipump copy (header mirror 80:4, copy 4:4)
+HEADER_RATIO = 20        # ring rail current over the ipump copy (header 400 fingers, copy 20)
 BIAS_RUN = 2e-6
 BIAS_TOLERANCE = 0.005
 
@@ -289,14 +290,19 @@ def tuning_deck(vdd, settings, windows, name):
     return "\n".join(lines)
 
 
-def window_figures(waves, windows, vdd, settle=SETTLE):
-    """Frequency of ph0, mean vp and mean ipump current over the settled part of each window."""
+def window_figures(waves, windows, vdd, settle=SETTLE, first_begin=None):
+    """Frequency of ph0, mean vp and mean ipump current over the settled part of each window.
+
+    first_begin, where given, is where the first window's reading starts instead.
+    """
     edges = measure.edge_times(*waves["ph0"], vdd / 2)
     t, vp = waves["vp"]
     _, ipump = waves["ipump"]
     figures = []
     for index, end in enumerate(np.cumsum(windows)):
         begin = end - WINDOW + settle
+        if index == 0 and first_begin is not None:
+            begin = first_begin
         chosen = edges[(edges > begin) & (edges < end)]
         inside = (t > begin) & (t < end)
         if len(chosen) < 8 or np.count_nonzero(inside) < 8:
@@ -395,7 +401,10 @@ def band_map(run):
     settings = [(band, MID_CODE, 0.0) for band in MAP_BANDS]
     run.simulate("band_map", tuning_deck(run.vdd, settings, windows, "band_map"))
     waves = measure.read_wrdata(run.folder / "band_map.txt", WAVES, single_scale=True)
-    return {band: figures[0] for band, figures in zip(MAP_BANDS, window_figures(waves, windows, run.vdd))}
+    # Band 0 runs near 300 MHz at ss, too slow for eight edges in a window's last 18 ns, so its
+    # reading starts once the creep after enable is over.
+    figures = window_figures(waves, windows, run.vdd, first_begin=MAP_FIRST_READ)
+    return {band: one[0] for band, one in zip(MAP_BANDS, figures)}
 
 
 def operating_points(run, map_hz, dividers=DIVIDERS):
