@@ -28,9 +28,10 @@ RESTART_PERIODS = 10    # feedback periods after the restart
 FIT_FROM = 3            # feedback edges from here on set the settled line
 
 # From the held start (loop_deck.HELD_START) band 0 at code 0 (ss), the slowest setting, is within
-# 0.05% of its settled frequency from 8 ns on.
-SETTLED = 18e-9
-WINDOW = 12e-9
+# 0.05% of its settled frequency from 8 ns on. It runs near 296 MHz, so a window of 14 ns holds
+# four rising edges at any phase.
+SETTLED = 20e-9
+WINDOW = 14e-9
 # The deck's 24 ps step reads the ring up to 0.15% slow, and near 900 MHz a 12 ns window wanders
 # by 0.04% with the step grid. At 12 ps a reading is within 0.035% of one at 6 ps.
 RANGE_STEP = 12e-12
