@@ -63,17 +63,17 @@ let target = 800
 * to the last two readings of the same band (3.5e-5 until there are two). The band changes only
 * when the code would leave 0 to 4095. After at most four runs, the last must be within 2%.
 let supply = @vsupply[dc]
-let band = 12
-let code = 2656
+let band = 11
+let code = 2568
 let startup = 0.988
 if supply > 1.85
-  let band = 7
-  let code = 2464
+  let band = 9
+  let code = 1652
   let startup = 0.993
 end
 if supply < 1.75
-  let band = 15
-  let code = 4095
+  let band = 14
+  let code = 2630
   let startup = 0.984
 end
 * bands step in equal ratios of about 1.075

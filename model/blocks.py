@@ -498,7 +498,10 @@ def noise_deck(vdd, band, code):
               "Vnoise_input noise_input 0 dc 0 ac 1",
               # With the filtered bias line the noise analysis's own operating point failed gmin
               # and source stepping and fell back to a transient; more DC iterations reach it.
-              ".option sparse itl1=1000", ".control", "set num_threads=1", "op",
+              ".option sparse itl1=1000",
+              # The stopped ring's rail leaks away through the held stages to about 0.07 V at tt.
+              # Without a start there, the noise analysis's own operating point fails every stepping.
+              ".nodeset v(xosc.xring.vr)=0.07", ".control", "set num_threads=1", "op",
               f"print @{HEADER_DIODE}[gm] @{HEADER_DIODE}[id]", "noise v(idac) vnoise_input dec 20 1e4 2.5e7",
               "setplot noise1", "wrdata gate_noise.txt onoise_spectrum", ".endc"]
     return "\n".join(lines)

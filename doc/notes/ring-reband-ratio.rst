@@ -55,4 +55,5 @@ still draining at 2 to 7 ps per cycle when the run ended, with two jumps of abou
 carries (cycles 29 and 38). This is the same pattern as the rerun of the linear attempt, but with an
 overshoot three times larger, and the preset code lies below main code 64, at the low end of the
 band. We have not yet separated the preset's frequency error from the loop's gain on this ring.
-Because lock_typical gates CI, this attempt is kept off the product, and the landed ring stays.
+Because lock_typical gates CI, this attempt was kept off the product at the time. It was later
+rebuilt from this note and is now the product ring (see the note Ring: bands in equal ratios).

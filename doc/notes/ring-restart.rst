@@ -12,9 +12,8 @@ diode's transconductance.
 Fix
 ---
 
-The fix below is part of the third re-band attempt, which has not landed because its closed loop
-at tt lost lock (see the note on band legs in equal ratios), so the product ring still restarts
-with the error described above.
+The fix below is in the product ring together with the bands in equal ratios (see the note Ring:
+bands in equal ratios). It was first built on the third re-band attempt, whose figures follow.
 
 While the ring is stopped, a second switch of the rail switch's size now steers the header
 current into a dummy load, a 48 um NMOS diode that sits within about 0.1 V of the running rail
@@ -69,7 +68,7 @@ ff      +1957 ps                         +712 ps                      model benc
 With the dummy load above added to the product ring alone (its bands unchanged), the first edge
 against the line fell to +33 ps at ff, and the compared edge came 1794 ps late against 1957 ps
 without it (model bench, ff, schematic). The latency of the start, not the header, sets the error,
-so the dummy load is not in the product yet. The frequency runs of the logic read the PFD word,
+and the dummy load went into the product only with the new bands. The frequency runs of the logic read the PFD word,
 which saturates at 280 ps, so a restart must land within a few LSB of the reference edge. The next
 step is a release of ring and counter ahead of the reference edge by the measured latency, or a
 first run that reads the latency and takes it off. The logic now does the latter: an 8-bit word, and every

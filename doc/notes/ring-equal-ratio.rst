@@ -1,0 +1,88 @@
+Ring: bands in equal ratios
+===========================
+
+The ring's bands now step in roughly equal ratios. Binary legs on their own add equal currents,
+so the two upper band bits set the header's gain instead. The header diode is made of 1 um
+fingers (L 1, lvt) in four groups: 12 always on, 7 switched off by band[2], 18 switched off by
+band[3] and 11 switched off by either. The diode is therefore 48, 30, 19 or 12 fingers wide
+against the header's 400 fingers of the same size, which mirror 8.3, 13.3, 21 or 33 times the
+diode current. Each group of four bands sits about 1.6 times above the one below. Each switch is
+a PMOS (W 8, L 0.15) between the group's drains and idac, and the group that either bit turns off
+has two in series.
+
+The legs fill a group in four steps: 28 devices of L 2 always on, plus 4 on band[0] and 8 on
+band[1], each device carrying 1.8 uA. The replica that makes iband copies only the legs (half
+scale, then 2:1), so iband is 12.6 to 18 uA and the DAC still spans about 30% of the current in
+every band. The pump copy is 20 header fingers on the header's gate, so ipump is exactly a
+twentieth of the header current in every band and the loop's k = Ip/Iring does not move from band
+to band. Everything else (steered legs, hold devices, latch strength, lvt core, the proportional
+leg and the filtered ibias line) is as before.
+
+Restart dummy load
+------------------
+
+While the ring is stopped, a second PMOS switch of the rail switch's size (3 x 80 um) steers the
+header current into a dummy NMOS diode (48 um, L 0.15). Its gate, en_b, comes one inverter after
+en_n, so at a restart both switches conduct for one gate delay and the header current is never
+interrupted. With the ring stopped, a DC run at tt (schematic, scratch deck) put vh at 0.98 to
+1.15 V and the dummy node at 0.75 to 0.94 V from band 0 at code 0 to band 15 at the top code.
+idac then spans 0.83 to 1.19 V, wider than the 0.90 to 1.10 V of the linear ring, because the
+diode's current density now changes by a factor of 5.7 across the bands.
+
+Results
+-------
+
+All figures are from the ring bench on the schematic with wire loads, with the commit that adds
+this note.
+
+======  ==================  =============  ==================  ==============  ==============
+Corner  Range (MHz)         Least overlap  Divider miscounts   CPU (s)         Run folder
+======  ==================  =============  ==================  ==============  ==============
+tt      342.09 to 1047.2    52.25%         0                   598.1           build/ring_tt2
+ss      296.12 to 861.56    50.76%         0                   582.8           build/ring_ss2
+ff      402.33 to 1247.2    53.63%         0                   743.6           build/ring_ff1
+======  ==================  =============  ==================  ==============  ==============
+
+Band steps are 1.054 to 1.086 at tt. The DAC spans 18.7% of band 0 and 13.4% of band 15 at tt
+in frequency, because the ring's slope of frequency against current falls toward the top.
+
+The bands and codes near each target follow. The code is read off a power law through each band's
+two ends, the band is the one that puts the target nearest mid code, and the other bands that
+hold the target are in parentheses.
+
+======  ====================  ====================  ====================  ====================
+Corner  500 MHz               600 MHz               700 MHz               800 MHz
+======  ====================  ====================  ====================  ====================
+tt      4 at 2145 (3, 5)      7 at 1520 (6, 8)      9 at 2176 (10)        11 at 2568 (12)
+ss      6 at 2152 (5, 7)      9 at 2122 (10)        12 at 1844 (11)       14 at 2630 (15)
+ff      2 at 1579 (1, 3)      4 at 2907 (5)         7 at 1595 (6, 8)      9 at 1652 (8, 10)
+======  ====================  ====================  ====================  ====================
+
+Loop at ss
+----------
+
+The model bench at ss (build/model_ss2, schematic) chose band 15 at mid code for N = 16, which
+runs at 819.2 MHz with alpha = 0.41. The bandwidth there is 2.18 MHz, the lowest over N, against
+3.06 MHz at N = 10 (band 7, alpha 0.56). The pump mirror therefore needs no extra fingers in the
+upper bands, and k stays at 0.192 to 0.199 over N. At the same run the restart's compared edge
+came 2668 ps late and the first edge 112 ps off the settled line (the product ring before this
+change gave 2549 and 723 ps in the model bench at ss). The bias started within 377 ns.
+
+GAMMA_PARAGRAPH
+
+Attempts
+--------
+
+The ring bench read band 0 at code 0 at ss (296 MHz) over a 12 ns window, which held only three
+rising edges, and the run stopped (build/ring_ss1). The window is now 14 ns from 20 ns, which
+holds four edges down to 286 MHz. The model bench's band map failed the same way at ss
+(build/model_ss1, six edges in the last 18 ns of the first window), so the map now reads its
+first window from 60 ns, after the creep that follows the enable.
+
+Open
+----
+
+The top at ss is 862 MHz against the plan's 1 GHz, and the extracted ring will run at 0.45 to
+0.8 of the schematic. Reaching 1 GHz needs a stronger core against its loads, which was not tried
+here. While the ring is stopped the rail still falls, because the holds on p[0] and p[1] fight the
+stages that drive those nodes, so the first cycles after a restart run from a low rail.
