@@ -68,7 +68,25 @@ upper bands, and k stays at 0.192 to 0.199 over N. At the same run the restart's
 came 2668 ps late and the first edge 112 ps off the settled line (the product ring before this
 change gave 2549 and 723 ps in the model bench at ss). The bias started within 377 ns.
 
-GAMMA_PARAGRAPH
+Loop and noise at tt
+--------------------
+
+The model bench at tt (build/model_tt2, schematic) chose band 12 at mid code for N = 16, which runs
+at 830.9 MHz with alpha = 0.56 and a bandwidth of 2.90 MHz (3.36 MHz at N = 10). The restart's
+compared edge came 1871 ps late and the first edge 117 ps off the settled line. The sequence
+model gave 4.9 us for lock and 0.72 us for relock.
+
+The injected ISF of the ring's kicks gives Gamma-dc 0.1085 and Gamma-rms 0.188, as for the linear
+ring (0.109 and 0.188), because the stages are unchanged. We did not resize them for rise and fall
+symmetry, so Gamma-dc is still open.
+
+Jitter rose to 10.38 ps (10.30 ps of it from the bias), against 8.66 ps for the linear ring in the
+model bench. At band 12 the band current comes from 28 leg devices through a 33:1 mirror, where
+the linear ring used about 42 devices through 20:1, so the relative noise of the band current is
+higher by roughly the square root of that ratio. A scratch .noise run of the same deck with 2 um
+diode and header fingers lowered the noise at idac by 4%, but raised the header's gm/Id from 4.58
+to 6.37 per V, which made the relative noise worse, so the fingers stay at 1 um. Bands with both
+lower band bits set run 40 leg devices and should be quieter, which we have not run.
 
 Attempts
 --------
@@ -78,6 +96,12 @@ rising edges, and the run stopped (build/ring_ss1). The window is now 14 ns from
 holds four edges down to 286 MHz. The model bench's band map failed the same way at ss
 (build/model_ss1, six edges in the last 18 ns of the first window), so the map now reads its
 first window from 60 ns, after the creep that follows the enable.
+
+At tt the model bench then failed in its gate noise run (build/model_tt1). With the ring stopped
+its rail has no DC path but the held stages, and sits near 0.07 V. The deck's own operating point
+converged, but the one that .noise solves for itself failed gmin and source stepping and fell back
+to a transient, which the bench refuses. The noise deck now gives a nodeset of 0.07 V on the rail,
+and the operating point converges at once.
 
 Open
 ----
