@@ -55,8 +55,8 @@ save vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 let target = 800
 
 * The ring starts from a preset band and code for the corner, which the deck tells apart by the
-* supply alone (1.8 V tt, 1.89 V ff, 1.71 V ss). The tt and ff presets run the ring within 0.5%
-* of 800 MHz without mismatch, and the ss preset is the top of the range, which falls short at ss.
+* supply alone (1.8 V tt, 1.89 V ff, 1.71 V ss). Each preset runs the ring within 0.5% of 800 MHz
+* without mismatch.
 * Every run below is a full phase run, and one within 1% of the target is measured as it stands.
 * Otherwise the next band and code come from the tuning model
 * f = A exp(step band) (1 + gain (code - 2048)), with A taken from the last reading and gain fitted

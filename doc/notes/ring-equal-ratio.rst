@@ -32,8 +32,8 @@ diode's current density now changes by a factor of 5.7 across the bands.
 Results
 -------
 
-All figures are from the ring bench on the schematic with wire loads, with the commit that adds
-this note.
+The figures below are from the ring bench on the schematic with wire loads, at commit 3c42763
+(``signoff sim signoff/poiseclk.toml ring --corner C -j 1``).
 
 ======  ==================  =============  ==================  ==============  ==============
 Corner  Range (MHz)         Least overlap  Divider miscounts   CPU (s)         Run folder
@@ -61,32 +61,32 @@ ff      2 at 1579 (1, 3)      4 at 2907 (5)         7 at 1595 (6, 8)      9 at 1
 Loop at ss
 ----------
 
-The model bench at ss (build/model_ss2, schematic) chose band 15 at mid code for N = 16, which
-runs at 819.2 MHz with alpha = 0.41. The bandwidth there is 2.18 MHz, the lowest over N, against
-3.06 MHz at N = 10 (band 7, alpha 0.56). The pump mirror therefore needs no extra fingers in the
-upper bands, and k stays at 0.192 to 0.199 over N. At the same run the restart's compared edge
-came 2668 ps late and the first edge 112 ps off the settled line (the product ring before this
-change gave 2549 and 723 ps in the model bench at ss). The bias started within 377 ns.
+The model bench at ss (build/model_ss2, schematic, commit 30e89cf) chose band 15 at mid code for N
+= 16, which runs at 819.2 MHz with alpha = 0.41. The bandwidth there is 2.18 MHz, the lowest over
+N, against 3.06 MHz at N = 10 (band 7, alpha 0.56). The pump mirror therefore needs no extra
+fingers in the upper bands, and k stays at 0.192 to 0.199 over N. At the same run the restart's
+compared edge came 2668 ps late and the first edge 112 ps off the settled line (the product ring
+before this change gave 2549 and 723 ps in the model bench at ss). The bias started within 377 ns.
 
 Loop and noise at tt
 --------------------
 
-The model bench at tt (build/model_tt2, schematic) chose band 12 at mid code for N = 16, which runs
-at 830.9 MHz with alpha = 0.56 and a bandwidth of 2.90 MHz (3.36 MHz at N = 10). The restart's
-compared edge came 1871 ps late and the first edge 117 ps off the settled line. The sequence
-model gave 4.9 us for lock and 0.72 us for relock.
+The model bench at tt (build/model_tt2, schematic, the sources of commit 8bbf742) chose band 12 at
+mid code for N = 16, which runs at 830.9 MHz with alpha = 0.56 and a bandwidth of 2.90 MHz (3.36
+MHz at N = 10). The restart's compared edge came 1871 ps late and the first edge 117 ps off the
+settled line. The sequence model gave 4.9 us for lock and 0.72 us for relock.
 
 The injected ISF of the ring's kicks gives Gamma-dc 0.1085 and Gamma-rms 0.188, as for the linear
 ring (0.109 and 0.188), because the stages are unchanged. We did not resize them for rise and fall
 symmetry, so Gamma-dc is still open.
 
 Jitter rose to 10.38 ps (10.30 ps of it from the bias), against 8.66 ps for the linear ring in the
-model bench. At band 12 the band current comes from 28 leg devices through a 33:1 mirror, where
-the linear ring used about 42 devices through 20:1, so the relative noise of the band current is
-higher by roughly the square root of that ratio. A scratch .noise run of the same deck with 2 um
-diode and header fingers lowered the noise at idac by 4%, but raised the header's gm/Id from 4.58
-to 6.37 per V, which made the relative noise worse, so the fingers stay at 1 um. Bands with both
-lower band bits set run 40 leg devices and should be quieter, which we have not run.
+model bench at commit c96b6ec. At band 12 the band current comes from 28 leg devices through a 33:1
+mirror, where the linear ring used about 42 devices through 20:1, so the relative noise of the band
+current is higher by roughly the square root of that ratio. A scratch .noise run of the same deck
+with 2 um diode and header fingers lowered the noise at idac by 4%, but raised the header's gm/Id
+from 4.58 to 6.37 per V, which made the relative noise worse, so the fingers stay at 1 um. Bands
+with both lower band bits set run 40 leg devices and should be quieter, which we have not run.
 
 Attempts
 --------
