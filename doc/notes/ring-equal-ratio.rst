@@ -88,6 +88,14 @@ with 2 um diode and header fingers lowered the noise at idac by 4%, but raised t
 from 4.58 to 6.37 per V, which made the relative noise worse, so the fingers stay at 1 um. Bands
 with both lower band bits set run 40 leg devices and should be quieter, which we have not run.
 
+Model bench at ff
+-----------------
+
+At ff (build/model_ff1, schematic, the sources of commit 8bbf742) the bandwidth is 3.43 to
+3.68 MHz, N = 16 runs in band 9 at mid code (809.0 MHz, alpha 0.58), and the sequence model gave
+4.88 us for lock and 0.74 us for relock. The restart's compared edge came 2945 ps late, with the
+first edge 3 ps early against the settled line, so at ff the whole error is the start latency.
+
 Attempts
 --------
 
