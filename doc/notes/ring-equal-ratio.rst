@@ -58,6 +58,12 @@ ss      6 at 2152 (5, 7)      9 at 2122 (10)        12 at 1844 (11)       14 at 
 ff      2 at 1579 (1, 3)      4 at 2907 (5)         7 at 1595 (6, 8)      9 at 1652 (8, 10)
 ======  ====================  ====================  ====================  ====================
 
+The phases bench starts from the 800 MHz settings of this table. Without mismatch the first run
+read 801.07 MHz at tt, 802.12 MHz at ss and 800.98 MHz at ff, and the spacing came to 0.0077,
+0.058 and 0.0070 degrees (build/phases_tt1, build/phases_ss1, build/phases_ff1, schematic, commit
+8bbf742). Over 30 seeds the spacing's mean plus three sigma was 2.47 degrees at tt. The tuning
+model of the deck now steps bands by a ratio of exp(0.072) instead of adding equal steps.
+
 Loop at ss
 ----------
 
