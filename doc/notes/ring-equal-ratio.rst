@@ -8,7 +8,8 @@ band[3] and 11 switched off by either. The diode is therefore 48, 30, 19 or 12 f
 against the header's 400 fingers of the same size, which mirror 8.3, 13.3, 21 or 33 times the
 diode current. Each group of four bands sits about 1.6 times above the one below. Each switch is
 a PMOS (W 8, L 0.15) between the group's drains and idac, and the group that either bit turns off
-has two in series.
+has two in series. At the top of band 3 at tt one switch drops 51 mV and two drop 61 mV (DC run
+with the ring stopped, schematic, scratch deck).
 
 The legs fill a group in four steps: 28 devices of L 2 always on, plus 4 on band[0] and 8 on
 band[1], each device carrying 1.8 uA. The replica that makes iband copies only the legs (half
