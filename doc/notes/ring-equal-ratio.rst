@@ -95,8 +95,8 @@ with 2 um diode and header fingers lowered the noise at idac by 4%, but raised t
 from 4.58 to 6.37 per V, which made the relative noise worse, so the fingers stay at 1 um. Bands
 with both lower band bits set run 40 leg devices and should be quieter, which we have not run.
 
-Closed loop at tt
------------------
+Closed loop
+-----------
 
 The loop bench at tt (build/loop_tt1, schematic, the sources of commit 8bbf742, 1511 s of CPU)
 preset band 12 at code 1081 and locked in 14 cycles, with a static phase of -10.4 ps, a reference
@@ -105,6 +105,11 @@ loop gain read on transistors was 0.145 against the model's 0.185, so the phase 
 21.44% against the 20% limit (the frequency step error was 7.41%). The preset code sits at main
 code 67, near the low end of the window that the logic accepts, because the search keeps the
 highest band whose mid code runs below 33/32 of the target.
+
+At ss (build/loop_ss1, 1143 s of CPU) the loop bench preset band 14 at code 2548 and locked in 13
+cycles, with -15.3 ps of static phase, -66.4 dBc and 12.19 mW. The loop gain read 0.114 against
+the model's 0.133, and the step errors were 28.77% (phase) and 23.64% (frequency). The loop bench
+was not run at ff on this ring.
 
 Model bench at ff
 -----------------
