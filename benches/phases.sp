@@ -55,28 +55,29 @@ save vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 let target = 800
 
 * The ring starts from a preset band and code for the corner, which the deck tells apart by the
-* supply alone (1.8 V tt, 1.89 V ff, 1.71 V ss). The tt and ff presets run the ring within 0.5%
-* of 800 MHz without mismatch, and the ss preset is the top of the range, which falls short at ss.
+* supply alone (1.8 V tt, 1.89 V ff, 1.71 V ss). Each preset runs the ring within 0.5% of 800 MHz
+* without mismatch.
 * Every run below is a full phase run, and one within 1% of the target is measured as it stands.
 * Otherwise the next band and code come from the tuning model
-* f = A (band + 24) (1 + gain (code - 2048)), with A taken from the last reading and gain fitted
+* f = A exp(step band) (1 + gain (code - 2048)), with A taken from the last reading and gain fitted
 * to the last two readings of the same band (3.5e-5 until there are two). The band changes only
 * when the code would leave 0 to 4095. After at most four runs, the last must be within 2%.
 let supply = @vsupply[dc]
-let band = 12
-let code = 2656
+let band = 11
+let code = 2568
 let startup = 0.988
 if supply > 1.85
-  let band = 7
-  let code = 2464
+  let band = 9
+  let code = 1652
   let startup = 0.993
 end
 if supply < 1.75
-  let band = 15
-  let code = 4095
+  let band = 14
+  let code = 2630
   let startup = 0.984
 end
-let legs = 24
+* bands step in equal ratios of about 1.075
+let step = 0.072
 let gain = 3.5e-5
 let runs = 0
 let tuned = 0
@@ -180,19 +181,19 @@ while tuned = 0
         let gain = fitted
       end
     end
-    let scale = run_mhz/((band + legs)*(1 + gain*(code - 2048)))
+    let scale = run_mhz/(exp(step*band)*(1 + gain*(code - 2048)))
     let need = target/scale
     let nextband = band
-    let nextcode = floor(2048 + (need/(band + legs) - 1)/gain + 0.5)
+    let nextcode = floor(2048 + (need/exp(step*band) - 1)/gain + 0.5)
     if nextcode < 0 or nextcode > 4095
-      let nextband = floor(need - legs + 0.5)
+      let nextband = floor(ln(need)/step + 0.5)
       if nextband > 15
         let nextband = 15
       end
       if nextband < 0
         let nextband = 0
       end
-      let nextcode = floor(2048 + (need/(nextband + legs) - 1)/gain + 0.5)
+      let nextcode = floor(2048 + (need/exp(step*nextband) - 1)/gain + 0.5)
     end
     if nextcode > 4095
       let nextcode = 4095
