@@ -426,7 +426,7 @@ code and 8 main codes. A cycle is good for the lock flag when the PFD word is wi
 40 ps) and the feedback count has slipped by at most one edge against one edge per reference
 cycle. locked falls on the first cycle that is not good.
 
-Two checks move the ring by one band, with the code shifted by 1100 codes the other way to keep
+Two checks move the ring by one band, with the code shifted by 2000 codes the other way to keep
 the frequency:
 
 - a settled main code outside 64 to 191, checked only after a band search, unless it asks to go

@@ -32,7 +32,7 @@ LSB (at most 32 cycles), while the proportional path takes the restart's phase o
 doc/notes/logic-relock-restart.rst explains the choice, and doc/notes/logic-step-schedule.rst the
 schedule before it.
 
-After a search only, a settled main code outside 64 to 192 hops one band (code moved by 1100
+After a search only, a settled main code outside 64 to 192 hops one band (code moved by 2000
 codes the other way to keep the frequency) and the frequency runs start again. A target that
 falls between two bands' windows would then hop back and forth, so a settled code that asks to go
 back to the band just left is accepted where it is. A code held at

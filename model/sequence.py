@@ -25,7 +25,7 @@ LOCK_CYCLES = 64
 CODE_MID = 0x800
 MAIN_LOW = 64
 MAIN_HIGH = 192
-BAND_STEP_CODES = 1100
+BAND_STEP_CODES = 2000       # bands about 6.5% apart over a DAC span of 11 to 14%
 MEASURE_SHIFT = 9
 TRACK_STEP = 3
 

@@ -8,7 +8,7 @@
 `timescale 1ns / 1ps
 
 module code_store #(
-    parameter logic [12:0] BAND_STEP = 13'd1100
+    parameter logic [12:0] BAND_STEP = 13'd2000
 ) (
     input  logic        clk,
     input  logic        rst_n,

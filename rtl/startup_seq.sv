@@ -18,7 +18,7 @@ module startup_seq #(
     parameter int BIAS_CYCLES = 24,
     parameter int RESTART_CYCLES = 2,
     parameter int SATURATION_CYCLES = 16,
-    parameter logic [12:0] BAND_STEP = 13'd1100,
+    parameter logic [12:0] BAND_STEP = 13'd2000,     // bands about 6.5% apart, DAC span 11 to 14%
     parameter logic [7:0] MAIN_LOW = 8'd64,
     parameter logic [7:0] MAIN_HIGH = 8'd192,
     parameter int MEASURE_BASELINE = 2,
