@@ -31,6 +31,7 @@ SETTLED = 10             # reference cycles at the end that the figures use
 STEADY = 6               # cycles from the on-time restart to its phase or frequency step
 COMPARED = 12            # cycles of each step that the model is held to
 FREQUENCY_STEP = 0.002   # reference frequency step of the comparison run
+TAIL = 0.3               # periods after the last reference edge: room for its feedback edge up to 6 ns late
 
 
 def loaded_code(preset):
@@ -158,28 +159,37 @@ def reference_edges(latency, late, cycles, step_at=None, phase_step=0.0, frequen
 
 
 def loop_run(run, name, plant, vvp, code, edges, buffer):
-    """One closed-loop transient to 3/4 of a period past the last edge, and its waves.
+    """One closed-loop transient to TAIL past the last edge, and its waves.
 
-    The logic's outputs of the last edge are read half a period after it.
+    No figure reads the logic's outputs of the last edge, so the run stops before they come.
     """
     outputs = f"{name}.txt"
-    stop = edges[-1] + 0.75 * PERIOD
+    stop = edges[-1] + TAIL * PERIOD
     run.simulate(name, restart_deck(run, plant, vvp, code, edges[edges > 0] - buffer, stop, outputs))
     return read_waves(run, outputs)
 
 
-def edge_record(run, waves, compared):
+def edge_record(run, waves, edges):
     """Per reference edge from the first compared one: phase error, the sampler's decision that
-    the logic read there, and whether the integral path moved and was held at that edge."""
+    the logic read there, and whether the integral path moved and was held at that edge.
+
+    Every placed edge from the first compared one must be found with its feedback edge. The
+    logic's outputs are read half a period after each edge, so the edges near the run's end
+    have none.
+    """
     vdd = run.vdd
     ref = measure.edge_times(*waves["ref"], vdd / 2)
     fb = measure.edge_times(*waves["fb"], vdd / 2)
     end = waves["integ_stepped"][0][-1]
-    ref = ref[(ref > compared - PERIOD / 4) & (ref < fb[-1] + PERIOD / 4) & (ref + PERIOD / 2 <= end)]
+    ref = ref[(ref > edges[1] - PERIOD / 4) & (ref < fb[-1] + PERIOD / 4)]
+    if ref.size != edges.size - 1:
+        raise SimulationError(f"{ref.size} reference edges with their feedback edges from the first compared "
+                              f"one, {edges.size - 1} placed")
     errors = measure.phase_errors(ref, fb, PERIOD)
     early = measure.levels_at(*waves["early"], ref, vdd / 2)
-    stepped = measure.levels_at(*waves["integ_stepped"], ref + PERIOD / 2, vdd / 2)
-    held = measure.levels_at(*waves["integ_hold"], ref + PERIOD / 2, vdd / 2)
+    read = ref[ref + PERIOD / 2 <= end]
+    stepped = measure.levels_at(*waves["integ_stepped"], read + PERIOD / 2, vdd / 2)
+    held = measure.levels_at(*waves["integ_hold"], read + PERIOD / 2, vdd / 2)
     return {"ref": ref, "errors": errors, "early": early, "stepped": stepped, "held": held}
 
 
@@ -364,7 +374,7 @@ def bench(run, mode, pool):
     model_job = pool.submit(model_loop, run) if mode == "loop" else None
     waves = {name: job.result() for name, job in jobs.items()}
     model = model_job.result() if model_job else None
-    records = {name: edge_record(run, waves[name], edges[1]) for name, edges in runs.items()}
+    records = {name: edge_record(run, waves[name], edges) for name, edges in runs.items()}
     late = records["loop_late"]
     figures = loop_figures(run, waves["loop_late"], late)
 

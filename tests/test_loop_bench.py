@@ -132,3 +132,42 @@ def test_operating_points_of_one_divider_run_its_three_windows_alone():
                                                         + 3 * (blocks.WINDOW + blocks.BAND_SETTLE + 2 * blocks.WINDOW)
                                                         + 1e-9)
     assert operating_deck(blocks.DIVIDERS) == operating_deck()
+
+
+def pulses(rising, stop, vdd=1.8, width=5 * NS, ramp=20 * PS):
+    """A piecewise-linear wave with a pulse at each rising time, low elsewhere, up to stop."""
+    t, v = [0.0], [0.0]
+    for time in rising:
+        t += [time - ramp / 2, time + ramp / 2, time + width - ramp / 2, time + width + ramp / 2]
+        v += [0.0, vdd, vdd, 0.0]
+    t.append(stop)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+class Folder:
+    vdd = 1.8
+
+
+def loop_waves(edges, late, stop):
+    ref = edges[edges > 0]
+    fb = ref[ref < stop - late - 1 * NS] + late
+    low = (np.array([0.0, stop]), np.zeros(2))
+    return {"ref": pulses(ref, stop), "fb": pulses(fb, stop), "early": low, "integ_stepped": low,
+            "integ_hold": low}
+
+
+def test_edge_record_reads_every_edge_up_to_a_short_tail():
+    edges = loop_bench.reference_edges(21.5 * NS, 0.0, 6)
+    stop = edges[-1] + loop_bench.TAIL * loop_bench.PERIOD
+    record = loop_bench.edge_record(Folder(), loop_waves(edges, 100 * PS, stop), edges)
+    assert record["errors"] == pytest.approx(np.full(7, 100 * PS), abs=1 * PS)
+    # the logic's outputs of the last edge come after the run's end
+    assert record["stepped"].size == 6
+
+
+def test_edge_record_refuses_a_last_edge_without_its_feedback_edge():
+    edges = loop_bench.reference_edges(21.5 * NS, 0.0, 6)
+    stop = edges[-1] + loop_bench.TAIL * loop_bench.PERIOD
+    with pytest.raises(SimulationError, match="placed"):
+        loop_bench.edge_record(Folder(), loop_waves(edges, 7 * NS, stop), edges)
