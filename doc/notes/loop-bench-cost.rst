@@ -39,7 +39,8 @@ Every run spends its time in the device models. A hand run of preset_14_1342_2p 
 all`` spent 33 of its 44 s loading the matrix and 2.5 s solving it. The 24 ps step limit sets the
 time points: with the ring stopped (the first 30 ns of a preset read) a run takes 424 time points
 per 10 ns at tt, the step limit itself, and with the ring running 530 to 545, in the preset reads
-and the closed loops alike (about 680 at ff). About one attempted step in five is rejected for its truncation error.
+and the closed loops alike (about 680 at ff). About one attempted step in five is rejected for its
+truncation error.
 
 Step options
 ------------
@@ -70,9 +71,10 @@ one run by some 15% (the two itl4 runs and the first row have the same counts), 
 the better measure. The closed-loop decks take the same options and run the same circuit at the
 same density of time points, so we did not run them separately.
 
-The preset's search is also far more sensitive than the reads' numerical noise. Replaying the tt
-search on the reads of build/lc_tt0 with every 2-period drift moved by 0.5 ps sends the third
-read to another code (1343 in place of 1342, or 1429 in place of 1428 for +1 ps). The accepted
+The preset's search is also far more sensitive than the reads' numerical noise. We replayed the
+tt search on the reads of build/lc_tt0 with every 2-period drift moved by the same amount. At
++0.5 ps the third read goes to 1343 in place of 1342, and at +1 ps or -1 ps the second read
+leaves 1428. The accepted
 code, and with it the step comparison (see the note on the cost of the preset reading), then
 follows the numerical change. Any option that changes the reads' numbers therefore changes the
 preset, so the preset reads keep their deck text.
@@ -87,7 +89,7 @@ What no figure reads
   feedback edge up to 6 ns late, and the bench now fails where any placed edge from the first
   compared one lacks its feedback edge.
 - A 2-period read far from the target ran 1.5 periods past its last compared edge. The feedback
-  edge came 0.7 to 2.2 ns after its reference edge in the 2-period reads of both runs, and a ring
+  edge came at most 2.2 ns after its reference edge in the 2-period reads of both runs, and a ring
   10% slow puts it some 10 ns late, so these reads now stop 0.75 of a period (15 ns) after it.
 
 Both leave the runs as they were up to their new end. The bench's own functions on the waveforms
@@ -98,7 +100,36 @@ the last digit. The 2-period reads gave the same drifts, so the search reads the
 Results
 -------
 
-RESULTS
+The same command at the commit of this note (build/lc_tt1, build/lc_ff1), schematic. Time points
+count the waveform rows of the preset reads and the closed loops, whose runs were the same row for
+row up to their new ends.
+
+======================  ===========  ===========  ===========  ===========
+Figure                  tt before    tt after     ff before    ff after
+======================  ===========  ===========  ===========  ===========
+preset band, code       14, 1335     14, 1335     8, 1773      8, 1773
+pump_shift_fine_codes   -50.77       -50.77       -160.4       -160.4
+beta_raw                0.2189       0.2189       0.293        0.293
+beta                    0.1561       0.1561       0.192        0.192
+model_beta              0.188        0.188        0.2096       0.2096
+lock_cycles             13           13           15           15
+static_phase_ps         7.0196       7.0196       -1.4534      -1.4534
+spur_dbc                -54.595      -54.595      -64.198      -64.198
+power_mw                11.944       11.944       12.233       12.233
+phase_step_error_pct    13.75        13.75        6.88         6.88
+freq_step_error_pct     9.01         9.01         4.75         4.75
+preset time points      66055        64453        81328        79297
+closed-loop points      68879        67421        86980        85143
+preset_cpu_s            554.2        542.8        763.1        684.8
+closed_loops_cpu_s      611.2        602.7        1008.3       811.0
+bench_cpu_s             1425.4       1398.8       2170.9       1847.4
+======================  ===========  ===========  ===========  ===========
+
+Every figure is the same to the last printed digit at both corners. The preset reads and the
+closed loops take 2.3% fewer time points at tt and 2.3% fewer at ff. The CPU fell by 1.9% at tt and
+15% at ff, but the machine's load moved the decks that did not change by as much (band_map 70.3
+and 58.1 s at tt, operating 282.7 and 246.5 s at ff), so the time points give the cut, about 2% of
+the bench.
 
 What was not done
 -----------------
@@ -109,7 +140,15 @@ from the restart to STEADY plus COMPARED cycles, the first two for beta and the 
 replayed history. The pump-off and slope reads give pump_shift_fine_codes, the DAC's slope and the
 model's frequency per code from 8-period reads, and a 2-period read differs from an 8-period one
 of the same run by up to 45 ppm (1.3 codes) pump off. The on-time and frequency step runs are the
-same until half a period after the fifth compared edge (about 136 ns of some 400 ns), but ngspice keeps no state that a second run can start from
-(snsave refuses XSPICE devices). No preset read is made twice in either path: tt reads 15_1235,
-14_1428 and 14_1342 at 2 periods and then 14_1335, and ff reads 9_1588, 9_974 and 8_1781 and then
-8_1773.
+same until half a period after the fifth compared edge (about 136 ns of some 400 ns), but ngspice
+keeps no state that a second run can start from (snsave refuses XSPICE devices).
+
+No preset read is made twice in either path. At tt the search reads 15_1235, 14_1428 and 14_1342
+over 2 periods and then 14_1335, and at ff 9_1588, 9_974 and 8_1781 and then 8_1773, each
+accepted at its first 8-period read. A code is read twice only where a 2-period read lands on the
+code that it predicts, and a pump-off read is wasted only where an 8-period read fails to accept.
+
+To cut a quarter, the bench needs fewer or shorter runs than its figures read now, for example
+the step comparison with fewer steady cycles, 2-period pump-off and slope reads, or the preset map
+taken from the model's band map (which moves the search's path). Each of these changes a figure
+or the run that it comes from, and none was run here.
