@@ -100,9 +100,9 @@ the last digit. The 2-period reads gave the same drifts, so the search reads the
 Results
 -------
 
-The same command with the bench of commit a6cdd52 (build/lc_tt1, build/lc_ff1), schematic. Time points
-count the waveform rows of the preset reads and the closed loops, whose runs were the same row for
-row up to their new ends.
+The same command with the bench of commit a6cdd52 (build/lc_tt1, build/lc_ff1), schematic. Time
+points count the waveform rows of the preset reads and the closed loops, whose runs were the same
+row for row up to their new ends.
 
 ======================  ===========  ===========  ===========  ===========
 Figure                  tt before    tt after     ff before    ff after
