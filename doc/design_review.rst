@@ -338,8 +338,13 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        1251.5 at ff, and the retimed DAC with its servo kicks 6.8 ps at tt and 8.2 ps at ff, while
        the product keeps a ring at 753.5 MHz top at ss and a DAC that kicks 195 to 218 ps.
      - Take both into the product together, judged by the loop run with F-13's start.
-     - Not made yet. The next piece of work puts both cells in the product and judges them by
-       range_low, range_high, band_overlap, carry_kick, carry_step and every row at ss.
+     - Ring made, DAC not yet. cells/ring.sch holds the equal-ratio ring with its restart dummy
+       load: 342.09 to 1047.2 MHz at tt, 296.12 to 861.56 at ss and 402.33 to 1247.2 at ff, at
+       least 50.76% overlap (schematic, ring bench, commit 3c42763;
+       doc/notes/ring-equal-ratio.rst). The loop locks at ss on it in 13 cycles (loop bench,
+       sources of commit 8bbf742). The retimed DAC stays outside the product, because it takes
+       some 1325 ns to start from cold against the logic's 480 ns wait and its kick bench costs
+       about 28 CPU-minutes a corner (pending, carry_kick and carry_step).
    * - F-15
      - high
      - The logic's frequency runs and lock flag read an 8-bit PFD word that no cell makes, so
@@ -378,8 +383,10 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        current noise by 400 in power.
      - A lower header ratio with a larger diode and longer legs, or more of the band current from
        legs behind the filter.
-     - Not made yet. It comes with the ring of F-14 and stays inside the jitter row (8.66 ps
-       against 12 ps, model bench at tt).
+     - Not made. On the equal-ratio ring the estimate rose to 10.38 ps at tt, within the jitter
+       row's 12 ps and over its 10 ps stretch (model bench, schematic, sources of commit 8bbf742),
+       because band 12 takes its current from 28 leg devices through a 33:1 mirror (pending,
+       stretch_jitter).
    * - F-19
      - high
      - The logic steps a fixed number of fine codes per LSB of the PFD word, while an inverter
@@ -411,7 +418,11 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        1.3 MHz, with a 2.1:1 spread to ff.
      - Reach 1 GHz at ss, or switch the pump mirror's fingers with band[3:2] so that k times alpha
        holds; check ss at N = 16 in the spread.
-     - Not made yet. It comes with the ring of F-14, judged by bandwidth_low at ss and N = 16.
+     - Made. The pump's current is copied from 20 of the header's diode fingers, so Ip follows the
+       ring's current from band to band. The model bench gives 2.18 to 3.06 MHz at ss over the
+       four N (alpha 0.41 at N = 16, band 15), 2.90 to 3.36 at tt and 3.43 to 3.68 at ff, so
+       bandwidth_low holds at ss and N = 16 (schematic, model bench, sources of commit 8bbf742;
+       doc/notes/ring-equal-ratio.rst).
    * - F-22
      - medium
      - lock_detect counts a cycle good when the word is within one LSB, a phase within 1.5 LSB
@@ -426,7 +437,11 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        about 9.0 and 9.5 ps, and the servo's offset moves it about 2 ps per mV.
      - Run the kick deck at the band each N uses at each corner under 30 seeds, and size the servo
        pair or the diode current for it.
-     - Not made yet. It comes with the DAC of F-14, judged by carry_kick and carry_step.
+     - Not made. On the equal-ratio ring the retimed DAC kicks 8.24 ps worst at tt over bands 4, 7,
+       10 and 12, and its servo's offset spreads 2.65 mV (sigma) under 30 seeds, so the kick is
+       not held under mismatch (schematic runs of the cell outside the product, whose figures
+       come into doc/notes/dac-carry-kick.rst with the cell). The cell is not in the product
+       (see F-14).
 
 Findings of the bench cost work
 -------------------------------
