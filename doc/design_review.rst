@@ -329,8 +329,10 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        the tdc exists (pending, tdc). lock_typical is 13 cycles at tt and lock_corners 13 at ff
        (schematic, loop bench, commit 7c723aa; doc/notes/loop-late-restart.rst). The ff offset was trap
        integration reading the ring 0.2% slow at the tuning runs' 24 ps step, where the old closed
-       loop ran at about 5 ps (doc/notes/loop-ff-offset.rst). ss waits for the ring of F-14, and
-       the entry through poiseclk_ctrl for the tdc (pending, loop_cosim_ctrl).
+       loop ran at about 5 ps (doc/notes/loop-ff-offset.rst). On the equal-ratio ring of F-14 the
+       same start locks in 14 cycles at tt, 13 at ss and 14 at ff (loop bench, schematic; tt and
+       ss on the sources of commit 8bbf742, ff on commit 961839d). The entry through
+       poiseclk_ctrl waits for the tdc (pending, loop_cosim_ctrl).
    * - F-14
      - high
      - Repairs that meet their rows stayed out of the product because the loop run gated them. The
