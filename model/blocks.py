@@ -407,16 +407,18 @@ def band_map(run):
     return {band: one[0] for band, one in zip(MAP_BANDS, figures)}
 
 
-def operating_points(run, map_hz, dividers=DIVIDERS):
+def operating_points(run, map_hz, dividers=DIVIDERS, fixed=None):
     """Three windows for each N: base, code step, and current into vp with the code still up.
 
     The code is never stepped down, because the DAC settles downward far slower than upward.
     A band change gets a longer settle. A point's figures depend on the windows ahead of it, so
-    one N alone reads within the runs' numerical noise of the same N among all four.
+    every N is read in the same order. fixed maps an N to a band and code of its own in place
+    of the one that choose_setting gives.
     """
     settings, windows, chosen = [], [], []
     for n in dividers:
-        band, code = choose_setting(map_hz, n)
+        band, code = (fixed or {}).get(n) or choose_setting(map_hz, n)
+        code = min(code, TOP_CODE - CODE_STEP)
         chosen.append((n, band, code))
         settings += [(band, code, 0.0), (band, code + CODE_STEP, 0.0), (band, code + CODE_STEP, INJECTED)]
         windows += [WINDOW + BAND_SETTLE, WINDOW, WINDOW]

@@ -151,6 +151,28 @@ def simulate(beta, kernel, ring_hz, n, hz_per_code, preset_code, load_step, init
                   np.array(codes))
 
 
+def ring_frequency(beta, kernel, n, hz_per_code, preset_code, load_step, reference_period_s, history,
+                   pfd_gain=1.0, skew_s=20e-12):
+    """The ring's frequency at the preset code over a history's cycles, as simulate would need it
+    to repeat them: the mean over its cycles of what each cycle's error change leaves once the
+    model's own correction and the integral path's codes are taken out."""
+    kernel = np.asarray(kernel, dtype=float)
+    kernel = kernel / kernel.sum()
+    errors = [float(one) for one in history.errors]
+    if len(errors) < 2 or not all(np.isfinite(errors)):
+        raise StepError(f"a history of {len(errors)} errors holds no whole cycle")
+    delivered = [pfd_phase(one, pfd_gain, skew_s) for one in errors]
+    path = IntegPath()
+    readings = []
+    for k in range(len(errors) - 1):
+        path.clock(bool(history.stepped[k]) and k > 0, k == 0, preset_code, load_step, bool(history.early[k]))
+        correction = beta * sum(share * delivered[k - index]
+                                for index, share in enumerate(kernel) if k - index >= 0)
+        period = reference_period_s + errors[k + 1] - errors[k] + correction
+        readings.append(n / period - hz_per_code * (path.code - preset_code))
+    return float(np.mean(readings))
+
+
 def response(*args, **settings):
     """Phase errors e[0] .. e[cycles] from the start edge on (see simulate)."""
     return simulate(*args, **settings).errors

@@ -206,11 +206,12 @@ def loop_figures(run, waves, record):
     }
 
 
-def model_loop(run):
-    """beta, the PFD's slope near zero and the filter's kernel at N = 16, from the model's block runs."""
+def model_loop(run, band, code):
+    """beta, the PFD's slope near zero and the filter's kernel at N = 16, from the model's block runs
+    at the band and code that the closed loop runs at."""
     map_hz = blocks.band_map(run)
     # all four N, as the model bench runs them, because each point follows the windows before it
-    point = next(one for one in blocks.operating_points(run, map_hz) if one.n == N)
+    point = next(one for one in blocks.operating_points(run, map_hz, fixed={N: (band, code)}) if one.n == N)
     ip = blocks.pump_currents(run, [point])[0]
     loop_filter = blocks.filter_response(run, point.ipump)
     parameters = blocks.loop_parameters(point, ip, loop_filter.rp)
@@ -218,7 +219,7 @@ def model_loop(run):
     return {"beta": parameters.beta, "pfd_gain": gain, "kernel": loop_filter.kernel}
 
 
-def step_comparison(model, ring_hz, hz_per_code, code, schedule, record, reference_period):
+def step_comparison(model, hz_per_code, code, schedule, record, reference_period):
     """The model's errors over the COMPARED cycles after edge STEADY, and their difference from
     the transistors'. The model replays the transistors' integral path up to that edge."""
     history = step.History(errors=record["errors"][:STEADY], early=record["early"][:STEADY + 1],
@@ -226,11 +227,15 @@ def step_comparison(model, ring_hz, hz_per_code, code, schedule, record, referen
     transistors = record["errors"][STEADY:STEADY + COMPARED + 1]
     if transistors.size < COMPARED + 1:
         raise SimulationError(f"{transistors.size} phase errors after the step, {COMPARED + 1} needed")
+    # The ring ran 0.015% above the preset's read before the step at tt, and still rising, which
+    # moves the error by some 13 points, so its frequency comes from the cycles before the step.
+    ring_hz = step.ring_frequency(model["beta"], model["kernel"], N, hz_per_code, code, schedule["TRACK_STEP"],
+                                  PERIOD, history, pfd_gain=model["pfd_gain"], skew_s=blocks.SKEW)
     predicted = step.response(model["beta"], model["kernel"], ring_hz, N, hz_per_code,
                               code, schedule["TRACK_STEP"], transistors[0], reference_period, COMPARED,
                               pfd_gain=model["pfd_gain"], skew_s=blocks.SKEW, history=history,
                               pull_in_lsb=schedule["PULL_IN_LSB"], pull_in_cycles=schedule["PULL_IN_CYCLES"])
-    return transistors, predicted, step.error_pct(predicted, transistors)
+    return transistors, predicted, step.error_pct(predicted, transistors), ring_hz
 
 
 # Behavioural oscillator and dividers
@@ -361,7 +366,7 @@ def bench(run, mode, pool):
 
     # closed loops and the model's block runs
     jobs = {name: pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer) for name, edges in runs.items()}
-    model_job = pool.submit(model_loop, run) if mode == "loop" else None
+    model_job = pool.submit(model_loop, run, band, code) if mode == "loop" else None
     waves = {name: job.result() for name, job in jobs.items()}
     model = model_job.result() if model_job else None
     records = {name: edge_record(run, waves[name], edges[1]) for name, edges in runs.items()}
@@ -384,12 +389,13 @@ def bench(run, mode, pool):
         on_time = records["loop_on_time"]
         print(f"on_time_drift_ps = {(on_time['errors'][1] - on_time['errors'][0]) * 1e12:.4g}")
         print(f"beta = {measure.drift_corrected_correction(late['errors'], on_time['errors']):.4f}")
-        phase = step_comparison(model, ring_hz, preset.hz_per_code, code, schedule, on_time, PERIOD)
-        frequency = step_comparison(model, ring_hz, preset.hz_per_code, code, schedule,
+        phase = step_comparison(model, preset.hz_per_code, code, schedule, on_time, PERIOD)
+        frequency = step_comparison(model, preset.hz_per_code, code, schedule,
                                     records["loop_frequency_step"], PERIOD / (1 + FREQUENCY_STEP))
         np.savez(run.folder / "step_comparison.npz", phase_transistors=phase[0], phase_model=phase[1],
                  frequency_transistors=frequency[0], frequency_model=frequency[1])
         print(f"model_beta = {model['beta']:.4f}")
+        print(f"model_ring_mhz = {phase[3] / 1e6:.5f}")
         print(f"model_pfd_gain = {model['pfd_gain']:.4f}")
         print(f"phase_step_error_pct = {phase[2]:.2f}")
         print(f"freq_step_error_pct = {frequency[2]:.2f}")

@@ -66,6 +66,21 @@ def test_history_replay_continues_the_same_run():
     assert np.array_equal(rest.codes, whole.codes[start:])
 
 
+def test_ring_frequency_of_a_history_is_the_one_that_made_it():
+    ring = RING * 1.0002
+    whole = step.simulate(**settings(ring_hz=ring, kernel=[0.7, 0.2, 0.1], hz_per_code=30e3, cycles=12,
+                                     initial_error_s=-40e-12, pfd_gain=1.6))
+    history = step.History(errors=whole.errors[:7], early=whole.early[:7], stepped=whole.stepped[:7])
+    read = step.ring_frequency(0.2, [0.7, 0.2, 0.1], 16, 30e3, 0x800, 5, PERIOD, history, pfd_gain=1.6)
+    assert read == pytest.approx(ring, rel=1e-9)
+
+
+def test_ring_frequency_needs_a_whole_cycle():
+    history = step.History(errors=[1e-12], early=[False], stepped=[False])
+    with pytest.raises(step.StepError):
+        step.ring_frequency(0.2, [1.0], 16, 0.0, 0x800, 5, PERIOD, history)
+
+
 def test_history_of_mismatched_lengths_fails():
     history = step.History(errors=[1e-12, 2e-12], early=[False, True], stepped=[False, True, True])
     with pytest.raises(step.StepError):
