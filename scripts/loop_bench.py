@@ -406,6 +406,11 @@ def bench(run, mode, pool):
                  frequency_transistors=frequency[0], frequency_model=frequency[1])
         print(f"model_beta = {model['beta']:.4f}")
         print(f"model_ring_mhz = {phase[3] / 1e6:.5f}")
+        # The transistors' beta is a first-cycle figure, so the model's is also read over one cycle,
+        # which holds only the kernel's first share and the PFD's offset near zero.
+        first = step.response(model["beta"], model["kernel"], N * deck.F_REF, N, 0.0, code, schedule["TRACK_STEP"],
+                              PHASE_STEP, PERIOD, 1, pfd_gain=model["pfd_gain"], skew_s=blocks.SKEW)
+        print(f"model_beta_first_cycle = {measure.first_cycle_correction(first):.4f}")
         print(f"model_pfd_gain = {model['pfd_gain']:.4f}")
         print(f"phase_step_error_pct = {phase[2]:.2f}")
         print(f"freq_step_error_pct = {frequency[2]:.2f}")
