@@ -33,7 +33,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="the loop bench's corner folder (spec/loop/CORNER)")
     parser.add_argument("--corner", required=True)
-    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--vdd", type=float, required=True, help="the corner's supply, as the run's decks use it")
     parser.add_argument("--latency-ps", type=float, required=True, help="restart_latency_ps of the run")
     options = parser.parse_args()
     run = StoredRun(options.folder, options.corner, options.vdd)

@@ -81,30 +81,32 @@ N = 16, so it ran at a band that the loop never used.
 Attempt 1: model at the loop's band and code, ring frequency from before the step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's operating point now takes the preset's band and code for N = 16 (the other three N
-keep choose_setting, so the windows ahead of it are the same kind), and step.ring_frequency reads
-the ring's frequency from the six cycles before the step. Each cycle's change of error, with the
+The model's operating point now takes the preset's band and code for N = 16 (the other three N keep
+choose_setting and are read ahead of it in the same order), and step.ring_frequency reads the
+ring's frequency from the six cycles before the step. Each cycle's change of error, with the
 model's own correction and the integral path's codes taken out, gives one reading, and their mean
 is used.
 
-Run: ``LOOP_BENCH_JOBS=3 signoff sim signoff/poiseclk.toml loop --corner tt --out
-/work/runs/step_tt -j 1`` at commit 3d8d11e, schematic, tt. The loop ran at band 12, code 1081
-and locked in 14 cycles as before.
+Runs: ``LOOP_BENCH_JOBS=3 signoff sim signoff/poiseclk.toml loop --corner C --out
+/work/runs/step_C -j 1`` for C = tt and ss at commit 3d8d11e, schematic. The loops ran at band 12,
+code 1081 (tt) and band 14, code 2548 (ss) and locked in 14 and 13 cycles, as on the equal-ratio
+ring before.
 
-=============================================  ===========
-Figure                                          tt
-=============================================  ===========
-beta on transistors (drift corrected)           0.1450
-model beta                                      0.1918
-model correction over the first cycle           0.1531
-PFD slope near zero                             1.610
-ring at the preset code, from the history       800.124 MHz
-ring at the preset code, preset read            799.972 MHz
-phase_step_error_pct                            5.45
-freq_step_error_pct                             8.17
-=============================================  ===========
+=============================================  ============  ============
+Figure                                          tt            ss
+=============================================  ============  ============
+beta on transistors (drift corrected)           0.1450        0.1139
+model beta                                      0.1918        0.1380
+model correction over the first cycle           0.1531        0.1064
+PFD slope near zero                             1.610         1.711
+ring at the preset code, from the history       800.124 MHz   800.099 MHz
+ring at the preset code, preset read            799.972 MHz   800.010 MHz
+phase_step_error_pct                            5.45          17.70
+freq_step_error_pct                             8.17          14.65
+=============================================  ============  ============
 
-Both rows are met at tt. Phase errors in ps from step_comparison.npz of the same run:
+Both rows are met at tt and at ss. Phase errors in ps at tt, from step_comparison.npz of the tt
+run:
 
 =====  ==========================  ==========================
 Cycle  Phase step: transistors,    Frequency step: transistors,
@@ -120,18 +122,51 @@ Cycle  Phase step: transistors,    Frequency step: transistors,
 12     -8.3, -5.4                  +181.3, +177.7
 =====  ==========================  ==========================
 
-The transistors' beta is a first-cycle figure, so it compares with the model's correction over
-one cycle (0.1531, which holds only the kernel's first share of 0.767 and the PFD's offset near
-zero), not with the model's beta. Read that way, the two differ by 6%. If the kernel's first share
-was also near 0.77 at band 11, most of the earlier gap of 0.145 against 0.185 was this difference
-of form and not a weaker loop.
+At ss the model corrects more slowly than the transistors after the phase step, and after the
+frequency step it climbs past them from cycle 3 on:
 
-To see which half of the change did the work, we replayed the comparison from the same run
-folder with the ring's frequency from the preset read instead (``scripts/step_replay.py
-/work/runs/step_tt/spec/loop/tt --corner tt --latency-ps 23207.9``, no ngspice). That gives 17.97%
-and 5.60%. So the band and code alone took the phase step from 21.44% to 17.97%, and the ring's
-frequency from before the step took it to 5.45%. Before the step the error drifts from -4.1 ps
-to -10.6 ps over five cycles, which the model repeats only with a ring 0.019% faster than the
-preset read. The frequency step moves the other way, from 5.60% to 8.17%, because the transistors'
-error grows faster than the model's from cycle 4 to cycle 6 (21 ps apart at cycle 6), and the
-preset's lower frequency happened to make up part of that gap. Both stay well inside the limit.
+=====  ==========================  ==========================
+Cycle  Phase step: transistors,    Frequency step: transistors,
+       model                       model
+=====  ==========================  ==========================
+0      +291.5, +291.5              -8.6, -8.6
+1      +255.5, +258.8              +32.7, +31.2
+2      +218.9, +225.7              +64.6, +64.9
+4      +147.6, +165.0              +108.5, +121.4
+6      +88.7, +114.4               +145.6, +162.8
+8      +43.9, +74.6                +169.9, +193.0
+10     +19.8, +43.9                +184.9, +214.5
+12     -0.3, +20.8                 +194.2, +229.6
+=====  ==========================  ==========================
+
+The transistors' beta is a first-cycle figure, so it compares with the model's correction over one
+cycle (0.1531, which holds only the kernel's first share of 0.767 and the PFD's offset near zero),
+not with the model's beta. Read that way, the two differ by 6%. If the kernel's first share was
+also near 0.77 at band 11, most of the earlier gap of 0.145 against 0.185 was this difference of
+form and not a weaker loop. At ss the order is the other way round, with 0.1139 on transistors
+against 0.1064, and over the first five cycles of the phase step the transistors correct 10% to 25%
+more per cycle than the model, which makes most of the 17.70% there.
+
+To see which half of the change did the work, we replayed the comparison from the same run folder
+with the ring's frequency from the preset read instead (``scripts/step_replay.py
+/work/runs/step_tt/spec/loop/tt --corner tt --vdd 1.8 --latency-ps 23207.9``, no ngspice). It gives
+back 5.45% and 8.17% with the ring from the history, and 17.97% and 5.60% with the ring from the
+preset read. The loop's own figures (beta, lock, static phase, spur, power) are those of the run at
+8bbf742, so the band and code alone took the phase step from 21.44% to 17.97%, and the ring's
+frequency from before the step took it to 5.45%. Before the step the error drifts from -4.1 ps to
+-10.6 ps over five cycles, which the model repeats only with a ring 0.019% faster than the preset
+read. The frequency step moves the other way, from 5.60% to 8.17%, because the transistors' error
+grows faster than the model's from cycle 4 to cycle 6 (21 ps apart at cycle 6), and the preset's
+lower frequency happened to make up part of that gap. Both stay well inside the limit.
+
+The same replay at ss (``--corner ss --vdd 1.71 --latency-ps 23601`` on
+/work/runs/step_ss/spec/loop/ss) gives 25.70% and 21.63% with the ring from the preset read, so
+there both changes helped both steps: the band and code took them from 28.77% and 23.64% to 25.70%
+and 21.63%, and the ring's frequency from before the step (0.011% above the preset read) to 17.70%
+and 14.65%. The ss phase step has the least margin of the four figures. The bench was not run at ff
+with this change.
+
+A shift of 0.019% in the ring's frequency moved the tt phase step by 12.5 points here, which is the
+size of the spread between presets inside the one-LSB acceptance that the open list holds
+(step_comparison_spread). We have not rerun those presets, so whether the ring's frequency from
+before the step also removes that spread is not known.
