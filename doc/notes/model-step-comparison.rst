@@ -87,25 +87,26 @@ ring's frequency from the six cycles before the step. Each cycle's change of err
 model's own correction and the integral path's codes taken out, gives one reading, and their mean
 is used.
 
-Runs: ``LOOP_BENCH_JOBS=3 signoff sim signoff/poiseclk.toml loop --corner C --out
-/work/runs/step_C -j 1`` for C = tt and ss at commit 3d8d11e, schematic. The loops ran at band 12,
-code 1081 (tt) and band 14, code 2548 (ss) and locked in 14 and 13 cycles, as on the equal-ratio
-ring before.
+Runs: ``LOOP_BENCH_JOBS=3 signoff sim signoff/poiseclk.toml loop --corner C --out /work/runs/step_C
+-j 1`` for C = tt, ss and ff at commit 3d8d11e, schematic. The loops ran at band 12, code 1081
+(tt), band 14, code 2548 (ss) and band 9, code 1816 (ff), and locked in 14, 13 and 14 cycles. At tt
+and ss the loop's own figures are those of the earlier runs on the equal-ratio ring. At ff, where the loop had not
+been run on this ring, it gave a static phase of -8.5 ps, a spur of -78.1 dBc and 12.18 mW.
 
-=============================================  ============  ============
-Figure                                          tt            ss
-=============================================  ============  ============
-beta on transistors (drift corrected)           0.1450        0.1139
-model beta                                      0.1918        0.1380
-model correction over the first cycle           0.1531        0.1064
-PFD slope near zero                             1.610         1.711
-ring at the preset code, from the history       800.124 MHz   800.099 MHz
-ring at the preset code, preset read            799.972 MHz   800.010 MHz
-phase_step_error_pct                            5.45          17.70
-freq_step_error_pct                             8.17          14.65
-=============================================  ============  ============
+=============================================  ============  ============  ============
+Figure                                          tt            ss            ff
+=============================================  ============  ============  ============
+beta on transistors (drift corrected)           0.1450        0.1139        0.1896
+model beta                                      0.1918        0.1380        0.2098
+model correction over the first cycle           0.1531        0.1064        0.1743
+PFD slope near zero                             1.610         1.711         1.574
+ring at the preset code, from the history       800.124 MHz   800.099 MHz   800.045 MHz
+ring at the preset code, preset read            799.972 MHz   800.010 MHz   799.973 MHz
+phase_step_error_pct                            5.45          17.70         7.76
+freq_step_error_pct                             8.17          14.65         6.56
+=============================================  ============  ============  ============
 
-Both rows are met at tt and at ss. Phase errors in ps at tt, from step_comparison.npz of the tt
+Both rows are met at all three corners. Phase errors in ps at tt, from step_comparison.npz of the tt
 run:
 
 =====  ==========================  ==========================
@@ -163,8 +164,11 @@ The same replay at ss (``--corner ss --vdd 1.71 --latency-ps 23601`` on
 /work/runs/step_ss/spec/loop/ss) gives 25.70% and 21.63% with the ring from the preset read, so
 there both changes helped both steps: the band and code took them from 28.77% and 23.64% to 25.70%
 and 21.63%, and the ring's frequency from before the step (0.011% above the preset read) to 17.70%
-and 14.65%. The ss phase step has the least margin of the four figures. The bench was not run at ff
-with this change.
+and 14.65%.
+
+At ff the same replay (``--corner ff --vdd 1.89 --latency-ps 22925``) gives 12.64% and 11.57% with
+the ring from the preset read, against the bench's 7.76% and 6.56% with the ring from the history
+(0.009% above the preset read). The ss phase step has the least margin of the six figures.
 
 A shift of 0.019% in the ring's frequency moved the tt phase step by 12.5 points here, which is the
 size of the spread between presets inside the one-LSB acceptance that the open list holds
