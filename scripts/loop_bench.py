@@ -219,9 +219,7 @@ def loop_figures(run, waves, record):
 def model_loop(run, band, code):
     """beta, the PFD's slope near zero and the filter's kernel at N = 16, from the model's block runs
     at the band and code that the closed loop runs at."""
-    map_hz = blocks.band_map(run)
-    # all four N, as the model bench runs them, because each point follows the windows before it
-    point = next(one for one in blocks.operating_points(run, map_hz, fixed={N: (band, code)}) if one.n == N)
+    point = blocks.operating_points(run, {}, dividers=(N,), fixed={N: (band, code)})[0]
     ip = blocks.pump_currents(run, [point])[0]
     loop_filter = blocks.filter_response(run, point.ipump)
     parameters = blocks.loop_parameters(point, ip, loop_filter.rp)

@@ -181,3 +181,26 @@ A shift of 0.019% in the ring's frequency moved the tt phase step by 12.5 points
 size of the spread between presets inside the one-LSB acceptance that the open list holds
 (step_comparison_spread). We have not rerun those presets, so whether the ring's frequency from
 before the step also removes that spread is not known.
+
+The operating point alone
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the band and code fixed, the loop bench no longer needs the band map or the other three N, so
+its operating deck now reads N = 16 alone. This takes the band map and three quarters of the
+operating deck out of every corner's loop bench, some 880 s of CPU over the three corners in the CI
+run of commit e27fe28. The model's beta moves with the windows ahead of the point, as for the model
+bench's alpha (about 3%): 0.1851 against 0.1918 at tt, 0.1427 against 0.1380 at ss and 0.2133
+against 0.2098 at ff. We reran the operating, pump and kernel decks in copies of that run's loop
+folders and replayed the comparison with scripts/step_replay.py (schematic, the closed loops of
+that run):
+
+======  ==============================  ==============================
+Corner  phase_step_error_pct            freq_step_error_pct
+        (four N, N = 16 alone)          (four N, N = 16 alone)
+======  ==============================  ==============================
+tt      5.45, 8.62                      8.17, 6.89
+ss      17.70, 14.98                    14.65, 12.85
+ff      7.76, 6.34                      6.56, 5.28
+======  ==============================  ==============================
+
+The rows are read from the loop bench itself, and its next run gives the figures that stand.
