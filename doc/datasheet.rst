@@ -515,29 +515,29 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - lowest band at its lowest code
      - at most 500 MHz
      - tt, ss, ff
-     - 448.4
-     - 390.3
-     - 520.9, not met
+     - 342.1
+     - 296.1
+     - 402.3
      - schematic
-     - sign-off run, ring bench
+     - CI run of 1334a15, ring bench
    * - range_high
      - highest band at its highest code
      - at least 800 MHz
      - tt, ss, ff
-     - 891.4
-     - 753.5, not met
-     - 1047.9
+     - 1047.2
+     - 861.6
+     - 1247.2
      - schematic
-     - sign-off run, ring bench
+     - CI run of 1334a15, ring bench
    * - band_overlap
      - least overlap of adjacent bands, as a share of the lower band's span
      - at least 20 %
      - tt, ss, ff
-     - 56.6
-     - 55.9
-     - 60.1
+     - 52.2
+     - 50.8
+     - 53.6
      - schematic
-     - sign-off run, ring bench
+     - CI run of 1334a15, ring bench
    * - divider_range
      - divider miscounts at the top of every band, each N
      - 0
@@ -546,162 +546,162 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 0
      - 0
      - schematic
-     - sign-off run, ring bench
+     - CI run of 1334a15, ring bench
    * - phase_spacing
      - worst of the eight phases against 45 degree steps at 800 MHz, mismatch, mean plus
        3 sigma of 30 seeds
      - at most 3 deg
      - tt, ss, ff
-     - 2.45
+     - 2.47
      - open
      - open
      - schematic
-     - signoff sim, phases bench, 30 seeds at tt, 2026-12-23
+     - CI run of 1334a15, phases bench, 30 seeds at tt
    * - phase_spacing_corners
      - the same without mismatch
      - at most 3 deg
      - tt, ss, ff
-     - 0.050
-     - no value
-     - 0.065
+     - 0.0077
+     - 0.058
+     - 0.0070
      - schematic
-     - signoff sim, phases bench, one run a corner, 2026-12-23
+     - CI run of 1334a15, phases bench, one run a corner
    * - bandwidth_low
      - least loop bandwidth over the four N
      - at least 1.5 MHz
      - tt, ss, ff
-     - 2.93
-     - 2.44
-     - 3.29
+     - 2.90
+     - 2.18
+     - 3.43
      - model
-     - model bench, signoff sim, 2026-12-22
+     - CI run of 1334a15, model bench
    * - bandwidth_high
      - greatest loop bandwidth over the four N
      - at most 4 MHz
      - tt, ss, ff
-     - 3.40
-     - 3.12
-     - 3.72
+     - 3.36
+     - 3.06
+     - 3.68
      - model
-     - model bench, signoff sim, 2026-12-22
+     - CI run of 1334a15, model bench
    * - jitter
      - integrated jitter, 10 kHz to 25 MHz at 800 MHz, an estimate from the ISF and .noise
      - at most 12 ps rms
      - tt
-     - 8.75
+     - 10.38
      - \-
      - \-
      - model
-     - model bench, signoff sim, 2026-12-23
+     - CI run of 1334a15, model bench
    * - jitter_stretch
      - the same, stretch row
      - at most 10 ps rms
      - tt
-     - 8.75
+     - 10.38, not met
      - \-
      - \-
      - model
-     - model bench, signoff sim, 2026-12-23
+     - CI run of 1334a15, model bench
    * - isf_agreement
      - tangential ISF against direct charge injection, rms difference, stretch row
      - at most 10 %
      - tt
-     - 110, not met
+     - 131, not met
      - \-
      - \-
      - model
-     - model bench, signoff sim, 2026-12-22
+     - CI run of 1334a15, model bench
    * - lock_time
      - lock from reset until the phase error stays within 50 ps
      - at most 10 us
      - tt, ss, ff
-     - 4.10
-     - no value: N = 16 is out of the ring's range; 4.06 for the rest
-     - no value: N = 10 is out of the ring's range; 4.18 for the rest
+     - 4.76
+     - 4.28
+     - 4.74
      - model
-     - model bench, signoff sim, 2026-12-23
+     - CI run of 1334a15, model bench
    * - relock_time
      - relock from stored codes until the phase error stays within 50 ps
      - at most 1 us
      - tt, ss, ff
-     - 0.68
-     - no value: N = 16 is out of the ring's range; 0.74 for the rest
-     - no value: N = 10 is out of the ring's range; 0.64 for the rest
+     - 0.72
+     - 0.84
+     - 0.74
      - model
-     - model bench, signoff sim, 2026-12-23
+     - CI run of 1334a15, model bench
    * - relock_stretch
      - the same, stretch row
      - at most 0.5 us
      - tt, ss, ff
-     - 0.68, not met
-     - no value, as relock_time
-     - no value, as relock_time
+     - 0.72, not met
+     - 0.84, not met
+     - 0.74, not met
      - model
-     - model bench, signoff sim, 2026-12-23
+     - CI run of 1334a15, model bench
    * - lock_typical
      - reference cycles at the end of the closed-loop run (N = 16) with count N and phase
        error within 50 ps
      - at least 10 cycles
      - tt
-     - 24
+     - 14
      - \-
      - \-
      - schematic, closed loop
-     - sign-off run (CI), 2026-12-23, loop bench
+     - CI run of 1334a15, loop bench
    * - lock_corners
      - the same at every corner
      - at least 10 cycles
      - tt, ss, ff
-     - 24
-     - no run, no band at 800 MHz
-     - 3, not met
+     - 14
+     - 13
+     - 14
      - schematic, closed loop
-     - sign-off run (CI), 2026-12-23, loop bench
+     - CI run of 1334a15, loop bench
    * - reference_spur
      - reference spur at 800 MHz
      - at most -32 dBc
      - tt, ss, ff
-     - -53.7
-     - no run
-     - -40.9
+     - -66.6
+     - -66.4
+     - -78.1
      - schematic, closed loop
-     - sign-off run (CI), 2026-12-23, loop bench
+     - CI run of 1334a15, loop bench
    * - static_phase
      - systematic phase error, mean once settled
      - -60 to 60 ps
      - tt, ss, ff
-     - -8.7
-     - no run
-     - -73.5, not met
+     - -10.4
+     - -15.3
+     - -8.5
      - schematic, closed loop
-     - sign-off run (CI), 2026-12-23, loop bench
+     - CI run of 1334a15, loop bench
    * - power
      - whole analog core at 800 MHz, phase buffers included
      - at most 35 mW
      - tt
-     - 11.93
+     - 11.87
      - \-
      - \-
      - schematic, closed loop
-     - sign-off run (CI), 2026-12-23, loop bench
+     - CI run of 1334a15, loop bench
    * - model_phase_step
      - model against transistors, 12 cycles after a 300 ps phase step
      - at most 20 %
      - tt, ss, ff
-     - 18.3
-     - no run
-     - 89.5, not met
+     - 8.69
+     - 14.86
+     - 6.40
      - model and schematic
-     - sign-off run (CI), 2026-12-23, loop bench
+     - CI run of 1334a15, loop bench
    * - model_freq_step
      - model against transistors, 12 cycles after a 0.2% reference frequency step
      - at most 20 %
      - tt, ss, ff
-     - 12.1
-     - no run
-     - 1160, not met
+     - 6.85
+     - 12.75
+     - 5.36
      - model and schematic
-     - sign-off run (CI), 2026-12-23, loop bench
+     - CI run of 1334a15, loop bench
    * - bb_offset
      - random part of the sampler's time offset, one sigma of 30 seeds
      - at most 20 ps
@@ -710,16 +710,16 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - open
      - open
      - schematic
-     - bbpd bench, 30 seeds at tt
+     - CI run of 1334a15, bbpd bench, 30 seeds at tt
    * - static_phase_total
      - goal, static_phase plus 3 times bb_offset
      - at most 60 ps
      - tt, ss, ff
-     - open
-     - open
-     - open
+     - 24.1 (worst static_phase over the corners plus 3 times bb_offset at tt)
+     - \-
+     - \-
      - schematic, closed loop and bbpd bench
-     - open
+     - CI run of 1334a15, loop and bbpd benches
    * - logic_bench
      - failures of the self-checking logic bench
      - 0
@@ -728,7 +728,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - RTL with the cycle model
-     - signoff sim, logic bench, 2026-12-22
+     - CI run of 1334a15, logic bench
    * - logic_reset
      - unknown outputs in the reset test
      - 0
@@ -737,7 +737,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - RTL
-     - signoff sim, logic bench, 2026-12-22
+     - CI run of 1334a15, logic bench
    * - logic_routed
      - route violations in the kit's stock OpenROAD flow
      - 0
@@ -773,13 +773,14 @@ process corner, and the flow times its own slow and fast corners, so each of the
 
 Notes on the figures:
 
-- phase_spacing. Over the 30 seeds of the sign-off run the worst phase had a mean of 1.38 deg
-  and a sigma of 0.36 deg, so mean plus three sigma is 2.45 deg. The ring was tuned within 1% of
-  800 MHz for every seed.
-- phase_spacing_corners. At ss no band reaches 800 MHz (the ring bench's top is 753.5 MHz), so
-  the bench gives no figure there and the row is not met.
-- range_low and range_high. The ring covers 500 to 800 MHz at tt only. The top falls short at ss
-  and the bottom at ff.
+- phase_spacing. Over the 30 seeds of the sign-off run the ring was tuned within 1% of 800 MHz
+  for every seed, and mean plus three sigma of the worst phase is 2.47 deg.
+- range_low and range_high. The equal-ratio bands cover 500 to 800 MHz at every corner, with the
+  least margin at the top at ss (861.6 MHz) and at the bottom at ff (402.3 MHz). The crossing
+  runs at slow and cold were made on the ring before the equal-ratio one, whose top there was
+  681 MHz, and have not been repeated.
+- model_phase_step and model_freq_step. The model is read at the loop's own band and code, and it
+  takes the ring's frequency from the cycles before the step.
 
 The configuration adds two rows of its own on the DAC, and the PFD has its own bench.
 
@@ -800,11 +801,11 @@ The configuration adds two rows of its own on the DAC, and the PFD has its own b
      - worst phase kick of the ring within one reference period of a main carry or borrow
      - at most 10 ps
      - tt, ss, ff
-     - 218, not met
-     - 201, not met
-     - 195, not met
+     - 158.3, not met
+     - 148.6, not met
+     - 142.8, not met
      - schematic
-     - dac_kick bench
+     - CI run of 1334a15, dac_kick bench
    * - carry_step
      - current step at the main carry farthest from the mean main step, 30 seeds
      - 0.5 to 1.5 main steps
@@ -813,7 +814,7 @@ The configuration adds two rows of its own on the DAC, and the PFD has its own b
      - open
      - open
      - schematic
-     - dac_step bench, 30 seeds
+     - CI run of 1334a15, dac_step bench, 30 seeds
    * - PFD reset pulse
      - width of the PFD's reset pulse, zero skew and 0.5 ns either way
      - no row
@@ -827,28 +828,23 @@ The configuration adds two rows of its own on the DAC, and the PFD has its own b
 Known limitations
 -----------------
 
-- The ring's range misses at the corners, with the top below 800 MHz at ss and the bottom above
-  500 MHz at ff, and the top is lower still at slow and cold. The re-band attempts have not landed.
-- A main carry or borrow of the DAC kicks the ring's phase by about 200 ps, far beyond the
+- A main carry or borrow of the DAC kicks the ring's phase by 140 to 160 ps, far beyond the
   carry_kick row, and under mismatch the carry step leaves the 0.5 to 1.5 main step window. A
-  retimed cell with a servo on its dump cascode meets the kick row at tt and ff, but it is not in
-  the product, because its closed loop has not been run to the end.
-- At ff the closed loop starts about 0.16% fast at the preset code that the loop bench reads off
-  its tuning runs, overshoots the 300 ps step and keeps only 3 locked cycles, so lock_corners and
-  static_phase miss at ff.
-- The jitter estimate (8.75 ps at tt) is led by the band legs' own noise, which reaches the ring
-  through its current gain after the bias line's 4 kHz filter.
-- The tangential ISF misses the ring's amplitude-to-phase coupling, and charge injection shows that
-  the ring as sized does not have a small Gamma-dc.
+  retimed cell with a servo on its dump cascode kicks 8.24 ps at tt, but its servo's offset under
+  mismatch is not held, and it makes the benches that hold it 2.7 times slower, so it is not in
+  the product.
+- The jitter estimate (10.38 ps at tt) is led by the bias, mirror and header path (10.30 ps), whose
+  current noise the header's mirror multiplies by up to 33.
+- The tangential ISF misses the ring's amplitude-to-phase coupling, and charge injection gives a
+  Gamma-dc of 0.109, so the ring as sized does not have a small Gamma-dc.
 - The core has no PFD pulse quantiser cell, so the logic's pulse_code input, which the frequency
   runs and the lock flag read, has no source on transistors.
 - The band reference has no temperature coefficient, so the DAC alone must carry the ring's drift
   over temperature.
-- After a restart the first compared feedback edge lands 0.3 to 2.6 ns late (model bench at tt, ss
-  and ff), mostly from the ring's start latency. The frequency runs take it off with an 8-bit PFD
-  word (about 5 ns of range), and the proportional path takes the phase in, which costs 13 to 16
-  cycles of every relock. At ff no band and code reach N = 10 (500 MHz), so that relock, and on
-  the schematic even that lock, is out of the ring's range.
+- After a restart the first compared feedback edge lands 1.9 to 2.9 ns late (model bench at tt,
+  ss and ff), mostly from the ring's start latency. The frequency runs take it off with an 8-bit
+  PFD word (about 5 ns of range), and the proportional path takes the phase in, which costs 13 to
+  16 cycles of every relock.
 - No block is drawn. The ring has no Magic layout, so no figure comes from an extracted netlist and
   the ring's own configuration waits for it.
 - The OpenROAD flow script of the logic is not written, so the logic has no routing or slack

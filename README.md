@@ -34,47 +34,56 @@ for 20 reference cycles after its first compared edge.
 
 | Row | Limit | tt | ss | ff | Source, run | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 500 MHz | 444.3 | 385.3 | 517.5 | schematic, ring bench | not met at ff, pending |
-| range_high | at least 800 MHz | 895.7 | 759.2 | 1051.6 | schematic, ring bench | not met at ss, pending |
-| band_overlap | at least 20% | 64.3 | 63.6 | 65.2 | schematic, ring bench | met |
+| range_low | at most 500 MHz | 342.1 | 296.1 | 402.3 | schematic, ring bench | met |
+| range_high | at least 800 MHz | 1047.2 | 861.6 | 1247.2 | schematic, ring bench | met |
+| band_overlap | at least 20% | 52.2 | 50.8 | 53.6 | schematic, ring bench | met |
 | divider_range | 0 miscounts | 0 | 0 | 0 | schematic, ring bench | met |
-| phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.43 | | | schematic, phases bench | met |
-| phase_spacing_corners | at most 3 deg | 0.012 | no value (759.3 MHz top) | 0.013 | schematic, phases bench | no band at 800 MHz at ss, pending |
+| phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.47 | | | schematic, phases bench | met |
+| phase_spacing_corners | at most 3 deg | 0.0077 | 0.058 | 0.0070 | schematic, phases bench | met |
 | bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench | met |
-| bandwidth_low | at least 1.5 MHz | 2.96 | 2.49 | 3.33 | model, model bench | met |
-| bandwidth_high | at most 4 MHz | 3.37 | 3.02 | 3.70 | model, model bench | met |
-| jitter, 10 kHz to 25 MHz | at most 12 ps rms | 8.66 | | | model, model bench | met |
-| isf_agreement (stretch) | at most 10% | 113 | | | model, model bench | not met, pending |
-| lock_time | at most 10 us | 4.10 | no value (N = 16 out of range; 4.06 for the rest) | no value (N = 10 out of range; 4.18 for the rest) | model, model bench | no value at ss and ff, pending |
-| relock_time | at most 1 us | 0.68 | no value (0.74 for the rest) | no value (0.64 for the rest) | model, model bench | no value at ss and ff, pending |
-| lock_typical | at least 10 cycles | 13 | | | schematic, loop bench | met |
-| lock_corners | at least 10 cycles | 13 | no value | 15 | schematic, loop bench | no value at ss, pending |
-| static_phase | within 60 ps | 7.0 | no value | -1.5 | schematic, loop bench | no value at ss, pending |
-| reference_spur | at most -32 dBc | -54.6 | no value | -64.2 | schematic, loop bench | no value at ss, pending |
-| power | at most 35 mW | 11.94 | | | schematic, loop bench | met |
-| model_phase_step, model_freq_step | at most 20% | 13.75, 9.01 | no value | 6.88, 4.75 | model against schematic, loop bench | no value at ss, pending |
+| bandwidth_low | at least 1.5 MHz | 2.90 | 2.18 | 3.43 | model, model bench | met |
+| bandwidth_high | at most 4 MHz | 3.36 | 3.06 | 3.68 | model, model bench | met |
+| jitter, 10 kHz to 25 MHz | at most 12 ps rms | 10.38 | | | model, model bench | met (10 ps stretch not met, pending) |
+| isf_agreement (stretch) | at most 10% | 131 | | | model, model bench | not met, pending |
+| lock_time | at most 10 us | 4.76 | 4.28 | 4.74 | model, model bench | met |
+| relock_time | at most 1 us | 0.72 | 0.84 | 0.74 | model, model bench | met (0.5 us stretch not met, pending) |
+| lock_typical | at least 10 cycles | 14 | | | schematic, loop bench | met |
+| lock_corners | at least 10 cycles | 14 | 13 | 14 | schematic, loop bench | met |
+| static_phase | within 60 ps | -10.4 | -15.3 | -8.5 | schematic, loop bench | met |
+| reference_spur | at most -32 dBc | -66.6 | -66.4 | -78.1 | schematic, loop bench | met |
+| power | at most 35 mW | 11.87 | | | schematic, loop bench | met |
+| model_phase_step, model_freq_step | at most 20% | 8.69, 6.85 | 14.86, 12.75 | 6.40, 5.36 | model against schematic, loop bench | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
-| carry_kick (own row) | at most 10 ps | 218.1 | 198.9 | 195.6 | schematic, dac_kick bench | not met, pending |
+| carry_kick (own row) | at most 10 ps | 158.3 | 148.6 | 142.8 | schematic, dac_kick bench | not met, pending |
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck | not met, pending |
 
-Every figure above comes from the CI run of `bash .ci/run` on a clean clone of commit f8d8915
-(2026-12-23, 8 cores). At ss no band reaches 800 MHz (759.6 MHz at the top of band 15 in the loop
-bench's preset reading), so the loop bench and the phases deck stop there. The closed loop starts
-as the logic hands over to tracking: the preset band and code are read as the frequency runs read
-them (ring and divider restarted on a reference edge, reference running, pump enabled behind the
-cleared PFD), the ring
-restarts 300 ps late, and the integral path is loaded at its tracking step of half a fine code and
-held through pull-in by the RTL's own rule (rtl/pull_in.sv). The PFD word that the rule reads
-comes from a stand-in quantiser in the co-simulation container, because no cell makes it yet.
-The pump's dump currents shift the ring by -50 fine codes at tt and -138 at ff at the same codes,
-so the logic now keeps the pump on behind the cleared PFD from the band search on. beta from the
-first cycles after the start, less the drift of an on-time restart at the same preset, is 0.158
-at tt and 0.185 at ff (the model's 0.188 and 0.210). The jitter estimate (8.66 ps at tt) comes
-mostly from the band legs' own noise and neglects amplitude-to-phase coupling, which the 113% ISF
-disagreement shows this ring has. The ring drifts 9.1% at fixed codes from -40 to 105 C (drift
-deck, tt), about three times what the DAC can follow from an accepted code. signoff/pending lists
-every open row and part with its reason, and doc/datasheet.rst gives the modes, sequences and pins.
+Every figure above comes from the CI run of `bash .ci/run` on a clean clone of commit 1334a15
+(2026-12-24, 8 cores, HOME unset). The ring has equal-ratio band legs: its header mirrors 8.3, 13.3,
+21 or 33 times its diode as band[3:2] rises, so every band step is about the same share of
+frequency, and the pump's current is copied from 20 of the header's diode fingers, so Ip follows
+the ring's current from band to band. The loop uses band 12 at tt, 14 at ss and 9 at ff for
+N = 16. The closed loop starts as the logic hands over to tracking: the preset band and code are
+read as the frequency runs read them (ring and divider restarted on a reference edge, reference
+running, pump enabled behind the cleared PFD), the ring restarts 300 ps late, and the integral
+path is loaded at its tracking step of half a fine code and held through pull-in by the RTL's own
+rule (rtl/pull_in.sv). The PFD word that the rule reads comes from a stand-in quantiser in the
+co-simulation container, because no cell makes it yet. The pump's dump currents shift the ring by
+-59.5, +45.1 and -159.5 fine codes at tt, ss and ff at the same codes, so the logic keeps the pump on behind the
+cleared PFD from the band search on. beta from the first cycles after the start, less the drift of
+an on-time restart at the same preset, is 0.145, 0.114 and 0.190 at tt, ss and ff. The model's step responses are
+read at the loop's own band and code, with the ring's frequency taken from the cycles before the
+step. The jitter estimate (10.38 ps at tt) comes mostly from the bias, mirror and header path
+(10.30 ps), and it neglects amplitude-to-phase coupling, which the 131% ISF disagreement shows
+this ring has (Gamma-dc of the injected ISF 0.109). The DAC of the product still kicks the ring
+by some 140 to 160 ps at a main carry, and its carry steps under mismatch run from -0.52 to 2.64
+main steps. A retimed DAC kicks 8.24 ps worst at tt on this ring and keeps its carry steps within
+0.72 to 1.30 main steps under 30 seeds, but its servo's offset under mismatch moves the kick by
+some 2 ps per mV, its kicks at ss and ff on this ring are not recorded, and it makes the ring
+bench 2.7 times slower, so it is not in the product (branch runs, schematic). The ring
+drifts 9.1% at fixed codes from -40 to 105 C (drift deck, tt), about three times what the DAC can
+follow from an accepted code. signoff/pending lists every open row and part with its reason, and
+doc/datasheet.rst gives the modes, sequences and pins.
 
 ![Lock transient](plots/lock.png)
 
@@ -84,32 +93,37 @@ every open row and part with its reason, and doc/datasheet.rst gives the modes, 
 
 The plots are generated: plots/lock.png by scripts/plot_lock.py from a loop bench folder,
 plots/tuning.png by scripts/plot_tuning.py from a ring bench folder, and plots/phase_noise.png by
-scripts/plot_phase_noise.py from a model bench folder at tt.
+scripts/plot_phase_noise.py from a model bench folder at tt. plots/tuning.png and
+plots/phase_noise.png come from the tt folders of the CI run of commit e27fe28, and plots/lock.png
+from the loop bench's tt folder of the CI run named above.
 
 ## CI run time
 
-The CI run of commit e22c385 (`time bash .ci/run` on a clean clone, HOME unset, 8 cores) took
-39.3 minutes of wall time and 210.4 CPU-minutes of user time, within the 45 minutes and 240
-CPU-minutes it must fit. The sign-off part took 28.4 minutes and the planted faults 9.9. The
-table gives each bench's CPU time in that run: the user and system time of its processes, sampled
-once a second from /proc while the run went on. The figures of the results table are the same in
-this run and in the run of f8d8915, which differs only in the loop bench's number of workers.
+The CI run of commit 1334a15 (`time bash .ci/run` on a clean clone, HOME unset, 8 cores, nothing
+else running) took 57.6 minutes of wall time and 306.4 CPU-minutes of user time, over the 45
+minutes and 240 CPU-minutes it must fit (pending, ci_time). The sign-off part took 41.6 minutes
+and the planted faults 15.0. The table gives each bench's CPU time in that run: the user and system
+time of its processes, sampled once a second from /proc while the run went on.
 
 | Bench | Runs | tt | ss | ff | CPU-minutes, all corners |
 |---|---|---|---|---|---|
-| ring | 32 settings in two processes, one divider run for each end | 13.0 | 12.4 | 15.9 | 41.3 |
-| loop | preset reading, three closed loops, the model's block runs (stops at ss after the preset reading) | 29.7 | 2.6 | 42.1 | 74.4 |
-| model | block runs and the model | 12.6 | 6.4 | 10.6 | 29.6 |
-| dac_kick | 8 carries in two processes | 4.0 | 3.2 | 5.7 | 12.9 |
-| phases | 30 seeds at tt and one run a corner | 12.0 | 0.4 | 0.4 | 12.8 |
-| bbpd | 30 seeds | 8.5 | | | 8.5 |
-| dac_step | 30 seeds | 2.8 | | | 2.8 |
-| logic | one | 0.1 | | | 0.1 |
-| faults | circuit_rp_width reruns the model bench at every corner, the two phase faults the phases deck | 12.0 | 5.5 | 9.2 | 26.7 |
-| make test, sign-off's own processes | | | | | 1.7 |
+| ring | 32 settings in two processes, one divider run for each end | 18.0 | 17.1 | 24.0 | 59.1 |
+| loop | preset reading, three closed loops, the model's operating point at N = 16 | 37.3 | 31.1 | 52.1 | 120.5 |
+| model | block runs and the model | 17.7 | 8.6 | 15.2 | 41.5 |
+| dac_kick | 8 carries in two processes | 5.5 | 4.1 | 7.5 | 17.1 |
+| phases | 30 seeds at tt and one run a corner | 13.6 | 0.4 | 0.5 | 14.5 |
+| bbpd | 30 seeds | 11.6 | | | 11.6 |
+| dac_step | 30 seeds | 3.1 | | | 3.1 |
+| logic | one | 0.2 | | | 0.2 |
+| faults | circuit_rp_width reruns the model bench at every corner, the two phase faults the phases deck | | | | 37.6 |
+| make test, sign-off's own processes | | | | | 4.7 |
 
-The loop bench at ff is the run's longest: it starts about 8 minutes into sign-off, after the ring,
-phases and model runs that the rows before it ask for, and runs on four workers.
+The same benches cost far less CPU when fewer run beside each other. The ring bench at tt took
+1079 s in this run, against 657 s in one process beside other runs (load average about 13),
+and the loop bench at ff 3116 s against 2466 s on four workers beside other runs. An earlier CI run of commit e27fe28, with two
+runs of another branch beside it, took 56.0 minutes and 274.8 CPU-minutes. The loop at ss now runs
+in full, where the run of commit e22c385 (39.3 minutes, 210.4 CPU-minutes) stopped after its
+preset reading.
 
 ## Commands
 
@@ -120,7 +134,7 @@ Two commands do all the set-up on a fresh machine and then the work:
 | `make lock` | the main job: the closed loop on transistors at tt and N = 16, writing plots/lock.png |
 | `make test` | the tests: measurement code, the integral path's testbench, its synthesis and co-simulation |
 
-`make signoff` runs the whole sign-off, as CI does (its time is on the open list, over the 30 minutes aimed at), `make tuning` the ring
+`make signoff` runs the whole sign-off, as CI does, `make tuning` the ring
 bench at tt with plots/tuning.png, and `make behavioural` the behavioural loop, the fallback settling run
 with a fitted oscillator and ideal dividers.
 
