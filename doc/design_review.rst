@@ -377,7 +377,9 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        reading takes short runs far from the target and runs with the pump on
        (doc/notes/loop-preset-cost.rst), and the bbpd search starts on a narrow bracket
        (doc/notes/decks-cost.rst). The CI run of commit e22c385 took 39.3 minutes and 210.4
-       CPU-minutes (README, CI run time), against 63.2 and 290.2 for commit 67bbd9f.
+       CPU-minutes (README, CI run time), against 63.2 and 290.2 for commit 67bbd9f. With the
+       loop at ss in full and the equal-ratio ring, the CI run of commit 1334a15 took 57.6
+       minutes and 306.4 CPU-minutes, over the budget again (pending, ci_time).
    * - F-18
      - medium
      - The jitter estimate of 8.66 ps at tt is 8.56 ps from the bias, mirror, header and DAC path
