@@ -32,6 +32,5 @@ Two more faults of the cell were mended outside the product:
   kicks by 1.5 ps rms, about the bench's own scatter. That is still near three times the product
   bench's cost.
 
-A cell that can come into the product needs far fewer nodes, for example the switch pairs of
-each binary weight drawn as one device with a multiplier rather than one instance per atom, and
-the latches only where a carry moves more than one weight.
+A cell that can come into the product needs far fewer devices and nodes while it keeps the
+atoms' mismatch of the L 12 cell, which the trials above have not attempted.
