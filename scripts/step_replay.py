@@ -2,6 +2,7 @@
 """Replay the loop bench's step comparison from a finished run folder, without ngspice."""
 
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,19 +30,27 @@ class StoredRun:
         return log.read_text(errors="replace")
 
 
+def stored_figure(text, pattern, what):
+    found = re.search(pattern, text, re.M)
+    if not found:
+        raise bench.SimulationError(f"the run folder holds no {what}")
+    return float(found.group(1))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="the loop bench's corner folder (spec/loop/CORNER)")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--vdd", type=float, required=True, help="the corner's supply, as the run's decks use it")
-    parser.add_argument("--latency-ps", type=float, required=True, help="restart_latency_ps of the run")
     options = parser.parse_args()
-    run = StoredRun(options.folder, options.corner, options.vdd)
+    folder = Path(options.folder)
+    # supply and restart latency as the run itself used them, never typed in by hand
+    vdd = stored_figure((folder / "loop_on_time.sp").read_text(), r"^Vsupply vdd 0 (\S+)", "supply")
+    latency = stored_figure((folder / "command.log").read_text(), r"^restart_latency_ps = (\S+)",
+                            "restart_latency_ps") * 1e-12
+    run = StoredRun(folder, folder.name, vdd)
     with ThreadPoolExecutor(max_workers=1) as pool:
         preset = read_preset(run, bench.N, pool)
     model = bench.model_loop(run, preset.band, preset.code)
     schedule = bench.tracking_schedule()
-    latency = options.latency_ps * 1e-12
     steps = {"phase": ("loop_on_time", {"phase_step": bench.PHASE_STEP}, bench.PERIOD),
              "frequency": ("loop_frequency_step", {"frequency_step": bench.FREQUENCY_STEP},
                            bench.PERIOD / (1 + bench.FREQUENCY_STEP))}

@@ -20,3 +20,9 @@ def test_stored_run_without_the_deck_fails(tmp_path):
     run = step_replay.StoredRun(tmp_path, "tt", 1.8)
     with pytest.raises(SimulationError):
         run.simulate("kernel", "")
+
+
+def test_stored_figure_reads_the_run_and_fails_without_it():
+    assert step_replay.stored_figure("x\nrestart_latency_ps = 23207.9\n", r"^restart_latency_ps = (\S+)", "latency") == 23207.9
+    with pytest.raises(SimulationError):
+        step_replay.stored_figure("nothing here\n", r"^restart_latency_ps = (\S+)", "latency")

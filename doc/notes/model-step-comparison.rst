@@ -206,3 +206,8 @@ ff      7.76, 6.34                      6.56, 5.28
 The rows are read from the loop bench itself. Its CI run of commit 1334a15 gives 8.69% and 6.85% at
 tt, 14.86% and 12.75% at ss and 6.40% and 5.36% at ff, within 0.1 point of the replay, and these
 are the figures that stand.
+
+The replay first took the corner's supply and the restart latency as arguments, and a first ss
+replay at 1.8 V in place of 1.71 V gave wrong figures (18.39% and 15.04%). It now reads both from
+the run folder (the supply source of loop_on_time.sp and restart_latency_ps in command.log), and on
+the CI run of commit 1334a15 it gives back 8.69% and 6.85% at tt and 14.86% and 12.75% at ss.
