@@ -1,8 +1,12 @@
 """ngspice runs for the command benches, inside a sign-off run folder."""
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,8 +20,62 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"^\s*undefined parameter|too (few|many) parameters for subcircuit|unable to open input file", re.I | re.M)
 
 
+# Every command bench of one checkout draws its ngspice runs from the same slots, one for each core.
+# Benches run side by side, each with a pool of its own, and without the slots a sign-off run keeps
+# about twice as many runs as cores busy; sharing the caches then makes every run cost up to 1.8
+# times the CPU it takes alone.
+SLOTS = ROOT / "build" / "simulator_slots"
+RETRY = 0.25     # seconds between looks for a free slot
+YIELD = 1.0      # a thread that has just freed a slot waits this long before it takes one again
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def slot_count():
+    found = os.environ.get("POISECLK_SIMULATORS")
+    if found is None:
+        return len(os.sched_getaffinity(0))
+    if not found.isdigit() or int(found) < 1:
+        raise SimulationError(f"POISECLK_SIMULATORS must be a whole number of at least 1, got {found!r}")
+    return int(found)
+
+
+_freed = threading.local()
+
+
+@contextlib.contextmanager
+def simulator_slot(folder=SLOTS, count=None):
+    """Hold one slot for the length of a run.
+
+    The lock goes with the process, so a bench that dies frees its slots. A thread that has just
+    freed one lets the others look first, so that a bench with a queue of runs cannot keep its
+    slots from a bench that waits.
+    """
+    count = slot_count() if count is None else count
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise SimulationError(f"simulator slots: {error}") from None
+    pause = getattr(_freed, "at", None)
+    if pause is not None:
+        time.sleep(max(0.0, pause + YIELD - time.monotonic()))
+    while True:
+        for index in range(count):
+            handle = open(folder / f"{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                handle.close()
+                _freed.at = time.monotonic()
+            return
+        time.sleep(RETRY)
 
 
 class Run:
@@ -48,7 +106,7 @@ class Run:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(f"* {title or name}\n{self.includes()}\n{body}\n.end\n")
-        with open(log, "w") as stream:
+        with open(log, "w") as stream, simulator_slot():
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
                                        stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
             # wait4 gives this run's own CPU time, also while other runs go on beside it
