@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop_deck as deck  # noqa: E402
 import measure  # noqa: E402
+import ring_bench  # noqa: E402
 from spicerun import Run, SimulationError  # noqa: E402
 
 # Code before and after, and the main bit that carries or borrows. The steps alternate up and
@@ -20,7 +21,6 @@ from spicerun import Run, SimulationError  # noqa: E402
 CARRIES = [(1023, 1024, 6), (1536, 1535, 5), (1791, 1792, 4), (1920, 1919, 3),
            (1983, 1984, 2), (2016, 2015, 1), (2031, 2032, 0), (2048, 2047, 7)]
 BAND = 8
-N = 16
 
 # The ring starts held (loop_deck.HELD_START) at 0, with the DAC at the code before from the
 # operating point, so the only wait is for the ring's own start.
@@ -28,8 +28,8 @@ WAIT = 20e-9
 UPDATE = 0.3e-9          # after a reference rise, as the integral path changes its code
 BEFORE = 8e-9            # the period before is measured from here on
 AFTER = 20e-9            # the period after, and the landed edge, from here on
-SPAN = 19e-9
-STOP = 42e-9             # after the update
+SPAN = 12e-9
+STOP = 35e-9             # after the update
 EDGE = 50e-12
 
 # Runs for the zero check: the code held at its value before the bit 7 borrow, with the kick
@@ -63,7 +63,7 @@ def checked_edges(edges, update):
 
 def periods(edges, update):
     """The ring period over the whole cycles between BEFORE ahead of update and update, and over
-    some 19 ns from AFTER behind it.
+    some 12 ns from AFTER behind it.
 
     Counts start half a period after the edge they are taken from, so a crossing a few ps from
     that edge is never taken as the next one.
@@ -139,10 +139,9 @@ def batch_deck(vdd, steps, update, stop):
     """
     reference = 1 / deck.F_REF
     option, tran = deck.transient(stop).splitlines()
-    lines = [deck.SOURCE_INVERTER,
+    lines = [deck.SOURCE_INVERTER, ring_bench.DIVIDER_INPUT,
              f"Vsupply vdd 0 {vdd:g}", f"Vphy vdd_phy 0 {vdd:g}", f"Ven_bias en_bias 0 {vdd:g}",
              f"Ven_ring en_ring 0 {vdd:g}",
-             "Vrstb rstb 0 0", deck.divider_select(N, vdd),
              deck.static_sources(deck.BAND_PORTS, deck.band_bits(BAND), vdd),
              # the reference as the logic sees it, with a rise UPDATE ahead of the update
              f"Vref_in ref_in 0 pulse(0 {vdd:g} {math.fmod(update - UPDATE, reference):.6g} 100p 100p "
@@ -154,10 +153,10 @@ def batch_deck(vdd, steps, update, stop):
              "Xdac " + " ".join(deck.CODE_PORTS) + " iband idac vdd 0 dac",
              "Xosc en_ring band3 band2 band1 band0 ibias iband idac vcm ipump clk "
              + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
-             "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider",
-             "Cw_fb fb 0 12f", "Cw_fbb fbb 0 12f",
+             "Xdivider clk vdd 0 divider_input",
              "XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-             deck.HELD_START, ".save v(ph0)", option, ".control", "set num_threads=1", "set wr_singlescale"]
+             # KLU takes some 20% off each iteration here
+             deck.HELD_START, ".save v(ph0)", f"{option} klu", ".control", "set num_threads=1", "set wr_singlescale"]
     for before, after, name in steps:
         for bit, points in zip(range(11, -1, -1), code_points(before, after, update, vdd)):
             lines.append(f"alter @vcode{bit}[pwl] = [ {points} ]")

@@ -15,7 +15,6 @@ from spicerun import Run, SimulationError
 
 BANDS = range(16)
 TOP_CODE = 0xFFF
-RANGE_N = 16
 RELEASE = 5e-9          # divider out of reset, ring running
 DIVIDERS = (10, 12, 14, 16)
 PERIODS = 2             # feedback periods counted at each end of the range
@@ -37,6 +36,18 @@ WINDOW = 14e-9
 RANGE_STEP = 12e-12
 RANGE_EDGES = 4         # fewest ring edges in a window
 DRIFT_LIMIT = 0.002     # largest change from the window before, as a share
+# The divider runs count edges. At the fast end a feedback edge comes some 30 ps after a ring edge,
+# and the run keeps the decks' 24 ps step. At the slow end it lies about 1 ns from the next ring
+# edge, and a step of a 50th of the ring's period is enough.
+DIVIDER_STEP = 24e-12
+CYCLE_POINTS = 50
+
+
+def transient(stop, step):
+    """The decks' transient with the KLU solver, which takes some 10% to 20% off a ring run and
+    gave the same range readings to nine digits."""
+    option, tran = deck.transient(stop, step).splitlines()
+    return f"{option} klu", tran
 
 
 def jobs():
@@ -55,42 +66,54 @@ def side_by_side(calls):
             raise
 
 
-def blocks():
-    return ["Xbias en_bias ibias vcm vdd 0 bias",
-            "Xdac " + " ".join(deck.CODE_PORTS) + " iband idac vdd 0 dac",
-            "Xosc en_ring band3 band2 band1 band0 ibias iband idac vcm ipump clk "
-            + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
-            "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider",
-            # the pump's diode stands in as the load of the ring's pump current
-            "XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "Cw_fb fb 0 12f", "Cw_fbb fbb 0 12f"]
+# div2's input inverter, with 10 fF for the gates that it drives, loads clk as the whole divider
+# does. Runs that read the ring alone take it in place of the divider, whose stages toggle at
+# every ring cycle and took a third of a range run's CPU.
+DIVIDER_INPUT = """.subckt divider_input clk vdd vss
+XMp ck clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMn ck clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Cck ck vss 10f
+.ends divider_input"""
 
 
-def running_sources(vdd, band, code, controls):
+def blocks(divider=True):
+    """The ring's blocks, with the feedback divider or with its input stage alone."""
+    lines = ["Xbias en_bias ibias vcm vdd 0 bias",
+             "Xdac " + " ".join(deck.CODE_PORTS) + " iband idac vdd 0 dac",
+             "Xosc en_ring band3 band2 band1 band0 ibias iband idac vcm ipump clk "
+             + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
+             # the pump's diode stands in as the load of the ring's pump current
+             "XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+    if divider:
+        return lines + ["Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider", "Cw_fb fb 0 12f", "Cw_fbb fbb 0 12f"]
+    return [DIVIDER_INPUT, *lines, "Xdivider clk vdd 0 divider_input"]
+
+
+def running_sources(vdd, band, code, controls, divider=True):
     """Bias and ring on from the operating point, band and code static, and the counter's controls."""
     return [deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", f"Ven_ring en_ring 0 {vdd:g}", "Ven_pump en_pump 0 0",
             *controls,
             deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
             deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
-            *blocks(), deck.HELD_START]
+            *blocks(divider), deck.HELD_START]
 
 
 def range_batch(run, name, settings, stop=SETTLED + WINDOW):
     """The ph0 rising edges of each (band, code) setting, each from its own operating point.
 
     All settings go through one ngspice process, which alters the band and code sources between
-    transients, because reading the kit's models costs some 9 s of every process.
+    transients, so the kit's models and the netlist are read once. The divider's input stage
+    stands in for the divider.
     """
     vdd = run.vdd
-    option, tran = deck.transient(stop, RANGE_STEP).splitlines()
-    controls = [deck.control_source("rstb", vdd, False, [RELEASE]), deck.divider_select(RANGE_N, vdd)]
-    lines = [*running_sources(vdd, *settings[0], controls), ".save v(ph0)", option,
+    option, tran = transient(stop, RANGE_STEP)
+    lines = [*running_sources(vdd, *settings[0], [], divider=False), ".save v(ph0)", option,
              ".control", "set num_threads=1", "set wr_singlescale"]
     for band, code in settings:
         for port, bit in zip(deck.BAND_PORTS + deck.CODE_PORTS, deck.band_bits(band) + deck.code_bits(code)):
             lines.append(f"alter v{port} dc = {deck.level(bit, vdd)}")
         lines += [f"echo range run of band {band}, code {code}", tran.lstrip("."),
-                  f"wrdata {name}_{band}_{code}.txt v(ph0)", "destroy all"]
+                  "rusage tranpoints traniter", f"wrdata {name}_{band}_{code}.txt v(ph0)", "destroy all"]
     lines.append(".endc")
     run.simulate(name, "\n".join(lines))
     edges = {}
@@ -185,14 +208,18 @@ def divider_controls(schedule, vdd):
     return lines
 
 
+def divider_step(frequency):
+    return max(DIVIDER_STEP, 1 / (CYCLE_POINTS * frequency))
+
+
 def divider_run(run, band, code, frequency):
     """Miscounts at one setting, from one run that releases and resets the counter once for each N."""
     vdd = run.vdd
     name = f"divider_{band}_{code}"
     schedule = divider_schedule(frequency)
     lines = [*running_sources(vdd, band, code, divider_controls(schedule, vdd)), ".save v(ph0) v(fb)",
-             deck.transient(schedule[-1][2]), ".control", "set num_threads=1", "set wr_singlescale", "run",
-             f"wrdata {name}.txt v(ph0) v(fb)", ".endc"]
+             *transient(schedule[-1][2], divider_step(frequency)), ".control", "set num_threads=1", "set wr_singlescale", "run",
+             "rusage tranpoints traniter", f"wrdata {name}.txt v(ph0) v(fb)", ".endc"]
     run.simulate(name, "\n".join(lines))
     waves = measure.read_wrdata(run.folder / f"{name}.txt", ["ph0", "fb"], single_scale=True)
     ring = measure.edge_times(*waves["ph0"], vdd / 2)
