@@ -126,6 +126,13 @@ def test_deck_starts_the_ring_held_and_enabled():
     assert not any(line.startswith(".tran") or line == "run" for line in lines)
 
 
+def test_deck_loads_clk_with_the_divider_input_and_solves_with_klu():
+    lines = deck_lines([(1023, 1024, "kick_bit6")])
+    assert ".subckt divider_input clk vdd vss" in lines and "Xdivider clk vdd 0 divider_input" in lines
+    assert not any("feedback_divider" in line or line.startswith("Vrstb") for line in lines)
+    assert [line for line in lines if line.startswith(".option")] == [".option method=trap xtrtol=7 klu"]
+
+
 def test_reference_rises_just_ahead_of_the_update():
     line = next(one for one in deck_lines([(1023, 1024, "kick_bit6")], 80.3e-9) if one.startswith("Vref_in "))
     delay = float(line.split("pulse(")[1].split()[2])

@@ -265,3 +265,36 @@ def test_side_by_side_fails_when_one_run_fails(monkeypatch):
 
     with pytest.raises(ring_bench.SimulationError, match="range_1_4095"):
         ring_bench.side_by_side([(run, index) for index in range(8)])
+
+
+def test_range_batch_takes_the_divider_input_for_the_divider(tmp_path):
+    run = FakeRun(tmp_path)
+    ring_bench.range_batch(run, "range_0", [(0, 0)])
+    body = run.decks["range_0"]
+    assert ".subckt divider_input clk vdd vss" in body and "Xdivider clk vdd 0 divider_input" in body
+    assert "feedback_divider" not in body and "Vrstb" not in body
+    assert [line for line in body.splitlines() if line.startswith(".option")] == [".option method=trap xtrtol=7 klu"]
+
+
+class DeckOnly(FakeRun):
+    def simulate(self, name, body):
+        self.decks[name] = body
+        raise ring_bench.SimulationError("deck only")
+
+
+@pytest.mark.parametrize("frequency", [296.1e6, 1247.2e6])
+def test_divider_run_counts_on_the_whole_divider(tmp_path, frequency):
+    run = DeckOnly(tmp_path)
+    with pytest.raises(ring_bench.SimulationError):
+        ring_bench.divider_run(run, 0, 0, frequency)
+    body = run.decks["divider_0_0"]
+    assert "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider" in body and "divider_input" not in body
+    step = float(next(line for line in body.splitlines() if line.startswith(".tran")).split()[1])
+    assert step == pytest.approx(ring_bench.divider_step(frequency), rel=1e-3)
+
+
+def test_divider_step_is_coarser_at_the_slow_end_alone():
+    assert ring_bench.divider_step(1247.2e6) == ring_bench.DIVIDER_STEP
+    assert ring_bench.divider_step(861.6e6) == ring_bench.DIVIDER_STEP
+    assert ring_bench.divider_step(296.1e6) == pytest.approx(1 / (50 * 296.1e6))
+    assert ring_bench.divider_step(296.1e6) > 2.5 * ring_bench.DIVIDER_STEP
