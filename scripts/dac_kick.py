@@ -28,8 +28,8 @@ WAIT = 20e-9
 UPDATE = 0.3e-9          # after a reference rise, as the integral path changes its code
 BEFORE = 8e-9            # the period before is measured from here on
 AFTER = 20e-9            # the period after, and the landed edge, from here on
-SPAN = 12e-9
-STOP = 35e-9             # after the update
+SPAN = 19e-9
+STOP = 42e-9             # after the update
 EDGE = 50e-12
 
 # Runs for the zero check: the code held at its value before the bit 7 borrow, with the kick
@@ -63,7 +63,7 @@ def checked_edges(edges, update):
 
 def periods(edges, update):
     """The ring period over the whole cycles between BEFORE ahead of update and update, and over
-    some 12 ns from AFTER behind it.
+    some 19 ns from AFTER behind it.
 
     Counts start half a period after the edge they are taken from, so a crossing a few ps from
     that edge is never taken as the next one.
