@@ -37,10 +37,13 @@ RANGE_STEP = 12e-12
 RANGE_EDGES = 4         # fewest ring edges in a window
 DRIFT_LIMIT = 0.002     # largest change from the window before, as a share
 # The divider runs count edges. At the fast end a feedback edge comes some 30 ps after a ring edge,
-# and the run keeps the decks' 24 ps step. At the slow end it lies about 1 ns from the next ring
-# edge, and a step of a 50th of the ring's period is enough.
+# and the run keeps the decks' 24 ps step and truncation tolerance. At the slow end it lies some
+# 0.9 ns ahead of the next ring edge, so that run takes a step of a 50th of the ring's period and
+# a truncation tolerance of 20, which halve its time points and move a feedback edge against
+# the ring's by some 10 ps.
 DIVIDER_STEP = 24e-12
-CYCLE_POINTS = 50
+SLOW_CYCLE_POINTS = 50
+SLOW_TRTOL = 20
 
 
 def transient(stop, step):
@@ -208,17 +211,20 @@ def divider_controls(schedule, vdd):
     return lines
 
 
-def divider_step(frequency):
-    return max(DIVIDER_STEP, 1 / (CYCLE_POINTS * frequency))
+def divider_transient(stop, frequency, slow):
+    if not slow:
+        return transient(stop, DIVIDER_STEP)
+    option, tran = transient(stop, max(DIVIDER_STEP, 1 / (SLOW_CYCLE_POINTS * frequency)))
+    return f"{option} trtol={SLOW_TRTOL}", tran
 
 
-def divider_run(run, band, code, frequency):
+def divider_run(run, band, code, frequency, slow=False):
     """Miscounts at one setting, from one run that releases and resets the counter once for each N."""
     vdd = run.vdd
     name = f"divider_{band}_{code}"
     schedule = divider_schedule(frequency)
     lines = [*running_sources(vdd, band, code, divider_controls(schedule, vdd)), ".save v(ph0) v(fb)",
-             *transient(schedule[-1][2], divider_step(frequency)), ".control", "set num_threads=1", "set wr_singlescale", "run",
+             *divider_transient(schedule[-1][2], frequency, slow), ".control", "set num_threads=1", "set wr_singlescale", "run",
              "rusage tranpoints traniter", f"wrdata {name}.txt v(ph0) v(fb)", ".endc"]
     run.simulate(name, "\n".join(lines))
     waves = measure.read_wrdata(run.folder / f"{name}.txt", ["ph0", "fb"], single_scale=True)
@@ -306,7 +312,9 @@ def main():
         for band, code in sorted(table):
             writer.writerow([band, code, f"{table[band, code] / 1e6:.3f}", f"{before[band, code] / 1e6:.3f}"])
 
-    misses = side_by_side([(divider_run, run, band, code, table[band, code]) for band, code in divider_ends(table)])
+    ends = divider_ends(table)
+    misses = side_by_side([(divider_run, run, band, code, table[band, code], len(ends) == 2 and index == 0)
+                           for index, (band, code) in enumerate(ends)])
 
     with open(run.folder / "runs.csv", "w", newline="") as stream:
         writer = csv.writer(stream)

@@ -282,19 +282,26 @@ class DeckOnly(FakeRun):
         raise ring_bench.SimulationError("deck only")
 
 
-@pytest.mark.parametrize("frequency", [296.1e6, 1247.2e6])
-def test_divider_run_counts_on_the_whole_divider(tmp_path, frequency):
+def divider_deck(tmp_path, frequency, slow):
     run = DeckOnly(tmp_path)
     with pytest.raises(ring_bench.SimulationError):
-        ring_bench.divider_run(run, 0, 0, frequency)
-    body = run.decks["divider_0_0"]
-    assert "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider" in body and "divider_input" not in body
-    step = float(next(line for line in body.splitlines() if line.startswith(".tran")).split()[1])
-    assert step == pytest.approx(ring_bench.divider_step(frequency), rel=1e-3)
+        ring_bench.divider_run(run, 0, 0, frequency, slow)
+    lines = run.decks["divider_0_0"].splitlines()
+    option = next(line for line in lines if line.startswith(".option"))
+    step = float(next(line for line in lines if line.startswith(".tran")).split()[1])
+    return lines, option, step
 
 
-def test_divider_step_is_coarser_at_the_slow_end_alone():
-    assert ring_bench.divider_step(1247.2e6) == ring_bench.DIVIDER_STEP
-    assert ring_bench.divider_step(861.6e6) == ring_bench.DIVIDER_STEP
-    assert ring_bench.divider_step(296.1e6) == pytest.approx(1 / (50 * 296.1e6))
-    assert ring_bench.divider_step(296.1e6) > 2.5 * ring_bench.DIVIDER_STEP
+@pytest.mark.parametrize("frequency", [861.6e6, 1247.2e6])
+def test_divider_run_at_the_fast_end_keeps_the_decks_step(tmp_path, frequency):
+    lines, option, step = divider_deck(tmp_path, frequency, slow=False)
+    assert "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider" in lines
+    assert not any("divider_input" in line for line in lines)
+    assert option == ".option method=trap xtrtol=7 klu" and step == pytest.approx(24e-12)
+
+
+def test_divider_run_at_the_slow_end_takes_a_coarser_step(tmp_path):
+    lines, option, step = divider_deck(tmp_path, 296.1e6, slow=True)
+    assert "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider" in lines
+    assert option == ".option method=trap xtrtol=7 klu trtol=20"
+    assert step == pytest.approx(1 / (50 * 296.1e6), rel=1e-3)
