@@ -37,12 +37,10 @@ RANGE_STEP = 12e-12
 RANGE_EDGES = 4         # fewest ring edges in a window
 DRIFT_LIMIT = 0.002     # largest change from the window before, as a share
 # The divider runs count edges. At the fast end a feedback edge comes some 30 ps after a ring edge,
-# and the run keeps the decks' 24 ps step and truncation tolerance. At the slow end it lies some
-# 0.9 ns ahead of the next ring edge, so that run takes a step of a 50th of the ring's period and
-# a truncation tolerance of 20, which halve its time points and move a feedback edge against
-# the ring's by some 10 ps.
-DIVIDER_STEP = 24e-12
-SLOW_CYCLE_POINTS = 50
+# and the run keeps the decks' truncation tolerance. At the slow end it lies some 0.8 ns ahead of
+# the next ring edge, and a tolerance of 20 takes a fifth to a quarter off that run's iterations
+# while moving a feedback edge against the ring's by a few ps. A longer step than 24 ps there cost
+# more iterations than it saved.
 SLOW_TRTOL = 20
 
 
@@ -211,11 +209,9 @@ def divider_controls(schedule, vdd):
     return lines
 
 
-def divider_transient(stop, frequency, slow):
-    if not slow:
-        return transient(stop, DIVIDER_STEP)
-    option, tran = transient(stop, max(DIVIDER_STEP, 1 / (SLOW_CYCLE_POINTS * frequency)))
-    return f"{option} trtol={SLOW_TRTOL}", tran
+def divider_transient(stop, slow):
+    option, tran = transient(stop, 24e-12)
+    return (f"{option} trtol={SLOW_TRTOL}" if slow else option), tran
 
 
 def divider_run(run, band, code, frequency, slow=False):
@@ -224,7 +220,7 @@ def divider_run(run, band, code, frequency, slow=False):
     name = f"divider_{band}_{code}"
     schedule = divider_schedule(frequency)
     lines = [*running_sources(vdd, band, code, divider_controls(schedule, vdd)), ".save v(ph0) v(fb)",
-             *divider_transient(schedule[-1][2], frequency, slow), ".control", "set num_threads=1", "set wr_singlescale", "run",
+             *divider_transient(schedule[-1][2], slow), ".control", "set num_threads=1", "set wr_singlescale", "run",
              "rusage tranpoints traniter", f"wrdata {name}.txt v(ph0) v(fb)", ".endc"]
     run.simulate(name, "\n".join(lines))
     waves = measure.read_wrdata(run.folder / f"{name}.txt", ["ph0", "fb"], single_scale=True)

@@ -293,15 +293,14 @@ def divider_deck(tmp_path, frequency, slow):
 
 
 @pytest.mark.parametrize("frequency", [861.6e6, 1247.2e6])
-def test_divider_run_at_the_fast_end_keeps_the_decks_step(tmp_path, frequency):
+def test_divider_run_at_the_fast_end_keeps_the_decks_tolerance(tmp_path, frequency):
     lines, option, step = divider_deck(tmp_path, frequency, slow=False)
     assert "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider" in lines
     assert not any("divider_input" in line for line in lines)
     assert option == ".option method=trap xtrtol=7 klu" and step == pytest.approx(24e-12)
 
 
-def test_divider_run_at_the_slow_end_takes_a_coarser_step(tmp_path):
+def test_divider_run_at_the_slow_end_takes_a_looser_tolerance(tmp_path):
     lines, option, step = divider_deck(tmp_path, 296.1e6, slow=True)
     assert "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider" in lines
-    assert option == ".option method=trap xtrtol=7 klu trtol=20"
-    assert step == pytest.approx(1 / (50 * 296.1e6), rel=1e-3)
+    assert option == ".option method=trap xtrtol=7 klu trtol=20" and step == pytest.approx(24e-12)

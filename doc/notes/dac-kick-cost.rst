@@ -8,8 +8,9 @@ carries of a corner go through two ngspice processes of four transients each. Be
 deck alters the PWL points of the twelve code sources, so every transient still starts from its own
 operating point with the DAC at the code before the step. The period before the step is now taken
 over the whole ring cycles in the 8 ns ahead of it, and the run stops 42 ns after the step.
-Everything else (band 8, the loads, the held divider, the source inverters and the kick formed from
-ph0) is as in the note on one short run per carry.
+Everything else (band 8, the loads, the source inverters and the kick formed from ph0) is as in the
+note on one short run per carry, except that the divider's input stage stands in for the held
+divider and the transients run with the KLU solver (see Divider input and KLU).
 
 Cause
 -----
@@ -109,3 +110,71 @@ scatter of the zero check.
 The new window alone, applied to the old bench's own records (same waveforms, no new simulation),
 moves every kick by 0.5 ps or less, except bit 6 at ss by 1.1 ps, where the old window reached past
 the step.
+
+Divider input and KLU
+---------------------
+
+The held divider is gone from the kick decks. In its place clk drives div2's input inverter with
+10 fF for the gates that it drives (DIVIDER_INPUT in scripts/ring_bench.py), so the clock buffer
+sees the same load. div2 has no reset, so the held divider's first stage and the counter's clock
+still toggled at every ring cycle, and no figure of this bench reads them. The transients also run
+with the KLU solver. The windows and the stop 42 ns after the step are unchanged.
+
+Both benches ran side by side at tt with one ngspice process each (``DAC_KICK_JOBS=1``), the old
+one from an export of commit 4036118 (/work/runs/ringc_kick_tt_before2) and the new one at commit
+657601e (/work/runs/ringc_kick_tt_after2).
+
+==========  =======  ===========  ==========
+Bench       CPU (s)  Time points  Iterations
+==========  =======  ===========  ==========
+before      175.7    33877        150009
+after       118.1    34000        149184
+==========  =======  ===========  ==========
+
+The counts hardly move, so the 33% is saved in the cost of each iteration. The corner runs below
+took 156.6, 118.8 and 228.6 s of CPU and 1:20, 1:02 and 2:04 of wall time at tt, ss and ff with
+two processes, while other jobs kept the machine's load near 7.
+
+Kicks in ps, schematic, band 8. Before: the CI run of commit 71772fb, whose script and cells are
+those of 4036118. After: ``signoff sim signoff/poiseclk.toml dac_kick --corner C --out
+/work/runs/ringc_kick_C_after -j 1`` at commit a09e434 (the kick script of 657601e).
+
+==========  ======  ======  ======  ======  ======  ======  ======  =======  ===========
+Run         bit 6   bit 5   bit 4   bit 3   bit 2   bit 1   bit 0   bit 7    carry_kick
+==========  ======  ======  ======  ======  ======  ======  ======  =======  ===========
+before, tt  -33.3   -64.0   4.3     -39.8   15.8    -35.2   18.0    -158.3   158.26
+after, tt   -34.1   -62.0   4.2     -43.5   16.9    -35.4   18.6    -158.8   158.79
+before, ss  -36.3   -56.7   2.2     -36.7   11.6    -31.6   15.2    -148.6   148.62
+after, ss   -36.1   -56.8   1.4     -36.3   11.5    -31.0   14.1    -148.6   148.56
+before, ff  -26.6   -60.8   9.5     -40.3   18.4    -36.5   22.5    -142.8   142.83
+after, ff   -26.6   -60.3   9.7     -40.8   19.1    -35.6   24.0    -142.6   142.55
+==========  ======  ======  ======  ======  ======  ======  ======  =======  ===========
+
+carry_kick moves by +0.53, -0.06 and -0.28 ps. The single kicks move by up to 3.7 ps at tt (bit
+3), 1.1 ps at ss and 1.5 ps at ff, the size of the changes that any change in how the transient
+starts gave before (see Results).
+
+Zero run
+~~~~~~~~
+
+ZERO_SCATTER_TEXT
+
+Window after the step
+~~~~~~~~~~~~~~~~~~~~~
+
+The same cut on the retimed cell also read the period after the step over 12 ns, which let each
+transient stop 35 ns after the step. With the product DAC that window moves carry_kick by more
+than the bench's scatter. Read from the old bench's own records at tt (no new simulation), the
+kicks fall steadily as the window shortens, because the ring's period still changes 20 to 39 ns
+after a carry:
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+Window     19 ns   18 ns   17 ns   16 ns   15 ns   14 ns   13 ns   12 ns
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+bit 7      -158.3  -156.1  -156.1  -154.7  -153.6  -153.6  -151.6  -149.7
+bit 5      -64.0   -63.2   -63.2   -63.2   -62.3   -60.2   -60.2   -59.5
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+
+The bench with the 12 ns window as well (commit 168cddf, /work/runs/ringc_kick_tt_after1) read
+carry_kick 150.43 ps at tt, 7.8 ps below the old bench, and took 105.9 s of CPU beside the old
+bench's 174.8 s. The bench keeps the 19 ns window.
