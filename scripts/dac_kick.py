@@ -155,7 +155,6 @@ def batch_deck(vdd, steps, update, stop):
              + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
              "Xdivider clk vdd 0 divider_input",
              "XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-             # KLU takes some 20% off each iteration here
              deck.HELD_START, ".save v(ph0)", f"{option} klu", ".control", "set num_threads=1", "set wr_singlescale"]
     for before, after, name in steps:
         for bit, points in zip(range(11, -1, -1), code_points(before, after, update, vdd)):

@@ -36,11 +36,11 @@ WINDOW = 14e-9
 RANGE_STEP = 12e-12
 RANGE_EDGES = 4         # fewest ring edges in a window
 DRIFT_LIMIT = 0.002     # largest change from the window before, as a share
-# The divider runs count edges. At the fast end a feedback edge comes some 30 ps after a ring edge,
-# and the run keeps the decks' truncation tolerance. At the slow end it lies some 0.8 ns ahead of
-# the next ring edge, and a tolerance of 20 takes a fifth to a quarter off that run's iterations
-# while moving a feedback edge against the ring's by a few ps. A longer step than 24 ps there cost
-# more iterations than it saved.
+# The divider runs count edges. At the fast end a feedback edge comes within 30 to 50 ps of a
+# ring edge, and the run keeps the decks' truncation tolerance. At the slow end it lies some 0.8 ns
+# ahead of the next ring edge, and a tolerance of 20 takes a fifth to a quarter off that run's
+# iterations while moving a feedback edge against the ring's by a few ps. A longer step than 24 ps
+# there cost more iterations than it saved.
 SLOW_TRTOL = 20
 
 

@@ -157,7 +157,25 @@ starts gave before (see Results).
 Zero run
 ~~~~~~~~
 
-ZERO_SCATTER_TEXT
+The zero check (``python3 scripts/dac_kick.py --zero`` through a scratch copy of the
+configuration, build/kick-zero.toml) ran on the cut bench at each corner
+(/work/runs/ringc_zero_C_after, commit 657601e's script) and on the old bench at tt beside it
+(/work/runs/ringc_zero_tt_before, export of 4036118).
+
+============  ====================  =======================  ==================  ================
+Run           Zero kick at 20.3 ns  Zero kick, 25 to 105 ns  Standard deviation  Drift at 20.3 ns
+============  ====================  =======================  ==================  ================
+before, tt    0.37 ps               -0.95 to 1.19 ps         0.63 ps             -37 ppm
+after, tt     -1.38 ps              -1.09 to 1.26 ps         0.65 ps             -130 ppm
+after, ss     0.17 ps               -1.31 to 1.09 ps         0.68 ps             -245 ppm
+after, ff     1.68 ps               -1.25 to 1.32 ps         0.75 ps             14 ppm
+============  ====================  =======================  ==================  ================
+
+The cut leaves the zero run's scatter where it was, 0.65 against 0.63 ps at tt, and on this ring
+the scatter is less than half of the 1.5 ps of commit a866f93's record above. The two tt records
+differ by 0.74 ps rms and at most 1.6 ps at the same updates. That is the size of the carry_kick
+changes above, while single carries moved by up to 3.7 ps, so a single carry's kick still carries
+more numerical wander than the zero run shows.
 
 Window after the step
 ~~~~~~~~~~~~~~~~~~~~~
