@@ -86,7 +86,8 @@ def blocks(divider=True):
              # the pump's diode stands in as the load of the ring's pump current
              "XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
     if divider:
-        return lines + ["Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider", "Cw_fb fb 0 12f", "Cw_fbb fbb 0 12f"]
+        return lines + ["Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider",
+                        "Cw_fb fb 0 12f", "Cw_fbb fbb 0 12f"]
     return [DIVIDER_INPUT, *lines, "Xdivider clk vdd 0 divider_input"]
 
 
