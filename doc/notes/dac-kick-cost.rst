@@ -137,7 +137,8 @@ two processes, while other jobs kept the machine's load near 7.
 
 Kicks in ps, schematic, band 8. Before: the CI run of commit 71772fb, whose script and cells are
 those of 4036118. After: ``signoff sim signoff/poiseclk.toml dac_kick --corner C --out
-/work/runs/ringc_kick_C_after -j 1`` at commit a09e434 (the kick script of 657601e).
+/work/runs/ringc_kick_C_after -j 1`` at commit a09e434 (the kick script of 657601e, which later
+commits change in a comment only).
 
 ==========  ======  ======  ======  ======  ======  ======  ======  =======  ===========
 Run         bit 6   bit 5   bit 4   bit 3   bit 2   bit 1   bit 0   bit 7    carry_kick

@@ -172,7 +172,8 @@ Results
 
 Schematic. Before: the CI run of commit 71772fb, whose ring script, decks and cells are those of
 4036118. After: ``signoff sim signoff/poiseclk.toml ring --corner C --out
-/work/runs/ringc_ring_C_final -j 1`` with RING_BENCH_JOBS=2 at commit d0fe3bb. CPU is
+/work/runs/ringc_ring_C_final -j 1`` with RING_BENCH_JOBS=2 at commit d0fe3bb (later commits
+change the script's comments and line breaks only). CPU is
 ring_cpu_s; the CI run had eight benches on eight cores, and the after runs shared the machine
 with other jobs (load 4 to 7).
 
@@ -209,7 +210,14 @@ placements above. Over the 32 settings of tuning.csv the changes are +1.5 ppm on
 by at most 0.004 points and div_miscounts stays 0.
 
 For a comparison under one load the old bench (an export of commit 4036118) and the new one ran
-side by side at tt with RING_BENCH_JOBS=1. AB_TEXT
+side by side at tt with RING_BENCH_JOBS=1. The old bench took 813.4 s and the new one (commit
+d0fe3bb) 601.9 s, 26% less (/work/runs/ringc_ring_tt_before3 and ringc_ring_tt_after3, load 7 to
+11). The range runs, which ran at the same time, took 589.8 and 352.1 s (40% less). The new bench
+finished first, so the old one's divider runs (158.8 and 64.7 s) ran on a lighter machine than
+the new one's (151.0 and 98.8 s). Weighing the old bench's parts at tt by the range runs' 40% and
+the slow divider run's 19% fewer iterations gives about 67% of its CPU, short of the 60% that was
+aimed at. The remaining cost is the 32 range runs of 34 ns at 12 ps, whose step, settle and window
+set the figures (see below), and the divider runs, whose step sets the counts.
 
 What did not work
 ~~~~~~~~~~~~~~~~~
@@ -224,6 +232,7 @@ What did not work
   miscount. Neither was tried.
 - xtrtol alone. It sets the tolerance only in decks with an XSPICE device, so the ring decks took
   the same 29443 points with xtrtol 7 and 14.
-- Starting the divider runs with the range runs. Their schedules come from the range table, and
-  with the tolerance above the slow run takes little longer than the fast one, so at two jobs the
-  bench's wall is the range runs and one divider run, some WALL_TEXT per corner.
+- Starting the divider runs with the range runs, which was not done. Their schedules come from
+  the range table. At two jobs the wall is the range runs and then the slow divider run, which at
+  ss took 173 s beside the fast run's 78 s. An even split of the same work over two jobs would
+  save about a minute a corner, and the wall is already 5 to 6.5 minutes on the shared machine.
