@@ -265,3 +265,42 @@ def test_side_by_side_fails_when_one_run_fails(monkeypatch):
 
     with pytest.raises(ring_bench.SimulationError, match="range_1_4095"):
         ring_bench.side_by_side([(run, index) for index in range(8)])
+
+
+def test_range_batch_takes_the_divider_input_for_the_divider(tmp_path):
+    run = FakeRun(tmp_path)
+    ring_bench.range_batch(run, "range_0", [(0, 0)])
+    body = run.decks["range_0"]
+    assert ".subckt divider_input clk vdd vss" in body and "Xdivider clk vdd 0 divider_input" in body
+    assert "feedback_divider" not in body and "Vrstb" not in body
+    assert [line for line in body.splitlines() if line.startswith(".option")] == [".option method=trap xtrtol=7 klu"]
+
+
+class DeckOnly(FakeRun):
+    def simulate(self, name, body):
+        self.decks[name] = body
+        raise ring_bench.SimulationError("deck only")
+
+
+def divider_deck(tmp_path, frequency, slow):
+    run = DeckOnly(tmp_path)
+    with pytest.raises(ring_bench.SimulationError):
+        ring_bench.divider_run(run, 0, 0, frequency, slow)
+    lines = run.decks["divider_0_0"].splitlines()
+    option = next(line for line in lines if line.startswith(".option"))
+    step = float(next(line for line in lines if line.startswith(".tran")).split()[1])
+    return lines, option, step
+
+
+@pytest.mark.parametrize("frequency", [861.6e6, 1247.2e6])
+def test_divider_run_at_the_fast_end_keeps_the_decks_tolerance(tmp_path, frequency):
+    lines, option, step = divider_deck(tmp_path, frequency, slow=False)
+    assert "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider" in lines
+    assert not any("divider_input" in line for line in lines)
+    assert option == ".option method=trap xtrtol=7 klu" and step == pytest.approx(24e-12)
+
+
+def test_divider_run_at_the_slow_end_takes_a_looser_tolerance(tmp_path):
+    lines, option, step = divider_deck(tmp_path, 296.1e6, slow=True)
+    assert "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider" in lines
+    assert option == ".option method=trap xtrtol=7 klu trtol=20" and step == pytest.approx(24e-12)
