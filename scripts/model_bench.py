@@ -211,6 +211,9 @@ def bench(run, pool):
         print(f"note: {noise.CAVEAT}")
         for name, value in jitter_figures(run, parameters, loop_filter, gate.result(), ring.result()).items():
             print(f"{name} = {value:.4f}")
+    with open(run.folder / "runs.csv", "w") as stream:
+        stream.write("run,cpu_s\n")
+        stream.writelines(f"{name},{seconds:.1f}\n" for name, seconds in sorted(run.cpu_seconds.items()))
     print(f"block_cpu_s = {cpu_seconds():.1f}")
 
 
