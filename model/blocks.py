@@ -253,22 +253,28 @@ def choose_setting(map_hz, n):
 
 # Decks
 
-def rig(vdd):
+def rig(vdd, counter=True):
     """Oscillator, DAC, bias, pump and divider as in the core, with ammeters where the copies meet.
 
     The pump is enabled with up and down off, so that its dump currents flow through vcm as in
-    the loop, and the counter is held in reset.
+    the loop, and the counter is held in reset. Without the counter, clk carries the 3 fF of the
+    divider's input in its place, as the clock buffer's dummies do.
     """
-    return [deck.supplies(vdd), deck.enables(vdd, pump=True), "Vrstb rstb 0 0", deck.divider_select(16, vdd),
-            "Xbias en_bias ibias vcm vdd 0 bias",
-            "Xdac " + " ".join(deck.CODE_PORTS) + " iband idac vdd 0 dac",
-            "Xosc en_ring band3 band2 band1 band0 ibias iband idac vp ipump clk "
-            + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
-            "Vipump ipump ipump_pump 0",
-            "Xpump 0 vdd 0 vdd ipump_pump vp vcm en_pump vdd 0 pump",
-            "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider",
-            "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f", "Cw_idac idac 0 12f", "Cw_iband iband 0 6f",
-            "Cw_ipump ipump 0 6f", "Cw_ibias ibias 0 6f", "Cw_vcm vcm 0 10f"]
+    lines = [deck.supplies(vdd), deck.enables(vdd, pump=True)]
+    if counter:
+        lines += ["Vrstb rstb 0 0", deck.divider_select(16, vdd)]
+    lines += ["Xbias en_bias ibias vcm vdd 0 bias",
+              "Xdac " + " ".join(deck.CODE_PORTS) + " iband idac vdd 0 dac",
+              "Xosc en_ring band3 band2 band1 band0 ibias iband idac vp ipump clk "
+              + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
+              "Vipump ipump ipump_pump 0",
+              "Xpump 0 vdd 0 vdd ipump_pump vp vcm en_pump vdd 0 pump"]
+    if counter:
+        lines += ["Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider", "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f"]
+    else:
+        lines.append("Cdivider_input clk 0 3f")
+    return lines + ["Cw_vp vp 0 8f", "Cw_idac idac 0 12f", "Cw_iband iband 0 6f", "Cw_ipump ipump 0 6f",
+                    "Cw_ibias ibias 0 6f", "Cw_vcm vcm 0 10f"]
 
 
 def held(values, windows, edge=100e-12):
@@ -280,9 +286,9 @@ def held(values, windows, edge=100e-12):
     return "pwl(" + " ".join(f"{at:.6g} {value:.6g}" for at, value in points) + ")"
 
 
-def tuning_deck(vdd, settings, windows, name):
+def tuning_deck(vdd, settings, windows, name, counter=True):
     """settings are (band, code, injected current) held one window each."""
-    lines = rig(vdd) + deck.setting_sources([(band, code) for band, code, _ in settings], windows, vdd)
+    lines = rig(vdd, counter) + deck.setting_sources([(band, code) for band, code, _ in settings], windows, vdd)
     lines.append(f"Iinject vcm vp {held([current for _, _, current in settings], windows)}")
     lines += [".save v(ph0) v(vp) i(vipump)", deck.transient(sum(windows) + 1e-9), ".control",
               "set num_threads=1", "set wr_singlescale", "run", f"wrdata {name}.txt v(ph0) v(vp) i(vipump)",
@@ -396,10 +402,15 @@ KERNEL_CHARGE = KERNEL_CHARGE_CURRENT * (KERNEL_PULSE + KERNEL_EDGE)
 
 # Runs
 
-def band_map(run):
+def band_map(run, counter=True):
+    """Frequency at mid code of each band in MAP_BANDS.
+
+    counter=False leaves the held counter out of the rig, which cuts the run's CPU by some 30% and
+    moves the frequencies by about 0.01%.
+    """
     windows = [START] + [WINDOW] * (len(MAP_BANDS) - 1)
     settings = [(band, MID_CODE, 0.0) for band in MAP_BANDS]
-    run.simulate("band_map", tuning_deck(run.vdd, settings, windows, "band_map"))
+    run.simulate("band_map", tuning_deck(run.vdd, settings, windows, "band_map", counter))
     waves = measure.read_wrdata(run.folder / "band_map.txt", WAVES, single_scale=True)
     # Band 0 runs near 300 MHz at ss, too slow for eight edges in a window's last 18 ns, so its
     # reading starts once the creep after enable is over.
@@ -407,13 +418,13 @@ def band_map(run):
     return {band: one[0] for band, one in zip(MAP_BANDS, figures)}
 
 
-def operating_points(run, map_hz, dividers=DIVIDERS, fixed=None):
+def operating_points(run, map_hz, dividers=DIVIDERS, fixed=None, counter=True):
     """Three windows for each N: base, code step, and current into vp with the code still up.
 
     The code is never stepped down, because the DAC settles downward far slower than upward.
     A band change gets a longer settle. A point's figures depend on the windows ahead of it, so
     every N is read in the same order. fixed maps an N to a band and code of its own in place
-    of the one that choose_setting gives.
+    of the one that choose_setting gives, and counter is as for band_map.
     """
     settings, windows, chosen = [], [], []
     for n in dividers:
@@ -423,7 +434,7 @@ def operating_points(run, map_hz, dividers=DIVIDERS, fixed=None):
         settings += [(band, code, 0.0), (band, code + CODE_STEP, 0.0), (band, code + CODE_STEP, INJECTED)]
         windows += [WINDOW + BAND_SETTLE, WINDOW, WINDOW]
     windows[0] = START
-    run.simulate("operating", tuning_deck(run.vdd, settings, windows, "operating"))
+    run.simulate("operating", tuning_deck(run.vdd, settings, windows, "operating", counter))
     waves = measure.read_wrdata(run.folder / "operating.txt", WAVES, single_scale=True)
     figures = window_figures(waves, windows, run.vdd)
     points = []
