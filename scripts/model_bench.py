@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import loop_deck as deck  # noqa: E402
 import measure  # noqa: E402
 from model import blocks, noise, sequence, transfer  # noqa: E402
 from model.plant import LoopParameters  # noqa: E402
@@ -21,9 +22,33 @@ from spicerun import Run, SimulationError  # noqa: E402
 
 JITTER_CORNER = "tt"
 
+# Feedback periods after the restart. The settled line takes the edges from ring_bench.FIT_FROM
+# on, and the ring still slows by about 2 ps a period there, so each period more moves the line.
+RESTART_PERIODS = 6
+
 
 def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def restart_edges(run, band, code, n):
+    """Feedback edges after the ring, stopped at ring_bench.STOP, and the divider restart together."""
+    vdd = run.vdd
+    stop = ring_bench.RESTART + (RESTART_PERIODS + 0.5) / deck.F_REF
+    enable = (f"pwl(0 0 1n 0 1.1n {vdd:g} {ring_bench.STOP:.4g} {vdd:g} {ring_bench.STOP + 100e-12:.4g} 0 "
+              f"{ring_bench.RESTART:.4g} 0 {ring_bench.RESTART + 100e-12:.4g} {vdd:g})")
+    lines = [deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", "Ven_pump en_pump 0 0", f"Ven_ring en_ring 0 {enable}",
+             f"Vrstb rstb 0 pwl(0 0 {ring_bench.RESTART:.4g} 0 {ring_bench.RESTART + 100e-12:.4g} {vdd:g})",
+             deck.divider_select(n, vdd),
+             deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
+             deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
+             *ring_bench.blocks(),
+             ".save v(fb)", deck.transient(stop), ".control", "set num_threads=1", "set wr_singlescale", "run",
+             "wrdata restart.txt v(fb)", ".endc"]
+    run.simulate("restart", "\n".join(lines))
+    t, v = measure.read_wrdata(run.folder / "restart.txt", ["fb"], single_scale=True)["fb"]
+    edges = measure.edge_times(t, v, vdd / 2)
+    return edges[edges > ring_bench.RESTART]
 
 
 def restart_error(run, band, code, n):
@@ -35,7 +60,7 @@ def restart_error(run, band, code, n):
     start, its early fast cycles and the counter's delay, which a relock on a reference edge starts
     from. The ring's own part is the first edge against that line.
     """
-    edges = ring_bench.restart_edges(run, band, code, n)
+    edges = restart_edges(run, band, code, n)
     period, _ = ring_bench.settled_line(edges)
     if edges[0] - ring_bench.RESTART > period / 2:
         raise SimulationError(f"restart run: the counter's first edge came {edges[0] - ring_bench.RESTART:.3g} s "
