@@ -19,9 +19,11 @@ TARGET_HZ = 800e6
 NODES = [f"r{index}" for index in range(8)]
 RAIL = "xring.vr"
 
-STEP = 6.25e-12         # 200 steps per 800 MHz cycle
-START = 1e-9            # ring enable
-SETTLE = 60e-9          # start-up creep gone
+STEP = 10e-12           # 125 steps per 800 MHz cycle
+HELD_START = ".ic v(r0)=0 v(r1)=0"
+SETTLE = 20e-9          # from the held start
+TRIAL = 24e-9           # a tuning trial, read from TRIAL_READ
+TRIAL_READ = 8e-9
 RECORD = 10e-9          # steady-state cycles before the first kick
 KICKS = 32
 KICK_SPACING = 8        # cycles between kicks
@@ -64,12 +66,14 @@ def oscillator_body():
     return "\n".join(lines)
 
 
-def static_rig(run, band, code, running=False):
+def running_enables(vdd):
+    """Bias and ring on from the operating point, the pump off."""
+    return [f"Ven_bias en_bias 0 {vdd:g}", f"Ven_ring en_ring 0 {vdd:g}", "Ven_pump en_pump 0 0"]
+
+
+def static_rig(run, band, code):
     vdd = run.vdd
-    enables = deck.enables(vdd, pump=False, start=START).splitlines()
-    if running:
-        enables = [f"Ven_ring en_ring 0 {vdd:g}" if line.startswith("Ven_ring") else line for line in enables]
-    lines = [deck.supplies(vdd), *enables,
+    lines = [deck.supplies(vdd), *running_enables(vdd),
              deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
              deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd)]
     return lines + common_rig(run)
@@ -88,8 +92,8 @@ def common_rig(run):
 def tuning(run):
     """Band by bisection at mid code, then the code in that band or the next, within 0.5%.
 
-    The period is read again at the best setting after 45 ns, where the start-up creep has gone,
-    because the kicks are spaced from it."""
+    The period is read again at the best setting over ten cycles from SETTLE, because the kicks
+    are spaced from it."""
     vdd = run.vdd
     bits = [f".param b{bit} = 0" for bit in range(4)] + [f".param c{bit} = 0" for bit in range(12)]
     sources = [f"V{port} {port} 0 {{{vdd:g}*b{3 - index}}}" for index, port in enumerate(deck.BAND_PORTS)]
@@ -126,11 +130,11 @@ while stage < 3
   end
 {apply}
   reset
-  tran 24p 30n 0 24p
+  tran 24p {TRIAL:g} 0 24p
   let ta = -1
   let tb = -1
-  meas tran trial_a when v(r0)={vdd / 2:g} rise=1 td=16n
-  meas tran trial_b when v(r0)={vdd / 2:g} rise=5 td=16n
+  meas tran trial_a when v(r0)={vdd / 2:g} rise=1 td={TRIAL_READ:g}
+  meas tran trial_b when v(r0)={vdd / 2:g} rise=5 td={TRIAL_READ:g}
   let ta = trial_a
   let tb = trial_b
   if ta < 0
@@ -199,11 +203,11 @@ let band = bestband
 let code = bestcode
 {apply}
 reset
-tran 24p 60n 0 24p
+tran 24p {SETTLE + 16e-9:g} 0 24p
 let ta = -1
 let tb = -1
-meas tran settled_a when v(r0)={vdd / 2:g} rise=1 td=45n
-meas tran settled_b when v(r0)={vdd / 2:g} rise=11 td=45n
+meas tran settled_a when v(r0)={vdd / 2:g} rise=1 td={SETTLE:g}
+meas tran settled_b when v(r0)={vdd / 2:g} rise=11 td={SETTLE:g}
 let ta = settled_a
 let tb = settled_b
 if tb <= ta
@@ -223,7 +227,7 @@ print tuned_code
 print tuned_error_mhz
 print tuned_period
 .endc"""
-    lines = bits + [deck.supplies(vdd), deck.enables(vdd, pump=False, start=START)] + sources + common_rig(run)
+    lines = bits + [deck.supplies(vdd), *running_enables(vdd)] + sources + common_rig(run) + [HELD_START]
     text = run.simulate("tuning", "\n".join(lines) + control, "ring noise: band and code for 800 MHz")
     band, code = int(measured(text, "tuned_band")), int(measured(text, "tuned_code"))
     if not (0 <= band <= 15 and 0 <= code <= 4095) or measured(text, "tuned_error_mhz") > 0.02 * target:
@@ -237,7 +241,7 @@ def injection_run(run, band, code, period):
     spacing = (KICK_SPACING + 1 / KICKS) * period
     first = SETTLE + RECORD
     stop = first + KICKS * spacing + period
-    lines = static_rig(run, band, code)
+    lines = static_rig(run, band, code) + [HELD_START]
     lines.append(f"Ikick 0 r0 pulse(0 {KICK_AMPS:g} {first:.6g} {KICK_RISE:g} {KICK_RISE:g} "
                  f"{KICK_WIDTH:g} {spacing:.9g})")
     saved = " ".join(f"v({node})" for node in NODES + [RAIL])
@@ -283,7 +287,7 @@ def frozen_run(run, band, code, points):
     Each node is held by a source whose current is read. The rail is held too, so that the header's
     noise lands in its own source and the ring devices see their transient bias."""
     names = NODES + ["vr"]
-    lines = static_rig(run, band, code, running=True)
+    lines = static_rig(run, band, code)
     for name, value in zip(names, points[0]):
         net = RAIL if name == "vr" else name
         lines.append(f"Vhold_{name} {net} 0 dc {value:.6g} ac 0")
