@@ -166,7 +166,7 @@ def bench(run, pool):
     ring = pool.submit(ring_noise.measure, run) if jitter else None
     map_hz = pool.submit(blocks.band_map, run, counter=False).result()
     band, code = blocks.choose_setting(map_hz, noise.N_CARRIER)
-    operating = pool.submit(blocks.operating_points, run, map_hz, counter=False)
+    operating = pool.submit(blocks.operating_points, run, map_hz)
     restart = pool.submit(restart_error, run, band, code, noise.N_CARRIER)
     bias = pool.submit(blocks.bias_start, run, band, code)
     gate = pool.submit(blocks.gate_noise, run, band, code) if jitter else None
