@@ -140,6 +140,22 @@ def test_band_map_out_of_order_fails():
         blocks.choose_setting({0: 450e6, 5: 560e6}, 12)
 
 
+# The rig with and without the held counter
+
+def test_rig_keeps_the_counter_unless_told():
+    lines = blocks.rig(1.8)
+    assert any(line.startswith("Xfeedback clk ") for line in lines)
+    assert not any(line.startswith("Cdivider_input") for line in lines)
+
+
+def test_rig_without_counter_loads_clk_as_the_dummies():
+    lines = blocks.rig(1.8, counter=False)
+    assert not any(line.startswith(("Xfeedback", "Vrstb", "Vsel", "Cw_fb")) for line in lines)
+    assert "Cdivider_input clk 0 3f" in lines
+    assert [line for line in lines if line.startswith("Xosc")] == [line for line in blocks.rig(1.8)
+                                                                  if line.startswith("Xosc")]
+
+
 # PFD and pump near zero skew
 
 def test_pfd_gain_is_charge_slope_over_current():

@@ -108,3 +108,32 @@ def test_capacitance_matrix(tmp_path):
     (tmp_path / "ac_0_b.txt").write_text("8e8 1 2 3\n")
     with pytest.raises(SimulationError):
         ring_noise.capacitance_matrix(tmp_path, 0, names)
+
+
+# Decks
+
+class DeckRun:
+    """Keeps each deck and answers the tuning run with a setting."""
+    vdd = 1.8
+
+    def __init__(self, folder):
+        self.folder, self.decks = folder, {}
+
+    def simulate(self, name, body, title=None):
+        self.decks[name] = body
+        return "tuned_band = 11\ntuned_code = 2560\ntuned_error_mhz = 0.5\ntuned_period = 1.25e-9\n"
+
+
+def test_tuning_and_kicks_start_from_the_held_ring(tmp_path):
+    run = DeckRun(tmp_path)
+    assert ring_noise.tuning(run) == (11, 2560, 1.25e-9)
+    # the deck is written, and its waveform file is missing
+    with pytest.raises(ring_noise.MeasureError, match="no such file"):
+        ring_noise.injection_run(run, 11, 2560, 1.25e-9)
+    for name in ("tuning", "injection"):
+        lines = run.decks[name].splitlines()
+        assert ring_noise.HELD_START in lines
+        assert "Ven_ring en_ring 0 1.8" in lines
+    assert f".tran {ring_noise.STEP:g} " in run.decks["injection"]
+    first = ring_noise.SETTLE + ring_noise.RECORD
+    assert f"pulse(0 {ring_noise.KICK_AMPS:g} {first:.6g} " in run.decks["injection"]
