@@ -112,16 +112,18 @@ The bench runs in three steps:
 
 1. Tuning. The band is found by bisection at mid code and the code within the band, as the
    phases bench does, until the ring is within 0.5% of 800 MHz. The period is then read again
-   after 45 ns at the chosen setting.
-2. One transient at a 6.25 ps step (200 steps per cycle) with the KLU solver. The ring settles
-   for 60 ns, 10 ns of steady state give the orbit, and then 32 current pulses of 400 uA (5 ps
-   edges, 10 ps flat, 6 fC, about 4% of ``q_max``) are injected into ``r0``, one every
+   over ten cycles from 20 ns at the chosen setting. Every run starts the ring held, enabled from
+   the operating point with r0 and r1 low, as the ring bench does.
+2. One transient at a 10 ps step (125 steps per cycle) with the KLU solver. The ring settles
+   for 20 ns from the held start, 10 ns of steady state give the orbit, and then 32 current
+   pulses of 400 uA (5 ps edges, 10 ps flat, 6 fC, about 4% of ``q_max``) are injected into ``r0``, one every
    ``8 + 1/32`` periods. Each kick's phase shift is the step between straight-line fits of the
    ``r0`` crossings over 4 cycles before it and 4 cycles from the third cycle after it. The phase
    settles within one cycle after a kick (a scratch run with four kicks 20 cycles apart). The
    results below were taken at a 5 ps step with the default solver. The model bench's run at tt
-   with the present step gave the kicks' Gamma-rms and Gamma-dc within 0.3% of the 5 ps figures
-   (see the note on the model bench's run time).
+   with the held start and the 10 ps step gave the kicks' Gamma-rms 0.1893 and Gamma-dc 0.1096,
+   against 0.1881 and 0.1085 with the old enable start and a 6.25 ps step (see the note on the
+   model bench's run time).
 3. Frozen points. At 16 phases of the orbit, every ring node and the rail (``xring.vr``) are held
    by DC sources at their transient values. An .ac run at 800 MHz on each source in turn gives
    the capacitance matrix from the imaginary parts of the source currents, and .noise gives the

@@ -22,8 +22,8 @@ from spicerun import Run, SimulationError  # noqa: E402
 
 JITTER_CORNER = "tt"
 
-# Feedback periods after the restart. The settled line takes the edges from ring_bench.FIT_FROM
-# on, and the ring still slows by about 2 ps a period there, so each period more moves the line.
+# Feedback periods after the restart, which leaves four edges for the settled line. The ring still
+# slows by about 2 ps a period there, so the line depends a little on its length.
 RESTART_PERIODS = 6
 
 
