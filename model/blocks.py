@@ -257,8 +257,8 @@ def rig(vdd, counter=True):
     """Oscillator, DAC, bias, pump and divider as in the core, with ammeters where the copies meet.
 
     The pump is enabled with up and down off, so that its dump currents flow through vcm as in
-    the loop, and the counter is held in reset. Without the counter, clk carries the 3 fF of the
-    divider's input in its place, as the clock buffer's dummies do.
+    the loop, and the counter is held in reset. Without the counter, div2's input stage loads clk
+    in its place, as in the ring bench's range runs.
     """
     lines = [deck.supplies(vdd), deck.enables(vdd, pump=True)]
     if counter:
@@ -272,7 +272,7 @@ def rig(vdd, counter=True):
     if counter:
         lines += ["Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider", "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f"]
     else:
-        lines.append("Cdivider_input clk 0 3f")
+        lines += [deck.DIVIDER_INPUT, "Xdivider clk vdd 0 divider_input"]
     return lines + ["Cw_vp vp 0 8f", "Cw_idac idac 0 12f", "Cw_iband iband 0 6f", "Cw_ipump ipump 0 6f",
                     "Cw_ibias ibias 0 6f", "Cw_vcm vcm 0 10f"]
 

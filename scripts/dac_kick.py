@@ -139,7 +139,7 @@ def batch_deck(vdd, steps, update, stop):
     """
     reference = 1 / deck.F_REF
     option, tran = deck.transient(stop).splitlines()
-    lines = [deck.SOURCE_INVERTER, ring_bench.DIVIDER_INPUT,
+    lines = [deck.SOURCE_INVERTER, deck.DIVIDER_INPUT,
              f"Vsupply vdd 0 {vdd:g}", f"Vphy vdd_phy 0 {vdd:g}", f"Ven_bias en_bias 0 {vdd:g}",
              f"Ven_ring en_ring 0 {vdd:g}",
              deck.static_sources(deck.BAND_PORTS, deck.band_bits(BAND), vdd),

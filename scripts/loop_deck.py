@@ -175,3 +175,13 @@ def transient(stop, step=24e-12):
     points of the closed loop, so xtrtol keeps the tuning runs' 7 there too.
     """
     return f".option method=trap xtrtol=7\n.tran {step:.3g} {stop:.6g} 0 {step:.3g}"
+
+
+# div2's input inverter, with 10 fF for the gates that it drives, loads clk as the whole divider
+# does. Runs that read the ring alone take it in place of the divider, whose stages toggle at
+# every ring cycle and took a third of a range run's CPU.
+DIVIDER_INPUT = """.subckt divider_input clk vdd vss
+XMp ck clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMn ck clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Cck ck vss 10f
+.ends divider_input"""

@@ -20,10 +20,8 @@ DIVIDERS = (10, 12, 14, 16)
 PERIODS = 2             # feedback periods counted at each end of the range
 SPARE_CLOCKS = 5        # ring clocks after the last counted period, before the reset
 RESET_HOLD = 2e-9       # counter held in reset between two N
-RESTART_N = 16
 STOP = 60e-9            # ring stopped after running from 1 ns
 RESTART = 100e-9        # ring and divider restarted together
-RESTART_PERIODS = 10    # feedback periods after the restart
 FIT_FROM = 3            # feedback edges from here on set the settled line
 
 # From the held start (loop_deck.HELD_START) band 0 at code 0 (ss), the slowest setting, is within
@@ -67,16 +65,6 @@ def side_by_side(calls):
             raise
 
 
-# div2's input inverter, with 10 fF for the gates that it drives, loads clk as the whole divider
-# does. Runs that read the ring alone take it in place of the divider, whose stages toggle at
-# every ring cycle and took a third of a range run's CPU.
-DIVIDER_INPUT = """.subckt divider_input clk vdd vss
-XMp ck clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMn ck clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Cck ck vss 10f
-.ends divider_input"""
-
-
 def blocks(divider=True):
     """The ring's blocks, with the feedback divider or with its input stage alone."""
     lines = ["Xbias en_bias ibias vcm vdd 0 bias",
@@ -88,7 +76,7 @@ def blocks(divider=True):
     if divider:
         return lines + ["Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider",
                         "Cw_fb fb 0 12f", "Cw_fbb fbb 0 12f"]
-    return [DIVIDER_INPUT, *lines, "Xdivider clk vdd 0 divider_input"]
+    return [deck.DIVIDER_INPUT, *lines, "Xdivider clk vdd 0 divider_input"]
 
 
 def running_sources(vdd, band, code, controls, divider=True):
@@ -269,26 +257,6 @@ def settled_line(edges, fit_from=FIT_FROM):
     index = np.arange(edges.size)
     period, offset = np.polyfit(index[fit_from:], edges[fit_from:], 1)
     return float(period), float(offset)
-
-
-def restart_edges(run, band, code, n=RESTART_N):
-    """Feedback edges after the ring and the divider restart together at RESTART."""
-    vdd = run.vdd
-    stop = RESTART + (RESTART_PERIODS + 0.5) / deck.F_REF
-    enable = (f"pwl(0 0 1n 0 1.1n {vdd:g} {STOP:.4g} {vdd:g} {STOP + 100e-12:.4g} 0 "
-              f"{RESTART:.4g} 0 {RESTART + 100e-12:.4g} {vdd:g})")
-    lines = [deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", "Ven_pump en_pump 0 0", f"Ven_ring en_ring 0 {enable}",
-             f"Vrstb rstb 0 pwl(0 0 {RESTART:.4g} 0 {RESTART + 100e-12:.4g} {vdd:g})",
-             deck.divider_select(n, vdd),
-             deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
-             deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
-             *blocks(),
-             ".save v(fb)", deck.transient(stop), ".control", "set num_threads=1", "set wr_singlescale", "run",
-             "wrdata restart.txt v(fb)", ".endc"]
-    run.simulate("restart", "\n".join(lines))
-    t, v = measure.read_wrdata(run.folder / "restart.txt", ["fb"], single_scale=True)["fb"]
-    edges = measure.edge_times(t, v, vdd / 2)
-    return edges[edges > RESTART]
 
 
 def overlap(table):

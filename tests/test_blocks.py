@@ -145,13 +145,14 @@ def test_band_map_out_of_order_fails():
 def test_rig_keeps_the_counter_unless_told():
     lines = blocks.rig(1.8)
     assert any(line.startswith("Xfeedback clk ") for line in lines)
-    assert not any(line.startswith("Cdivider_input") for line in lines)
+    assert not any(line.startswith("Xdivider") for line in lines)
 
 
-def test_rig_without_counter_loads_clk_as_the_dummies():
+def test_rig_without_counter_loads_clk_with_the_divider_input():
     lines = blocks.rig(1.8, counter=False)
     assert not any(line.startswith(("Xfeedback", "Vrstb", "Vsel", "Cw_fb")) for line in lines)
-    assert "Cdivider_input clk 0 3f" in lines
+    assert "Xdivider clk vdd 0 divider_input" in lines
+    assert any(line.startswith(".subckt divider_input clk vdd vss") for line in lines)
     assert [line for line in lines if line.startswith("Xosc")] == [line for line in blocks.rig(1.8)
                                                                   if line.startswith("Xosc")]
 

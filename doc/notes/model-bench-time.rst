@@ -156,6 +156,11 @@ relock_us stayed at 0.72 (tt) and 0.84 (ss) and went from 0.74 to 0.72 at ff. Th
 from changes that leave the map alone (see the operating deck below, where lock_us took 4.62 to
 4.76 at tt).
 
+The figures above were read with the 3 fF. The bench now takes div2's input inverter with 10 fF on
+its output in place of the divider, the stand-in of the ring bench's range runs, so that both
+benches load clk alike. That stand-in was not run beside the 3 fF one; its figures come from the
+next whole sign-off run.
+
 Restart over six periods
 ------------------------
 
