@@ -31,7 +31,7 @@ SETTLED = 10             # reference cycles at the end that the figures use
 STEADY = 6               # cycles from the on-time restart to its phase or frequency step
 COMPARED = 12            # cycles of each step that the model is held to
 FREQUENCY_STEP = 0.002   # reference frequency step of the comparison run
-TAIL = 0.3               # periods after the last reference edge: room for its feedback edge up to 6 ns late
+TAIL = 0.1               # periods after the last reference edge: room for its feedback edge up to 2 ns late
 
 
 def loaded_code(preset):
@@ -360,6 +360,10 @@ def bench(run, mode, pool):
         print(f"fit_pump_reference_ua = {fit['ipump'] * 1e6:.5g}")
     schedule = tracking_schedule()
     vvp = compile_logic(run, code, schedule)
+
+    # The model's block runs need only the band and code, so they start beside the first-edge run
+    # rather than after a closed loop, where three workers would leave them to run last alone.
+    model_job = pool.submit(model_loop, run, band, code) if mode == "loop" else None
     buffer_job = pool.submit(reference_delay_of, run)
     release_edge, latency = pool.submit(restart_latency, run, plant, vvp, code).result()
     buffer = buffer_job.result()
@@ -372,9 +376,7 @@ def bench(run, mode, pool):
         runs["loop_frequency_step"] = reference_edges(latency, 0.0, STEADY + COMPARED, STEADY,
                                                       frequency_step=FREQUENCY_STEP)
 
-    # closed loops and the model's block runs
     jobs = {name: pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer) for name, edges in runs.items()}
-    model_job = pool.submit(model_loop, run, band, code) if mode == "loop" else None
     waves = {name: job.result() for name, job in jobs.items()}
     model = model_job.result() if model_job else None
     records = {name: edge_record(run, waves[name], edges) for name, edges in runs.items()}

@@ -36,6 +36,8 @@ MAP_BANDS = (0, 5, 10, 15)
 MAP_START = 60e-9
 MAP_WINDOW = 30e-9
 MAP_SETTLE = 12e-9
+SETTLING_WINDOW = 18e-9  # end of each map window that gives the level the ring creeps towards
+SETTLING_CONSTANTS = np.linspace(2e-9, 20e-9, 37)
 READS = 8                # code reads in one band before we give up
 HOPS = 3
 SLOPE_NEAR = 48          # an 8-period read this close to the preset gives its slope
@@ -227,9 +229,8 @@ def search_band(map_hz, target):
 def first_code(map_hz, band, target, span, scale=1.0):
     """The first code read in band: the map's quadratic at mid code, times scale, on the model's line.
 
-    The map runs each band for 30 ns after a band change, while the DAC's reference still creeps,
-    and reads some 2% below a restarted ring at tt. The scale of the band read last takes most
-    of that out.
+    map_hz holds the settled levels of the map, and the scale of the band read last takes out
+    most of what they still miss after a hop.
     """
     mid_hz = float(np.polyval(map_fit(map_hz), band)) * scale
     return int(np.clip(round(line_code(MID_CODE, mid_hz, target, span)), 0, TOP_CODE))
@@ -269,8 +270,37 @@ def crossings(waves, node, vdd):
         raise SimulationError(f"{node}: {error}") from None
 
 
+def settled_frequency(edges, end):
+    """The frequency that the ring creeps towards in the SETTLING_WINDOW before end.
+
+    Each ring period's frequency is fitted with a level less a decaying exponential, for each time
+    constant on a grid, and the level of the best fit is returned. A window that no longer creeps
+    fits with a flat exponential, and its level is then the window's mean.
+    """
+    periods, middles = np.diff(edges), (edges[1:] + edges[:-1]) / 2
+    chosen = (middles >= end - SETTLING_WINDOW) & (middles < end)
+    if np.count_nonzero(chosen) < 4:
+        raise SimulationError(f"band map: {np.count_nonzero(chosen)} ring periods in the last "
+                              f"{SETTLING_WINDOW * 1e9:g} ns of a window")
+    t, hz = middles[chosen] - end, 1 / periods[chosen]
+    best = None
+    for constant in SETTLING_CONSTANTS:
+        terms = np.column_stack([np.ones_like(t), np.exp(-t / constant)])
+        fitted, *_ = np.linalg.lstsq(terms, hz, rcond=None)
+        residue = float(np.sum((terms @ fitted - hz) ** 2))
+        if best is None or residue < best[0]:
+            best = residue, float(fitted[0])
+    return best[1]
+
+
 def band_map(run, bands=MAP_BANDS):
-    """Ring frequency of each band at mid code, one window each, pump off and counter in reset."""
+    """Ring frequency of each band at mid code, one window each, pump off and counter in reset.
+
+    The map runs each band for 30 ns after a band change, while the DAC's reference still creeps,
+    and its mean over each window reads some 2 to 6% below a restarted ring near the target. The
+    band is chosen from these means, and the first code from the levels that the windows settle
+    towards, which come within about 1% of the restarted ring.
+    """
     vdd = run.vdd
     settings = [(band, MID_CODE) for band in bands]
     windows = [MAP_START] + [MAP_WINDOW] * (len(settings) - 1)
@@ -282,13 +312,14 @@ def band_map(run, bands=MAP_BANDS):
     run.simulate("preset_map", "\n".join(lines))
     waves = waves_of(run, "preset_map", ["ph0"])
     edges = crossings(waves, "ph0", vdd)
-    found = {}
+    found, settled = {}, {}
     for band, end, length in zip(bands, np.cumsum(windows), windows):
         chosen = edges[(edges > end - length + MAP_SETTLE) & (edges < end)]
         if chosen.size < 8:
             raise SimulationError(f"band map: {chosen.size} ring edges at band {band}")
         found[band] = measure.mean_frequency(chosen)
-    return found
+        settled[band] = settled_frequency(edges, end)
+    return found, settled
 
 
 def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference=True, counter=True,
@@ -438,9 +469,9 @@ def read_preset(run, n=16, pool=None):
             return read_preset(run, n, own)
     search = Search(run, n, pool)
     target, span = search.target, search.span
-    map_hz = pool.submit(band_map, run).result()
+    map_hz, settled_hz = pool.submit(band_map, run).result()
     band = search_band(map_hz, target)
-    code, left = first_code(map_hz, band, target, span), 0
+    code, left = first_code(settled_hz, band, target, span), 0
     for _ in range(HOPS + 1):
         code, outcome = settle(search, band, code, left)
         settled = outcome == "settled"

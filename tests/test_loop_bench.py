@@ -153,8 +153,8 @@ def loop_waves(edges, late, stop):
     ref = edges[edges > 0]
     fb = ref[ref < stop - late - 1 * NS] + late
     low = (np.array([0.0, stop]), np.zeros(2))
-    return {"ref": pulses(ref, stop), "fb": pulses(fb, stop), "early": low, "integ_stepped": low,
-            "integ_hold": low}
+    return {"ref": pulses(ref, stop, width=1 * NS), "fb": pulses(fb, stop, width=1 * NS), "early": low,
+            "integ_stepped": low, "integ_hold": low}
 
 
 def test_edge_record_reads_every_edge_up_to_a_short_tail():
