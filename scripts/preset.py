@@ -20,7 +20,9 @@ BASELINE = 2             # compared edge that a run starts from, as the logic's 
 PERIODS = 8              # the longest frequency run, the only one that accepts a code
 SHORT_PERIODS = 2        # the shortest, for reads while the code is still far off
 STOP_MARGIN = 0.75       # periods after the last compared edge on a far read: a ring 10% slow still gives it
-NEAR_MARGIN = 0.5        # the same on later reads, whose ring runs within about 1% of the target
+NEAR_MARGIN = 0.35       # the same on later reads, whose ring runs within about 1% of the target. The
+                         # feedback edge trails its reference edge by 3.1 to 3.8 ns after a restart,
+                         # and 1% over ten periods adds 2 ns
 REFERENCE_DELAY = 10e-9  # first reference edge
 RESTART_EDGE = 1         # reference edge that ring and counter restart on
 FLOP_DELAY = 200e-12     # release after the reference source's edge: buffer and the sequencer's flops
@@ -36,8 +38,6 @@ MAP_BANDS = (0, 5, 10, 15)
 MAP_START = 60e-9
 MAP_WINDOW = 30e-9
 MAP_SETTLE = 12e-9
-SETTLING_WINDOW = 18e-9  # end of each map window that gives the level the ring creeps towards
-SETTLING_CONSTANTS = np.linspace(2e-9, 20e-9, 37)
 READS = 8                # code reads in one band before we give up
 HOPS = 3
 SLOPE_NEAR = 48          # an 8-period read this close to the preset gives its slope
@@ -229,8 +229,9 @@ def search_band(map_hz, target):
 def first_code(map_hz, band, target, span, scale=1.0):
     """The first code read in band: the map's quadratic at mid code, times scale, on the model's line.
 
-    map_hz holds the settled levels of the map, and the scale of the band read last takes out
-    most of what they still miss after a hop.
+    The map runs each band for 30 ns after a band change, while the DAC's reference still creeps,
+    and reads some 2% below a restarted ring at tt. The scale of the band read last takes most
+    of that out.
     """
     mid_hz = float(np.polyval(map_fit(map_hz), band)) * scale
     return int(np.clip(round(line_code(MID_CODE, mid_hz, target, span)), 0, TOP_CODE))
@@ -270,37 +271,8 @@ def crossings(waves, node, vdd):
         raise SimulationError(f"{node}: {error}") from None
 
 
-def settled_frequency(edges, end):
-    """The frequency that the ring creeps towards in the SETTLING_WINDOW before end.
-
-    Each ring period's frequency is fitted with a level less a decaying exponential, for each time
-    constant on a grid, and the level of the best fit is returned. A window that no longer creeps
-    fits with a flat exponential, and its level is then the window's mean.
-    """
-    periods, middles = np.diff(edges), (edges[1:] + edges[:-1]) / 2
-    chosen = (middles >= end - SETTLING_WINDOW) & (middles < end)
-    if np.count_nonzero(chosen) < 4:
-        raise SimulationError(f"band map: {np.count_nonzero(chosen)} ring periods in the last "
-                              f"{SETTLING_WINDOW * 1e9:g} ns of a window")
-    t, hz = middles[chosen] - end, 1 / periods[chosen]
-    best = None
-    for constant in SETTLING_CONSTANTS:
-        terms = np.column_stack([np.ones_like(t), np.exp(-t / constant)])
-        fitted, *_ = np.linalg.lstsq(terms, hz, rcond=None)
-        residue = float(np.sum((terms @ fitted - hz) ** 2))
-        if best is None or residue < best[0]:
-            best = residue, float(fitted[0])
-    return best[1]
-
-
 def band_map(run, bands=MAP_BANDS):
-    """Ring frequency of each band at mid code, one window each, pump off and counter in reset.
-
-    The map runs each band for 30 ns after a band change, while the DAC's reference still creeps,
-    and its mean over each window reads some 2 to 6% below a restarted ring near the target. The
-    band is chosen from these means, and the first code from the levels that the windows settle
-    towards, which come within about 1% of the restarted ring.
-    """
+    """Ring frequency of each band at mid code, one window each, pump off and counter in reset."""
     vdd = run.vdd
     settings = [(band, MID_CODE) for band in bands]
     windows = [MAP_START] + [MAP_WINDOW] * (len(settings) - 1)
@@ -312,14 +284,13 @@ def band_map(run, bands=MAP_BANDS):
     run.simulate("preset_map", "\n".join(lines))
     waves = waves_of(run, "preset_map", ["ph0"])
     edges = crossings(waves, "ph0", vdd)
-    found, settled = {}, {}
+    found = {}
     for band, end, length in zip(bands, np.cumsum(windows), windows):
         chosen = edges[(edges > end - length + MAP_SETTLE) & (edges < end)]
         if chosen.size < 8:
             raise SimulationError(f"band map: {chosen.size} ring edges at band {band}")
         found[band] = measure.mean_frequency(chosen)
-        settled[band] = settled_frequency(edges, end)
-    return found, settled
+    return found
 
 
 def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference=True, counter=True,
@@ -469,9 +440,9 @@ def read_preset(run, n=16, pool=None):
             return read_preset(run, n, own)
     search = Search(run, n, pool)
     target, span = search.target, search.span
-    map_hz, settled_hz = pool.submit(band_map, run).result()
+    map_hz = pool.submit(band_map, run).result()
     band = search_band(map_hz, target)
-    code, left = first_code(settled_hz, band, target, span), 0
+    code, left = first_code(map_hz, band, target, span), 0
     for _ in range(HOPS + 1):
         code, outcome = settle(search, band, code, left)
         settled = outcome == "settled"

@@ -298,7 +298,7 @@ def search(monkeypatch, f0, map_scale=1.0, pump_hz=-1.6e6):
     ring = Ring(f0, pump_hz)
     map_hz = {band: ring.hz(band, preset.MID_CODE) / map_scale for band in preset.MAP_BANDS}
     monkeypatch.setattr(preset, "frequency_run", ring.frequency_run)
-    monkeypatch.setattr(preset, "band_map", lambda run: (map_hz, map_hz))
+    monkeypatch.setattr(preset, "band_map", lambda run: map_hz)
     return ring
 
 
