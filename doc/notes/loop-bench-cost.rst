@@ -152,3 +152,59 @@ To cut a quarter, the bench needs fewer or shorter runs than its figures read no
 the step comparison with fewer steady cycles, 2-period pump-off and slope reads, or the preset map
 taken from the model's band map (which moves the search's path). Each of these changes a figure
 or the run that it comes from, and none was run here.
+
+Second pass: what the figures still read
+----------------------------------------
+
+A run of the bench of commit 4036118 alone at tt (``LOOP_BENCH_JOBS=3 signoff sim
+signoff/poiseclk.toml loop --corner tt --out /work/runs/loopc_tt0 -j 1``, schematic) gave every
+figure of the CI run of 1334a15 to the last digit, in 1314 s of CPU and 10:51 of wall time.
+
+==========================================  ===========  ========
+Runs at tt                                  Time points  CPU (s)
+==========================================  ===========  ========
+preset_map                                  7674         64.4
+three 2-period reads                        18631        159.7
+accepting, pump-off and slope reads         37747        307.0
+loop_first_edge                             1777         14.7
+three closed loops                          65714        684.1
+model's block runs (operating, pump, skew)               83.7
+bench                                                    1314.4
+==========================================  ===========  ========
+
+The closed loops, the first-edge run and the model's block runs take 783 s, 60% of the bench, and
+every cycle of the closed loops is read (lock_cycles at the end of the late restart, the six steady
+and twelve compared cycles of each step run). A bench at 60% of its CPU would need the preset
+reading to cost almost nothing. The preset reads cannot be changed either, because each read's
+numbers set the search's path, and the loop's figures follow the accepted code and the place of
+the slope read inside one LSB (see the note on the cost of the preset reading). A first code from
+the map's settled levels saved one 2-period read at tt, took one more at ss and moved the figures
+there, and releasing the ring 29 ns earlier moved an 8-period read by 1.8 ps against a scatter of
+0.14 ps. Both are left out.
+
+What was cut is simulated time after the last edge that a figure reads, and a wait:
+
+- The closed loops stopped 6 ns after their last reference edge and now stop 2 ns after it. The
+  feedback edge trails that edge by at most 0.2 ns (the frequency step's run ends 158 to 194 ps
+  late at the three corners, the others within 25 ps).
+- The 8-period preset reads stop 7 ns after their last compared edge (see the preset note).
+- The model's block runs start beside the first-edge run. With three workers they used to wait for
+  the first closed loop to end and then ran alone.
+
+Runs of the same command at commit 443b586 (/work/runs/loopc_tt2, loopc_ff2, loopc_ss2), schematic,
+against loopc_tt0 at tt and the CI run of 1334a15 at ff and ss, whose reads these runs repeat
+code for code. Every figure is the same to the last printed digit at the three corners, and so
+are the reads' codes.
+
+=====================  ===========  ===========  ===========  ===========  ===========  ===========
+Time points            tt before    tt after     ff before    ff after     ss before    ss after
+=====================  ===========  ===========  ===========  ===========  ===========  ===========
+preset reads and map   64052        63259        71240        70429        57422        56866
+closed loops           65714        65082        83046        82238        57932        57370
+=====================  ===========  ===========  ===========  ===========  ===========  ===========
+
+The time points fell by 1.0 to 1.2% at each corner. The CPU and wall times of these runs follow the
+machine's load, which other benches shared: loopc_tt2 took 1604 s and 13:39 against 1314 s and
+10:51 for loopc_tt0, with the same time points in its unchanged decks (preset_map 76.1 s against
+64.4 s), loopc_ff2 took 2287 s and 17:19, and loopc_ss2 1583 s and 11:59. The time points are
+the measure here.

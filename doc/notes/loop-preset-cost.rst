@@ -204,3 +204,82 @@ after the accepting and pump-off reads (208 s), and the model's block runs (abou
 on-time restart. The bench now runs on four workers (LOOP_BENCH_JOBS), so that the three reads, and
 the three closed loops with the model's block runs, go side by side. The runs themselves are the
 same.
+
+Levels the map settles towards (tried)
+--------------------------------------
+
+The search's first code comes from the map's window means, which read 3.4% (tt), 2.0% (ff) and
+5.7% (ss) below a restarted ring near the target, so the first 2-period read lands 500 to 900
+codes off. The map's windows are still creeping at their ends. At tt, band 15 runs at 919, 948
+and 964 MHz over 12 to 18, 18 to 24 and 24 to 30 ns after its band change, and band 0, which has
+run for 60 ns, is flat. We fitted each window's last 18 ns, period by period, with a level less a
+decaying exponential (best time constant 6.5 to 11 ns), and took the first code from the quadratic
+through these levels, keeping the means for the band choice and for the hops. The levels' quadratic
+came within 0.5% (tt), 0.7% (ff) and 1.0% (ss) of the restarted ring.
+
+Schematic runs of ``LOOP_BENCH_JOBS=3 signoff sim signoff/poiseclk.toml loop --corner C --out
+/work/runs/loopc_C1 -j 1`` at commit 10ff5aa, against /work/runs/loopc_tt0 (commit 4036118) at tt
+and the CI run of 1334a15 at ff and ss, whose reads and figures the search of 4036118 repeats
+(/work/runs/loopc_ff2 and loopc_ss2, see the note on the loop bench's CPU). Time points are the
+rows of the preset reads' waveform files, the map included.
+
+======  =============================  =============================  ===============  ============
+Corner  Reads before                   Reads after                    Accepted code    Time points
+======  =============================  =============================  ===============  ============
+tt      12_1975, 12_1121, 12_1080      12_960, 12_1082                1081, 1081       64052, 57974
+ff      9_2317, 9_1830                 9_1642, 9_1813                 1816, 1816       71240, 71351
+ss      15_2751, 15_1307, 14_2557      15_1312, 15_1010, 14_2509,     2548, 2543       57422, 62917
+                                       14_2538
+======  =============================  =============================  ===============  ============
+
+The 2-period reads are listed as band_code. At tt one read was saved and every figure stayed the
+same, at ff the search took as many reads and landed on the same code. At ss the hop into band 14
+took its scale from the read at 1010 rather than 1307, landed 34 codes off and took one more read,
+and the accepted code moved by five codes inside the LSB (drift 0.21 LSB against -0.02). The slope
+read 24 codes above it crosses another main carry, and the figures moved with it:
+
+=======================  =========  =========
+Figure at ss             2548       2543
+=======================  =========  =========
+dac_gain (MHz per main)  0.3439     0.2841
+pump_shift_fine_codes    45.09      55.22
+beta                     0.1139     0.1118
+lock_cycles              13         12
+static_phase_ps          -15.35     2.49
+spur_dbc                 -66.38     -50.39
+power_mw                 12.191     12.191
+phase_step_error_pct     14.86      12.29
+freq_step_error_pct      12.75      7.66
+=======================  =========  =========
+
+Every row still holds, but the search cost more at ss than it saved at tt, and the loop's figures
+followed a code inside the LSB, as before. The bench keeps the means for the first code.
+
+Stopped-ring lead-in (tried)
+----------------------------
+
+Each preset read holds the ring stopped for 30 ns before the release on reference edge 1. We ran
+single reads by hand with the bench's frequency_run in /work/runs/loopc_hand_tt (tt, schematic),
+once with the release on reference edge 0 at 1 ns, and once with the whole schedule 0.1 ns earlier
+to see the drift's numerical scatter.
+
+======================  ============  =============  ==============  ============
+Read                    Bench         0.1 ns early   Edge 0 at 1 ns  Time points
+======================  ============  =============  ==============  ============
+12_1080, 2 periods      2.56 ps       1.62 ps        1.16 ps         6123, 6404, 5159
+12_1081, 8 periods      6.47 ps       6.61 ps        4.70 ps         12549, 12570, 11366
+======================  ============  =============  ==============  ============
+
+Over 8 periods the early release moves the drift by 1.8 ps against a scatter of 0.14 ps, so the
+stopped time changes the read and is kept. It would have saved 9% of an 8-period read's time
+points. A map with a 30 ns first window (in place of 60 ns) fails the map's own check at tt, with
+7 ring edges at band 0, and was not taken further.
+
+Tails of the near reads
+-----------------------
+
+The 8-period reads, and the 2-period ones expected within about 1%, stopped half a period (10 ns)
+after their last compared reference edge. The feedback edge trails that edge by 3.1 to 3.8 ns
+after a restart (3.4 ns at tt, 3.1 at ff, 3.8 at ss from the first-edge runs), and a ring 1% off
+adds 2 ns over ten periods, so they now stop 7 ns after it. The run up to the new end is the same,
+so the drifts and the search are unchanged.
