@@ -20,7 +20,9 @@ BASELINE = 2             # compared edge that a run starts from, as the logic's 
 PERIODS = 8              # the longest frequency run, the only one that accepts a code
 SHORT_PERIODS = 2        # the shortest, for reads while the code is still far off
 STOP_MARGIN = 0.75       # periods after the last compared edge on a far read: a ring 10% slow still gives it
-NEAR_MARGIN = 0.5        # the same on later reads, whose ring runs within about 1% of the target
+NEAR_MARGIN = 0.35       # the same on later reads, whose ring runs within about 1% of the target. The
+                         # feedback edge trails its reference edge by 3.1 to 3.8 ns after a restart,
+                         # and 1% over ten periods adds 2 ns
 REFERENCE_DELAY = 10e-9  # first reference edge
 RESTART_EDGE = 1         # reference edge that ring and counter restart on
 FLOP_DELAY = 200e-12     # release after the reference source's edge: buffer and the sequencer's flops
