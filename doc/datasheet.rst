@@ -519,7 +519,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 296.1
      - 402.3
      - schematic
-     - CI run of 1334a15, ring bench
+     - CI run of 5110438, ring bench
    * - range_high
      - highest band at its highest code
      - at least 800 MHz
@@ -528,7 +528,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 861.6
      - 1247.2
      - schematic
-     - CI run of 1334a15, ring bench
+     - CI run of 5110438, ring bench
    * - band_overlap
      - least overlap of adjacent bands, as a share of the lower band's span
      - at least 20 %
@@ -537,7 +537,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 50.8
      - 53.6
      - schematic
-     - CI run of 1334a15, ring bench
+     - CI run of 5110438, ring bench
    * - divider_range
      - divider miscounts at the top of every band, each N
      - 0
@@ -546,7 +546,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 0
      - 0
      - schematic
-     - CI run of 1334a15, ring bench
+     - CI run of 5110438, ring bench
    * - phase_spacing
      - worst of the eight phases against 45 degree steps at 800 MHz, mismatch, mean plus
        3 sigma of 30 seeds
@@ -556,7 +556,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - open
      - open
      - schematic
-     - CI run of 1334a15, phases bench, 30 seeds at tt
+     - CI run of 5110438, phases bench, 30 seeds at tt
    * - phase_spacing_corners
      - the same without mismatch
      - at most 3 deg
@@ -565,7 +565,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 0.058
      - 0.0070
      - schematic
-     - CI run of 1334a15, phases bench, one run a corner
+     - CI run of 5110438, phases bench, one run a corner
    * - bandwidth_low
      - least loop bandwidth over the four N
      - at least 1.5 MHz
@@ -574,7 +574,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 2.18
      - 3.43
      - model
-     - CI run of 1334a15, model bench
+     - CI run of 5110438, model bench
    * - bandwidth_high
      - greatest loop bandwidth over the four N
      - at most 4 MHz
@@ -583,7 +583,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 3.06
      - 3.68
      - model
-     - CI run of 1334a15, model bench
+     - CI run of 5110438, model bench
    * - jitter
      - integrated jitter, 10 kHz to 25 MHz at 800 MHz, an estimate from the ISF and .noise
      - at most 12 ps rms
@@ -592,7 +592,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - model
-     - CI run of 1334a15, model bench
+     - CI run of 5110438, model bench
    * - jitter_stretch
      - the same, stretch row
      - at most 10 ps rms
@@ -601,43 +601,43 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - model
-     - CI run of 1334a15, model bench
+     - CI run of 5110438, model bench
    * - isf_agreement
      - tangential ISF against direct charge injection, rms difference, stretch row
      - at most 10 %
      - tt
-     - 131, not met
+     - 134, not met
      - \-
      - \-
      - model
-     - CI run of 1334a15, model bench
+     - CI run of 5110438, model bench
    * - lock_time
      - lock from reset until the phase error stays within 50 ps
      - at most 10 us
      - tt, ss, ff
      - 4.76
-     - 4.28
-     - 4.74
+     - 4.76
+     - 4.14
      - model
-     - CI run of 1334a15, model bench
+     - CI run of 5110438, model bench
    * - relock_time
      - relock from stored codes until the phase error stays within 50 ps
      - at most 1 us
      - tt, ss, ff
-     - 0.72
+     - 0.70
      - 0.84
      - 0.74
      - model
-     - CI run of 1334a15, model bench
+     - CI run of 5110438, model bench
    * - relock_stretch
      - the same, stretch row
      - at most 0.5 us
      - tt, ss, ff
-     - 0.72, not met
+     - 0.70, not met
      - 0.84, not met
      - 0.74, not met
      - model
-     - CI run of 1334a15, model bench
+     - CI run of 5110438, model bench
    * - lock_typical
      - reference cycles at the end of the closed-loop run (N = 16) with count N and phase
        error within 50 ps
@@ -647,7 +647,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - schematic, closed loop
-     - CI run of 1334a15, loop bench
+     - CI run of 5110438, loop bench
    * - lock_corners
      - the same at every corner
      - at least 10 cycles
@@ -656,7 +656,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 13
      - 14
      - schematic, closed loop
-     - CI run of 1334a15, loop bench
+     - CI run of 5110438, loop bench
    * - reference_spur
      - reference spur at 800 MHz
      - at most -32 dBc
@@ -665,7 +665,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - -66.4
      - -78.1
      - schematic, closed loop
-     - CI run of 1334a15, loop bench
+     - CI run of 5110438, loop bench
    * - static_phase
      - systematic phase error, mean once settled
      - -60 to 60 ps
@@ -674,7 +674,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - -15.3
      - -8.5
      - schematic, closed loop
-     - CI run of 1334a15, loop bench
+     - CI run of 5110438, loop bench
    * - power
      - whole analog core at 800 MHz, phase buffers included
      - at most 35 mW
@@ -683,7 +683,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - schematic, closed loop
-     - CI run of 1334a15, loop bench
+     - CI run of 5110438, loop bench
    * - model_phase_step
      - model against transistors, 12 cycles after a 300 ps phase step
      - at most 20 %
@@ -692,7 +692,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 14.86
      - 6.40
      - model and schematic
-     - CI run of 1334a15, loop bench
+     - CI run of 5110438, loop bench
    * - model_freq_step
      - model against transistors, 12 cycles after a 0.2% reference frequency step
      - at most 20 %
@@ -701,7 +701,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 12.75
      - 5.36
      - model and schematic
-     - CI run of 1334a15, loop bench
+     - CI run of 5110438, loop bench
    * - bb_offset
      - random part of the sampler's time offset, one sigma of 30 seeds
      - at most 20 ps
@@ -710,7 +710,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - open
      - open
      - schematic
-     - CI run of 1334a15, bbpd bench, 30 seeds at tt
+     - CI run of 5110438, bbpd bench, 30 seeds at tt
    * - static_phase_total
      - goal, static_phase plus 3 times bb_offset
      - at most 60 ps
@@ -719,7 +719,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - schematic, closed loop and bbpd bench
-     - CI run of 1334a15, loop and bbpd benches
+     - CI run of 5110438, loop and bbpd benches
    * - logic_bench
      - failures of the self-checking logic bench
      - 0
@@ -728,7 +728,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - RTL with the cycle model
-     - CI run of 1334a15, logic bench
+     - CI run of 5110438, logic bench
    * - logic_reset
      - unknown outputs in the reset test
      - 0
@@ -737,7 +737,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - RTL
-     - CI run of 1334a15, logic bench
+     - CI run of 5110438, logic bench
    * - logic_routed
      - route violations in the kit's stock OpenROAD flow
      - 0
@@ -801,11 +801,11 @@ The configuration adds two rows of its own on the DAC, and the PFD has its own b
      - worst phase kick of the ring within one reference period of a main carry or borrow
      - at most 10 ps
      - tt, ss, ff
-     - 158.3, not met
+     - 158.8, not met
      - 148.6, not met
-     - 142.8, not met
+     - 142.6, not met
      - schematic
-     - CI run of 1334a15, dac_kick bench
+     - CI run of 5110438, dac_kick bench
    * - carry_step
      - current step at the main carry farthest from the mean main step, 30 seeds
      - 0.5 to 1.5 main steps
@@ -814,7 +814,7 @@ The configuration adds two rows of its own on the DAC, and the PFD has its own b
      - open
      - open
      - schematic
-     - CI run of 1334a15, dac_step bench, 30 seeds
+     - CI run of 5110438, dac_step bench, 30 seeds
    * - PFD reset pulse
      - width of the PFD's reset pulse, zero skew and 0.5 ns either way
      - no row
@@ -832,11 +832,13 @@ Known limitations
   carry_kick row, and under mismatch the carry step leaves the 0.5 to 1.5 main step window. A
   retimed cell with a servo on its dump cascode kicks 8.24 ps at tt, but its servo's offset under
   mismatch is not held, and it makes the benches that hold it 2.7 times slower, so it is not in
-  the product.
+  the product. A leaner form of it (204 devices) kicks 8.87 ps at tt and holds the carry step
+  under 30 seeds, but its reference misses the 480 ns bias wait at tt and ss and the ring bench
+  still takes twice its CPU with it (doc/notes/dac-lean.rst).
 - The jitter estimate (10.38 ps at tt) is led by the bias, mirror and header path (10.30 ps), whose
   current noise the header's mirror multiplies by up to 33.
 - The tangential ISF misses the ring's amplitude-to-phase coupling, and charge injection gives a
-  Gamma-dc of 0.109, so the ring as sized does not have a small Gamma-dc.
+  Gamma-dc of 0.110, so the ring as sized does not have a small Gamma-dc.
 - The core has no PFD pulse quantiser cell, so the logic's pulse_code input, which the frequency
   runs and the lock flag read, has no source on transistors.
 - The band reference has no temperature coefficient, so the DAC alone must carry the ring's drift

@@ -379,7 +379,11 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        (doc/notes/decks-cost.rst). The CI run of commit e22c385 took 39.3 minutes and 210.4
        CPU-minutes (README, CI run time), against 63.2 and 290.2 for commit 67bbd9f. With the
        loop at ss in full and the equal-ratio ring, the CI run of commit 1334a15 took 57.6
-       minutes and 306.4 CPU-minutes, over the budget again (pending, ci_time).
+       minutes and 306.4 CPU-minutes, over the budget again. The command benches now run no more
+       ngspice processes than cores (doc/notes/ci-simulator-slots.rst), and the ring, kick and
+       model benches leave out runs and devices that no figure reads; the CI run of commit
+       5110438 took 43.3 minutes and 231.0 CPU-minutes, within the 45 minutes and 240
+       CPU-minutes.
    * - F-18
      - medium
      - The jitter estimate of 8.66 ps at tt is 8.56 ps from the bias, mirror, header and DAC path
@@ -491,7 +495,9 @@ cases came out of that work. Each was found by a run named in its row.
        band 5: 505.3, 518.3 and 524.9 MHz in 6 ns slices of the window), and the lock runs take
        each band's frequency from that map. A 0.2% shift of the map moved relock_us from 0.68 to
        0.82 us at tt and relock_reachable_us from 0.64 to 0.82 us at ff. alpha from the operating
-       deck carries about 3% of numerical scatter.
+       deck carries numerical scatter: at tt a step of 23.9 ps in place of 24 ps moved alpha at
+       N = 16 from 0.560 to 0.601 and the jitter estimate from 10.35 to 11.24 ps, against the
+       jitter row's 12 ps (doc/notes/model-bench-time.rst).
      - Read each band's settled frequency, and alpha over a larger code step or at a finer time
        step.
      - Not made (pending, model_band_map). The runs are in doc/notes/model-bench-time.rst.
@@ -509,6 +515,9 @@ cases came out of that work. Each was found by a run named in its row.
      - The dac_kick bench's zero run (code held) scatters by 1.5 ps rms at tt over the update
        instant, and the start of the transient moved single kicks by up to 4.7 ps
        (doc/notes/dac-kick-cost.rst). The retimed DAC kicks 6.8 to 8.2 ps against the 10 ps row.
+       With the divider's input stage and KLU, the zero run of the product DAC varies by 0.63 to
+       0.75 ps rms over 25 to 105 ns at tt, ss and ff; the scatter over the update instant was
+       not run again.
      - Judge the retimed DAC's kick over several update instants, or from the mean of kicks
        measured over several periods.
      - Not made (pending, dac_kick_resolution). It comes with the DAC of F-14.

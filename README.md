@@ -44,9 +44,9 @@ for 20 reference cycles after its first compared edge.
 | bandwidth_low | at least 1.5 MHz | 2.90 | 2.18 | 3.43 | model, model bench | met |
 | bandwidth_high | at most 4 MHz | 3.36 | 3.06 | 3.68 | model, model bench | met |
 | jitter, 10 kHz to 25 MHz | at most 12 ps rms | 10.38 | | | model, model bench | met (10 ps stretch not met, pending) |
-| isf_agreement (stretch) | at most 10% | 131 | | | model, model bench | not met, pending |
-| lock_time | at most 10 us | 4.76 | 4.28 | 4.74 | model, model bench | met |
-| relock_time | at most 1 us | 0.72 | 0.84 | 0.74 | model, model bench | met (0.5 us stretch not met, pending) |
+| isf_agreement (stretch) | at most 10% | 134 | | | model, model bench | not met, pending |
+| lock_time | at most 10 us | 4.76 | 4.76 | 4.14 | model, model bench | met |
+| relock_time | at most 1 us | 0.70 | 0.84 | 0.74 | model, model bench | met (0.5 us stretch not met, pending) |
 | lock_typical | at least 10 cycles | 14 | | | schematic, loop bench | met |
 | lock_corners | at least 10 cycles | 14 | 13 | 14 | schematic, loop bench | met |
 | static_phase | within 60 ps | -10.4 | -15.3 | -8.5 | schematic, loop bench | met |
@@ -55,10 +55,10 @@ for 20 reference cycles after its first compared edge.
 | model_phase_step, model_freq_step | at most 20% | 8.69, 6.85 | 14.86, 12.75 | 6.40, 5.36 | model against schematic, loop bench | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
-| carry_kick (own row) | at most 10 ps | 158.3 | 148.6 | 142.8 | schematic, dac_kick bench | not met, pending |
+| carry_kick (own row) | at most 10 ps | 158.8 | 148.6 | 142.6 | schematic, dac_kick bench | not met, pending |
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck | not met, pending |
 
-Every figure above comes from the CI run of `bash .ci/run` on a clean clone of commit 1334a15
+Every figure above comes from the CI run of `bash .ci/run` on a clean clone of commit 5110438
 (2026-12-24, 8 cores, HOME unset). The ring has equal-ratio band legs: its header mirrors 8.3, 13.3,
 21 or 33 times its diode as band[3:2] rises, so every band step is about the same share of
 frequency, and the pump's current is copied from 20 of the header's diode fingers, so Ip follows
@@ -74,13 +74,16 @@ cleared PFD from the band search on. beta from the first cycles after the start,
 an on-time restart at the same preset, is 0.145, 0.114 and 0.190 at tt, ss and ff. The model's step responses are
 read at the loop's own band and code, with the ring's frequency taken from the cycles before the
 step. The jitter estimate (10.38 ps at tt) comes mostly from the bias, mirror and header path
-(10.30 ps), and it neglects amplitude-to-phase coupling, which the 131% ISF disagreement shows
-this ring has (Gamma-dc of the injected ISF 0.109). The DAC of the product still kicks the ring
+(10.30 ps), and it neglects amplitude-to-phase coupling, which the 134% ISF disagreement shows
+this ring has (Gamma-dc of the injected ISF 0.110). The DAC of the product still kicks the ring
 by some 140 to 160 ps at a main carry, and its carry steps under mismatch run from -0.52 to 2.64
 main steps. A retimed DAC kicks 8.24 ps worst at tt on this ring and keeps its carry steps within
 0.72 to 1.30 main steps under 30 seeds, but its servo's offset under mismatch moves the kick by
 some 2 ps per mV, its kicks at ss and ff on this ring are not recorded, and it makes the ring
-bench 2.7 times slower, so it is not in the product (branch runs, schematic). The ring
+bench 2.7 times slower, so it is not in the product (branch runs, schematic). A leaner form of
+it (204 devices, doc/notes/dac-lean.rst) kicks 8.87 ps at tt and holds the carry step, but its
+reference misses the logic's 480 ns bias wait at tt and ss, and the ring bench still takes twice
+its CPU. The ring
 drifts 9.1% at fixed codes from -40 to 105 C (drift deck, tt), about three times what the DAC can
 follow from an accepted code. signoff/pending lists every open row and part with its reason, and
 doc/datasheet.rst gives the modes, sequences and pins.
@@ -99,31 +102,32 @@ from the loop bench's tt folder of the CI run named above.
 
 ## CI run time
 
-The CI run of commit 1334a15 (`time bash .ci/run` on a clean clone, HOME unset, 8 cores, nothing
-else running) took 57.6 minutes of wall time and 306.4 CPU-minutes of user time, over the 45
-minutes and 240 CPU-minutes it must fit (pending, ci_time). The sign-off part took 41.6 minutes
-and the planted faults 15.0. The table gives each bench's CPU time in that run: the user and system
-time of its processes, sampled once a second from /proc while the run went on.
+The CI run of commit 5110438 (`time bash .ci/run` on a clean clone, HOME unset, 8 cores, nothing
+else running) took 43.3 minutes of wall time and 231.0 CPU-minutes of user time, within the 45
+minutes and 240 CPU-minutes it must fit. The sign-off part took 30.5 minutes and the planted
+faults 11.2. The table gives each bench's CPU time in that run: the user and system time of its
+processes, sampled once a second from /proc while the run went on.
 
 | Bench | Runs | tt | ss | ff | CPU-minutes, all corners |
 |---|---|---|---|---|---|
-| ring | 32 settings in two processes, one divider run for each end | 18.0 | 17.1 | 24.0 | 59.1 |
-| loop | preset reading, three closed loops, the model's operating point at N = 16 | 37.3 | 31.1 | 52.1 | 120.5 |
-| model | block runs and the model | 17.7 | 8.6 | 15.2 | 41.5 |
-| dac_kick | 8 carries in two processes | 5.5 | 4.1 | 7.5 | 17.1 |
-| phases | 30 seeds at tt and one run a corner | 13.6 | 0.4 | 0.5 | 14.5 |
-| bbpd | 30 seeds | 11.6 | | | 11.6 |
-| dac_step | 30 seeds | 3.1 | | | 3.1 |
+| ring | 32 settings in two processes with the divider's input stage, one divider run for each end | 11.0 | 10.9 | 12.6 | 34.5 |
+| loop | preset reading, three closed loops, the model's operating point at N = 16 | 32.8 | 24.8 | 41.7 | 99.3 |
+| model | block runs and the model | 11.4 | 5.8 | 9.7 | 26.8 |
+| dac_kick | 8 carries in two processes | 2.8 | 2.1 | 4.6 | 9.6 |
+| phases | 30 seeds at tt and one run a corner | 15.6 | 0.5 | 0.6 | 16.7 |
+| bbpd | 30 seeds | 11.0 | | | 11.0 |
+| dac_step | 30 seeds | 3.0 | | | 3.0 |
 | logic | one | 0.2 | | | 0.2 |
-| faults | circuit_rp_width reruns the model bench at every corner, the two phase faults the phases deck | | | | 37.6 |
-| make test, sign-off's own processes | | | | | 4.7 |
+| faults | circuit_rp_width reruns the model bench at every corner (25.4), the two phase faults the phases deck | | | | 27.7 |
+| make test, sign-off's own processes | | | | | 6.4 |
 
-The same benches cost far less CPU when fewer run beside each other. The ring bench at tt took
-1079 s in this run, against 657 s in one process beside other runs (load average about 13),
-and the loop bench at ff 3116 s against 2466 s on four workers beside other runs. An earlier CI run of commit e27fe28, with two
-runs of another branch beside it, took 56.0 minutes and 274.8 CPU-minutes. The loop at ss now runs
-in full, where the run of commit e22c385 (39.3 minutes, 210.4 CPU-minutes) stopped after its
-preset reading.
+The run of commit 1334a15 took 57.6 minutes and 306.4 CPU-minutes. Most of the cut comes from
+running no more ngspice processes than cores: the command benches now draw their runs from one
+slot per core (doc/notes/ci-simulator-slots.rst), where before some 15 to 20 runs shared 8 cores
+and each cost up to 1.8 times its CPU alone. The ring and kick benches put the divider's input
+stage in place of a divider that no figure reads and use the KLU solver, and the model bench's
+restart and ring noise runs are shorter (doc/notes/ring-bench-cost.rst, dac-kick-cost.rst,
+model-bench-time.rst).
 
 ## Commands
 
