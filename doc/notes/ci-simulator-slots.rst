@@ -46,5 +46,5 @@ running) took 43.3 minutes and 231.0 CPU-minutes, against 57.6 and 306.4 for com
 also holds the cuts of the ring, kick and model benches, which account for about 15 CPU-minutes
 when measured alone. The loop bench, whose decks did not change beyond their tails, took 99.3
 CPU-minutes against 120.5, and every figure of its rows came out the same to the last digit. The
-loop at ff now gets a sign-off slot 7 minutes into the run, where it waited 15 before, because
+loop at ff now gets a sign-off slot 8 minutes into the run, where it waited 15 before, because
 the ring benches ahead of it end sooner.
