@@ -48,3 +48,7 @@ when measured alone. The loop bench, whose decks did not change beyond their tai
 CPU-minutes against 120.5, and every figure of its rows came out the same to the last digit. The
 loop at ff now gets a sign-off slot 8 minutes into the run, where it waited 15 before, because
 the ring benches ahead of it end sooner.
+
+The next run, of commit 76d07f6, which changes only documents, took 45.7 minutes and 245.1
+CPU-minutes (sign-off part 31.5 minutes, faults 12.9), so two runs of the same benches differ by
+about 3 minutes and 14 CPU-minutes, more than the budget's margin.
