@@ -383,8 +383,9 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        ngspice processes than cores (doc/notes/ci-simulator-slots.rst), and the ring, kick and
        model benches leave out runs and devices that no figure reads; the CI run of commit
        5110438 took 43.3 minutes and 231.0 CPU-minutes, within the 45 minutes and 240
-       CPU-minutes, but the next run, of commit 76d07f6, took 45.7 minutes and 245.1, so the
-       budget is not held (pending, ci_time).
+       CPU-minutes, but the next run, of commit 76d07f6, took 45.7 minutes and 245.1, and the
+       one after, of commit 77f8f78, 34.3 and 187.8, so the budget holds only in some runs
+       (pending, ci_time).
    * - F-18
      - medium
      - The jitter estimate of 8.66 ps at tt is 8.56 ps from the bias, mirror, header and DAC path

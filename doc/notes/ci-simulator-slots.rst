@@ -51,4 +51,6 @@ the ring benches ahead of it end sooner.
 
 The next run, of commit 76d07f6, which changes only documents, took 45.7 minutes and 245.1
 CPU-minutes (sign-off part 31.5 minutes, faults 12.9), so two runs of the same benches differ by
-about 3 minutes and 14 CPU-minutes, more than the budget's margin.
+about 3 minutes and 14 CPU-minutes, more than the budget's margin. A third run, of commit 77f8f78
+(documents only again), took 34.3 minutes and 187.8 CPU-minutes (sign-off part 23.8 minutes,
+faults 9.5) with every figure the same, so the machine's own speed moves a run by about a third.

@@ -106,7 +106,9 @@ The CI run of commit 5110438 (`time bash .ci/run` on a clean clone, HOME unset, 
 else running) took 43.3 minutes of wall time and 231.0 CPU-minutes of user time, within the 45
 minutes and 240 CPU-minutes it must fit. The sign-off part took 30.5 minutes and the planted
 faults 11.2. The next run, of commit 76d07f6 (documents only after 5110438), took 45.7 minutes
-and 245.1 CPU-minutes, just over both, so the budget is not held yet (pending, ci_time). The
+and 245.1 CPU-minutes, just over both, and the run of commit 77f8f78 (documents only again) 34.3
+minutes and 187.8 CPU-minutes, all three with the same figures. The machine's speed varies that
+much from run to run, so the budget is held only in some runs (pending, ci_time). The
 table gives each bench's CPU time in the run of 5110438: the user and system time of its
 processes, sampled once a second from /proc while the run went on.
 
