@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""tdc bench: calibration of the pulse quantiser's trim, then its transfer at that trim."""
+
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from model import tdc  # noqa: E402
+from spicerun import Run, SimulationError, measured  # noqa: E402
+
+T_REF = tdc.T_REF
+EDGE = 50e-12
+FIRST_RISE = 11e-9       # the pre-pulse's fall at 1 ns resets the cell, so the first window opens there
+SAMPLE_AHEAD = 20e-12    # raw bits are read this long before each reference fall
+FB_HIGH = 2e-9
+MAX_STEP = 100e-12
+
+RAW = ["seen", "first"] + [f"lapn{bit}" for bit in reversed(range(tdc.LAP_BITS))] \
+    + [f"tap{stage}" for stage in reversed(range(tdc.TAPS))]
+PORTS = "ref fb cal trim5 trim4 trim3 trim2 trim1 trim0 " + " ".join(RAW) + " vdd 0"
+
+# Delays in LSB of the fine sweep (a lap and a bit either side of zero), and in ns of the range points
+FINE_SPAN = 11.5
+FINE_STEP = 0.2
+RANGE_POINTS_NS = (-8.0, -6.0, -4.0, -2.0, 2.0, 4.0, 6.0, 8.0)
+SEEDED_DELAYS_LSB = (-3.1, -1.1, 1.1, 3.1)
+SEEDS = 30
+
+
+class BenchError(SimulationError):
+    pass
+
+
+class Paths:
+    """A run folder with a header and netlist, as spicerun.Run has them, for transfer()."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = vdd
+        self.cpu_seconds = {}
+
+    includes = Run.includes
+    simulate = Run.simulate
+
+
+def pwl(edges, vdd, start_high=False):
+    """A PWL source through (rise, fall) pairs."""
+    points = [(0.0, vdd if start_high else 0.0)]
+    for rise, fall in edges:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6g} {level:.4g}" for time, level in points) + ")"
+
+
+def trim_sources(trim, vdd):
+    return [f"Vtrim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0}" for bit in range(tdc.TRIM_BITS)]
+
+
+def deck(run, windows, trim, cal=False):
+    """Reference windows each with a feedback delay (None: no feedback edge), raw bits measured at
+    each window's close. In calibration every other window closes a measurement."""
+    rises = [FIRST_RISE + index * T_REF for index in range(len(windows))]
+    ref = [(0.5e-9, 1e-9)] + [(rise, rise + T_REF / 2) for rise in rises]
+    fb = [(rise + delay, rise + delay + FB_HIGH) for rise, delay in zip(rises, windows) if delay is not None]
+    stop = rises[-1] + T_REF / 2 + 0.3e-9
+    lines = [f"Vdd vdd 0 {run.vdd}",
+             f"Vref ref 0 {pwl(ref, run.vdd)}",
+             f"Vfb fb 0 {pwl(fb, run.vdd)}" if fb else "Vfb fb 0 0",
+             f"Vcal cal 0 {run.vdd if cal else 0}"]
+    lines += trim_sources(trim, run.vdd)
+    lines.append(f"Xtdc {PORTS} tdc")
+    for index, rise in enumerate(rises):
+        at = rise + T_REF / 2 - SAMPLE_AHEAD
+        lines += [f".meas tran w{index}_{name} find v({name}) at={at:.6g}" for name in RAW]
+    lines += [".option method=trap", f".tran 5p {stop:.6g} 0 {MAX_STEP:.3g}",
+              ".control", "set num_threads=1", "run", ".endc"]
+    return "\n".join(lines)
+
+
+def raw_words(run, log, count):
+    """The raw bits of each window as tdc.Raw."""
+    half = run.vdd / 2
+    found = []
+    for index in range(count):
+        level = {name: int(measured(log, f"w{index}_{name}") > half) for name in RAW}
+        lapn = sum(level[f"lapn{bit}"] << bit for bit in range(tdc.LAP_BITS))
+        tap = sum(level[f"tap{stage}"] << stage for stage in range(tdc.TAPS))
+        found.append(tdc.Raw(level["seen"], level["first"], lapn, tap))
+    return found
+
+
+def measure_words(run, name, delays, trim):
+    log = run.simulate(name, deck(run, delays, trim), title=f"tdc windows at trim {trim}")
+    return [tdc.decode(raw) for raw in raw_words(run, log, len(delays))]
+
+
+def cal_count(run, name, trim):
+    """One calibration period as the logic runs it: cal high, the count closed at the second fall."""
+    log = run.simulate(name, deck(run, [None, None], trim, cal=True), title=f"tdc calibration at trim {trim}")
+    raws = raw_words(run, log, 2)
+    if tdc.decode_cal(raws[0]) is not None:
+        raise BenchError(f"{name}: calibration closed after one window")
+    count = tdc.decode_cal(raws[1])
+    if count is None:
+        raise BenchError(f"{name}: calibration did not close")
+    return count
+
+
+def calibrate(run):
+    """The logic's successive approximation: each bit from the top is kept while cal_count stays
+    at or below 200 (a higher code gives more current, a shorter LSB and a higher count)."""
+    trim = 0
+    counts = {}
+    for bit in reversed(range(tdc.TRIM_BITS)):
+        trial = trim | (1 << bit)
+        counts[trial] = cal_count(run, f"cal_{trial}", trial)
+        if counts[trial] <= tdc.CAL_TARGET:
+            trim = trial
+    if trim not in counts:
+        counts[trim] = cal_count(run, f"cal_{trim}", trim)
+    # the bit below the last kept one may land nearer 200
+    above = trim + 1
+    if above < 1 << tdc.TRIM_BITS and above not in counts:
+        counts[above] = cal_count(run, f"cal_{above}", above)
+    if above in counts and abs(counts[above] - tdc.CAL_TARGET) < abs(counts[trim] - tdc.CAL_TARGET):
+        trim = above
+    return trim, counts
+
+
+def fine_delays(lsb):
+    steps = int(round(FINE_SPAN / FINE_STEP))
+    return [(index * FINE_STEP + FINE_STEP / 2) * lsb for index in range(-steps, steps)]
+
+
+def split(items, parts):
+    return [items[index::parts] for index in range(parts)]
+
+
+def side_by_side(calls, slots):
+    with ThreadPoolExecutor(max(1, slots)) as pool:
+        futures = [pool.submit(function, *arguments) for function, *arguments in calls]
+        return [future.result() for future in futures]
+
+
+def code_edges(delays, words):
+    """Delays where the word steps up by one, midway between sweep points; a step down or by more
+    than one is a missing code or a reversal."""
+    edges = {}
+    reversals = 0
+    for (before, word_before), (after, word_after) in zip(zip(delays, words), zip(delays[1:], words[1:])):
+        if word_after < word_before:
+            reversals += 1
+        elif word_after > word_before:
+            for word in range(word_before + 1, word_after + 1):
+                edges[word] = (before + after) / 2
+    return edges, reversals
+
+
+def analyse(delays, words, lsb_guess):
+    order = np.argsort(delays)
+    delays = np.asarray(delays)[order]
+    words = np.asarray(words)[order]
+    edges, reversals = code_edges(list(delays), list(words))
+    keys = sorted(edges)
+    # LSB and offset from a line through the code edges: edge(word) = offset + (word - 1/2) * lsb
+    x = np.array(keys, dtype=float) - 0.5
+    y = np.array([edges[key] for key in keys])
+    lsb, offset = np.polyfit(x, y, 1)
+    widths = np.diff(y) / lsb
+    missing = sum(1 for first, second in zip(keys, keys[1:]) if second != first + 1)
+    dnl = float(np.max(np.abs(widths - 1))) if widths.size else math.inf
+    monotonic = int(reversals == 0 and np.all(np.diff(words) >= 0))
+    return {"lsb_s": float(lsb), "offset_s": float(offset), "dnl_lsb": dnl, "monotonic": monotonic,
+            "missing": missing, "codes": [(float(delay), int(word)) for delay, word in zip(delays, words)]}
+
+
+def transfer_at(run, trim, slots, lsb_guess=tdc.LSB_NOMINAL):
+    fine = fine_delays(lsb_guess)
+    points = [value * 1e-9 for value in RANGE_POINTS_NS] + [None]
+    parts = split(fine, max(1, slots))
+    parts[-1] = parts[-1] + points
+    calls = [(measure_words, run, f"transfer_{index}", part, trim) for index, part in enumerate(parts)]
+    results = side_by_side(calls, slots)
+    delays, words, missing_fb = [], [], []
+    for part, found in zip(parts, results):
+        for delay, word in zip(part, found):
+            if delay is None:
+                missing_fb.append(word)
+            else:
+                delays.append(delay)
+                words.append(word)
+    result = analyse(delays, words, lsb_guess)
+    result["trim"] = trim
+    result["no_feedback_word"] = min(missing_fb) if missing_fb else None
+    # range: the farthest range point of each sign whose word lies within one LSB of the line
+    line = {delay: (delay - result["offset_s"]) / result["lsb_s"] for delay in delays}
+    good = [delay for delay, word in zip(delays, words) if abs(word - line[delay]) <= 1.0 and abs(word) < tdc.WORD_LIMIT]
+    result["range_low_s"] = min(good)
+    result["range_high_s"] = max(good)
+    return result
+
+
+def transfer(corner_dir, header, netlist, slots):
+    """The model bench's entry: calibrate at the corner, then measure the transfer there."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    run = Paths(corner_dir, header, netlist, vdd)
+    trim, _ = calibrate(run)
+    return transfer_at(run, trim, slots)
+
+
+def seeded_offset(run, trim):
+    """Offset of one mismatch sample, from a few delays either side of zero."""
+    delays = [value * tdc.LSB_NOMINAL for value in SEEDED_DELAYS_LSB]
+    words = measure_words(run, "seeded", delays, trim)
+    return float(np.mean([delay - word * tdc.LSB_NOMINAL for delay, word in zip(delays, words)]))
+
+
+def device_count(netlist):
+    text = Path(netlist).read_text()
+    inside = False
+    count = 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() in (".subckt", "**.subckt") and len(words) > 1 and words[1] == "tdc":
+            inside = True
+        elif words[0].lower() in (".ends", "**.ends"):
+            inside = False
+        elif inside and words[0][:1].upper() == "X":
+            count += 1
+    return count
+
+
+def main():
+    run = Run()
+    slots = int(os.environ.get("POISECLK_SIMULATORS", "2"))
+    preset = os.environ.get("TDC_TRIM")
+    if preset is not None:
+        trim, counts = int(preset), {}
+    else:
+        trim, counts = calibrate(run)
+    for code in sorted(counts):
+        print(f"cal_count at trim {code}: {counts[code]}")
+    result = transfer_at(run, trim, slots)
+    print(f"trim = {trim}")
+    print(f"lsb_ps = {result['lsb_s'] * 1e12:.2f}")
+    print(f"offset_ps = {result['offset_s'] * 1e12:.2f}")
+    print(f"range_ns = {min(-result['range_low_s'], result['range_high_s']) * 1e9:.2f}")
+    print(f"range_low_ns = {result['range_low_s'] * 1e9:.2f}")
+    print(f"range_high_ns = {result['range_high_s'] * 1e9:.2f}")
+    print(f"dnl_lsb = {result['dnl_lsb']:.3f}")
+    print(f"monotonic = {result['monotonic']}")
+    print(f"missing_codes = {result['missing']}")
+    print(f"no_feedback_word = {result['no_feedback_word']}")
+    print(f"devices = {device_count(run.netlist)}")
+    print(f"cpu_s = {sum(run.cpu_seconds.values()):.1f}")
+    for delay, word in result["codes"]:
+        print(f"code {delay * 1e12:9.1f} ps {word:5d}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"tdc bench: {error}", file=sys.stderr)
+        sys.exit(1)
