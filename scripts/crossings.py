@@ -74,9 +74,9 @@ def table_rows(text, corner):
     return header, rows
 
 
-def run(config, bench, corner):
-    folder = OUT / f"{bench}_{corner}"
-    log = OUT / f"{bench}_{corner}.log"
+def run(config, bench, corner, out=OUT):
+    folder = out / f"{bench}_{corner}"
+    log = out / f"{bench}_{corner}.log"
     command = ["signoff", "sim", str(config), bench, "--corner", corner,
                "--samples", "0", "-j", "1", "--out", str(folder)]
     started = datetime.datetime.now(datetime.timezone.utc)
@@ -98,13 +98,13 @@ def run(config, bench, corner):
     }
 
 
-def summary(results):
+def summary(results, out=OUT):
     lines = ["| Bench | Crossing | Row | Worst | Unit | Status | Exit | CPU (s) | Started |",
              "|---|---|---|---|---|---|---|---|---|"]
     for entry in results:
         missing = "no row measured"
         if entry["exit"] != 0:
-            missing = f"run failed, see {OUT}/{entry['bench']}_{entry['corner']}.log"
+            missing = f"run failed, see {out}/{entry['bench']}_{entry['corner']}.log"
         cells = [(row[entry["header"].index("Row")], row[entry["header"].index("Worst")],
                   row[entry["header"].index("Unit")], row[entry["header"].index("Status")])
                  for row in entry["rows"]] or [("", "", "", missing)]
@@ -118,26 +118,28 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", nargs="+", default=BENCHES)
     parser.add_argument("--corner", nargs="+", default=[name for name, *_ in CROSSINGS])
+    parser.add_argument("--out", type=Path, default=OUT, help=f"run folder (default {OUT})")
     args = parser.parse_args()
     known = {name for name, *_ in CROSSINGS}
     unknown = set(args.corner) - known
     if unknown:
         parser.error(f"unknown crossing {', '.join(sorted(unknown))}")
 
-    OUT.mkdir(parents=True, exist_ok=True)
-    config = OUT / "crossings.toml"
+    out = args.out
+    out.mkdir(parents=True, exist_ok=True)
+    config = out / "crossings.toml"
     config.write_text(config_text())
 
     results = []
     for corner in args.corner:
         for bench in args.bench:
-            entry = run(config, bench, corner)
+            entry = run(config, bench, corner, out)
             print(f"{bench} at {corner}: exit {entry['exit']}, {len(entry['rows'])} rows, "
                   f"{entry['cpu_s']:.0f} s CPU", flush=True)
             results.append(entry)
 
-    text = summary(results)
-    (OUT / "summary.md").write_text(text)
+    text = summary(results, out)
+    (out / "summary.md").write_text(text)
     print(text)
 
     # Every failed run is listed above; the target still fails so that none goes unseen.

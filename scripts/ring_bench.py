@@ -24,11 +24,17 @@ STOP = 60e-9            # ring stopped after running from 1 ns
 RESTART = 100e-9        # ring and divider restarted together
 FIT_FROM = 3            # feedback edges from here on set the settled line
 
-# From the held start (loop_deck.HELD_START) band 0 at code 0 (ss), the slowest setting, is within
-# 0.05% of its settled frequency from 8 ns on. It runs near 296 MHz, so a window of 14 ns holds
-# four rising edges at any phase.
+# From the held start (loop_deck.HELD_START) band 0 at code 0 (ss), the slowest setting at the
+# sign-off corners, is within 0.05% of its settled frequency from 8 ns on. It runs near 296 MHz, so
+# a window of 14 ns holds four rising edges at any phase.
 SETTLED = 20e-9
 WINDOW = 14e-9
+# A slower setting (band 0 at code 0 runs near 164 MHz at the slow-cold crossing) runs once more
+# with its settle and window stretched together, until the window holds RANGE_EDGES of the periods
+# that its first run ended with, and a tenth more. A setting that would need more than MAX_STRETCH
+# is refused.
+STRETCH_MARGIN = 1.1
+MAX_STRETCH = 4.0
 # The deck's 24 ps step reads the ring up to 0.15% slow, and near 900 MHz a 12 ns window wanders
 # by 0.04% with the step grid. At 12 ps a reading is within 0.035% of one at 6 ps.
 RANGE_STEP = 12e-12
@@ -88,18 +94,20 @@ def running_sources(vdd, band, code, controls, divider=True):
             *blocks(divider), deck.HELD_START]
 
 
-def range_batch(run, name, settings, stop=SETTLED + WINDOW):
+def range_batch(run, name, settings, stretches=None):
     """The ph0 rising edges of each (band, code) setting, each from its own operating point.
 
     All settings go through one ngspice process, which alters the band and code sources between
     transients, so the kit's models and the netlist are read once. The divider's input stage
-    stands in for the divider.
+    stands in for the divider. A setting in stretches runs that many times SETTLED + WINDOW.
     """
     vdd = run.vdd
-    option, tran = transient(stop, RANGE_STEP)
+    stretches = stretches or {}
+    option, _ = transient(SETTLED + WINDOW, RANGE_STEP)
     lines = [*running_sources(vdd, *settings[0], [], divider=False), ".save v(ph0)", option,
              ".control", "set num_threads=1", "set wr_singlescale"]
     for band, code in settings:
+        _, tran = transient((SETTLED + WINDOW) * stretches.get((band, code), 1.0), RANGE_STEP)
         for port, bit in zip(deck.BAND_PORTS + deck.CODE_PORTS, deck.band_bits(band) + deck.code_bits(code)):
             lines.append(f"alter v{port} dc = {deck.level(bit, vdd)}")
         lines += [f"echo range run of band {band}, code {code}", tran.lstrip("."),
@@ -141,21 +149,63 @@ def settled_frequency(edges, settled=SETTLED, window=WINDOW, limit=DRIFT_LIMIT):
     return frequency, before
 
 
-def range_table(run):
-    """Frequency of every band at code 0 and at the top code, and of the window before each reading."""
-    settings = [(band, code) for band in BANDS for code in (0, TOP_CODE)]
+def window_stretch(edges, window=WINDOW, least=RANGE_EDGES, margin=STRETCH_MARGIN, largest=MAX_STRETCH):
+    """How many times longer than SETTLED + WINDOW a setting must run, from its first run's edges.
+
+    The period is the mean of the last least - 1 periods of the first run. A window that holds
+    least of those periods needs no stretch. Otherwise settle and window grow together until the
+    window holds them with the margin.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("ring edges must be finite and increasing")
+    if edges.size < 2:
+        raise measure.MeasureError(f"{edges.size} ring edges in the first run, at least 2 needed to size the window")
+    period = float(np.mean(np.diff(edges[-least:])))
+    if least * period <= window:
+        return 1.0
+    stretch = least * period * margin / window
+    if stretch > largest:
+        raise measure.MeasureError(f"ring period {period * 1e9:.2f} ns needs the window stretched {stretch:.1f} times, "
+                                   f"at most {largest:g}")
+    return stretch
+
+
+def range_runs(run, name, settings, stretches=None):
+    """Edges of every setting, the settings shared out over jobs() processes."""
     batches = [settings[index::jobs()] for index in range(jobs())]
     found = {}
-    calls = [(range_batch, run, f"range_{index}", batch) for index, batch in enumerate(batches) if batch]
+    calls = [(range_batch, run, f"{name}_{index}", batch, stretches) for index, batch in enumerate(batches) if batch]
     for edges in side_by_side(calls):
         found.update(edges)
-    table, before = {}, {}
+    return found
+
+
+def range_table(run):
+    """Frequency of every band at code 0 and at the top code, of the window before each reading, and
+    the stretch of each setting's settle and window."""
+    settings = [(band, code) for band in BANDS for code in (0, TOP_CODE)]
+    found = range_runs(run, "range", settings)
+    stretches = {}
     for band, code in settings:
         try:
-            table[band, code], before[band, code] = settled_frequency(found[band, code])
+            stretch = window_stretch(found[band, code])
         except measure.MeasureError as error:
             raise measure.MeasureError(f"range run of band {band}, code {code}: {error}") from None
-    return table, before
+        if stretch > 1:
+            stretches[band, code] = stretch
+    if stretches:
+        found.update(range_runs(run, "stretched", list(stretches), stretches))
+
+    table, before = {}, {}
+    for band, code in settings:
+        stretch = stretches.get((band, code), 1.0)
+        try:
+            table[band, code], before[band, code] = settled_frequency(found[band, code], SETTLED * stretch,
+                                                                      WINDOW * stretch)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"range run of band {band}, code {code}: {error}") from None
+    return table, before, stretches
 
 
 def range_ends(table):
@@ -270,12 +320,14 @@ def overlap(table):
 
 def main():
     run = Run()
-    table, before = range_table(run)
+    table, before, stretches = range_table(run)
     with open(run.folder / "tuning.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["band", "code", "f_mhz", "f_window_before_mhz"])
+        writer.writerow(["band", "code", "f_mhz", "f_window_before_mhz", "window_ns"])
         for band, code in sorted(table):
-            writer.writerow([band, code, f"{table[band, code] / 1e6:.3f}", f"{before[band, code] / 1e6:.3f}"])
+            window = WINDOW * stretches.get((band, code), 1.0)
+            writer.writerow([band, code, f"{table[band, code] / 1e6:.3f}", f"{before[band, code] / 1e6:.3f}",
+                             f"{window * 1e9:.2f}"])
 
     ends = divider_ends(table)
     misses = side_by_side([(divider_run, run, band, code, table[band, code], len(ends) == 2 and index == 0)
