@@ -213,14 +213,20 @@ class FakeRun:
 
     def simulate(self, name, body):
         self.decks[name] = body
+        stop = None
         for line in body.splitlines():
+            if line.startswith("tran "):
+                stop = float(line.split()[2])
             if line.startswith("wrdata "):
                 _, file, *_ = line.split()
                 band, code = (int(part) for part in file[:-4].split("_")[-2:])
-                self.write(file, (400 + 30 * band + code / 100) * 1e6)
+                self.write(file, self.frequency(band, code), stop)
 
-    def write(self, file, frequency):
-        t = np.arange(0, ring_bench.SETTLED + ring_bench.WINDOW, 10e-12)
+    def frequency(self, band, code):
+        return (400 + 30 * band + code / 100) * 1e6
+
+    def write(self, file, frequency, stop=ring_bench.SETTLED + ring_bench.WINDOW):
+        t = np.arange(0, stop, 10e-12)
         v = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)
         np.savetxt(self.folder / file, np.c_[t, v])
 
@@ -304,3 +310,70 @@ def test_divider_run_at_the_slow_end_takes_a_looser_tolerance(tmp_path):
     lines, option, step = divider_deck(tmp_path, 296.1e6, slow=True)
     assert "Xfeedback clk sel1 sel0 rstb fb fbb vdd 0 feedback_divider" in lines
     assert option == ".option method=trap xtrtol=7 klu trtol=20" and step == pytest.approx(24e-12)
+
+
+@pytest.mark.parametrize("frequency_mhz", [296.1, 342.1, 1247.2])
+def test_window_stretch_leaves_the_corners_alone(frequency_mhz):
+    assert ring_bench.window_stretch(ring_edges(frequency_mhz, stop=34 * NS)) == 1.0
+
+
+@pytest.mark.parametrize("frequency_mhz", [164.0, 200.0, 280.0])
+def test_window_stretch_holds_four_periods_of_a_slow_ring(frequency_mhz):
+    stretch = ring_bench.window_stretch(ring_edges(frequency_mhz, stop=34 * NS))
+    assert stretch > 1
+    period = 1e-6 / frequency_mhz
+    assert ring_bench.WINDOW * stretch == pytest.approx(ring_bench.RANGE_EDGES * period * ring_bench.STRETCH_MARGIN)
+    # four edges at any phase, in the window and in the one before
+    for phase in np.linspace(0, period, 7, endpoint=False):
+        edges = ring_edges(frequency_mhz, start=phase, stop=(ring_bench.SETTLED + ring_bench.WINDOW) * stretch)
+        frequency, before = ring_bench.settled_frequency(edges, ring_bench.SETTLED * stretch, ring_bench.WINDOW * stretch)
+        assert frequency == pytest.approx(frequency_mhz * 1e6, rel=1e-9)
+        assert before == pytest.approx(frequency_mhz * 1e6, rel=1e-9)
+
+
+def test_window_stretch_takes_the_last_periods_of_the_first_run():
+    edges = np.r_[ring_edges(500, stop=10 * NS), ring_edges(200, start=10.5 * NS, stop=34 * NS)]
+    period = 1e-6 / 200
+    assert ring_bench.WINDOW * ring_bench.window_stretch(edges) == pytest.approx(
+        ring_bench.RANGE_EDGES * period * ring_bench.STRETCH_MARGIN)
+
+
+@pytest.mark.parametrize("edges", [np.array([12 * NS]), np.array([]), np.array([20 * NS, np.nan, 30 * NS]),
+                                   np.array([30 * NS, 20 * NS, 10 * NS]), ring_edges(60, stop=34 * NS)])
+def test_window_stretch_refuses_few_bad_or_too_slow_edges(edges):
+    with pytest.raises(MeasureError):
+        ring_bench.window_stretch(edges)
+
+
+class SlowCold(FakeRun):
+    """Bands 0 to 3 at code 0 below the corners' slowest setting, as at the slow-cold crossing."""
+
+    def frequency(self, band, code):
+        if band < 4 and code == 0:
+            return (164 + 30 * band) * 1e6
+        return super().frequency(band, code)
+
+
+def test_range_table_runs_only_the_slow_settings_again(tmp_path, monkeypatch):
+    monkeypatch.setenv("RING_BENCH_JOBS", "2")
+    run = SlowCold(tmp_path)
+    table, before, stretches = ring_bench.range_table(run)
+    assert sorted(stretches) == [(band, 0) for band in range(4)]
+    assert sorted(run.decks) == ["range_0", "range_1", "stretched_0", "stretched_1"]
+    rerun = run.decks["stretched_0"] + run.decks["stretched_1"]
+    assert rerun.count("\ntran ") == 4
+    for band in range(4):
+        assert f"range run of band {band}, code 0" in rerun
+        stop = (ring_bench.SETTLED + ring_bench.WINDOW) * stretches[band, 0]
+        assert f"tran 1.2e-11 {stop:.6g} " in rerun
+    for (band, code), frequency in table.items():
+        assert frequency == pytest.approx(run.frequency(band, code), rel=1e-6)
+        assert before[band, code] == pytest.approx(run.frequency(band, code), rel=1e-6)
+
+
+def test_range_table_at_the_corners_runs_each_setting_once(tmp_path, monkeypatch):
+    monkeypatch.setenv("RING_BENCH_JOBS", "2")
+    run = FakeRun(tmp_path)
+    table, _, stretches = ring_bench.range_table(run)
+    assert stretches == {} and sorted(run.decks) == ["range_0", "range_1"]
+    assert len(table) == 2 * len(ring_bench.BANDS)
