@@ -457,7 +457,9 @@ Findings of the bench cost work
 -------------------------------
 
 Cutting the benches' CPU time to fit CI's budget meant reading each bench's runs closely. These
-cases came out of that work. Each was found by a run named in its row.
+cases came out of that work. Each was found by a run named in its row. They were first numbered
+F-24 to F-28 and took the C- prefix when the review of the loop locked at every corner (below)
+numbered its findings from F-24.
 
 .. list-table::
    :header-rows: 1
@@ -468,7 +470,7 @@ cases came out of that work. Each was found by a run named in its row.
      - Failing case
      - Fix
      - Covered by
-   * - F-24
+   * - C-1
      - medium
      - The loop bench read the preset with the pump off and moved the loaded code by the pump's
        shift (50 fine codes at tt, 150 at ff) along a slope read over 24 codes, across main carries
@@ -483,7 +485,7 @@ cases came out of that work. Each was found by a run named in its row.
        f8d8915, loaded code 1773, shift -160.4 fine codes). The step errors still move by about ten
        points between presets inside one LSB, and the cause is not found (pending,
        step_comparison_spread).
-   * - F-25
+   * - C-2
      - low
      - Trap integration at the decks' 24 ps maximum step reads the ring up to 0.17% slow (ring
        bench, doc/notes/ring-bench-cost.rst; the same cause as the ff offset of F-13).
@@ -491,7 +493,7 @@ cases came out of that work. Each was found by a run named in its row.
        closed loop at the same 24 ps step, so the two agree with each other.
      - Ring bench made (commit 7e88e2c). The model bench's band map and operating deck still read
        at 24 ps (pending, bench_time_step).
-   * - F-26
+   * - C-3
      - medium
      - The model bench reads its band map while the ring still settles after each band step (ss,
        band 5: 505.3, 518.3 and 524.9 MHz in 6 ns slices of the window), and the lock runs take
@@ -503,7 +505,7 @@ cases came out of that work. Each was found by a run named in its row.
      - Read each band's settled frequency, and alpha over a larger code step or at a finer time
        step.
      - Not made (pending, model_band_map). The runs are in doc/notes/model-bench-time.rst.
-   * - F-27
+   * - C-4
      - low
      - The ring has static states besides its running one. Enabled from an operating point with
        r0 forced to 0.9 V it stayed still for 72 ns at band 0, code 0, tt, its stages fighting with
@@ -512,7 +514,7 @@ cases came out of that work. Each was found by a run named in its row.
      - The product holds r0 and r1 low while the ring is stopped and vp on vcm through the pump,
        so neither state is entered in operation. The drawn ring's start-up runs take both cases.
      - Not made (pending, ring_start_states).
-   * - F-28
+   * - C-5
      - low
      - The dac_kick bench's zero run (code held) scatters by 1.5 ps rms at tt over the update
        instant, and the start of the transient moved single kicks by up to 4.7 ps
@@ -523,3 +525,152 @@ cases came out of that work. Each was found by a run named in its row.
      - Judge the retimed DAC's kick over several update instants, or from the mean of kicks
        measured over several periods.
      - Not made (pending, dac_kick_resolution). It comes with the DAC of F-14.
+
+Review of the loop locked at every corner
+-----------------------------------------
+
+Once the loop locked on transistors at tt, ss and ff, the clean-clone CI run of commit c583095
+(26.0 minutes, 139.7 CPU-minutes, SIGNOFF OPEN with only listed items open) was read as a design
+review, together with the loop's waveforms and a ring range run at the slow-cold crossing. A
+further reading took the plan for the cells that the logic reads (the pulse quantiser and the lock
+comparator) and hunted faults between the parts with the project's own cycle model. Several fixes
+are being built at the time of writing, and their rows name the bench that will cover them. A row
+says a fix is made only where a run named in it shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F-24
+     - medium
+     - The closed loop stops before its limit cycle. Over the last six cycles of the 20-cycle run
+       at ss the error reads -17.5, -18.5, -21.0, -21.8, -23.2 and -23.3 ps, with the sampler
+       early at every edge and the code walking down one fine code in three cycles, and at tt it
+       still moves +1.4 ps a cycle. static_phase (-15.35 ps at ss) and the spur are read from that
+       tail.
+     - Run the late restart until the error's trend over its last ten cycles is under 0.3 ps a
+       cycle, and print the trend beside static_phase.
+     - The loop bench's trend run, being built: static_phase and reference_spur at tt, ss and ff
+       with the trend printed. No figure of it has been read here.
+   * - F-25
+     - medium
+     - bandwidth_low and bandwidth_high take the slope of the PFD and pump near zero (1.61, 1.71
+       and 1.57 at tt, ss and ff), measured on those two cells alone. The only check of the loop
+       gain on transistors is the 300 ps step, whose first-cycle beta (0.145, 0.114 and 0.190)
+       gives 1.25, 0.96 and 1.70 MHz in the sampled transfer without that slope.
+     - A phase step of about 25 ps from lock on transistors at each corner, with its first-cycle
+       correction set beside the model's loop gain times the kernel's first share.
+     - The loop bench's small step at tt, ss and ff, being built. No figure of it has been read
+       here.
+   * - F-26
+     - high
+     - The equal-ratio ring tops out at 861.6 MHz at ss, where the plan keeps 1 GHz for
+       extraction, and lower still at the slow-cold crossing. Its top bands compress (band 14 to
+       15 adds 4.6% at ss, band 12 to 13 adds 6.8%). Extraction takes 20 to 55%, so the drawn ring
+       misses 800 MHz at ss and at slow-cold unless its stages get faster.
+     - Take the top's margin from the stages (less load per node, shorter inverters in the top
+       group, fewer latch devices), and size it on the extracted curve at the slow-cold crossing
+       as well as at the corners.
+     - Not made. It is work for the drawn ring (pending, ring_top and ring_layout). ring_top at
+       ss on the extracted ring and the extracted ring's range run at ss_cold will cover it. The
+       schematic's range at ss_cold is in doc/crossings.rst.
+   * - F-27
+     - medium
+     - At ss_cold the ring bench stopped at band 0, code 0. The ring runs near 164 MHz there and
+       the 14 ns window held 2 edges where 4 are needed, so the crossing gave no figure although
+       the circuit oscillates.
+     - Size each window from the setting's own first periods: a setting whose 14 ns window holds
+       fewer than four of the periods its first run ended with runs once more, with its settle
+       and window stretched together until the window holds four of them and a tenth more.
+     - RING_STRETCH_PLACEHOLDER
+   * - F-28
+     - high
+     - The product DAC kicks 142.6 to 158.8 ps at a main carry, 41 to 46 degrees of an 800 MHz
+       cycle and over twice the 60 ps static phase budget whenever a carry falls in tracking. Both
+       retimed cells hold the kick (8.24 and 8.87 ps at tt) and stay out of the product only
+       because their device count makes every bench that holds the DAC 2 to 2.7 times slower.
+     - A third attempt at a cell whose netlist costs the ring bench at most about 1.3 times the
+       product cell's (segments as single instances with mult, which the atom study found equal
+       to separate atoms, and retiming only where a carry needs it). Whichever cell holds the
+       kick and the carry step goes into the product, and CI's time is cut elsewhere, never by
+       dropping a check.
+     - Not made (pending, carry_kick and carry_step). carry_kick at the band each N uses at tt, ss
+       and ff, and carry_step under 30 seeds, will cover it.
+   * - F-29
+     - medium
+     - Jitter is 10.38 ps at tt, 10.30 ps of it from the bias, mirror, header and DAC path, whose
+       closed-loop phase noise is -75 dBc/Hz at 10 kHz, 30 dB above the ring's own. The band legs
+       are 28 devices of W 1 L 2 behind a 33:1 mirror, and the model credits none of the
+       bang-bang path's tracking below its bandwidth.
+     - Scale the legs' and atoms' area for flicker noise (its power goes as 1/(W L) at the same
+       W/L), and run the cycle model with the bias path's noise as a seeded sequence, so that the
+       integral path's tracking is counted.
+     - Not made (pending, stretch_jitter). The jitter row, its stretch and the phase noise plot by
+       source will cover it.
+   * - F-30
+     - high
+     - A line of 512 stages locked to 20 ns needs 39.1 ps a stage, but a bare inverter runs about
+       80 ps at ss before its tap load, so the line spans at least 41 ns there and its LSB sits
+       near 78 ps. With the RTL's 32, 16 and 8 fine codes per LSB the cycle model relocks in 1.44
+       to 1.46 us at ss.
+     - An LSB of about 100 ps (T_ref/200) held against the reference at every corner, the step per
+       LSB doubled and the thresholds held in LSB scaled by 0.4, so that the cycle model relocks
+       in 0.68 to 0.90 us at every corner and N. The PFD's up and dn are no input for the word,
+       because the PFD is held cleared through every frequency run. The tdc is built as a gated,
+       current-starved ring with a lap counter, trimmed once after the bias is up so that one
+       reference period reads 200 LSB.
+     - The tdc bench at every corner (trim reached and LSB there) and the model bench's relock
+       from the cells' transfers, both being built. No figure of either has been read here
+       (pending, tdc).
+   * - F-31
+     - high
+     - Sampled ring phases give an LSB of T_ref/(8N), 156 ps at N = 16 and 250 ps at N = 10. The
+       fine codes per LSB would then have to scale as 1/N (105 and 168 at tt against the RTL's
+       32), and the cycle model relocks in 1.82 to 3.62 us, while the bench and the model hold one
+       transfer per corner.
+     - That realisation is struck. The tdc's LSB is trimmed against the reference period, the same
+       at every N (F-30).
+     - The tdc bench, being built, and relock_time at every N from the model bench's relock from
+       the cells' transfers.
+   * - F-32
+     - high
+     - A comparator of pulse width behind the PFD sees the reset overlap of 110 to 185 ps in every
+       cycle, or, on the net pulse, a threshold of only 20 to 33 ps of skew. A settled loop at ss
+       (-15.3 ps plus the sampler's 3-sigma offset of 8.7 ps) trips a threshold under 36 ps every
+       cycle, so the flag never rises, the code store never holds a valid code, and every relock
+       becomes a full search of about 4.8 us.
+     - Compare the spacing of up's and dn's rising edges with a matched delay, threshold 35 to 50
+       ps of skew at the PFD's inputs at every corner (above the 34 ps of a settled loop at ss
+       with a 10 ps carry kick, inside the 50 ps lock window). wide is held as a level and read on
+       the reference's falling edge.
+     - The lock_cmp bench behind the pfd cell at tt, ss and ff and the logic bench's flag case
+       with the measured threshold, both being built. No figure of either has been read here
+       (pending, lock_cmp).
+   * - F-33
+     - high
+     - The model's cycle plant applies the PFD's small-signal slope (1.5 to 1.7) to pull-in
+       errors of 1.9 to 2.9 ns, where the slope is 1, so the transistor loop's first-cycle beta is
+       the model's divided by about 1.5. With the piecewise transfer the cycle model relocks in
+       0.96 to 1.14 us at ss, and with the large-signal gain on every error in 1.02 to 1.26 us over
+       the corners, against 1 us.
+     - The cycle plant takes the PFD's measured transfer, as the step comparison does, and the
+       restart's first-edge error (+1.9 to +2.9 ns) is cut at its source, for example with the
+       counter started a count ahead.
+     - The model bench's relock from the cells' transfers, being built: relock_time for every N
+       at every corner with the measured transfer. No figure of it has been read here (pending,
+       repair_restart).
+   * - F-34
+     - medium
+     - The transistor relock through poiseclk_ctrl needs stored codes, which are written only while
+       locked, and the controller has no port to load them. Locking from reset first costs about
+       6.8 us of transistor time, some 52 CPU-minutes at 0.46 s a ns.
+     - A write port on the register block (which the PHY can also use to restore codes it saved)
+       loads codes 1% off, and the run enters at a self-refresh exit and stops once the phase has
+       stayed within 50 ps (about 0.9 us, some 7 CPU-minutes).
+     - The relock on transistors at tt, from its make target, being built, with its time beside
+       the model's. No figure of it has been read here (pending, loop_cosim_ctrl).

@@ -110,7 +110,8 @@ and 245.1 CPU-minutes, just over both, and the run of commit 77f8f78 (documents 
 minutes and 187.8 CPU-minutes, all three with the same figures. The machine's speed varies that
 much from run to run, so the budget is held only in some runs (pending, ci_time). The
 table gives each bench's CPU time in the run of 5110438: the user and system time of its
-processes, sampled once a second from /proc while the run went on.
+processes, sampled once a second from /proc while the run went on. The tdc, lock_cmp and relock
+benches came after that run, and their rows are filled from the next CI run.
 
 | Bench | Runs | tt | ss | ff | CPU-minutes, all corners |
 |---|---|---|---|---|---|
@@ -124,6 +125,9 @@ processes, sampled once a second from /proc while the run went on.
 | logic | one | 0.2 | | | 0.2 |
 | faults | circuit_rp_width reruns the model bench at every corner (25.4), the two phase faults the phases deck | | | | 27.7 |
 | make test, sign-off's own processes | | | | | 6.4 |
+| tdc | trim search and transfer at the trim reached | | | | not yet run in CI |
+| lock_cmp | threshold behind the pfd cell | | | | not yet run in CI |
+| relock (make target) | relock on transistors at tt from stored codes 1% off | | | | not yet run in CI |
 
 The run of commit 1334a15 took 57.6 minutes and 306.4 CPU-minutes. Most of the cut comes from
 running no more ngspice processes than cores: the command benches now draw their runs from one
