@@ -43,22 +43,29 @@ Running them
 configuration and adds these corners, and runs the phases and sampler benches at each crossing,
 one process at a time and without mismatch. The configuration also adds two stretch rows with no
 bound (tuned_frequency and bb_offset_nominal), so that the tuned ring frequency and the sampler's
-offset are recorded where no row of the specification holds them. The ring bench takes 10 to 12
-CPU-minutes a corner and runs only when named, for example::
+offset are recorded where no row of the specification holds them. The ring bench takes about 14
+CPU-minutes at ss_cold and runs only when named, for example::
 
     make crossings CROSSING_BENCHES="phases bbpd ring"
-    python3 scripts/crossings.py --bench ring --corner ss_cold
+    POISECLK_SIMULATORS=1 python3 scripts/crossings.py --bench ring --corner ss_cold --out /work/runs/NAME
 
-Note that the ring bench runs two ngspice processes side by side (RING_BENCH_JOBS), so a ring
-crossing needs two free cores. Each run leaves its log in build/crossings/BENCH_CROSSING.log and the table of all runs in
-build/crossings/summary.md. The target fails when any run failed, after all of them have run.
+The ring bench runs up to RING_BENCH_JOBS ngspice processes side by side (2 by default), and
+never more than POISECLK_SIMULATORS. Each run leaves its log in OUT/BENCH_CROSSING.log and the
+table of all runs in OUT/summary.md, where OUT is build/crossings unless --out names another
+folder. The target fails when any run failed, after all of them have run.
+
+At ss_cold the ring's slowest settings run near 164 MHz, where the bench's 14 ns window holds
+only two or three periods. The ring bench therefore runs every setting whose window holds fewer
+than four of its own periods once more, with its settle and window stretched together (see the
+note Ring bench: windows too short at slow-cold). tuning.csv gives each setting's window.
 
 Results
 -------
 
 All figures come from the schematic, with no mismatch. The phases and sampler runs were made on
 2026-12-22 from 19:46 to 19:55 UTC by ``make crossings`` (``python3 scripts/crossings.py --bench
-phases bbpd``), 8 minutes 51 seconds of CPU in all.
+phases bbpd``), 8 minutes 51 seconds of CPU in all, on the ring before the equal-ratio one. They
+were not run again on the equal-ratio ring.
 
 .. list-table::
    :header-rows: 1
@@ -121,43 +128,62 @@ and ff_rc_high needed band 15 at code 3328, where ff settles in band 6. We read 
 bias current, which is set by a kit resistor, scaling every band current. A high resistor corner
 then leaves little range above 800 MHz even with fast transistors.
 
-Slow and cold
--------------
-
-The ring is slowest at ss_cold, not at the ss corner, and its top is 681 MHz there. The phases
-bench fails plainly at that crossing, with no figure. The band legs must be sized for 800 MHz at
-slow-cold when the ring is reworked for the range rows.
-
 Ring at slow and cold
 ---------------------
 
-The ring bench was started at ss_cold on 2026-12-22 at 19:57 UTC with
-``python3 scripts/crossings.py --bench ring --corner ss_cold`` and stopped at 20:11 UTC during its
-divider pass. That pass runs four ngspice processes side by side, one for each N, and the run was
-held to one process. The range pass had finished (7 minutes, one process) and left its table in
-build/crossings/ring_ss_cold/spec/ring/ss_cold/tuning.csv. The figures below are read from that
-table, with the overlap worked out by the bench's own formula, so no row was judged.
+The ring bench ran at ss_cold on the equal-ratio ring on 2026-12-24 from 18:45 to 18:59 UTC,
+with ``POISECLK_SIMULATORS=1 RING_BENCH_JOBS=1 python3 scripts/crossings.py --bench ring --corner
+ss_cold --out /work/runs/ring/crossings`` at commit 44ab7be (schematic, no mismatch, run folder
+/work/runs/ring/crossings/ring_ss_cold). Every row got a figure, and all four are met.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Row
      - ss_cold
-     - Row limit
-   * - lowest band at code 0
-     - 251.1 MHz
+     - ss (sign-off corner)
+     - Limit
+   * - range_low (band 0 at code 0)
+     - 163.82 MHz
+     - 296.12 MHz
      - at most 500 MHz
-   * - highest band at full code
-     - 669.9 MHz
+   * - range_high (band 15 at full code)
+     - 816.10 MHz
+     - 861.56 MHz
      - at least 800 MHz
-   * - least band overlap
-     - 50.8 %
+   * - band_overlap
+     - 51.06 %
+     - 50.76 %
      - at least 20 %
+   * - divider_range
+     - 0 miscounts
+     - 0 miscounts
+     - 0
 
-The top of the range misses by 16% at slow-cold, which agrees with the phases bench there.
+The ss column is the ring bench at ss at commit d0fe3bb (doc/notes/ring-bench-cost.rst). At
+ss_cold the bench took 806.7 s of CPU in its ngspice runs: 345.3 s for the 32 first range runs, 101.4 s for the
+eight settings run again with a stretched window (bands 0 to 2 at both codes, band 3 at code 0
+and band 4 at code 0, windows of 17.1 to 26.9 ns), and 252.8 and 107.2 s for the divider runs at
+the slow and the fast end.
+
+The ring is slowest at ss_cold, not at the ss corner. Its top there is 816.1 MHz, 2.0% above the
+800 MHz row on the schematic, against 7.7% at ss. The cold raises the threshold voltage and the low
+supply leaves the starved ring little headroom, which outweighs the faster mobility. The top
+bands compress here as at ss (band 14 to 15 adds 6.5% at full code). Extraction will take far
+more than 2%, so the drawn ring must get its margin for slow-cold from its stages, and its range
+must be run at ss_cold on the extracted ring as well as at the corners (pending, ring_top).
+
+Earlier ring
+~~~~~~~~~~~~
+
+On the ring before the equal-ratio one the ring bench was started at ss_cold on 2026-12-22 at
+19:57 UTC and stopped at 20:11 UTC during its divider pass, which then ran four ngspice processes
+side by side. Its range pass gave 251.1 to 669.9 MHz with at least 50.8% overlap, and the phases
+bench found no band at 800 MHz (band 15 at full code gave 681 MHz).
 
 Not run
 -------
 
-The ring's divider pass at ss_cold, and the ring bench at the other three crossings, were not run.
-The closed loop and the model were not run at any crossing.
+The phases and sampler benches were not run again at the crossings on the equal-ratio ring. The
+ring bench ran at ss_cold alone and not at the other three crossings. The closed loop, the model
+and the DAC benches were not run at any crossing.

@@ -15,3 +15,9 @@ Runs: ``make crossings`` (phases at ss_cold), the range pass of
 ``python3 scripts/crossings.py --bench ring --corner ss_cold`` (stopped before its divider pass), and
 ``signoff sim signoff/poiseclk.toml phases --corner ss --samples 0 -j 1`` for the ss corner, both
 on the schematic.
+
+The equal-ratio ring reaches 816.1 MHz at ss_cold (band 15 at full code) and runs down to 163.8
+MHz (band 0 at code 0), with every row of the ring bench met on the schematic (ring bench at
+ss_cold, commit 44ab7be, /work/runs/ring/crossings/ring_ss_cold, doc/crossings.rst). Its top at
+ss is 861.6 MHz, so slow-cold is still the lowest top, and its 2% of margin is far less than
+extraction will take.
