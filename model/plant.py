@@ -50,7 +50,7 @@ class LoopParameters:
     band_span: float = DAC_SPAN["tt"]
     tempco_per_c: float = -2e-4
     drift: tuple = ()
-    pulse_lsb_s: float = 40e-12
+    pulse_lsb_s: float = 100e-12
     sampler_offset_s: float = 0.0
     restart_error_s: float = 0.0
     latency_cycles: int = 1

@@ -1,5 +1,6 @@
 """Cycle-accurate mirror of poiseclk_ctrl, closed around the cycle plant."""
 
+from collections import deque
 from dataclasses import dataclass
 
 import numpy as np
@@ -26,22 +27,32 @@ CODE_MID = 0x800
 MAIN_LOW = 64
 MAIN_HIGH = 192
 BAND_STEP_CODES = 2000       # bands about 6.5% apart over a DAC span of 11 to 14%
-MEASURE_SHIFT = 9
+MEASURE_SHIFT = 10
 TRACK_STEP = 3
 
 # PFD word: two's complement, saturating at either end
 PULSE_LIMIT = 127
 # step of a run whose count aliased or whose word left the range, in LSB at level 0
-ALIAS_STEP = 32
+ALIAS_STEP = 13
 # a run goes on without a restart while the last word is within this
-CONTINUE_LIMIT = 96
+CONTINUE_LIMIT = 38
 # a run with a step of at most this many LSB moves to the next level
-LEVEL_UP_LSB = 16
+LEVEL_UP_LSB = 6
 # the last level hands over to tracking when its step is at most this many LSB
-SETTLED_LSB = 3
+SETTLED_LSB = 2
 # tracking holds the integral path until the word is within this many LSB, or this many cycles
 PULL_IN_LSB = 1
 PULL_IN_CYCLES = 32
+
+# Quantiser trim search: edges from a trim to the count it gives, and the count of one period
+CAL_LATENCY_CYCLES = 2
+CAL_TARGET = 200
+CAL_COUNT_LIMIT = 511
+TRIM_BITS = 6
+TRIM_MID = 1 << (TRIM_BITS - 1)
+
+# Lock comparator threshold, skew at the PFD's inputs, until a measured one is given
+LOCK_THRESHOLD_S = 42.5e-12
 
 # Sequencer states, numbered as in startup_seq
 BIAS, SEARCH, RESTART, MEASURE, TRACK, SLEEP, FAIL = range(7)
@@ -131,14 +142,17 @@ class Outputs:
     locked: bool = False
     cal_fail: bool = False
     ref_lost: bool = True
+    tdc_cal: bool = False
+    tdc_trim: int = TRIM_MID
 
 
 class Controller:
     """poiseclk_ctrl in the reference domain, one call per rising edge.
 
     The inputs are those the flops see at that edge: the sampler and PFD words
-    of the previous reference edge, and the feedback count as the two falling-edge
-    capture flops hold it.
+    of the previous reference edge, the comparator's level and the feedback count
+    as the falling-edge capture flops hold them, the quantiser's calibration count,
+    and a write of the store's load port as (select, band, code).
     """
 
     def __init__(self):
@@ -169,16 +183,28 @@ class Controller:
         self.stored_code = [CODE_MID] * 4
         self.started = False
         self.release_edges = 0
+        self.cal_running = False
+        self.cal_done = False
+        self.cal_bit = TRIM_BITS - 1
+        self.cal_timer = 0
+        self.trim = TRIM_MID
         self.outputs = self.make_outputs()
 
     def clock(self, n_select: int, sr_req: bool, early: bool, pulse_code: int,
-              feedback_total: int) -> Outputs:
+              feedback_total: int, cal_count: int = CAL_TARGET, lock_wide: bool = False,
+              store_write: tuple | None = None) -> Outputs:
         if not 0 <= n_select <= 3:
             raise ValueError(f"n_select {n_select} out of range")
         if not -PULSE_LIMIT <= pulse_code <= PULSE_LIMIT:
             raise ValueError(f"pulse_code {pulse_code} out of range")
         if not 0 <= feedback_total <= 0xFF:
             raise ValueError(f"feedback_total {feedback_total} out of range")
+        if not 0 <= cal_count <= CAL_COUNT_LIMIT:
+            raise ValueError(f"cal_count {cal_count} out of range")
+        if store_write is not None:
+            select, band, code = store_write
+            if not (0 <= select <= 3 and 0 <= band <= 15 and 0 <= code <= 4095):
+                raise ValueError(f"store write {store_write} out of range")
 
         integ_enable = False
         integ_load = False
@@ -191,7 +217,7 @@ class Controller:
             slip = min(max(self.slip + count_delta - 1, -3), 3)
         else:
             slip = 0
-        good = abs(pulse_code) <= 1 and abs(slip) <= 1
+        good = not lock_wide and abs(pulse_code) <= 1 and abs(slip) <= 1
         if self.state == TRACK:
             lock_count = min(self.lock_count + 1, LOCK_CYCLES) if good else 0
             locked = good and (self.locked_q or lock_count >= LOCK_CYCLES)
@@ -200,7 +226,7 @@ class Controller:
             locked = False
 
         # the store is written at the end of the edge, so a relock reads its old contents
-        store_write = self.locked_q
+        store_locked = self.locked_q
         store_select = self.active_select
         store_band = self.band
         store_code = self.integ.code
@@ -213,8 +239,9 @@ class Controller:
         running = self.state in (SEARCH, RESTART, MEASURE, TRACK)
         if self.state == BIAS:
             self.active_select = n_select
+            # with sr_req held through the bias wait, the ring first starts from written codes
             if self.timer >= BIAS_CYCLES - 1:
-                state, timer = self.start_search()
+                state, timer = (SLEEP, 0) if sr_req else self.start_search()
         elif self.state == FAIL:
             timer = 0
         elif sr_req and self.state != SLEEP:
@@ -230,7 +257,7 @@ class Controller:
         elif self.state == SEARCH:
             state, timer = self.search_step(feedback_total)
         elif self.state == RESTART:
-            if self.timer >= RESTART_CYCLES - 1:
+            if self.timer >= RESTART_CYCLES - 1 and self.cal_done:
                 state, timer = MEASURE, 0
         elif self.state == MEASURE:
             if self.timer == MEASURE_BASELINE:
@@ -254,8 +281,16 @@ class Controller:
                 self.saturation = 0
 
         self.integ.clock(integ_enable, integ_load, self.linear_acc >> 4, TRACK_STEP, early)
-        if store_write:
+        if store_locked:
             self.store_active(store_select, store_band, store_code)
+        # the load port wins over the locked write and the drift for its entry
+        if store_write is not None:
+            select, band, code = store_write
+            self.stored_valid[select] = True
+            self.stored_band[select] = band
+            self.stored_code[select] = code
+        cal_start = self.state == BIAS and state != BIAS
+        self.calibrate(cal_start, cal_count)
         # reset sets the watchdog's hold, which lets go on the second edge
         self.started = True
         self.release_edges = min(self.release_edges + 1, 2)
@@ -269,6 +304,32 @@ class Controller:
         self.locked_q = locked and state == TRACK
         self.outputs = self.make_outputs()
         return self.outputs
+
+    def calibrate(self, start: bool, cal_count: int):
+        """tdc_calibrate: one trim bit per CAL_LATENCY_CYCLES edges, MSB first, once after reset."""
+        if self.cal_running:
+            if self.cal_timer >= CAL_LATENCY_CYCLES - 1:
+                self.cal_timer = 0
+                # a count at or below the target leaves the LSB at least nominal, so the bit stays
+                kept = self.trim if cal_count <= CAL_TARGET else self.trim & ~(1 << self.cal_bit)
+                if self.cal_bit == 0:
+                    self.trim = kept
+                    self.cal_running = False
+                    self.cal_done = True
+                else:
+                    self.cal_bit -= 1
+                    self.trim = kept | (1 << self.cal_bit)
+            else:
+                self.cal_timer += 1
+        elif not self.cal_done and start:
+            self.cal_running = True
+            self.trim = TRIM_MID
+            self.cal_bit = TRIM_BITS - 1
+            self.cal_timer = 0
+
+    def view(self, select: int):
+        """The store's entry for one N as the read side of the load port shows it."""
+        return self.stored_valid[select], self.stored_band[select], self.stored_code[select]
 
     def start_search(self):
         self.search_bit = 3
@@ -405,6 +466,8 @@ class Controller:
             locked=self.locked_q,
             cal_fail=failed,
             ref_lost=self.release_edges < 2,
+            tdc_cal=self.cal_running,
+            tdc_trim=self.trim,
         )
 
 
@@ -421,17 +484,63 @@ def shifted(band, code):
     return band, code
 
 
+def trimmed_lsb_s(trim: int, lsb_at_mid_s: float = 100e-12) -> float:
+    """Stand-in trim law of the quantiser: stage current in proportion to 32 + trim."""
+    if not 0 <= trim < 1 << TRIM_BITS:
+        raise ValueError(f"trim {trim} out of range")
+    return lsb_at_mid_s * (32 + TRIM_MID) / (32 + trim)
+
+
+def stand_in_cal_count(trim: int, lsb_at_mid_s: float = 100e-12, period_s: float = 20e-9) -> int:
+    """Whole LSBs in one reference period at a trim, saturating as the decoder does."""
+    return min(int(period_s / trimmed_lsb_s(trim, lsb_at_mid_s)), CAL_COUNT_LIMIT)
+
+
+class CalibrationSource:
+    """cal_count at each edge: the count of the trim that the logic gave CAL_LATENCY_CYCLES edges before."""
+
+    def __init__(self, count_of_trim=stand_in_cal_count, latency: int = CAL_LATENCY_CYCLES):
+        self.count_of_trim = count_of_trim
+        self.trims = deque([TRIM_MID] * latency, maxlen=latency)
+
+    def count(self) -> int:
+        return int(self.count_of_trim(self.trims[0]))
+
+    def applied(self, trim: int):
+        self.trims.append(trim)
+
+
+class LockComparator:
+    """lock_cmp: wide when the skew at the PFD exceeds the threshold, held until the next PFD event.
+
+    The PFD makes no event while it is cleared or either clock is missing, so the level holds.
+    It starts wide, as the logic's capture flop does.
+    """
+
+    def __init__(self, threshold_s: float = LOCK_THRESHOLD_S):
+        self.threshold_s = threshold_s
+        self.wide = True
+
+    def update(self, observation, pfd_released: bool) -> bool:
+        error = observation.phase_error_s
+        if pfd_released and np.isfinite(error):
+            self.wide = bool(abs(error) > self.threshold_s)
+        return self.wide
+
+
 class Loop:
     """Controller and plant in the order the logic bench drives them.
 
     Each step is one reference cycle. The plant runs on the outputs that the
-    previous rising edge left, the sampler and PFD words of a reference edge reach
-    the flops one edge later, and the falling-edge capture of the feedback count
-    trails the plant by two calls.
+    previous rising edge left, the sampler and PFD words and the comparator's level
+    of a reference edge reach the flops one edge later, and the falling-edge capture
+    of the feedback count trails the plant by two calls. A write set in store_write
+    reaches the store at the next edge.
     """
 
     def __init__(self, parameters: LoopParameters, n: int = 16,
-                 temperature_c: float = 27.0, seed: int = 0):
+                 temperature_c: float = 27.0, seed: int = 0,
+                 lock_threshold_s: float = LOCK_THRESHOLD_S, count_of_trim=stand_in_cal_count):
         if n not in SELECT_OF_N:
             raise ValueError(f"N = {n} is not one of 10, 12, 14, 16")
         self.parameters = parameters
@@ -445,7 +554,11 @@ class Loop:
         self.total = 0
         self.totals = [0, 0]
         self.observations = [None, None]
+        self.wide_levels = [True, True]
         self.phase_errors = []
+        self.comparator = LockComparator(lock_threshold_s)
+        self.calibration = CalibrationSource(count_of_trim)
+        self.store_write = None
 
     def step(self):
         out = self.controller.outputs
@@ -463,11 +576,17 @@ class Loop:
         self.phase_errors.append(observation.phase_error_s)
         self.total = (self.total + observation.feedback_count) & 0xFF
 
+        wide = self.comparator.update(observation, not out.pfd_clr and plant.reference_running)
+
         previous = self.observations[0]
         early = previous.early if previous else False
         pulse = previous.pulse_code if previous else 0
-        self.controller.clock(self.select, self.sr_req, early, pulse, self.totals[0])
+        self.controller.clock(self.select, self.sr_req, early, pulse, self.totals[0],
+                              self.calibration.count(), self.wide_levels[0], self.store_write)
+        self.calibration.applied(self.controller.outputs.tdc_trim)
+        self.store_write = None
         self.observations = [self.observations[1], observation]
+        self.wide_levels = [self.wide_levels[1], wide]
         self.totals = [self.totals[1], self.total]
         self.cycle_index += 1
         return observation

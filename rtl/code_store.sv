@@ -4,6 +4,8 @@
 // changed, the code's step since the last write is added to every other valid
 // entry, so codes of other N follow the ring's drift. An entry pushed past either
 // end of the DAC moves one band, keeping its frequency to within a few codes.
+// The load port writes one entry from outside (a PHY restoring codes it saved) and
+// wins over the locked write and the drift for that entry.
 
 `timescale 1ns / 1ps
 
@@ -16,10 +18,18 @@ module code_store #(
     input  logic [1:0]  write_select,
     input  logic [3:0]  write_band,
     input  logic [11:0] write_code,
+    input  logic        load,
+    input  logic [1:0]  load_select,
+    input  logic [3:0]  load_band,
+    input  logic [11:0] load_code,
     input  logic [1:0]  read_select,
     output logic        read_valid,
     output logic [3:0]  read_band,
-    output logic [11:0] read_code
+    output logic [11:0] read_code,
+    input  logic [1:0]  view_select,
+    output logic        view_valid,
+    output logic [3:0]  view_band,
+    output logic [11:0] view_code
 );
 
     logic [3:0]  valid;
@@ -32,6 +42,9 @@ module code_store #(
     assign read_valid = valid[read_select];
     assign read_band = band[read_select];
     assign read_code = code[read_select];
+    assign view_valid = valid[view_select];
+    assign view_band = band[view_select];
+    assign view_code = code[view_select];
 
     assign same_band = valid[write_select] && (band[write_select] == write_band);
     assign delta = $signed({2'b00, write_code}) - $signed({2'b00, code[write_select]});
@@ -64,13 +77,17 @@ module code_store #(
                 band[index] <= 4'd0;
                 code[index] <= 12'h800;
             end
-        end else if (write) begin
+        end else begin
             for (int index = 0; index < 4; index++) begin
-                if (index == write_select) begin
+                if (load && index == load_select) begin
+                    valid[index] <= 1'b1;
+                    band[index] <= load_band;
+                    code[index] <= load_code;
+                end else if (write && index == write_select) begin
                     valid[index] <= 1'b1;
                     band[index] <= write_band;
                     code[index] <= write_code;
-                end else if (valid[index] && same_band) begin
+                end else if (write && valid[index] && same_band) begin
                     {band[index], code[index]} <= shifted(band[index], code[index], delta);
                 end
             end

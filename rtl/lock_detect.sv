@@ -1,9 +1,9 @@
-// Lock detector on the PFD pulse word and the feedback count.
+// Lock detector on the skew comparator, the PFD pulse word and the feedback count.
 //
-// A cycle is good when the PFD pulse is at most one LSB (about 40 ps) wide and
-// the feedback count has slipped by at most one edge against one edge per
-// reference cycle since tracking began. Lock is declared after 64 good cycles in
-// tracking and lost on the first bad one.
+// A cycle is good when the comparator saw no skew wider than its threshold (35 to
+// 50 ps), the word is within one LSB, and the feedback count has slipped by at most
+// one edge against one edge per reference cycle since tracking began. Lock is
+// declared after 64 good cycles in tracking and lost on the first bad one.
 
 `timescale 1ns / 1ps
 
@@ -14,6 +14,7 @@ module lock_detect #(
     input  logic             rst_n,
     input  logic             tracking,
     input  logic             tracking_next,
+    input  logic             wide,
     input  logic signed [7:0] pulse_code,
     input  logic [7:0]       count_delta,
     output logic             locked
@@ -31,7 +32,7 @@ module lock_detect #(
     assign slip_next = !tracking ? 3'sd0 : (slip_sum > 10'sd3) ? 3'sd3
                      : (slip_sum < -10'sd3) ? -3'sd3 : slip_sum[2:0];
     assign narrow = (pulse_code >= -8'sd1) && (pulse_code <= 8'sd1);
-    assign good = narrow && (slip_next >= -3'sd1) && (slip_next <= 3'sd1);
+    assign good = !wide && narrow && (slip_next >= -3'sd1) && (slip_next <= 3'sd1);
     assign lock_count_next = !(tracking && good) ? 7'd0
                            : (lock_count >= 7'(LOCK_CYCLES)) ? lock_count : lock_count + 7'd1;
 

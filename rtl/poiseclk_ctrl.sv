@@ -5,6 +5,7 @@
 // Feedback edges are counted in Gray code in the feedback domain and read on the
 // reference's falling edge. A watchdog in the feedback domain stops the pump and
 // drops lock at once when the reference stops, and lets go only on reference edges.
+// The pulse quantiser's trim is found once after the bias wait, while the search runs.
 
 `timescale 1ns / 1ps
 
@@ -16,6 +17,12 @@ module poiseclk_ctrl (
     input  logic              fb_clk,
     input  logic              early,
     input  logic signed [7:0] pulse_code,
+    input  logic              lock_wide,
+    input  logic [8:0]        cal_count,
+    input  logic              store_write,
+    input  logic [1:0]        store_select,
+    input  logic [3:0]        store_band,
+    input  logic [11:0]       store_code,
     output logic              en_bias,
     output logic              en_ring,
     output logic              en_pump,
@@ -26,10 +33,15 @@ module poiseclk_ctrl (
     output logic [11:0]       code,
     output logic              locked,
     output logic              cal_fail,
-    output logic              ref_lost
+    output logic              ref_lost,
+    output logic              tdc_cal,
+    output logic [5:0]        tdc_trim,
+    output logic              stored_valid,
+    output logic [3:0]        stored_band,
+    output logic [11:0]       stored_code
 );
 
-    localparam logic [2:0] SEARCH = 3'd1, RESTART = 3'd2, MEASURE = 3'd3, TRACK = 3'd4,
+    localparam logic [2:0] BIAS = 3'd0, SEARCH = 3'd1, RESTART = 3'd2, MEASURE = 3'd3, TRACK = 3'd4,
                            SLEEP = 3'd5, FAIL = 3'd6;
     localparam logic [3:0] TRACK_STEP = 4'd3;
 
@@ -61,6 +73,17 @@ module poiseclk_ctrl (
             gray_capture <= fb_gray;
             gray_sync <= gray_capture;
         end
+    end
+
+    // The comparator holds wide from the PFD event at the rising edge, so it is
+    // read half a period later, with the word of the same edge.
+    logic wide;
+
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            wide <= 1'b1;
+        else
+            wide <= lock_wide;
     end
 
     always_comb begin
@@ -130,15 +153,16 @@ module poiseclk_ctrl (
     logic [3:0]  search_trial;
     logic        search_done;
     logic [3:0]  search_result;
-    logic        stored_valid;
-    logic [3:0]  stored_band;
-    logic [11:0] stored_code;
+    logic        restore_valid;
+    logic [3:0]  restore_band;
+    logic [11:0] restore_code;
     logic [11:0] integ_code;
     logic        integ_saturated;
     logic        integ_enable;
     logic        integ_load;
     logic [11:0] load_code;
     logic        locked_q;
+    logic        tdc_ready;
 
     startup_seq sequencer (
         .clk(clk_ref),
@@ -148,14 +172,15 @@ module poiseclk_ctrl (
         .sr_req(sr_req),
         .pulse_code(pulse_code),
         .count_delta(count_delta),
+        .tdc_ready(tdc_ready),
         .search_start(search_start),
         .search_run(search_run),
         .search_trial(search_trial),
         .search_done(search_done),
         .search_result(search_result),
-        .stored_valid(stored_valid),
-        .stored_band(stored_band),
-        .stored_code(stored_code),
+        .stored_valid(restore_valid),
+        .stored_band(restore_band),
+        .stored_code(restore_code),
         .integ_code(integ_code),
         .integ_saturated(integ_saturated),
         .integ_enable(integ_enable),
@@ -198,6 +223,7 @@ module poiseclk_ctrl (
         .rst_n(rst_n),
         .tracking(state == TRACK),
         .tracking_next(state_next == TRACK),
+        .wide(wide),
         .pulse_code(pulse_code),
         .count_delta(count_delta),
         .locked(locked_q)
@@ -211,9 +237,27 @@ module poiseclk_ctrl (
         .write_band(band),
         .write_code(integ_code),
         .read_select(n_sel),
-        .read_valid(stored_valid),
-        .read_band(stored_band),
-        .read_code(stored_code)
+        .read_valid(restore_valid),
+        .read_band(restore_band),
+        .read_code(restore_code),
+        .load(store_write),
+        .load_select(store_select),
+        .load_band(store_band),
+        .load_code(store_code),
+        .view_select(store_select),
+        .view_valid(stored_valid),
+        .view_band(stored_band),
+        .view_code(stored_code)
+    );
+
+    tdc_calibrate calibration (
+        .clk(clk_ref),
+        .rst_n(rst_n),
+        .start(state == BIAS && state_next != BIAS),
+        .cal_count(cal_count),
+        .cal(tdc_cal),
+        .trim(tdc_trim),
+        .done(tdc_ready)
     );
 
     // Outputs

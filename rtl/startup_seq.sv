@@ -8,9 +8,10 @@
 // difference, so the restart's own phase offset (the ring's start latency, up to a
 // few ns) drops out. A small step goes straight on to the next, longer run without a
 // restart; a large one, or a word at either end of its range, restarts. When the
-// longest run steps by at most 3 LSB, the PFD is released, the bang-bang path tracks
+// longest run steps by at most 2 LSB, the PFD is released, the bang-bang path tracks
 // and the proportional path takes the phase in. A relock after an N change or a
-// self-refresh exit starts the same way from the stored codes.
+// self-refresh exit starts the same way from the stored codes. No run starts before
+// the pulse quantiser's trim is found (tdc_ready).
 
 `timescale 1ns / 1ps
 
@@ -22,11 +23,11 @@ module startup_seq #(
     parameter logic [7:0] MAIN_LOW = 8'd64,
     parameter logic [7:0] MAIN_HIGH = 8'd192,
     parameter int MEASURE_BASELINE = 2,
-    parameter int MEASURE_SHIFT = 9,
-    parameter int ALIAS_STEP = 32,
-    parameter int CONTINUE_LIMIT = 96,
-    parameter int LEVEL_UP_LSB = 16,
-    parameter int SETTLED_LSB = 3,
+    parameter int MEASURE_SHIFT = 10,
+    parameter int ALIAS_STEP = 13,
+    parameter int CONTINUE_LIMIT = 38,
+    parameter int LEVEL_UP_LSB = 6,
+    parameter int SETTLED_LSB = 2,
     parameter int PULL_IN_LSB = 1,
     parameter int PULL_IN_CYCLES = 32
 ) (
@@ -37,6 +38,7 @@ module startup_seq #(
     input  logic              sr_req,
     input  logic signed [7:0] pulse_code,
     input  logic [7:0]        count_delta,
+    input  logic              tdc_ready,
 
     // band search
     output logic              search_start,
@@ -104,7 +106,7 @@ module startup_seq #(
     logic signed [8:0]  estimate;
     logic [5:0]         measure_periods;
     logic               decide;
-    logic signed [18:0] stepped;
+    logic signed [19:0] stepped;
     logic [15:0]        acc_measured;
     logic               settled;
     logic               small_step;
@@ -156,8 +158,8 @@ module startup_seq #(
                     : 9'(ALIAS_STEP);
     assign trusted = !count_error && !out_of_range;
     assign step_level = trusted ? level : 2'd0;
-    assign stepped = $signed({3'b000, acc}) + ($signed(19'(estimate)) <<< (4'(MEASURE_SHIFT) - 4'(step_level)));
-    assign acc_measured = (stepped < 0) ? 16'h0000 : (stepped > 19'sd65535) ? 16'hFFFF : stepped[15:0];
+    assign stepped = $signed({4'b0000, acc}) + ($signed(20'(estimate)) <<< (4'(MEASURE_SHIFT) - 4'(step_level)));
+    assign acc_measured = (stepped < 0) ? 16'h0000 : (stepped > 20'sd65535) ? 16'hFFFF : stepped[15:0];
     assign settled = trusted && (estimate >= -9'(SETTLED_LSB)) && (estimate <= 9'(SETTLED_LSB));
     assign small_step = trusted && (estimate >= -9'(LEVEL_UP_LSB)) && (estimate <= 9'(LEVEL_UP_LSB));
     assign phase_inside = (pulse_code >= -8'(CONTINUE_LIMIT)) && (pulse_code <= 8'(CONTINUE_LIMIT));
@@ -209,8 +211,16 @@ module startup_seq #(
         // Events by priority
         if (state == BIAS) begin
             select_next = n_select;
-            if (timer >= 6'(BIAS_CYCLES - 1))
-                want_search = 1'b1;
+            // A PHY that restores its codes holds sr_req through the bias wait and
+            // writes them, so the ring first starts from those codes.
+            if (timer >= 6'(BIAS_CYCLES - 1)) begin
+                if (sr_req) begin
+                    state_next = SLEEP;
+                    timer_next = 6'd0;
+                end else begin
+                    want_search = 1'b1;
+                end
+            end
         end else if (state == FAIL) begin
             timer_next = 6'd0;
         end else if (hold && running) begin
@@ -244,7 +254,7 @@ module startup_seq #(
                 timer_next = 6'd0;
             end
         end else if (state == RESTART) begin
-            if (timer >= 6'(RESTART_CYCLES - 1)) begin
+            if (timer >= 6'(RESTART_CYCLES - 1) && tdc_ready) begin
                 state_next = MEASURE;
                 timer_next = 6'd0;
             end

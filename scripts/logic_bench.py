@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / name for name in (
     "integ_path.sv", "band_search.sv", "lock_detect.sv", "ref_watchdog.sv", "code_store.sv",
-    "pull_in.sv", "startup_seq.sv", "poiseclk_ctrl.sv")]
+    "pull_in.sv", "tdc_calibrate.sv", "startup_seq.sv", "poiseclk_ctrl.sv")]
 RESET_TEST = ROOT / "tb" / "reset_test.sv"
 CASES = "logic_cases"
 

@@ -6,13 +6,15 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from model.plant import LoopParameters, Plant
-from model.sequence import LOCK_WINDOW_S, N_OF_SELECT, SELECT_OF_N, Loop, settle_cycles
+from model.sequence import (LOCK_THRESHOLD_S, LOCK_WINDOW_S, N_OF_SELECT, SELECT_OF_N,
+                            CalibrationSource, LockComparator, Loop, settle_cycles,
+                            stand_in_cal_count)
 
 PERIOD_PS = 20000
 HALF_PS = PERIOD_PS // 2
 SAMPLER_DELAY_PS = 1000
 OUTPUTS = ("en_bias", "en_ring", "en_pump", "pfd_clr", "div_rstb", "sel", "band", "code",
-           "locked", "cal_fail", "ref_lost")
+           "locked", "cal_fail", "ref_lost", "tdc_cal", "tdc_trim")
 
 LOCK_LIMIT_CYCLES = 500
 RELOCK_LIMIT_CYCLES = 50
@@ -23,7 +25,8 @@ class Harness:
     """One reference cycle per step: plant first, then the edges it implies."""
 
     def __init__(self, dut, parameters: LoopParameters, n: int, temperature_c: float = 27.0,
-                 seed: int = 0, mirror: bool = False):
+                 seed: int = 0, mirror: bool = False, lock_threshold_s: float = LOCK_THRESHOLD_S,
+                 count_of_trim=stand_in_cal_count):
         self.dut = dut
         self.parameters = parameters
         self.plant = Plant(parameters, n, temperature_c, seed)
@@ -41,11 +44,18 @@ class Harness:
         self.counts = []
         self.cycle_index = 0
         self.clock_high = False
-        self.mirror = Loop(parameters, n, temperature_c, seed) if mirror else None
+        self.mirror = (Loop(parameters, n, temperature_c, seed, lock_threshold_s, count_of_trim)
+                       if mirror else None)
         self.mismatches = 0
+        self.comparator = LockComparator(lock_threshold_s)
+        self.calibration = CalibrationSource(count_of_trim)
+        self.wide_levels = []
+        self.previous_wide = True
+        self.store_write = None
         # the inputs the DUT holds, written at the end of the last step
         self.applied_select = self.select
         self.applied_sr_req = False
+        self.applied_store = None
 
     def read(self) -> dict:
         return {name: int(getattr(self.dut, name).value) for name in OUTPUTS}
@@ -59,6 +69,12 @@ class Harness:
         dut.fb_clk.value = 0
         dut.early.value = 0
         dut.pulse_code.value = 0
+        dut.lock_wide.value = 1
+        dut.cal_count.value = self.calibration.count()
+        dut.store_write.value = 0
+        dut.store_select.value = 0
+        dut.store_band.value = 0
+        dut.store_code.value = 0
         await Timer(HALF_PS, unit="ps")
         now = get_sim_time("ps")
         self.origin = (now // PERIOD_PS + 2) * PERIOD_PS
@@ -87,7 +103,9 @@ class Harness:
             # the mirror's edge sees the inputs the DUT's edge sees
             self.mirror.select = self.applied_select
             self.mirror.sr_req = self.applied_sr_req
+            self.mirror.store_write = self.applied_store
             self.mirror.step()
+        dut.cal_count.value = self.calibration.count()
 
         plant.n = N_OF_SELECT[out["sel"]]
         running = bool(out["en_ring"] and out["div_rstb"])
@@ -101,6 +119,8 @@ class Harness:
         self.phase_errors.append(observation.phase_error_s)
         self.ring_hz.append(observation.ring_hz)
         self.locked.append(out["locked"])
+        wide = self.comparator.update(observation, not out["pfd_clr"] and self.reference == "run")
+        self.wide_levels.append(wide)
 
         # events of this cycle
         events = [event for event in self.pending]
@@ -118,11 +138,13 @@ class Harness:
             events.append((end, "clk", 0))
             if self.previous is not None:
                 events.append((edge + SAMPLER_DELAY_PS, "sampler", self.previous))
+                events.append((edge + SAMPLER_DELAY_PS, "wide", self.previous_wide))
         elif self.reference == "high":
             events.append((edge, "clk", 1))
         else:
             events.append((edge, "clk", 0))
         self.previous = observation if self.reference == "run" else None
+        self.previous_wide = wide
         events.sort(key=lambda event: event[0])
 
         now = start
@@ -139,16 +161,25 @@ class Harness:
             elif kind == "clk":
                 dut.clk_ref.value = value
                 self.clock_high = bool(value)
+            elif kind == "wide":
+                dut.lock_wide.value = int(value)
             else:
                 dut.early.value = int(value.early)
                 dut.pulse_code.value = value.pulse_code & 0xFF
         if end > now:
             await Timer(end - now, unit="ps")
         self.counts.append(int(dut.count.value))
+        self.calibration.applied(int(dut.tdc_trim.value))
         dut.n_sel.value = self.select
         dut.sr_req.value = int(self.sr_req)
         self.applied_select = self.select
         self.applied_sr_req = self.sr_req
+        write = self.store_write
+        dut.store_write.value = int(write is not None)
+        if write is not None:
+            dut.store_select.value, dut.store_band.value, dut.store_code.value = write
+        self.applied_store = write
+        self.store_write = None
         self.cycle_index += 1
 
     async def run(self, cycles: int):

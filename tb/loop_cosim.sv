@@ -7,7 +7,7 @@ module loop_cosim #(
     parameter logic [3:0]  TRACK_STEP = 4'd3,
     parameter int          PULL_IN_LSB = 1,
     parameter int          PULL_IN_CYCLES = 32,
-    parameter real         PULSE_LSB_PS = 40.0
+    parameter real         PULSE_LSB_PS = 100.0
 ) (
     input  wire [4:0]  control,
     output wire [13:0] status

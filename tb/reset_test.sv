@@ -11,21 +11,32 @@ module reset_test;
     logic              fb_clk = 1'b0;
     logic              early = 1'b0;
     logic signed [7:0] pulse_code = 8'sd0;
+    logic              lock_wide = 1'b0;
+    logic [8:0]        cal_count = 9'd0;
+    logic              store_write = 1'b0;
+    logic [1:0]        store_select = 2'd0;
+    logic [3:0]        store_band = 4'd0;
+    logic [11:0]       store_code = 12'd0;
 
     logic        en_bias, en_ring, en_pump, pfd_clr, div_rstb, locked, cal_fail, ref_lost;
     logic [1:0]  sel;
     logic [3:0]  band;
     logic [11:0] code;
+    logic        tdc_cal, stored_valid;
+    logic [5:0]  tdc_trim;
+    logic [3:0]  stored_band;
+    logic [11:0] stored_code;
 
     poiseclk_ctrl dut (.*);
 
-    localparam int WIDTH = 27;
+    localparam int WIDTH = 51;
 
     logic [WIDTH-1:0] outputs;
     logic [WIDTH-1:0] unknown = '0;
 
     assign outputs = {en_bias, en_ring, en_pump, pfd_clr, div_rstb, sel, band, code,
-                      locked, cal_fail, ref_lost};
+                      locked, cal_fail, ref_lost, tdc_cal, tdc_trim, stored_valid, stored_band,
+                      stored_code};
 
     // Bit by bit, because a reduction would let one known bit hide another.
     task automatic sample();

@@ -78,9 +78,9 @@ quit
 PRESET = 0x9A0
 
 
-# fb late by 30 ps reads 1 LSB and ends the pull-in at once; by 70 ps it reads 2 LSB, so the
+# fb late by 30 ps reads 0 LSB and ends the pull-in at once; by 170 ps it reads 2 LSB, so the
 # path waits out PULL_IN_CYCLES = 4, the last three tracking edges and the load's.
-@pytest.mark.parametrize("fb_delay_ps, held", [(30, 0), (-30, 0), (70, 3), (-70, 3)])
+@pytest.mark.parametrize("fb_delay_ps, held", [(30, 0), (-30, 0), (170, 3), (-170, 3)])
 def test_cosim_pull_in_then_counts_up_from_preset(tmp_path, fb_delay_ps, held):
     rtl = [ROOT / "rtl" / "pull_in.sv", RTL]
     build = run(["iverilog", "-g2012", f"-Ploop_cosim.PRESET_CODE=12'h{PRESET:X}",
