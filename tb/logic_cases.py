@@ -1,14 +1,17 @@
 """Logic bench: poiseclk_ctrl in Icarus with its loops closed around the cycle plant."""
 
+from functools import partial
+
 import cocotb
 import numpy as np
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from model.plant import LoopParameters, Plant
-from model.sequence import (LOCK_THRESHOLD_S, LOCK_WINDOW_S, N_OF_SELECT, SELECT_OF_N,
-                            CalibrationSource, LockComparator, Loop, settle_cycles,
-                            stand_in_cal_count)
+from model.sequence import (BIAS_CYCLES, CAL_LATENCY_CYCLES, CAL_TARGET, LOCK_RUN_CYCLES,
+                            LOCK_THRESHOLD_S, LOCK_WINDOW_S, MEASURE, N_OF_SELECT, SELECT_OF_N,
+                            TRIM_BITS, CalibrationSource, LockComparator, Loop, lock_and_settle,
+                            settle_cycles, stand_in_cal_count, trimmed_lsb_s)
 
 PERIOD_PS = 20000
 HALF_PS = PERIOD_PS // 2
@@ -18,7 +21,8 @@ OUTPUTS = ("en_bias", "en_ring", "en_pump", "pfd_clr", "div_rstb", "sel", "band"
 
 LOCK_LIMIT_CYCLES = 500
 RELOCK_LIMIT_CYCLES = 50
-DETECTOR_WINDOW_S = 60e-12
+# lock comparator thresholds at tt, ss and ff; the ends of the allowed range until measured
+COMPARATOR_THRESHOLDS_S = {"tt": (35e-12, 50e-12), "ss": (35e-12, 50e-12), "ff": (35e-12, 50e-12)}
 
 
 class Harness:
@@ -190,8 +194,8 @@ class Harness:
         return settle_cycles(self.phase_errors, start)
 
 
-async def lock_from_reset(dut, parameters, n, temperature_c=27.0, mirror=False):
-    harness = Harness(dut, parameters, n, temperature_c, mirror=mirror)
+async def lock_from_reset(dut, parameters, n, temperature_c=27.0, mirror=False, **options):
+    harness = Harness(dut, parameters, n, temperature_c, mirror=mirror, **options)
     await harness.reset()
     await harness.run(LOCK_LIMIT_CYCLES + 100)
     out = harness.read()
@@ -455,19 +459,28 @@ async def r2_5_reference_low(dut):
 
 @cocotb.test()
 async def f10_lock_flag(dut):
-    """The lock flag against the model's phase error, tt and ss at N = 16."""
-    for corner in ("tt", "ss"):
-        harness = await lock_from_reset(dut, LoopParameters.corner(corner), 16)
-        errors = np.asarray(harness.phase_errors)
-        flags = np.asarray(harness.locked)
-        # the flag shown at step k was set from the PFD word of step k - 3
-        wide = [k for k in range(3, len(flags)) if flags[k] and not abs(errors[k - 3]) < DETECTOR_WINDOW_S]
-        assert not wide, f"{corner}: lock flag high with the phase error at {errors[wide[0] - 3] * 1e12:.0f} ps"
-        settled = harness.settle(0)
-        # the last frequency run before tracking already sits inside the window, so the
-        # flag may follow the settled phase by that run (10 cycles) plus the detector's 64
-        first = int(np.argmax(flags)) if flags.any() else len(flags)
-        assert first <= settled + 80, f"{corner}: flag {first - settled} cycles after the phase settled"
+    """The lock flag against the model's phase error at N = 16, with the comparator's
+    threshold of each corner."""
+    for corner, thresholds in COMPARATOR_THRESHOLDS_S.items():
+        for threshold in thresholds:
+            harness = await lock_from_reset(dut, LoopParameters.corner(corner), 16,
+                                            lock_threshold_s=threshold)
+            errors = np.asarray(harness.phase_errors)
+            flags = np.asarray(harness.locked)
+            label = f"{corner}, {threshold * 1e12:.1f} ps"
+            # the flag shown at step k was set from the comparator and word of step k - 3
+            wide = [k for k in range(3, len(flags))
+                    if flags[k] and not abs(errors[k - 3]) <= min(threshold, LOCK_WINDOW_S)]
+            assert not wide, f"{label}: lock flag high with the phase error at {errors[wide[0] - 3] * 1e12:.0f} ps"
+            # The flag can only follow the phase into the comparator's own threshold. The last
+            # frequency run before tracking already sits inside it, so the flag may follow the
+            # settled phase by that run (10 cycles) plus the detector's 64.
+            outside = np.flatnonzero(~(np.abs(errors) <= threshold))
+            settled = int(outside[-1]) + 1 if len(outside) else 0
+            first = int(np.argmax(flags)) if flags.any() else len(flags)
+            dut._log.info("%s: flag %d cycles after the phase settled within the threshold, %d after 50 ps",
+                          label, first - settled, first - harness.settle(0))
+            assert first <= settled + 80, f"{label}: flag {first - settled} cycles after the phase settled"
 
 
 @cocotb.test()
@@ -494,3 +507,131 @@ async def mirror_lock_from_reset(dut):
     dut._log.info("%d of %d cycles differ from the mirror", harness.mismatches, harness.cycle_index)
     assert harness.mismatches == 0, f"{harness.mismatches} cycles differ from the mirror"
     assert harness.read()["locked"], "no lock flag"
+
+
+# Quantiser trim search
+
+def local_cal_count(stage_delay_s):
+    """The quantiser's count of one reference period at a trim, for a stage delay at mid trim."""
+    return partial(stand_in_cal_count, lsb_at_mid_s=stage_delay_s)
+
+
+@cocotb.test()
+async def tdc_trim_search(dut):
+    """Trim search against stage delays from ff to ss and past both ends of the trim's reach:
+    one search after the bias wait, done before the first frequency run, kept through
+    self-refresh, RTL against the mirror on every cycle."""
+    parameters = LoopParameters.corner("tt")
+    search_cycles = TRIM_BITS * CAL_LATENCY_CYCLES
+    for stage_delay_s in (45e-12, 70e-12, 85e-12, 100e-12, 120e-12, 140e-12, 160e-12):
+        count_of_trim = local_cal_count(stage_delay_s)
+        harness = Harness(dut, parameters, 16, mirror=True, count_of_trim=count_of_trim)
+        await harness.reset()
+        cal_cycles = []
+        while int(harness.mirror.controller.state) != MEASURE:
+            out = harness.read()
+            if out["tdc_cal"]:
+                cal_cycles.append(harness.cycle_index)
+            await harness.step()
+        trim = harness.read()["tdc_trim"]
+        assert not harness.read()["tdc_cal"], "calibration still running at the first frequency run"
+        assert cal_cycles == list(range(BIAS_CYCLES, BIAS_CYCLES + search_cycles)), \
+            f"calibration ran in cycles {cal_cycles[:1]} to {cal_cycles[-1:]}"
+
+        # the largest trim whose count is at most the target, or an end of the range
+        counts = [count_of_trim(code) for code in range(1 << TRIM_BITS)]
+        expected = max((code for code, count in enumerate(counts) if count <= CAL_TARGET), default=0)
+        lsb = trimmed_lsb_s(trim, stage_delay_s)
+        dut._log.info("stage delay %.0f ps: trim %d, count %d, LSB %.1f ps", stage_delay_s * 1e12,
+                      trim, counts[trim], lsb * 1e12)
+        assert trim == expected, f"trim {trim}, the search should end at {expected}"
+        if 0 < trim < (1 << TRIM_BITS) - 1:
+            step = lsb - trimmed_lsb_s(trim + 1, stage_delay_s)
+            # a whole count of 200 leaves the LSB within half a count (0.5 ps) of 100 ps
+            assert -0.5e-12 <= lsb - 100e-12 <= step + 0.5e-12, f"LSB {lsb * 1e12:.1f} ps at trim {trim}"
+
+        await harness.run(LOCK_LIMIT_CYCLES)
+        assert harness.read()["locked"], "no lock flag"
+        harness.sr_req = True
+        await harness.run(10)
+        harness.sr_req = False
+        await harness.run(RELOCK_LIMIT_CYCLES + 100)
+        out = harness.read()
+        assert out["locked"] and out["tdc_trim"] == trim and not out["tdc_cal"], \
+            f"after self-refresh: trim {out['tdc_trim']}, cal {out['tdc_cal']}, locked {out['locked']}"
+        assert harness.mismatches == 0, f"{harness.mismatches} cycles differ from the mirror"
+
+
+# Store load port
+
+def code_off(parameters, band, code, frequency_error):
+    """The code that runs the ring frequency_error away from band and code at 27 C."""
+    target = parameters.ring_hz(band, code, 27.0) * (1 + frequency_error)
+    codes = np.arange(4096)
+    return int(np.argmin(np.abs([parameters.ring_hz(band, int(c), 27.0) - target for c in codes])))
+
+
+def read_entry(dut):
+    return int(dut.stored_valid.value), int(dut.stored_band.value), int(dut.stored_code.value)
+
+
+@cocotb.test()
+async def store_load_relock(dut):
+    """Codes 1% off written through the load port in self-refresh, then the exit relocks
+    from them within 1 us; RTL against the mirror on every cycle."""
+    parameters = LoopParameters.corner("tt")
+    harness = await lock_from_reset(dut, parameters, 16, mirror=True)
+    select = SELECT_OF_N[16]
+    for frequency_error in (0.01, -0.01):
+        harness.sr_req = True
+        await harness.run(10)
+        dut.store_select.value = select
+        await Timer(1, unit="ps")
+        valid, band, code = read_entry(dut)
+        assert valid, "no valid entry for N = 16 after lock"
+        assert (band, code) == tuple(harness.mirror.controller.view(select)[1:]), "read side differs from the mirror"
+        written = code_off(parameters, band, code, frequency_error)
+        harness.store_write = (select, band, written)
+        await harness.run(2)
+        assert read_entry(dut) == (1, band, written), f"entry reads {read_entry(dut)} after the write"
+        harness.sr_req = False
+        start = harness.cycle_index
+        await harness.run(300)
+        assert harness.read()["locked"], "no lock flag after self-refresh exit"
+        cycles = harness.settle(start)
+        dut._log.info("codes written %+.0f%% off (code %d for %d): relock in %.2f us",
+                      frequency_error * 100, written, code, cycles / 50)
+        assert cycles <= RELOCK_LIMIT_CYCLES, f"relock took {cycles / 50:.2f} us"
+    assert harness.mismatches == 0, f"{harness.mismatches} cycles differ from the mirror"
+
+
+@cocotb.test()
+async def store_load_from_power_up(dut):
+    """sr_req held from reset: the ring stays off after the bias wait, codes 1% off are written,
+    and the exit locks from them within 1 us without a search; RTL against the mirror."""
+    parameters = LoopParameters.corner("tt")
+    reference = Loop(parameters, 16)
+    lock_and_settle(reference, LOCK_RUN_CYCLES)
+    band = reference.controller.outputs.band
+    written = code_off(parameters, band, reference.controller.outputs.code, 0.01)
+
+    harness = Harness(dut, parameters, 16, mirror=True)
+    harness.sr_req = True
+    harness.applied_sr_req = True
+    await harness.reset()
+    dut.sr_req.value = 1
+    harness.mirror.sr_req = True
+    await harness.run(BIAS_CYCLES + 2)
+    out = harness.read()
+    assert not out["en_ring"] and out["en_bias"], f"ring or bias wrong in self-refresh from reset: {out}"
+    harness.store_write = (SELECT_OF_N[16], band, written)
+    await harness.step()
+    harness.sr_req = False
+    start = harness.cycle_index
+    await harness.run(300)
+    out = harness.read()
+    assert out["locked"] and out["band"] == band, f"no lock in band {band} after the exit: {out}"
+    cycles = harness.settle(start)
+    dut._log.info("exit after a power-up write, band %d code %d: locked in %.2f us", band, written, cycles / 50)
+    assert cycles <= RELOCK_LIMIT_CYCLES, f"lock from written codes took {cycles / 50:.2f} us"
+    assert harness.mismatches == 0, f"{harness.mismatches} cycles differ from the mirror"
