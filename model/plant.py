@@ -14,6 +14,20 @@ MEASURED_DRIFT = ((-40.0, 0.9224), (0.0, 0.9803), (27.0, 1.0), (65.0, 1.0126), (
 DAC_SPAN = {"tt": 0.165, "ss": 0.137, "ff": 0.174}
 PULSE_CODE_LIMIT = 127
 
+# Skew of the PFD's steep region near zero, where the model bench measures its slope
+PFD_SKEW_S = 20e-12
+
+
+def pfd_phase(error_s, gain, skew_s=PFD_SKEW_S):
+    """The error that the PFD and pump deliver as charge, in seconds of Ip.
+
+    Within skew_s of zero the measured slope is gain. Beyond it each further second counts once,
+    so the extra charge near zero stays a fixed offset of (gain - 1) skew_s.
+    """
+    if abs(error_s) <= skew_s:
+        return gain * error_s
+    return error_s + np.sign(error_s) * (gain - 1) * skew_s
+
 
 def typical_band_f0_hz() -> np.ndarray:
     """Band frequencies at code 0, equal ratios from 457 MHz.
@@ -46,6 +60,8 @@ def planned_band_f0_hz() -> np.ndarray:
 class LoopParameters:
     f_ref: float = 50e6
     beta: float = 0.22
+    pfd_gain: float = 1.0
+    pfd_skew_s: float = PFD_SKEW_S
     band_f0_hz: np.ndarray = field(default_factory=typical_band_f0_hz)
     band_span: float = DAC_SPAN["tt"]
     tempco_per_c: float = -2e-4
@@ -103,7 +119,10 @@ class Plant:
     """Feedback edges in continuous time around a 50 MHz reference grid.
 
     Every feedback period is N / f, and the period that follows a PFD pulse
-    is shortened by beta * e, which gives e[k+1] = e[k] (1 - beta) + (N / f - T).
+    is shortened by beta * P(e), which gives e[k+1] = e[k] - beta P(e[k]) + (N / f - T).
+    P is the PFD and pump's measured transfer (pfd_phase): slope pfd_gain within
+    pfd_skew_s of zero and 1 beyond, so a pull-in error of a few ns is corrected
+    at beta and a settled one at beta times the slope near zero.
     Edges are counted in a window that trails each reference edge by half a
     period, so a locked loop counts exactly one edge per cycle. The sampler
     reads the level of fb at the reference edge, and fb stays high for a few
@@ -180,7 +199,7 @@ class Plant:
             self.restart_pending = False
 
         # proportional path shortens the period after the last paired edge
-        correction = gain * self.error
+        correction = gain * pfd_phase(self.error, p.pfd_gain, p.pfd_skew_s)
 
         count = 0
         edges = []

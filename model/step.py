@@ -7,6 +7,7 @@ from typing import Sequence
 
 import numpy as np
 
+from model.plant import pfd_phase
 from model.sequence import PULL_IN_CYCLES, PULL_IN_LSB, PULSE_LIMIT, IntegPath
 
 PULSE_LSB_S = 40e-12
@@ -74,17 +75,6 @@ def pulse_word(error_s, lsb_s=PULSE_LSB_S):
     steps = error_s / lsb_s
     word = int(math.copysign(math.floor(abs(steps) + 0.5), steps))
     return max(-PULSE_LIMIT, min(PULSE_LIMIT, word))
-
-
-def pfd_phase(error_s, gain, skew_s):
-    """The error that the PFD and pump deliver as charge, in seconds of Ip.
-
-    Within skew_s of zero the measured slope is gain. Beyond it each further second counts once,
-    so the extra charge near zero stays a fixed offset of (gain - 1) skew_s.
-    """
-    if abs(error_s) <= skew_s:
-        return gain * error_s
-    return error_s + np.sign(error_s) * (gain - 1) * skew_s
 
 
 def simulate(beta, kernel, ring_hz, n, hz_per_code, preset_code, load_step, initial_error_s,

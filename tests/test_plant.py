@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.plant import LoopParameters, Plant
+from model.plant import LoopParameters, Plant, pfd_phase
 
 F_REF = 50e6
 
@@ -26,6 +26,33 @@ def test_phase_step_decays_by_one_minus_beta(beta):
     assert errors[0] == pytest.approx(300e-12, abs=1e-15)
     ratios = np.array(errors[1:]) / np.array(errors[:-1])
     assert ratios == pytest.approx(1 - beta, abs=1e-6)
+
+
+@pytest.mark.parametrize("start", [2.5e-9, -2.5e-9])
+def test_large_error_is_corrected_at_slope_one(start):
+    # far outside the skew the PFD adds only a fixed (gain - 1) skew to the error
+    parameters = exact_parameters(beta=0.2, pfd_gain=1.6, pfd_skew_s=20e-12, restart_error_s=start)
+    plant = started_plant(parameters)
+    first = plant.cycle(0, 0, True).phase_error_s
+    second = plant.cycle(0, 0, True).phase_error_s
+    expected = first - 0.2 * (first + np.sign(first) * 0.6 * 20e-12)
+    assert second == pytest.approx(expected, abs=1e-16)
+    assert abs(second) > abs(first) * (1 - 0.2 * 1.6) * 1.15
+
+
+def test_small_error_is_corrected_at_the_measured_slope():
+    parameters = exact_parameters(beta=0.2, pfd_gain=1.6, pfd_skew_s=20e-12, restart_error_s=15e-12)
+    plant = started_plant(parameters)
+    errors = [plant.cycle(0, 0, True).phase_error_s for _ in range(4)]
+    assert np.array(errors[1:]) / np.array(errors[:-1]) == pytest.approx(1 - 0.2 * 1.6, abs=1e-6)
+
+
+def test_the_transfer_is_continuous_at_the_skew():
+    below = pfd_phase(20e-12 - 1e-18, 1.6, 20e-12)
+    above = pfd_phase(20e-12 + 1e-18, 1.6, 20e-12)
+    assert above == pytest.approx(below, abs=1e-16)
+    assert pfd_phase(-100e-12, 1.6, 20e-12) == pytest.approx(-112e-12)
+    assert pfd_phase(3e-9, 1.0, 20e-12) == pytest.approx(3e-9)
 
 
 def test_pump_off_holds_the_step():
