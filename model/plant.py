@@ -67,6 +67,10 @@ class LoopParameters:
     tempco_per_c: float = -2e-4
     drift: tuple = ()
     pulse_lsb_s: float = 40e-12
+    # measured tdc transfer (time -> word), in place of rounding at pulse_lsb_s
+    quantiser: object = None
+    # lock comparator: wide is raised beyond this skew at the PFD's inputs
+    lock_threshold_s: float = 40e-12
     sampler_offset_s: float = 0.0
     restart_error_s: float = 0.0
     latency_cycles: int = 1
@@ -113,6 +117,7 @@ class Observation:
     ring_hz: float
     feedback_edges: tuple = ()
     feedback_high_s: float = 0.0
+    wide: bool = True
 
 
 class Plant:
@@ -221,10 +226,14 @@ class Plant:
             return Observation(False, 0, count, float("nan"), effective_hz, tuple(edges), high_s)
 
         self.error = self.next_edge - self.time_ref
-        pulse_code = int(np.clip(np.round(self.error / p.pulse_lsb_s),
-                                 -PULSE_CODE_LIMIT, PULSE_CODE_LIMIT))
+        if p.quantiser is None:
+            pulse_code = int(np.clip(np.round(self.error / p.pulse_lsb_s),
+                                     -PULSE_CODE_LIMIT, PULSE_CODE_LIMIT))
+        else:
+            pulse_code = int(p.quantiser(self.error))
         early = self.feedback_high_at(self.time_ref - p.sampler_offset_s, period_fb, high_s)
-        return Observation(early, pulse_code, count, self.error, effective_hz, tuple(edges), high_s)
+        wide = bool(abs(self.error) > p.lock_threshold_s)
+        return Observation(early, pulse_code, count, self.error, effective_hz, tuple(edges), high_s, wide)
 
     def feedback_high_at(self, instant: float, period_fb: float, high_s: float) -> bool:
         """Level of fb at an instant, from the last rising edge at or before it."""
@@ -234,3 +243,34 @@ class Plant:
             rising = edge
             edge += period_fb
         return bool(instant - rising < high_s) if rising <= instant else False
+
+
+class MeasuredQuantiser:
+    """The tdc's word from its measured transfer.
+
+    Between the lowest and highest delay measured, a time takes the word of the measured delay
+    nearest to it; outside, the word comes from the fitted line (lsb_s and offset_s), saturating
+    at +-127. The codes are (delay_s, word) pairs from the tdc bench at this corner.
+    """
+
+    def __init__(self, lsb_s: float, offset_s: float, codes):
+        pairs = sorted((float(delay), int(word)) for delay, word in codes)
+        if not np.isfinite(lsb_s) or lsb_s <= 0 or not np.isfinite(offset_s):
+            raise ValueError(f"a tdc transfer needs a positive LSB and a finite offset, got {lsb_s!r}, {offset_s!r}")
+        if len(pairs) < 2:
+            raise ValueError("a tdc transfer needs at least two measured codes")
+        self.lsb_s = float(lsb_s)
+        self.offset_s = float(offset_s)
+        self.delays = np.array([delay for delay, _ in pairs])
+        self.words = np.array([word for _, word in pairs])
+        if np.any(np.diff(self.words) < 0):
+            raise ValueError("the measured tdc transfer is not monotonic")
+
+    def __call__(self, error_s: float) -> int:
+        if self.delays[0] <= error_s <= self.delays[-1]:
+            index = int(np.clip(np.searchsorted(self.delays, error_s), 1, len(self.delays) - 1))
+            nearer = index if self.delays[index] - error_s < error_s - self.delays[index - 1] else index - 1
+            word = self.words[nearer]
+        else:
+            word = np.round((error_s - self.offset_s) / self.lsb_s)
+        return int(np.clip(word, -PULSE_CODE_LIMIT, PULSE_CODE_LIMIT))

@@ -2,6 +2,7 @@
 """model bench: block runs at the corner, then the phase-domain model with their parameters."""
 
 import dataclasses
+import json
 import os
 import resource
 import sys
@@ -15,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop_deck as deck  # noqa: E402
 import measure  # noqa: E402
 from model import blocks, noise, sequence, transfer  # noqa: E402
-from model.plant import LoopParameters  # noqa: E402
+from model.plant import LoopParameters, MeasuredQuantiser  # noqa: E402
 import ring_bench  # noqa: E402
 import ring_noise  # noqa: E402
 from spicerun import Run, SimulationError  # noqa: E402
@@ -26,19 +27,26 @@ JITTER_CORNER = "tt"
 # slows by about 2 ps a period there, so the line depends a little on its length.
 RESTART_PERIODS = 6
 
+# A self-refresh exit enables the ring as startup_seq enters RESTART and releases the counter
+# RESTART_CYCLES reference edges later, so the restart run does the same after a stop of 40 ns.
+RELEASE = ring_bench.RESTART
+RING_START = RELEASE - sequence.RESTART_CYCLES / deck.F_REF
+RING_STOP = RING_START - 40e-9
+
 
 def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def restart_edges(run, band, code, n):
-    """Feedback edges after the ring, stopped at ring_bench.STOP, and the divider restart together."""
+    """Feedback edges after a self-refresh exit: the ring, stopped at RING_STOP, enabled at RING_START,
+    and the counter released at RELEASE."""
     vdd = run.vdd
-    stop = ring_bench.RESTART + (RESTART_PERIODS + 0.5) / deck.F_REF
-    enable = (f"pwl(0 0 1n 0 1.1n {vdd:g} {ring_bench.STOP:.4g} {vdd:g} {ring_bench.STOP + 100e-12:.4g} 0 "
-              f"{ring_bench.RESTART:.4g} 0 {ring_bench.RESTART + 100e-12:.4g} {vdd:g})")
+    stop = RELEASE + (RESTART_PERIODS + 0.5) / deck.F_REF
+    enable = (f"pwl(0 0 1n 0 1.1n {vdd:g} {RING_STOP:.4g} {vdd:g} {RING_STOP + 100e-12:.4g} 0 "
+              f"{RING_START:.4g} 0 {RING_START + 100e-12:.4g} {vdd:g})")
     lines = [deck.supplies(vdd), f"Ven_bias en_bias 0 {vdd:g}", "Ven_pump en_pump 0 0", f"Ven_ring en_ring 0 {enable}",
-             f"Vrstb rstb 0 pwl(0 0 {ring_bench.RESTART:.4g} 0 {ring_bench.RESTART + 100e-12:.4g} {vdd:g})",
+             f"Vrstb rstb 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {vdd:g})",
              deck.divider_select(n, vdd),
              deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
              deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
@@ -48,43 +56,93 @@ def restart_edges(run, band, code, n):
     run.simulate("restart", "\n".join(lines))
     t, v = measure.read_wrdata(run.folder / "restart.txt", ["fb"], single_scale=True)["fb"]
     edges = measure.edge_times(t, v, vdd / 2)
-    return edges[edges > ring_bench.RESTART]
+    return edges[edges > RELEASE]
 
 
 def restart_error(run, band, code, n):
     """Error of the first feedback edge that the PFD compares after a restart, and the ring's own part.
 
-    The counter gives an edge about one ring clock after its release, while the PFD is still
-    cleared. The compared edge is the next one, whose place is the restart instant plus one
-    feedback period (the slope of a line through the settled edges). Its error holds the ring's
-    start, its early fast cycles and the counter's delay, which a relock on a reference edge starts
-    from. The ring's own part is the first edge against that line.
+    The counter gives an edge within one divide-by-2 clock of its release, while the PFD is still
+    cleared. The compared edge is the next one, whose place is the release instant plus one
+    feedback period (the slope of a line through the settled edges). Its error holds the wait for
+    the running ring's clock and the counter's delay. The ring's own part is the first edge
+    against that line.
     """
     edges = restart_edges(run, band, code, n)
     period, _ = ring_bench.settled_line(edges)
-    if edges[0] - ring_bench.RESTART > period / 2:
-        raise SimulationError(f"restart run: the counter's first edge came {edges[0] - ring_bench.RESTART:.3g} s "
+    if edges[0] - RELEASE > period / 2:
+        raise SimulationError(f"restart run: the counter's first edge came {edges[0] - RELEASE:.3g} s "
                               "after its release, not within one ring clock")
-    compared = edges[1] - ring_bench.RESTART - period
+    compared = edges[1] - RELEASE - period
     return float(compared), float(ring_bench.restart_error(edges)), float(period)
 
 
-def lock_figures(map_hz, span, parameters, restart_error_s, figures):
+class CellError(RuntimeError):
+    pass
+
+
+def cell_runs(run):
+    """The tdc's transfer and the lock comparator's threshold, run by their own benches at this corner.
+
+    Both functions come from the cells' bench scripts. Where either is missing the bench fails, so
+    no lock or relock figure is ever printed from a stand-in.
+    """
+    try:
+        from tdc_bench import transfer
+        from lock_cmp_bench import threshold
+    except ImportError as error:
+        raise CellError(f"the tdc or lock comparator bench is missing ({error}), so the sequence model "
+                        "has no measured quantiser or lock threshold") from None
+    tdc = transfer(run.folder / "tdc", run.header, run.netlist, 1)
+    comparator = threshold(run.folder / "lock_cmp", run.header, run.netlist, 1)
+    return tdc, comparator
+
+
+def ideal_cells():
+    """An ideal 100 ps quantiser and a 40 ps threshold in the form that cell_runs gives.
+
+    For tests of the sequence model's wiring only; the bench never uses it.
+    """
+    lsb = 100e-12
+    codes = [(word * lsb, word) for word in range(-127, 128)]
+    return ({"lsb_s": lsb, "offset_s": 0.0, "trim": None, "codes": codes}, {"threshold_s": 40e-12})
+
+
+def quantiser(tdc):
+    """The sequence model's quantiser from the tdc bench's transfer (model/tdc.py's loader where present)."""
+    try:
+        from model import tdc as tdc_model
+        load = tdc_model.load_transfer
+    except (ImportError, AttributeError):
+        return MeasuredQuantiser(tdc["lsb_s"], tdc["offset_s"], tdc["codes"])
+    return load(tdc)
+
+
+def lock_figures(map_hz, span, parameters, restart_error_s, figures, cells, pfd_gain):
     """Worst lock and relock time over N, from the sequence model with this corner's loop.
 
-    Every relock restarts the ring and the divider on a reference edge, and starts from the first
+    The model's quantiser is the tdc's measured transfer and its lock flag reads the lock
+    comparator's measured threshold (cells, from cell_runs). The proportional path takes the PFD's
+    measured slope near zero and 1 beyond the skew run's 20 ps. Every relock starts from the first
     feedback edge's error of this corner's restart run. A lock or relock whose ring cannot reach
     N x f_ref at any band and code is a range failure: lock_us or relock_us is then not given, and
     the worst of the others is printed as lock_reachable_us or relock_reachable_us. The figures go
     into the dict given as they are found, so a relock that does not lock leaves lock_us in place.
     """
+    tdc, comparator = cells
     base = LoopParameters(band_f0_hz=blocks.band_f0_hz(map_hz, span), band_span=span,
-                          restart_error_s=restart_error_s)
+                          restart_error_s=restart_error_s, pfd_gain=pfd_gain, pfd_skew_s=blocks.SKEW,
+                          pulse_lsb_s=tdc["lsb_s"], quantiser=quantiser(tdc),
+                          lock_threshold_s=comparator["threshold_s"])
     loops = [(one.n, dataclasses.replace(base, beta=one.beta)) for one in parameters]
     locks, unreachable = [], []
     for n, loop in loops:
         if sequence.relock_reachable(loop, n, 0.0):
-            locks.append(sequence.lock_time_us(loop, n, seed=0))
+            try:
+                locks.append(sequence.lock_time_us(loop, n, seed=0))
+            except sequence.NoLock as error:
+                unreachable.append(f"lock at N = {n} (no lock: {error})")
+                continue
             figures[f"lock_n{n}_us"] = locks[-1]
         else:
             unreachable.append(f"lock at N = {n}")
@@ -97,7 +155,11 @@ def lock_figures(map_hz, span, parameters, restart_error_s, figures):
     for n, loop in loops:
         for error in (0.01, -0.01):
             if sequence.relock_reachable(loop, n, error):
-                relocks.append(sequence.relock_time_us(loop, n, frequency_error=error, seed=0))
+                try:
+                    relocks.append(sequence.relock_time_us(loop, n, frequency_error=error, seed=0))
+                except sequence.NoLock as failure:
+                    relocks_unreachable.append(f"relock at N = {n} with the ring {error:+.0%} (no lock: {failure})")
+                    continue
                 figures[f"relock_n{n}_us"] = max(relocks[-1], figures.get(f"relock_n{n}_us", 0.0))
             else:
                 relocks_unreachable.append(f"relock at N = {n} with the ring {error:+.0%}")
@@ -105,8 +167,11 @@ def lock_figures(map_hz, span, parameters, restart_error_s, figures):
     first = loops[0][1]
     drifted = 35 * first.tempco_per_c
     if all(sequence.relock_reachable(first, n, error) for n in (10, 16) for error in (0.0, drifted)):
-        figures["relock_n_change_us"] = sequence.relock_after_n_change_us(first, seed=0)
-        relocks.append(figures["relock_n_change_us"])
+        try:
+            figures["relock_n_change_us"] = sequence.relock_after_n_change_us(first, seed=0)
+            relocks.append(figures["relock_n_change_us"])
+        except sequence.NoLock as failure:
+            relocks_unreachable.append(f"the N change between 10 and 16 (no lock: {failure})")
     else:
         relocks_unreachable.append("the N change between 10 and 16")
     if relocks:
@@ -116,8 +181,8 @@ def lock_figures(map_hz, span, parameters, restart_error_s, figures):
         figures["relock_us"] = figures["relock_reachable_us"]
     unreachable += relocks_unreachable
     if unreachable:
-        print(f"model bench: no band and code reach the target for {', '.join(unreachable)}, "
-              "so those figures are not given", file=sys.stderr)
+        print(f"model bench: no figure for {', '.join(unreachable)} (out of the ring's range, or no lock), "
+              "so lock_us or relock_us is not given", file=sys.stderr)
 
 
 def jitter_figures(run, parameters, loop_filter, gate, found):
@@ -169,6 +234,7 @@ def bench(run, pool):
     operating = pool.submit(blocks.operating_points, run, map_hz)
     restart = pool.submit(restart_error, run, band, code, noise.N_CARRIER)
     bias = pool.submit(blocks.bias_start, run, band, code)
+    cells = pool.submit(cell_runs, run)
     gate = pool.submit(blocks.gate_noise, run, band, code) if jitter else None
 
     points = operating.result()
@@ -184,6 +250,7 @@ def bench(run, pool):
     # Near lock the PFD passes more than the skew itself, so the loop's small-signal gain is beta
     # times the charge slope measured at N = 16.
     gain = blocks.pfd_gain(*skew.result(), parameters[-1].ip)
+    raw = parameters
     parameters = [dataclasses.replace(one, beta=one.beta * gain) for one in parameters]
     bandwidths = {one.n: transfer.bandwidth_hz(one.beta, kernel=loop_filter.kernel) for one in parameters}
 
@@ -220,16 +287,35 @@ def bench(run, pool):
     print(f"restart_transient_ps = {transient * 1e12:.2f}")
     print(f"restart_period_ns = {period * 1e9:.4f}")
 
+    # the sequence model's inputs, for reading a run again without its decks
+    (run.folder / "sequence_inputs.json").write_text(json.dumps({
+        "map_hz": {str(band): hz for band, hz in map_hz.items()}, "span": span, "pfd_gain": gain,
+        "beta": {str(one.n): one.beta for one in raw}, "restart_error_s": first_edge}, indent=1))
+
+    # Without the cells' own runs the bench prints no lock or relock figure and fails.
+    try:
+        tdc, comparator = cells.result()
+    except CellError as error:
+        missing = error
+    else:
+        missing = None
+        print(f"tdc_lsb_ps = {tdc['lsb_s'] * 1e12:.2f}")
+        print(f"tdc_offset_ps = {tdc['offset_s'] * 1e12:.2f}")
+        if tdc.get("trim") is not None:
+            print(f"tdc_trim = {tdc['trim']}")
+        print(f"lock_cmp_threshold_ps = {comparator['threshold_s'] * 1e12:.2f}")
+
     # A corner where the model never locks prints no lock or relock figure, so those rows fail there.
     # lock_us is printed before the relocks run, so a relock that fails does not hide it.
     timing = {}
-    try:
-        if settle > sequence.BIAS_CYCLES / blocks.F_REF:
-            raise sequence.NoLock(f"the bias takes {settle * 1e9:.0f} ns, longer than the sequencer's "
-                                  f"{sequence.BIAS_CYCLES} reference cycles")
-        lock_figures(map_hz, span, parameters, first_edge, timing)
-    except sequence.NoLock as error:
-        print(f"model bench: the sequence model does not lock at this corner ({error})", file=sys.stderr)
+    if missing is None:
+        try:
+            if settle > sequence.BIAS_CYCLES / blocks.F_REF:
+                raise sequence.NoLock(f"the bias takes {settle * 1e9:.0f} ns, longer than the sequencer's "
+                                      f"{sequence.BIAS_CYCLES} reference cycles")
+            lock_figures(map_hz, span, raw, first_edge, timing, (tdc, comparator), gain)
+        except sequence.NoLock as error:
+            print(f"model bench: the sequence model does not lock at this corner ({error})", file=sys.stderr)
     for name, value in timing.items():
         print(f"{name} = {value:.4f}")
     if jitter:
@@ -240,12 +326,14 @@ def bench(run, pool):
         stream.write("run,cpu_s\n")
         stream.writelines(f"{name},{seconds:.1f}\n" for name, seconds in sorted(run.cpu_seconds.items()))
     print(f"block_cpu_s = {cpu_seconds():.1f}")
+    if missing is not None:
+        raise missing
 
 
 if __name__ == "__main__":
     try:
         main()
     except (SimulationError, measure.MeasureError, blocks.BlockError, transfer.TransferError,
-            noise.NoiseError) as error:
+            noise.NoiseError, CellError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
