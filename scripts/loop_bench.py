@@ -2,6 +2,8 @@
 """loop bench: block measurements at the corner, then the closed loop at N = 16."""
 
 import argparse
+import dataclasses
+import json
 import os
 import re
 import resource
@@ -24,13 +26,17 @@ N = 16
 PERIOD = 1 / deck.F_REF
 PHASE_STEP = 300e-12     # first compared feedback edge this much late after the late restart
 RELEASE = 5e-9           # ring and counter leave their stopped state at the operating point
-LATE_CYCLES = 20         # reference cycles after the late restart's first compared edge: from the
-                         # preset read as the frequency runs read it, it was inside 50 ps from edge 8
-                         # at tt, so 20 shows 13 locked cycles there
+LATE_CYCLES = 60         # reference cycles after the late restart's first compared edge, enough for
+                         # its limit cycle at every corner
 SETTLED = 10             # reference cycles at the end that the figures use
+SETTLED_TREND = 0.3e-12  # most that the error may still move a cycle over those cycles
 STEADY = 6               # cycles from the on-time restart to its phase or frequency step
 COMPARED = 12            # cycles of each step that the model is held to
 FREQUENCY_STEP = 0.002   # reference frequency step of the comparison run
+SMALL_STEP = 25e-12      # phase step from lock, inside the PFD's slope near zero
+SMALL_AT = 26            # its edge on the on-time run, 20 cycles after the 300 ps step: at tt the
+                         # error still moved 2 to 6 ps a cycle 14 cycles after it
+SMALL_BASE = 4           # cycles before it that give the loop's own course
 TAIL = 0.1               # periods after the last reference edge: room for its feedback edge up to 2 ns late
 
 
@@ -138,12 +144,13 @@ def reference_delay_of(run):
     return measured(run.simulate("reference_buffer", body), "buffer_delay")
 
 
-def reference_edges(latency, late, cycles, step_at=None, phase_step=0.0, frequency_step=0.0):
+def reference_edges(latency, late, cycles, step_at=None, phase_step=0.0, frequency_step=0.0, later=()):
     """Rising reference edges at the PFD, numbered from the first compared edge.
 
     The first compared edge comes `late` before the first compared feedback edge, which lands
     `latency` after the release. Edge -1 is the restart's own edge. From edge step_at on, the edges
-    come phase_step earlier, or every period is shorter by frequency_step.
+    come phase_step earlier, or every period is shorter by frequency_step. later holds further
+    phase steps as (edge, step) pairs.
     """
     compared = RELEASE + latency - late
     if not RELEASE + PERIOD / 2 < compared < RELEASE + 1.5 * PERIOD:
@@ -155,6 +162,8 @@ def reference_edges(latency, late, cycles, step_at=None, phase_step=0.0, frequen
         after = index >= step_at
         short = PERIOD / (1 + frequency_step)
         edges[after] = compared + step_at * PERIOD + (index[after] - step_at) * short - phase_step
+    for at, size in later:
+        edges[index >= at] -= size
     return edges
 
 
@@ -209,6 +218,7 @@ def loop_figures(run, waves, record):
     return {
         "lock_cycles": measure.lock_cycles(errors, counts, N),
         "static_phase_ps": measure.static_phase(errors, SETTLED) * 1e12,
+        "settled_trend_ps_per_cycle": measure.trend(errors, SETTLED) * 1e12,
         "spur_dbc": measure.spur_dbc(settled_ring, deck.F_REF),
         "power_mw": measure.average_power(t, current, vdd, window_from, window_to) * 1e3,
         "initial_phase_ps": errors[0] * 1e12,
@@ -224,7 +234,7 @@ def model_loop(run, band, code):
     loop_filter = blocks.filter_response(run, point.ipump)
     parameters = blocks.loop_parameters(point, ip, loop_filter.rp)
     gain = blocks.pump_gain(run, parameters.ip, point.ipump)
-    return {"beta": parameters.beta, "pfd_gain": gain, "kernel": loop_filter.kernel}
+    return {"beta": parameters.beta, "pfd_gain": gain, "kernel": np.asarray(loop_filter.kernel, dtype=float)}
 
 
 def step_comparison(model, hz_per_code, code, schedule, record, reference_period):
@@ -372,7 +382,8 @@ def bench(run, mode, pool):
     # drift that beta is corrected for, and a second one carries the frequency step.
     runs = {"loop_late": reference_edges(latency, PHASE_STEP, LATE_CYCLES)}
     if mode == "loop":
-        runs["loop_on_time"] = reference_edges(latency, 0.0, STEADY + COMPARED, STEADY, phase_step=PHASE_STEP)
+        runs["loop_on_time"] = reference_edges(latency, 0.0, SMALL_AT + 1, STEADY, phase_step=PHASE_STEP,
+                                               later=[(SMALL_AT, SMALL_STEP)])
         runs["loop_frequency_step"] = reference_edges(latency, 0.0, STEADY + COMPARED, STEADY,
                                                       frequency_step=FREQUENCY_STEP)
 
@@ -413,13 +424,25 @@ def bench(run, mode, pool):
         print(f"model_beta_first_cycle = {measure.first_cycle_correction(first):.4f}")
         print(f"model_pfd_gain = {model['pfd_gain']:.4f}")
         print(f"phase_step_error_pct = {phase[2]:.2f}")
+        # The model's first-cycle share of a small step is its loop gain near zero times the
+        # kernel's first share. The transistors' is read against the course of the cycles before it.
+        correction, landed = measure.step_correction(on_time["errors"], SMALL_AT, SMALL_STEP, SMALL_BASE)
+        print(f"small_step_landed_ps = {landed * 1e12:.4g}")
+        print(f"small_step_from_ps = {on_time['errors'][SMALL_AT - 1] * 1e12:.4g}")
+        print(f"small_step_correction = {correction:.4f}")
+        print(f"model_small_step_correction = "
+              f"{model['beta'] * model['pfd_gain'] * model['kernel'][0] / model['kernel'].sum():.4f}")
         print(f"freq_step_error_pct = {frequency[2]:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if abs(figures["settled_trend_ps_per_cycle"]) >= SETTLED_TREND * 1e12:
+        print(f"note: the error still moves {figures['settled_trend_ps_per_cycle']:.3g} ps a cycle over the last "
+              f"{SETTLED} of {LATE_CYCLES} cycles, so static_phase and reference_spur come from no limit cycle")
     print(f"loop_cpu_s = {run.cpu_seconds['loop_late']:.1f}")
     print(f"closed_loops_cpu_s = {sum(run.cpu_seconds[name] for name in ['loop_first_edge', *runs]):.1f}")
     print(f"preset_cpu_s = {sum(seconds for name, seconds in run.cpu_seconds.items() if name.startswith('preset')):.1f}")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    (run.folder / "preset.json").write_text(json.dumps(dataclasses.asdict(preset)))
     (run.folder / "cpu_seconds.txt").write_text("".join(f"{name} {seconds:.1f}\n"
                                                         for name, seconds in run.cpu_seconds.items()))
 

@@ -309,6 +309,39 @@ def static_phase(errors, settled=None):
     return float(errors.mean())
 
 
+def trend(errors, settled):
+    """Slope of the least-squares line through the last `settled` phase errors, per cycle."""
+    errors = _trace("phase errors", errors, 2)
+    settled = _whole("settled", settled)
+    if settled < 2:
+        raise MeasureError(f"a trend needs at least 2 cycles, {settled} asked for")
+    if settled > errors.size:
+        raise MeasureError(f"{settled} settled cycles asked for but only {errors.size} errors given")
+    return float(np.polyfit(np.arange(settled, dtype=float), errors[-settled:], 1)[0])
+
+
+def step_correction(errors, at, size, base=6):
+    """Share of a phase step of `size` at edge `at` that the loop takes back by the next edge.
+
+    The loop's own course is the line through the `base` errors before the step, carried on to
+    the two edges after it, so a loop still drifting slowly is not read as a correction.
+    Returns the correction and the step as it landed (the error at `at` above that line).
+    """
+    errors = _trace("phase errors", errors)
+    size = _scalar("step", size)
+    base = _whole("base cycles", base)
+    if base < 2:
+        raise MeasureError(f"the course before the step needs at least 2 cycles, {base} asked for")
+    if abs(size) <= 0:
+        raise MeasureError("the step is zero")
+    if not base <= at < errors.size - 1:
+        raise MeasureError(f"a step at edge {at} needs {base} edges before it and one after it, "
+                           f"{errors.size} errors given")
+    slope, intercept = np.polyfit(np.arange(base, dtype=float), errors[at - base:at], 1)
+    course = intercept + slope * np.array([base, base + 1])
+    return float((course[1] + size - errors[at + 1]) / size), float(errors[at] - course[0])
+
+
 def spur_dbc(edges, f_ref):
     """Reference spur of a clock in dBc, from its rising edge times.
 

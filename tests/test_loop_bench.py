@@ -58,6 +58,12 @@ def test_reference_edges_phase_step_makes_the_feedback_late():
     assert stepped[4:] - plain[4:] == pytest.approx(np.full(4, -300 * PS))
 
 
+def test_reference_edges_later_step_adds_to_the_first():
+    plain = loop_bench.reference_edges(21.5 * NS, 0.0, 8)
+    stepped = loop_bench.reference_edges(21.5 * NS, 0.0, 8, 2, phase_step=300 * PS, later=[(6, 25 * PS)])
+    assert stepped[3:7] - plain[3:7] == pytest.approx(np.full(4, -300 * PS))
+    assert stepped[7:] - plain[7:] == pytest.approx(np.full(3, -325 * PS))
+
 def test_reference_edges_frequency_step_shortens_every_period_after_the_step():
     stepped = loop_bench.reference_edges(21.5 * NS, 0.0, 6, 3, frequency_step=0.002)
     periods = np.diff(stepped)

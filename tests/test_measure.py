@@ -262,6 +262,39 @@ def test_static_phase():
         measure.static_phase(errors, settled=2.5)
 
 
+def test_trend_of_a_line_and_of_a_settled_tail():
+    errors = np.concatenate([np.array([300, 200, 120, 80]), -10 - 0.5 * np.arange(10)]) * PS
+    assert measure.trend(errors, 10) == pytest.approx(-0.5 * PS)
+    settled = np.concatenate([errors, np.tile([-12, -14], 5) * PS])
+    assert abs(measure.trend(settled, 10)) < 0.3 * PS
+    with pytest.raises(MeasureError, match="only 14 errors"):
+        measure.trend(errors, 15)
+    with pytest.raises(MeasureError, match="at least 2 cycles"):
+        measure.trend(errors, 1)
+
+
+def test_step_correction_on_a_drifting_course():
+    # the loop drifts 1 ps a cycle, and takes back 0.25 of a 25 ps step in the cycle after it
+    course = -10 + 1.0 * np.arange(12)
+    errors = course.copy()
+    errors[8] += 25
+    errors[9] += 25 * 0.75
+    errors[10:] += 25 * 0.6
+    correction, landed = measure.step_correction(errors * PS, 8, 25 * PS)
+    assert correction == pytest.approx(0.25)
+    assert landed == pytest.approx(25 * PS)
+
+
+def test_step_correction_bad_input():
+    errors = np.zeros(10)
+    with pytest.raises(MeasureError, match="one after it"):
+        measure.step_correction(errors, 9, 25 * PS)
+    with pytest.raises(MeasureError, match="6 edges before"):
+        measure.step_correction(errors, 4, 25 * PS)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.step_correction(errors, 7, 0.0)
+
+
 # Reference spur
 
 @pytest.mark.parametrize("level", [-30.0, -40.0, -55.0])
