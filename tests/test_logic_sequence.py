@@ -1,8 +1,10 @@
+from functools import partial
+
 import numpy as np
 import pytest
 
 from model import sequence
-from model.plant import LoopParameters
+from model.plant import LoopParameters, Observation
 from model.sequence import (BIAS_CYCLES, SEARCH_SETTLE, SEARCH_WINDOW, Controller, NoLock,
                             lock_time_us, relock_after_n_change_us, relock_time_us, settle_cycles)
 
@@ -113,3 +115,97 @@ def test_frequency_runs_have_the_pump_on_behind_a_cleared_pfd():
     loop.run(sequence.SLEEP_CYCLES)
     out = loop.controller.outputs
     assert loop.controller.state == sequence.SLEEP and out.en_pump and out.pfd_clr
+
+
+def test_trim_search_runs_once_after_the_bias_wait():
+    count_of_trim = partial(sequence.stand_in_cal_count, lsb_at_mid_s=120e-12)
+    loop = sequence.Loop(TT, 16, count_of_trim=count_of_trim)
+    cal = []
+    for _ in range(200):
+        loop.step()
+        cal.append(loop.controller.outputs.tdc_cal)
+    # the outputs after call k are those of edge k, and the search starts at the bias wait's last edge
+    first = BIAS_CYCLES - 1
+    width = sequence.TRIM_BITS * sequence.CAL_LATENCY_CYCLES
+    assert cal == [False] * first + [True] * width + [False] * (200 - first - width)
+    trim = loop.controller.outputs.tdc_trim
+    assert count_of_trim(trim) <= sequence.CAL_TARGET < count_of_trim(trim + 1)
+    assert trim == 45
+
+
+def test_trim_search_reaches_either_end():
+    for delay, end in ((40e-12, 0), (200e-12, 63)):
+        loop = sequence.Loop(TT, 16, count_of_trim=partial(sequence.stand_in_cal_count, lsb_at_mid_s=delay))
+        loop.run(60)
+        assert loop.controller.outputs.tdc_trim == end and loop.controller.cal_done
+
+
+def test_trim_holds_through_self_refresh():
+    loop = sequence.Loop(TT, 16, count_of_trim=partial(sequence.stand_in_cal_count, lsb_at_mid_s=85e-12))
+    sequence.lock_and_settle(loop, sequence.LOCK_RUN_CYCLES)
+    trim = loop.controller.outputs.tdc_trim
+    loop.sr_req = True
+    loop.run(sequence.SLEEP_CYCLES)
+    loop.sr_req = False
+    for _ in range(sequence.RELOCK_RUN_CYCLES):
+        loop.step()
+        assert loop.controller.outputs.tdc_trim == trim and not loop.controller.outputs.tdc_cal
+
+
+def test_no_frequency_run_before_the_trim_is_found():
+    # self-refresh held through the bias wait, left at once: the restart waits for the search
+    loop = sequence.Loop(TT, 16)
+    loop.sr_req = True
+    loop.run(BIAS_CYCLES + 1)
+    assert loop.controller.state == sequence.SLEEP
+    loop.controller.stored_valid[3], loop.controller.stored_band[3], loop.controller.stored_code[3] = True, 10, 2500
+    loop.sr_req = False
+    while loop.controller.state != sequence.MEASURE:
+        assert loop.controller.state in (sequence.SLEEP, sequence.RESTART)
+        loop.step()
+    assert loop.controller.cal_done and loop.controller.band == 10
+
+
+def test_lock_flag_waits_for_the_comparator():
+    # a threshold no loop meets keeps the flag low, whatever the word says
+    with pytest.raises(NoLock, match="lock flag"):
+        sequence.lock_and_settle(sequence.Loop(TT, 16, lock_threshold_s=1e-12), sequence.LOCK_RUN_CYCLES)
+    controller = Controller()
+    controller.state = sequence.TRACK
+    for _ in range(sequence.LOCK_CYCLES + 5):
+        controller.clock(3, False, False, 0, (controller.count_q + 1) & 0xFF, lock_wide=True)
+    assert not controller.outputs.locked
+
+
+def test_comparator_holds_while_the_pfd_is_cleared():
+    comparator = sequence.LockComparator(40e-12)
+    small = Observation(False, 0, 1, 30e-12, 8e8)
+    wide = Observation(False, 0, 1, -45e-12, 8e8)
+    stopped = Observation(False, 0, 0, float("nan"), 8e8)
+    assert comparator.wide
+    assert comparator.update(small, True) is False
+    assert comparator.update(wide, False) is False
+    assert comparator.update(wide, True) is True
+    assert comparator.update(stopped, True) is True
+    assert comparator.update(small, True) is False
+
+
+def test_store_load_port_writes_one_entry():
+    controller = Controller()
+    controller.store_active(0, 5, 2000)
+    controller.store_active(3, 9, 3000)
+    controller.clock(3, False, False, 0, 0, store_write=(1, 7, 1234))
+    assert controller.view(1) == (True, 7, 1234)
+    assert controller.view(0) == (True, 5, 2000) and controller.view(2) == (False, 0, sequence.CODE_MID)
+    with pytest.raises(ValueError):
+        controller.clock(3, False, False, 0, 0, store_write=(1, 16, 0))
+
+
+def test_store_load_wins_over_the_locked_write():
+    controller = Controller()
+    controller.store_active(3, 9, 3000)
+    controller.locked_q = True
+    controller.active_select = 3
+    controller.band = 9
+    controller.clock(3, False, False, 0, 0, store_write=(3, 8, 100))
+    assert controller.view(3) == (True, 8, 100)
