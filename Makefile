@@ -62,8 +62,8 @@ test: setup netlists
 signoff: setup netlists
 	signoff run $(SIGNOFF_CONFIG)
 
-# Shortest benches at the corner crossings, outside CI. The ring bench takes 10 to 12 CPU-minutes
-# a crossing, so it runs only when named (make crossings CROSSING_BENCHES="phases bbpd ring").
+# Shortest benches at the corner crossings, outside CI. The ring bench took 13.5 CPU-minutes at
+# ss_cold, so it runs only when named (make crossings CROSSING_BENCHES="phases bbpd ring").
 CROSSING_BENCHES ?= phases bbpd
 crossings: setup netlists
 	$(PYTHON) scripts/crossings.py --bench $(CROSSING_BENCHES)
