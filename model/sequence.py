@@ -540,7 +540,7 @@ class Loop:
 
     def __init__(self, parameters: LoopParameters, n: int = 16,
                  temperature_c: float = 27.0, seed: int = 0,
-                 lock_threshold_s: float = LOCK_THRESHOLD_S, count_of_trim=stand_in_cal_count):
+                 lock_threshold_s: float | None = None, count_of_trim=stand_in_cal_count):
         if n not in SELECT_OF_N:
             raise ValueError(f"N = {n} is not one of 10, 12, 14, 16")
         self.parameters = parameters
@@ -556,6 +556,10 @@ class Loop:
         self.observations = [None, None]
         self.wide_levels = [True, True]
         self.phase_errors = []
+        # a threshold given here wins over the parameters' measured one
+        if lock_threshold_s is None:
+            lock_threshold_s = (LOCK_THRESHOLD_S if parameters.lock_threshold_s is None
+                                else parameters.lock_threshold_s)
         self.comparator = LockComparator(lock_threshold_s)
         self.calibration = CalibrationSource(count_of_trim)
         self.store_write = None

@@ -71,9 +71,9 @@ def test_frequency_error_gives_the_count(scale, expected):
 
 
 def test_slow_ring_reads_late_and_positive():
-    plant = started_plant(LoopParameters(band_f0_hz=np.full(16, 16 * F_REF * 0.999)))
+    plant = started_plant(LoopParameters(band_f0_hz=np.full(16, 16 * F_REF * 0.995)))
     observation = plant.cycle(0, 0, False)
-    assert observation.phase_error_s == pytest.approx(16 / (16 * F_REF * 0.999) - 1 / F_REF, rel=1e-6)
+    assert observation.phase_error_s == pytest.approx(16 / (16 * F_REF * 0.995) - 1 / F_REF, rel=1e-6)
     assert observation.pulse_code > 0
     assert not observation.early
 
