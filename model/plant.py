@@ -14,6 +14,20 @@ MEASURED_DRIFT = ((-40.0, 0.9224), (0.0, 0.9803), (27.0, 1.0), (65.0, 1.0126), (
 DAC_SPAN = {"tt": 0.165, "ss": 0.137, "ff": 0.174}
 PULSE_CODE_LIMIT = 127
 
+# Skew of the PFD's steep region near zero, where the model bench measures its slope
+PFD_SKEW_S = 20e-12
+
+
+def pfd_phase(error_s, gain, skew_s=PFD_SKEW_S):
+    """The error that the PFD and pump deliver as charge, in seconds of Ip.
+
+    Within skew_s of zero the measured slope is gain. Beyond it each further second counts once,
+    so the extra charge near zero stays a fixed offset of (gain - 1) skew_s.
+    """
+    if abs(error_s) <= skew_s:
+        return gain * error_s
+    return error_s + np.sign(error_s) * (gain - 1) * skew_s
+
 
 def typical_band_f0_hz() -> np.ndarray:
     """Band frequencies at code 0, equal ratios from 457 MHz.
@@ -46,11 +60,17 @@ def planned_band_f0_hz() -> np.ndarray:
 class LoopParameters:
     f_ref: float = 50e6
     beta: float = 0.22
+    pfd_gain: float = 1.0
+    pfd_skew_s: float = PFD_SKEW_S
     band_f0_hz: np.ndarray = field(default_factory=typical_band_f0_hz)
     band_span: float = DAC_SPAN["tt"]
     tempco_per_c: float = -2e-4
     drift: tuple = ()
-    pulse_lsb_s: float = 40e-12
+    pulse_lsb_s: float = 100e-12
+    # measured tdc transfer (time -> word), in place of rounding at pulse_lsb_s
+    quantiser: object = None
+    # lock comparator: wide is raised beyond this skew at the PFD's inputs
+    lock_threshold_s: float = 40e-12
     sampler_offset_s: float = 0.0
     restart_error_s: float = 0.0
     latency_cycles: int = 1
@@ -97,13 +117,17 @@ class Observation:
     ring_hz: float
     feedback_edges: tuple = ()
     feedback_high_s: float = 0.0
+    wide: bool = True
 
 
 class Plant:
     """Feedback edges in continuous time around a 50 MHz reference grid.
 
     Every feedback period is N / f, and the period that follows a PFD pulse
-    is shortened by beta * e, which gives e[k+1] = e[k] (1 - beta) + (N / f - T).
+    is shortened by beta * P(e), which gives e[k+1] = e[k] - beta P(e[k]) + (N / f - T).
+    P is the PFD and pump's measured transfer (pfd_phase): slope pfd_gain within
+    pfd_skew_s of zero and 1 beyond, so a pull-in error of a few ns is corrected
+    at beta and a settled one at beta times the slope near zero.
     Edges are counted in a window that trails each reference edge by half a
     period, so a locked loop counts exactly one edge per cycle. The sampler
     reads the level of fb at the reference edge, and fb stays high for a few
@@ -180,7 +204,7 @@ class Plant:
             self.restart_pending = False
 
         # proportional path shortens the period after the last paired edge
-        correction = gain * self.error
+        correction = gain * pfd_phase(self.error, p.pfd_gain, p.pfd_skew_s)
 
         count = 0
         edges = []
@@ -202,10 +226,14 @@ class Plant:
             return Observation(False, 0, count, float("nan"), effective_hz, tuple(edges), high_s)
 
         self.error = self.next_edge - self.time_ref
-        pulse_code = int(np.clip(np.round(self.error / p.pulse_lsb_s),
-                                 -PULSE_CODE_LIMIT, PULSE_CODE_LIMIT))
+        if p.quantiser is None:
+            pulse_code = int(np.clip(np.round(self.error / p.pulse_lsb_s),
+                                     -PULSE_CODE_LIMIT, PULSE_CODE_LIMIT))
+        else:
+            pulse_code = int(p.quantiser(self.error))
         early = self.feedback_high_at(self.time_ref - p.sampler_offset_s, period_fb, high_s)
-        return Observation(early, pulse_code, count, self.error, effective_hz, tuple(edges), high_s)
+        wide = bool(abs(self.error) > p.lock_threshold_s)
+        return Observation(early, pulse_code, count, self.error, effective_hz, tuple(edges), high_s, wide)
 
     def feedback_high_at(self, instant: float, period_fb: float, high_s: float) -> bool:
         """Level of fb at an instant, from the last rising edge at or before it."""
@@ -215,3 +243,34 @@ class Plant:
             rising = edge
             edge += period_fb
         return bool(instant - rising < high_s) if rising <= instant else False
+
+
+class MeasuredQuantiser:
+    """The tdc's word from its measured transfer.
+
+    Between the lowest and highest delay measured, a time takes the word of the measured delay
+    nearest to it; outside, the word comes from the fitted line (lsb_s and offset_s), saturating
+    at +-127. The codes are (delay_s, word) pairs from the tdc bench at this corner.
+    """
+
+    def __init__(self, lsb_s: float, offset_s: float, codes):
+        pairs = sorted((float(delay), int(word)) for delay, word in codes)
+        if not np.isfinite(lsb_s) or lsb_s <= 0 or not np.isfinite(offset_s):
+            raise ValueError(f"a tdc transfer needs a positive LSB and a finite offset, got {lsb_s!r}, {offset_s!r}")
+        if len(pairs) < 2:
+            raise ValueError("a tdc transfer needs at least two measured codes")
+        self.lsb_s = float(lsb_s)
+        self.offset_s = float(offset_s)
+        self.delays = np.array([delay for delay, _ in pairs])
+        self.words = np.array([word for _, word in pairs])
+        if np.any(np.diff(self.words) < 0):
+            raise ValueError("the measured tdc transfer is not monotonic")
+
+    def __call__(self, error_s: float) -> int:
+        if self.delays[0] <= error_s <= self.delays[-1]:
+            index = int(np.clip(np.searchsorted(self.delays, error_s), 1, len(self.delays) - 1))
+            nearer = index if self.delays[index] - error_s < error_s - self.delays[index - 1] else index - 1
+            word = self.words[nearer]
+        else:
+            word = np.round((error_s - self.offset_s) / self.lsb_s)
+        return int(np.clip(word, -PULSE_CODE_LIMIT, PULSE_CODE_LIMIT))
