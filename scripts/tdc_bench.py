@@ -22,14 +22,17 @@ FIRST_RISE = 11e-9       # the pre-pulse's fall at 1 ns resets the cell, so the 
 SAMPLE_AHEAD = 20e-12    # raw bits are read this long before each reference fall
 FB_HIGH = 2e-9
 MAX_STEP = 100e-12
+CAL_EARLY = 2e-9         # cal rises after the pre-pulse's reset, before the first window's rise
+CAL_FEEDBACK = 1e-9      # feedback edges go on in calibration, and the cell must ignore them
+LOGIC_DELAY = 0.3e-9     # clock to output of the logic's flops
 
 RAW = ["seen", "first"] + [f"lapn{bit}" for bit in reversed(range(tdc.LAP_BITS))] \
     + [f"tap{stage}" for stage in reversed(range(tdc.TAPS))]
 PORTS = "ref fb cal trim5 trim4 trim3 trim2 trim1 trim0 " + " ".join(RAW) + " vdd 0"
 
 # Delays in LSB of the fine sweep (a lap and a bit either side of zero), and in ns of the range points
-FINE_SPAN = 11.5
-FINE_STEP = 0.2
+FINE_SPAN = 10.5
+FINE_STEP = 0.25
 RANGE_POINTS_NS = (-8.0, -6.0, -4.0, -2.0, 2.0, 4.0, 6.0, 8.0)
 SEEDED_DELAYS_LSB = (-3.1, -1.1, 1.1, 3.1)
 SEEDS = 30
@@ -61,13 +64,30 @@ def pwl(edges, vdd, start_high=False):
     return "pwl(" + " ".join(f"{time:.6g} {level:.4g}" for time, level in points) + ")"
 
 
-def trim_sources(trim, vdd):
-    return [f"Vtrim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0}" for bit in range(tdc.TRIM_BITS)]
+def step(at, before, after, vdd):
+    """A level that moves from before to after (0 or 1) at a time, or stays at before."""
+    if at is None or before == after:
+        return f"{vdd * before:.4g}"
+    return f"pwl(0 {vdd * before:.4g} {at:.6g} {vdd * before:.4g} {at + EDGE:.6g} {vdd * after:.4g})"
 
 
-def deck(run, windows, trim, cal=False):
+def trim_sources(trim, changes, vdd):
+    lines = []
+    for bit in range(tdc.TRIM_BITS):
+        level = (trim >> bit) & 1
+        points = [(0.0, level)]
+        for at, code in changes:
+            new = (code >> bit) & 1
+            if new != points[-1][1]:
+                points += [(at, points[-1][1]), (at + EDGE, new)]
+        text = " ".join(f"{time:.6g} {vdd * value:.4g}" for time, value in points)
+        lines.append(f"Vtrim{bit} trim{bit} 0 pwl({text})" if len(points) > 1 else f"Vtrim{bit} trim{bit} 0 {vdd * level:.4g}")
+    return lines
+
+
+def deck(run, windows, trim, cal_at=None, trim_changes=()):
     """Reference windows each with a feedback delay (None: no feedback edge), raw bits measured at
-    each window's close. In calibration every other window closes a measurement."""
+    each window's close. cal rises at cal_at, and trim_changes holds (time, trim) pairs."""
     rises = [FIRST_RISE + index * T_REF for index in range(len(windows))]
     ref = [(0.5e-9, 1e-9)] + [(rise, rise + T_REF / 2) for rise in rises]
     fb = [(rise + delay, rise + delay + FB_HIGH) for rise, delay in zip(rises, windows) if delay is not None]
@@ -75,8 +95,8 @@ def deck(run, windows, trim, cal=False):
     lines = [f"Vdd vdd 0 {run.vdd}",
              f"Vref ref 0 {pwl(ref, run.vdd)}",
              f"Vfb fb 0 {pwl(fb, run.vdd)}" if fb else "Vfb fb 0 0",
-             f"Vcal cal 0 {run.vdd if cal else 0}"]
-    lines += trim_sources(trim, run.vdd)
+             f"Vcal cal 0 {step(cal_at, 0, 1, run.vdd)}"]
+    lines += trim_sources(trim, trim_changes, run.vdd)
     lines.append(f"Xtdc {PORTS} tdc")
     for index, rise in enumerate(rises):
         at = rise + T_REF / 2 - SAMPLE_AHEAD
@@ -104,15 +124,29 @@ def measure_words(run, name, delays, trim):
 
 
 def cal_count(run, name, trim):
-    """One calibration period as the logic runs it: cal high, the count closed at the second fall."""
-    log = run.simulate(name, deck(run, [None, None], trim, cal=True), title=f"tdc calibration at trim {trim}")
+    """One calibration period at a steady trim: cal high before the first reference rise, the
+    count closed by the second and read before the fall after it."""
+    log = run.simulate(name, deck(run, [CAL_FEEDBACK] * 2, trim, cal_at=CAL_EARLY),
+                       title=f"tdc calibration at trim {trim}")
     raws = raw_words(run, log, 2)
     if tdc.decode_cal(raws[0]) is not None:
-        raise BenchError(f"{name}: calibration closed after one window")
+        raise BenchError(f"{name}: calibration closed after half a period")
     count = tdc.decode_cal(raws[1])
     if count is None:
         raise BenchError(f"{name}: calibration did not close")
     return count
+
+
+def cal_latency(run, first_trim, second_trim):
+    """The logic's sequence: cal and first_trim set just after one reference rise, second_trim
+    after the rise that reads the first count. Returns the counts read at each rise from then on."""
+    windows = 2 * tdc.CAL_LATENCY_CYCLES
+    rises = [FIRST_RISE + index * T_REF for index in range(windows)]
+    change = rises[tdc.CAL_LATENCY_CYCLES] + LOGIC_DELAY
+    log = run.simulate("cal_latency", deck(run, [CAL_FEEDBACK] * windows, first_trim,
+                                            cal_at=rises[0] + LOGIC_DELAY, trim_changes=[(change, second_trim)]),
+                       title=f"tdc calibration from trim {first_trim} to {second_trim}")
+    return [tdc.decode_cal(raw) for raw in raw_words(run, log, windows)]
 
 
 def calibrate(run):

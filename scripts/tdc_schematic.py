@@ -17,7 +17,7 @@ PORTS = [("ipin", "ref"), ("ipin", "fb"), ("ipin", "cal"),
 STAGES = 5
 LAP_BITS = 6
 TRIM_BITS = 6
-BASE_UNITS = 24          # always-on trim legs: the code adds 0 to 63 units to these
+BASE_UNITS = 12          # always-on trim legs: the code adds 0 to 63 units to these
 
 devices = []             # (kind, name, nodes, W, L, mult, reason)
 groups = []              # (title, first device index)
@@ -50,9 +50,9 @@ def wire(name, net, value, reason):
 
 # Bias: a poly reference current, trimmed in units into the starving mirrors
 group("bias")
-resistor("RREF", "vdd", "nref", 0.35, 60, "about 8 uA into the reference diode")
+resistor("RREF", "vdd", "nref", 0.35, 120, "about 10 uA into the reference diode")
 nfet("MNREF", "nref", "nref", "vss", 1, 1, mult=8, reason="L 1: matched to the legs, 8 units")
-nfet("MNBASE", "vbp", "nref", "vss", 1, 1, mult=BASE_UNITS, reason="base units: code 0 sits below ss's need")
+nfet("MNBASE", "vbp", "nref", "vss", 1, 1, mult=BASE_UNITS, reason="base units: code 0 runs slower than ff needs")
 for bit in range(TRIM_BITS):
     units = 1 << bit
     nfet(f"MNU{bit}", f"leg{bit}", "nref", "vss", 1, 1, mult=units, reason=f"{units} unit legs")
@@ -69,10 +69,10 @@ for stage in range(STAGES):
     a = f"s{(stage - 1) % STAGES}"
     y = f"s{stage}"
     pfet(f"MPH{stage}", f"ph{stage}", "vbp", "vdd", 2, 0.5, mult=4, reason="starving header, 1:1 with MPD")
-    pfet(f"MPG{stage}", f"pg{stage}", "gob", f"ph{stage}", 1, reason="gate switch, drops little")
-    pfet(f"MPI{stage}", y, a, f"pg{stage}", 1, reason="2x Wn")
-    nfet(f"MNI{stage}", y, a, f"ng{stage}", 0.5, reason="small load on the ring node")
-    nfet(f"MNG{stage}", f"ng{stage}", "go", f"nf{stage}", 0.5, reason="gate switch, drops little")
+    pfet(f"MPG{stage}", f"pg{stage}", "gob", f"ph{stage}", 4, reason="wide: adds no load to the ring nodes")
+    pfet(f"MPI{stage}", y, a, f"pg{stage}", 2, reason="2x Wn")
+    nfet(f"MNI{stage}", y, a, f"ng{stage}", 1, reason="ss at top trim must reach 100 ps")
+    nfet(f"MNG{stage}", f"ng{stage}", "go", f"nf{stage}", 2, reason="wide: adds no load to the ring nodes")
     nfet(f"MNF{stage}", f"nf{stage}", "vbn", "vss", 1, 0.5, mult=4, reason="starving footer, 1:1 with MND")
     if stage % 2:
         pfet(f"MPR{stage}", y, "rstb", "vdd", 0.42, reason="reset high, min W")
@@ -82,12 +82,12 @@ for stage in range(STAGES):
 
 # Readers: tap0 is s0 through two inverters, as it clocks the lap counter
 group("readers")
-pfet("MPT0", "s0b", "s0", "vdd", 0.84, reason="reader, same load on every node")
+pfet("MPT0", "s0b", "s0", "vdd", 0.42, reason="reader, min W, same load on every node")
 nfet("MNT0", "s0b", "s0", "vss", 0.42, reason="half Wp")
 pfet("MPC0", "tap0", "s0b", "vdd", 0.84, reason="drives the counter's clock")
 nfet("MNC0", "tap0", "s0b", "vss", 0.42, reason="half Wp")
 for stage in range(1, STAGES):
-    pfet(f"MPT{stage}", f"tap{stage}", f"s{stage}", "vdd", 0.84, reason="reader, same load on every node")
+    pfet(f"MPT{stage}", f"tap{stage}", f"s{stage}", "vdd", 0.42, reason="reader, min W, same load on every node")
     nfet(f"MNT{stage}", f"tap{stage}", f"s{stage}", "vss", 0.42, reason="half Wp")
 
 # Lap counter: ripple of TSPC toggles, output lapn = inverted count
