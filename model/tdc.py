@@ -19,9 +19,11 @@ T_REF = 20e-9
 LSB_NOMINAL = T_REF / CAL_TARGET
 
 # Reference rising edges from the one on which the logic sets tdc_cal or a new trim to the one on
-# which cal_count holds a measurement made wholly at that trim. The cell measures every other
-# period in calibration, and the one that starts on the same edge as the trim change is not clean.
-CAL_LATENCY_CYCLES = 4
+# which cal_count holds a period measured at that trim. The cell measures every other period in
+# calibration, from the rise on which the trim changes, and the decoder captures the count at the
+# fall after the period's close. The logic's clock-to-output delay at the old trim moves it by less
+# than one count (cal_latency in the tdc bench).
+CAL_LATENCY_CYCLES = 2
 
 
 @dataclass(frozen=True)
@@ -102,9 +104,9 @@ def decode(raw):
 
 
 def decode_cal(raw):
-    """cal_count of a finished calibration period, or None while it still runs."""
+    """cal_count as the decoder gives it: a period that has not closed reads as full scale."""
     if not raw.first:
-        return None
+        return CAL_LIMIT
     return min(steps_of(raw), CAL_LIMIT)
 
 
@@ -147,3 +149,8 @@ class Transfer:
             return int(self.words[index - 1] if delay - before < after - delay else self.words[index])
         steps = math.floor(abs(delay - self.offset) / self.lsb + 0.5)
         return int(math.copysign(min(steps, WORD_LIMIT), delay - self.offset)) if steps else 0
+
+
+def load_transfer(result):
+    """The model bench's quantiser from the tdc bench's transfer dict."""
+    return Transfer.from_bench(result)

@@ -101,7 +101,9 @@ def deck(run, windows, trim, cal_at=None, trim_changes=()):
     for index, rise in enumerate(rises):
         at = rise + T_REF / 2 - SAMPLE_AHEAD
         lines += [f".meas tran w{index}_{name} find v({name}) at={at:.6g}" for name in RAW]
-    lines += [".option method=trap", f".tran 5p {stop:.6g} 0 {MAX_STEP:.3g}",
+    # trtol=1 makes the step follow the ring's edges: at the default the ring ran on the 100 ps
+    # ceiling and its period moved in whole steps, so the count stood still over several trims.
+    lines += [".option method=trap trtol=1", f".tran 5p {stop:.6g} 0 {MAX_STEP:.3g}",
               ".control", "set num_threads=1", "run", ".endc"]
     return "\n".join(lines)
 
@@ -129,12 +131,11 @@ def cal_count(run, name, trim):
     log = run.simulate(name, deck(run, [CAL_FEEDBACK] * 2, trim, cal_at=CAL_EARLY),
                        title=f"tdc calibration at trim {trim}")
     raws = raw_words(run, log, 2)
-    if tdc.decode_cal(raws[0]) is not None:
+    if raws[0].first:
         raise BenchError(f"{name}: calibration closed after half a period")
-    count = tdc.decode_cal(raws[1])
-    if count is None:
+    if not raws[1].first:
         raise BenchError(f"{name}: calibration did not close")
-    return count
+    return tdc.decode_cal(raws[1])
 
 
 def cal_latency(run, first_trim, second_trim):
@@ -186,58 +187,62 @@ def side_by_side(calls, slots):
 
 
 def code_edges(delays, words):
-    """Delays where the word steps up by one, midway between sweep points; a step down or by more
-    than one is a missing code or a reversal."""
+    """Delays where the word steps up, midway between sweep points. A jump of more than one gives
+    every word it skips the same edge, so those words get no width."""
     edges = {}
-    reversals = 0
-    for (before, word_before), (after, word_after) in zip(zip(delays, words), zip(delays[1:], words[1:])):
-        if word_after < word_before:
-            reversals += 1
-        elif word_after > word_before:
-            for word in range(word_before + 1, word_after + 1):
-                edges[word] = (before + after) / 2
-    return edges, reversals
+    for before, word_before, after, word_after in zip(delays, words, delays[1:], words[1:]):
+        for word in range(word_before + 1, word_after + 1):
+            edges[word] = (before + after) / 2
+    return edges
 
 
-def analyse(delays, words, lsb_guess):
+def analyse(delays, words):
+    """LSB, offset, worst DNL and missing codes of a sweep in steps well under one LSB."""
     order = np.argsort(delays)
-    delays = np.asarray(delays)[order]
-    words = np.asarray(words)[order]
-    edges, reversals = code_edges(list(delays), list(words))
+    delays = [float(delays[index]) for index in order]
+    words = [int(words[index]) for index in order]
+    edges = code_edges(delays, words)
     keys = sorted(edges)
-    # LSB and offset from a line through the code edges: edge(word) = offset + (word - 1/2) * lsb
+    if len(keys) < 3:
+        raise BenchError(f"the fine sweep gave only {len(keys)} code edges")
+
+    # edge(word) = offset + (word - 1/2) * lsb
     x = np.array(keys, dtype=float) - 0.5
     y = np.array([edges[key] for key in keys])
     lsb, offset = np.polyfit(x, y, 1)
     widths = np.diff(y) / lsb
-    missing = sum(1 for first, second in zip(keys, keys[1:]) if second != first + 1)
-    dnl = float(np.max(np.abs(widths - 1))) if widths.size else math.inf
-    monotonic = int(reversals == 0 and np.all(np.diff(words) >= 0))
-    return {"lsb_s": float(lsb), "offset_s": float(offset), "dnl_lsb": dnl, "monotonic": monotonic,
-            "missing": missing, "codes": [(float(delay), int(word)) for delay, word in zip(delays, words)]}
+    missing = sorted(set(range(min(words), max(words) + 1)) - set(words))
+    return {"lsb_s": float(lsb), "offset_s": float(offset), "dnl_lsb": float(np.max(np.abs(widths - 1))),
+            "missing": missing, "monotonic": int(all(after >= before for before, after in zip(words, words[1:])))}
+
+
+def measured_words(run, parts, trim, slots):
+    calls = [(measure_words, run, f"transfer_{index}", part, trim) for index, part in enumerate(parts)]
+    found = {}
+    for part, words in zip(parts, side_by_side(calls, slots)):
+        found.update(zip(part, words))
+    return found
 
 
 def transfer_at(run, trim, slots, lsb_guess=tdc.LSB_NOMINAL):
     fine = fine_delays(lsb_guess)
-    points = [value * 1e-9 for value in RANGE_POINTS_NS] + [None]
+    points = [value * 1e-9 for value in RANGE_POINTS_NS]
     parts = split(fine, max(1, slots))
-    parts[-1] = parts[-1] + points
-    calls = [(measure_words, run, f"transfer_{index}", part, trim) for index, part in enumerate(parts)]
-    results = side_by_side(calls, slots)
-    delays, words, missing_fb = [], [], []
-    for part, found in zip(parts, results):
-        for delay, word in zip(part, found):
-            if delay is None:
-                missing_fb.append(word)
-            else:
-                delays.append(delay)
-                words.append(word)
-    result = analyse(delays, words, lsb_guess)
+    parts[-1] = parts[-1] + points + [None]
+    found = measured_words(run, parts, trim, slots)
+    result = analyse(fine, [found[delay] for delay in fine])
     result["trim"] = trim
-    result["no_feedback_word"] = min(missing_fb) if missing_fb else None
-    # range: the farthest range point of each sign whose word lies within one LSB of the line
-    line = {delay: (delay - result["offset_s"]) / result["lsb_s"] for delay in delays}
-    good = [delay for delay, word in zip(delays, words) if abs(word - line[delay]) <= 1.0 and abs(word) < tdc.WORD_LIMIT]
+    result["no_feedback_word"] = found[None]
+
+    # every point, fine and coarse, in order of delay
+    delays = sorted(delay for delay in found if delay is not None)
+    words = [found[delay] for delay in delays]
+    result["codes"] = [(delay, word) for delay, word in zip(delays, words)]
+    result["monotonic"] = int(result["monotonic"] and all(after >= before for before, after in zip(words, words[1:])))
+
+    # range: the farthest points of each sign whose word lies within one LSB of the fitted line
+    good = [delay for delay, word in zip(delays, words)
+            if abs(word - (delay - result["offset_s"]) / result["lsb_s"]) <= 1.0 and abs(word) < tdc.WORD_LIMIT]
     result["range_low_s"] = min(good)
     result["range_high_s"] = max(good)
     return result
@@ -294,7 +299,8 @@ def main():
     print(f"range_high_ns = {result['range_high_s'] * 1e9:.2f}")
     print(f"dnl_lsb = {result['dnl_lsb']:.3f}")
     print(f"monotonic = {result['monotonic']}")
-    print(f"missing_codes = {result['missing']}")
+    print(f"missing_codes = {len(result['missing'])}")
+    print(f"missing words: {' '.join(str(word) for word in result['missing']) or 'none'}")
     print(f"no_feedback_word = {result['no_feedback_word']}")
     print(f"devices = {device_count(run.netlist)}")
     print(f"cpu_s = {sum(run.cpu_seconds.values()):.1f}")
