@@ -31,11 +31,9 @@ RAW = ["seen", "first"] + [f"lapn{bit}" for bit in reversed(range(tdc.LAP_BITS))
 PORTS = "ref fb cal trim5 trim4 trim3 trim2 trim1 trim0 " + " ".join(RAW) + " vdd 0"
 
 # Delays in LSB of the fine sweep (a lap and a bit either side of zero), and in ns of the range points
-FINE_SPAN = 10.5
+FINE_SPAN = 6.5
 FINE_STEP = 0.25
 RANGE_POINTS_NS = (-8.0, -6.0, -4.0, -2.0, 2.0, 4.0, 6.0, 8.0)
-SEEDED_DELAYS_LSB = (-3.1, -1.1, 1.1, 3.1)
-SEEDS = 30
 
 
 class BenchError(SimulationError):
@@ -140,14 +138,15 @@ def cal_count(run, name, trim):
 
 def cal_latency(run, first_trim, second_trim):
     """The logic's sequence: cal and first_trim set just after one reference rise, second_trim
-    after the rise that reads the first count. Returns the counts read at each rise from then on."""
+    CAL_LATENCY_CYCLES rises later. Returns the counts the logic reads at the two rises after each."""
     windows = 2 * tdc.CAL_LATENCY_CYCLES
     rises = [FIRST_RISE + index * T_REF for index in range(windows)]
     change = rises[tdc.CAL_LATENCY_CYCLES] + LOGIC_DELAY
     log = run.simulate("cal_latency", deck(run, [CAL_FEEDBACK] * windows, first_trim,
                                             cal_at=rises[0] + LOGIC_DELAY, trim_changes=[(change, second_trim)]),
                        title=f"tdc calibration from trim {first_trim} to {second_trim}")
-    return [tdc.decode_cal(raw) for raw in raw_words(run, log, windows)]
+    raws = raw_words(run, log, windows)
+    return [tdc.decode_cal(raws[index - 1]) for index in (tdc.CAL_LATENCY_CYCLES, windows)]
 
 
 def calibrate(run):
@@ -162,12 +161,6 @@ def calibrate(run):
             trim = trial
     if trim not in counts:
         counts[trim] = cal_count(run, f"cal_{trim}", trim)
-    # the bit below the last kept one may land nearer 200
-    above = trim + 1
-    if above < 1 << tdc.TRIM_BITS and above not in counts:
-        counts[above] = cal_count(run, f"cal_{above}", above)
-    if above in counts and abs(counts[above] - tdc.CAL_TARGET) < abs(counts[trim] - tdc.CAL_TARGET):
-        trim = above
     return trim, counts
 
 
@@ -232,6 +225,12 @@ def transfer_at(run, trim, slots, lsb_guess=tdc.LSB_NOMINAL):
     found = measured_words(run, parts, trim, slots)
     result = analyse(fine, [found[delay] for delay in fine])
     result["trim"] = trim
+
+    # The fine sweep's edges carry its dead zone, so the line comes from the range points:
+    # word = (delay - offset) / lsb, fitted by least squares.
+    slope, intercept = np.polyfit(points, [found[delay] for delay in points], 1)
+    result["lsb_s"] = float(1 / slope)
+    result["offset_s"] = float(-intercept / slope)
     result["no_feedback_word"] = found[None]
 
     # every point, fine and coarse, in order of delay
@@ -256,13 +255,6 @@ def transfer(corner_dir, header, netlist, slots):
     return transfer_at(run, trim, slots)
 
 
-def seeded_offset(run, trim):
-    """Offset of one mismatch sample, from a few delays either side of zero."""
-    delays = [value * tdc.LSB_NOMINAL for value in SEEDED_DELAYS_LSB]
-    words = measure_words(run, "seeded", delays, trim)
-    return float(np.mean([delay - word * tdc.LSB_NOMINAL for delay, word in zip(delays, words)]))
-
-
 def device_count(netlist):
     text = Path(netlist).read_text()
     inside = False
@@ -283,27 +275,33 @@ def device_count(netlist):
 def main():
     run = Run()
     slots = int(os.environ.get("POISECLK_SIMULATORS", "2"))
-    preset = os.environ.get("TDC_TRIM")
-    if preset is not None:
-        trim, counts = int(preset), {}
-    else:
-        trim, counts = calibrate(run)
+    trim, counts = calibrate(run)
     for code in sorted(counts):
         print(f"cal_count at trim {code}: {counts[code]}")
-    result = transfer_at(run, trim, slots)
+
+    # The latency run goes beside the transfer's runs: from the SAR's first trial to its result.
+    first = 1 << (tdc.TRIM_BITS - 1)
+    calls = [(cal_latency, run, first, trim), (transfer_at, run, trim, max(1, slots - 1))]
+    read, result = side_by_side(calls, slots)
+    expected = [counts[first], counts[trim]]
+    latency_error = max(abs(found - want) for found, want in zip(read, expected))
+
     print(f"trim = {trim}")
+    print(f"cal_error_counts = {counts[trim] - tdc.CAL_TARGET}")
+    print(f"cal_latency_error_counts = {latency_error}")
     print(f"lsb_ps = {result['lsb_s'] * 1e12:.2f}")
     print(f"offset_ps = {result['offset_s'] * 1e12:.2f}")
     print(f"range_ns = {min(-result['range_low_s'], result['range_high_s']) * 1e9:.2f}")
-    print(f"range_low_ns = {result['range_low_s'] * 1e9:.2f}")
-    print(f"range_high_ns = {result['range_high_s'] * 1e9:.2f}")
     print(f"dnl_lsb = {result['dnl_lsb']:.3f}")
     print(f"monotonic = {result['monotonic']}")
     print(f"missing_codes = {len(result['missing'])}")
-    print(f"missing words: {' '.join(str(word) for word in result['missing']) or 'none'}")
     print(f"no_feedback_word = {result['no_feedback_word']}")
     print(f"devices = {device_count(run.netlist)}")
     print(f"cpu_s = {sum(run.cpu_seconds.values()):.1f}")
+    print(f"missing words: {' '.join(str(word) for word in result['missing']) or 'none'}")
+    print(f"latency run read {read[0]} and {read[1]} against {expected[0]} and {expected[1]}")
+    for name, seconds in sorted(run.cpu_seconds.items()):
+        print(f"cpu of {name}: {seconds:.1f} s")
     for delay, word in result["codes"]:
         print(f"code {delay * 1e12:9.1f} ps {word:5d}")
 
