@@ -30,7 +30,7 @@ RAW = ["seen", "first"] + [f"lapn{bit}" for bit in reversed(range(tdc.LAP_BITS))
     + [f"tap{stage}" for stage in reversed(range(tdc.TAPS))]
 PORTS = "ref fb cal trim5 trim4 trim3 trim2 trim1 trim0 " + " ".join(RAW) + " vdd 0"
 
-# Delays in LSB of the fine sweep (a lap and a bit either side of zero), and in ns of the range points
+# Delays in LSB of the fine sweep (over half a lap either side of zero), and in ns of the range points
 FINE_SPAN = 6.5
 FINE_STEP = 0.25
 RANGE_POINTS_NS = (-8.0, -6.0, -4.0, -2.0, 2.0, 4.0, 6.0, 8.0)
@@ -189,8 +189,9 @@ def code_edges(delays, words):
     return edges
 
 
-def analyse(delays, words):
-    """LSB, offset, worst DNL and missing codes of a sweep in steps well under one LSB."""
+def analyse(delays, words, lsb=None):
+    """LSB, offset, worst DNL and missing codes of a sweep in steps well under one LSB. A given
+    LSB sets the code widths' scale in place of the fitted one."""
     order = np.argsort(delays)
     delays = [float(delays[index]) for index in order]
     words = [int(words[index]) for index in order]
@@ -202,10 +203,10 @@ def analyse(delays, words):
     # edge(word) = offset + (word - 1/2) * lsb
     x = np.array(keys, dtype=float) - 0.5
     y = np.array([edges[key] for key in keys])
-    lsb, offset = np.polyfit(x, y, 1)
-    widths = np.diff(y) / lsb
+    fitted, offset = np.polyfit(x, y, 1)
+    widths = np.diff(y) / (fitted if lsb is None else lsb)
     missing = sorted(set(range(min(words), max(words) + 1)) - set(words))
-    return {"lsb_s": float(lsb), "offset_s": float(offset), "dnl_lsb": float(np.max(np.abs(widths - 1))),
+    return {"lsb_s": float(fitted), "offset_s": float(offset), "dnl_lsb": float(np.max(np.abs(widths - 1))),
             "missing": missing, "monotonic": int(all(after >= before for before, after in zip(words, words[1:])))}
 
 
@@ -223,14 +224,13 @@ def transfer_at(run, trim, slots, lsb_guess=tdc.LSB_NOMINAL):
     parts = split(fine, max(1, slots))
     parts[-1] = parts[-1] + points + [None]
     found = measured_words(run, parts, trim, slots)
-    result = analyse(fine, [found[delay] for delay in fine])
-    result["trim"] = trim
-
     # The fine sweep's edges carry its dead zone, so the line comes from the range points:
     # word = (delay - offset) / lsb, fitted by least squares.
     slope, intercept = np.polyfit(points, [found[delay] for delay in points], 1)
+    result = analyse(fine, [found[delay] for delay in fine], lsb=1 / slope)
     result["lsb_s"] = float(1 / slope)
     result["offset_s"] = float(-intercept / slope)
+    result["trim"] = trim
     result["no_feedback_word"] = found[None]
 
     # every point, fine and coarse, in order of delay
@@ -238,6 +238,9 @@ def transfer_at(run, trim, slots, lsb_guess=tdc.LSB_NOMINAL):
     words = [found[delay] for delay in delays]
     result["codes"] = [(delay, word) for delay, word in zip(delays, words)]
     result["monotonic"] = int(result["monotonic"] and all(after >= before for before, after in zip(words, words[1:])))
+
+    line = [(delay - result["offset_s"]) / result["lsb_s"] for delay in delays]
+    result["inl_lsb"] = float(max(abs(word - at) for word, at in zip(words, line)))
 
     # range: the farthest points of each sign whose word lies within one LSB of the fitted line
     good = [delay for delay, word in zip(delays, words)
@@ -293,6 +296,7 @@ def main():
     print(f"offset_ps = {result['offset_s'] * 1e12:.2f}")
     print(f"range_ns = {min(-result['range_low_s'], result['range_high_s']) * 1e9:.2f}")
     print(f"dnl_lsb = {result['dnl_lsb']:.3f}")
+    print(f"inl_lsb = {result['inl_lsb']:.3f}")
     print(f"monotonic = {result['monotonic']}")
     print(f"missing_codes = {len(result['missing'])}")
     print(f"no_feedback_word = {result['no_feedback_word']}")
