@@ -25,6 +25,7 @@ MAX_STEP = 100e-12
 CAL_EARLY = 2e-9         # cal rises after the pre-pulse's reset, before the first window's rise
 CAL_FEEDBACK = 1e-9      # feedback edges go on in calibration, and the cell must ignore them
 LOGIC_DELAY = 0.3e-9     # clock to output of the logic's flops
+WARM_UP = 1e-9
 
 RAW = ["seen", "first"] + [f"lapn{bit}" for bit in reversed(range(tdc.LAP_BITS))] \
     + [f"tap{stage}" for stage in reversed(range(tdc.TAPS))]
@@ -119,8 +120,10 @@ def raw_words(run, log, count):
 
 
 def measure_words(run, name, delays, trim):
-    log = run.simulate(name, deck(run, delays, trim), title=f"tdc windows at trim {trim}")
-    return [tdc.decode(raw) for raw in raw_words(run, log, len(delays))]
+    """Words of the delays given. A first window is thrown away, because the stages' inner nodes
+    start from the operating point there and not from a previous stop, and it once read one high."""
+    log = run.simulate(name, deck(run, [WARM_UP] + list(delays), trim), title=f"tdc windows at trim {trim}")
+    return [tdc.decode(raw) for raw in raw_words(run, log, len(delays) + 1)[1:]]
 
 
 def cal_count(run, name, trim):

@@ -84,8 +84,16 @@ for stage in range(STAGES):
 group("readers")
 pfet("MPT0", "s0b", "s0", "vdd", 0.42, reason="reader, min W, same load on every node")
 nfet("MNT0", "s0b", "s0", "vss", 0.42, reason="half Wp")
-pfet("MPC0", "tap0", "s0b", "vdd", 0.84, reason="drives the counter's clock")
-nfet("MNC0", "tap0", "s0b", "vss", 0.42, reason="half Wp")
+
+# s0 can stop part way through a step and stay there until the reset, and a TSPC clock at mid-rail
+# lets the first toggle step once too often. A Schmitt stage after the reader gives the counter a
+# clean clock and keeps the ring node's load as on the other stages.
+pfet("MPC0", "sx", "s0b", "vdd", 0.84, reason="Schmitt, drives the counter's clock")
+pfet("MPCS", "tap0", "s0b", "sx", 0.84, reason="Schmitt stack")
+nfet("MNCS", "tap0", "s0b", "sy", 0.42, reason="Schmitt stack")
+nfet("MNC0", "sy", "s0b", "vss", 0.42, reason="Schmitt stack")
+pfet("MPCF", "sx", "tap0", "vss", 0.42, reason="feedback: sets the upper threshold")
+nfet("MNCF", "sy", "tap0", "vdd", 0.42, reason="feedback: sets the lower threshold")
 for stage in range(1, STAGES):
     pfet(f"MPT{stage}", f"tap{stage}", f"s{stage}", "vdd", 0.42, reason="reader, min W, same load on every node")
     nfet(f"MNT{stage}", f"tap{stage}", f"s{stage}", "vss", 0.42, reason="half Wp")
