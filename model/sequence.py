@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.plant import LoopParameters, Plant
+from model.tdc import CAL_LATENCY_CYCLES, CAL_START_CYCLES  # noqa: F401
 
 N_OF_SELECT = (10, 12, 14, 16)
 SELECT_OF_N = {n: index for index, n in enumerate(N_OF_SELECT)}
@@ -45,7 +46,6 @@ PULL_IN_LSB = 1
 PULL_IN_CYCLES = 32
 
 # Quantiser trim search: edges from a trim to the count it gives, and the count of one period
-CAL_LATENCY_CYCLES = 2
 CAL_TARGET = 200
 CAL_COUNT_LIMIT = 511
 TRIM_BITS = 6
@@ -187,6 +187,7 @@ class Controller:
         self.cal_done = False
         self.cal_bit = TRIM_BITS - 1
         self.cal_timer = 0
+        self.cal_wait = 0
         self.trim = TRIM_MID
         self.outputs = self.make_outputs()
 
@@ -308,7 +309,9 @@ class Controller:
     def calibrate(self, start: bool, cal_count: int):
         """tdc_calibrate: one trim bit per CAL_LATENCY_CYCLES edges, MSB first, once after reset."""
         if self.cal_running:
-            if self.cal_timer >= CAL_LATENCY_CYCLES - 1:
+            if self.cal_wait:
+                self.cal_wait -= 1
+            elif self.cal_timer >= CAL_LATENCY_CYCLES - 1:
                 self.cal_timer = 0
                 # a count at or below the target leaves the LSB at least nominal, so the bit stays
                 kept = self.trim if cal_count <= CAL_TARGET else self.trim & ~(1 << self.cal_bit)
@@ -326,6 +329,7 @@ class Controller:
             self.trim = TRIM_MID
             self.cal_bit = TRIM_BITS - 1
             self.cal_timer = 0
+            self.cal_wait = CAL_START_CYCLES
 
     def view(self, select: int):
         """The store's entry for one N as the read side of the load port shows it."""

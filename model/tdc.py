@@ -18,12 +18,14 @@ CAL_TARGET = 200
 T_REF = 20e-9
 LSB_NOMINAL = T_REF / CAL_TARGET
 
-# Reference rising edges from the one on which the logic sets tdc_cal or a new trim to the one on
-# which cal_count holds a period measured at that trim. The cell measures every other period in
+# Reference rising edges from the one on which the logic sets a new trim to the one on which
+# cal_count holds a period measured at that trim. The cell measures every other period in
 # calibration, from the rise on which the trim changes, and the decoder captures the count at the
-# fall after the period's close. The logic's clock-to-output delay at the old trim moves it by less
-# than one count (cal_latency in the tdc bench).
+# fall after the period's close. The logic's clock-to-output delay at the old trim moves it by
+# about one count (cal_latency in the tdc bench). The first period starts only at the rise after
+# the one that set cal, so the first count comes CAL_START_CYCLES edges later still.
 CAL_LATENCY_CYCLES = 2
+CAL_START_CYCLES = 1
 
 
 @dataclass(frozen=True)

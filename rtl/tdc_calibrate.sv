@@ -3,12 +3,15 @@
 // Once after the bias is up we run a successive approximation of trim, MSB first,
 // against the quantiser's count of one reference period in calibration (200 LSB of
 // 100 ps). A higher trim shortens the LSB and raises the count, so a trial bit is kept
-// while the count is at most the target. The trim then holds until reset.
+// while the count is at most the target. The quantiser's first closed period ends on
+// the second rise after cal, so the first decision waits START_CYCLES more edges.
+// The trim then holds until reset.
 
 `timescale 1ns / 1ps
 
 module tdc_calibrate #(
     parameter int LATENCY_CYCLES = 2,
+    parameter int START_CYCLES = 1,
     parameter logic [8:0] TARGET_COUNT = 9'd200
 ) (
     input  logic       clk,
@@ -22,6 +25,7 @@ module tdc_calibrate #(
 
     logic [2:0] bit_index;
     logic [2:0] timer;
+    logic [1:0] wait_start;
     logic       running;
     logic [5:0] kept;
 
@@ -35,15 +39,19 @@ module tdc_calibrate #(
             trim <= 6'b100000;
             bit_index <= 3'd5;
             timer <= 3'd0;
+            wait_start <= 2'd0;
         end else if (!running && !done) begin
             if (start) begin
                 running <= 1'b1;
                 trim <= 6'b100000;
                 bit_index <= 3'd5;
                 timer <= 3'd0;
+                wait_start <= 2'(START_CYCLES);
             end
         end else if (running) begin
-            if (timer >= 3'(LATENCY_CYCLES - 1)) begin
+            if (wait_start != 2'd0) begin
+                wait_start <= wait_start - 2'd1;
+            end else if (timer >= 3'(LATENCY_CYCLES - 1)) begin
                 timer <= 3'd0;
                 if (bit_index == 3'd0) begin
                     trim <= kept;

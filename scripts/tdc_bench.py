@@ -21,7 +21,7 @@ EDGE = 50e-12
 FIRST_RISE = 11e-9       # the pre-pulse's fall at 1 ns resets the cell, so the first window opens there
 SAMPLE_AHEAD = 20e-12    # raw bits are read this long before each reference fall
 FB_HIGH = 2e-9
-MAX_STEP = 100e-12
+MAX_STEP = 200e-12
 CAL_EARLY = 2e-9         # cal rises after the pre-pulse's reset, before the first window's rise
 CAL_FEEDBACK = 1e-9      # feedback edges go on in calibration, and the cell must ignore them
 LOGIC_DELAY = 0.3e-9     # clock to output of the logic's flops
@@ -100,7 +100,7 @@ def deck(run, windows, trim, cal_at=None, trim_changes=()):
     for index, rise in enumerate(rises):
         at = rise + T_REF / 2 - SAMPLE_AHEAD
         lines += [f".meas tran w{index}_{name} find v({name}) at={at:.6g}" for name in RAW]
-    # trtol=1 makes the step follow the ring's edges: at the default the ring ran on the 100 ps
+    # trtol=1 makes the step follow the ring's edges: at the default the ring ran on a 100 ps
     # ceiling and its period moved in whole steps, so the count stood still over several trims.
     lines += [".option method=trap trtol=1", f".tran 5p {stop:.6g} 0 {MAX_STEP:.3g}",
               ".control", "set num_threads=1", "run", ".endc"]
@@ -140,16 +140,20 @@ def cal_count(run, name, trim):
 
 
 def cal_latency(run, first_trim, second_trim):
-    """The logic's sequence: cal and first_trim set just after one reference rise, second_trim
-    CAL_LATENCY_CYCLES rises later. Returns the counts the logic reads at the two rises after each."""
-    windows = 2 * tdc.CAL_LATENCY_CYCLES
-    rises = [FIRST_RISE + index * T_REF for index in range(windows)]
-    change = rises[tdc.CAL_LATENCY_CYCLES] + LOGIC_DELAY
-    log = run.simulate("cal_latency", deck(run, [CAL_FEEDBACK] * windows, first_trim,
-                                            cal_at=rises[0] + LOGIC_DELAY, trim_changes=[(change, second_trim)]),
+    """The logic's sequence: cal and first_trim set just after one reference rise, with a feedback
+    edge between that rise and cal and the later ones just before each rise, and second_trim on the
+    rise that reads the first count. Returns the counts that the logic reads at that rise and
+    CAL_LATENCY_CYCLES rises later."""
+    first_read = tdc.CAL_START_CYCLES + tdc.CAL_LATENCY_CYCLES
+    second_read = first_read + tdc.CAL_LATENCY_CYCLES
+    rises = [FIRST_RISE + index * T_REF for index in range(second_read)]
+    change = rises[first_read] + LOGIC_DELAY
+    feedback = [LOGIC_DELAY / 3] + [-LOGIC_DELAY / 3] * (second_read - 1)
+    log = run.simulate("cal_latency", deck(run, feedback, first_trim, cal_at=rises[0] + LOGIC_DELAY,
+                                            trim_changes=[(change, second_trim)]),
                        title=f"tdc calibration from trim {first_trim} to {second_trim}")
-    raws = raw_words(run, log, windows)
-    return [tdc.decode_cal(raws[index - 1]) for index in (tdc.CAL_LATENCY_CYCLES, windows)]
+    raws = raw_words(run, log, second_read)
+    return [tdc.decode_cal(raws[index - 1]) for index in (first_read, second_read)]
 
 
 def calibrate(run):

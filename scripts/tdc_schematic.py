@@ -125,10 +125,10 @@ inverter("D2", "rd1", "rd2", wp=0.42, wn=0.42, l=0.3, reason="L 0.3: slow delay 
 inverter("D3", "rd2", "rd3", wp=0.42, wn=0.42, l=0.3, reason="L 0.3: slow delay stage")
 inverter("D4", "rd3", "refd", wp=0.42, wn=0.42, l=0.3, reason="L 0.3: slow delay stage")
 pfet("MPK1", "keepb", "cal", "vdd", 0.42, reason="min W")
-pfet("MPK2", "keepb", "b", "vdd", 0.42, reason="min W")
+pfet("MPK2", "keepb", "bc", "vdd", 0.42, reason="min W")
 pfet("MPK3", "keepb", "firstn", "vdd", 0.42, reason="min W")
 nfet("MNK1", "keepb", "cal", "k1", 0.84, reason="series three")
-nfet("MNK2", "k1", "b", "k2", 0.84, reason="series three")
+nfet("MNK2", "k1", "bc", "k2", 0.84, reason="series three")
 nfet("MNK3", "k2", "firstn", "vss", 0.84, reason="series three")
 pfet("MPP1", "rstb", "refb", "vdd", 0.84, reason="drives 21 reset gates")
 pfet("MPP2", "rstb", "refd", "vdd", 0.84, reason="drives 21 reset gates")
@@ -149,6 +149,16 @@ pfet("MPBP", "bn", "rstb", "vdd", 0.42, reason="precharge")
 nfet("MNB1", "bn", "ref", "vss", 0.84, reason="reference high sets b")
 pfet("MPBK", "bn", "b", "vdd", 0.42, 1, reason="L 1: weak keeper")
 inverter("BO", "bn", "b")
+
+# The reset is held off only after a reference rise that found cal already high. cal rises just
+# after a rise, and a feedback edge in that window would otherwise set the periods measured. The
+# stack sees ref for the three delay stages after its rise, so cal must be high by then.
+pfet("MPCP", "bcn", "rstb", "vdd", 0.42, reason="precharge")
+nfet("MNC1", "bcn", "ref", "bcm", 0.84, reason="series three: reference just risen")
+nfet("MNC3", "bcm", "rd3", "bco", 0.84, reason="series three: three delay stages after the rise")
+nfet("MNC2", "bco", "cal", "vss", 0.84, reason="series three: with cal already high")
+pfet("MPCK", "bcn", "bc", "vdd", 0.42, 1, reason="L 1: weak keeper")
+inverter("BC", "bcn", "bc")
 
 pfet("MPLP", "ln", "rstb", "vdd", 0.42, reason="precharge")
 nfet("MNL1", "ln", "fbn", "lm", 0.84, reason="feedback low arms a")

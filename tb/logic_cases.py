@@ -8,7 +8,7 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from model.plant import LoopParameters, Plant
-from model.sequence import (BIAS_CYCLES, CAL_LATENCY_CYCLES, CAL_TARGET, LOCK_RUN_CYCLES,
+from model.sequence import (BIAS_CYCLES, CAL_LATENCY_CYCLES, CAL_START_CYCLES, CAL_TARGET, LOCK_RUN_CYCLES,
                             LOCK_THRESHOLD_S, LOCK_WINDOW_S, MEASURE, N_OF_SELECT, SELECT_OF_N,
                             TRIM_BITS, CalibrationSource, LockComparator, Loop, lock_and_settle,
                             settle_cycles, stand_in_cal_count, trimmed_lsb_s)
@@ -522,7 +522,7 @@ async def tdc_trim_search(dut):
     one search after the bias wait, done before the first frequency run, kept through
     self-refresh, RTL against the mirror on every cycle."""
     parameters = LoopParameters.corner("tt")
-    search_cycles = TRIM_BITS * CAL_LATENCY_CYCLES
+    search_cycles = TRIM_BITS * CAL_LATENCY_CYCLES + CAL_START_CYCLES
     for stage_delay_s in (45e-12, 70e-12, 85e-12, 100e-12, 120e-12, 140e-12, 160e-12):
         count_of_trim = local_cal_count(stage_delay_s)
         harness = Harness(dut, parameters, 16, mirror=True, count_of_trim=count_of_trim)

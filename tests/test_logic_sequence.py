@@ -126,7 +126,7 @@ def test_trim_search_runs_once_after_the_bias_wait():
         cal.append(loop.controller.outputs.tdc_cal)
     # the outputs after call k are those of edge k, and the search starts at the bias wait's last edge
     first = BIAS_CYCLES - 1
-    width = sequence.TRIM_BITS * sequence.CAL_LATENCY_CYCLES
+    width = sequence.TRIM_BITS * sequence.CAL_LATENCY_CYCLES + sequence.CAL_START_CYCLES
     assert cal == [False] * first + [True] * width + [False] * (200 - first - width)
     trim = loop.controller.outputs.tdc_trim
     assert count_of_trim(trim) <= sequence.CAL_TARGET < count_of_trim(trim + 1)

@@ -111,7 +111,9 @@ def test_raw_bits_round_trip():
 def test_calibration_latency_agrees_everywhere():
     text = (ROOT / "rtl" / "tdc_calibrate.sv").read_text()
     rtl = int(re.search(r"LATENCY_CYCLES\s*=\s*(\d+)", text).group(1))
+    start = int(re.search(r"START_CYCLES\s*=\s*(\d+)", text).group(1))
     assert rtl == tdc.CAL_LATENCY_CYCLES == sequence.CAL_LATENCY_CYCLES
+    assert start == tdc.CAL_START_CYCLES == sequence.CAL_START_CYCLES
 
 
 def test_loaded_transfer_follows_the_codes():
