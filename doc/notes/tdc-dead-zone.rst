@@ -4,7 +4,8 @@ tdc: dead zone around zero
 The word stays at 0 for feedback edges from about 140 ps early to 190 ps late at tt, and words -1
 and +1 appear only in a window of one sweep step or not at all (tdc bench at commit 5f0aee0, schematic).
 Further out the words follow the fitted line, so the ring loses its first step rather than its
-rate. While the ring is held, the header and footer nodes of every stage charge to the rails, and
+rate. With the cell of commit b2233d9 the zone runs from about -150 to +190 ps at tt and ss, and
+ff has no missing word but reads 3 LSB low at 2 ns. While the ring is held, the header and footer nodes of every stage charge to the rails, and
 the ring's first step from rest has to pass the wave through a stage whose gate switch has just
 turned on, so the first step takes about two stage delays and the next few run fast. The stop
 delay (a replica stage, half a stage) does not match that start. A stronger driver of the gate
