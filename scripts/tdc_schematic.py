@@ -203,8 +203,8 @@ pfet("MPQ3", "run", "b", "r1", 1.68, reason="series pair, 2x")
 pfet("MPQ4", "r2", "seen", "r1", 1.68, reason="series three, 3x")
 pfet("MPQ5", "run", "first", "r2", 1.68, reason="series three, 3x")
 
-# The ring's first step from rest takes about two stage delays, so its stop is held back by half
-# a stage of its own bias. Codes then round rather than truncate at every trim.
+# The stop is held back by half a stage of the ring's own bias. It does not yet match the ring's
+# first step from rest, which takes about two stage delays.
 group("stop delay")
 pfet("MPHD", "dh", "vbp", "vdd", 2, 0.5, mult=8, reason="replica header, twice the current: half a stage")
 pfet("MPID", "rdn", "run", "dh", 1, reason="as a ring stage")
