@@ -1,6 +1,6 @@
 # poiseclk build, benches and tests
 
-CELLS := bias pfd pump bbpd dac ring div2 count58 phase_buf clock_buf
+CELLS := bias pfd pump bbpd dac ring div2 count58 phase_buf clock_buf lock_cmp
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/poiseclk.toml
