@@ -11,11 +11,13 @@ XMn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 XMp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends gate_load
 
-* The PFD is cleared until 0.4 ns. At 1 ns ref leads fb by the test skew (skew_ref), and at 3.5 ns
-* fb leads ref by its own (skew_fb). wide is read on each of ref's falling edges, 1 ns after its rise.
+* The PFD is cleared until 0.4 ns. At 1 ns ref leads fb by the test skew (skew_ref), and at 4.5 ns
+* fb leads ref by its own (skew_fb). wide is read on each of ref's falling edges, 2 ns after its rise.
+* The reference stays high for 10 ns in the product, so the bench's read is the earlier one and gives
+* a skew near the threshold less time to resolve.
 .param skew_ref = 40p skew_fb = 40p
-.param edge = 100p high = 1n
-.param r1 = 1n f1 = {1n + skew_ref} f2 = 3.5n r2 = {3.5n + skew_fb}
+.param edge = 100p high = 2n
+.param r1 = 1n f1 = {1n + skew_ref} f2 = 4.5n r2 = {4.5n + skew_fb}
 
 * supplies
 Vsupply vdd 0 {vdd}
@@ -109,7 +111,7 @@ while $searching = 1
   alterparam skew_ref = $ref_test
   alterparam skew_fb = $fb_test
   reset
-  tran 1p 5n 0 4p
+  tran 1p 7n 0 4p
   let runs = $runs + 1
   set runs = "$&runs"
 

@@ -9,108 +9,179 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=dn}
 C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=wide}
 C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MUPIN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=up_n}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=up}
-C {devices/lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {input inverter, W 1: drives the delay resistor and the data inverter} -40 44 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MUPIP L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 2 0 {name=l5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=up}
-C {devices/lab_pin.sym} 320 30 2 0 {name=l7 sig_type=std_logic lab=up_n}
-C {devices/lab_pin.sym} 320 0 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {weak pull-up, L 0.5: the event's end reaches the clock late, so the flop holds longer} 260 44 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RUP W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=up_rc}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=up_n}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {delay resistor: sets the matched delay, and the threshold with it} 560 44 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MUPCN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 2 0 {name=l12 sig_type=std_logic lab=ck_up}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l13 sig_type=std_logic lab=up_rc}
-C {devices/lab_pin.sym} 920 30 2 0 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 0 2 0 {name=l15 sig_type=std_logic lab=vss}
-T {clock inverter 1/2: sharp clock edge from the slow RC node} 860 44 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MUPCP L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 2 0 {name=l16 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=up_rc}
-C {devices/lab_pin.sym} 1220 30 2 0 {name=l18 sig_type=std_logic lab=ck_up}
-C {devices/lab_pin.sym} 1220 0 2 0 {name=l19 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MUPCBN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 2 0 {name=l20 sig_type=std_logic lab=ckb_up}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 sig_type=std_logic lab=ck_up}
-C {devices/lab_pin.sym} 1520 30 2 0 {name=l22 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 0 2 0 {name=l23 sig_type=std_logic lab=vss}
-T {clock complement 1/2} 1460 44 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MUPCBP L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 2 0 {name=l24 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l25 sig_type=std_logic lab=ck_up}
-C {devices/lab_pin.sym} 1820 30 2 0 {name=l26 sig_type=std_logic lab=ckb_up}
-C {devices/lab_pin.sym} 1820 0 2 0 {name=l27 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MUPDN L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -30 2 0 {name=l28 sig_type=std_logic lab=up_late}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l29 sig_type=std_logic lab=up_n}
-C {devices/lab_pin.sym} 2120 30 2 0 {name=l30 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 0 2 0 {name=l31 sig_type=std_logic lab=vss}
-T {data inverter, nmos L 1: slow fall holds the data past the PFD reset} 2060 44 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MUPDP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 2 0 {name=l32 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l33 sig_type=std_logic lab=up_n}
-C {devices/lab_pin.sym} 20 230 2 0 {name=l34 sig_type=std_logic lab=up_late}
-C {devices/lab_pin.sym} 20 200 2 0 {name=l35 sig_type=std_logic lab=vdd}
-T {pmos W 1: prompt rise, so the data path matches the clock's first inverter} -40 244 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MDNIN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 170 2 0 {name=l36 sig_type=std_logic lab=dn_n}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l37 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 320 230 2 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 200 2 0 {name=l39 sig_type=std_logic lab=vss}
-T {as the up side} 260 244 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MDNIP L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 2 0 {name=l40 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l41 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 620 230 2 0 {name=l42 sig_type=std_logic lab=dn_n}
-C {devices/lab_pin.sym} 620 200 2 0 {name=l43 sig_type=std_logic lab=vdd}
-T {as the up side} 560 244 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=RDN W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l44 sig_type=std_logic lab=dn_rc}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l45 sig_type=std_logic lab=dn_n}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {as the up side} 860 244 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MDNCN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 2 0 {name=l47 sig_type=std_logic lab=ck_dn}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l48 sig_type=std_logic lab=dn_rc}
-C {devices/lab_pin.sym} 1220 230 2 0 {name=l49 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 200 2 0 {name=l50 sig_type=std_logic lab=vss}
-T {as the up side} 1160 244 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MDNCP L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 170 2 0 {name=l51 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l52 sig_type=std_logic lab=dn_rc}
-C {devices/lab_pin.sym} 1520 230 2 0 {name=l53 sig_type=std_logic lab=ck_dn}
-C {devices/lab_pin.sym} 1520 200 2 0 {name=l54 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MDNCBN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 170 2 0 {name=l55 sig_type=std_logic lab=ckb_dn}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l56 sig_type=std_logic lab=ck_dn}
-C {devices/lab_pin.sym} 1820 230 2 0 {name=l57 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 200 2 0 {name=l58 sig_type=std_logic lab=vss}
-T {as the up side} 1760 244 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MDNCBP L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 170 2 0 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l60 sig_type=std_logic lab=ck_dn}
-C {devices/lab_pin.sym} 2120 230 2 0 {name=l61 sig_type=std_logic lab=ckb_dn}
-C {devices/lab_pin.sym} 2120 200 2 0 {name=l62 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MDNDN L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 2 0 {name=l63 sig_type=std_logic lab=dn_late}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l64 sig_type=std_logic lab=dn_n}
-C {devices/lab_pin.sym} 20 430 2 0 {name=l65 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 400 2 0 {name=l66 sig_type=std_logic lab=vss}
-T {as the up side} -40 444 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MDNDP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 370 2 0 {name=l67 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l68 sig_type=std_logic lab=dn_n}
-C {devices/lab_pin.sym} 320 430 2 0 {name=l69 sig_type=std_logic lab=dn_late}
-C {devices/lab_pin.sym} 320 400 2 0 {name=l70 sig_type=std_logic lab=vdd}
-T {as the up side} 260 444 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1400 0 0 {name=MUPIN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1430 2 0 {name=lf1 sig_type=std_logic lab=up_n}
+C {devices/lab_pin.sym} -20 -1400 0 0 {name=lf2 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 20 -1370 2 0 {name=lf3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -1400 2 0 {name=lf4 sig_type=std_logic lab=vss}
+T {input inverter, nmos W 1: prompt fall of the event's start into both paths} -40 -1356 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -1400 0 0 {name=MUPIP L=0.8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -1430 2 0 {name=lf5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 -1400 0 0 {name=lf6 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 320 -1370 2 0 {name=lf7 sig_type=std_logic lab=up_n}
+C {devices/lab_pin.sym} 320 -1400 2 0 {name=lf8 sig_type=std_logic lab=vdd}
+T {weak pull-up, L 0.8: stretches the short PFD pulse, so it still clocks and holds the flops, and recovers within 2 ns at ss} 260 -1356 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -1400 0 0 {name=RUP W=0.35 L=24.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -1430 0 0 {name=lf9 sig_type=std_logic lab=up_rc}
+C {devices/lab_pin.sym} 600 -1370 0 0 {name=lf10 sig_type=std_logic lab=up_n}
+C {devices/lab_pin.sym} 580 -1400 0 0 {name=lf11 sig_type=std_logic lab=vss}
+T {delay resistor, L 24.1: sets the clock's delay and the threshold with it} 560 -1356 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -1400 0 0 {name=MUPCN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -1430 2 0 {name=lf12 sig_type=std_logic lab=ck_up}
+C {devices/lab_pin.sym} 880 -1400 0 0 {name=lf13 sig_type=std_logic lab=up_rc}
+C {devices/lab_pin.sym} 920 -1370 2 0 {name=lf14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -1400 2 0 {name=lf15 sig_type=std_logic lab=vss}
+T {clock inverter 1/2: sharp clock edge from the slow RC node} 860 -1356 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1400 0 0 {name=MUPCP L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -1430 2 0 {name=lf16 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 -1400 0 0 {name=lf17 sig_type=std_logic lab=up_rc}
+C {devices/lab_pin.sym} 1220 -1370 2 0 {name=lf18 sig_type=std_logic lab=ck_up}
+C {devices/lab_pin.sym} 1220 -1400 2 0 {name=lf19 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1400 0 0 {name=MUPCBN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -1430 2 0 {name=lf20 sig_type=std_logic lab=ckb_up}
+C {devices/lab_pin.sym} 1480 -1400 0 0 {name=lf21 sig_type=std_logic lab=ck_up}
+C {devices/lab_pin.sym} 1520 -1370 2 0 {name=lf22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 -1400 2 0 {name=lf23 sig_type=std_logic lab=vss}
+T {clock complement 1/2} 1460 -1356 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -1400 0 0 {name=MUPCBP L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -1430 2 0 {name=lf24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -1400 0 0 {name=lf25 sig_type=std_logic lab=ck_up}
+C {devices/lab_pin.sym} 1820 -1370 2 0 {name=lf26 sig_type=std_logic lab=ckb_up}
+C {devices/lab_pin.sym} 1820 -1400 2 0 {name=lf27 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1400 0 0 {name=MUPPP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -1430 2 0 {name=lf28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2080 -1400 0 0 {name=lf29 sig_type=std_logic lab=up_n}
+C {devices/lab_pin.sym} 2120 -1370 2 0 {name=lf30 sig_type=std_logic lab=up_p}
+C {devices/lab_pin.sym} 2120 -1400 2 0 {name=lf31 sig_type=std_logic lab=vdd}
+T {data buffer 1/0.42: the rise that matters is the pmos's} 2060 -1356 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1200 0 0 {name=MUPPN L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1230 2 0 {name=lf32 sig_type=std_logic lab=up_p}
+C {devices/lab_pin.sym} -20 -1200 0 0 {name=lf33 sig_type=std_logic lab=up_n}
+C {devices/lab_pin.sym} 20 -1170 2 0 {name=lf34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -1200 2 0 {name=lf35 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1200 0 0 {name=MUPSN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -1230 2 0 {name=lf36 sig_type=std_logic lab=up_s}
+C {devices/lab_pin.sym} 280 -1200 0 0 {name=lf37 sig_type=std_logic lab=up_p}
+C {devices/lab_pin.sym} 320 -1170 2 0 {name=lf38 sig_type=std_logic lab=up_sx}
+C {devices/lab_pin.sym} 320 -1200 2 0 {name=lf39 sig_type=std_logic lab=vss}
+T {starved stage, nmos W 1} 260 -1156 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1200 0 0 {name=MUPSS L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -1230 2 0 {name=lf40 sig_type=std_logic lab=up_sx}
+C {devices/lab_pin.sym} 580 -1200 0 0 {name=lf41 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 620 -1170 2 0 {name=lf42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -1200 2 0 {name=lf43 sig_type=std_logic lab=vss}
+T {starving nmos W 8 at vb: near threshold its delay grows from ff to ss about as much as the clock path's, so the difference holds over corners} 560 -1156 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -1200 0 0 {name=MUPSP L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -1230 2 0 {name=lf44 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -1200 0 0 {name=lf45 sig_type=std_logic lab=up_p}
+C {devices/lab_pin.sym} 920 -1170 2 0 {name=lf46 sig_type=std_logic lab=up_s}
+C {devices/lab_pin.sym} 920 -1200 2 0 {name=lf47 sig_type=std_logic lab=vdd}
+T {minimum pmos: the data's fall follows the stretched pulse} 860 -1156 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1200 0 0 {name=MUPDP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -1230 2 0 {name=lf48 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 -1200 0 0 {name=lf49 sig_type=std_logic lab=up_s}
+C {devices/lab_pin.sym} 1220 -1170 2 0 {name=lf50 sig_type=std_logic lab=up_late}
+C {devices/lab_pin.sym} 1220 -1200 2 0 {name=lf51 sig_type=std_logic lab=vdd}
+T {data out 1/0.42: drives the other flop's input stack} 1160 -1156 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1200 0 0 {name=MUPDN L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -1230 2 0 {name=lf52 sig_type=std_logic lab=up_late}
+C {devices/lab_pin.sym} 1480 -1200 0 0 {name=lf53 sig_type=std_logic lab=up_s}
+C {devices/lab_pin.sym} 1520 -1170 2 0 {name=lf54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 -1200 2 0 {name=lf55 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -1200 0 0 {name=MDNIN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -1230 2 0 {name=lf56 sig_type=std_logic lab=dn_n}
+C {devices/lab_pin.sym} 1780 -1200 0 0 {name=lf57 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1820 -1170 2 0 {name=lf58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 -1200 2 0 {name=lf59 sig_type=std_logic lab=vss}
+T {as the up side} 1760 -1156 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1200 0 0 {name=MDNIP L=0.8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -1230 2 0 {name=lf60 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2080 -1200 0 0 {name=lf61 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 2120 -1170 2 0 {name=lf62 sig_type=std_logic lab=dn_n}
+C {devices/lab_pin.sym} 2120 -1200 2 0 {name=lf63 sig_type=std_logic lab=vdd}
+T {as the up side} 2060 -1156 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -1000 0 0 {name=RDN W=0.35 L=25.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -1030 0 0 {name=lf64 sig_type=std_logic lab=dn_rc}
+C {devices/lab_pin.sym} 0 -970 0 0 {name=lf65 sig_type=std_logic lab=dn_n}
+C {devices/lab_pin.sym} -20 -1000 0 0 {name=lf66 sig_type=std_logic lab=vss}
+T {L 25.3, 1.2 um longer than up's: fb-early edges come out of the PFD about 5 ps wider, so the dn side's threshold is raised to match at the PFD's inputs} -40 -956 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1000 0 0 {name=MDNCN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -1030 2 0 {name=lf67 sig_type=std_logic lab=ck_dn}
+C {devices/lab_pin.sym} 280 -1000 0 0 {name=lf68 sig_type=std_logic lab=dn_rc}
+C {devices/lab_pin.sym} 320 -970 2 0 {name=lf69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 -1000 2 0 {name=lf70 sig_type=std_logic lab=vss}
+T {as the up side} 260 -956 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -1000 0 0 {name=MDNCP L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -1030 2 0 {name=lf71 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 -1000 0 0 {name=lf72 sig_type=std_logic lab=dn_rc}
+C {devices/lab_pin.sym} 620 -970 2 0 {name=lf73 sig_type=std_logic lab=ck_dn}
+C {devices/lab_pin.sym} 620 -1000 2 0 {name=lf74 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -1000 0 0 {name=MDNCBN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -1030 2 0 {name=lf75 sig_type=std_logic lab=ckb_dn}
+C {devices/lab_pin.sym} 880 -1000 0 0 {name=lf76 sig_type=std_logic lab=ck_dn}
+C {devices/lab_pin.sym} 920 -970 2 0 {name=lf77 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -1000 2 0 {name=lf78 sig_type=std_logic lab=vss}
+T {as the up side} 860 -956 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1000 0 0 {name=MDNCBP L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -1030 2 0 {name=lf79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 -1000 0 0 {name=lf80 sig_type=std_logic lab=ck_dn}
+C {devices/lab_pin.sym} 1220 -970 2 0 {name=lf81 sig_type=std_logic lab=ckb_dn}
+C {devices/lab_pin.sym} 1220 -1000 2 0 {name=lf82 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -1000 0 0 {name=MDNPP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -1030 2 0 {name=lf83 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -1000 0 0 {name=lf84 sig_type=std_logic lab=dn_n}
+C {devices/lab_pin.sym} 1520 -970 2 0 {name=lf85 sig_type=std_logic lab=dn_p}
+C {devices/lab_pin.sym} 1520 -1000 2 0 {name=lf86 sig_type=std_logic lab=vdd}
+T {as the up side} 1460 -956 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -1000 0 0 {name=MDNPN L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -1030 2 0 {name=lf87 sig_type=std_logic lab=dn_p}
+C {devices/lab_pin.sym} 1780 -1000 0 0 {name=lf88 sig_type=std_logic lab=dn_n}
+C {devices/lab_pin.sym} 1820 -970 2 0 {name=lf89 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 -1000 2 0 {name=lf90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -1000 0 0 {name=MDNSN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -1030 2 0 {name=lf91 sig_type=std_logic lab=dn_s}
+C {devices/lab_pin.sym} 2080 -1000 0 0 {name=lf92 sig_type=std_logic lab=dn_p}
+C {devices/lab_pin.sym} 2120 -970 2 0 {name=lf93 sig_type=std_logic lab=dn_sx}
+C {devices/lab_pin.sym} 2120 -1000 2 0 {name=lf94 sig_type=std_logic lab=vss}
+T {as the up side} 2060 -956 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MDNSS L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -830 2 0 {name=lf95 sig_type=std_logic lab=dn_sx}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=lf96 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 20 -770 2 0 {name=lf97 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -800 2 0 {name=lf98 sig_type=std_logic lab=vss}
+T {as the up side} -40 -756 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -800 0 0 {name=MDNSP L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -830 2 0 {name=lf99 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 -800 0 0 {name=lf100 sig_type=std_logic lab=dn_p}
+C {devices/lab_pin.sym} 320 -770 2 0 {name=lf101 sig_type=std_logic lab=dn_s}
+C {devices/lab_pin.sym} 320 -800 2 0 {name=lf102 sig_type=std_logic lab=vdd}
+T {as the up side} 260 -756 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=MDNDP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -830 2 0 {name=lf103 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=lf104 sig_type=std_logic lab=dn_s}
+C {devices/lab_pin.sym} 620 -770 2 0 {name=lf105 sig_type=std_logic lab=dn_late}
+C {devices/lab_pin.sym} 620 -800 2 0 {name=lf106 sig_type=std_logic lab=vdd}
+T {as the up side} 560 -756 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -800 0 0 {name=MDNDN L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -830 2 0 {name=lf107 sig_type=std_logic lab=dn_late}
+C {devices/lab_pin.sym} 880 -800 0 0 {name=lf108 sig_type=std_logic lab=dn_s}
+C {devices/lab_pin.sym} 920 -770 2 0 {name=lf109 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -800 2 0 {name=lf110 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1200 -800 0 0 {name=RBT W=0.35 L=30.45 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -830 0 0 {name=lf111 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1200 -770 0 0 {name=lf112 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1180 -800 0 0 {name=lf113 sig_type=std_logic lab=vss}
+T {vb divider, 300 kOhm of xhigh_po in all: vb at 0.42 of vdd for 6 uA} 1160 -756 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1500 -800 0 0 {name=RBB W=0.35 L=22.05 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 -830 0 0 {name=lf114 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1500 -770 0 0 {name=lf115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -800 0 0 {name=lf116 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -800 0 0 {name=MBC L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -830 2 0 {name=lf117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 -800 0 0 {name=lf118 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1820 -770 2 0 {name=lf119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 -800 2 0 {name=lf120 sig_type=std_logic lab=vss}
+T {vb decoupling, 4 by 4 um: holds vb while the starving devices switch} 1760 -756 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MAMP1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 2 0 {name=l71 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l72 sig_type=std_logic lab=dn_late}
