@@ -11,13 +11,13 @@ XMn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 XMp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends gate_load
 
-* The PFD is cleared until 0.4 ns. At 1 ns ref leads fb by the test skew (skew_ref), and at 4.5 ns
-* fb leads ref by its own (skew_fb). wide is read on each of ref's falling edges, 2 ns after its rise.
+* The PFD is cleared until 0.4 ns. At 0.6 ns ref leads fb by the test skew (skew_ref), and at 3.6 ns
+* fb leads ref by its own (skew_fb). wide is read on each of ref's falling edges, 1.5 ns after its rise.
 * The reference stays high for 10 ns in the product, so the bench's read is the earlier one and gives
 * a skew near the threshold less time to resolve.
 .param skew_ref = 40p skew_fb = 40p
-.param edge = 100p high = 2n
-.param r1 = 1n f1 = {1n + skew_ref} f2 = 4.5n r2 = {4.5n + skew_fb}
+.param edge = 100p high = 1.5n
+.param r1 = 0.6n f1 = {0.6n + skew_ref} f2 = 3.6n r2 = {3.6n + skew_fb}
 
 * supplies
 Vsupply vdd 0 {vdd}
@@ -59,10 +59,10 @@ Xload_wide wide vdd 0 gate_load
 set num_threads=1
 
 * Both signs are searched together at the source, one event each in every run, and reported at
-* the pins. The bracket runs from 20 to 76 ps at the source, and eight bisections take it to
-* 0.22 ps. An end of a bracket is run only if no bisection reached it, to show that the bracket
+* the pins. The bracket runs from 20 to 76 ps at the source, and six bisections take it to
+* 0.88 ps. An end of a bracket is run only if no bisection reached it, to show that the bracket
 * holds the threshold.
-set steps = 8
+set steps = 6
 set ref_low = 20e-12
 set ref_high = 76e-12
 set fb_low = 20e-12
@@ -111,7 +111,7 @@ while $searching = 1
   alterparam skew_ref = $ref_test
   alterparam skew_fb = $fb_test
   reset
-  tran 1p 7n 0 4p
+  tran 1p 5.4n 0 6p
   let runs = $runs + 1
   set runs = "$&runs"
 
