@@ -15,12 +15,12 @@ C {devices/lab_pin.sym} -20 -1400 0 0 {name=lf2 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 20 -1370 2 0 {name=lf3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -1400 2 0 {name=lf4 sig_type=std_logic lab=vss}
 T {input inverter, nmos W 1: prompt fall of the event's start into both paths} -40 -1356 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1400 0 0 {name=MUPIP L=0.8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -1400 0 0 {name=MUPIP L=1.2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -1430 2 0 {name=lf5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -1400 0 0 {name=lf6 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 320 -1370 2 0 {name=lf7 sig_type=std_logic lab=up_n}
 C {devices/lab_pin.sym} 320 -1400 2 0 {name=lf8 sig_type=std_logic lab=vdd}
-T {weak pull-up, L 0.8: stretches the short PFD pulse, so it still clocks and holds the flops, and recovers within 2 ns at ss} 260 -1356 0 0 0.16 0.16 {}
+T {weak pull-up, L 1.2: stretches the short PFD pulse, so the RC node swings fully and the flops are clocked and held, and recovers within the 3 ns between the bench's events at ss} 260 -1356 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -1400 0 0 {name=RUP W=0.35 L=24.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -1430 0 0 {name=lf9 sig_type=std_logic lab=up_rc}
 C {devices/lab_pin.sym} 600 -1370 0 0 {name=lf10 sig_type=std_logic lab=up_n}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1780 -1200 0 0 {name=lf57 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1820 -1170 2 0 {name=lf58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 -1200 2 0 {name=lf59 sig_type=std_logic lab=vss}
 T {as the up side} 1760 -1156 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -1200 0 0 {name=MDNIP L=0.8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1200 0 0 {name=MDNIP L=1.2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -1230 2 0 {name=lf60 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2080 -1200 0 0 {name=lf61 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 2120 -1170 2 0 {name=lf62 sig_type=std_logic lab=dn_n}

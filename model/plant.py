@@ -69,8 +69,9 @@ class LoopParameters:
     pulse_lsb_s: float = 100e-12
     # measured tdc transfer (time -> word), in place of rounding at pulse_lsb_s
     quantiser: object = None
-    # lock comparator: wide is raised beyond this skew at the PFD's inputs
-    lock_threshold_s: float = 40e-12
+    # lock comparator: wide is raised beyond this skew at the PFD's inputs. The model bench gives the
+    # lower sign of its own corner's lock_cmp run; this is tt's (schematic, commit cb04cde).
+    lock_threshold_s: float = 41.97e-12
     sampler_offset_s: float = 0.0
     restart_error_s: float = 0.0
     latency_cycles: int = 1

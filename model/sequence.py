@@ -51,8 +51,9 @@ CAL_COUNT_LIMIT = 511
 TRIM_BITS = 6
 TRIM_MID = 1 << (TRIM_BITS - 1)
 
-# Lock comparator threshold, skew at the PFD's inputs, until a measured one is given
-LOCK_THRESHOLD_S = 42.5e-12
+# Lock comparator threshold, skew at the PFD's inputs: the lower sign at tt (lock_cmp deck,
+# schematic, commit cb04cde), where no corner's measured one is given
+LOCK_THRESHOLD_S = 41.97e-12
 
 # Sequencer states, numbered as in startup_seq
 BIAS, SEARCH, RESTART, MEASURE, TRACK, SLEEP, FAIL = range(7)

@@ -21,8 +21,10 @@ OUTPUTS = ("en_bias", "en_ring", "en_pump", "pfd_clr", "div_rstb", "sel", "band"
 
 LOCK_LIMIT_CYCLES = 500
 RELOCK_LIMIT_CYCLES = 50
-# lock comparator thresholds at tt, ss and ff; the ends of the allowed range until measured
-COMPARATOR_THRESHOLDS_S = {"tt": (35e-12, 50e-12), "ss": (35e-12, 50e-12), "ff": (35e-12, 50e-12)}
+# lock comparator thresholds (ref early, fb early) at tt, ss and ff, from the lock_cmp deck on the
+# schematic at commit cb04cde
+COMPARATOR_THRESHOLDS_S = {"tt": (41.97e-12, 42.58e-12), "ss": (40.16e-12, 40.99e-12),
+                           "ff": (39.36e-12, 40.01e-12)}
 
 
 class Harness:
