@@ -70,8 +70,8 @@ class LoopParameters:
     # measured tdc transfer (time -> word), in place of rounding at pulse_lsb_s
     quantiser: object = None
     # lock comparator: wide is raised beyond this skew at the PFD's inputs. The model bench gives the
-    # lower sign of its own corner's lock_cmp run; this is tt's (schematic, commit cb04cde).
-    lock_threshold_s: float = 41.97e-12
+    # lower sign of its own corner's lock_cmp run; this is tt's (schematic, commit e507b5a).
+    lock_threshold_s: float = 42.81e-12
     sampler_offset_s: float = 0.0
     restart_error_s: float = 0.0
     latency_cycles: int = 1

@@ -52,8 +52,8 @@ TRIM_BITS = 6
 TRIM_MID = 1 << (TRIM_BITS - 1)
 
 # Lock comparator threshold, skew at the PFD's inputs: the lower sign at tt (lock_cmp deck,
-# schematic, commit cb04cde), where no corner's measured one is given
-LOCK_THRESHOLD_S = 41.97e-12
+# schematic, commit e507b5a), where no corner's measured one is given
+LOCK_THRESHOLD_S = 42.81e-12
 
 # Sequencer states, numbered as in startup_seq
 BIAS, SEARCH, RESTART, MEASURE, TRACK, SLEEP, FAIL = range(7)

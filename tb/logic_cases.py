@@ -22,9 +22,9 @@ OUTPUTS = ("en_bias", "en_ring", "en_pump", "pfd_clr", "div_rstb", "sel", "band"
 LOCK_LIMIT_CYCLES = 500
 RELOCK_LIMIT_CYCLES = 50
 # lock comparator thresholds (ref early, fb early) at tt, ss and ff, from the lock_cmp deck on the
-# schematic at commit cb04cde
-COMPARATOR_THRESHOLDS_S = {"tt": (41.97e-12, 42.58e-12), "ss": (40.16e-12, 40.99e-12),
-                           "ff": (39.36e-12, 40.01e-12)}
+# schematic at commit e507b5a
+COMPARATOR_THRESHOLDS_S = {"tt": (42.81e-12, 43.48e-12), "ss": (41.86e-12, 40.99e-12),
+                           "ff": (40.28e-12, 40.82e-12)}
 
 
 class Harness:

@@ -13,7 +13,7 @@ segment alone took 56.8, 47.0 and 39.5 ps at ss, tt and ff.
 
 The data path now holds a starved stage whose nmos sits at vb, 0.42 of vdd from an xhigh_po
 divider. Near threshold that stage slows from ff to ss about as much as the clock path does, so
-the difference between the paths, and the threshold with it, stays nearly flat: 39.4 to 42.6 ps
-over tt, ss and ff. A pmos starved the same way went the other way (its delay was flat over
+the difference between the paths, and the threshold with it, stays nearly flat: 40.3 to 43.5 ps
+over tt, ss and ff (commit e507b5a). A pmos starved the same way went the other way (its delay was flat over
 the corners, because the hot ss corner lowers its threshold), and so did an nmos biased at a fixed
 vb rather than at a fraction of vdd.
