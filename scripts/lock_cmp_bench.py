@@ -62,6 +62,9 @@ def threshold(corner_dir, header, netlist, slots):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "lock_cmp.sp"
     log = folder / "lock_cmp.log"
+    # Sign-off runs the deck in ngspice's HSPICE compatibility mode, and without it the threshold
+    # came out about 10 ps higher at tt, so the mode is set here for the same figure.
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
     deck.write_text(f"* lock comparator threshold\n.include \"{header}\"\n.include \"{netlist}\"\n"
                     f"{deck_body(DECK.read_text())}\n.end\n")
     with open(log, "w") as stream, simulator_slot(count=slots):
@@ -74,6 +77,8 @@ def threshold(corner_dir, header, netlist, slots):
         failure = FAILURE.search(text)
         raise SimulationError(f"lock_cmp deck exited with {code}"
                               f"{': ' + failure.group(0) if failure else ''}; see {log}")
+    if not re.search(r"(?m)^Note: Compatibility modes selected: hs a\s*$", text):
+        raise SimulationError(f"lock_cmp: ngspice did not run in the hs a compatibility mode; see {log}")
     figures = parse(text)
     figures["cpu_s"] = usage.ru_utime
     return figures
