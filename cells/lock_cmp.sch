@@ -104,7 +104,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 -1000 0 0 {name=RDN W=0.35 L=25.3 model=res_h
 C {devices/lab_pin.sym} 0 -1030 0 0 {name=lf64 sig_type=std_logic lab=dn_rc}
 C {devices/lab_pin.sym} 0 -970 0 0 {name=lf65 sig_type=std_logic lab=dn_n}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=lf66 sig_type=std_logic lab=vss}
-T {L 25.3, 1.2 um longer than up's: fb-early edges come out of the PFD about 5 ps wider, so the dn side's threshold is raised to match at the PFD's inputs} -40 -956 0 0 0.16 0.16 {}
+T {L 25.3, 1.2 um longer than up's: fb-early edges come out of the PFD some 5 to 8 ps wider, so the dn side's threshold is raised to match at the PFD's inputs} -40 -956 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -1000 0 0 {name=MDNCN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -1030 2 0 {name=lf67 sig_type=std_logic lab=ck_dn}
 C {devices/lab_pin.sym} 280 -1000 0 0 {name=lf68 sig_type=std_logic lab=dn_rc}
