@@ -121,9 +121,9 @@ the 30 samples) the two signs spread as follows.
 Sample 18 crossed neither end of the 20 to 76 ps bracket, so it gave no figure and fails the row.
 Only 17 of the 29 measured samples hold both signs within 35 to 50 ps. The signs move against each
 other, so the spread comes from mismatch between the up and dn paths. The clock inverter reads a
-slow RC ramp and the starving device runs near its threshold, and a 30 mV offset on either moves
-a sign by 4 to 5 ps. The row stays on the pending list until the cell is redrawn for a lower
-sensitivity.
+slow RC ramp, and a 30 mV offset on its pmos moves a sign by 4.3 ps. Starving devices of five times
+the area took their own share out but left the spread as it was, so the clock path is where the
+cell must be redrawn. The row stays on the pending list until then.
 
 Not run
 -------

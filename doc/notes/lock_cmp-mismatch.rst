@@ -13,7 +13,10 @@ picoseconds. The cell of commit cb04cde, with a shorter stretch, spread the same
 54.5 ps).
 
 Widening the clock inverter to 2/4 and the starving device to W 16 cut neither, because the wider
-inverter loaded the RC node so much that the later input's clock did not rise at all. The next
-attempt must lower the ramp's sensitivity (a steeper edge into a larger clock inverter, with the
-delay taken by a larger capacitance on a smaller resistor) and give the starving devices several
-times their area, and then be re-centred over the corners.
+inverter loaded the RC node so much that the later input's clock did not rise at all. Starving
+devices of 20/0.3 (five times the area, with the resistors shortened to 20.7 and 21.9 um to hold
+the threshold at tt) took the starving offset out of the threshold, but the first 24 samples spread
+just as before (33.3 to 55.2 ps in ref early, 31.2 to 54.8 ps in fb early) and ff fell to 36.7 ps,
+so that change was not kept. The spread therefore sits in the clock path. The next attempt must
+lower the ramp's sensitivity there (a steeper edge into a larger clock inverter, with the delay
+taken by a larger capacitance on a smaller resistor) and then be re-centred over the corners.
