@@ -1,4 +1,7 @@
+import json
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -90,3 +93,124 @@ def test_lock_figures_with_ideal_cells_give_every_n():
         assert 0 < figures[f"relock_n{n}_us"] < 3
     assert figures["relock_us"] == max(figures[f"relock_n{n}_us"] for n in (10, 12, 14, 16)) or \
         figures["relock_us"] == figures["relock_n_change_us"]
+
+
+# The whole bench at tt with the block runs given and ideal cells
+
+TT_POINTS = ((10, 2, 2048, 5.1e-4, 0.55), (12, 5, 2048, 5.6e-4, 0.56), (14, 8, 2048, 6.0e-4, 0.57),
+             (16, 11, 2048, 6.4e-4, 0.56))
+FIGURE = r"^([a-z][a-z0-9_]*) = (-?\d+(?:\.\d+)?)$"
+
+
+class GivenRun:
+    corner, vdd, temp = "tt", 1.8, 27.0
+
+    def __init__(self, folder):
+        self.folder, self.header, self.netlist = folder, folder / "header.spice", folder / "netlist.spice"
+        self.cpu_seconds = {"band_map": 43.0, "restart": 68.8}
+
+
+class GivenRing:
+    isf_error_pct, gamma_rms_kick, gamma_dc_kick = 134.2, np.array([0.189]), np.array([0.110])
+
+    def phase_noise_dbc_hz(self, offsets_hz, part="total", source="tangential"):
+        return -95.0 - 20 * np.log10(np.asarray(offsets_hz) / 1e6)
+
+
+def given_blocks(monkeypatch, cells=None, bias_s=300 * NS):
+    """The block runs of a tt bench replaced by fixed figures near those of the schematic."""
+    from model import blocks
+    from model.plant import planned_band_f0_hz
+
+    f0 = planned_band_f0_hz()
+    span = 0.165
+    map_hz = {band: f0[band] * (1 + span / 2) for band in blocks.MAP_BANDS}
+    step = span * blocks.CODE_STEP / 4096
+    points = [blocks.OperatingPoint(n, band, code, n * 50e6, n * 50e6 * (1 + step), n * 50e6 * (1 + 2 * step),
+                                    3e-3, 3.05e-3, 3.05e-3, 0.9, 0.95)
+              for n, band, code, _, _ in TT_POINTS]
+    parameters = {n: blocks.Parameters(n, n * 50e6, 0.12, alpha, 1.6e8, ip, ip / (20 * 3e-3), 2e3)
+                  for n, _, _, ip, alpha in TT_POINTS}
+    kernel = np.array([0.6, 0.25, 0.1, 0.05] + [0.0] * 11)
+
+    monkeypatch.setattr(model_bench.ring_noise, "measure", lambda run: GivenRing())
+    monkeypatch.setattr(blocks, "band_map", lambda run, counter=True: map_hz)
+    monkeypatch.setattr(blocks, "choose_setting", lambda found, n: (11, 2048))
+    monkeypatch.setattr(blocks, "operating_points", lambda run, found: points)
+    monkeypatch.setattr(blocks, "bias_start", lambda run, band, code: bias_s)
+    monkeypatch.setattr(blocks, "gate_noise", lambda run, band, code: (np.logspace(3, 8, 50), np.full(50, 1e-16), 12.0))
+    monkeypatch.setattr(blocks, "skew_charges", lambda run, ip: (1.6 * 20 * PS * 6.4e-4, -1.6 * 20 * PS * 6.4e-4))
+    monkeypatch.setattr(blocks, "pump_currents", lambda run, found: [ip for _, _, _, ip, _ in TT_POINTS])
+    monkeypatch.setattr(blocks, "filter_response", lambda run, ip: blocks.Filter(2e3, kernel))
+    monkeypatch.setattr(blocks, "loop_parameters", lambda point, ip, rp: parameters[point.n])
+    monkeypatch.setattr(model_bench, "restart_error", lambda run, band, code, n: (1869 * PS, 128 * PS, 20 * NS))
+    monkeypatch.setattr(model_bench, "cell_runs", lambda run: cells or model_bench.ideal_cells())
+
+
+def printed_figures(text):
+    """Every line of the bench's output as (name, value), after checking that each one parses."""
+    from spicerun import measured
+
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("note: "):
+            continue
+        found = re.match(FIGURE, line)
+        assert found, f"the bench printed a line that is no figure: {line!r}"
+        name, value = found[1], float(found[2])
+        assert name not in figures, f"{name} printed twice"
+        assert measured(text, name) == value
+        figures[name] = value
+    return figures
+
+
+def test_bench_runs_at_tt_with_ideal_cells_and_every_figure_parses(tmp_path, monkeypatch, capsys):
+    given_blocks(monkeypatch)
+    with ThreadPoolExecutor(1) as pool:
+        model_bench.bench(GivenRun(tmp_path), pool)
+    figures = printed_figures(capsys.readouterr().out)
+
+    judged = {"bw_min_mhz", "bw_max_mhz", "jitter_ps", "isf_error_pct", "lock_us", "relock_us"}
+    assert judged <= set(figures)
+    for name in ("restart_first_edge_ps", "restart_transient_ps", "restart_period_ns", "bias_start_ns",
+                 "tdc_lsb_ps", "tdc_offset_ps", "lock_cmp_threshold_ps", "pfd_gain", "dac_span",
+                 "lock_unreachable", "relock_unreachable", "relock_n_change_us", "block_cpu_s"):
+        assert name in figures
+    for n in (10, 12, 14, 16):
+        for name in ("beta_n{}", "loop_gain_n{}", "bw_n{}_mhz", "lock_n{}_us", "relock_n{}_us"):
+            assert name.format(n) in figures
+    assert figures["restart_first_edge_ps"] == 1869.0
+    assert figures["pfd_gain"] == pytest.approx(1.6, abs=1e-4)
+    assert figures["lock_unreachable"] == 0 and figures["relock_unreachable"] == 0
+    assert figures["relock_us"] == max(figures[name] for name in figures
+                                       if name.startswith("relock_n") and name.endswith("_us"))
+    assert 0 < figures["relock_us"] < 3 and 0 < figures["lock_us"] < 10
+    assert np.isfinite(figures["jitter_ps"]) and figures["jitter_ps"] > 0
+    assert json.loads((tmp_path / "sequence_inputs.json").read_text())["restart_error_s"] == pytest.approx(1869 * PS)
+    assert (tmp_path / "runs.csv").read_text().splitlines()[0] == "run,cpu_s"
+
+
+def test_bench_whose_cells_are_missing_prints_no_lock_figure_and_fails(tmp_path, monkeypatch, capsys):
+    given_blocks(monkeypatch)
+
+    def missing(run):
+        raise model_bench.CellError("the tdc or lock comparator bench is missing")
+
+    monkeypatch.setattr(model_bench, "cell_runs", missing)
+    with ThreadPoolExecutor(1) as pool, pytest.raises(model_bench.CellError):
+        model_bench.bench(GivenRun(tmp_path), pool)
+    figures = printed_figures(capsys.readouterr().out)
+    assert "bw_min_mhz" in figures and "jitter_ps" in figures
+    assert not any(name.startswith(("lock", "relock", "tdc_")) for name in figures)
+
+
+def test_bench_whose_bias_is_slow_prints_no_lock_figure(tmp_path, monkeypatch, capsys):
+    from model import sequence
+
+    given_blocks(monkeypatch, bias_s=(sequence.BIAS_CYCLES + 1) * 20 * NS)
+    with ThreadPoolExecutor(1) as pool:
+        model_bench.bench(GivenRun(tmp_path), pool)
+    output = capsys.readouterr()
+    figures = printed_figures(output.out)
+    assert "tdc_lsb_ps" in figures and "lock_us" not in figures and "relock_us" not in figures
+    assert "does not lock" in output.err
