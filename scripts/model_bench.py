@@ -93,8 +93,11 @@ def cell_runs(run):
     except ImportError as error:
         raise CellError(f"the tdc or lock comparator bench is missing ({error}), so the sequence model "
                         "has no measured quantiser or lock threshold") from None
-    tdc = transfer(run.folder / "tdc", run.header, run.netlist, 1)
-    comparator = threshold(run.folder / "lock_cmp", run.header, run.netlist, 1)
+    folders = [run.folder / "tdc", run.folder / "lock_cmp"]
+    for folder in folders:
+        folder.mkdir(exist_ok=True)
+    tdc = transfer(folders[0], run.header, run.netlist, 1)
+    comparator = threshold(folders[1], run.header, run.netlist, 1)
     return tdc, comparator
 
 

@@ -214,3 +214,25 @@ def test_bench_whose_bias_is_slow_prints_no_lock_figure(tmp_path, monkeypatch, c
     figures = printed_figures(output.out)
     assert "tdc_lsb_ps" in figures and "lock_us" not in figures and "relock_us" not in figures
     assert "does not lock" in output.err
+
+
+def test_cells_run_in_their_own_folders(tmp_path, monkeypatch):
+    import types
+
+    seen = []
+
+    def transfer(folder, header, netlist, slots):
+        seen.append(folder)
+        assert folder.is_dir() and slots == 1
+        return model_bench.ideal_cells()[0]
+
+    def threshold(folder, header, netlist, slots):
+        seen.append(folder)
+        assert folder.is_dir()
+        return {"threshold_s": 41e-12}
+
+    monkeypatch.setitem(sys.modules, "tdc_bench", types.SimpleNamespace(transfer=transfer))
+    monkeypatch.setitem(sys.modules, "lock_cmp_bench", types.SimpleNamespace(threshold=threshold))
+    tdc, comparator = model_bench.cell_runs(GivenRun(tmp_path))
+    assert seen == [tmp_path / "tdc", tmp_path / "lock_cmp"]
+    assert tdc["lsb_s"] == 100e-12 and comparator["threshold_s"] == 41e-12
