@@ -62,7 +62,8 @@ Every run is one ngspice process on one thread with trap integration.
      - Rp and h[m] over 15 reference periods
    * - restart
      - ring with DAC, bias and divider at the band and code nearest 800 MHz (N = 16), stopped at
-       60 ns and restarted with the divider at 100 ns
+       20 ns and enabled at 60 ns, with the counter released at 100 ns, two reference cycles
+       later, as on a self-refresh exit
      - the first compared feedback edge's error against one feedback period after the release
        (restart_first_edge_ps), which every relock of the sequence model starts from
    * - bias_start
@@ -136,9 +137,10 @@ its reading are in the note on the model's step comparison.
 Results
 -------
 
-All figures below come from the model with parameters from schematic block runs at the corner
-named, in the CI run of 2026-12-23 (``signoff run signoff/poiseclk.toml`` on a clean clone of
-commit 1053a5f). No extracted layout is involved. The bandwidth rows are judged on bw_min_mhz and
+The figures below come from the model bench's block runs on the schematic, one corner at a time
+(``signoff sim signoff/poiseclk.toml model --corner C -j 1`` with one simulator slot, commit
+7a8bcb9, whose blocks are those of 0a83d15, run folders /work/runs/model/base_tt, base_ss and
+base_ff). No extracted layout is involved. The bandwidth rows are judged on bw_min_mhz and
 bw_max_mhz over the four N.
 
 .. list-table::
@@ -148,40 +150,53 @@ bw_max_mhz over the four N.
      - tt
      - ss
      - ff
+   * - band at N = 10, 12, 14, 16 (mid code)
+     - 4, 7, 10, 12
+     - 7, 10, 13, 15
+     - 2, 5, 7, 9
    * - bandwidth at N = 10, 12, 14, 16 (MHz)
-     - 3.37, 3.16, 3.06, 2.96
-     - 3.02, 2.77, 2.58, 2.49
-     - 3.70, 3.60, 3.40, 3.33
+     - 3.36, 3.17, 2.94, 2.90
+     - 3.06, 2.79, 2.47, 2.18
+     - 3.68, 3.51, 3.43, 3.44
    * - loop gain at N = 10, 12, 14, 16
-     - 0.342, 0.322, 0.312, 0.302
-     - 0.316, 0.291, 0.271, 0.260
-     - 0.361, 0.352, 0.335, 0.329
+     - 0.341, 0.323, 0.300, 0.297
+     - 0.318, 0.290, 0.257, 0.227
+     - 0.359, 0.344, 0.337, 0.338
    * - beta at N = 10, 12, 14, 16 (plan's definition, DC pump current)
-     - 0.213, 0.200, 0.194, 0.188
-     - 0.184, 0.169, 0.157, 0.151
-     - 0.230, 0.225, 0.213, 0.210
+     - 0.212, 0.201, 0.187, 0.185
+     - 0.186, 0.170, 0.150, 0.133
+     - 0.228, 0.219, 0.214, 0.215
    * - PFD and pump slope near zero skew
-     - 1.61
-     - 1.72
+     - 1.60
+     - 1.71
      - 1.57
+   * - DAC span over code 0 of a band
+     - 0.133
+     - 0.114
+     - 0.143
    * - Rp (Ohm), equivalent pole (MHz), first share
      - 2393, 11.6, 0.77
-     - 2809, 10.6, 0.74
+     - 2811, 10.6, 0.74
      - 2009, 12.8, 0.80
    * - Ip at N = 16 (uA), k, alpha
-     - 387.7, 0.197, 0.572
-     - 433.2, 0.194, 0.477
-     - 319.1, 0.199, 0.587
+     - 399.8, 0.197, 0.560
+     - 524.2, 0.192, 0.407
+     - 304.0, 0.199, 0.584
+   * - bias_start_ns
+     - 379.4
+     - 377.3
+     - 281.5
    * - block runs, CPU (s)
-     - 661
-     - 282
-     - 494
+     - 586
+     - 273
+     - 567
 
-At ss no band reaches 800 MHz, so the N = 16 figures there are taken at the top of band 15. Over
-the three corners and four N the loop gain spans 0.260 to 0.361, which is 1.39:1 against the 1.3:1
-that the plan allows, although every bandwidth lies inside 1.5 to 4 MHz.
+At ss the ring reaches 800 MHz only near the top of band 15. Over the three corners and four N the
+loop gain spans 0.227 to 0.359, which is 1.58:1 against the 1.3:1 that the plan allows, although
+every bandwidth lies inside 1.5 to 4 MHz.
 
-The jitter budget at tt (N = 16) gives these contributions, in ps rms from 10 kHz to 25 MHz.
+The jitter budget at tt (N = 16) from the same run gives these contributions, in ps rms from
+10 kHz to 25 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -189,26 +204,28 @@ The jitter budget at tt (N = 16) gives these contributions, in ps rms from 10 kH
    * - Source
      - Jitter (ps rms)
    * - bias, mirror, header and DAC
-     - 8.56
+     - 10.30
    * - ring (injected ISF and .noise)
-     - 1.10
+     - 1.12
    * - integral path's limit cycle
      - 0.54
    * - reference
      - 0.29
    * - Rp
-     - 0.18
+     - 0.17
    * - Rs and leg
-     - 0.15
+     - 0.14
    * - total
-     - 8.66
+     - 10.38
 
-The bias path is led by the band legs' own noise now that the bias line is filtered (see the note
-on the bias noise filter).
+The bias path is led by the band legs' own noise (see the note on the bias noise filter). The
+injected ISF gives Gamma-rms 0.189 and Gamma-dc 0.110, and the tangential one differs from it by
+134%.
 
-Lock and relock in the same run, from the sequence model with each corner's band map, DAC span,
-loop gains and restart error. At ss and ff one N lies outside the ring's range (16 at ss, 10 at
-ff), so lock_us and relock_us are not given there, and the worst of the other cases is shown.
+Until the tdc and lock comparator benches give their measured transfers, the bench prints no lock
+or relock figure and fails. The lock and relock times below come from the cycle model
+(model/sequence.py) with each corner's sequence_inputs.json from the same runs, an ideal 100 ps
+quantiser and a 40 ps threshold. They are model figures, not the bench's.
 
 .. list-table::
    :header-rows: 1
@@ -217,25 +234,25 @@ ff), so lock_us and relock_us are not given there, and the worst of the other ca
      - tt
      - ss
      - ff
-   * - DAC span over code 0 of a band
-     - 0.168
-     - 0.141
-     - 0.177
-   * - first compared edge after a restart (ps)
-     - +1950
-     - +2559
-     - +258
-   * - lock_us (lock_reachable_us)
-     - 4.10
-     - not given (4.06)
-     - not given (4.18)
-   * - relock_us (relock_reachable_us)
-     - 0.68
-     - not given (0.74)
-     - not given (0.64)
+   * - first compared edge after a self-refresh exit (ps, schematic)
+     - +1782
+     - +2718
+     - +2214
+   * - lock_us
+     - 4.74
+     - 5.24
+     - 4.66
+   * - relock_us
+     - 0.94
+     - 1.88
+     - 0.88
    * - relock_n_change_us
-     - 0.64
-     - not run, N = 16 out of range
-     - not run, N = 10 out of range
+     - 0.76
+     - 0.86
+     - 0.74
+
+relock_time (at most 1 us) is missed at ss, where N = 16 with the ring 1% fast hands over to
+tracking with the code 26 fine codes off. The note on the relock after a self-refresh exit gives
+the hand-over and what was tried.
 
 The step comparison's figures are in the note on the model's step comparison.
