@@ -139,7 +139,7 @@ Results
 
 The figures below come from the model bench's block runs on the schematic, one corner at a time
 (``signoff sim signoff/poiseclk.toml model --corner C -j 1`` with one simulator slot, commit
-7a8bcb9, whose blocks are those of 0a83d15, run folders /work/runs/model/base_tt, base_ss and
+0a83d15 at tt and 7a8bcb9 at ss and ff, whose block runs are the same, run folders /work/runs/model/base_tt, base_ss and
 base_ff). No extracted layout is involved. The bandwidth rows are judged on bw_min_mhz and
 bw_max_mhz over the four N.
 

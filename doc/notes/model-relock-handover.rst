@@ -15,8 +15,8 @@ after its release. The compared edge therefore lands where the ring's phase puts
 divide-by-2 clock (about 2.4 ns at N = 16), plus the counter's delay. Two reference periods hold a
 whole number of those clocks, so after an exit the phase is set by the ring's start latency alone,
 and at another N, corner or temperature it can fall anywhere in the clock. The model bench at
-N = 16 gives these errors of the first compared edge (schematic, commit 7a8bcb9, whose blocks are
-those of 0a83d15).
+N = 16 gives these errors of the first compared edge (schematic, commit 0a83d15 at tt and 7a8bcb9 at
+ss and ff, whose block runs are the same).
 
 ======  ==========  ===============================
 Corner  First edge  Run
