@@ -165,7 +165,8 @@ def printed_figures(text):
 
 
 def test_bench_runs_at_tt_with_ideal_cells_and_every_figure_parses(tmp_path, monkeypatch, capsys):
-    given_blocks(monkeypatch)
+    tdc, comparator = model_bench.ideal_cells()
+    given_blocks(monkeypatch, cells=(dict(tdc, trim=25), comparator))
     with ThreadPoolExecutor(1) as pool:
         model_bench.bench(GivenRun(tmp_path), pool)
     figures = printed_figures(capsys.readouterr().out)
@@ -180,6 +181,7 @@ def test_bench_runs_at_tt_with_ideal_cells_and_every_figure_parses(tmp_path, mon
         for name in ("beta_n{}", "loop_gain_n{}", "bw_n{}_mhz", "lock_n{}_us", "relock_n{}_us"):
             assert name.format(n) in figures
     assert figures["restart_first_edge_ps"] == 1869.0
+    assert figures["tdc_trim"] == 25 and figures["tdc_lsb_ps"] == 100.0 and figures["lock_cmp_threshold_ps"] == 40.0
     assert figures["pfd_gain"] == pytest.approx(1.6, abs=1e-4)
     assert figures["lock_unreachable"] == 0 and figures["relock_unreachable"] == 0
     assert figures["relock_us"] == max(figures[name] for name in figures
