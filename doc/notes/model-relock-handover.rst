@@ -13,8 +13,9 @@ Cause
 div2 runs free on the ring, and count58 gives its first fb edge on the first falling edge of q
 after its release. The compared edge therefore lands where the ring's phase puts it, within one
 divide-by-2 clock (about 2.4 ns at N = 16), plus the counter's delay. Two reference periods hold a
-whole number of those clocks, so after an exit the phase is set by the ring's start latency alone,
-and at another N, corner or temperature it can fall anywhere in the clock. The model bench at
+whole number of those clocks at N x 50 MHz, so after an exit the phase is set by the ring's start
+latency and by its frequency error over those two periods, and at another N, corner or temperature
+it can fall anywhere in the clock. The model bench at
 N = 16 gives these errors of the first compared edge (schematic, commit 0a83d15 at tt and 7a8bcb9 at
 ss and ff, whose block runs are the same).
 
