@@ -248,9 +248,10 @@ class Plant:
 class MeasuredQuantiser:
     """The tdc's word from its measured transfer.
 
-    Between the lowest and highest delay measured, a time takes the word of the measured delay
-    nearest to it; outside, the word comes from the fitted line (lsb_s and offset_s), saturating
-    at +-127. The codes are (delay_s, word) pairs from the tdc bench at this corner.
+    A time within one LSB of a measured delay takes the word of the nearest one. Elsewhere, which
+    includes the gaps between the bench's range points, the word comes from the fitted line
+    (lsb_s and offset_s), saturating at +-127. The codes are (delay_s, word) pairs from the tdc
+    bench at this corner.
     """
 
     def __init__(self, lsb_s: float, offset_s: float, codes):
@@ -262,14 +263,13 @@ class MeasuredQuantiser:
         self.lsb_s = float(lsb_s)
         self.offset_s = float(offset_s)
         self.delays = np.array([delay for delay, _ in pairs])
+        # a word out of order is kept as measured, because the loop reads it so
         self.words = np.array([word for _, word in pairs])
-        if np.any(np.diff(self.words) < 0):
-            raise ValueError("the measured tdc transfer is not monotonic")
 
     def __call__(self, error_s: float) -> int:
-        if self.delays[0] <= error_s <= self.delays[-1]:
-            index = int(np.clip(np.searchsorted(self.delays, error_s), 1, len(self.delays) - 1))
-            nearer = index if self.delays[index] - error_s < error_s - self.delays[index - 1] else index - 1
+        index = int(np.clip(np.searchsorted(self.delays, error_s), 1, len(self.delays) - 1))
+        nearer = index if self.delays[index] - error_s < error_s - self.delays[index - 1] else index - 1
+        if abs(self.delays[nearer] - error_s) <= self.lsb_s:
             word = self.words[nearer]
         else:
             word = np.round((error_s - self.offset_s) / self.lsb_s)

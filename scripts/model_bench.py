@@ -112,13 +112,13 @@ def ideal_cells():
 
 
 def quantiser(tdc):
-    """The sequence model's quantiser from the tdc bench's transfer (model/tdc.py's loader where present)."""
-    try:
-        from model import tdc as tdc_model
-        load = tdc_model.load_transfer
-    except (ImportError, AttributeError):
-        return MeasuredQuantiser(tdc["lsb_s"], tdc["offset_s"], tdc["codes"])
-    return load(tdc)
+    """The sequence model's quantiser from the tdc bench's transfer.
+
+    The bench's codes hold a fine sweep near zero and range points 2 ns apart, so between range
+    points the fitted line gives the word. Taking the nearest point's word there made every
+    frequency run step by some 20 LSB and the relocks cycle without end.
+    """
+    return MeasuredQuantiser(tdc["lsb_s"], tdc["offset_s"], tdc["codes"])
 
 
 def lock_figures(map_hz, span, parameters, restart_error_s, figures, cells, pfd_gain):
@@ -307,6 +307,7 @@ def bench(run, pool):
         if tdc.get("trim") is not None:
             print(f"tdc_trim = {tdc['trim']}")
         print(f"lock_cmp_threshold_ps = {comparator['threshold_s'] * 1e12:.2f}")
+        (run.folder / "cells.json").write_text(json.dumps({"tdc": tdc, "lock_cmp": comparator}, indent=1))
 
     # A corner where the model never locks prints no lock or relock figure, so those rows fail there.
     # lock_us is printed before the relocks run, so a relock that fails does not hide it.

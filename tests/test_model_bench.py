@@ -238,3 +238,20 @@ def test_cells_run_in_their_own_folders(tmp_path, monkeypatch):
     tdc, comparator = model_bench.cell_runs(GivenRun(tmp_path))
     assert seen == [tmp_path / "tdc", tmp_path / "lock_cmp"]
     assert tdc["lsb_s"] == 100e-12 and comparator["threshold_s"] == 41e-12
+
+
+def test_measured_quantiser_takes_the_line_between_range_points():
+    fine = [(index * 25 * PS, round(index / 4)) for index in range(-20, 21)]
+    sparse = [(delay * NS, round(delay * 10)) for delay in (-8, -6, -4, -2, 2, 4, 6, 8)]
+    tdc, _ = model_bench.ideal_cells()
+    quantise = model_bench.quantiser(dict(tdc, codes=fine + sparse))
+    assert quantise(2.411 * NS) == 24 and quantise(3.041 * NS) == 30
+    assert quantise(2.05 * NS) == 20 and quantise(250 * PS) == 2
+
+
+def test_measured_quantiser_keeps_a_word_out_of_order():
+    codes = [(index * 25 * PS, round(index / 4)) for index in range(-20, 21)]
+    codes[30] = (codes[30][0], 15)
+    tdc, _ = model_bench.ideal_cells()
+    quantise = model_bench.quantiser(dict(tdc, codes=codes))
+    assert quantise(codes[30][0]) == 15 and quantise(codes[31][0]) == 3
