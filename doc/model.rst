@@ -113,7 +113,10 @@ Lock and relock
 
 lock_us and relock_us come from the start-up sequence model (model/sequence.py, which mirrors the
 RTL cycle by cycle) on the cycle plant, with the corner's band map, each N's loop gain and the
-restart run's first-edge error. lock_us is the worst lock from reset over the four N, and relock_us
+restart run's first-edge error. The bench runs the tdc and lock comparator benches at its own
+corner. The quantiser is the tdc's measured transfer at the trim that the logic's search finds,
+read at the nearest measured delay within one LSB and on the fitted line elsewhere, and the lock
+flag reads the comparator's threshold for the sign that trips first. lock_us is the worst lock from reset over the four N, and relock_us
 the worst of the relocks from codes that drifted by 1% of either sign at each N and of the N change
 (lock at N = 10 and 25 C, N = 16 through 60 C, back to N = 10, printed as relock_n_change_us).
 Times run until the phase error stays within 50 ps, and a case counts only if the lock flag is up
