@@ -225,10 +225,10 @@ The bias path is led by the band legs' own noise (see the note on the bias noise
 injected ISF gives Gamma-rms 0.189 and Gamma-dc 0.110, and the tangential one differs from it by
 134%.
 
-Until the tdc and lock comparator benches give their measured transfers, the bench prints no lock
-or relock figure and fails. The lock and relock times below come from the cycle model
-(model/sequence.py) with each corner's sequence_inputs.json from the same runs, an ideal 100 ps
-quantiser and a 40 ps threshold. They are model figures, not the bench's.
+Lock and relock come from the bench with the cells' measured transfers at tt and ss (commit
+c99da1d, /work/runs/model/cells2_tt and cells2_ss, the same block runs as above). The bench was not
+run with the cells at ff, so its ff column is the cycle model with the sequence_inputs.json of
+base_ff, the tdc bench's own transfer at ff (/work/runs/model/tdc_ff) and a 40 ps threshold.
 
 .. list-table::
    :header-rows: 1
@@ -236,26 +236,39 @@ quantiser and a 40 ps threshold. They are model figures, not the bench's.
    * - Figure
      - tt
      - ss
-     - ff
+     - ff (cycle model)
    * - first compared edge after a self-refresh exit (ps, schematic)
      - +1782
      - +2718
      - +2214
+   * - tdc trim, LSB (ps), offset (ps)
+     - 25, 99.42, 37.28
+     - 62, 99.50, 0.00
+     - 0, 104.44, 13.05
+   * - lock comparator threshold (ps)
+     - 41.97
+     - 40.16
+     - 40 (not run)
    * - lock_us
-     - 4.74
-     - 5.24
-     - 4.66
+     - 4.76
+     - 4.52
+     - 4.86
    * - relock_us
-     - 0.94
-     - 1.88
-     - 0.88
+     - 1.00
+     - 2.12
+     - 1.04
    * - relock_n_change_us
-     - 0.76
+     - 0.78
      - 0.86
      - 0.74
+   * - CPU of the cells' runs in the bench (s)
+     - 165
+     - 160
+     - not run
 
-relock_time (at most 1 us) is missed at ss, where N = 16 with the ring 1% fast hands over to
-tracking with the code 26 fine codes off. The note on the relock after a self-refresh exit gives
-the hand-over and what was tried.
+relock_time (at most 1 us) is met at tt on its limit and missed at ss, and at ff in the cycle
+model. With an ideal 100 ps quantiser and a 40 ps threshold the cycle model gives 0.94, 1.88 and
+0.88 us. The note on the relock after a self-refresh exit gives the hand-over and what was tried,
+and the note on the tdc's transfer between its range points how the transfer is read.
 
 The step comparison's figures are in the note on the model's step comparison.
