@@ -36,8 +36,9 @@ Attempts
 --------
 
 Cycle model (model/sequence.py) with each corner's sequence_inputs.json from the runs above, an
-ideal 100 ps quantiser and a 40 ps lock threshold, because the measured transfers of the tdc and
-the lock comparator were not available. relock_us is the worst over N = 10 to 16, both signs and
+ideal 100 ps quantiser and a 40 ps lock threshold, which keeps the cells' own faults out of the
+comparison. With the cells' measured transfers the bench gives 1.00 us at tt and 2.12 us at ss
+(/work/runs/model/cells2_tt and cells2_ss). relock_us is the worst over N = 10 to 16, both signs and
 the N change.
 
 ====================================================  ====  ====  ====
