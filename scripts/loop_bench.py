@@ -20,6 +20,7 @@ import loop_deck as deck  # noqa: E402
 import measure  # noqa: E402
 from model import blocks, step  # noqa: E402
 from preset import read_preset  # noqa: E402
+import tdc_bench  # noqa: E402
 from spicerun import ROOT, Run, SimulationError, measured  # noqa: E402
 
 N = 16
@@ -38,6 +39,9 @@ SMALL_AT = 26            # its edge on the on-time run, 20 cycles after the 300 
                          # error still moved 2 to 6 ps a cycle 14 cycles after it
 SMALL_BASE = 4           # cycles before it that give the loop's own course
 TAIL = 0.1               # periods after the last reference edge: room for its feedback edge up to 2 ns late
+WORD_LSB = 100e-12       # the quantiser's nominal LSB, a 200th of the reference period
+WORD_READ = 0.9          # periods after a reference edge at which its word is read, past the decoder's
+                         # falling-edge flop and the container's delay
 
 
 def loaded_code(preset):
@@ -74,12 +78,13 @@ def compile_logic(run, code, schedule):
     overrides = [f"-Ploop_cosim.PRESET_CODE=12'd{code}"]
     overrides += [f"-Ploop_cosim.{name}={value}" for name, value in schedule.items()]
     subprocess.run(["iverilog", "-g2012", *overrides, "-o", str(vvp), str(ROOT / "tb/loop_cosim.sv"),
-                    str(ROOT / "rtl/pull_in.sv"), str(ROOT / "rtl/integ_path.sv")],
+                    str(ROOT / "rtl/tdc_decode.sv"), str(ROOT / "rtl/pull_in.sv"), str(ROOT / "rtl/integ_path.sv")],
                    check=True, capture_output=True, text=True)
     return vvp
 
 
-OUTPUTS = ["ref", "fb", "ph0", "supply", "vp", "early", "integ_hold", "integ_stepped"] + deck.CODE_PORTS
+OUTPUTS = ["ref", "fb", "ph0", "supply", "vp", "early", "wide", "integ_hold", "integ_stepped"] + deck.WORD_PORTS \
+    + deck.CODE_PORTS
 
 
 def restart_deck(run, plant, vvp, code, reference, stop, outputs):
@@ -106,11 +111,21 @@ def restart_deck(run, plant, vvp, code, reference, stop, outputs):
         ".endc"])
 
 
-def transistor_plant(run, band):
+def transistor_plant(run, band, trim):
     vdd = run.vdd
     return "\n".join([deck.divider_select(N, vdd),
                       deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
-                      deck.core_instance()])
+                      deck.core_instance(trim, vdd)])
+
+
+def calibrated_trim(run):
+    """The quantiser's trim, from the logic's search run on the cell alone at this corner.
+
+    The closed loops start as tracking does, after the trim search, so they take its result as a
+    static trim. Running the search inside every loop would add its twelve or more reference
+    cycles with the core's ring running to each of them.
+    """
+    return tdc_bench.calibrate(run)
 
 
 def read_waves(run, outputs):
@@ -138,6 +153,7 @@ def reference_delay_of(run):
     body = "\n".join([deck.SOURCE_INVERTER, deck.supplies(vdd), deck.reference_source(vdd, 1e-9),
                       # the PFD's and the sampler's input inverters load the node as in the loop
                       "Xpfd ref 0 0 up upb dn dnb vdd 0 pfd", "Xbbpd ref 0 vdd early vdd 0 bbpd",
+                      "Xtdc ref 0 " + " ".join(["0"] * 7) + " " + " ".join(deck.RAW_PORTS) + " vdd 0 tdc",
                       deck.transient(6e-9), ".control", "set num_threads=1", "run",
                       f"meas tran buffer_delay trig v(ref_in) val={vdd / 2:g} rise=1 targ v(ref) val={vdd / 2:g} rise=1",
                       ".endc"])
@@ -199,7 +215,30 @@ def edge_record(run, waves, edges):
     read = ref[ref + PERIOD / 2 <= end]
     stepped = measure.levels_at(*waves["integ_stepped"], read + PERIOD / 2, vdd / 2)
     held = measure.levels_at(*waves["integ_hold"], read + PERIOD / 2, vdd / 2)
-    return {"ref": ref, "errors": errors, "early": early, "stepped": stepped, "held": held}
+    worded = ref[ref + WORD_READ * PERIOD <= end]
+    bits = [measure.levels_at(*waves[name], worded + WORD_READ * PERIOD, vdd / 2) for name in deck.WORD_PORTS]
+    words = sum(bit.astype(int) << (7 - index) for index, bit in enumerate(bits))
+    words = np.where(words >= 128, words - 256, words)
+    wide = measure.levels_at(*waves["wide"], ref + PERIOD / 2, vdd / 2)
+    return {"ref": ref, "errors": errors, "early": early, "stepped": stepped, "held": held, "words": words,
+            "wide": wide}
+
+
+def cell_figures(record):
+    """The quantiser's words against the measured phase errors, and the lock comparator's level
+    over the settled cycles."""
+    words = record["words"]
+    errors = record["errors"][:words.size]
+    inside = np.abs(words) < tdc_bench.tdc.WORD_LIMIT
+    if not inside.any():
+        raise SimulationError("no quantiser word inside its range")
+    deviation = words[inside] - errors[inside] / WORD_LSB
+    settled = slice(-SETTLED, None)
+    return {"word_deviation_lsb": float(np.max(np.abs(deviation))),
+            "word_offset_lsb": float(np.mean(deviation)),
+            "settled_word_max": int(np.max(np.abs(words[-SETTLED:]))),
+            "settled_wide_cycles": int(np.count_nonzero(record["wide"][settled])),
+            "settled_error_max_ps": float(np.max(np.abs(record["errors"][settled]))) * 1e12}
 
 
 def loop_figures(run, waves, record):
@@ -312,7 +351,7 @@ def fit_oscillator(run, band, code):
             "per_volt": (f2 - f0) / (vp2 - vp0), "ipump": float(abs(np.mean(current[inside])))}
 
 
-def behavioural_plant(run, fit):
+def behavioural_plant(run, fit, trim):
     """Transistor PFD, pump, sampler and bias around a fitted oscillator and ideal dividers."""
     vdd = run.vdd
     code = " + ".join(f"{1 << bit}*v({port})" for bit, port in zip(range(11, -1, -1), deck.CODE_PORTS))
@@ -339,7 +378,10 @@ def behavioural_plant(run, fit):
         "Aout [fb_d fbb_d ring_d] [fb fbb ph0] out_bridge",
         f".model out_bridge dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         "input_load=1f t_rise=50p t_fall=50p)",
-        "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f"])
+        "Xtdc ref fb cal " + " ".join(deck.TRIM_PORTS) + " " + " ".join(deck.RAW_PORTS) + " vdd 0 tdc",
+        deck.quantiser_sources(trim, vdd),
+        "Xcmp up dn wide vdd 0 lock_cmp",
+        "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f", "Cw_up up 0 2f", "Cw_dn dn 0 2f", "Cw_wide wide 0 4f"])
 
 
 def main():
@@ -358,14 +400,16 @@ def main():
 
 
 def bench(run, mode, pool):
+    calibration = pool.submit(calibrated_trim, run)
     preset = read_preset(run, N, pool)
     band = preset.band
     code, ring_hz = loaded_code(preset)
+    trim, cal_counts = calibration.result()
     if mode == "loop":
-        plant = transistor_plant(run, band)
+        plant = transistor_plant(run, band, trim)
     else:
         fit = pool.submit(fit_oscillator, run, band, code).result()
-        plant = behavioural_plant(run, fit)
+        plant = behavioural_plant(run, fit, trim)
         print(f"fit_mhz_per_volt = {fit['per_volt'] / 1e6:.5g}")
         print(f"fit_pump_reference_ua = {fit['ipump'] * 1e6:.5g}")
     schedule = tracking_schedule()
@@ -393,6 +437,7 @@ def bench(run, mode, pool):
     records = {name: edge_record(run, waves[name], edges) for name, edges in runs.items()}
     late = records["loop_late"]
     figures = loop_figures(run, waves["loop_late"], late)
+    figures.update(cell_figures(late))
 
     print(f"preset_band = {band}")
     print(f"preset_code = {preset.code}")
@@ -403,8 +448,9 @@ def bench(run, mode, pool):
     print(f"restart_release_edge_ps = {release_edge * 1e12:.6g}")
     print(f"restart_latency_ps = {latency * 1e12:.6g}")
     print(f"track_step = {schedule['TRACK_STEP']}")
-    print("note: the pull-in rule reads a stand-in pulse quantiser in the co-simulation (40 ps, 8 bits "
-          "signed, from the ref and fb nodes), because no cell makes the PFD word yet")
+    print(f"tdc_trim = {trim}")
+    for one in sorted(cal_counts):
+        print(f"tdc_cal_count_trim{one} = {cal_counts[one]}")
     print(f"beta_raw = {measure.first_cycle_correction(late['errors']):.4f}")
     if mode == "loop":
         on_time = records["loop_on_time"]
@@ -441,6 +487,7 @@ def bench(run, mode, pool):
     print(f"loop_cpu_s = {run.cpu_seconds['loop_late']:.1f}")
     print(f"closed_loops_cpu_s = {sum(run.cpu_seconds[name] for name in ['loop_first_edge', *runs]):.1f}")
     print(f"preset_cpu_s = {sum(seconds for name, seconds in run.cpu_seconds.items() if name.startswith('preset')):.1f}")
+    print(f"tdc_cal_cpu_s = {sum(seconds for name, seconds in run.cpu_seconds.items() if name.startswith('cal_')):.1f}")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     (run.folder / "preset.json").write_text(json.dumps(dataclasses.asdict(preset)))
     (run.folder / "cpu_seconds.txt").write_text("".join(f"{name} {seconds:.1f}\n"

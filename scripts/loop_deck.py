@@ -9,6 +9,13 @@ SEL = {10: "00", 12: "01", 14: "10", 16: "11"}
 BAND_PORTS = ["band3", "band2", "band1", "band0"]
 CODE_PORTS = [f"code{bit}" for bit in range(11, -1, -1)]
 PHASES = [f"ph{index}" for index in range(7, -1, -1)]
+WORD_PORTS = [f"word{bit}" for bit in range(7, -1, -1)]
+TRIM_PORTS = [f"trim{bit}" for bit in range(5, -1, -1)]
+RAW_PORTS = ["seen", "first"] + [f"lapn{bit}" for bit in range(5, -1, -1)] + [f"tap{bit}" for bit in range(4, -1, -1)]
+
+# Runs that read only the ring and divider hold the quantiser out of calibration at mid trim,
+# because its trim sets only its own ring's current.
+READ_TRIM = 32
 
 # The ring enabled from the operating point starts from r0 and r1 held low, the state that its stop
 # circuit holds. An enable edge would kick idac down through the header, and the ring would take
@@ -48,9 +55,22 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(11, -1, -1)]
 
 
-def core_instance():
-    return ("Xcore ref en_bias en_ring en_pump pfd_clr band3 band2 band1 band0\n+ " + " ".join(CODE_PORTS)
-            + "\n+ sel1 sel0 rstb early fb vp " + " ".join(PHASES) + " vdd vdd_phy 0 poiseclk_core")
+def core_instance(trim=READ_TRIM, vdd=None):
+    """The core, with static quantiser trim and calibration sources, or none where trim is None
+    and the logic drives them (tdc_cal and tdc_trim). vdd is needed with a trim."""
+    lines = ["Xcore ref en_bias en_ring en_pump pfd_clr band3 band2 band1 band0\n+ " + " ".join(CODE_PORTS)
+             + "\n+ sel1 sel0 rstb early fb vp cal " + " ".join(TRIM_PORTS) + "\n+ " + " ".join(RAW_PORTS)
+             + " wide\n+ " + " ".join(PHASES) + " vdd vdd_phy 0 poiseclk_core"]
+    if trim is not None:
+        lines.append(quantiser_sources(trim, vdd))
+    return "\n".join(lines)
+
+
+def quantiser_sources(trim, vdd, cal=False):
+    if not 0 <= trim < 64:
+        raise ValueError(f"trim {trim} out of range")
+    bits = [(trim >> bit) & 1 for bit in range(5, -1, -1)]
+    return static_sources(["cal", *TRIM_PORTS], [int(cal), *bits], vdd)
 
 
 def supplies(vdd):
@@ -146,13 +166,18 @@ def cosim(vvp, vdd, preset_code):
     absolute path to the .vvp loads. d_cosim starts its outputs at zero at the operating point, so
     the container sends the code's difference from the preset and inverters on the preset's ones
     restore it. The DAC then holds the preset from the operating point on, as in the tuning runs.
+    The quantiser's raw bits go in beside the sampler's decision, and the word that the logic
+    decoded from them comes out for the bench to read.
     """
     flips = [f"flip_d{bit}" for bit in range(11, -1, -1)]
     codes = [f"code_d{bit}" for bit in range(11, -1, -1)]
+    words = [f"word_d{bit}" for bit in range(7, -1, -1)]
+    inputs = ["ref", "rst_n", "early", "pfd_clr", *RAW_PORTS]
+    digital = [f"{name}_d" for name in inputs]
     lines = [
-        "Alogic_in [ref rst_n early fb pfd_clr] [ref_d rst_n_d early_d fb_d clr_d] logic_in",
+        f"Alogic_in [{' '.join(inputs)}] [{' '.join(digital)}] logic_in",
         f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
-        f"Alogic [ref_d rst_n_d early_d fb_d clr_d] [stepped_d hold_d {' '.join(flips)}] integ_logic",
+        f"Alogic [{' '.join(digital)}] [stepped_d hold_d {' '.join(words)} {' '.join(flips)}] integ_logic",
         f'.model integ_logic d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=300p)',
     ]
     for bit, flip, code in zip(code_bits(preset_code), flips, codes):
@@ -160,7 +185,8 @@ def cosim(vvp, vdd, preset_code):
     lines += [
         ".model restore_one d_inverter(rise_delay=1p fall_delay=1p)",
         ".model restore_zero d_buffer(rise_delay=1p fall_delay=1p)",
-        f"Alogic_out [stepped_d hold_d {' '.join(codes)}] [integ_stepped integ_hold " + " ".join(CODE_PORTS) + "] logic_out",
+        f"Alogic_out [stepped_d hold_d {' '.join(words)} {' '.join(codes)}] [integ_stepped integ_hold "
+        + " ".join(WORD_PORTS + CODE_PORTS) + "] logic_out",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         "input_load=1f t_rise=50p t_fall=50p)",
     ]

@@ -277,7 +277,7 @@ def band_map(run, bands=MAP_BANDS):
     settings = [(band, MID_CODE) for band in bands]
     windows = [MAP_START] + [MAP_WINDOW] * (len(settings) - 1)
     lines = [deck.supplies(vdd), deck.enables(vdd, pump=False), deck.pfd_clear(vdd), "Vref ref 0 0",
-             "Vrstb rstb 0 0", deck.divider_select(16, vdd), deck.core_instance(),
+             "Vrstb rstb 0 0", deck.divider_select(16, vdd), deck.core_instance(vdd=vdd),
              *deck.setting_sources(settings, windows, vdd),
              ".save v(ph0)", deck.transient(sum(windows)), ".control", "set wr_singlescale", "run",
              "wrdata preset_map.txt v(ph0)", ".endc"]
@@ -320,7 +320,7 @@ def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference
              deck.divider_select(n, vdd),
              deck.static_sources(deck.BAND_PORTS, deck.band_bits(band), vdd),
              deck.static_sources(deck.CODE_PORTS, deck.code_bits(code), vdd),
-             deck.core_instance(),
+             deck.core_instance(vdd=vdd),
              ".save " + " ".join(f"v({node})" for node in nodes), deck.transient(stop, TIME_STEP), ".control",
              "set wr_singlescale", "run", f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes), ".endc"]
     run.simulate(name, "\n".join(lines))

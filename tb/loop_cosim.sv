@@ -6,20 +6,23 @@ module loop_cosim #(
     parameter logic [11:0] PRESET_CODE = 12'h800,
     parameter logic [3:0]  TRACK_STEP = 4'd3,
     parameter int          PULL_IN_LSB = 1,
-    parameter int          PULL_IN_CYCLES = 32,
-    parameter real         PULSE_LSB_PS = 100.0
+    parameter int          PULL_IN_CYCLES = 32
 ) (
-    input  wire [4:0]  control,
-    output wire [13:0] status
+    input  wire [16:0] control,
+    output wire [21:0] status
 );
 
     // ivlng gives the first node of each d_cosim list to the vector's top bit, so the
-    // deck lists [clk rst_n early fb pfd_clr] and [stepped hold flip11 ... flip0].
-    wire clk = control[4];
-    wire rst_n = control[3];
-    wire early = control[2];
-    wire fb = control[1];
-    wire pfd_clr = control[0];
+    // deck lists [clk rst_n early pfd_clr seen first lapn5 ... lapn0 tap4 ... tap0] and
+    // [stepped hold word7 ... word0 flip11 ... flip0].
+    wire clk = control[16];
+    wire rst_n = control[15];
+    wire early = control[14];
+    wire pfd_clr = control[13];
+    wire seen = control[12];
+    wire first = control[11];
+    wire [5:0] lapn = control[10:5];
+    wire [4:0] tap = control[4:0];
 
     // A deck that holds rst_n high from time 0 gives the flops no reset, and the
     // bridges then show their unknown state as code 0. Pulse the internal reset
@@ -32,53 +35,20 @@ module loop_cosim #(
 
     wire reset_n = rst_n & power_on_n;
 
-    // Pulse quantiser stand-in
-    // No cell makes the PFD word yet. This model takes the time from each reference
-    // edge to its nearest feedback edge, in steps of PULSE_LSB_PS, 8 bits signed and
-    // saturating at 127. The word of one edge is formed at the reference's falling
-    // edge, so the logic reads it at the next rising edge, as it reads the product's.
-    // Its edges come through adc_bridges, so each carries up to one time step of error.
-    realtime ref_at, fb_last, fb_before, fb_after;
-    logic have_ref = 1'b0, have_last = 1'b0, have_before = 1'b0, have_after = 1'b0;
-    logic signed [7:0] pulse_code = 8'sd127;
+    // The quantiser cell's raw bits, decoded at the reference's falling edge as the product does
+    wire signed [7:0] pulse_code;
 
-    function automatic logic signed [7:0] quantised(input real delay_ps);
-        real steps;
-        steps = delay_ps / PULSE_LSB_PS;
-        if (steps >= 127.0)
-            return 8'sd127;
-        if (steps <= -127.0)
-            return -8'sd127;
-        return 8'($rtoi(steps + ((steps >= 0.0) ? 0.5 : -0.5)));
-    endfunction
-
-    always @(posedge fb) begin
-        if (have_ref && !have_after && $realtime > ref_at) begin
-            fb_after = $realtime;
-            have_after = 1'b1;
-        end
-        fb_last = $realtime;
-        have_last = 1'b1;
-    end
-
-    always @(posedge clk) begin
-        ref_at = $realtime;
-        have_ref = 1'b1;
-        fb_before = fb_last;
-        have_before = have_last;
-        have_after = 1'b0;
-    end
-
-    always @(negedge clk) begin
-        if (!have_ref)
-            pulse_code = 8'sd127;
-        else if (have_after && (!have_before || fb_after - ref_at < ref_at - fb_before))
-            pulse_code = quantised(fb_after - ref_at);
-        else if (have_before)
-            pulse_code = quantised(fb_before - ref_at);
-        else
-            pulse_code = 8'sd127;
-    end
+    tdc_decode decoder (
+        .clk(clk),
+        .rst_n(reset_n),
+        .cal(1'b0),
+        .seen(seen),
+        .first(first),
+        .lapn(lapn),
+        .tap(tap),
+        .pulse_code(pulse_code),
+        .cal_count()
+    );
 
     // Tracking starts at the first reference edge with the PFD released. That edge
     // loads the integral path, as the sequencer's last frequency run does.
@@ -137,6 +107,6 @@ module loop_cosim #(
     // difference from the preset and the deck inverts the preset's ones again. The DAC
     // then holds the preset from the operating point on.
     wire [11:0] code = tracking ? integ_code : PRESET_CODE;
-    assign status = {stepped, hold, code ^ PRESET_CODE};
+    assign status = {stepped, hold, pulse_code, code ^ PRESET_CODE};
 
 endmodule

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import tdc
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "integ_path.sv"
 BENCH = ROOT / "tb" / "integ_path_tb.sv"
@@ -55,13 +57,13 @@ DECK = """\
 vdd vdd 0 1.8
 vss vss 0 0
 vclk clk_a 0 pulse(0 1.8 10n 50p 50p 9.95n 20n)
-vfb fb_a 0 pulse(0 1.8 {fb_delay} 50p 50p 9.95n 20n)
 vrst rst_a 0 pwl(0 0 95n 0 95.05n 1.8)
 vclr clr_a 0 pwl(0 1.8 95n 1.8 95.05n 0)
 vearly early_a 0 dc 0
-aadc [clk_a rst_a early_a fb_a clr_a] [clk_d rst_d early_d fb_d clr_d] ref_adc
+{raw}
+aadc [clk_a rst_a early_a clr_a {raw_a}] [clk_d rst_d early_d clr_d {raw_d}] ref_adc
 .model ref_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
-acosim [clk_d rst_d early_d fb_d clr_d] [s h c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] integ
+acosim [clk_d rst_d early_d clr_d {raw_d}] [s h w7 w6 w5 w4 w3 w2 w1 w0 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] integ
 .model integ d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=300p)
 adac [s h c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] [as ah a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] code_dac
 .model code_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=50p t_fall=50p)
@@ -78,11 +80,12 @@ quit
 PRESET = 0x9A0
 
 
-# fb late by 30 ps reads 0 LSB and ends the pull-in at once; by 170 ps it reads 2 LSB, so the
-# path waits out PULL_IN_CYCLES = 4, the last three tracking edges and the load's.
+# The quantiser's raw bits are held at those of fb late by 30 ps, a word of 0 LSB that ends the
+# pull-in at once, or by 170 ps, 2 LSB, so the path waits out PULL_IN_CYCLES = 4, the last three
+# tracking edges and the load's.
 @pytest.mark.parametrize("fb_delay_ps, held", [(30, 0), (-30, 0), (170, 3), (-170, 3)])
 def test_cosim_pull_in_then_counts_up_from_preset(tmp_path, fb_delay_ps, held):
-    rtl = [ROOT / "rtl" / "pull_in.sv", RTL]
+    rtl = [ROOT / "rtl" / "tdc_decode.sv", ROOT / "rtl" / "pull_in.sv", RTL]
     build = run(["iverilog", "-g2012", f"-Ploop_cosim.PRESET_CODE=12'h{PRESET:X}",
                  "-Ploop_cosim.TRACK_STEP=4", "-Ploop_cosim.PULL_IN_CYCLES=4", "-o", "loop_cosim.vvp",
                  str(WRAPPER), *map(str, rtl)], tmp_path)
@@ -92,8 +95,13 @@ def test_cosim_pull_in_then_counts_up_from_preset(tmp_path, fb_delay_ps, held):
     inverters = "\n".join(f"x{b} a{b} vss vss vdd vdd y{b} sky130_fd_sc_hd__inv_1" for b in names)
     outputs = " ".join(f"v(y{b})" for b in names)
     cells = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    raw = tdc.encode(fb_delay_ps * 1e-12).bits()
+    names_raw = [f"r{bit}" for bit in range(12, -1, -1)]
+    sources = "\n".join(f"v{name} {name}_a 0 dc {1.8 if (raw >> bit) & 1 else 0}"
+                         for name, bit in zip(names_raw, range(12, -1, -1)))
     deck = DECK.format(cells=cells, vvp=tmp_path / "loop_cosim.vvp", inverters=inverters, outputs=outputs,
-                       fb_delay=f"{10000 + fb_delay_ps}p")
+                       raw=sources, raw_a=" ".join(f"{name}_a" for name in names_raw),
+                       raw_d=" ".join(f"{name}_d" for name in names_raw))
     (tmp_path / "smoke.cir").write_text(deck)
     (tmp_path / ".spiceinit").write_text(
         "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
