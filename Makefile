@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/poiseclk.toml
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lock tuning behavioural logic test signoff clean model crossings
+.PHONY: all setup netlists lock tuning behavioural logic test signoff clean model crossings relock
 
 all: netlists
 
@@ -54,6 +54,20 @@ model: setup netlists
 	rm -rf build/model
 	signoff sim $(SIGNOFF_CONFIG) model --corner tt --out build/model | tee build/model.log
 	$(PYTHON) scripts/plot_phase_noise.py build/model plots/phase_noise.png
+
+# Relock through poiseclk_ctrl on transistors at tt, from stored codes 1% off, beside the sequence
+# model's. It is outside CI for its CPU time. The model's loop comes from a model bench folder at tt,
+# which is run first if there is none.
+RELOCK_MODEL_INPUTS ?= build/model/spec/model/tt/sequence_inputs.json
+relock: setup netlists
+	test -f $(RELOCK_MODEL_INPUTS) || $(MAKE) model
+	rm -rf build/relock
+	@mkdir -p build/relock
+	printf '%s\n' 'include = "signoff/poiseclk.toml"' 'name = "poiseclk-relock"' '' '[[bench]]' \
+		'name = "relock"' 'command = "python3 scripts/relock_bench.py"' \
+		'cell = [$(foreach cell,$(CELLS),"$(cell)",)]' 'minutes = 60' > build/relock/relock.toml
+	RELOCK_MODEL_INPUTS=$(abspath $(RELOCK_MODEL_INPUTS)) signoff sim build/relock/relock.toml relock --corner tt \
+		--out build/relock/run | tee build/relock.log
 
 # Measurement code, the integral path's testbench, synthesis and co-simulation
 test: setup netlists

@@ -123,9 +123,16 @@ def calibrated_trim(run):
 
     The closed loops start as tracking does, after the trim search, so they take its result as a
     static trim. Running the search inside every loop would add its twelve or more reference
-    cycles with the core's ring running to each of them.
+    cycles with the core's ring running to each of them. LOOP_TDC_TRIM presets a trim for working
+    runs, and the bench then says so.
     """
-    return tdc_bench.calibrate(run)
+    given = os.environ.get("LOOP_TDC_TRIM")
+    if given is None:
+        return tdc_bench.calibrate(run)
+    if not given.isdigit() or not 0 <= int(given) < 64:
+        raise SimulationError(f"LOOP_TDC_TRIM must be a trim from 0 to 63, got {given!r}")
+    print(f"note: the quantiser's trim {given} was given in LOOP_TDC_TRIM, not found by its search")
+    return int(given), {}
 
 
 def read_waves(run, outputs):
@@ -219,7 +226,7 @@ def edge_record(run, waves, edges):
     bits = [measure.levels_at(*waves[name], worded + WORD_READ * PERIOD, vdd / 2) for name in deck.WORD_PORTS]
     words = sum(bit.astype(int) << (7 - index) for index, bit in enumerate(bits))
     words = np.where(words >= 128, words - 256, words)
-    wide = measure.levels_at(*waves["wide"], ref + PERIOD / 2, vdd / 2)
+    wide = measure.levels_at(*waves["wide"], read + PERIOD / 2, vdd / 2)
     return {"ref": ref, "errors": errors, "early": early, "stepped": stepped, "held": held, "words": words,
             "wide": wide}
 

@@ -155,12 +155,16 @@ class Folder:
     vdd = 1.8
 
 
-def loop_waves(edges, late, stop):
+def loop_waves(edges, late, stop, word=0):
     ref = edges[edges > 0]
     fb = ref[ref < stop - late - 1 * NS] + late
     low = (np.array([0.0, stop]), np.zeros(2))
-    return {"ref": pulses(ref, stop, width=1 * NS), "fb": pulses(fb, stop, width=1 * NS), "early": low,
-            "integ_stepped": low, "integ_hold": low}
+    high = (np.array([0.0, stop]), np.full(2, 1.8))
+    waves = {"ref": pulses(ref, stop, width=1 * NS), "fb": pulses(fb, stop, width=1 * NS), "early": low,
+             "integ_stepped": low, "integ_hold": low, "wide": high}
+    for index, name in enumerate(loop_bench.deck.WORD_PORTS):
+        waves[name] = high if (word & 0xFF) >> (7 - index) & 1 else low
+    return waves
 
 
 def test_edge_record_reads_every_edge_up_to_a_short_tail():
@@ -177,3 +181,31 @@ def test_edge_record_refuses_a_last_edge_without_its_feedback_edge():
     stop = edges[-1] + loop_bench.TAIL * loop_bench.PERIOD
     with pytest.raises(SimulationError, match="placed"):
         loop_bench.edge_record(Folder(), loop_waves(edges, 7 * NS, stop), edges)
+
+
+@pytest.mark.parametrize("word", [1, -2, 127, -127])
+def test_edge_record_reads_the_signed_word_before_the_next_edge(word):
+    edges = loop_bench.reference_edges(21.5 * NS, 0.0, 6)
+    stop = edges[-1] + loop_bench.TAIL * loop_bench.PERIOD
+    record = loop_bench.edge_record(Folder(), loop_waves(edges, 100 * PS, stop, word), edges)
+    # the last edge's word comes after the run's end
+    assert list(record["words"]) == [word] * 6
+    assert record["wide"].all()
+
+
+def test_cell_figures_compare_words_with_the_measured_errors():
+    errors = np.array([310, 190, 120, 40, -20, 10, 0, 5, -5, 0, 10, 0] * 2) * PS
+    words = np.round(errors / loop_bench.WORD_LSB).astype(int)
+    words[0] = 2
+    record = {"errors": errors, "words": words, "wide": np.zeros(errors.size, dtype=bool)}
+    figures = loop_bench.cell_figures(record)
+    assert figures["word_deviation_lsb"] == pytest.approx(1.1)
+    assert figures["settled_word_max"] == 1
+    assert figures["settled_wide_cycles"] == 0
+    assert figures["settled_error_max_ps"] == pytest.approx(120)
+
+
+def test_cell_figures_refuse_words_all_out_of_range():
+    record = {"errors": np.zeros(12), "words": np.full(12, 127), "wide": np.zeros(12, dtype=bool)}
+    with pytest.raises(SimulationError, match="range"):
+        loop_bench.cell_figures(record)
