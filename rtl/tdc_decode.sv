@@ -1,61 +1,88 @@
-// Decoder of the pulse quantiser's raw bits.
+// Word and calibration count of the pulse quantiser.
 //
-// The cell's ring starts on the first of the reference and feedback edges and stops on the
-// other, and its lap count and tap levels are read at the reference's falling edge, before the
-// cell's own reset after that edge. We turn them into ring steps, and in normal mode into the
-// signed word (negative when feedback came first, 127 when no feedback edge came). In
-// calibration the cell counts a whole reference period every other period, and cal_count takes
-// the steps of each period that has closed (first set).
+// The cell's raw bits are captured on the reference's falling edge, the end of its
+// window, and the logic reads the decoded word at the next rising edge. The ring
+// position comes from the five taps (a Johnson pattern once the odd readers' inversion
+// is undone) and the lap counter, which steps on every rise of s0. No feedback edge in
+// the window reads as +127, and a calibration period that never closed as 511.
 
 `timescale 1ns / 1ps
 
 module tdc_decode (
-    input  logic              clk,
+    input  logic              clk_ref,
     input  logic              rst_n,
-    input  logic              cal,
     input  logic              seen,
     input  logic              first,
     input  logic [5:0]        lapn,
     input  logic [4:0]        tap,
-    output logic signed [7:0] pulse_code,
+    output logic signed [7:0] word,
     output logic [8:0]        cal_count
 );
 
-    // tap[0] is s0 and tap[i] is s_i inverted, and the reset state is 0 1 0 1 0
+    // Capture at the window's close
+    logic       seen_q;
+    logic       first_q;
+    logic [5:0] lapn_q;
+    logic [4:0] tap_q;
+
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            seen_q <= 1'b0;
+            first_q <= 1'b0;
+            lapn_q <= 6'h3f;
+            tap_q <= 5'b10100;
+        end else begin
+            seen_q <= seen;
+            first_q <= first;
+            lapn_q <= lapn;
+            tap_q <= tap;
+        end
+    end
+
+    // Phase within the lap
     logic [4:0] unfolded;
     logic [2:0] ones;
     logic [3:0] phase;
     logic [5:0] laps;
     logic [9:0] steps;
 
-    assign unfolded = {~tap[4], tap[3], ~tap[2], tap[1], tap[0]};
+    assign unfolded = {~tap_q[4], tap_q[3], ~tap_q[2], tap_q[1], tap_q[0]};
     assign ones = 3'(unfolded[0]) + 3'(unfolded[1]) + 3'(unfolded[2]) + 3'(unfolded[3]) + 3'(unfolded[4]);
-    assign phase = unfolded[0] ? 4'(ones) : (ones == 3'd0) ? 4'd0 : 4'd10 - 4'(ones);
-    assign laps = ~lapn;
+    assign laps = ~lapn_q;
 
-    // The lap counter ticks on s0's rise, so a phase of zero closes a whole lap.
+    always_comb begin
+        if (unfolded[0])
+            phase = 4'(ones);
+        else if (ones == 3'd0)
+            phase = 4'd0;
+        else
+            phase = 4'd10 - 4'(ones);
+    end
+
+    // The counter has already stepped for a lap that is under way
     always_comb begin
         if (phase == 4'd0)
             steps = 10'd10 * 10'(laps);
         else if (laps == 6'd0)
             steps = 10'(phase);
         else
-            steps = 10'd10 * (10'(laps) - 10'd1) + 10'(phase);
+            steps = 10'd10 * 10'(laps - 6'd1) + 10'(phase);
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            pulse_code <= 8'sd127;
-            cal_count <= 9'd0;
-        end else if (cal) begin
-            if (first)
-                cal_count <= (steps > 10'd511) ? 9'd511 : steps[8:0];
-        end else if (!seen) begin
-            pulse_code <= 8'sd127;
-        end else begin
-            pulse_code <= (steps > 10'd127) ? (first ? -8'sd127 : 8'sd127)
-                        : first ? -$signed({1'b0, steps[6:0]}) : $signed({1'b0, steps[6:0]});
-        end
+    // Saturating outputs
+    logic [6:0] magnitude;
+
+    assign magnitude = (steps > 10'd127) ? 7'd127 : steps[6:0];
+
+    always_comb begin
+        if (!seen_q)
+            word = 8'sd127;
+        else if (first_q)
+            word = -$signed({1'b0, magnitude});
+        else
+            word = $signed({1'b0, magnitude});
     end
+
+    assign cal_count = !first_q ? 9'd511 : (steps > 10'd511) ? 9'd511 : steps[8:0];
 
 endmodule

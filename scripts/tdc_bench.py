@@ -22,17 +22,18 @@ FIRST_RISE = 11e-9       # the pre-pulse's fall at 1 ns resets the cell, so the 
 SAMPLE_AHEAD = 20e-12    # raw bits are read this long before each reference fall
 FB_HIGH = 2e-9
 MAX_STEP = 100e-12
+CAL_EARLY = 2e-9         # cal rises after the pre-pulse's reset, before the first window's rise
+CAL_FEEDBACK = 1e-9      # feedback edges go on in calibration, and the cell must ignore them
+LOGIC_DELAY = 0.3e-9     # clock to output of the logic's flops
 
 RAW = ["seen", "first"] + [f"lapn{bit}" for bit in reversed(range(tdc.LAP_BITS))] \
     + [f"tap{stage}" for stage in reversed(range(tdc.TAPS))]
 PORTS = "ref fb cal trim5 trim4 trim3 trim2 trim1 trim0 " + " ".join(RAW) + " vdd 0"
 
-# Delays in LSB of the fine sweep (a lap and a bit either side of zero), and in ns of the range points
-FINE_SPAN = 11.5
-FINE_STEP = 0.2
+# Delays in LSB of the fine sweep (over half a lap either side of zero), and in ns of the range points
+FINE_SPAN = 6.5
+FINE_STEP = 0.25
 RANGE_POINTS_NS = (-8.0, -6.0, -4.0, -2.0, 2.0, 4.0, 6.0, 8.0)
-SEEDED_DELAYS_LSB = (-3.1, -1.1, 1.1, 3.1)
-SEEDS = 30
 
 
 class BenchError(SimulationError):
@@ -61,13 +62,30 @@ def pwl(edges, vdd, start_high=False):
     return "pwl(" + " ".join(f"{time:.6g} {level:.4g}" for time, level in points) + ")"
 
 
-def trim_sources(trim, vdd):
-    return [f"Vtrim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0}" for bit in range(tdc.TRIM_BITS)]
+def step(at, before, after, vdd):
+    """A level that moves from before to after (0 or 1) at a time, or stays at before."""
+    if at is None or before == after:
+        return f"{vdd * before:.4g}"
+    return f"pwl(0 {vdd * before:.4g} {at:.6g} {vdd * before:.4g} {at + EDGE:.6g} {vdd * after:.4g})"
 
 
-def deck(run, windows, trim, cal=False):
+def trim_sources(trim, changes, vdd):
+    lines = []
+    for bit in range(tdc.TRIM_BITS):
+        level = (trim >> bit) & 1
+        points = [(0.0, level)]
+        for at, code in changes:
+            new = (code >> bit) & 1
+            if new != points[-1][1]:
+                points += [(at, points[-1][1]), (at + EDGE, new)]
+        text = " ".join(f"{time:.6g} {vdd * value:.4g}" for time, value in points)
+        lines.append(f"Vtrim{bit} trim{bit} 0 pwl({text})" if len(points) > 1 else f"Vtrim{bit} trim{bit} 0 {vdd * level:.4g}")
+    return lines
+
+
+def deck(run, windows, trim, cal_at=None, trim_changes=()):
     """Reference windows each with a feedback delay (None: no feedback edge), raw bits measured at
-    each window's close. In calibration every other window closes a measurement."""
+    each window's close. cal rises at cal_at, and trim_changes holds (time, trim) pairs."""
     rises = [FIRST_RISE + index * T_REF for index in range(len(windows))]
     ref = [(0.5e-9, 1e-9)] + [(rise, rise + T_REF / 2) for rise in rises]
     fb = [(rise + delay, rise + delay + FB_HIGH) for rise, delay in zip(rises, windows) if delay is not None]
@@ -75,13 +93,15 @@ def deck(run, windows, trim, cal=False):
     lines = [f"Vdd vdd 0 {run.vdd}",
              f"Vref ref 0 {pwl(ref, run.vdd)}",
              f"Vfb fb 0 {pwl(fb, run.vdd)}" if fb else "Vfb fb 0 0",
-             f"Vcal cal 0 {run.vdd if cal else 0}"]
-    lines += trim_sources(trim, run.vdd)
+             f"Vcal cal 0 {step(cal_at, 0, 1, run.vdd)}"]
+    lines += trim_sources(trim, trim_changes, run.vdd)
     lines.append(f"Xtdc {PORTS} tdc")
     for index, rise in enumerate(rises):
         at = rise + T_REF / 2 - SAMPLE_AHEAD
         lines += [f".meas tran w{index}_{name} find v({name}) at={at:.6g}" for name in RAW]
-    lines += [".option method=trap", f".tran 5p {stop:.6g} 0 {MAX_STEP:.3g}",
+    # trtol=1 makes the step follow the ring's edges: at the default the ring ran on the 100 ps
+    # ceiling and its period moved in whole steps, so the count stood still over several trims.
+    lines += [".option method=trap trtol=1", f".tran 5p {stop:.6g} 0 {MAX_STEP:.3g}",
               ".control", "set num_threads=1", "run", ".endc"]
     return "\n".join(lines)
 
@@ -104,15 +124,29 @@ def measure_words(run, name, delays, trim):
 
 
 def cal_count(run, name, trim):
-    """One calibration period as the logic runs it: cal high, the count closed at the second fall."""
-    log = run.simulate(name, deck(run, [None, None], trim, cal=True), title=f"tdc calibration at trim {trim}")
+    """One calibration period at a steady trim: cal high before the first reference rise, the
+    count closed by the second and read before the fall after it."""
+    log = run.simulate(name, deck(run, [CAL_FEEDBACK] * 2, trim, cal_at=CAL_EARLY),
+                       title=f"tdc calibration at trim {trim}")
     raws = raw_words(run, log, 2)
-    if tdc.decode_cal(raws[0]) is not None:
-        raise BenchError(f"{name}: calibration closed after one window")
-    count = tdc.decode_cal(raws[1])
-    if count is None:
+    if raws[0].first:
+        raise BenchError(f"{name}: calibration closed after half a period")
+    if not raws[1].first:
         raise BenchError(f"{name}: calibration did not close")
-    return count
+    return tdc.decode_cal(raws[1])
+
+
+def cal_latency(run, first_trim, second_trim):
+    """The logic's sequence: cal and first_trim set just after one reference rise, second_trim
+    CAL_LATENCY_CYCLES rises later. Returns the counts the logic reads at the two rises after each."""
+    windows = 2 * tdc.CAL_LATENCY_CYCLES
+    rises = [FIRST_RISE + index * T_REF for index in range(windows)]
+    change = rises[tdc.CAL_LATENCY_CYCLES] + LOGIC_DELAY
+    log = run.simulate("cal_latency", deck(run, [CAL_FEEDBACK] * windows, first_trim,
+                                            cal_at=rises[0] + LOGIC_DELAY, trim_changes=[(change, second_trim)]),
+                       title=f"tdc calibration from trim {first_trim} to {second_trim}")
+    raws = raw_words(run, log, windows)
+    return [tdc.decode_cal(raws[index - 1]) for index in (tdc.CAL_LATENCY_CYCLES, windows)]
 
 
 def calibrate(run):
@@ -127,12 +161,6 @@ def calibrate(run):
             trim = trial
     if trim not in counts:
         counts[trim] = cal_count(run, f"cal_{trim}", trim)
-    # the bit below the last kept one may land nearer 200
-    above = trim + 1
-    if above < 1 << tdc.TRIM_BITS and above not in counts:
-        counts[above] = cal_count(run, f"cal_{above}", above)
-    if above in counts and abs(counts[above] - tdc.CAL_TARGET) < abs(counts[trim] - tdc.CAL_TARGET):
-        trim = above
     return trim, counts
 
 
@@ -152,58 +180,71 @@ def side_by_side(calls, slots):
 
 
 def code_edges(delays, words):
-    """Delays where the word steps up by one, midway between sweep points; a step down or by more
-    than one is a missing code or a reversal."""
+    """Delays where the word steps up, midway between sweep points. A jump of more than one gives
+    every word it skips the same edge, so those words get no width."""
     edges = {}
-    reversals = 0
-    for (before, word_before), (after, word_after) in zip(zip(delays, words), zip(delays[1:], words[1:])):
-        if word_after < word_before:
-            reversals += 1
-        elif word_after > word_before:
-            for word in range(word_before + 1, word_after + 1):
-                edges[word] = (before + after) / 2
-    return edges, reversals
+    for before, word_before, after, word_after in zip(delays, words, delays[1:], words[1:]):
+        for word in range(word_before + 1, word_after + 1):
+            edges[word] = (before + after) / 2
+    return edges
 
 
-def analyse(delays, words, lsb_guess):
+def analyse(delays, words, lsb=None):
+    """LSB, offset, worst DNL and missing codes of a sweep in steps well under one LSB. A given
+    LSB sets the code widths' scale in place of the fitted one."""
     order = np.argsort(delays)
-    delays = np.asarray(delays)[order]
-    words = np.asarray(words)[order]
-    edges, reversals = code_edges(list(delays), list(words))
+    delays = [float(delays[index]) for index in order]
+    words = [int(words[index]) for index in order]
+    edges = code_edges(delays, words)
     keys = sorted(edges)
-    # LSB and offset from a line through the code edges: edge(word) = offset + (word - 1/2) * lsb
+    if len(keys) < 3:
+        raise BenchError(f"the fine sweep gave only {len(keys)} code edges")
+
+    # edge(word) = offset + (word - 1/2) * lsb
     x = np.array(keys, dtype=float) - 0.5
     y = np.array([edges[key] for key in keys])
-    lsb, offset = np.polyfit(x, y, 1)
-    widths = np.diff(y) / lsb
-    missing = sum(1 for first, second in zip(keys, keys[1:]) if second != first + 1)
-    dnl = float(np.max(np.abs(widths - 1))) if widths.size else math.inf
-    monotonic = int(reversals == 0 and np.all(np.diff(words) >= 0))
-    return {"lsb_s": float(lsb), "offset_s": float(offset), "dnl_lsb": dnl, "monotonic": monotonic,
-            "missing": missing, "codes": [(float(delay), int(word)) for delay, word in zip(delays, words)]}
+    fitted, offset = np.polyfit(x, y, 1)
+    widths = np.diff(y) / (fitted if lsb is None else lsb)
+    missing = sorted(set(range(min(words), max(words) + 1)) - set(words))
+    return {"lsb_s": float(fitted), "offset_s": float(offset), "dnl_lsb": float(np.max(np.abs(widths - 1))),
+            "missing": missing, "monotonic": int(all(after >= before for before, after in zip(words, words[1:])))}
+
+
+def measured_words(run, parts, trim, slots):
+    calls = [(measure_words, run, f"transfer_{index}", part, trim) for index, part in enumerate(parts)]
+    found = {}
+    for part, words in zip(parts, side_by_side(calls, slots)):
+        found.update(zip(part, words))
+    return found
 
 
 def transfer_at(run, trim, slots, lsb_guess=tdc.LSB_NOMINAL):
     fine = fine_delays(lsb_guess)
-    points = [value * 1e-9 for value in RANGE_POINTS_NS] + [None]
+    points = [value * 1e-9 for value in RANGE_POINTS_NS]
     parts = split(fine, max(1, slots))
-    parts[-1] = parts[-1] + points
-    calls = [(measure_words, run, f"transfer_{index}", part, trim) for index, part in enumerate(parts)]
-    results = side_by_side(calls, slots)
-    delays, words, missing_fb = [], [], []
-    for part, found in zip(parts, results):
-        for delay, word in zip(part, found):
-            if delay is None:
-                missing_fb.append(word)
-            else:
-                delays.append(delay)
-                words.append(word)
-    result = analyse(delays, words, lsb_guess)
+    parts[-1] = parts[-1] + points + [None]
+    found = measured_words(run, parts, trim, slots)
+    # The fine sweep's edges carry its dead zone, so the line comes from the range points:
+    # word = (delay - offset) / lsb, fitted by least squares.
+    slope, intercept = np.polyfit(points, [found[delay] for delay in points], 1)
+    result = analyse(fine, [found[delay] for delay in fine], lsb=1 / slope)
+    result["lsb_s"] = float(1 / slope)
+    result["offset_s"] = float(-intercept / slope)
     result["trim"] = trim
-    result["no_feedback_word"] = min(missing_fb) if missing_fb else None
-    # range: the farthest range point of each sign whose word lies within one LSB of the line
-    line = {delay: (delay - result["offset_s"]) / result["lsb_s"] for delay in delays}
-    good = [delay for delay, word in zip(delays, words) if abs(word - line[delay]) <= 1.0 and abs(word) < tdc.WORD_LIMIT]
+    result["no_feedback_word"] = found[None]
+
+    # every point, fine and coarse, in order of delay
+    delays = sorted(delay for delay in found if delay is not None)
+    words = [found[delay] for delay in delays]
+    result["codes"] = [(delay, word) for delay, word in zip(delays, words)]
+    result["monotonic"] = int(result["monotonic"] and all(after >= before for before, after in zip(words, words[1:])))
+
+    line = [(delay - result["offset_s"]) / result["lsb_s"] for delay in delays]
+    result["inl_lsb"] = float(max(abs(word - at) for word, at in zip(words, line)))
+
+    # range: the farthest points of each sign whose word lies within one LSB of the fitted line
+    good = [delay for delay, word in zip(delays, words)
+            if abs(word - (delay - result["offset_s"]) / result["lsb_s"]) <= 1.0 and abs(word) < tdc.WORD_LIMIT]
     result["range_low_s"] = min(good)
     result["range_high_s"] = max(good)
     return result
@@ -215,13 +256,6 @@ def transfer(corner_dir, header, netlist, slots):
     run = Paths(corner_dir, header, netlist, vdd)
     trim, _ = calibrate(run)
     return transfer_at(run, trim, slots)
-
-
-def seeded_offset(run, trim):
-    """Offset of one mismatch sample, from a few delays either side of zero."""
-    delays = [value * tdc.LSB_NOMINAL for value in SEEDED_DELAYS_LSB]
-    words = measure_words(run, "seeded", delays, trim)
-    return float(np.mean([delay - word * tdc.LSB_NOMINAL for delay, word in zip(delays, words)]))
 
 
 def device_count(netlist):
@@ -244,26 +278,34 @@ def device_count(netlist):
 def main():
     run = Run()
     slots = int(os.environ.get("POISECLK_SIMULATORS", "2"))
-    preset = os.environ.get("TDC_TRIM")
-    if preset is not None:
-        trim, counts = int(preset), {}
-    else:
-        trim, counts = calibrate(run)
+    trim, counts = calibrate(run)
     for code in sorted(counts):
         print(f"cal_count at trim {code}: {counts[code]}")
-    result = transfer_at(run, trim, slots)
+
+    # The latency run goes beside the transfer's runs: from the SAR's first trial to its result.
+    first = 1 << (tdc.TRIM_BITS - 1)
+    calls = [(cal_latency, run, first, trim), (transfer_at, run, trim, max(1, slots - 1))]
+    read, result = side_by_side(calls, slots)
+    expected = [counts[first], counts[trim]]
+    latency_error = max(abs(found - want) for found, want in zip(read, expected))
+
     print(f"trim = {trim}")
+    print(f"cal_error_counts = {counts[trim] - tdc.CAL_TARGET}")
+    print(f"cal_latency_error_counts = {latency_error}")
     print(f"lsb_ps = {result['lsb_s'] * 1e12:.2f}")
     print(f"offset_ps = {result['offset_s'] * 1e12:.2f}")
     print(f"range_ns = {min(-result['range_low_s'], result['range_high_s']) * 1e9:.2f}")
-    print(f"range_low_ns = {result['range_low_s'] * 1e9:.2f}")
-    print(f"range_high_ns = {result['range_high_s'] * 1e9:.2f}")
     print(f"dnl_lsb = {result['dnl_lsb']:.3f}")
+    print(f"inl_lsb = {result['inl_lsb']:.3f}")
     print(f"monotonic = {result['monotonic']}")
-    print(f"missing_codes = {result['missing']}")
+    print(f"missing_codes = {len(result['missing'])}")
     print(f"no_feedback_word = {result['no_feedback_word']}")
     print(f"devices = {device_count(run.netlist)}")
     print(f"cpu_s = {sum(run.cpu_seconds.values()):.1f}")
+    print(f"missing words: {' '.join(str(word) for word in result['missing']) or 'none'}")
+    print(f"latency run read {read[0]} and {read[1]} against {expected[0]} and {expected[1]}")
+    for name, seconds in sorted(run.cpu_seconds.items()):
+        print(f"cpu of {name}: {seconds:.1f} s")
     for delay, word in result["codes"]:
         print(f"code {delay * 1e12:9.1f} ps {word:5d}")
 

@@ -39,14 +39,13 @@ module loop_cosim #(
     wire signed [7:0] pulse_code;
 
     tdc_decode decoder (
-        .clk(clk),
+        .clk_ref(clk),
         .rst_n(reset_n),
-        .cal(1'b0),
         .seen(seen),
         .first(first),
         .lapn(lapn),
         .tap(tap),
-        .pulse_code(pulse_code),
+        .word(pulse_code),
         .cal_count()
     );
 
@@ -74,7 +73,7 @@ module loop_cosim #(
         .rst_n(reset_n),
         .arm(load),
         .track(tracking),
-        .pulse_code(pulse_code),
+        .word(pulse_code),
         .waiting(hold),
         .integ_enable(integ_release)
     );

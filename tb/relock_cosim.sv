@@ -30,14 +30,13 @@ module relock_cosim #(
     wire tdc_cal;
 
     tdc_decode decoder (
-        .clk(clk_ref),
+        .clk_ref(clk_ref),
         .rst_n(rst_n),
-        .cal(tdc_cal),
         .seen(seen),
         .first(first),
         .lapn(lapn),
         .tap(tap),
-        .pulse_code(pulse_code),
+        .word(pulse_code),
         .cal_count(cal_count)
     );
 
@@ -64,7 +63,7 @@ module relock_cosim #(
         .sr_req(sr_req),
         .fb_clk(fb_clk),
         .early(early),
-        .pulse_code(pulse_code),
+        .word(pulse_code),
         .lock_wide(lock_wide),
         .cal_count(cal_count),
         .store_write(!written),
