@@ -26,8 +26,9 @@ PERIOD = 1 / deck.F_REF
 FREQUENCY_ERROR = 0.01   # the stored code puts the ring this much fast
 RESET_RELEASE = 5e-9
 REFERENCE_DELAY = 10e-9  # first reference edge at the buffer's input, the first after reset
-EXIT_EDGE = 40           # reference edges from the first: the 24 of the bias wait, then the trim search
-                         # (6 bits of 2 edges) inside the sleep, so the ring starts only at the exit
+EXIT_EDGE = 16           # reference edges from the first: the container's two of the bias wait, then the
+                         # trim search (6 bits of 2 edges) inside the sleep, so the ring starts at the exit
+BIAS_CYCLES = 2          # as tb/relock_cosim.sv sets it
 RELOCK_CYCLES = 60       # reference cycles from the exit that the run covers
 SETTLED_TAIL = 10        # cycles at the end that must stay inside the window
 WINDOW = sequence.LOCK_WINDOW_S
@@ -86,7 +87,8 @@ def relock_deck(run, vvp):
         deck.SOURCE_INVERTER, deck.supplies(vdd), deck.reference_source(vdd, REFERENCE_DELAY),
         deck.control_source("rst_n", vdd, False, [RESET_RELEASE]),
         deck.control_source("sr_req", vdd, True, [exit_time()]),
-        deck.core_instance(trim=None), cosim(vvp, vdd),
+        f"Ven_bias_held en_bias_held 0 {vdd:g}",
+        deck.core_instance(trim=None).replace("Xcore ref en_bias ", "Xcore ref en_bias_held "), cosim(vvp, vdd),
         f".save {outputs}", deck.transient(stop), ".control", "set num_threads=1", "set wr_singlescale", "run",
         f"wrdata relock.txt {outputs}", ".endc"])
 
@@ -168,7 +170,13 @@ def model_relock(parameters, band):
     loop = sequence.Loop(parameters, N)
     loop.sr_req = True
     loop.store_write = (sequence.SELECT_OF_N[N], band, code)
-    loop.run(EXIT_EDGE)
+    # the container's bias wait
+    product_wait = sequence.BIAS_CYCLES
+    sequence.BIAS_CYCLES = BIAS_CYCLES
+    try:
+        loop.run(EXIT_EDGE)
+    finally:
+        sequence.BIAS_CYCLES = product_wait
     loop.sr_req = False
     start = loop.cycle_index
     loop.run(sequence.RELOCK_RUN_CYCLES)

@@ -73,7 +73,7 @@ module loop_cosim #(
         .rst_n(reset_n),
         .arm(load),
         .track(tracking),
-        .word(pulse_code),
+        .pulse_code(pulse_code),
         .waiting(hold),
         .integ_enable(integ_release)
     );

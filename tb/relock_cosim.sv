@@ -63,7 +63,7 @@ module relock_cosim #(
         .sr_req(sr_req),
         .fb_clk(fb_clk),
         .early(early),
-        .word(pulse_code),
+        .pulse_code(pulse_code),
         .lock_wide(lock_wide),
         .cal_count(cal_count),
         .store_write(!written),
@@ -87,6 +87,12 @@ module relock_cosim #(
         .stored_band(),
         .stored_code()
     );
+
+    // The deck holds the bias on from the operating point, as it stays on through self-refresh, so
+    // the bias wait is cut to two edges. Every reference cycle before the exit runs the quantiser's
+    // ring for half a period with no feedback edge, which costs the deck several times the CPU of
+    // a tracking cycle.
+    defparam ctrl.sequencer.BIAS_CYCLES = 2;
 
     assign status = {en_bias, en_ring, en_pump, pfd_clr, div_rstb, sel, band, code, tdc_cal, tdc_trim,
                      locked, ctrl.state, pulse_code};
