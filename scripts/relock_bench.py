@@ -17,7 +17,7 @@ import loop_deck as deck  # noqa: E402
 import measure  # noqa: E402
 from model import blocks, sequence  # noqa: E402
 from model.plant import LoopParameters  # noqa: E402
-from preset import read_preset  # noqa: E402
+from preset import Preset, read_preset  # noqa: E402
 from spicerun import ROOT, Run, SimulationError  # noqa: E402
 
 N = 16
@@ -29,7 +29,7 @@ REFERENCE_DELAY = 10e-9  # first reference edge at the buffer's input, the first
 EXIT_EDGE = 16           # reference edges from the first: the container's two of the bias wait, then the
                          # trim search (6 bits of 2 edges) inside the sleep, so the ring starts at the exit
 BIAS_CYCLES = 2          # as tb/relock_cosim.sv sets it
-RELOCK_CYCLES = 60       # reference cycles from the exit that the run covers
+RELOCK_CYCLES = 45       # reference cycles from the exit that the run covers
 SETTLED_TAIL = 10        # cycles at the end that must stay inside the window
 WINDOW = sequence.LOCK_WINDOW_S
 
@@ -190,8 +190,14 @@ def main():
     inputs = os.environ.get("RELOCK_MODEL_INPUTS")
     if not inputs or not Path(inputs).is_file():
         raise SimulationError(f"RELOCK_MODEL_INPUTS must name a model bench's sequence_inputs.json, got {inputs!r}")
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_BENCH_JOBS", "3"))) as pool:
-        preset = read_preset(run, N, pool)
+    # A loop bench folder's preset.json at the same corner and commit saves its reads
+    given = os.environ.get("RELOCK_PRESET")
+    if given:
+        preset = Preset(**json.loads(Path(given).read_text()))
+        print(f"note: the preset comes from {given}, not read in this run")
+    else:
+        with ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_BENCH_JOBS", "3"))) as pool:
+            preset = read_preset(run, N, pool)
     code = stored_code(preset)
     vvp = compile_logic(run, preset.band, code)
     found = transistor_relock(run, vvp)

@@ -1,0 +1,43 @@
+Relock through poiseclk_ctrl on transistors
+===========================================
+
+``make relock`` runs one closed loop at tt and N = 16 in which poiseclk_ctrl itself brings the loop
+to tracking. The deck (scripts/relock_bench.py) holds the core on transistors with the quantiser
+and the lock comparator, and tb/relock_cosim.sv holds poiseclk_ctrl and rtl/tdc_decode.sv in a
+d_cosim container that drives every enable, band, code, divider reset, calibration and trim
+input of the core. Its start is a power-up restore followed by a self-refresh exit:
+
+1. The preset reading (scripts/preset.py) gives the band and code accepted at tt, and the stored
+   code adds 1% of the ring's frequency by the preset's slope, so the ring starts 1% fast.
+2. Reset is released with sr_req high, and the first reference edge writes that band and code
+   through the store's load port.
+3. The sequencer leaves its bias wait for SLEEP, and the trim search runs on the cell with the
+   ring stopped.
+4. sr_req falls half a period before edge 16, so that edge is the exit. The sequencer restarts
+   ring and divider from the stored codes, runs its frequency runs on the quantiser's words and
+   hands over to tracking.
+
+The run covers 45 reference cycles from the exit. The relock time is the time from the exit edge
+to the last edge whose phase error lies outside 50 ps, and the last 10 cycles must lie inside. The
+sequence model (model/sequence.py) runs the same start: the store loaded on the first edge with a
+code that puts the model's ring 1% fast at the same band, the same two-edge bias wait and the exit
+on edge 16. Its loop comes from a model bench folder at tt (sequence_inputs.json), with a
+rounding 100 ps quantiser and a 40 ps comparator threshold, and its time is given with the
+model's 100-cycle tail and with the deck's 10-cycle one.
+
+The bias is held on from the operating point, as it stays on through self-refresh, and the
+container cuts the sequencer's bias wait from 24 edges to 2 (a defparam in tb/relock_cosim.sv).
+Before the exit the quantiser's ring runs for half of every reference period, because no feedback
+edge comes, and in calibration for every other whole period. While it runs, the whole core takes
+the small steps of its 100 ps stages. Two trial runs of the first 56 ns of the deck at tt (the
+first-drawn cell, /work/runs/loop/relock_smoke) took more than five minutes of CPU each, about
+five times a tracking cycle's cost per ns, so the 24-edge wait alone would cost some 40 minutes.
+
+Status
+------
+
+The deck, its parsing and the model's run are in place and tested (tests/test_relock_bench.py),
+but the transistor run was not made: at the cost above the run is expected to take about 45
+CPU-minutes, which did not fit beside the loop bench's corners. The model gives 0.58 us (29
+cycles, with either tail) from this start at tt, from the model bench run at commit 405b170
+(/work/runs/loop/model_tt, schematic block runs). The target is not in CI.

@@ -67,8 +67,12 @@ N = 16. The closed loop starts as the logic hands over to tracking: the preset b
 read as the frequency runs read them (ring and divider restarted on a reference edge, reference
 running, pump enabled behind the cleared PFD), the ring restarts 300 ps late, and the integral
 path is loaded at its tracking step of half a fine code and held through pull-in by the RTL's own
-rule (rtl/pull_in.sv). The PFD word that the rule reads comes from a stand-in quantiser in the
-co-simulation container, because no cell makes it yet. The pump's dump currents shift the ring by
+rule (rtl/pull_in.sv). The figures in the table came from a stand-in quantiser in the
+co-simulation container. The core now holds the pulse quantiser on the PFD's inputs and the lock
+comparator behind it, and the rule reads the cell's word through rtl/tdc_decode.sv at the trim
+that the logic's search finds on the cell at the corner. With the first-drawn cell the word read 0
+all through pull-in at tt, and the loop missed lock_typical and settled_trend there
+(doc/notes/loop-quantiser-dead-zone.rst). The pump's dump currents shift the ring by
 -59.5, +45.1 and -159.5 fine codes at tt, ss and ff at the same codes, so the logic keeps the pump on behind the
 cleared PFD from the band search on. beta from the first cycles after the start, less the drift of
 an on-time restart at the same preset, is 0.145, 0.114 and 0.190 at tt, ss and ff. The model's step responses are
@@ -127,7 +131,8 @@ benches came after that run, and their rows are filled from the next CI run.
 | make test, sign-off's own processes | | | | | 6.4 |
 | tdc | trim search and transfer at the trim reached | | | | not yet run in CI |
 | lock_cmp | threshold behind the pfd cell | | | | not yet run in CI |
-| relock (make target) | relock on transistors at tt from stored codes 1% off | | | | not yet run in CI |
+| loop with the tdc and lock_cmp cells, one corner at a time outside CI (doc/notes/loop-cells.rst) | as loop, with the trim search on the cell | 63.1 | LOOP_SS | | |
+| relock (make target, not in CI) | relock through poiseclk_ctrl on transistors at tt from stored codes 1% off | | | | not run on transistors, about 45 expected (doc/notes/relock-deck.rst) |
 
 The run of commit 1334a15 took 57.6 minutes and 306.4 CPU-minutes. Most of the cut comes from
 running no more ngspice processes than cores: the command benches now draw their runs from one
