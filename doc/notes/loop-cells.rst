@@ -44,14 +44,21 @@ At tt (first-drawn cell at trim 32 given in LOOP_TDC_TRIM, commit 405b170, run f
 /work/runs/loop/tt3, schematic) the word read 0 at every edge, so word_deviation_lsb was 2.96 (the
 first error of 296 ps), word_offset_lsb -0.20, settled_word_max 0, and wide was high in 4 of the
 10 settled cycles, whose errors reached 59.1 ps. The loop's own figures moved, which
-doc/notes/loop-quantiser-dead-zone.rst explains. The run at ss reads the cell after its branch
-was merged, at the trim its search found.
+doc/notes/loop-quantiser-dead-zone.rst explains.
+
+At ss (drawn cell after its branch was merged, commit b773529, run folder /work/runs/loop/ss1)
+the search found trim 62 with counts 173, 190, 196, 199, 200 and 201 at trims 32, 48, 56, 60, 62
+and 63, the tdc bench's result at ss. The word again read 0 at every edge, so word_deviation_lsb
+was 2.98 and word_offset_lsb -0.11. The settled errors stayed within 8.5 ps and wide stayed low
+over them. The loop was not run at ff with the cells.
 
 CPU
 ---
 
 The bench took 3785 s of CPU at tt in that run against 1968 s (32.8 minutes) in the CI run of
 commit 5110438: the preset reads 1294 s, the closed loops 2390 s and the late restart alone 1306 s.
+At ss it took 3062 s against 1488 s (preset 1018 s, closed loops 1900 s, late restart 1034 s,
+the trim search 59 s).
 The late restart wrote 66221 time points. The quantiser's ring runs for the time between the
 reference and feedback edges of every cycle, and while it runs the whole core takes the small
 steps of its 100 ps stages. In the preset reads the feedback edge trails by some 3 ns after the

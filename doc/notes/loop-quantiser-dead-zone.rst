@@ -32,6 +32,11 @@ Fix
 
 The loop needs a word that reads the restart's offset, so the fix is in the cell's start, which
 the quantiser's own note describes. The loop bench now runs the logic's trim search on the cell at
-each corner, so the next runs read the drawn cell at the trim that the product would use. The
-rows lock_typical, lock_corners and settled_trend stand in signoff/pending until a loop with a
-working word meets them.
+each corner, so the next runs read the drawn cell at the trim that the product would use.
+
+At ss (commit b773529, run folder /work/runs/loop/ss1) the bench read the drawn cell at trim 62,
+the result of its own search. The word again read 0 at every edge, from 298 ps on, and the rule
+released the integral path at the first edge. The loop locked for 14 cycles with a static phase
+of -3.8 ps and a spur of -62.0 dBc, but the error still moved 0.95 ps a cycle over the last ten
+cycles. The rows lock_typical, lock_corners and settled_trend stand in signoff/pending until a
+loop with a working word meets them.
