@@ -153,7 +153,9 @@ Two commands do all the set-up on a fresh machine and then the work:
 
 `make signoff` runs the whole sign-off, as CI does, `make tuning` the ring
 bench at tt with plots/tuning.png, and `make behavioural` the behavioural loop, the fallback settling run
-with a fitted oscillator and ideal dividers.
+with a fitted oscillator and ideal dividers. `make relock` runs a self-refresh exit through
+poiseclk_ctrl on transistors at tt from stored codes 1% off and prints its relock time beside the
+sequence model's (doc/notes/relock-deck.rst). It is not part of CI.
 
 ## Tools
 
