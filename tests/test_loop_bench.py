@@ -209,3 +209,11 @@ def test_cell_figures_refuse_words_all_out_of_range():
     record = {"errors": np.zeros(12), "words": np.full(12, 127), "wide": np.zeros(12, dtype=bool)}
     with pytest.raises(SimulationError, match="range"):
         loop_bench.cell_figures(record)
+
+
+def test_behavioural_plant_holds_the_cells_at_the_trim():
+    fit = {"f0": 8e8, "per_code": 1e4, "code0": 2000, "per_volt": 1e8, "vp0": 0.9, "ipump": 1e-5}
+    text = loop_bench.behavioural_plant(Folder(), fit, 25)
+    assert "Xcmp up dn wide vdd 0 lock_cmp" in text
+    assert any(line.startswith("Xtdc ref fb cal ") and line.endswith(" tdc") for line in text.splitlines())
+    assert "Vtrim4 trim4 0 1.8" in text and "Vtrim5 trim5 0 0" in text
