@@ -37,7 +37,8 @@ Status
 ------
 
 The deck, its parsing and the model's run are in place and tested (tests/test_relock_bench.py),
-but the transistor run was not made: at the cost above the run is expected to take about 45
-CPU-minutes, which did not fit beside the loop bench's corners. The model gives 0.58 us (29
+but no transistor run has finished. One run at tt (commit b773529, the preset of the loop
+bench's tt run /work/runs/loop/tt3 given in RELOCK_PRESET, run folder /work/runs/loop/relock_tt)
+was stopped unfinished after 45.5 CPU-minutes, so its relock time is not known. The model gives 0.58 us (29
 cycles, with either tail) from this start at tt, from the model bench run at commit 405b170
 (/work/runs/loop/model_tt, schematic block runs). The target is not in CI.

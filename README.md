@@ -132,7 +132,7 @@ benches came after that run, and their rows are filled from the next CI run.
 | tdc | trim search and transfer at the trim reached | | | | not yet run in CI |
 | lock_cmp | threshold behind the pfd cell | | | | not yet run in CI |
 | loop with the tdc and lock_cmp cells, one corner at a time outside CI (doc/notes/loop-cells.rst) | as loop, with the trim search on the cell | 63.1 | 51.0 | not run | |
-| relock (make target, not in CI) | relock through poiseclk_ctrl on transistors at tt from stored codes 1% off | | | | not run on transistors, about 45 expected (doc/notes/relock-deck.rst) |
+| relock (make target, not in CI) | relock through poiseclk_ctrl on transistors at tt from stored codes 1% off | | | | one run at tt stopped unfinished after 45.5 (doc/notes/relock-deck.rst) |
 
 The run of commit 1334a15 took 57.6 minutes and 306.4 CPU-minutes. Most of the cut comes from
 running no more ngspice processes than cores: the command benches now draw their runs from one
