@@ -37,7 +37,7 @@ Status
 ------
 
 The deck, its parsing and the model's run are in place and tested (tests/test_relock_bench.py),
-but no transistor run has finished. One run at tt (commit b773529, the preset of the loop
+but no transistor run has finished. One run at tt (commit 435d4d4, the preset of the loop
 bench's tt run /work/runs/loop/tt3 given in RELOCK_PRESET, run folder /work/runs/loop/relock_tt)
 was stopped unfinished after 45.5 CPU-minutes, so its relock time is not known. The model gives 0.58 us (29
 cycles, with either tail) from this start at tt, from the model bench run at commit 405b170
