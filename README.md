@@ -41,25 +41,33 @@ for 20 reference cycles after its first compared edge.
 | phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.47 | | | schematic, phases bench | met |
 | phase_spacing_corners | at most 3 deg | 0.0077 | 0.058 | 0.0070 | schematic, phases bench | met |
 | bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench | met |
-| bandwidth_low | at least 1.5 MHz | 2.90 | 2.18 | 3.43 | model, model bench | met |
-| bandwidth_high | at most 4 MHz | 3.36 | 3.06 | 3.68 | model, model bench | met |
+| bandwidth_low | at least 1.5 MHz | 2.90 | 2.18 | 3.43 | model, model bench (c00fbcc) | met |
+| bandwidth_high | at most 4 MHz | 3.36 | 3.06 | 3.68 | model, model bench (c00fbcc) | met |
 | jitter, 10 kHz to 25 MHz | at most 12 ps rms | 10.38 | | | model, model bench | met (10 ps stretch not met, pending) |
 | isf_agreement (stretch) | at most 10% | 134 | | | model, model bench | not met, pending |
-| lock_time | at most 10 us | 4.76 | 4.76 | 4.14 | model, model bench | met |
-| relock_time | at most 1 us | 0.70 | 0.84 | 0.74 | model, model bench | met (0.5 us stretch not met, pending) |
-| lock_typical | at least 10 cycles | 14 | | | schematic, loop bench | met |
-| lock_corners | at least 10 cycles | 14 | 13 | 14 | schematic, loop bench | met |
-| static_phase | within 60 ps | -10.4 | -15.3 | -8.5 | schematic, loop bench | met |
-| reference_spur | at most -32 dBc | -66.6 | -66.4 | -78.1 | schematic, loop bench | met |
-| power | at most 35 mW | 11.87 | | | schematic, loop bench | met |
-| model_phase_step, model_freq_step | at most 20% | 8.69, 6.85 | 14.86, 12.75 | 6.40, 5.36 | model against schematic, loop bench | met |
+| lock_time | at most 10 us | 4.80 | 4.52 | 4.86 | model with the cells' measured transfers, model bench (c00fbcc) | met |
+| relock_time | at most 1 us | 1.00 | 2.12 | 1.04 | model with the cells' measured transfers, model bench (c00fbcc) | not met at ss and ff, pending |
+| lock_typical | at least 10 cycles | no value | | | schematic, loop bench with the cells (c00fbcc) | loop bench stopped at tt, pending |
+| lock_corners | at least 10 cycles | no value | 51 | 55 | schematic, loop bench with the cells (c00fbcc) | no value at tt, pending |
+| static_phase | within 60 ps | no value | -6.0 | 18.9 | schematic, loop bench with the cells (c00fbcc) | no value at tt, pending |
+| settled_trend (own row) | within 0.3 ps/cycle | no value | 0.54 | -3.45 | schematic, loop bench with the cells (c00fbcc) | not met, pending |
+| reference_spur | at most -32 dBc | no value | -62.2 | -50.5 | schematic, loop bench with the cells (c00fbcc) | no value at tt, pending |
+| power | at most 35 mW | no value | | | schematic, loop bench with the cells (c00fbcc) | no value at tt, pending (12.48 mW at ss) |
+| model_phase_step, model_freq_step | at most 20% | no value | 16.09, 13.93 | 4.79, 3.09 | model against schematic, loop bench with the cells (c00fbcc) | no value at tt, pending |
+| tdc_lsb (own row) | 70 to 105 ps | 100.00 | 99.50 | 104.44 | schematic, tdc bench (c00fbcc) | met |
+| tdc_monotonic, tdc_missing_codes (own rows) | monotonic, no missing word | yes, 2 | yes, 2 | yes, 0 | schematic, tdc bench (c00fbcc) | missing codes not met at tt and ss, pending |
+| lock_threshold (own row) | 35 to 50 ps | 42.8 | 41.0 | 40.3 | schematic, lock_cmp deck (c00fbcc) | met |
+| lock_threshold_mismatch (own row, 30 seeds) | 35 to 50 ps | 29.8 to 55.4 | | | schematic, lock_cmp deck (e507b5a) | not met, pending |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
 | carry_kick (own row) | at most 10 ps | 158.8 | 148.6 | 142.6 | schematic, dac_kick bench | not met, pending |
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck | not met, pending |
 
-Every figure above comes from the CI run of `bash .ci/run` on a clean clone of commit 5110438
-(2026-12-24, 8 cores, HOME unset). The ring has equal-ratio band legs: its header mirrors 8.3, 13.3,
+Rows marked c00fbcc come from the run of `bash .ci/run` on a clean clone of commit c00fbcc
+(2026-12-24, 8 cores, HOME unset), where the loop bench carried the quantiser and comparator cells and
+stopped at tt in its pump-off preset read (signoff/pending, lock_typical). The other rows come from the
+CI run of commit 5110438 (2026-12-24, 8 cores, HOME unset); the ring's range at tt and the carry kick
+at every corner read the same in the run of c00fbcc. The ring has equal-ratio band legs: its header mirrors 8.3, 13.3,
 21 or 33 times its diode as band[3:2] rises, so every band step is about the same share of
 frequency, and the pump's current is copied from 20 of the header's diode fingers, so Ip follows
 the ring's current from band to band. The loop uses band 12 at tt, 14 at ss and 9 at ff for
@@ -72,7 +80,9 @@ co-simulation container. The core now holds the pulse quantiser on the PFD's inp
 comparator behind it, and the rule reads the cell's word through rtl/tdc_decode.sv at the trim
 that the logic's search finds on the cell at the corner. With the first-drawn cell the word read 0
 all through pull-in at tt, and the loop missed lock_typical and settled_trend there
-(doc/notes/loop-quantiser-dead-zone.rst). The pump's dump currents shift the ring by
+(doc/notes/loop-quantiser-dead-zone.rst). The word reads 0 because the quantiser's reset sets
+its first flag while fb is still high at the reference's fall, which holds its ring stopped
+through the next window (doc/notes/loop-tdc-word-zero.rst). The pump's dump currents shift the ring by
 -59.5, +45.1 and -159.5 fine codes at tt, ss and ff at the same codes, so the logic keeps the pump on behind the
 cleared PFD from the band search on. beta from the first cycles after the start, less the drift of
 an on-time restart at the same preset, is 0.145, 0.114 and 0.190 at tt, ss and ff. The model's step responses are
