@@ -122,7 +122,10 @@ minutes and 240 CPU-minutes it must fit. The sign-off part took 30.5 minutes and
 faults 11.2. The next run, of commit 76d07f6 (documents only after 5110438), took 45.7 minutes
 and 245.1 CPU-minutes, just over both, and the run of commit 77f8f78 (documents only again) 34.3
 minutes and 187.8 CPU-minutes, all three with the same figures. The machine's speed varies that
-much from run to run, so the budget is held only in some runs (pending, ci_time). The
+much from run to run, so the budget is held only in some runs (pending, ci_time). The run of commit c00fbcc, the first with the quantiser and comparator cells in the core and in
+the model bench, took 73.4 minutes and 334.3 CPU-minutes, over both (the sign-off part 60.4 minutes,
+the faults 11.6, by the report's own times); the loop bench alone counted 59.2 CPU-minutes at ss and 84.8 at ff, and its tt run
+stopped in the preset reads. The
 table gives each bench's CPU time in the run of 5110438: the user and system time of its
 processes, sampled once a second from /proc while the run went on. The tdc, lock_cmp and relock
 benches came after that run, and their rows are filled from the next CI run.
