@@ -674,3 +674,25 @@ says a fix is made only where a run named in it shows it.
        stayed within 50 ps (about 0.9 us, some 7 CPU-minutes).
      - The relock on transistors at tt, from its make target, being built, with its time beside
        the model's. No figure of it has been read here (pending, loop_cosim_ctrl).
+   * - F-35
+     - high
+     - In the closed loop the quantiser's word read 0 at every edge from a first error of about
+       300 ps on, at tt and ss and in the CI run of commit c00fbcc at ss and ff, so the pull-in
+       rule released the integral path at the first edge and settled_trend was missed. The cell's
+       reset sets first whenever fb is still high at the reference's fall, which the divider's
+       half-period output always is, and first then holds the ring stopped through the next
+       window. The tdc bench drives 2 ns feedback pulses and never meets the case.
+     - Hold the first detector off during the reset with an rstb device in series with each of
+       its stacks, and give the tdc bench windows in which fb stays high across the reference's
+       fall, on both sides of zero and at every corner.
+     - Not made (pending, tdc_first_race). A hand-edited netlist with the fix read correct words
+       with 10 ns feedback pulses at tt, ss and ff (doc/notes/loop-tdc-word-zero.rst); the cell,
+       the tdc bench and the loop bench were not rerun with it.
+   * - F-36
+     - high
+     - With the quantiser cell in the core, the loop bench at tt stopped in its pump-off preset
+       read (CI run of commit c00fbcc): that deck found no operating point and the ring gave 2
+       feedback edges in 11 reference cycles, so every loop row at tt has no value.
+     - Not diagnosed yet. The same bench ran at tt with the first-drawn cell at trim 32 (commit
+       405b170) and at ss and ff with the current cell.
+     - Not made (pending, lock_typical and the other loop rows at tt).
