@@ -691,8 +691,10 @@ says a fix is made only where a run named in it shows it.
    * - F-36
      - high
      - With the quantiser cell in the core, the loop bench at tt stopped in its pump-off preset
-       read (CI run of commit c00fbcc): that deck found no operating point and the ring gave 2
-       feedback edges in 11 reference cycles, so every loop row at tt has no value.
+       read (CI run of commit c00fbcc): that deck found no operating point (gmin and source
+       stepping failed), its ring ran near 150 MHz (30 rises of ph0 in 205 ns, against 165 in the
+       pump-on reads at the same code) and gave 2 feedback edges in 11 reference cycles, so every
+       loop row at tt has no value.
      - Not diagnosed yet. The same bench ran at tt with the first-drawn cell at trim 32 (commit
        405b170) and at ss and ff with the current cell.
      - Not made (pending, lock_typical and the other loop rows at tt).
