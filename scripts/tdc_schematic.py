@@ -47,6 +47,15 @@ def resistor(name, a, b, w, l, reason):
 def wire(name, net, value, reason):
     devices.append(("c", name, (net, "vss"), value, None, 1, reason))
 
+def catcher(tag, node, output, pulldowns, inverter_name=None):
+    """Dynamic node precharged by the reset, pulled down by a stack, held by a weak keeper."""
+    pfet(f"MP{tag}P", node, "rstb", "vdd", 0.42, reason="precharge")
+    for name, drain, gate, source, reason in pulldowns:
+        nfet(name, drain, gate, source, 0.84, reason=reason)
+    pfet(f"MP{tag}K", node, output, "vdd", 0.42, 1, reason="L 1: weak keeper")
+    inverter(inverter_name or f"{tag}O", node, output)
+
+
 
 # Bias: a poly reference current, trimmed in units into the starving mirrors
 group("bias")
@@ -145,49 +154,43 @@ group("edges")
 inverter("FB", "fb", "fbn")
 inverter("CL", "cal", "caln")
 
-pfet("MPBP", "bn", "rstb", "vdd", 0.42, reason="precharge")
-nfet("MNB1", "bn", "ref", "vss", 0.84, reason="reference high sets b")
-pfet("MPBK", "bn", "b", "vdd", 0.42, 1, reason="L 1: weak keeper")
-inverter("BO", "bn", "b")
+catcher("B", "bn", "b", [
+    ("MNB1", "bn", "ref", "vss", "reference high sets b"),
+])
 
 # The reset is held off only after a reference rise that found cal already high. cal rises just
 # after a rise, and a feedback edge in that window would otherwise set the periods measured. The
 # stack sees ref for the three delay stages after its rise, so cal must be high by then.
-pfet("MPCP", "bcn", "rstb", "vdd", 0.42, reason="precharge")
-nfet("MNC1", "bcn", "ref", "bcm", 0.84, reason="series three: reference just risen")
-nfet("MNC3", "bcm", "rd3", "bco", 0.84, reason="series three: three delay stages after the rise")
-nfet("MNC2", "bco", "cal", "vss", 0.84, reason="series three: with cal already high")
-pfet("MPCK", "bcn", "bc", "vdd", 0.42, 1, reason="L 1: weak keeper")
-inverter("BC", "bcn", "bc")
+catcher("C", "bcn", "bc", [
+    ("MNC1", "bcn", "ref", "bcm", "series three: reference just risen"),
+    ("MNC3", "bcm", "rd3", "bco", "series three: three delay stages after the rise"),
+    ("MNC2", "bco", "cal", "vss", "series three: with cal already high"),
+], inverter_name="BC")
 
-pfet("MPLP", "ln", "rstb", "vdd", 0.42, reason="precharge")
-nfet("MNL1", "ln", "fbn", "lm", 0.84, reason="feedback low arms a")
-nfet("MNL2", "lm", "rstb", "vss", 0.84, reason="held off in reset")
-pfet("MPLK", "ln", "armed", "vdd", 0.42, 1, reason="L 1: weak keeper")
-inverter("LO", "ln", "armed")
+catcher("L", "ln", "armed", [
+    ("MNL1", "ln", "fbn", "lm", "feedback low arms a"),
+    ("MNL2", "lm", "rstb", "vss", "held off in reset"),
+])
 
-pfet("MPAP", "an", "rstb", "vdd", 0.42, reason="precharge")
-nfet("MNA1", "an", "fb", "am", 0.84, reason="series three: a feedback rise once armed")
-nfet("MNA2", "am", "armed", "ao", 0.84, reason="series three")
-nfet("MNA3", "ao", "caln", "vss", 0.84, reason="series three: no feedback in calibration")
-pfet("MPAK", "an", "seen", "vdd", 0.42, 1, reason="L 1: weak keeper")
-inverter("AO", "an", "seen")
+catcher("A", "an", "seen", [
+    ("MNA1", "an", "fb", "am", "series three: a feedback rise once armed"),
+    ("MNA2", "am", "armed", "ao", "series three"),
+    ("MNA3", "ao", "caln", "vss", "series three: no feedback in calibration"),
+])
 
-pfet("MPHP", "hn", "rstb", "vdd", 0.42, reason="precharge")
-nfet("MNH1", "hn", "cal", "h1", 0.84, reason="series four: calibration")
-nfet("MNH2", "h1", "refb", "h2", 0.84, reason="series four: reference low after b")
-nfet("MNH3", "h2", "b", "h3", 0.84, reason="series four")
-nfet("MNH4", "h3", "rstb", "vss", 0.84, reason="series four: held off in reset")
-pfet("MPHK", "hn", "half", "vdd", 0.42, 1, reason="L 1: weak keeper")
-inverter("HO", "hn", "half")
+catcher("H", "hn", "half", [
+    ("MNH1", "hn", "cal", "h1", "series four: calibration"),
+    ("MNH2", "h1", "refb", "h2", "series four: reference low after b"),
+    ("MNH3", "h2", "b", "h3", "series four"),
+    ("MNH4", "h3", "rstb", "vss", "series four: held off in reset"),
+])
 
-pfet("MPXP", "fn", "rstb", "vdd", 0.42, reason="precharge")
-nfet("MNX1", "fn", "seen", "f1", 0.84, reason="feedback before reference")
-nfet("MNX2", "f1", "bn", "vss", 0.84, reason="feedback before reference")
-nfet("MNX3", "fn", "ref", "f2", 0.84, reason="second reference rise in calibration")
-nfet("MNX4", "f2", "half", "vss", 0.84, reason="second reference rise in calibration")
-pfet("MPXK", "fn", "first", "vdd", 0.42, 1, reason="L 1: weak keeper")
-inverter("FO", "fn", "first")
+catcher("X", "fn", "first", [
+    ("MNX1", "fn", "seen", "f1", "feedback before reference"),
+    ("MNX2", "f1", "bn", "vss", "feedback before reference"),
+    ("MNX3", "fn", "ref", "f2", "second reference rise in calibration"),
+    ("MNX4", "f2", "half", "vss", "second reference rise in calibration"),
+], inverter_name="FO")
 inverter("FN", "first", "firstn")
 
 # Run: exactly one edge seen and not stopped
