@@ -56,7 +56,6 @@ def catcher(tag, node, output, pulldowns, inverter_name=None):
     inverter(inverter_name or f"{tag}O", node, output)
 
 
-
 # Bias: a poly reference current, trimmed in units into the starving mirrors
 group("bias")
 resistor("RREF", "vdd", "nref", 0.35, 120, "about 10 uA into the reference diode")
