@@ -267,7 +267,10 @@ class MeasuredQuantiser:
         # a word out of order is kept as measured, because the loop reads it so
         self.words = np.array([word for _, word in pairs])
 
-    def __call__(self, error_s: float) -> int:
+    def __call__(self, error_s: float | None) -> int:
+        # no feedback edge in the window
+        if error_s is None:
+            return PULSE_CODE_LIMIT
         index = int(np.clip(np.searchsorted(self.delays, error_s), 1, len(self.delays) - 1))
         nearer = index if self.delays[index] - error_s < error_s - self.delays[index - 1] else index - 1
         if abs(self.delays[nearer] - error_s) <= self.lsb_s:

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
+from model.plant import MeasuredQuantiser
 
 STAGES = 5
 STEPS_PER_LAP = 2 * STAGES
@@ -112,47 +112,8 @@ def decode_cal(raw):
     return min(steps_of(raw), CAL_LIMIT)
 
 
-class Transfer:
-    """Word against delay at one corner, as the tdc bench measured it."""
-
-    def __init__(self, delays, words, lsb, offset=0.0, trim=None):
-        order = np.argsort(delays)
-        self.delays = np.asarray(delays, dtype=float)[order]
-        self.words = np.asarray(words, dtype=int)[order]
-        self.lsb = float(lsb)
-        self.offset = float(offset)
-        self.trim = trim
-        if self.delays.size < 2 or not np.all(np.isfinite(self.delays)) or self.lsb <= 0:
-            raise ValueError("a transfer needs two or more finite points and a positive LSB")
-
-    @classmethod
-    def ideal(cls, lsb=LSB_NOMINAL, offset=0.0):
-        delays = np.arange(-WORD_LIMIT - 1, WORD_LIMIT + 2) * lsb + offset
-        return cls(delays, [decode(encode(delay, lsb, offset)) for delay in delays], lsb, offset)
-
-    @classmethod
-    def from_bench(cls, result):
-        """From the dict that scripts/tdc_bench.py's transfer() returns (or its JSON)."""
-        if isinstance(result, (str, Path)):
-            result = json.loads(Path(result).read_text())
-        codes = result["codes"]
-        return cls([delay for delay, _ in codes], [word for _, word in codes], result["lsb_s"],
-                   result.get("offset_s", 0.0), result.get("trim"))
-
-    def __call__(self, delay):
-        """The word for one delay: the measured codes inside their span, the fitted line outside."""
-        if delay is None:
-            return WORD_LIMIT
-        if self.delays[0] <= delay <= self.delays[-1]:
-            index = int(np.searchsorted(self.delays, delay))
-            if index == 0:
-                return int(self.words[0])
-            before, after = self.delays[index - 1], self.delays[index]
-            return int(self.words[index - 1] if delay - before < after - delay else self.words[index])
-        steps = math.floor(abs(delay - self.offset) / self.lsb + 0.5)
-        return int(math.copysign(min(steps, WORD_LIMIT), delay - self.offset)) if steps else 0
-
-
 def load_transfer(result):
-    """The model bench's quantiser from the tdc bench's transfer dict."""
-    return Transfer.from_bench(result)
+    """The sequence model's quantiser from the dict that the tdc bench's transfer() returns (or its JSON)."""
+    if isinstance(result, (str, Path)):
+        result = json.loads(Path(result).read_text())
+    return MeasuredQuantiser(result["lsb_s"], result.get("offset_s", 0.0), result["codes"])
