@@ -677,7 +677,7 @@ says a fix is made only where a run named in it shows it.
    * - F-35
      - high
      - In the closed loop the quantiser's word read 0 at every edge from a first error of about
-       300 ps on, at tt and ss and in the CI run of commit c00fbcc at ss and ff, so the pull-in
+       300 ps on, at tt and ss and in the CI run of commit c00fbcc at ss and ff (schematic), so the pull-in
        rule released the integral path at the first edge and settled_trend was missed. The cell's
        reset sets first whenever fb is still high at the reference's fall, which the divider's
        half-period output always is, and first then holds the ring stopped through the next
@@ -695,6 +695,6 @@ says a fix is made only where a run named in it shows it.
        stepping failed), its ring ran near 150 MHz (30 rises of ph0 in 205 ns, against 165 in the
        pump-on reads at the same code) and gave 2 feedback edges in 11 reference cycles, so every
        loop row at tt has no value.
-     - Not diagnosed yet. The same bench ran at tt with the first-drawn cell at trim 32 (commit
-       405b170) and at ss and ff with the current cell.
+     - Not diagnosed yet (doc/notes/loop-tt-preset-off.rst). The same bench ran at tt with the
+       first-drawn cell at trim 32 (commit 405b170) and at ss and ff with the current cell.
      - Not made (pending, lock_typical and the other loop rows at tt).
