@@ -17,9 +17,8 @@ comes with the current cell or its trim in the pump-off deck at tt.
 Cause
 -----
 
-Not found yet. The operating point of the pump-off deck is the one that differs: with the pump
-off, the loop filter's node is held only by the deck's initial conditions, and the added cell's
-dynamic nodes give the solver more floating states.
+Not found yet. Only the pump-off deck lost its operating point, and its nodes at time zero have
+not been read.
 
 Fix
 ---
