@@ -57,7 +57,10 @@ def parse(text):
 
 
 def threshold(corner_dir, header, netlist, slots):
-    """Run the deck at the header's corner in corner_dir and return its thresholds and CPU time."""
+    """Run the deck at the header's corner in corner_dir and return its thresholds and CPU time.
+
+    slots is the number of simulator slots to look in, or None for all of them.
+    """
     folder = Path(corner_dir)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "lock_cmp.sp"

@@ -97,7 +97,7 @@ def cell_runs(run):
     for folder in folders:
         folder.mkdir(exist_ok=True)
     tdc = transfer(folders[0], run.header, run.netlist, 1)
-    comparator = threshold(folders[1], run.header, run.netlist, 1)
+    comparator = threshold(folders[1], run.header, run.netlist, None)
     return tdc, comparator
 
 
