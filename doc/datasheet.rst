@@ -21,9 +21,18 @@ strobe drivers, and one clock buffer on node 0 feeds the divider. The divider is
 divide-by-2 followed by a programmable counter of 5 to 8. A beta-multiplier supplies the bias
 current and vcm (half the supply).
 
+Two cells measure the edges for the logic. The pulse quantiser (tdc) sits on the PFD's inputs and
+turns the time from each reference rising edge to the nearest feedback rising edge into a signed
+word. It is a gated ring of five current-starved stages with a lap counter, and its LSB is one
+stage delay, which the logic trims to 100 ps (200 steps per reference period). The lock comparator
+(lock_cmp) sits beside the pump on the PFD's up and dn outputs and raises wide when the rising
+edges of the last PFD event were further apart than its threshold of about 40 ps. Both cells are
+described in doc/tdc.rst and doc/lock_cmp.rst.
+
 The start-up logic (poiseclk_ctrl, SystemVerilog) runs on the reference. It enables the blocks in
-turn, searches the band, measures the frequency error with the pump on behind the cleared PFD, hands over to bang-bang
+turn, trims the quantiser, searches the band, measures the frequency error with the pump on behind the cleared PFD, hands over to bang-bang
 tracking, raises the lock flag, stores the codes of each N and watches for a missing reference.
+The quantiser's raw bits reach it through a decoder (tdc_decode, SystemVerilog).
 
 The analog blocks are transistor-level circuits, with xschem leaf cells and SPICE levels above
 them. No block is drawn yet, so every transistor figure in this datasheet comes from the schematic
@@ -43,8 +52,21 @@ Block diagram
                  +--> logic clock
     bias (beta multiplier): ibias to the band legs, vcm to the pump
 
-integ_path is part of poiseclk_ctrl. The other blocks of the diagram form the analog core
-(poiseclk_core).
+The quantiser and the lock comparator sit on the PFD's inputs and outputs and report to the
+logic.
+
+.. code-block:: text
+
+    ref --+-----------------> PFD --up/dn--+--> pump
+          |                    ^           |
+          |       fb ----------+           +--> lock_cmp --wide--> poiseclk_ctrl (lock_wide)
+          |                    v
+          +-----------------> tdc --seen, first, lapn[5:0], tap[4:0]--> tdc_decode --pulse_code, cal_count--> poiseclk_ctrl
+                               ^
+                               +-- cal, trim[5:0] <-- poiseclk_ctrl (tdc_cal, tdc_trim)
+
+integ_path is part of poiseclk_ctrl, and tdc_decode sits between the core and poiseclk_ctrl. The
+other blocks of the diagrams, tdc and lock_cmp included, form the analog core (poiseclk_core).
 
 Pins
 ----
@@ -95,6 +117,29 @@ Analog core
    * - vp
      - analog
      - loop filter node, brought out as a test port
+   * - cal
+     - in
+     - quantiser calibration, the feedback input is blocked and the ring measures one reference
+       period
+   * - trim5 to trim0
+     - in
+     - quantiser bias trim, a higher code gives a shorter LSB
+   * - seen
+     - out
+     - quantiser, a feedback edge came in the window
+   * - first
+     - out
+     - quantiser, the feedback edge came before the reference, or in calibration the period closed
+   * - lapn5 to lapn0
+     - out
+     - quantiser lap count, inverted
+   * - tap4 to tap0
+     - out
+     - quantiser ring position, tap0 is the first stage's output and the others are inverted
+   * - wide
+     - out
+     - lock comparator, high when the rising edges of up and dn in the last PFD event were further
+       apart than its threshold, held until the next event
    * - ph7 to ph0
      - out
      - eight phases, phase k lags ph0 by k times 45 degrees
@@ -141,8 +186,26 @@ Start-up logic
      - sampler decision
    * - pulse_code[7:0]
      - in
-     - PFD pulse width in two's complement, LSB about 40 ps, positive when fb is late,
-       -127 to +127 (about 5 ns)
+     - quantiser word from tdc_decode, reference edge to nearest feedback edge in two's
+       complement, LSB 100 ps once trimmed, positive when fb is late, -127 to +127 (about
+       12.7 ns), +127 when no feedback edge came
+   * - lock_wide
+     - in
+     - the lock comparator's wide
+   * - cal_count[8:0]
+     - in
+     - quantiser count of one reference period in calibration, from tdc_decode, 511 while the
+       period has not closed
+   * - store_write
+     - in
+     - writes store_band and store_code into the stored entry of store_select on the next
+       reference edge, ahead of the locked write and the drift of that entry
+   * - store_select[1:0]
+     - in
+     - entry (N as for n_sel) for store_write and for the stored outputs
+   * - store_band[3:0], store_code[11:0]
+     - in
+     - band and DAC code to store
    * - en_bias
      - out
      - bias enable
@@ -176,12 +239,49 @@ Start-up logic
    * - ref_lost
      - out
      - reference missing, high until two reference edges after it returns
+   * - tdc_cal
+     - out
+     - quantiser calibration, high while the trim search runs
+   * - tdc_trim[5:0]
+     - out
+     - quantiser trim, 32 in reset, held from the end of the search until reset
+   * - stored_valid, stored_band[3:0], stored_code[11:0]
+     - out
+     - stored entry of store_select, valid once that N has locked or been written
+
+Quantiser decoder
+~~~~~~~~~~~~~~~~~
+
+tdc_decode runs on the reference and the logic's reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - 50 MHz reference, the raw bits are captured on its falling edge
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - seen, first, lapn[5:0], tap[4:0]
+     - in
+     - the quantiser's raw bits
+   * - word[7:0]
+     - out
+     - the word, to pulse_code
+   * - cal_count[8:0]
+     - out
+     - the calibration count, to cal_count
 
 Connections
 ~~~~~~~~~~~
 
-The logic and the core are joined as below. rst_n, n_sel, sr_req, locked, cal_fail and ref_lost
-go to the PHY.
+The logic and the core are joined as below. rst_n, n_sel, sr_req, locked, cal_fail, ref_lost and
+the store's ports go to the PHY.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +304,14 @@ go to the PHY.
      - fb
    * - early
      - early
-   * - pulse_code[7:0]
-     - no source, the core has no PFD pulse quantiser yet
+   * - tdc_cal
+     - cal
+   * - tdc_trim[5:0]
+     - trim5 to trim0
+   * - pulse_code[7:0], cal_count[8:0]
+     - seen, first, lapn5 to lapn0 and tap4 to tap0, through tdc_decode (word, cal_count)
+   * - lock_wide
+     - wide
 
 Operating conditions
 --------------------
@@ -291,8 +397,10 @@ Modes and sequences
 
 All counts below are in reference cycles of 20 ns and come from the RTL. The times quoted from
 the logic bench come from poiseclk_ctrl in Icarus, closed around the cycle model of the loop
-(model/plant.py). On transistors the loop has so far run only with the integral path, from preset
-codes, so none of these sequences has run on the transistor core.
+(model/plant.py). Those times were recorded with the logic as it stood before the 100 ps
+quantiser, its trim search and lock_wide were added. On transistors the loop has so far run only
+with the integral path, from preset codes, so none of these sequences has run on the transistor
+core.
 
 The sequencer has seven states. The outputs in each are given below.
 
@@ -357,6 +465,7 @@ The sequencer has seven states. The outputs in each are given below.
      - 0, band 0
 
 In reset every enable is low, pfd_clr and ref_lost are high, the band is 0 and the code is 0x800.
+tdc_cal is low and the quantiser's trim is 32.
 The pump is enabled behind the cleared PFD from the band search on, and stays on through every
 restart, frequency run and self-refresh. Its dump currents move vcm and with it the ring (about
 50 fine codes at tt and 138 at ff, schematic, loop bench at commit 7c723aa), and switching it on pulls vcm
@@ -380,6 +489,12 @@ Lock from reset
      - 24
      - 0.48 us
      - en_bias rises on the first reference edge after reset, and the bias settles
+   * - Quantiser trim
+     - 13
+     - 0.26 us
+     - runs alongside the band search from the end of the bias wait, with tdc_cal high. Each trim
+       bit from the top is set in turn and kept while cal_count is at most 200. No restart ends
+       before the trim is found.
    * - Band search
      - 144
      - 2.88 us
@@ -388,21 +503,21 @@ Lock from reset
    * - Frequency run 0
      - 2 + 5
      - 0.14 us
-     - divider held for 2 cycles and released on a reference edge, pump on behind the cleared PFD. The PFD word 2
+     - divider held for 2 cycles and released on a reference edge, pump on behind the cleared PFD. The quantiser's word 2
        periods after the first compared feedback edge, less the word at that edge, steps the code
-       by 32 fine codes per LSB. Run 1 follows when the step is within 16 LSB, otherwise run 0
+       by 64 fine codes per LSB. Run 1 follows when the step is within 6 LSB, otherwise run 0
        repeats.
    * - Frequency run 1
      - 6
      - 0.12 us
-     - from the next edge without a restart while the word is within 96 LSB (otherwise 2 + 7):
-       the word 4 periods after a new baseline edge less the word there, 16 fine codes per LSB,
-       run 2 follows within 16 LSB
+     - from the next edge without a restart while the word is within 38 LSB (otherwise 2 + 7):
+       the word 4 periods after a new baseline edge less the word there, 32 fine codes per LSB,
+       run 2 follows within 6 LSB
    * - Frequency run 2
      - 10
      - 0.2 us
-     - as run 1 over 8 periods, 8 fine codes per LSB, tracking follows when the step is within
-       3 LSB
+     - as run 1 over 8 periods, 16 fine codes per LSB, tracking follows when the step is within
+       2 LSB
    * - Tracking
      - 
      - 
@@ -416,15 +531,16 @@ Lock from reset
 After a restart the first compared feedback edge comes 0.3 to 2.6 ns late (model bench), and
 the baseline word, which every run takes off, removes that offset. A run whose step is outside its
 window is repeated from the new code. When a run counts two or more feedback edges in one
-reference cycle, or none, the PFD word has aliased, and the code takes a step of 32 LSB in the
-count's direction and the runs restart from run 0. A word at either end of its range also
-restarts at run 0, with a step of at least 32 LSB in the difference's direction.
+reference cycle, or none, the word has aliased. The code then takes a step of 13 LSB in the
+count's direction, at run 0's 64 fine codes per LSB, and the runs restart from run 0. A word at
+either end of its range also restarts at run 0, with a step of at least 13 LSB in the
+difference's direction.
 
 In tracking, integ_path steps down when the sampler reports early and up otherwise. It halves
 its step at each change of sign and doubles it after 24 equal decisions, between 1/16 of a fine
-code and 8 main codes. A cycle is good for the lock flag when the PFD word is within 1 LSB (about
-40 ps) and the feedback count has slipped by at most one edge against one edge per reference
-cycle. locked falls on the first cycle that is not good.
+code and 8 main codes. A cycle is good for the lock flag when the lock comparator's wide is low,
+the quantiser's word is within 1 LSB (100 ps) and the feedback count has slipped by at most one
+edge against one edge per reference cycle. locked falls on the first cycle that is not good.
 
 Two checks move the ring by one band, with the code shifted by 2000 codes the other way to keep
 the frequency:
@@ -440,6 +556,31 @@ cycle plant with beta 0.22, 0.17 and 0.29 and the band plan scaled by 1, 0.8 and
 flag rose only with the phase error under 60 ps, within 80 cycles of the phase settling, at tt and
 ss. The rows lock_time and relock_time are judged by the model bench, which starts every relock from
 the measured restart error (see Known limitations).
+
+Quantiser word and lock flag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quantiser's window runs from one reference falling edge to the next. A reset pulse after each
+fall clears the cell. The ring starts on the first of the reference rising edge and the window's
+first feedback rising edge and stops on the other, so its steps are the time between them in LSB.
+tdc_decode captures the raw bits on the reference's falling edge, at the window's close, and
+poiseclk_ctrl reads the word at the next rising edge. The taps give the position within a lap
+(0 to 9) and the lap counter the whole laps. A feedback edge 230 ps after the reference, for
+example, leaves the ring after two steps and reads +2. first marks a feedback edge ahead of the
+reference and makes the word negative, a window with no feedback edge reads +127, and the word
+saturates at -127 and +127. The frequency runs, the pull-in rule and the lock detector all read
+this one word.
+
+The trim search sets the LSB once after the bias wait. With cal high the cell blocks its feedback
+input and counts every other reference period, and cal_count is that count (511 while a period
+has not closed). A higher trim shortens the LSB, so the search keeps a bit while the count is at
+most 200. Each count is read two reference edges after the trim that made it, and the first one
+edge later still. The trim then holds until reset.
+
+The lock comparator holds wide as a level from the PFD event at a reference rising edge until the
+next event. poiseclk_ctrl samples it as lock_wide on the reference's falling edge, half a period
+after the event, so the lock detector reads it together with the word of the same edge. The
+sampled flag resets high.
 
 Relock after an N change
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -467,6 +608,11 @@ n_sel as it is then and relocks from its stored codes as after an N change, star
 run 0. In the logic bench the relock after self-refresh with the ring 1% fast and 1% slow took
 0.70 and 0.72 us, and 0.60 to 0.84 us with every restart's first compared edge 0.8 or 2.6 ns
 late (model, cycle plant).
+
+A PHY that saved its codes can restore them at power-up. It holds sr_req high through the bias
+wait and writes each entry through store_write, and the sequencer then goes from the bias wait
+straight to SLEEP, so the ring first starts from the restored codes when sr_req falls. The
+quantiser's trim search runs in SLEEP, and the first frequency run waits for it.
 
 Reference loss
 ~~~~~~~~~~~~~~
@@ -615,93 +761,93 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - lock from reset until the phase error stays within 50 ps
      - at most 10 us
      - tt, ss, ff
-     - 4.76
-     - 4.76
-     - 4.14
-     - model
-     - CI run of 5110438, model bench
+     - 4.80
+     - 4.52
+     - 4.86
+     - model with the cells' measured transfers
+     - CI run of c00fbcc, model bench
    * - relock_time
      - relock from stored codes until the phase error stays within 50 ps
      - at most 1 us
      - tt, ss, ff
-     - 0.70
-     - 0.84
-     - 0.74
-     - model
-     - CI run of 5110438, model bench
+     - 1.00
+     - 2.12, not met
+     - 1.04, not met
+     - model with the cells' measured transfers
+     - CI run of c00fbcc, model bench
    * - relock_stretch
      - the same, stretch row
      - at most 0.5 us
      - tt, ss, ff
-     - 0.70, not met
-     - 0.84, not met
-     - 0.74, not met
-     - model
-     - CI run of 5110438, model bench
+     - 1.00, not met
+     - 2.12, not met
+     - 1.04, not met
+     - model with the cells' measured transfers
+     - CI run of c00fbcc, model bench
    * - lock_typical
      - reference cycles at the end of the closed-loop run (N = 16) with count N and phase
        error within 50 ps
      - at least 10 cycles
      - tt
-     - 14
+     - no value
      - \-
      - \-
-     - schematic, closed loop
-     - CI run of 5110438, loop bench
+     - schematic, closed loop with the cells
+     - CI run of c00fbcc, loop bench
    * - lock_corners
      - the same at every corner
      - at least 10 cycles
      - tt, ss, ff
-     - 14
-     - 13
-     - 14
-     - schematic, closed loop
-     - CI run of 5110438, loop bench
+     - no value
+     - 51
+     - 55
+     - schematic, closed loop with the cells
+     - CI run of c00fbcc, loop bench
    * - reference_spur
      - reference spur at 800 MHz
      - at most -32 dBc
      - tt, ss, ff
-     - -66.6
-     - -66.4
-     - -78.1
-     - schematic, closed loop
-     - CI run of 5110438, loop bench
+     - no value
+     - -62.2
+     - -50.5
+     - schematic, closed loop with the cells
+     - CI run of c00fbcc, loop bench
    * - static_phase
      - systematic phase error, mean once settled
      - -60 to 60 ps
      - tt, ss, ff
-     - -10.4
-     - -15.3
-     - -8.5
-     - schematic, closed loop
-     - CI run of 5110438, loop bench
+     - no value
+     - -6.01
+     - 18.89
+     - schematic, closed loop with the cells
+     - CI run of c00fbcc, loop bench
    * - power
      - whole analog core at 800 MHz, phase buffers included
      - at most 35 mW
      - tt
-     - 11.87
+     - no value
      - \-
      - \-
-     - schematic, closed loop
-     - CI run of 5110438, loop bench
+     - schematic, closed loop with the cells
+     - CI run of c00fbcc, loop bench
    * - model_phase_step
      - model against transistors, 12 cycles after a 300 ps phase step
      - at most 20 %
      - tt, ss, ff
-     - 8.69
-     - 14.86
-     - 6.40
+     - no value
+     - 16.09
+     - 4.79
      - model and schematic
-     - CI run of 5110438, loop bench
+     - CI run of c00fbcc, loop bench
    * - model_freq_step
      - model against transistors, 12 cycles after a 0.2% reference frequency step
      - at most 20 %
      - tt, ss, ff
-     - 6.85
-     - 12.75
-     - 5.36
+     - no value
+     - 13.93
+     - 3.09
      - model and schematic
-     - CI run of 5110438, loop bench
+     - CI run of c00fbcc, loop bench
    * - bb_offset
      - random part of the sampler's time offset, one sigma of 30 seeds
      - at most 20 ps
@@ -715,11 +861,11 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - goal, static_phase plus 3 times bb_offset
      - at most 60 ps
      - tt, ss, ff
-     - 24.1 (worst static_phase over the corners plus 3 times bb_offset at tt)
+     - no value, because static_phase has none at tt
      - \-
      - \-
      - schematic, closed loop and bbpd bench
-     - CI run of 5110438, loop and bbpd benches
+     - CI run of c00fbcc (loop) and of 5110438 (bbpd)
    * - logic_bench
      - failures of the self-checking logic bench
      - 0
@@ -771,6 +917,14 @@ signoff sim runs one bench of the same configuration. Every schematic figure is 
 cells with estimated wire loads, and none comes from an extracted layout. The logic rows have no
 process corner, and the flow times its own slow and fast corners, so each of them has one figure.
 
+The CI run of c00fbcc was the first with the quantiser and the lock comparator in the core and in
+the model bench. Its loop bench reads the quantiser's word through tdc_decode at the trim that the
+logic's search finds on the cell at the corner, and its model reads the cells' measured transfers.
+At tt the loop bench stopped in its pump-off preset read, before its closed runs (see Known
+limitations), so the loop rows have no value at tt. The same run gave 12.48 mW at ss and 12.32 mW
+at ff, which the power row does not judge. The rows without c00fbcc come from the CI run of
+5110438.
+
 Notes on the figures:
 
 - phase_spacing. Over the 30 seeds of the sign-off run the ring was tuned within 1% of 800 MHz
@@ -782,7 +936,8 @@ Notes on the figures:
 - model_phase_step and model_freq_step. The model is read at the loop's own band and code, and it
   takes the ring's frequency from the cycles before the step.
 
-The configuration adds two rows of its own on the DAC, and the PFD has its own bench.
+The configuration adds rows of its own on the DAC, the quantiser, the lock comparator and the
+loop's settled trend, and the PFD has its own bench.
 
 .. list-table::
    :header-rows: 1
@@ -815,6 +970,61 @@ The configuration adds two rows of its own on the DAC, and the PFD has its own b
      - open
      - schematic
      - CI run of 5110438, dac_step bench, 30 seeds
+   * - settled_trend
+     - slope of the phase error over the ten cycles that static_phase and reference_spur read
+     - -0.3 to 0.3 ps/cycle
+     - tt, ss, ff
+     - no value
+     - 0.54, not met
+     - -3.45, not met
+     - schematic, closed loop with the cells
+     - CI run of c00fbcc, loop bench
+   * - tdc_lsb
+     - quantiser LSB after the logic's trim search, from the range points
+     - 70 to 105 ps
+     - tt, ss, ff
+     - 100.0
+     - 99.5
+     - 104.4
+     - schematic
+     - tdc bench at b2233d9, /work/runs/tdc/v_tt, v_ss and v_ff
+   * - tdc_monotonic
+     - the word never falls as the feedback edge moves later, over the fine sweep and range
+       points
+     - monotonic
+     - tt, ss, ff
+     - yes
+     - yes
+     - yes
+     - schematic
+     - tdc bench at b2233d9, /work/runs/tdc/v_tt, v_ss and v_ff
+   * - tdc_missing_codes
+     - words inside the fine sweep's span (6.5 LSB either side of zero) that no delay gives
+     - 0
+     - tt, ss, ff
+     - 2, not met
+     - 2, not met
+     - 0
+     - schematic
+     - tdc bench at b2233d9, /work/runs/tdc/v_tt, v_ss and v_ff
+   * - lock_threshold
+     - skew at the PFD's inputs at which wide rises, ref early and fb early, the worse one judged
+     - 35 to 50 ps
+     - tt, ss, ff
+     - 42.81, 43.48
+     - 41.86, 40.99
+     - 40.28, 40.82
+     - schematic
+     - lock_cmp bench at e507b5a
+   * - lock_threshold_mismatch
+     - the same under mismatch, 30 samples
+     - 35 to 50 ps
+     - tt
+     - 29.8 to 55.4, not met
+     - \-
+     - \-
+     - schematic
+     - lock_cmp bench at e507b5a, 30 samples at tt
    * - PFD reset pulse
      - width of the PFD's reset pulse, zero skew and 0.5 ns either way
      - no row
@@ -824,6 +1034,44 @@ The configuration adds two rows of its own on the DAC, and the PFD has its own b
      - 100 to 200
      - schematic
      - pfd bench (benches/pfd.sp)
+
+The tdc bench runs the logic's trim search on the cell, then a fine sweep in quarter-LSB steps over
+6.5 LSB either side of zero and range points at 2, 4, 6 and 8 ns either side. The LSB and the
+offset come from a line through the range points, and DNL and INL are taken against that line.
+Its other figures are below (schematic, tdc bench at b2233d9, the run folders of the table above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - trim found
+     - 25
+     - 63
+     - 0
+   * - cal_count at that trim
+     - 200
+     - 200
+     - 203
+   * - offset (ps)
+     - 0
+     - 0
+     - 13
+   * - worst DNL (LSB)
+     - 2.50
+     - 3.27
+     - 1.87
+   * - worst INL (LSB)
+     - 1.9
+     - 2.1
+     - 3.3
+
+The lock_cmp bench places the cell behind the pfd cell with the pump's gate loads and bisects both
+skews together, reporting them at the PFD's inputs to within 0.9 ps. Under mismatch sample 18 left
+the bisection's 20 to 76 ps bracket and gave no figure, and 17 of the other 29 samples held both
+signs within 35 to 50 ps (standard deviation 7.1 ps ref early and 6.6 ps fb early).
 
 Known limitations
 -----------------
@@ -839,17 +1087,57 @@ Known limitations
   current noise the header's mirror multiplies by up to 33.
 - The tangential ISF misses the ring's amplitude-to-phase coupling, and charge injection gives a
   Gamma-dc of 0.110, so the ring as sized does not have a small Gamma-dc.
-- The core has no PFD pulse quantiser cell, so the logic's pulse_code input, which the frequency
-  runs and the lock flag read, has no source on transistors.
+- In the closed loop the quantiser's word reads 0. The divider holds fb high for half its period,
+  so near lock fb is still high at every reference fall, and the cell's reset then sets first,
+  which holds its ring stopped through the next window. Every late feedback edge then reads 0
+  (cell decks at ss with trim 62, and at tt with the first-drawn cell at trim 32,
+  doc/notes/loop-tdc-word-zero.rst). At tt the current cell clears first only 24 to 48 ps after
+  its reset ends. In the CI run of c00fbcc the word read 0 at every edge at ss and ff, so the
+  pull-in rule released the integral path at the first edge and settled_trend is missed there.
+  The tdc bench drives 2 ns feedback pulses and never meets this case. A reset device in series
+  with each stack of the first detector was tried only in a netlist edited by hand, and neither
+  the cell nor the benches have been rerun with it.
+- The quantiser's ring takes about two stage delays for its first step from rest, so the word
+  stays 0 from about -150 to +190 ps at tt and ss, and the words -1 and +1 are missing there
+  (tdc_missing_codes, doc/notes/tdc-dead-zone.rst). The word is therefore not yet fit for the
+  pull-in rule, which waits for a word within 1 LSB.
+- The quantiser's trim only just covers the corners. The search lands on trim 63 of 63 at ss, and
+  at ff trim 0 still counts 203, so the LSB there is 104.4 ps. At ff the first count after the
+  step from trim 32 to 0 read 211 against 203, because the bias settles slowly at its lowest
+  current (doc/notes/tdc-trim-authority.rst).
+- The quantiser has had no mismatch run, so its offset under 30 seeds is not known.
+- The quantiser's reset clears its raw bits a few gate delays after the reference falls, and
+  tdc_decode captures them on that same edge. In co-simulation with ideal flops the capture came
+  216 to 576 ps ahead of the first cleared bit (cell decks at ss). The hold constraint on the capture flops'
+  clock tree has not been written or measured, and the logic's flow must carry it.
+- The lock comparator's threshold holds over the corners (40.3 to 43.5 ps) but not under mismatch
+  (29.8 to 55.4 ps at tt). The spread sits in the clock path, whose inverter reads a slow RC ramp,
+  and the cell must be redrawn there (doc/notes/lock_cmp-mismatch.rst).
+- The lock comparator's thresholds come from ngspice in the compatibility mode that sign-off sets
+  (hs a). Without it they read about 10 ps higher at tt, so every deck that places the cell must
+  run in that mode. Whether the relock deck does has not been checked.
+- With the cells in the core the loop bench at tt stopped in its pump-off preset read, whose
+  operating point failed (gmin and source stepping) at trim 25, so no loop row has a value at tt
+  (doc/notes/loop-tt-preset-off.rst). The cause has not been found.
+- With the cells' measured transfers the model relocks in 2.12 us at ss and 1.04 us at ff, over
+  the relock_time row's 1 us. The frequency runs take 23 to 33 cycles, and tracking then pulls in
+  the hand-over phase (doc/notes/model-relock-handover.rst).
+- The loop bench accepts a preset at a drift of at most 40 ps over 8 periods, while the logic's
+  last frequency run hands over at a step of up to 2 LSB of the 100 ps quantiser over the same
+  8 periods. The loop bench therefore starts tracking from a closer hand-over than the logic
+  gives, and its figures have not been rerun with the wider one.
 - The band reference has no temperature coefficient, so the DAC alone must carry the ring's drift
   over temperature.
 - After a restart the first compared feedback edge lands 1.9 to 2.9 ns late (model bench at tt,
-  ss and ff), mostly from the ring's start latency. The frequency runs take it off with an 8-bit
-  PFD word (about 5 ns of range), and the proportional path takes the phase in, which costs 13 to
-  16 cycles of every relock.
+  ss and ff), mostly from the ring's start latency. The frequency runs take it off with the
+  quantiser's 8-bit word (about 12.7 ns of range), and the proportional path takes the phase in,
+  which costs 13 to 16 cycles of every relock.
 - No block is drawn. The ring has no Magic layout, so no figure comes from an extracted netlist and
   the ring's own configuration waits for it.
 - The OpenROAD flow script of the logic is not written, so the logic has no routing or slack
   figure.
 - The start-up sequences have run only against the cycle model, never on the transistor core.
+  The relock deck (make relock) runs a self-refresh exit through poiseclk_ctrl and tdc_decode
+  with the core on transistors at tt, but its one run was stopped unfinished after 45.5
+  CPU-minutes (doc/notes/relock-deck.rst).
 - The per-byte phase interpolator for strobe deskew is later work and not part of this IP.
