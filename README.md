@@ -5,7 +5,10 @@ reference by N = 10, 12, 14 or 16 and delivers eight phases of 500 to 800 MHz, 4
 to the PHY's command path and strobe placement. A proportional path (PFD and current-steering pump)
 sets the bandwidth, and an integral path (bang-bang sampler, digital accumulator and current DAC)
 removes the static frequency error. Start-up logic picks the ring's band and keeps the codes of
-each N, so that the loop relocks quickly after a frequency change or a self-refresh exit.
+each N, so that the loop relocks quickly after a frequency change or a self-refresh exit. A pulse
+quantiser (tdc) on the PFD's inputs gives the logic the time from each reference edge to the
+nearest feedback edge in steps of about 100 ps for its frequency runs, and a lock comparator (lock_cmp) on
+the PFD's outputs tells it whether the last PFD event was wider than about 40 ps.
 
 The IP ships as transistor-level circuits (xschem leaf cells, SPICE levels above them), the
 integral path's SystemVerilog, a phase-domain model and a datasheet.
@@ -21,6 +24,19 @@ integral path's SystemVerilog, a phase-domain model and a datasheet.
               |        | fb      +------- count58 <-- div2 <-- clock buffer on ph0
               +--> logic clock
  bias (beta multiplier): ibias to the band legs, vcm to the pump
+```
+
+The quantiser and the lock comparator sit on the PFD's inputs and outputs and report to the logic
+(poiseclk_ctrl), the quantiser's raw bits through its decoder (rtl/tdc_decode.sv).
+
+```
+ ref --+-----------------> PFD --up/dn--+--> pump
+       |                    ^           |
+       |       fb ----------+           +--> lock_cmp --wide--> poiseclk_ctrl (lock_wide)
+       |                    v
+       +-----------------> tdc --seen, first, lapn[5:0], tap[4:0]--> tdc_decode --pulse_code, cal_count--> poiseclk_ctrl
+                            ^
+                            +-- cal, trim[5:0] <-- poiseclk_ctrl (tdc_cal, tdc_trim)
 ```
 
 ## Results
