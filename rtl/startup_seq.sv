@@ -126,7 +126,7 @@ module startup_seq #(
     assign measuring = (state == MEASURE) && (timer != 6'd0);
     assign load_code = acc_next[15:4];
 
-    // Periods from the baseline word to the run's word: 2, 4, 8, at 32, 16, 8 fine codes per LSB
+    // Periods from the baseline word to the run's word: 2, 4, 8, at 64, 32, 16 fine codes per LSB
     always_comb begin
         case (level)
             2'd0: measure_periods = 6'd2;
