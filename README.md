@@ -91,10 +91,15 @@ N = 16. The closed loop starts as the logic hands over to tracking: the preset b
 read as the frequency runs read them (ring and divider restarted on a reference edge, reference
 running, pump enabled behind the cleared PFD), the ring restarts 300 ps late, and the integral
 path is loaded at its tracking step of half a fine code and held through pull-in by the RTL's own
-rule (rtl/pull_in.sv). The figures in the table came from a stand-in quantiser in the
-co-simulation container. The core now holds the pulse quantiser on the PFD's inputs and the lock
-comparator behind it, and the rule reads the cell's word through rtl/tdc_decode.sv at the trim
-that the logic's search finds on the cell at the corner. With the first-drawn cell the word read 0
+rule (rtl/pull_in.sv). In the rows marked c00fbcc the core holds the pulse quantiser on the PFD's
+inputs and the lock comparator behind it. The loop bench's rule there reads the cell's word through
+rtl/tdc_decode.sv at the trim that the logic's search finds on the cell at the corner, the model
+bench's lock and relock read the cells' measured transfers, and the tdc bench and the lock_cmp deck
+run the cells themselves. The rows of 5110438 come from benches that hold neither cell (ring,
+phases, bbpd, dac_kick and dac_step, the model bench's jitter and ISF rows, and the logic bench
+around the cycle model), and lock_threshold_mismatch comes from the lock_cmp deck at commit
+e507b5a. No row comes from the stand-in quantiser that the loop's co-simulation container held
+before the cells. In a loop bench run at commit 405b170 with the first-drawn cell the word read 0
 all through pull-in at tt, and the loop missed lock_typical and settled_trend there
 (doc/notes/loop-quantiser-dead-zone.rst). The word reads 0 because the quantiser's reset sets
 its first flag while fb is still high at the reference's fall, which holds its ring stopped
