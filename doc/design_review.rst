@@ -252,11 +252,14 @@ reading. The last column gives the run that shows each fix, or says plainly that
      - A linear reading of the phase error (the PFD pulse quantised to a few bits) steps the
        accumulator in relock and acquisition, then hands over to bang-bang at one fine code.
      - In the logic, acquisition and relock measure the frequency with the pump on behind the
-       cleared PFD and read the 8-bit PFD word at a baseline edge and 2, 4 and 8 periods later, so
-       the restart's late first edge drops out (doc/notes/logic-relock-restart.rst). The model bench relocks in 0.66 us at
-       tt from the measured restart error and the measured DAC span (doc/notes/model-dac-span.rst).
-       At ss and ff one N lies outside the ring's range, so relock_time has no value there (0.74
-       and 0.82 us for the rest). No cell makes the pulse word yet (pending, tdc).
+       cleared PFD and read the quantiser's 8-bit word at a baseline edge and 2, 4 and 8 periods
+       later, so the restart's late first edge drops out (doc/notes/logic-relock-restart.rst).
+       Before the cells, the model bench relocked in 0.66 us at tt from the measured restart error
+       and the measured DAC span (doc/notes/model-dac-span.rst). At ss and ff one N lay outside the
+       ring's range, so relock_time had no value there (0.74 and 0.82 us for the rest). The word
+       now comes from the pulse quantiser (cells/tdc.sch) through rtl/tdc_decode.sv, and with the
+       cells' measured transfers the model bench relocks in 1.00, 2.12 and 1.04 us at tt, ss and ff
+       (CI run of commit c00fbcc), over 1 us at ss and ff (pending, relock_time and tdc).
    * - F-9
      - high
      - A code accepted at 64 keeps 3.4% of reach toward zero, about 29 C of drift at 0.1% per C, so
@@ -271,9 +274,13 @@ reading. The last column gives the run that shows each fix, or says plainly that
      - The sampler's balance over 64 cycles is even during 350 ps swings and up to 12 off when
        settled, so no threshold on it separates lock from acquisition.
      - Lock only after 64 cycles with no PFD pulse wider than about 40 ps and the right count.
-     - Made in lock_detect: 64 cycles with the pulse word within one LSB (about 40 ps) and one
-       feedback edge per cycle. The logic bench case f10_lock_flag checks it against the model's
-       phase error. On transistors it waits for the pulse word (pending, tdc).
+     - Made in lock_detect: 64 cycles with the lock comparator's wide low, the word within one LSB
+       (100 ps) and one feedback edge per cycle. The comparator is cells/lock_cmp.sch, with
+       thresholds of 40.3 to 43.5 ps at tt, ss and ff (lock_cmp bench, schematic, commit e507b5a),
+       and the word comes from the pulse quantiser (cells/tdc.sch) through rtl/tdc_decode.sv. The
+       logic bench case f10_lock_flag checks the flag against the model's phase error. On
+       transistors the flag has not been read yet, because the one run of the relock deck through
+       poiseclk_ctrl at tt was stopped unfinished (pending, loop_cosim_ctrl).
    * - F-11
      - medium
      - A 1.5 us comparison window costs 37 minutes a run on transistors, two runs a corner.
@@ -324,15 +331,17 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        the tdc exists.
      - Made at tt and ff. scripts/preset.py reads band and code as the frequency runs do, and the
        closed loop starts from a restart placed 300 ps late, with the integral path loaded at the
-       tracking step and held through pull-in by rtl/pull_in.sv, the rule the sequencer uses. The
-       word that rule reads comes from a stand-in quantiser in the co-simulation container until
-       the tdc exists (pending, tdc). lock_typical is 13 cycles at tt and lock_corners 13 at ff
-       (schematic, loop bench, commit 7c723aa; doc/notes/loop-late-restart.rst). The ff offset was trap
-       integration reading the ring 0.2% slow at the tuning runs' 24 ps step, where the old closed
-       loop ran at about 5 ps (doc/notes/loop-ff-offset.rst). On the equal-ratio ring of F-14 the
-       same start locks in 14 cycles at tt, 13 at ss and 14 at ff (loop bench, schematic; tt and
-       ss on the sources of commit 8bbf742, ff on commit 961839d). The entry through
-       poiseclk_ctrl waits for the tdc (pending, loop_cosim_ctrl).
+       tracking step and held through pull-in by rtl/pull_in.sv, the rule the sequencer uses. In
+       the runs named here that rule read its word from a stand-in quantiser in the co-simulation
+       container. lock_typical is 13 cycles at tt and lock_corners 13 at ff (schematic, loop bench,
+       commit 7c723aa; doc/notes/loop-late-restart.rst). The ff offset was trap integration reading
+       the ring 0.2% slow at the tuning runs' 24 ps step, where the old closed loop ran at about 5
+       ps (doc/notes/loop-ff-offset.rst). On the equal-ratio ring of F-14 the same start locks in
+       14 cycles at tt, 13 at ss and 14 at ff (loop bench, schematic; tt and ss on the sources of
+       commit 8bbf742, ff on commit 961839d). The loop bench now reads the word from the pulse
+       quantiser (cells/tdc.sch) in the core through rtl/tdc_decode.sv (doc/notes/loop-cells.rst,
+       F-35 and F-36). The entry through poiseclk_ctrl runs in the relock deck (make relock), whose
+       one run at tt was stopped unfinished (pending, loop_cosim_ctrl).
    * - F-14
      - high
      - Repairs that meet their rows stayed out of the product because the loop run gated them. The
@@ -353,8 +362,12 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        lock_time and relock_time rest on a block that does not exist.
      - The tdc block of the plan, with its bench at every corner; the model takes its measured
        transfer.
-     - Not made yet (pending, tdc). The transistor loop's pull-in reads a stand-in quantiser in
-       its co-simulation container until the cell exists.
+     - Made in part. The pulse quantiser is cells/tdc.sch, and rtl/tdc_decode.sv turns its raw bits
+       into the word. The tdc bench runs at tt, ss and ff (LSB 100.0, 99.5 and 104.4 ps, schematic,
+       commit b2233d9, doc/tdc.rst), and the model bench takes its measured transfer, with which
+       lock_time is met and relock_time is missed at ss and ff (CI run of commit c00fbcc). The word
+       misses the codes -1 and +1 at tt and ss and reads 0 in the closed loop (F-35), so it is not
+       yet fit for the pull-in (pending, tdc, tdc_missing_codes and tdc_first_race).
    * - F-16
      - medium
      - beta read from the first cycle after the step held the preset's frequency error: the
@@ -404,8 +417,14 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        only for an LSB of 38 to 80 ps at tt and 32 to 48 ps at ss.
      - An LSB set against the reference (a line locked to its period, 9-bit word) or the ring's
        period (sampled ring phases), or a step per LSB scaled from the logic's own first run.
-     - Not made yet (pending, tdc). The tdc bench at every corner and relock_time with its
-       measured transfer will cover it.
+     - Made with an LSB set against the reference. tdc_calibrate trims the quantiser
+       (cells/tdc.sch) once after the bias wait so that one reference period counts 200 steps, and
+       the frequency runs step 64, 32 and 16 fine codes per LSB of 100 ps. After the search the tdc
+       bench reads an LSB of 100.0, 99.5 and 104.4 ps at tt, ss and ff (schematic, commit b2233d9).
+       The trim only just covers the corners, with trim 63 of 63 at ss and a count of 203 at trim 0
+       at ff (pending, tdc_trim_range). With the measured transfer the model bench relocks in 1.00,
+       2.12 and 1.04 us at tt, ss and ff (CI run of commit c00fbcc), over 1 us at ss and ff
+       (pending, relock_time).
    * - F-20
      - high
      - The bench read its preset with the pump enabled and started at 300 ps with the integral
