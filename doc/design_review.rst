@@ -458,7 +458,9 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        with rounding (60 ps at 40 ps, 120 ps at 80 ps), so the flag can rise in acquisition swings.
      - A pulse comparator with a matched delay of about 40 ps for the lock flag (lock_cmp), or a
        word LSB of at most 33 ps at every corner.
-     - Not made yet (pending, lock_cmp). Its bench and the logic bench's flag case will cover it.
+     - cells/lock_cmp.sch, read through wide by lock_detect: the lock_cmp deck (rows lock_threshold
+       and lock_threshold_mismatch) and the logic bench's flag case. Its spread under mismatch is
+       pending (lock_threshold_mismatch).
    * - F-23
      - medium
      - The retimed DAC's 6.8 and 8.2 ps were measured at the landed ring's band 8 (20:1 header);
