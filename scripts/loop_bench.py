@@ -21,7 +21,7 @@ import measure  # noqa: E402
 from model import blocks, step  # noqa: E402
 from preset import read_preset  # noqa: E402
 import tdc_bench  # noqa: E402
-from spicerun import ROOT, Run, SimulationError, measured  # noqa: E402
+from spicerun import ROOT, Run, SimulationError, measured, settled_start  # noqa: E402
 
 N = 16
 PERIOD = 1 / deck.F_REF
@@ -145,8 +145,8 @@ def restart_latency(run, plant, vvp, code):
     The counter gives its first edge about one ring clock after its release, while the PFD is still
     cleared. The edge that the PFD compares first is the next one, N ring cycles later.
     """
-    run.simulate("loop_first_edge", restart_deck(run, plant, vvp, code, [], RELEASE + 1.5 * PERIOD,
-                                                 "first_edge.txt"))
+    settled_start(run.simulate("loop_first_edge", restart_deck(run, plant, vvp, code, [], RELEASE + 1.5 * PERIOD,
+                                                               "first_edge.txt")), "loop_first_edge")
     edges = measure.edge_times(*read_waves(run, "first_edge.txt")["fb"], run.vdd / 2)
     edges = edges[edges > RELEASE]
     if edges.size < 2:
@@ -161,10 +161,11 @@ def reference_delay_of(run):
                       # the PFD's and the sampler's input inverters load the node as in the loop
                       "Xpfd ref 0 0 up upb dn dnb vdd 0 pfd", "Xbbpd ref 0 vdd early vdd 0 bbpd",
                       "Xtdc ref 0 " + " ".join(["0"] * 7) + " " + " ".join(deck.RAW_PORTS) + " vdd 0 tdc",
+                      deck.quantiser_reset("xtdc"),
                       deck.transient(6e-9), ".control", "set num_threads=1", "run",
                       f"meas tran buffer_delay trig v(ref_in) val={vdd / 2:g} rise=1 targ v(ref) val={vdd / 2:g} rise=1",
                       ".endc"])
-    return measured(run.simulate("reference_buffer", body), "buffer_delay")
+    return measured(settled_start(run.simulate("reference_buffer", body), "reference_buffer"), "buffer_delay")
 
 
 def reference_edges(latency, late, cycles, step_at=None, phase_step=0.0, frequency_step=0.0, later=()):
@@ -197,7 +198,8 @@ def loop_run(run, name, plant, vvp, code, edges, buffer):
     """
     outputs = f"{name}.txt"
     stop = edges[-1] + TAIL * PERIOD
-    run.simulate(name, restart_deck(run, plant, vvp, code, edges[edges > 0] - buffer, stop, outputs))
+    settled_start(run.simulate(name, restart_deck(run, plant, vvp, code, edges[edges > 0] - buffer, stop, outputs)),
+                  name)
     return read_waves(run, outputs)
 
 
@@ -386,7 +388,7 @@ def behavioural_plant(run, fit, trim):
         f".model out_bridge dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         "input_load=1f t_rise=50p t_fall=50p)",
         "Xtdc ref fb cal " + " ".join(deck.TRIM_PORTS) + " " + " ".join(deck.RAW_PORTS) + " vdd 0 tdc",
-        deck.quantiser_sources(trim, vdd),
+        deck.quantiser_sources(trim, vdd), deck.quantiser_reset("xtdc"),
         "Xcmp up dn wide vdd 0 lock_cmp",
         "Cw_fb fb 0 6f", "Cw_fbb fbb 0 6f", "Cw_vp vp 0 8f", "Cw_up up 0 2f", "Cw_dn dn 0 2f", "Cw_wide wide 0 4f"])
 

@@ -60,10 +60,22 @@ def core_instance(trim=READ_TRIM, vdd=None):
     and the logic drives them (tdc_cal and tdc_trim). vdd is needed with a trim."""
     lines = ["Xcore ref en_bias en_ring en_pump pfd_clr band3 band2 band1 band0\n+ " + " ".join(CODE_PORTS)
              + "\n+ sel1 sel0 rstb early fb vp cal " + " ".join(TRIM_PORTS) + "\n+ " + " ".join(RAW_PORTS)
-             + " wide\n+ " + " ".join(PHASES) + " vdd vdd_phy 0 poiseclk_core"]
+             + " wide\n+ " + " ".join(PHASES) + " vdd vdd_phy 0 poiseclk_core", quantiser_reset()]
     if trim is not None:
         lines.append(quantiser_sources(trim, vdd))
     return "\n".join(lines)
+
+
+def quantiser_reset(instance="xcore.xtdc"):
+    """The quantiser as the reference's last fall leaves it: its own reset held through the operating
+    point and let go at time zero, with the reference low.
+
+    Its stopped ring, lap latches and precharged detectors hold their state as charge while the
+    reference is low, so without a reset they have no DC value. ngspice then found no operating
+    point in the pump-off preset read at tt, and its pseudo-transient fallback started the run
+    with the bias filter (40 us) half charged.
+    """
+    return f".ic v({instance}.rstb)=0"
 
 
 def quantiser_sources(trim, vdd, cal=False):

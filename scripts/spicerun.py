@@ -120,6 +120,22 @@ class Run:
         return text
 
 
+# ngspice notes this fallback and carries on from wherever it stopped
+PSEUDO_START = re.compile(r"^\s*Note: Transient op started", re.M)
+
+
+def settled_start(text, name):
+    """Refuse a run whose transient did not start from an operating point.
+
+    Once gmin and source stepping fail, ngspice starts from a pseudo-transient, which can stop long
+    before a slow node settles.
+    """
+    if PSEUDO_START.search(text):
+        raise SimulationError(f"ngspice run {name} found no operating point and started from its "
+                              "pseudo-transient fallback")
+    return text
+
+
 def measured(text, name):
     """The value of a .meas or print line NAME = number in a log; a failed or absent measure raises."""
     found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)

@@ -217,3 +217,4 @@ def test_behavioural_plant_holds_the_cells_at_the_trim():
     assert "Xcmp up dn wide vdd 0 lock_cmp" in text
     assert any(line.startswith("Xtdc ref fb cal ") and line.endswith(" tdc") for line in text.splitlines())
     assert "Vtrim4 trim4 0 1.8" in text and "Vtrim5 trim5 0 0" in text
+    assert ".ic v(xtdc.rstb)=0" in text.splitlines()

@@ -47,9 +47,15 @@ def test_core_instance_has_every_port_of_the_core():
     text = (ROOT / "spice/poiseclk_core.spice").read_text()
     header = re.search(r"^\.subckt poiseclk_core(.*?)\n(?!\+)", text, re.S | re.M).group(1)
     ports = header.replace("+", " ").split()
-    instance = loop_deck.core_instance(None).replace("+", " ").split()
+    lines = loop_deck.core_instance(None).splitlines()
+    instance = " ".join(line for line in lines if line.startswith(("Xcore", "+"))).replace("+", " ").split()
     assert instance[0] == "Xcore" and instance[-1] == "poiseclk_core"
     assert len(instance) - 2 == len(ports)
+
+
+def test_core_instance_starts_the_quantiser_from_its_reset():
+    for text in (loop_deck.core_instance(None), loop_deck.core_instance(25, 1.8)):
+        assert ".ic v(xcore.xtdc.rstb)=0" in text.splitlines()
 
 
 def test_core_instance_drives_trim_and_cal_when_given():

@@ -67,3 +67,12 @@ def test_the_slot_count_defaults_to_the_cores(monkeypatch):
     assert spicerun.slot_count() >= 1
     monkeypatch.setenv("POISECLK_SIMULATORS", "3")
     assert spicerun.slot_count() == 3
+
+
+def test_a_run_from_the_pseudo_transient_start_fails():
+    log = ("Warning: source stepping failed\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\n")
+    with pytest.raises(spicerun.SimulationError, match="no operating point"):
+        spicerun.settled_start(log, "preset_off_12_1083")
+    settled = "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+    assert spicerun.settled_start(settled, "preset_12_1083") == settled
