@@ -47,11 +47,11 @@ def resistor(name, a, b, w, l, reason):
 def wire(name, net, value, reason):
     devices.append(("c", name, (net, "vss"), value, None, 1, reason))
 
-def catcher(tag, node, output, pulldowns, inverter_name=None):
+def catcher(tag, node, output, pulldowns, inverter_name=None, precharge=(0.42, "precharge")):
     """Dynamic node precharged by the reset, pulled down by a stack, held by a weak keeper."""
-    pfet(f"MP{tag}P", node, "rstb", "vdd", 0.42, reason="precharge")
-    for name, drain, gate, source, reason in pulldowns:
-        nfet(name, drain, gate, source, 0.84, reason=reason)
+    pfet(f"MP{tag}P", node, "rstb", "vdd", precharge[0], reason=precharge[1])
+    for name, drain, gate, source, reason, *width in pulldowns:
+        nfet(name, drain, gate, source, width[0] if width else 0.84, reason=reason)
     pfet(f"MP{tag}K", node, output, "vdd", 0.42, 1, reason="L 1: weak keeper")
     inverter(inverter_name or f"{tag}O", node, output)
 
@@ -175,7 +175,7 @@ catcher("A", "an", "seen", [
     ("MNA1", "an", "fb", "am", "series three: a feedback rise once armed"),
     ("MNA2", "am", "armed", "ao", "series three"),
     ("MNA3", "ao", "caln", "vss", "series three: no feedback in calibration"),
-])
+], precharge=(0.84, "precharge, 2x: an must be up before the reset ends"))
 
 catcher("H", "hn", "half", [
     ("MNH1", "hn", "cal", "h1", "series four: calibration"),
@@ -184,11 +184,16 @@ catcher("H", "hn", "half", [
     ("MNH4", "h3", "rstb", "vss", "series four: held off in reset"),
 ])
 
+# With fb still high at the reference's fall, seen stays up well into the reset, because an's
+# stack holds it low until armed clears. The seen stack therefore also takes armed, which clears
+# first, and both stacks stand on an rstb footer, so that a stale seen cannot set first.
 catcher("X", "fn", "first", [
-    ("MNX1", "fn", "seen", "f1", "feedback before reference"),
-    ("MNX2", "f1", "bn", "vss", "feedback before reference"),
+    ("MNX1", "fn", "seen", "f1", "series four, 2x: must beat bn's fall", 1.68),
+    ("MNX2", "f1", "bn", "f3", "series four, 2x: feedback before reference", 1.68),
+    ("MNX6", "f3", "armed", "fx", "series four, 2x: no stale seen", 1.68),
     ("MNX3", "fn", "ref", "f2", "second reference rise in calibration"),
-    ("MNX4", "f2", "half", "vss", "second reference rise in calibration"),
+    ("MNX4", "f2", "half", "fx", "second reference rise in calibration"),
+    ("MNX5", "fx", "rstb", "vss", "footer of both stacks, 2x: off in reset", 1.68),
 ], inverter_name="FO")
 inverter("FN", "first", "firstn")
 
