@@ -20,7 +20,9 @@ T_REF = tdc.T_REF
 EDGE = 50e-12
 FIRST_RISE = 11e-9       # the pre-pulse's fall at 1 ns resets the cell, so the first window opens there
 SAMPLE_AHEAD = 20e-12    # raw bits are read this long before each reference fall
-FB_HIGH = 2e-9
+# fb stays high for half a period, as the divider's output does, so that after a late edge it is
+# still high through the next reset. Short pulses hid a race in which that reset set first.
+FB_HIGH = T_REF / 2
 MAX_STEP = 200e-12
 CAL_EARLY = 2e-9         # cal rises after the pre-pulse's reset, before the first window's rise
 CAL_FEEDBACK = 1e-9      # feedback edges go on in calibration, and the cell must ignore them
@@ -90,6 +92,9 @@ def deck(run, windows, trim, cal_at=None, trim_changes=()):
     rises = [FIRST_RISE + index * T_REF for index in range(len(windows))]
     ref = [(0.5e-9, 1e-9)] + [(rise, rise + T_REF / 2) for rise in rises]
     fb = [(rise + delay, rise + delay + FB_HIGH) for rise, delay in zip(rises, windows) if delay is not None]
+    for (_, fall), (rise, _) in zip(fb, fb[1:]):
+        if rise <= fall + EDGE:
+            raise BenchError(f"feedback pulses overlap: a rise at {rise * 1e9:.3f} ns before the fall at {fall * 1e9:.3f} ns")
     stop = rises[-1] + T_REF / 2 + 0.3e-9
     lines = [f"Vdd vdd 0 {run.vdd}",
              f"Vref ref 0 {pwl(ref, run.vdd)}",

@@ -181,6 +181,29 @@ def test_trim_sources_change_only_the_bits_that_move():
     assert lines[0] == "Vtrim0 trim0 0 0"
 
 
+def feedback_edges(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("Vfb "))
+    values = [float(value) for value in line[line.index("pwl(") + 4:-1].split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def level_at(points, at):
+    return next(level for (time, level), (later, _) in zip(points, points[1:]) if time <= at < later)
+
+
+def test_feedback_stays_high_across_the_reference_fall_after_a_late_edge():
+    windows = [1e-9, 380e-12, -220e-12, 3080e-12]
+    points = feedback_edges(tdc_bench.deck(FakeRun(), windows, 25))
+    for index, delay in enumerate(windows):
+        fall = tdc_bench.FIRST_RISE + index * tdc_bench.T_REF + tdc_bench.T_REF / 2
+        assert level_at(points, fall + 100e-12) == (1.8 if delay > 100e-12 else 0.0)
+
+
+def test_overlapping_feedback_pulses_are_refused():
+    with pytest.raises(tdc_bench.BenchError):
+        tdc_bench.deck(FakeRun(), [8e-9, -8e-9], 25)
+
+
 def test_device_count(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt other a b\nXM1 a b c d nfet\n.ends\n.subckt tdc ref fb\nXM1 a b c d nfet\n"
