@@ -7,7 +7,8 @@ high for about 10.09 ns of the 20 ns period. Near lock fb is therefore high acro
 fall and drops 76 to 413 ps after it (late restart at ss, run folder /work/runs/loop/ss1), or 49 to
 377 ps after it at tt (/work/runs/loop/tt3). In the window that follows, a feedback edge after the
 reference finds first already set and the ring held at rest. The decoder then forms the word from
-seen, first and zero steps, which is 0. Neither the capture timing nor the trim is involved.
+seen, first and zero steps, which is 0. Neither the capture timing nor the trim is involved. The
+cell at commit 1665c2a mends the race in the first detector (section Fix).
 
 Mechanism
 ---------
@@ -23,8 +24,9 @@ hold run low once the reference rises, and a feedback edge after the reference n
 ring. A feedback edge before the reference still runs the ring until the reference rises, so
 negative words come out right.
 
-The tdc bench does not show this because its feedback pulses last 2 ns, so fb is low at every
-reference fall.
+The tdc bench did not show this because its feedback pulses lasted 2 ns, so fb was low at every
+reference fall. Since commit 0267706 it holds fb high for half a reference period, as the divider
+does.
 
 Runs
 ----
@@ -82,19 +84,70 @@ trim 32, the deck reads 4 at 380 ps when first is clear and 0 when the reset has
 Fix
 ---
 
-The fix belongs in the cell. The first detector should be held off during the reset, as the arm and
-half catchers already are (MNL2, MNH4). We sketched it with an rstb device in series with each of
-its two stacks (MNX1 with MNX2, MNX3 with MNX4), in a netlist edited by hand and not committed
-(decks sketch_first_* in /work/runs/dbg). With 10 ns pulses the sketch read 5, 12, 32, -3, 5, 7 and
-0 at ss, the words of 2 ns pulses, and at tt and ff it read the rows above. In that sketch, with fb
-high, seen falls only 48 ps before the reset ends at ss, so the feedback catcher's precharge should
-also stop waiting for armed. A second sketch that also added a fourth rstb device to the catcher's
-stack kept the late windows right but slowed seen's rise by 23 ps at ss, and the -220 ps window
-dropped to 0. That change needs care for the catcher's speed, and it has to be checked on the fine
-sweep at every corner.
+The first detector now stands on an rstb footer (MNX5) shared by its two stacks, so nothing pulls
+fn while the reset precharges it. The seen stack also takes armed (MNX6). With fb high across the
+reference's fall, armed clears 74 to 110 ps before seen does over the three corners, and it stays
+low after the reset until fb falls. A stale seen therefore cannot set first during the reset or
+while fb stays high, but it must be low by the time fb falls, which needs an restored before the
+reset ends. The second-rise stack (MNX3, MNX4) only gains the footer. The reset is held off while
+calibration measures, so the count does not change.
 
-The tdc bench should add windows whose feedback stays high across the reference's fall, as the
-divider's does, with delays on both sides of zero and at every corner.
+Two sizes followed from the cell decks. The seen stack is four devices deep, and with 0.84 um
+devices it was slow enough that at ss an edge 225 ps ahead of the reference read +3 in place of -3
+with both pulse lengths (run folder /work/runs/tdc/fix_ss). In that window seen rose 108 ps after an
+fell, fn got down only to 0.6 V before bn fell, and first never reached half the supply
+(/work/runs/tdc/dbg_ss). The four devices are therefore 1.68 um wide, the strength of the old pair.
+The wider MNX1 loads seen, and with fb high seen then fell only 17 to 60 ps before the reset ended at
+ss (/work/runs/tdc/cell_ss), so an's precharge device (MPAP) is now 0.84 um wide. With that, seen
+falls 165 to 171 ps before the end at ss, 157 to 158 ps at tt and 148 to 150 ps at ff. The old cell
+had 70 to 92 ps at ss. A NOR of cal and rst in place of caln, which stops an's stack at the reset's
+start, gained only about 20 ps more at ss in a netlist edited by hand (/work/runs/tdc/v6_ss against
+v7_ss) and was not kept.
+
+The table gives the cell decks of the fixed cell (commit 0267706, which holds the cell of 1665c2a)
+and of the cell before it (commit 3bbe564), at the trims of the tdc bench's search. Each deck drives
+the cell through the loop's reference buffer and an equal buffer on fb, with 100 ps edges at the
+buffers' inputs and 10 fF on each output. The raw bits are read where the cell's reference falls
+through half the supply, which is where the logic captures them. There are eight windows, and the
+first has a 1 ns delay and is not used. An asterisk marks a window in which first was above half the
+supply at the end of the reset or at any time from 0.8 ns after the reference's fall at the buffer's
+input to the window's first edge there. All decks are schematic and ran under signoff sim as a
+command bench of the cell alone, with one ngspice process each and 13 to 24 s of CPU. The run
+folders are /work/runs/tdc/decks_tt, decks_ss and decks_ff for the fixed cell and
+/work/runs/tdc/base_tt, base_ss and base_ff for the cell before it.
+
+=========================  =======  ====  =====  =====  =====  ====  ====  ====
+Cell, corner, trim         fb high  380   1080   3080   -220   380   580   80
+=========================  =======  ====  =====  =====  =====  ====  ====  ====
+3bbe564, tt, 25            10 ns    4*    11*    31*    -3*    4     6*    0*
+3bbe564, ss, 63            10 ns    0*    0*     0*     -2*    5     0*    0*
+3bbe564, ff, 0             10 ns    2     6      27     -1     2     3     0
+1665c2a, tt, 25            10 ns    4     11     31     -3     4     6     0
+1665c2a, tt, 25            2 ns     4     11     31     -3     4     6     0
+1665c2a, ss, 63            10 ns    5     12     32     -3     5     7     0
+1665c2a, ss, 63            2 ns     5     12     32     -3     5     7     0
+1665c2a, ff, 0             10 ns    2     6      27     -1     2     3     0
+1665c2a, ff, 0             2 ns     2     6      27     -1     2     3     0
+=========================  =======  ====  =====  =====  =====  ====  ====  ====
+
+The fixed cell gives the same words with 10 ns and 2 ns pulses at every corner, and no window has
+first set by the reset. They are also the words of the old cell with 2 ns pulses at all three
+corners. At tt the old cell read right with 10 ns pulses, but first stood at 1.01 to 1.17 V when
+the reset ended, as found before. The feedback delays at the cell are within 5 ps of those named.
+
+Near zero the sign of a word is decided by whether first is set before bn falls. To check that the
+fix did not move that point, a sweep of 2 ns feedback pulses from 400 ps early to on time in 20 ps
+steps was run outside sign-off, with the same deck and the corner headers of the runs above (run
+folder /work/runs/tdc/explore). The smallest lead that set first was 140 ps at tt, 160 ps at ss and
+100 ps at ff with the fixed cell, against 140, 180 and 120 ps with the old one. Smaller leads read 0
+without first in both cells.
+
+The tdc bench at tt now holds fb high for half a period (commit 0267706, schematic, run folder
+/work/runs/tdc/bench_tt). It found trim 25 (cal_count 200) and read an LSB of 100.00 ps, offset 0,
+worst DNL 2.50 LSB, INL 1.88 LSB, a monotonic transfer and two missing codes (-1 and +1), with a
+latency run error of one count and 160 s of CPU. Apart from the CPU time (138 s), these are the
+figures of commit b2233d9 with 2 ns pulses. The missing codes come from the dead zone
+(doc/notes/tdc-dead-zone.rst).
 
 With the reset fixed, the loop's first compared edges (298, 263 and 221 ps at ss) would read a few
 LSB, but the word still reads 0 from about 190 ps down. The pull-in rule would then release within
@@ -103,8 +156,7 @@ about four edges until the dead zone is fixed as well.
 Not run
 -------
 
-Neither fix was made in the cell or its generator, and neither the tdc bench nor the loop bench was
-run with it. The core deck was run at ss only and with the cell of the ss1 run, not with the cell at
-c00fbcc. The cell decks used a 10 ns high time rather than the divider's 10.09 ns, and none placed
-the fall of fb within the reset after a late window, as in the settled loop. No mismatch runs were
-made.
+The loop bench and the core deck have not been run with the fixed cell, and the tdc bench ran at tt
+only. No deck placed the fall of fb within the reset after a late window, as in the settled loop,
+other than the fine sweep's windows of the tdc bench at tt. No mismatch runs were made, so the
+margin of seen's fall before the reset's end is known only at the three corners.
