@@ -71,9 +71,9 @@ def quantiser_reset(instance="xcore.xtdc"):
     point and let go at time zero, with the reference low.
 
     Its stopped ring, lap latches and precharged detectors hold their state as charge while the
-    reference is low, so without a reset they have no DC value. ngspice then found no operating
-    point in the pump-off preset read at tt, and its pseudo-transient fallback started the run
-    with the bias filter (40 us) half charged.
+    reference is low, so without a reset they have no DC value. ngspice can then miss the operating
+    point, and its pseudo-transient fallback starts the run with the bias filter (40 us) far from
+    settled.
     """
     return f".ic v({instance}.rstb)=0"
 
