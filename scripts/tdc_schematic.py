@@ -84,10 +84,8 @@ for stage in range(STAGES):
     nfet(f"MNF{stage}", f"nf{stage}", "vbn", "vss", 1, 0.5, mult=4, reason="starving footer, 1:1 with MND")
     if stage % 2:
         pfet(f"MPR{stage}", y, "rstb", "vdd", 0.42, reason="reset high, min W")
-    elif stage:
-        nfet(f"MNR{stage}", y, "rst", "vss", 0.42, reason="reset low, min W")
     else:
-        nfet(f"MNR{stage}", y, "idle", "vss", 0.42, reason="holds s0 low until the first edge")
+        nfet(f"MNR{stage}", y, "rst", "vss", 0.42, reason="reset low, min W")
     wire(f"Cw_s{stage}", y, "1f", "5 um met1")
 
 # Readers: tap0 is s0 through two inverters, as it clocks the lap counter
@@ -155,12 +153,9 @@ group("edges")
 inverter("FB", "fb", "fbn")
 inverter("CL", "cal", "caln")
 
-# bn's stack and precharge copy an's, so that both edges reach the ring after the same delay
 catcher("B", "bn", "b", [
-    ("MNB1", "bn", "ref", "bm", "series three: reference high sets b"),
-    ("MNB2", "bm", "rstb", "bo", "series three: as an's stack"),
-    ("MNB3", "bo", "vdd", "vss", "series three: as an's stack"),
-], precharge=(0.84, "precharge, 2x: as an's"))
+    ("MNB1", "bn", "ref", "vss", "reference high sets b"),
+])
 
 # The reset is held off only after a reference rise that found cal already high. cal rises just
 # after a rise, and a feedback edge in that window would otherwise set the periods measured. The
@@ -189,52 +184,47 @@ catcher("H", "hn", "half", [
     ("MNH4", "h3", "rstb", "vss", "series four: held off in reset"),
 ])
 
-# Sign: seen and b into a mutual exclusion element, which keeps the first of the two
-pfet("MPM1", "xfb", "seen", "vdd", 0.84, reason="nand")
-pfet("MPM2", "xfb", "xref", "vdd", 0.84, reason="nand")
-nfet("MNM1", "xfb", "seen", "m1", 0.84, reason="nand, series pair")
-nfet("MNM2", "m1", "xref", "vss", 0.84, reason="nand, series pair")
-pfet("MPM3", "xref", "b", "vdd", 0.84, reason="nand")
-pfet("MPM4", "xref", "xfb", "vdd", 0.84, reason="nand")
-nfet("MNM3", "xref", "b", "m2", 0.84, reason="nand, series pair")
-nfet("MNM4", "m2", "xfb", "vss", 0.84, reason="nand, series pair")
-inverter("W1", "xfb", "fbwins")
-inverter("W2", "xref", "refwins", reason="dummy: equal load on both halves")
-
 # With fb still high at the reference's fall, seen stays up well into the reset, because an's
-# stack holds it low until armed clears. The feedback stack therefore also takes armed, which clears
+# stack holds it low until armed clears. The seen stack therefore also takes armed, which clears
 # first, and both stacks stand on an rstb footer, so that a stale seen cannot set first.
 catcher("X", "fn", "first", [
-    ("MNX1", "fn", "fbwins", "f3", "series three, 2x: feedback before reference", 1.68),
-    ("MNX6", "f3", "armed", "fx", "series three, 2x: no stale seen", 1.68),
+    ("MNX1", "fn", "seen", "f1", "series four, 2x: must beat bn's fall", 1.68),
+    ("MNX2", "f1", "bn", "f3", "series four, 2x: feedback before reference", 1.68),
+    ("MNX6", "f3", "armed", "fx", "series four, 2x: no stale seen", 1.68),
     ("MNX3", "fn", "ref", "f2", "second reference rise in calibration"),
     ("MNX4", "f2", "half", "fx", "second reference rise in calibration"),
     ("MNX5", "fx", "rstb", "vss", "footer of both stacks, 2x: off in reset", 1.68),
 ], inverter_name="FO")
 inverter("FN", "first", "firstn")
 
-# Start: stages 1 to 4 are switched on from the reset's end and s0 is held low until the first edge,
-# so the first step starts from a stage that is already conducting
-group("start and stop")
-catcher("Z", "idle", "started", [
-    ("MNZ1", "idle", "b", "z1", "reference edge starts the ring"),
-    ("MNZ2", "idle", "seen", "z1", "feedback edge starts the ring"),
-    ("MNZ3", "z1", "rstb", "vss", "held off in reset"),
-])
+# Run: exactly one edge seen and not stopped
+group("run")
+nfet("MNQ1", "run", "an", "q1", 0.84, reason="no edge yet")
+nfet("MNQ2", "q1", "bn", "vss", 0.84, reason="no edge yet")
+nfet("MNQ3", "q2", "seen", "vss", 0.84, reason="feedback after reference")
+nfet("MNQ4", "q2", "first", "vss", 0.84, reason="second reference rise in calibration")
+nfet("MNQ5", "run", "b", "q2", 0.84, reason="stopped once the reference has risen")
+pfet("MPQ1", "r1", "an", "vdd", 1.68, reason="series pair, 2x")
+pfet("MPQ2", "r1", "bn", "vdd", 1.68, reason="series pair, 2x")
+pfet("MPQ3", "run", "b", "r1", 1.68, reason="series pair, 2x")
+pfet("MPQ4", "r2", "seen", "r1", 1.68, reason="series three, 3x")
+pfet("MPQ5", "run", "first", "r2", 1.68, reason="series three, 3x")
 
-# Stop: the switches open once both edges are in, or in calibration once the period has closed,
-# and stay open through the reset so that the lap counter clears
-pfet("MPN1", "gn1", "an", "vdd", 1.68, reason="series pair: both edges in")
-pfet("MPN2", "gob", "bn", "gn1", 1.68, reason="series pair: both edges in")
-pfet("MPN3", "gn2", "caln", "vdd", 1.68, reason="series pair: calibration closed")
-pfet("MPN4", "gob", "firstn", "gn2", 1.68, reason="series pair: calibration closed")
-pfet("MPN5", "gob", "rstb", "vdd", 1.68, reason="open in reset")
-nfet("MNN1", "gob", "an", "nn", 0.84, reason="an or bn high")
-nfet("MNN2", "gob", "bn", "nn", 0.84, reason="an or bn high")
-nfet("MNN3", "nn", "caln", "nr", 0.84, reason="and not closed")
-nfet("MNN4", "nn", "firstn", "nr", 0.84, reason="and not closed")
-nfet("MNN5", "nr", "rstb", "vss", 1.68, reason="open in reset")
+# The stop is held back by half a stage of the ring's own bias. It does not yet match the ring's
+# first step from rest, which takes about two stage delays.
+group("stop delay")
+pfet("MPHD", "dh", "vbp", "vdd", 2, 0.5, mult=8, reason="replica header, twice the current: half a stage")
+pfet("MPID", "rdn", "run", "dh", 1, reason="as a ring stage")
+nfet("MNID", "rdn", "run", "dn", 0.5, reason="as a ring stage")
+nfet("MNFD", "dn", "vbn", "vss", 1, 0.5, mult=8, reason="replica footer, twice the current")
+wire("Cw_rdn", "rdn", "1f", "as a ring node")
+inverter("RD", "rdn", "rd")
+pfet("MPN1", "gn", "run", "vdd", 3.36, reason="series pair, drives five gate switches")
+pfet("MPN2", "gob", "rd", "gn", 3.36, reason="series pair, drives five gate switches")
+nfet("MNN1", "gob", "run", "vss", 1.68, reason="starts the ring")
+nfet("MNN2", "gob", "rd", "vss", 1.68, reason="holds the ring on")
 inverter("GO", "gob", "go", wp=1.68, wn=0.84, reason="drives five gate switches")
+wire("Cw_run", "run", "2f", "10 um met1")
 wire("Cw_gob", "gob", "2f", "10 um met1")
 wire("Cw_go", "go", "2f", "10 um met1")
 
