@@ -138,8 +138,8 @@ the reset ended, as found before. The feedback delays at the cell are within 5 p
 Near zero the sign of a word is decided by whether first is set before bn falls. To check that the
 fix did not move that point, a sweep of 2 ns feedback pulses from 400 ps early to on time in 20 ps
 steps was run outside sign-off, with the same deck and the corner headers of the runs above (run
-folder /work/runs/tdc/explore). The smallest lead that set first was 140 ps at tt, 160 ps at ss and
-100 ps at ff with the fixed cell, against 140, 180 and 120 ps with the old one. Smaller leads read 0
+folder /work/runs/tdc/explore). The smallest lead that set first was 140 ps at tt, 180 ps at ss and
+100 ps at ff with the fixed cell, against 140, 200 and 100 ps with the old one. Smaller leads read 0
 without first in both cells.
 
 The tdc bench at tt now holds fb high for half a period (commit 0267706, schematic, run folder
