@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/poiseclk.toml
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lock tuning behavioural logic test signoff clean model crossings relock
+.PHONY: all setup netlists lock tuning behavioural logic test signoff clean model crossings relock tdc-offset
 
 all: netlists
 
@@ -68,6 +68,24 @@ relock: setup netlists
 		'cell = [$(foreach cell,$(CELLS),"$(cell)",)]' 'minutes = 120' > build/relock/relock.toml
 	RELOCK_MODEL_INPUTS=$(abspath $(RELOCK_MODEL_INPUTS)) signoff sim build/relock/relock.toml relock --corner tt \
 		--out build/relock/run | tee build/relock.log
+
+# Quantiser's LSB and offset under 30 mismatch samples at tt, each at the trim of its own search.
+# It is outside CI for its CPU time. The samples run one at a time unless POISECLK_SIMULATORS
+# gives more slots.
+TDC_OFFSET_SAMPLES ?= 30
+TDC_OFFSET_OUT ?= build/tdc_offset
+tdc-offset: setup netlists
+	rm -rf $(TDC_OFFSET_OUT)
+	@mkdir -p $(TDC_OFFSET_OUT)
+	printf '%s\n' 'include = "signoff/poiseclk.toml"' 'name = "poiseclk-tdc-offset"' '' '[[bench]]' \
+		'name = "tdc_offset"' 'command = "python3 scripts/tdc_offset.py measure"' \
+		'cell = ["tdc"]' 'minutes = 10' > $(TDC_OFFSET_OUT)/tdc_offset.toml
+	signoff sim $(TDC_OFFSET_OUT)/tdc_offset.toml tdc_offset --corner tt --samples $(TDC_OFFSET_SAMPLES) \
+		-j $${POISECLK_SIMULATORS:-1} --out $(TDC_OFFSET_OUT)/run > $(TDC_OFFSET_OUT)/run.log 2>&1; \
+		simulated=$$?; cat $(TDC_OFFSET_OUT)/run.log; \
+		$(PYTHON) scripts/tdc_offset.py summary $(TDC_OFFSET_OUT)/run --samples $(TDC_OFFSET_SAMPLES) \
+		> $(TDC_OFFSET_OUT)/summary.log 2>&1; summarised=$$?; cat $(TDC_OFFSET_OUT)/summary.log; \
+		test $$simulated -eq 0 && test $$summarised -eq 0
 
 # Measurement code, the integral path's testbench, synthesis and co-simulation
 test: setup netlists
