@@ -79,7 +79,7 @@ tdc-offset: setup netlists
 	@mkdir -p $(TDC_OFFSET_OUT)
 	printf '%s\n' 'include = "signoff/poiseclk.toml"' 'name = "poiseclk-tdc-offset"' '' '[[bench]]' \
 		'name = "tdc_offset"' 'command = "python3 scripts/tdc_offset.py measure"' \
-		'cell = ["tdc"]' 'minutes = 10' > $(TDC_OFFSET_OUT)/tdc_offset.toml
+		'cell = ["tdc"]' 'minutes = 15' > $(TDC_OFFSET_OUT)/tdc_offset.toml
 	signoff sim $(TDC_OFFSET_OUT)/tdc_offset.toml tdc_offset --corner tt --samples $(TDC_OFFSET_SAMPLES) \
 		-j $${POISECLK_SIMULATORS:-1} --out $(TDC_OFFSET_OUT)/run > $(TDC_OFFSET_OUT)/run.log 2>&1; \
 		simulated=$$?; cat $(TDC_OFFSET_OUT)/run.log; \
