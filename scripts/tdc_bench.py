@@ -105,10 +105,12 @@ def deck(run, windows, trim, cal_at=None, trim_changes=()):
     for index, rise in enumerate(rises):
         at = rise + T_REF / 2 - SAMPLE_AHEAD
         lines += [f".meas tran w{index}_{name} find v({name}) at={at:.6g}" for name in RAW]
+    # In batch mode ngspice runs a deck with .meas lines once more after the control block, so the
+    # block quits after its own run.
     # trtol=1 makes the step follow the ring's edges: at the default the ring ran on a 100 ps
     # ceiling and its period moved in whole steps, so the count stood still over several trims.
     lines += [".option method=trap trtol=1", f".tran 5p {stop:.6g} 0 {MAX_STEP:.3g}",
-              ".control", "set num_threads=1", "run", ".endc"]
+              ".control", "set num_threads=1", "run", "quit", ".endc"]
     return "\n".join(lines)
 
 
