@@ -46,82 +46,80 @@ levels above). Model figures come from the phase-domain model in model/, fed wit
 the same schematic at the corner by the model bench. No block is drawn yet, so no figure comes from
 an extracted layout. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, high R and C) and ff
 (1.89 V, -40 C, low R and C). The closed loop runs at N = 16 from a restart placed 300 ps late,
-for 20 reference cycles after its first compared edge.
+for 60 reference cycles after its first compared edge.
 
-| Row | Limit | tt | ss | ff | Source, run | Status |
+| Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | range_low | at most 500 MHz | 342.1 | 296.1 | 402.3 | schematic, ring bench | met |
-| range_high | at least 800 MHz | 1047.2 | 861.6 | 1247.2 | schematic, ring bench | met |
+| range_high | at least 800 MHz | 1047.2 | 861.6 | 1247.1 | schematic, ring bench | met |
 | band_overlap | at least 20% | 52.2 | 50.8 | 53.6 | schematic, ring bench | met |
 | divider_range | 0 miscounts | 0 | 0 | 0 | schematic, ring bench | met |
 | phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.47 | | | schematic, phases bench | met |
 | phase_spacing_corners | at most 3 deg | 0.0077 | 0.058 | 0.0070 | schematic, phases bench | met |
 | bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench | met |
-| bandwidth_low | at least 1.5 MHz | 2.90 | 2.18 | 3.43 | model, model bench (c00fbcc) | met |
-| bandwidth_high | at most 4 MHz | 3.36 | 3.06 | 3.68 | model, model bench (c00fbcc) | met |
+| bandwidth_low | at least 1.5 MHz | 2.90 | 2.18 | 3.43 | model, model bench | met |
+| bandwidth_high | at most 4 MHz | 3.36 | 3.06 | 3.68 | model, model bench | met |
 | jitter, 10 kHz to 25 MHz | at most 12 ps rms | 10.38 | | | model, model bench | met (10 ps stretch not met, pending) |
 | isf_agreement (stretch) | at most 10% | 134 | | | model, model bench | not met, pending |
-| lock_time | at most 10 us | 4.80 | 4.52 | 4.86 | model with the cells' measured transfers, model bench (c00fbcc) | met |
-| relock_time | at most 1 us | 1.00 | 2.12 | 1.04 | model with the cells' measured transfers, model bench (c00fbcc) | not met at ss and ff, pending |
-| lock_typical | at least 10 cycles | no value | | | schematic, loop bench with the cells (c00fbcc) | loop bench stopped at tt, pending |
-| lock_corners | at least 10 cycles | no value | 51 | 55 | schematic, loop bench with the cells (c00fbcc) | no value at tt, pending |
-| static_phase | within 60 ps | no value | -6.0 | 18.9 | schematic, loop bench with the cells (c00fbcc) | no value at tt, pending |
-| settled_trend (own row) | within 0.3 ps/cycle | no value | 0.54 | -3.45 | schematic, loop bench with the cells (c00fbcc) | not met, pending |
-| reference_spur | at most -32 dBc | no value | -62.2 | -50.5 | schematic, loop bench with the cells (c00fbcc) | no value at tt, pending |
-| power | at most 35 mW | no value | | | schematic, loop bench with the cells (c00fbcc) | no value at tt, pending (12.48 mW at ss) |
-| model_phase_step, model_freq_step | at most 20% | no value | 16.09, 13.93 | 4.79, 3.09 | model against schematic, loop bench with the cells (c00fbcc) | no value at tt, pending |
-| tdc_lsb (own row) | 70 to 105 ps | 100.00 | 99.50 | 104.44 | schematic, tdc bench (c00fbcc) | met |
-| tdc_monotonic, tdc_missing_codes (own rows) | monotonic, no missing word | yes, 2 | yes, 2 | yes, 0 | schematic, tdc bench (c00fbcc) | missing codes not met at tt and ss, pending |
-| lock_threshold (own row) | 35 to 50 ps | 42.8 | 41.0 | 40.3 | schematic, lock_cmp deck (c00fbcc) | met |
+| lock_time | at most 10 us | 4.80 | 4.52 | 4.86 | model with the cells' measured transfers, model bench | met |
+| relock_time | at most 1 us | 1.00 | 1.60 | 1.04 | model with the cells' measured transfers, model bench | not met at ss and ff, pending |
+| lock_typical | at least 10 cycles | 10 | | | schematic, loop bench | met |
+| lock_corners | at least 10 cycles | 10 | 50 | 55 | schematic, loop bench | met |
+| static_phase | within 60 ps | 14.6 | -1.4 | 16.1 | schematic, loop bench | met |
+| settled_trend (own row) | within 0.3 ps/cycle | -5.33 | 1.95 | -2.91 | schematic, loop bench | not met, pending |
+| reference_spur | at most -32 dBc | -48.9 | -58.3 | -48.3 | schematic, loop bench | met |
+| power | at most 35 mW | 12.09 | | | schematic, loop bench | met |
+| model_phase_step, model_freq_step | at most 20% | 8.44, 8.51 | 10.37, 4.57 | 10.21, 8.39 | model against schematic, loop bench | met |
+| tdc_lsb (own row) | 70 to 105 ps | 100.00 | 99.67 | 104.44 | schematic, tdc bench | met |
+| tdc_monotonic, tdc_missing_codes (own rows) | monotonic, no missing word | yes, 2 | yes, 2 | yes, 0 | schematic, tdc bench | missing codes not met at tt and ss, pending |
+| lock_threshold (own row) | 35 to 50 ps | 42.8 | 41.0 | 40.3 | schematic, lock_cmp deck | met |
 | lock_threshold_mismatch (own row, 30 seeds) | 35 to 50 ps | 29.8 to 55.4 | | | schematic, lock_cmp deck (e507b5a) | not met, pending |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
 | carry_kick (own row) | at most 10 ps | 158.8 | 148.6 | 142.6 | schematic, dac_kick bench | not met, pending |
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck | not met, pending |
 
-Rows marked c00fbcc come from the run of `bash .ci/run` on a clean clone of commit c00fbcc
-(2026-12-24, 8 cores, HOME unset), where the loop bench carried the quantiser and comparator cells and
-stopped at tt in its pump-off preset read (signoff/pending, lock_typical). The other rows come from the
-CI run of commit 5110438 (2026-12-24, 8 cores, HOME unset); the ring's range at tt and the carry kick
-at every corner read the same in the run of c00fbcc. The ring has equal-ratio band legs: its header mirrors 8.3, 13.3,
-21 or 33 times its diode as band[3:2] rises, so every band step is about the same share of
+Every row but lock_threshold_mismatch comes from the run of `bash .ci/run` on a clean clone of
+commit 53f061b (2026-12-25, 8 cores, HOME unset), except the tdc rows, which gave no value there
+because the tdc bench waited past its 10 minutes for simulator slots; they come from the tdc bench
+run alone at each corner at commit 59c3c22 (run folders /work/runs/coord/tdc_tt, tdc_ss and tdc_ff).
+lock_threshold_mismatch comes from the lock_cmp deck at commit e507b5a, because its sample 18 still
+stops outside the bisection's bracket. The ring has equal-ratio band legs: its header mirrors 8.3,
+13.3, 21 or 33 times its diode as band[3:2] rises, so every band step is about the same share of
 frequency, and the pump's current is copied from 20 of the header's diode fingers, so Ip follows
 the ring's current from band to band. The loop uses band 12 at tt, 14 at ss and 9 at ff for
-N = 16. The closed loop starts as the logic hands over to tracking: the preset band and code are
+N = 16.
+
+The core holds the pulse quantiser on the PFD's inputs and the lock comparator behind it, in every
+loop run. The closed loop starts as the logic hands over to tracking: the preset band and code are
 read as the frequency runs read them (ring and divider restarted on a reference edge, reference
 running, pump enabled behind the cleared PFD), the ring restarts 300 ps late, and the integral
 path is loaded at its tracking step of half a fine code and held through pull-in by the RTL's own
-rule (rtl/pull_in.sv). In the rows marked c00fbcc the core holds the pulse quantiser on the PFD's
-inputs and the lock comparator behind it. The loop bench's rule there reads the cell's word through
-rtl/tdc_decode.sv at the trim that the logic's search finds on the cell at the corner, the model
-bench's lock and relock read the cells' measured transfers, and the tdc bench and the lock_cmp deck
-run the cells themselves. The rows of 5110438 come from benches that hold neither cell (ring,
-phases, bbpd, dac_kick and dac_step, the model bench's jitter and ISF rows, and the logic bench
-around the cycle model), and lock_threshold_mismatch comes from the lock_cmp deck at commit
-e507b5a. No row comes from the stand-in quantiser that the loop's co-simulation container held
-before the cells. In a loop bench run at commit 405b170 with the first-drawn cell the word read 0
-all through pull-in at tt, and the loop missed lock_typical and settled_trend there
-(doc/notes/loop-quantiser-dead-zone.rst). The word reads 0 because the quantiser's reset sets
-its first flag while fb is still high at the reference's fall, which holds its ring stopped
-through the next window (doc/notes/loop-tdc-word-zero.rst). The pump's dump currents shift the ring by
--59.5, +45.1 and -159.5 fine codes at tt, ss and ff at the same codes, so the logic keeps the pump on behind the
-cleared PFD from the band search on. beta from the first cycles after the start, less the drift of
-an on-time restart at the same preset, is 0.145, 0.114 and 0.190 at tt, ss and ff. The model's step responses are
-read at the loop's own band and code, with the ring's frequency taken from the cycles before the
-step. The jitter estimate (10.38 ps at tt) comes mostly from the bias, mirror and header path
+rule (rtl/pull_in.sv), which reads the quantiser's word through rtl/tdc_decode.sv at the trim that
+the logic's search finds on the cell (25, 62 and 0 at tt, ss and ff). The quantiser's first flag
+no longer sets in its own reset while fb is still high at the reference's fall, so the word reads
+the restart's error (3, 3 and 2 at the first three edges at tt) until the error enters its dead
+zone (about -150 to +190 ps at tt), where it reads 0 (doc/notes/loop-tdc-word-zero.rst,
+doc/notes/tdc-dead-zone.rst). Every loop deck now finds its operating point with the quantiser's
+reset held through it (doc/notes/loop-tt-preset-off.rst). The model bench's lock and relock read
+the cells' measured transfers at its corner.
+
+The pump's dump currents shift the ring by -59.1 fine codes at tt at the same codes, so the logic
+keeps the pump on behind the cleared PFD from the band search on. beta from the first cycles after
+the start, less the drift of an on-time restart at the same preset, is 0.135, 0.120 and 0.202 at
+tt, ss and ff. A 25 ps phase step from lock is corrected in its first cycle by 0.194, 0.111 and
+0.003 of itself at tt, ss and ff, against the model's 0.229, 0.186 and 0.266; at ff the step lies
+inside the quantiser's dead zone. The loop misses settled_trend at every corner. At tt the integral
+path crosses a main code in the last cycles and the product DAC kicks the phase by some 45 ps
+there. The jitter estimate (10.38 ps at tt) comes mostly from the bias, mirror and header path
 (10.30 ps), and it neglects amplitude-to-phase coupling, which the 134% ISF disagreement shows
 this ring has (Gamma-dc of the injected ISF 0.110). The DAC of the product still kicks the ring
 by some 140 to 160 ps at a main carry, and its carry steps under mismatch run from -0.52 to 2.64
-main steps. A retimed DAC kicks 8.24 ps worst at tt on this ring and keeps its carry steps within
-0.72 to 1.30 main steps under 30 seeds, but its servo's offset under mismatch moves the kick by
-some 2 ps per mV, its kicks at ss and ff on this ring are not recorded, and it makes the ring
-bench 2.7 times slower, so it is not in the product (branch runs, schematic). A leaner form of
-it (204 devices, doc/notes/dac-lean.rst) kicks 8.87 ps at tt and holds the carry step, but its
-reference misses the logic's 480 ns bias wait at tt and ss, and the ring bench still takes twice
-its CPU. The ring
-drifts 9.1% at fixed codes from -40 to 105 C (drift deck, tt), about three times what the DAC can
-follow from an accepted code. signoff/pending lists every open row and part with its reason, and
-doc/datasheet.rst gives the modes, sequences and pins.
+main steps. Two retimed DACs kick 8.24 and 8.87 ps at tt but slow the ring bench by 2 to 2.7
+times or start too late for the logic's bias wait, so neither is in the product
+(doc/notes/dac-lean.rst). The ring drifts 9.1% at fixed codes from -40 to 105 C (drift deck, tt),
+about three times what the DAC can follow from an accepted code. signoff/pending lists every open
+row and part with its reason, and doc/datasheet.rst gives the modes, sequences and pins.
 
 ![Lock transient](plots/lock.png)
 
