@@ -706,9 +706,12 @@ says a fix is made only where a run named in it shows it.
      - Hold the first detector off during the reset with an rstb device in series with each of
        its stacks, and give the tdc bench windows in which fb stays high across the reference's
        fall, on both sides of zero and at every corner.
-     - Not made (pending, tdc_first_race). A hand-edited netlist with the fix read correct words
-       with 10 ns feedback pulses at tt, ss and ff (doc/notes/loop-tdc-word-zero.rst); the cell,
-       the tdc bench and the loop bench were not rerun with it.
+     - Made in the cell (commit 1665c2a): an rstb footer under both stacks of the first detector,
+       armed in series with the seen stack, wider seen-stack devices and a wider precharge of an.
+       Cell decks at tt, ss and ff read the same words with fb high for 10 ns and for 2 ns, with no
+       window in which the reset set first (doc/notes/loop-tdc-word-zero.rst). The tdc bench holds
+       fb high for half a period (commit 0267706), and the loop bench at tt, ss and ff (CI run of
+       commit 53f061b) reads the restart's error until it enters the dead zone.
    * - F-36
      - high
      - With the quantiser cell in the core, the loop bench at tt stopped in its pump-off preset
@@ -716,6 +719,10 @@ says a fix is made only where a run named in it shows it.
        stepping failed), its ring ran near 150 MHz (30 rises of ph0 in 205 ns, against 165 in the
        pump-on reads at the same code) and gave 2 feedback edges in 11 reference cycles, so every
        loop row at tt has no value.
-     - Not diagnosed yet (doc/notes/loop-tt-preset-off.rst). The same bench ran at tt with the
-       first-drawn cell at trim 32 (commit 405b170) and at ss and ff with the current cell.
-     - Not made (pending, lock_typical and the other loop rows at tt).
+     - The quantiser's stopped ring, lap latches and precharged detectors have no DC value while
+       the reference is low, so the operating point failed and ngspice's pseudo-transient start
+       left the bias filter half charged. Every loop deck now holds the quantiser's own reset
+       through the operating point and releases it at time zero, and a run that starts from the
+       pseudo-transient fallback fails (doc/notes/loop-tt-preset-off.rst).
+     - Made (commit 5be5d01). The loop bench at tt ran to its end in the CI run of commit 53f061b
+       and met lock_typical with 10 cycles.
