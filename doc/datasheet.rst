@@ -528,13 +528,13 @@ Lock from reset
      - 1.28 us
      - locked rises after 64 good cycles in tracking
 
-After a restart the first compared feedback edge comes 0.3 to 2.6 ns late (model bench), and
-the baseline word, which every run takes off, removes that offset. A run whose step is outside its
-window is repeated from the new code. When a run counts two or more feedback edges in one
-reference cycle, or none, the word has aliased. The code then takes a step of 13 LSB in the
+After a restart the first compared feedback edge comes 1.8 to 2.7 ns late (model bench, CI run of
+53f061b), and the baseline word, which every run takes off, removes that offset. A run whose step
+is outside its window is repeated from the new code. When a run counts two or more feedback edges
+in one reference cycle, or none, the word has aliased. The code then takes a step of 13 LSB in the
 count's direction, at run 0's 64 fine codes per LSB, and the runs restart from run 0. A word at
-either end of its range also restarts at run 0, with a step of at least 13 LSB in the
-difference's direction.
+either end of its range also restarts at run 0, with a step of at least 13 LSB in the difference's
+direction.
 
 In tracking, integ_path steps down when the sampler reports early and up otherwise. It halves
 its step at each change of sign and doubles it after 24 equal decisions, between 1/16 of a fine
@@ -665,16 +665,16 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 296.1
      - 402.3
      - schematic
-     - CI run of 5110438, ring bench
+     - CI run of 53f061b, ring bench
    * - range_high
      - highest band at its highest code
      - at least 800 MHz
      - tt, ss, ff
      - 1047.2
      - 861.6
-     - 1247.2
+     - 1247.1
      - schematic
-     - CI run of 5110438, ring bench
+     - CI run of 53f061b, ring bench
    * - band_overlap
      - least overlap of adjacent bands, as a share of the lower band's span
      - at least 20 %
@@ -683,7 +683,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 50.8
      - 53.6
      - schematic
-     - CI run of 5110438, ring bench
+     - CI run of 53f061b, ring bench
    * - divider_range
      - divider miscounts at the top of every band, each N
      - 0
@@ -692,7 +692,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 0
      - 0
      - schematic
-     - CI run of 5110438, ring bench
+     - CI run of 53f061b, ring bench
    * - phase_spacing
      - worst of the eight phases against 45 degree steps at 800 MHz, mismatch, mean plus
        3 sigma of 30 seeds
@@ -702,7 +702,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - open
      - open
      - schematic
-     - CI run of 5110438, phases bench, 30 seeds at tt
+     - CI run of 53f061b, phases bench, 30 seeds at tt
    * - phase_spacing_corners
      - the same without mismatch
      - at most 3 deg
@@ -711,7 +711,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 0.058
      - 0.0070
      - schematic
-     - CI run of 5110438, phases bench, one run a corner
+     - CI run of 53f061b, phases bench, one run a corner
    * - bandwidth_low
      - least loop bandwidth over the four N
      - at least 1.5 MHz
@@ -720,7 +720,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 2.18
      - 3.43
      - model
-     - CI run of 5110438, model bench
+     - CI run of 53f061b, model bench
    * - bandwidth_high
      - greatest loop bandwidth over the four N
      - at most 4 MHz
@@ -729,7 +729,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 3.06
      - 3.68
      - model
-     - CI run of 5110438, model bench
+     - CI run of 53f061b, model bench
    * - jitter
      - integrated jitter, 10 kHz to 25 MHz at 800 MHz, an estimate from the ISF and .noise
      - at most 12 ps rms
@@ -738,7 +738,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - model
-     - CI run of 5110438, model bench
+     - CI run of 53f061b, model bench
    * - jitter_stretch
      - the same, stretch row
      - at most 10 ps rms
@@ -747,7 +747,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - model
-     - CI run of 5110438, model bench
+     - CI run of 53f061b, model bench
    * - isf_agreement
      - tangential ISF against direct charge injection, rms difference, stretch row
      - at most 10 %
@@ -756,7 +756,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - model
-     - CI run of 5110438, model bench
+     - CI run of 53f061b, model bench
    * - lock_time
      - lock from reset until the phase error stays within 50 ps
      - at most 10 us
@@ -765,89 +765,89 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 4.52
      - 4.86
      - model with the cells' measured transfers
-     - CI run of c00fbcc, model bench
+     - CI run of 53f061b, model bench
    * - relock_time
      - relock from stored codes until the phase error stays within 50 ps
      - at most 1 us
      - tt, ss, ff
      - 1.00
-     - 2.12, not met
+     - 1.60, not met
      - 1.04, not met
      - model with the cells' measured transfers
-     - CI run of c00fbcc, model bench
+     - CI run of 53f061b, model bench
    * - relock_stretch
      - the same, stretch row
      - at most 0.5 us
      - tt, ss, ff
      - 1.00, not met
-     - 2.12, not met
+     - 1.60, not met
      - 1.04, not met
      - model with the cells' measured transfers
-     - CI run of c00fbcc, model bench
+     - CI run of 53f061b, model bench
    * - lock_typical
      - reference cycles at the end of the closed-loop run (N = 16) with count N and phase
        error within 50 ps
      - at least 10 cycles
      - tt
-     - no value
+     - 10
      - \-
      - \-
      - schematic, closed loop with the cells
-     - CI run of c00fbcc, loop bench
+     - CI run of 53f061b, loop bench
    * - lock_corners
      - the same at every corner
      - at least 10 cycles
      - tt, ss, ff
-     - no value
-     - 51
+     - 10
+     - 50
      - 55
      - schematic, closed loop with the cells
-     - CI run of c00fbcc, loop bench
+     - CI run of 53f061b, loop bench
    * - reference_spur
      - reference spur at 800 MHz
      - at most -32 dBc
      - tt, ss, ff
-     - no value
-     - -62.2
-     - -50.5
+     - -48.9
+     - -58.3
+     - -48.3
      - schematic, closed loop with the cells
-     - CI run of c00fbcc, loop bench
+     - CI run of 53f061b, loop bench
    * - static_phase
      - systematic phase error, mean once settled
      - -60 to 60 ps
      - tt, ss, ff
-     - no value
-     - -6.01
-     - 18.89
+     - 14.64
+     - -1.39
+     - 16.07
      - schematic, closed loop with the cells
-     - CI run of c00fbcc, loop bench
+     - CI run of 53f061b, loop bench
    * - power
      - whole analog core at 800 MHz, phase buffers included
      - at most 35 mW
      - tt
-     - no value
+     - 12.09
      - \-
      - \-
      - schematic, closed loop with the cells
-     - CI run of c00fbcc, loop bench
+     - CI run of 53f061b, loop bench
    * - model_phase_step
      - model against transistors, 12 cycles after a 300 ps phase step
      - at most 20 %
      - tt, ss, ff
-     - no value
-     - 16.09
-     - 4.79
+     - 8.44
+     - 10.37
+     - 10.21
      - model and schematic
-     - CI run of c00fbcc, loop bench
+     - CI run of 53f061b, loop bench
    * - model_freq_step
      - model against transistors, 12 cycles after a 0.2% reference frequency step
      - at most 20 %
      - tt, ss, ff
-     - no value
-     - 13.93
-     - 3.09
+     - 8.51
+     - 4.57
+     - 8.39
      - model and schematic
-     - CI run of c00fbcc, loop bench
+     - CI run of 53f061b, loop bench
    * - bb_offset
      - random part of the sampler's time offset, one sigma of 30 seeds
      - at most 20 ps
@@ -856,16 +856,16 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - open
      - open
      - schematic
-     - CI run of 5110438, bbpd bench, 30 seeds at tt
+     - CI run of 53f061b, bbpd bench, 30 seeds at tt
    * - static_phase_total
      - goal, static_phase plus 3 times bb_offset
      - at most 60 ps
      - tt, ss, ff
-     - no value, because static_phase has none at tt
+     - 24.8 (worst static_phase over the corners plus 3 times bb_offset at tt)
      - \-
      - \-
      - schematic, closed loop and bbpd bench
-     - CI run of c00fbcc (loop) and of 5110438 (bbpd)
+     - CI run of 53f061b, loop and bbpd benches
    * - logic_bench
      - failures of the self-checking logic bench
      - 0
@@ -874,7 +874,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - RTL with the cycle model
-     - CI run of 5110438, logic bench
+     - CI run of 53f061b, logic bench
    * - logic_reset
      - unknown outputs in the reset test
      - 0
@@ -883,7 +883,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - RTL
-     - CI run of 5110438, logic bench
+     - CI run of 53f061b, logic bench
    * - logic_routed
      - route violations in the kit's stock OpenROAD flow
      - 0
@@ -917,13 +917,15 @@ signoff sim runs one bench of the same configuration. Every schematic figure is 
 cells with estimated wire loads, and none comes from an extracted layout. The logic rows have no
 process corner, and the flow times its own slow and fast corners, so each of them has one figure.
 
-The CI run of c00fbcc was the first with the quantiser and the lock comparator in the core and in
-the model bench. Its loop bench reads the quantiser's word through tdc_decode at the trim that the
-logic's search finds on the cell at the corner, and its model reads the cells' measured transfers.
-At tt the loop bench stopped in its pump-off preset read, before its closed runs (see Known
-limitations), so the loop rows have no value at tt. The same run gave 12.48 mW at ss and 12.32 mW
-at ff, which the power row does not judge. The rows without c00fbcc come from the CI run of
-5110438.
+The rows that name a CI run come from the run of ``bash .ci/run`` on a clean clone of commit
+53f061b. In that run the tdc bench waited past its 10 minutes for simulator slots and gave no
+value, so the quantiser rows come from the tdc bench run alone at each corner at commit 59c3c22.
+lock_threshold_mismatch gave no value either, because sample 18 again stayed outside the
+bisection's bracket, so its figures come from the lock_cmp bench at commit e507b5a. The loop bench
+holds the quantiser and the lock comparator in the core and reads the word through tdc_decode at
+the trim that the logic's search finds on the cell (25, 62 and 0 at tt, ss and ff). The model
+bench reads the cells' measured transfers at its corner. The same run gave 12.47 mW at ss and
+12.32 mW at ff, which the power row does not judge.
 
 Notes on the figures:
 
@@ -960,7 +962,7 @@ loop's settled trend, and the PFD has its own bench.
      - 148.6, not met
      - 142.6, not met
      - schematic
-     - CI run of 5110438, dac_kick bench
+     - CI run of 53f061b, dac_kick bench
    * - carry_step
      - current step at the main carry farthest from the mean main step, 30 seeds
      - 0.5 to 1.5 main steps
@@ -969,25 +971,25 @@ loop's settled trend, and the PFD has its own bench.
      - open
      - open
      - schematic
-     - CI run of 5110438, dac_step bench, 30 seeds
+     - CI run of 53f061b, dac_step bench, 30 seeds
    * - settled_trend
      - slope of the phase error over the ten cycles that static_phase and reference_spur read
      - -0.3 to 0.3 ps/cycle
      - tt, ss, ff
-     - no value
-     - 0.54, not met
-     - -3.45, not met
+     - -5.33, not met
+     - 1.95, not met
+     - -2.91, not met
      - schematic, closed loop with the cells
-     - CI run of c00fbcc, loop bench
+     - CI run of 53f061b, loop bench
    * - tdc_lsb
      - quantiser LSB after the logic's trim search, from the range points
      - 70 to 105 ps
      - tt, ss, ff
      - 100.0
-     - 99.5
+     - 99.7
      - 104.4
      - schematic
-     - tdc bench at b2233d9, /work/runs/tdc/v_tt, v_ss and v_ff
+     - tdc bench at 59c3c22, /work/runs/coord/tdc_tt, tdc_ss and tdc_ff
    * - tdc_monotonic
      - the word never falls as the feedback edge moves later, over the fine sweep and range
        points
@@ -997,7 +999,7 @@ loop's settled trend, and the PFD has its own bench.
      - yes
      - yes
      - schematic
-     - tdc bench at b2233d9, /work/runs/tdc/v_tt, v_ss and v_ff
+     - tdc bench at 59c3c22, /work/runs/coord/tdc_tt, tdc_ss and tdc_ff
    * - tdc_missing_codes
      - words inside the fine sweep's span (6.5 LSB either side of zero) that no delay gives
      - 0
@@ -1006,16 +1008,16 @@ loop's settled trend, and the PFD has its own bench.
      - 2, not met
      - 0
      - schematic
-     - tdc bench at b2233d9, /work/runs/tdc/v_tt, v_ss and v_ff
+     - tdc bench at 59c3c22, /work/runs/coord/tdc_tt, tdc_ss and tdc_ff
    * - lock_threshold
      - skew at the PFD's inputs at which wide rises, ref early and fb early, the worse one judged
      - 35 to 50 ps
      - tt, ss, ff
      - 42.81, 43.48
      - 41.86, 40.99
-     - 40.28, 40.82
+     - 40.27, 40.82
      - schematic
-     - lock_cmp bench at e507b5a
+     - CI run of 53f061b, lock_cmp bench
    * - lock_threshold_mismatch
      - the same under mismatch, 30 samples
      - 35 to 50 ps
@@ -1038,7 +1040,7 @@ loop's settled trend, and the PFD has its own bench.
 The tdc bench runs the logic's trim search on the cell, then a fine sweep in quarter-LSB steps over
 6.5 LSB either side of zero and range points at 2, 4, 6 and 8 ns either side. The LSB and the
 offset come from a line through the range points, and DNL and INL are taken against that line.
-Its other figures are below (schematic, tdc bench at b2233d9, the run folders of the table above).
+Its other figures are below (schematic, tdc bench at 59c3c22, the run folders of the table above).
 
 .. list-table::
    :header-rows: 1
@@ -1049,7 +1051,7 @@ Its other figures are below (schematic, tdc bench at b2233d9, the run folders of
      - ff
    * - trim found
      - 25
-     - 63
+     - 62
      - 0
    * - cal_count at that trim
      - 200
@@ -1057,15 +1059,15 @@ Its other figures are below (schematic, tdc bench at b2233d9, the run folders of
      - 203
    * - offset (ps)
      - 0
-     - 0
+     - -12
      - 13
    * - worst DNL (LSB)
      - 2.50
-     - 3.27
+     - 3.26
      - 1.87
    * - worst INL (LSB)
      - 1.9
-     - 2.1
+     - 2.3
      - 3.3
 
 The lock_cmp bench places the cell behind the pfd cell with the pump's gate loads and bisects both
@@ -1087,25 +1089,35 @@ Known limitations
   current noise the header's mirror multiplies by up to 33.
 - The tangential ISF misses the ring's amplitude-to-phase coupling, and charge injection gives a
   Gamma-dc of 0.110, so the ring as sized does not have a small Gamma-dc.
-- In the closed loop the quantiser's word reads 0. The divider holds fb high for half its period,
-  so near lock fb is still high at every reference fall, and the cell's reset then sets first,
-  which holds its ring stopped through the next window. Every late feedback edge then reads 0
-  (cell decks at ss with trim 62, and at tt with the first-drawn cell at trim 32,
-  doc/notes/loop-tdc-word-zero.rst). At tt the current cell clears first only 24 to 48 ps after
-  its reset ends. In the CI run of c00fbcc the word read 0 at every edge at ss and ff, so the
-  pull-in rule released the integral path at the first edge and settled_trend is missed there.
-  The tdc bench drives 2 ns feedback pulses and never meets this case. A reset device in series
-  with each stack of the first detector was tried only in a netlist edited by hand, and neither
-  the cell nor the benches have been rerun with it.
+- The loop misses settled_trend at every corner (-5.33, 1.95 and -2.91 ps per cycle at tt, ss and
+  ff, loop bench, CI run of 53f061b). At tt the integral path crossed main code 67 to 66 at
+  edge 48, where the error jumped from 9 to 54 ps, and stepped back at edge 56, so the last ten
+  cycles hold the recovery from a DAC carry (carry_kick, doc/notes/loop-tt-preset-off.rst).
 - The quantiser's ring takes about two stage delays for its first step from rest, so the word
   stays 0 from about -150 to +190 ps at tt and ss, and the words -1 and +1 are missing there
   (tdc_missing_codes, doc/notes/tdc-dead-zone.rst). The word is therefore not yet fit for the
-  pull-in rule, which waits for a word within 1 LSB.
-- The quantiser's trim only just covers the corners. The search lands on trim 63 of 63 at ss, and
-  at ff trim 0 still counts 203, so the LSB there is 104.4 ps. At ff the first count after the
-  step from trim 32 to 0 read 211 against 203, because the bias settles slowly at its lowest
-  current (doc/notes/tdc-trim-authority.rst).
-- The quantiser has had no mismatch run, so its offset under 30 seeds is not known.
+  pull-in rule, which waits for a word within 1 LSB. Three attempts on the cell are recorded in
+  the note, and none was kept. The last of them, a start with s0 held on a dynamic node and the
+  sign from a mutual exclusion element, gave no missing code at tt but miscounted laps at ss and
+  read 0 in every window at ff.
+- With the reset race of the quantiser's first detector mended (doc/notes/loop-tdc-word-zero.rst),
+  the word in the loop reads the restart's error until the error enters the dead zone, and from
+  there it reads 0 (settled_word_max 0 at every corner, loop bench, CI run of 53f061b). At ff it
+  read 0 from the first compared edge, so the pull-in rule let the integral path go after 1 cycle
+  (4 at tt and ss). A 25 ps phase step from lock was corrected in its first cycle by 0.003 of
+  itself at ff against the model's 0.266 (0.194 against 0.229 at tt, 0.111 against 0.186 at ss),
+  because the step lies inside the dead zone.
+- The quantiser's trim only just covers the corners. The search lands on trim 62 of 63 at ss (63
+  before the first detector was mended), and at ff trim 0 still counts 203, so the LSB there is
+  104.4 ps. At ff the first count after the step from trim 32 to 0 read 211 against 203, because
+  the bias settles slowly at its lowest current (doc/notes/tdc-trim-authority.rst).
+- Under mismatch at tt, 26 of 30 samples gave the quantiser an offset of 12.4 ps mean and 5.9 ps
+  sigma, and four timed out, so the make tdc-offset target failed (schematic, commit 1cec4f9,
+  doc/tdc.rst). They timed out in a second transient that ngspice's batch mode ran after the
+  control block. The decks run their transient once since commit 59c3c22, but the mismatch run
+  has not been repeated. The same sweep without mismatch lost nine steps at +7.04 ns, where the
+  ring stopped at the end of a lap and tap0 still sat at 0.98 V when the bits were sampled, so the
+  lap counter had not stepped.
 - The quantiser's reset clears its raw bits a few gate delays after the reference falls, and
   tdc_decode captures them on that same edge. In co-simulation with ideal flops the capture came
   216 to 576 ps ahead of the first cleared bit (cell decks at ss). The hold constraint on the capture flops'
@@ -1113,25 +1125,24 @@ Known limitations
 - The lock comparator's threshold holds over the corners (40.3 to 43.5 ps) but not under mismatch
   (29.8 to 55.4 ps at tt). The spread sits in the clock path, whose inverter reads a slow RC ramp,
   and the cell must be redrawn there (doc/notes/lock_cmp-mismatch.rst).
-- The lock comparator's thresholds come from ngspice in the compatibility mode that sign-off sets
-  (hs a). Without it they read about 10 ps higher at tt, so every deck that places the cell must
-  run in that mode. Whether the relock deck does has not been checked.
-- With the cells in the core the loop bench at tt stopped in its pump-off preset read, whose
-  operating point failed (gmin and source stepping) at trim 25, so no loop row has a value at tt
-  (doc/notes/loop-tt-preset-off.rst). The cause has not been found.
-- With the cells' measured transfers the model relocks in 2.12 us at ss and 1.04 us at ff, over
-  the relock_time row's 1 us. The frequency runs take 23 to 33 cycles, and tracking then pulls in
-  the hand-over phase (doc/notes/model-relock-handover.rst).
+- With the cells' measured transfers the model relocks in 1.60 us at ss and 1.04 us at ff, over
+  the relock_time row's 1 us, and in 1.00 us at tt (model bench, CI run of 53f061b). With ideal
+  cells the cycle model gives 1.88 us at ss, where N = 16 with the ring 1% fast hands over
+  26 fine codes off and the integral path walks there at half a fine code a cycle. Three changes
+  were tried in the cycle model with ideal cells and none in the RTL. TRACK_STEP 4 and 5 gave 1.60
+  and 1.44 us at ss, SETTLED_LSB 1 gave 1.60 us, both together 1.48 us, and a restart error of zero
+  1.18 us (doc/notes/model-relock-handover.rst).
 - The loop bench accepts a preset at a drift of at most 40 ps over 8 periods, while the logic's
   last frequency run hands over at a step of up to 2 LSB of the 100 ps quantiser over the same
   8 periods. The loop bench therefore starts tracking from a closer hand-over than the logic
   gives, and its figures have not been rerun with the wider one.
 - The band reference has no temperature coefficient, so the DAC alone must carry the ring's drift
   over temperature.
-- After a restart the first compared feedback edge lands 1.9 to 2.9 ns late (model bench at tt,
-  ss and ff), mostly from the ring's start latency. The frequency runs take it off with the
-  quantiser's 8-bit word (about 12.7 ns of range), and the proportional path takes the phase in,
-  which costs 13 to 16 cycles of every relock.
+- After a restart the first compared feedback edge lands 1.8 to 2.7 ns late (model bench at tt,
+  ss and ff, CI run of 53f061b). That is the ring's start phase within one divide-by-2 clock plus
+  the counter's delay, because div2 runs free and the counter waits for its first falling edge.
+  The frequency runs take it off with the quantiser's 8-bit word (about 12.7 ns of range), and the
+  proportional path takes the phase in, which costs 13 to 16 cycles of every relock.
 - No block is drawn. The ring has no Magic layout, so no figure comes from an extracted netlist and
   the ring's own configuration waits for it.
 - The OpenROAD flow script of the logic is not written, so the logic has no routing or slack

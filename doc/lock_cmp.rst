@@ -128,7 +128,11 @@ cell must be redrawn. The row stays on the pending list until then.
 Not run
 -------
 
-The cell has not been drawn, so there is no extracted run. Mismatch was run at tt only. It has not run at the corner crossings,
-and it is not yet in the closed-loop decks. Note that the deck's figures come from ngspice in the
-compatibility mode that sign-off sets (hs a). The same deck without it gave thresholds about 10 ps
-higher at tt, so a deck that places the cell must run in that mode too.
+The cell has not been drawn, so there is no extracted run. Mismatch was run at tt only, and the
+cell has not run at the corner crossings.
+
+The cell sits in the core, so every closed-loop deck holds it (the loop bench's and the relock
+target's). Note that the deck's figures come from ngspice in the compatibility mode that sign-off
+sets (hs a), and the same deck without it gave thresholds about 10 ps higher at tt. Every deck that
+places the cell runs under sign-off and so in that mode. For the relock target's deck the log at
+commit 09a2747 shows "Compatibility modes selected: hs a".
