@@ -467,8 +467,9 @@ The sequencer has seven states. The outputs in each are given below.
 In reset every enable is low, pfd_clr and ref_lost are high, the band is 0 and the code is 0x800.
 tdc_cal is low and the quantiser's trim is 32.
 The pump is enabled behind the cleared PFD from the band search on, and stays on through every
-restart, frequency run and self-refresh. Its dump currents move vcm and with it the ring (about
-50 fine codes at tt and 138 at ff, schematic, loop bench at commit 7c723aa), and switching it on pulls vcm
+restart, frequency run and self-refresh. Its dump currents move vcm and with it the ring (by
+-59.1, +46.7 and -162.2 fine codes at tt, ss and ff, schematic, loop bench in the CI run of commit
+53f061b), and switching it on pulls vcm
 down for some 300 ns, so every frequency run reads the ring as tracking will run it. en_pump
 drops only while the reference is lost.
 Reset also sets the watchdog's hold, so the pump cannot be enabled until two reference edges
