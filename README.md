@@ -117,7 +117,7 @@ this ring has (Gamma-dc of the injected ISF 0.110). The DAC of the product still
 by some 140 to 160 ps at a main carry, and its carry steps under mismatch run from -0.52 to 2.64
 main steps. Two retimed DACs kick 8.24 and 8.87 ps at tt but slow the ring bench by 2 to 2.7
 times or start too late for the logic's bias wait, so neither is in the product
-(doc/notes/dac-lean.rst). The ring drifts 9.1% at fixed codes from -40 to 105 C (drift deck, tt),
+(doc/notes/dac-lean.rst). The ring drifts 9.1% at fixed codes from -40 to 105 C (drift deck at tt, commit 0107e31, on the ring before the equal-ratio band legs),
 about three times what the DAC can follow from an accepted code. signoff/pending lists every open
 row and part with its reason, and doc/datasheet.rst gives the modes, sequences and pins.
 
