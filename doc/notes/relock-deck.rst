@@ -39,6 +39,10 @@ Status
 The deck, its parsing and the model's run are in place and tested (tests/test_relock_bench.py),
 but no transistor run has finished. One run at tt (commit 435d4d4, the preset of the loop
 bench's tt run /work/runs/loop/tt3 given in RELOCK_PRESET, run folder /work/runs/loop/relock_tt)
-was stopped unfinished after 45.5 CPU-minutes, so its relock time is not known. The model gives 0.58 us (29
+was stopped unfinished after 45.5 CPU-minutes, so its relock time is not known. A second run at tt
+(commit 09a2747, the preset of the loop bench's tt run in the CI run of 53f061b given in
+RELOCK_PRESET, one simulator slot) was stopped after about 27 CPU-minutes to leave the machine to
+a CI run, also without a relock time. Its deck log shows that ngspice ran it in the hs a
+compatibility mode that sign-off sets. The model gives 0.58 us (29
 cycles, with either tail) from this start at tt, from the model bench run at commit 405b170
 (/work/runs/loop/model_tt, schematic block runs). The target is not in CI.
