@@ -80,9 +80,8 @@ for 60 reference cycles after its first compared edge.
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck | not met, pending |
 
 Every row but lock_threshold_mismatch comes from the run of `bash .ci/run` on a clean clone of
-commit 53f061b (2026-12-25, 8 cores, HOME unset), except the tdc rows, which gave no value there
-because the tdc bench waited past its 10 minutes for simulator slots; they come from the tdc bench
-run alone at each corner at commit 59c3c22 (run folders /work/runs/coord/tdc_tt, tdc_ss and tdc_ff).
+commit 76b7108 (2026-12-25, 8 cores, HOME unset). The run of commit 53f061b, with the same circuits
+and benches, gave the same figures in every row except the tdc rows, where its tdc bench timed out.
 lock_threshold_mismatch comes from the lock_cmp deck at commit e507b5a, because its sample 18 still
 stops outside the bisection's bracket. The ring has equal-ratio band legs: its header mirrors 8.3,
 13.3, 21 or 33 times its diode as band[3:2] rises, so every band step is about the same share of
@@ -131,48 +130,43 @@ The plots are generated: plots/lock.png by scripts/plot_lock.py from a loop benc
 plots/tuning.png by scripts/plot_tuning.py from a ring bench folder, and plots/phase_noise.png by
 scripts/plot_phase_noise.py from a model bench folder at tt. plots/tuning.png and
 plots/phase_noise.png come from the tt folders of the CI run of commit e27fe28, and plots/lock.png
-from the loop bench's tt folder of the CI run named above.
+from the loop bench's tt folder of the CI run of commit 53f061b.
 
 ## CI run time
 
-The CI run of commit 5110438 (`time bash .ci/run` on a clean clone, HOME unset, 8 cores, nothing
-else running) took 43.3 minutes of wall time and 231.0 CPU-minutes of user time, within the 45
-minutes and 240 CPU-minutes it must fit. The sign-off part took 30.5 minutes and the planted
-faults 11.2. The next run, of commit 76d07f6 (documents only after 5110438), took 45.7 minutes
-and 245.1 CPU-minutes, just over both, and the run of commit 77f8f78 (documents only again) 34.3
-minutes and 187.8 CPU-minutes, all three with the same figures. The machine's speed varies that
-much from run to run, so the budget is held only in some runs (pending, ci_time). The run of commit c00fbcc, the first with the quantiser and comparator cells in the core and in
-the model bench, took 73.4 minutes and 334.3 CPU-minutes, over both (the sign-off part 60.4 minutes,
-the faults 11.6, by the report's own times); the loop bench alone counted 59.2 CPU-minutes at ss and 84.8 at ff, and its tt run
-stopped in the preset reads. The
-table gives each bench's CPU time in the run of 5110438: the user and system time of its
-processes, sampled once a second from /proc while the run went on. The tdc, lock_cmp and relock
-benches came after that run, and their rows are filled from the next CI run.
+The CI run of commit 76b7108 (`time bash .ci/run` on a clean clone, HOME unset, 8 cores, nothing
+else running) took 63.4 minutes of wall time and 318.1 CPU-minutes of user time, over the 45
+minutes and 240 CPU-minutes it must fit (pending, ci_time). The sign-off part took 53.1 minutes and
+the planted faults 9.1, by the report's own times. It is the first run in which the loop bench runs
+to its end at every corner with the quantiser and comparator cells in the core, and the loop bench
+alone took 190.7 of the 318.1 CPU-minutes. The table gives the CPU time that each bench counts for
+its own simulator runs in that run, where it counts them. The others are from the run of 5110438,
+before the cells, as the user and system time of their processes sampled once a second from /proc.
 
 | Bench | Runs | tt | ss | ff | CPU-minutes, all corners |
 |---|---|---|---|---|---|
-| ring | 32 settings in two processes with the divider's input stage, one divider run for each end | 11.0 | 10.9 | 12.6 | 34.5 |
-| loop | preset reading, three closed loops, the model's operating point at N = 16 | 32.8 | 24.8 | 41.7 | 99.3 |
-| model | block runs and the model | 11.4 | 5.8 | 9.7 | 26.8 |
-| dac_kick | 8 carries in two processes | 2.8 | 2.1 | 4.6 | 9.6 |
-| phases | 30 seeds at tt and one run a corner | 15.6 | 0.5 | 0.6 | 16.7 |
-| bbpd | 30 seeds | 11.0 | | | 11.0 |
-| dac_step | 30 seeds | 3.0 | | | 3.0 |
-| logic | one | 0.2 | | | 0.2 |
-| faults | circuit_rp_width reruns the model bench at every corner (25.4), the two phase faults the phases deck | | | | 27.7 |
-| make test, sign-off's own processes | | | | | 6.4 |
-| tdc | trim search and transfer at the trim reached | | | | not yet run in CI |
-| lock_cmp | threshold behind the pfd cell | | | | not yet run in CI |
-| loop with the tdc and lock_cmp cells, one corner at a time outside CI (doc/notes/loop-cells.rst) | as loop, with the trim search on the cell | 63.1 | 51.0 | not run | |
-| relock (make target, not in CI) | relock through poiseclk_ctrl on transistors at tt from stored codes 1% off | | | | one run at tt stopped unfinished after 45.5 (doc/notes/relock-deck.rst) |
+| loop (76b7108) | preset reading, trim search on the quantiser, three closed loops, the model's operating point at N = 16 | 61.0 | 50.2 | 79.5 | 190.7 |
+| ring (76b7108) | 32 settings in two processes with the divider's input stage, one divider run for each end | 9.0 | 9.2 | 10.5 | 28.7 |
+| model, block runs (76b7108) | block runs, the quantiser's transfer and the comparator's deck | 11.2 | 6.4 | 10.0 | 27.5 |
+| tdc (76b7108) | trim search and transfer at the trim reached | 1.3 | 1.1 | 1.5 | 3.9 |
+| dac_kick (5110438) | 8 carries in two processes | 2.8 | 2.1 | 4.6 | 9.6 |
+| phases (5110438) | 30 seeds at tt and one run a corner | 15.6 | 0.5 | 0.6 | 16.7 |
+| bbpd (5110438) | 30 seeds | 11.0 | | | 11.0 |
+| dac_step (5110438) | 30 seeds | 3.0 | | | 3.0 |
+| logic (5110438) | one | 0.2 | | | 0.2 |
+| faults (5110438) | circuit_rp_width reruns the model bench at every corner (25.4), the two phase faults the phases deck | | | | 27.7 |
+| lock_cmp | threshold behind the pfd cell, and 30 seeds at tt | | | | not counted |
+| relock (make target, not in CI) | relock through poiseclk_ctrl on transistors at tt from stored codes 1% off | | | | two runs at tt stopped unfinished after 45.5 and about 27 (doc/notes/relock-deck.rst) |
 
-The run of commit 1334a15 took 57.6 minutes and 306.4 CPU-minutes. Most of the cut comes from
-running no more ngspice processes than cores: the command benches now draw their runs from one
-slot per core (doc/notes/ci-simulator-slots.rst), where before some 15 to 20 runs shared 8 cores
-and each cost up to 1.8 times its CPU alone. The ring and kick benches put the divider's input
-stage in place of a divider that no figure reads and use the KLU solver, and the model bench's
-restart and ring noise runs are shorter (doc/notes/ring-bench-cost.rst, dac-kick-cost.rst,
-model-bench-time.rst).
+The run of commit 53f061b, the same circuits and benches with the tdc decks run twice and other
+work on the machine, took 105.1 minutes and 388.6 CPU-minutes, and its tdc bench ran past its
+10-minute limit at every corner while waiting for simulator slots. Each tdc deck used to run its
+transient twice, because ngspice in batch mode runs a deck with .meas lines once more after its
+control block, so the control block now quits after its run. Earlier cuts are recorded in
+doc/notes/ci-simulator-slots.rst, ring-bench-cost.rst, dac-kick-cost.rst and model-bench-time.rst.
+The runs of 5110438, 76d07f6 and 77f8f78, before the cells, took 43.3, 45.7 and 34.3 minutes and
+231.0, 245.1 and 187.8 CPU-minutes, and the run of c00fbcc, with the cells and the loop at tt
+stopping early, 73.4 minutes and 334.3 CPU-minutes.
 
 ## Commands
 
