@@ -21,7 +21,7 @@ import measure  # noqa: E402
 from model import blocks, step  # noqa: E402
 from preset import read_preset  # noqa: E402
 import tdc_bench  # noqa: E402
-from spicerun import ROOT, Run, SimulationError, measured, settled_start  # noqa: E402
+from spicerun import ROOT, Run, SimulationError, measured  # noqa: E402
 
 N = 16
 PERIOD = 1 / deck.F_REF
@@ -145,8 +145,8 @@ def restart_latency(run, plant, vvp, code):
     The counter gives its first edge about one ring clock after its release, while the PFD is still
     cleared. The edge that the PFD compares first is the next one, N ring cycles later.
     """
-    settled_start(run.simulate("loop_first_edge", restart_deck(run, plant, vvp, code, [], RELEASE + 1.5 * PERIOD,
-                                                               "first_edge.txt")), "loop_first_edge")
+    run.simulate("loop_first_edge", restart_deck(run, plant, vvp, code, [], RELEASE + 1.5 * PERIOD,
+                                                 "first_edge.txt"))
     edges = measure.edge_times(*read_waves(run, "first_edge.txt")["fb"], run.vdd / 2)
     edges = edges[edges > RELEASE]
     if edges.size < 2:
@@ -165,7 +165,7 @@ def reference_delay_of(run):
                       deck.transient(6e-9), ".control", "set num_threads=1", "run",
                       f"meas tran buffer_delay trig v(ref_in) val={vdd / 2:g} rise=1 targ v(ref) val={vdd / 2:g} rise=1",
                       ".endc"])
-    return measured(settled_start(run.simulate("reference_buffer", body), "reference_buffer"), "buffer_delay")
+    return measured(run.simulate("reference_buffer", body), "buffer_delay")
 
 
 def reference_edges(latency, late, cycles, step_at=None, phase_step=0.0, frequency_step=0.0, later=()):
@@ -198,8 +198,7 @@ def loop_run(run, name, plant, vvp, code, edges, buffer):
     """
     outputs = f"{name}.txt"
     stop = edges[-1] + TAIL * PERIOD
-    settled_start(run.simulate(name, restart_deck(run, plant, vvp, code, edges[edges > 0] - buffer, stop, outputs)),
-                  name)
+    run.simulate(name, restart_deck(run, plant, vvp, code, edges[edges > 0] - buffer, stop, outputs))
     return read_waves(run, outputs)
 
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop_deck as deck  # noqa: E402
 import measure  # noqa: E402
 from model.plant import CODE_FULL_SCALE, DAC_SPAN  # noqa: E402
-from spicerun import SimulationError, settled_start  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
 
 LSB = 40e-12             # PFD word
 BASELINE = 2             # compared edge that a run starts from, as the logic's MEASURE_BASELINE
@@ -281,7 +281,7 @@ def band_map(run, bands=MAP_BANDS):
              *deck.setting_sources(settings, windows, vdd),
              ".save v(ph0)", deck.transient(sum(windows)), ".control", "set wr_singlescale", "run",
              "wrdata preset_map.txt v(ph0)", ".endc"]
-    settled_start(run.simulate("preset_map", "\n".join(lines)), "preset_map")
+    run.simulate("preset_map", "\n".join(lines))
     waves = waves_of(run, "preset_map", ["ph0"])
     edges = crossings(waves, "ph0", vdd)
     found = {}
@@ -323,7 +323,7 @@ def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference
              deck.core_instance(vdd=vdd),
              ".save " + " ".join(f"v({node})" for node in nodes), deck.transient(stop, TIME_STEP), ".control",
              "set wr_singlescale", "run", f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes), ".endc"]
-    settled_start(run.simulate(name, "\n".join(lines)), name)
+    run.simulate(name, "\n".join(lines))
     waves = waves_of(run, name, nodes)
 
     begin, end = edge + BASELINE * period, edge + (BASELINE + periods) * period

@@ -102,7 +102,8 @@ class Run:
         return "\n".join(lines)
 
     def simulate(self, name, body, title=None):
-        """Write NAME.sp, run ngspice on it in batch mode and return the log. Any error raises."""
+        """Write NAME.sp, run ngspice on it in batch mode and return the log. Any error, or a transient
+        started without an operating point, raises."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(f"* {title or name}\n{self.includes()}\n{body}\n.end\n")
@@ -117,7 +118,7 @@ class Run:
         if process.returncode != 0 or (found := ERROR.search(text)):
             where = found.group(0).strip() if process.returncode == 0 else f"exit code {process.returncode}"
             raise SimulationError(f"ngspice run {name} failed ({where}); see {log}")
-        return text
+        return settled_start(text, name)
 
 
 # ngspice notes this fallback and carries on from wherever it stopped

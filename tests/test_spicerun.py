@@ -1,4 +1,5 @@
 import multiprocessing
+import os
 import sys
 import time
 from pathlib import Path
@@ -76,3 +77,23 @@ def test_a_run_from_the_pseudo_transient_start_fails():
         spicerun.settled_start(log, "preset_off_12_1083")
     settled = "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
     assert spicerun.settled_start(settled, "preset_12_1083") == settled
+
+
+class Folder:
+    includes = staticmethod(lambda: "")
+    simulate = spicerun.Run.simulate
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.cpu_seconds = {}
+
+
+def test_every_run_from_the_pseudo_transient_start_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'Note: Transient op started'\necho 'x = 1'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    monkeypatch.setenv("POISECLK_SIMULATORS", "1")
+    with pytest.raises(spicerun.SimulationError, match="no operating point"):
+        Folder(tmp_path).simulate("preset_off_12_1081", "")
