@@ -52,8 +52,10 @@ quantiser stands alone (the reference buffer's delay and the behavioural plant) 
 ``v(xtdc.rstb)`` in the same way. The product always has a running reference, so its quantiser is
 never idle without a reset. The circuit is therefore left as it is.
 
-The loop bench's decks also check their logs now (spicerun.settled_start). If a run starts from
-the pseudo-transient, the bench fails, so a start like this can no longer pass unnoticed.
+Every run through spicerun now checks its log (spicerun.settled_start, called by Run.simulate, so
+the loop, preset, tdc, model, ring, kick and relock decks alike). If a run starts from the
+pseudo-transient, its bench fails, so a start like this can no longer pass unnoticed. No run of the
+CI run of commit 76b7108 started that way.
 
 With the reset held, one thing is still undefined at time zero. The sampler's latch sits at its
 midpoint (q and qb 0.908 V, early 0.53 V) in both reads, because neither input is set. The first
