@@ -260,6 +260,19 @@ module poiseclk_ctrl (
         .done(tdc_ready)
     );
 
+    // The PFD is let go on the falling edge after tracking starts. The restart leaves fb a few
+    // ns late, so a clear released on the rising edge that starts tracking takes that fb edge as
+    // the PFD's first event, and the PFD then pairs every fb edge with the next reference edge,
+    // a whole period off. From the falling edge it pairs correctly for fb within half a period.
+    logic clear_hold;
+
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            clear_hold <= 1'b1;
+        else
+            clear_hold <= state != TRACK;
+    end
+
     // Outputs
     assign en_bias = started && (state != FAIL);
     assign en_ring = (state == SEARCH) || (state == RESTART) || (state == MEASURE) || (state == TRACK);
@@ -268,7 +281,7 @@ module poiseclk_ctrl (
     // every frequency run reads the ring as tracking will run it.
     assign en_pump = ((state == SEARCH) || (state == RESTART) || (state == MEASURE) || (state == SLEEP)
                       || (state == TRACK)) && !hold;
-    assign pfd_clr = state != TRACK;
+    assign pfd_clr = (state != TRACK) || clear_hold;
     assign div_rstb = (state == SEARCH) || (state == MEASURE) || (state == TRACK);
     assign sel = active_select;
     assign locked = locked_q && !hold;

@@ -29,7 +29,7 @@ REFERENCE_DELAY = 10e-9  # first reference edge at the buffer's input, the first
 EXIT_EDGE = 16           # reference edges from the first: the container's two of the bias wait, then the
                          # trim search (6 bits of 2 edges) inside the sleep, so the ring starts at the exit
 BIAS_CYCLES = 2          # as tb/relock_cosim.sv sets it
-RELOCK_CYCLES = 45       # reference cycles from the exit that the run covers
+RELOCK_CYCLES = 60       # reference cycles from the exit that the run covers: 1 us and the settled tail
 SETTLED_TAIL = 10        # cycles at the end that must stay inside the window
 WINDOW = sequence.LOCK_WINDOW_S
 
