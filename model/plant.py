@@ -119,6 +119,12 @@ class Observation:
     feedback_edges: tuple = ()
     feedback_high_s: float = 0.0
     wide: bool = True
+    # feedback minus reference as the PFD pairs them, which is phase_error_s unless given
+    pfd_error_s: float | None = None
+
+    def __post_init__(self):
+        if self.pfd_error_s is None:
+            self.pfd_error_s = self.phase_error_s
 
 
 class Plant:
@@ -133,6 +139,14 @@ class Plant:
     period, so a locked loop counts exactly one edge per cycle. The sampler
     reads the level of fb at the reference edge, and fb stays high for a few
     ring cycles only, so a feedback edge far ahead of the reference reads late.
+
+    The PFD pairs edges in turn from its release: the first feedback edge after
+    the clear is let go goes with the first reference edge after it. A feedback
+    edge late on a reference edge that passed just before the release is paired
+    with the next one, a period off, and the PFD drives the pump that way until
+    the ring has slipped a whole period. The proportional path moves the ring by
+    at most proportional_range, so such a slip takes many cycles. Until a release
+    is given the PFD pairs as the window does.
     """
 
     def __init__(self, parameters: LoopParameters, n: int = 16,
@@ -147,10 +161,15 @@ class Plant:
         self.n = n
         self.time_ref = 0.0
         self.error = 0.0
+        self.pfd_error = 0.0
         self.pending_codes = deque()
         self.restart_pending = False
         self.last_edge = -np.inf
         self.stopped = False
+        self.edge_index = 0
+        self.reference_index = 0
+        self.pfd_release_s = None
+        self.pfd_offset = None
 
         # ring starts at an arbitrary phase until the first restart
         self.next_edge = self.random.uniform(0.0, self.period_ref)
@@ -161,15 +180,26 @@ class Plant:
             raise ValueError(f"N = {n} is not one of 10, 12, 14, 16")
         self.n = n
         self.error = 0.0
+        self.pfd_error = 0.0
         start = self.time_ref if at_s is None else at_s
         self.next_edge = start + self.parameters.restart_error_s
         self.restart_pending = True
         self.stopped = False
 
+    def release_pfd(self, at_s: float) -> None:
+        """The PFD's clear let go at at_s, inside the cycle that the next call runs."""
+        self.pfd_release_s = at_s
+        self.pfd_offset = None
+
+    def clear_pfd(self) -> None:
+        self.pfd_release_s = None
+        self.pfd_offset = None
+
     def stop(self) -> None:
         """Ring or divider held: no feedback edges until the next restart."""
         self.stopped = True
         self.error = 0.0
+        self.pfd_error = 0.0
 
     def cycle(self, band: int, code: int, pump_enable: bool) -> Observation:
         p = self.parameters
@@ -196,6 +226,7 @@ class Plant:
         window_start = self.time_ref - self.period_ref / 2
         window_end = window_start + self.period_ref
         self.time_ref += self.period_ref
+        self.reference_index += 1
         if self.stopped:
             return Observation(False, 0, 0, float("nan"), ring_hz, (), high_s)
 
@@ -204,11 +235,13 @@ class Plant:
             self.next_edge += period_fb
             self.restart_pending = False
 
-        # proportional path shortens the period after the last paired edge
-        correction = gain * pfd_phase(self.error, p.pfd_gain, p.pfd_skew_s)
+        # proportional path shortens the period after the last paired edge, by at most its range
+        correction = gain * pfd_phase(self.pfd_error, p.pfd_gain, p.pfd_skew_s)
+        correction = float(np.clip(correction, -p.proportional_range * period_fb, p.proportional_range * period_fb))
 
         count = 0
         edges = []
+        passed = []
         step = period_fb - correction
         if self.next_edge > window_end:
             self.next_edge -= correction
@@ -216,25 +249,57 @@ class Plant:
             if self.next_edge > window_start:
                 count += 1
                 edges.append(self.next_edge)
+            passed.append((self.edge_index, self.next_edge))
             self.last_edge = self.next_edge
             self.next_edge += step
+            self.edge_index += 1
             step = period_fb
 
         # the edge paired with this reference edge is the first after the window
         effective_hz = self.n / (period_fb - correction) if period_fb > correction else np.inf
         if not self.reference_running:
             self.error = 0.0
+            self.pfd_error = 0.0
             return Observation(False, 0, count, float("nan"), effective_hz, tuple(edges), high_s)
 
         self.error = self.next_edge - self.time_ref
+        self.pair_pfd(passed, period_fb)
         if p.quantiser is None:
             pulse_code = int(np.clip(np.round(self.error / p.pulse_lsb_s),
                                      -PULSE_CODE_LIMIT, PULSE_CODE_LIMIT))
         else:
             pulse_code = int(p.quantiser(self.error))
         early = self.feedback_high_at(self.time_ref - p.sampler_offset_s, period_fb, high_s)
-        wide = bool(abs(self.error) > p.lock_threshold_s)
-        return Observation(early, pulse_code, count, self.error, effective_hz, tuple(edges), high_s, wide)
+        wide = bool(abs(self.pfd_error) > p.lock_threshold_s)
+        return Observation(early, pulse_code, count, self.error, effective_hz, tuple(edges), high_s, wide,
+                           self.pfd_error)
+
+    def pair_pfd(self, passed, period_fb):
+        """The PFD's own error at this reference edge, from the pairing that its release set.
+
+        The window pairs this reference edge with next_edge. The PFD pairs it with the edge
+        pfd_offset places after the reference edge's own count. Once the paired edges are a whole
+        period apart the PFD's pulse holds over a second edge of the other input, and the pairing
+        moves one edge.
+        """
+        if self.pfd_release_s is not None and self.pfd_offset is None:
+            following = [*passed, (self.edge_index, self.next_edge)]
+            first = next((index for index, time in following if time > self.pfd_release_s), self.edge_index + 1)
+            self.pfd_offset = first - self.reference_index
+        if self.pfd_offset is None:
+            self.pfd_error = self.error
+            return
+        lag = self.edge_index - (self.reference_index + self.pfd_offset)
+        if lag >= 1:
+            error = self.last_edge - self.time_ref
+        elif lag <= -1:
+            error = self.next_edge + period_fb - self.time_ref
+        else:
+            error = self.error
+        if abs(lag) > 1 or abs(error) >= self.period_ref:
+            self.pfd_offset += lag
+            error = self.error
+        self.pfd_error = error
 
     def feedback_high_at(self, instant: float, period_fb: float, high_s: float) -> bool:
         """Level of fb at an instant, from the last rising edge at or before it."""

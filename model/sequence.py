@@ -51,6 +51,10 @@ CAL_COUNT_LIMIT = 511
 TRIM_BITS = 6
 TRIM_MID = 1 << (TRIM_BITS - 1)
 
+# The PFD's clear falls on the reference's falling edge after tracking starts, plus the
+# flop's and the route's delay, as the handover bench sees it
+PFD_RELEASE_S = 10.34e-9
+
 # Lock comparator threshold, skew at the PFD's inputs: the lower sign at tt (lock_cmp deck,
 # schematic, commit e507b5a), where no corner's measured one is given
 LOCK_THRESHOLD_S = 42.81e-12
@@ -136,6 +140,8 @@ class Outputs:
     en_ring: bool = False
     en_pump: bool = False
     pfd_clr: bool = True
+    # pfd_clr once the following falling edge has passed
+    pfd_clr_late: bool = True
     div_rstb: bool = False
     sel: int = 0
     band: int = 0
@@ -184,6 +190,7 @@ class Controller:
         self.stored_code = [CODE_MID] * 4
         self.started = False
         self.release_edges = 0
+        self.clear_hold = True
         self.cal_running = False
         self.cal_done = False
         self.cal_bit = TRIM_BITS - 1
@@ -212,6 +219,9 @@ class Controller:
         integ_load = False
         state = self.state
         timer = min(self.timer + 1, 63)
+
+        # the PFD's clear flop took the state at the falling edge before this one
+        self.clear_hold = self.state != TRACK
 
         # lock detect, with the count's running slip against one edge per cycle
         count_delta = (feedback_total - self.count_q) & 0xFF
@@ -463,7 +473,8 @@ class Controller:
             en_ring=s in (SEARCH, RESTART, MEASURE, TRACK),
             # behind the cleared PFD the pump only holds vcm where tracking will find it
             en_pump=s in (SEARCH, RESTART, MEASURE, SLEEP, TRACK),
-            pfd_clr=s != TRACK,
+            pfd_clr=s != TRACK or self.clear_hold,
+            pfd_clr_late=s != TRACK,
             div_rstb=s in (SEARCH, MEASURE, TRACK),
             sel=self.active_select,
             band=0 if failed else self.band,
@@ -527,7 +538,7 @@ class LockComparator:
         self.wide = True
 
     def update(self, observation, pfd_released: bool) -> bool:
-        error = observation.phase_error_s
+        error = observation.pfd_error_s
         if pfd_released and np.isfinite(error):
             self.wide = bool(abs(error) > self.threshold_s)
         return self.wide
@@ -568,6 +579,8 @@ class Loop:
         self.comparator = LockComparator(lock_threshold_s)
         self.calibration = CalibrationSource(count_of_trim)
         self.store_write = None
+        self.pfd_released = False
+        self.pfd_release_s = PFD_RELEASE_S
 
     def step(self):
         out = self.controller.outputs
@@ -580,12 +593,19 @@ class Loop:
             plant.stop()
         self.running = running
 
-        # a cleared PFD leaves the pump nothing to steer
-        observation = plant.cycle(out.band, out.code, out.en_pump and not out.pfd_clr)
+        # The PFD is let go pfd_release_s after the rising edge whose outputs this cycle runs on,
+        # and a cleared PFD leaves the pump nothing to steer.
+        released = not out.pfd_clr_late
+        if released and not self.pfd_released:
+            plant.release_pfd(plant.time_ref + self.pfd_release_s)
+        elif not released:
+            plant.clear_pfd()
+        self.pfd_released = released
+        observation = plant.cycle(out.band, out.code, out.en_pump and released)
         self.phase_errors.append(observation.phase_error_s)
         self.total = (self.total + observation.feedback_count) & 0xFF
 
-        wide = self.comparator.update(observation, not out.pfd_clr and plant.reference_running)
+        wide = self.comparator.update(observation, released and plant.reference_running)
 
         previous = self.observations[0]
         early = previous.early if previous else False

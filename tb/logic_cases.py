@@ -9,8 +9,8 @@ from cocotb.utils import get_sim_time
 
 from model.plant import LoopParameters, Plant
 from model.sequence import (BIAS_CYCLES, CAL_LATENCY_CYCLES, CAL_START_CYCLES, CAL_TARGET, LOCK_RUN_CYCLES,
-                            LOCK_THRESHOLD_S, LOCK_WINDOW_S, MEASURE, N_OF_SELECT, SELECT_OF_N,
-                            TRIM_BITS, CalibrationSource, LockComparator, Loop, lock_and_settle,
+                            LOCK_THRESHOLD_S, LOCK_WINDOW_S, MEASURE, N_OF_SELECT, PFD_RELEASE_S,
+                            SELECT_OF_N, TRACK, TRIM_BITS, CalibrationSource, LockComparator, Loop, lock_and_settle,
                             settle_cycles, stand_in_cal_count, trimmed_lsb_s)
 
 PERIOD_PS = 20000
@@ -58,6 +58,7 @@ class Harness:
         self.wide_levels = []
         self.previous_wide = True
         self.store_write = None
+        self.pfd_released = False
         # the inputs the DUT holds, written at the end of the last step
         self.applied_select = self.select
         self.applied_sr_req = False
@@ -121,11 +122,19 @@ class Harness:
             plant.stop()
         self.running = running
         plant.reference_running = self.reference == "run"
-        observation = plant.cycle(out["band"], out["code"], bool(out["en_pump"] and not out["pfd_clr"]))
+        # pfd_clr falls on the falling edge after tracking starts, and it is read here as that
+        # edge is applied, so the PFD's clear for this cycle is taken from the state
+        released = int(dut.state.value) == TRACK
+        if released and not self.pfd_released:
+            plant.release_pfd(plant.time_ref + PFD_RELEASE_S)
+        elif not released:
+            plant.clear_pfd()
+        self.pfd_released = released
+        observation = plant.cycle(out["band"], out["code"], bool(out["en_pump"] and released))
         self.phase_errors.append(observation.phase_error_s)
         self.ring_hz.append(observation.ring_hz)
         self.locked.append(out["locked"])
-        wide = self.comparator.update(observation, not out["pfd_clr"] and self.reference == "run")
+        wide = self.comparator.update(observation, released and self.reference == "run")
         self.wide_levels.append(wide)
 
         # events of this cycle

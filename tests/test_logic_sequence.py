@@ -106,10 +106,15 @@ def test_frequency_runs_have_the_pump_on_behind_a_cleared_pfd():
         out = loop.controller.outputs
         seen.setdefault(loop.controller.state, set()).add((out.en_pump, out.pfd_clr))
     assert seen.pop(sequence.BIAS) == {(False, True)}
-    assert seen.pop(sequence.TRACK) == {(True, False)}
+    assert seen.pop(sequence.TRACK) == {(True, True)}
     assert set(seen) == {sequence.SEARCH, sequence.RESTART, sequence.MEASURE}
     assert all(pairs == {(True, True)} for pairs in seen.values())
-    assert out.en_pump and not out.pfd_clr
+
+    # the clear is let go on the falling edge after the edge that starts tracking
+    assert out.en_pump and out.pfd_clr and not out.pfd_clr_late
+    loop.step()
+    out = loop.controller.outputs
+    assert loop.controller.state == sequence.TRACK and not out.pfd_clr and not out.pfd_clr_late
 
     loop.sr_req = True
     loop.run(sequence.SLEEP_CYCLES)
@@ -209,3 +214,23 @@ def test_store_load_wins_over_the_locked_write():
     controller.band = 9
     controller.clock(3, False, False, 0, 0, store_write=(3, 8, 100))
     assert controller.view(3) == (True, 8, 100)
+
+
+def relock_with_release(release_s, late_s=1.8e-9):
+    parameters = TT.with_changes(restart_error_s=late_s)
+    loop = sequence.Loop(parameters, 16)
+    loop.pfd_release_s = release_s
+    sequence.lock_and_settle(loop, sequence.LOCK_RUN_CYCLES)
+
+    def drift():
+        loop.plant.temperature_c += 0.01 / parameters.tempco_per_c
+
+    return sequence.relock(loop, drift)
+
+
+def test_a_clear_let_go_on_the_rising_edge_slips_the_relock_a_period():
+    # fb 1.8 ns late at the hand-over, as the restart leaves it at tt
+    falling = relock_with_release(sequence.PFD_RELEASE_S)
+    rising = relock_with_release(0.34e-9)
+    assert falling <= 1.0
+    assert rising > falling + 0.3

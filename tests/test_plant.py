@@ -143,3 +143,40 @@ def test_bad_arguments_fail():
         LoopParameters.corner("nokit")
     with pytest.raises(TypeError):
         Plant()
+
+
+# PFD pairing across the release of its clear
+
+def released_plant(late_s, release_s, pump=False):
+    """A plant whose first compared edge is late_s late, with the PFD let go release_s after it."""
+    plant = started_plant(exact_parameters(beta=0.2, restart_error_s=late_s))
+    assert plant.cycle(0, 0, False).phase_error_s == pytest.approx(late_s, abs=1e-15)
+    plant.release_pfd(plant.time_ref + release_s)
+    return plant
+
+
+def test_a_release_after_a_late_edge_pairs_it_with_the_next_reference_edge():
+    plant = released_plant(1.4e-9, 0.34e-9)
+    observation = plant.cycle(0, 0, False)
+    assert observation.phase_error_s == pytest.approx(1.4e-9, abs=1e-15)
+    assert observation.pfd_error_s == pytest.approx(1.4e-9 - 1 / F_REF, abs=1e-15)
+    assert observation.wide
+
+
+@pytest.mark.parametrize("late_s", [1.4e-9, 3e-9, -1.5e-9])
+def test_a_release_on_the_falling_edge_pairs_each_edge_with_its_own(late_s):
+    plant = released_plant(late_s, 10.34e-9)
+    observation = plant.cycle(0, 0, False)
+    assert observation.pfd_error_s == pytest.approx(late_s, abs=1e-15)
+
+
+def test_a_slipped_pfd_pulls_the_ring_a_whole_period_late():
+    plant = released_plant(1.4e-9, 0.34e-9)
+    observations = [plant.cycle(0, 0, True) for _ in range(80)]
+    pfd = np.array([one.pfd_error_s for one in observations])
+    counts = sum(one.feedback_count for one in observations)
+    # after the cycle that still carries the late edge's own pulse, the pump slows the ring by
+    # its whole proportional range, 2 ns a cycle here
+    assert np.diff(pfd[1:5]) == pytest.approx(0.1 * 16 / (16 * F_REF), rel=1e-6)
+    assert abs(pfd[-1]) < 1e-12 and abs(observations[-1].phase_error_s) < 1e-12
+    assert counts == len(observations) - 1
