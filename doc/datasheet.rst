@@ -217,7 +217,8 @@ Start-up logic
      - pump enable, dropped at once when the reference stops
    * - pfd_clr
      - out
-     - PFD clear, released only in tracking
+     - PFD clear, released on the reference's falling edge after tracking starts and asserted
+       at once when tracking ends
    * - div_rstb
      - out
      - divider run, released on a reference edge
@@ -447,7 +448,7 @@ The sequencer has seven states. The outputs in each are given below.
      - high
      - high
      - high unless the reference is lost
-     - low
+     - low from the falling edge after the state is entered
      - from integ_path
    * - SLEEP
      - high
@@ -1028,6 +1029,16 @@ loop's settled trend, and the PFD has its own bench.
      - \-
      - schematic
      - lock_cmp bench at e507b5a, 30 samples at tt
+   * - pfd_handover
+     - the PFD's net output share (up less dn) over two cycles after poiseclk_ctrl lets its
+       clear go, less the skew's share, fb 1.5 and 3 ns late and 1.5 ns early, the worst case
+     - at most 1 % of a cycle
+     - tt, ss, ff
+     - 0.17
+     - 0.26
+     - 0.12
+     - schematic with poiseclk_ctrl in d_cosim
+     - handover bench at 94a9d33
    * - PFD reset pulse
      - width of the PFD's reset pulse, zero skew and 0.5 ns either way
      - no row
@@ -1075,6 +1086,12 @@ The lock_cmp bench places the cell behind the pfd cell with the pump's gate load
 skews together, reporting them at the PFD's inputs to within 0.9 ps. Under mismatch sample 18 left
 the bisection's 20 to 76 ps bracket and gave no figure, and 17 of the other 29 samples held both
 signs within 35 to 50 ps (standard deviation 7.1 ps ref early and 6.6 ps fb early).
+
+The handover bench runs the pfd cell with the pump and the lock comparator on its outputs, one
+for each skew, while poiseclk_ctrl in d_cosim moves from SLEEP to TRACK and lets the clear go. The
+clear fell 10.34 ns after the reference edge that started tracking at tt (10.35 at ss, 10.34 at
+ff), and with fb 1.5 ns late up was high for 8.19% of the cycle and dn for 0.60% at tt, the
+reset pulse (handover bench at 94a9d33).
 
 Known limitations
 -----------------

@@ -726,3 +726,9 @@ says a fix is made only where a run named in it shows it.
        pseudo-transient fallback fails (doc/notes/loop-tt-preset-off.rst).
      - Made (commit 5be5d01). The loop bench at tt ran to its end in the CI run of commit 53f061b
        and met lock_typical with 10 cycles.
+   * - F-37
+     - high
+     - Relock slipped a reference period: pfd_clr fell just after the edge starting tracking,
+       with fb still late.
+     - pfd_clr released on the next falling edge. The cycle plant pairs edges from the release.
+     - handover bench, 0.12 to 0.26% (doc/notes/pfd-clear-release.rst).

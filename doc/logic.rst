@@ -34,8 +34,12 @@ frequency run takes the word at a baseline edge and again 2, 4 or 8 periods late
 code by the difference at 64, 32 or 16 fine codes per LSB, so the restart's offset, which sits in
 both words, drops out. A step of at most 6 LSB moves to the next, longer run, and while the word is
 within 38 LSB (3.8 ns) that run goes straight on from the next edge without a restart. A larger
-step repeats the same run after a restart. When the 8-period run steps by at most 2 LSB, the PFD
-clear is released and integ_path tracks from that code with a step of half a fine code. The
+step repeats the same run after a restart. When the 8-period run steps by at most 2 LSB, the
+sequencer enters tracking and integ_path tracks from that code with a step of half a fine code.
+The PFD's clear is let go on the reference's falling edge after that edge, so the PFD's first
+event is the next reference edge or the fb edge that belongs to it, as long as fb is within half a
+period of the reference. Released on the edge that starts tracking, the PFD would take the
+restart's late fb edge first and slip a whole period (doc/notes/pfd-clear-release.rst). The
 integral path is held until the word is within one LSB (at most 32 cycles), while the proportional
 path takes the restart's phase offset in. doc/notes/logic-relock-restart.rst explains the choice,
 and doc/notes/logic-step-schedule.rst the schedule before it.
@@ -173,7 +177,8 @@ en_bias            out        bias enable
 en_ring            out        ring enable
 en_pump            out        pump enable, on behind the cleared PFD from the band search on,
                               low at once when the reference stops
-pfd_clr            out        PFD clear, released only in tracking
+pfd_clr            out        PFD clear, released on the falling edge after tracking starts,
+                              asserted at once when tracking ends
 div_rstb           out        divider reset, active low, released on a reference edge
 sel[1:0]           out        divider select, the N in use
 band[3:0]          out        ring band

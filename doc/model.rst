@@ -34,6 +34,18 @@ slope. The bench prints both, as beta_nXX and loop_gain_nXX. The bench also prin
 that makes alpha·k·Rp/Rs equal the measured beta, so it folds in the leg's 8:1 mirror and the
 leg transistor's 1/gm).
 
+The PFD pairs edges in turn, counted from the moment its clear is let go. The cycle plant
+(model/plant.py) does the same: the first feedback edge after the release goes with the first
+reference edge after it, and the pump and the lock comparator read that pairing. The quantiser's
+word and the settled error read the nearest feedback edge instead, as the cell and the
+specification do. The logic lets the clear go on the reference's falling edge after tracking
+starts, so a feedback edge up to half a period late or early is paired with its own reference
+edge. Released just after the reference edge that starts tracking, the PFD would take the
+restart's late fb edge as its first event and pair every fb edge with the next reference edge.
+The plant then drives the pump a whole period the wrong way and moves the ring by at most its
+proportional range (10%) a cycle until it has slipped a period, as the cells do
+(doc/notes/pfd-clear-release.rst).
+
 Block runs
 ----------
 
