@@ -38,7 +38,8 @@ The PFD pairs edges in turn, counted from the moment its clear is let go. The cy
 (model/plant.py) does the same: the first feedback edge after the release goes with the first
 reference edge after it, and the pump and the lock comparator read that pairing. The quantiser's
 word and the settled error read the nearest feedback edge instead, as the cell and the
-specification do. The logic lets the clear go on the reference's falling edge after tracking
+specification do. The pump takes no pulse from the compared edge before the release, which came
+under the clear. The logic lets the clear go on the reference's falling edge after tracking
 starts, so a feedback edge up to half a period late or early is paired with its own reference
 edge. Released just after the reference edge that starts tracking, the PFD would take the
 restart's late fb edge as its first event and pair every fb edge with the next reference edge.

@@ -170,6 +170,8 @@ class Plant:
         self.reference_index = 0
         self.pfd_release_s = None
         self.pfd_offset = None
+        # whether the PFD was running at the last compared edge, so that its pulse drives the pump
+        self.pfd_seen = True
 
         # ring starts at an arbitrary phase until the first restart
         self.next_edge = self.random.uniform(0.0, self.period_ref)
@@ -187,13 +189,16 @@ class Plant:
         self.stopped = False
 
     def release_pfd(self, at_s: float) -> None:
-        """The PFD's clear let go at at_s, inside the cycle that the next call runs."""
+        """The PFD's clear let go at at_s, after the last compared edge and before the next."""
+        if not self.time_ref < at_s <= self.time_ref + self.period_ref:
+            raise ValueError(f"a release at {at_s:.4g} s is outside the cycle after {self.time_ref:.4g} s")
         self.pfd_release_s = at_s
         self.pfd_offset = None
 
     def clear_pfd(self) -> None:
         self.pfd_release_s = None
         self.pfd_offset = None
+        self.pfd_seen = False
 
     def stop(self) -> None:
         """Ring or divider held: no feedback edges until the next restart."""
@@ -221,7 +226,8 @@ class Plant:
             ring_hz *= 1 - p.proportional_range
         period_fb = self.n / ring_hz
         high_s = p.feedback_high_ring_cycles / ring_hz
-        gain = p.beta if (pump_enable and self.reference_running) else 0.0
+        # the edge before a release came under the clear and gave the pump no pulse
+        gain = p.beta if (pump_enable and self.reference_running and self.pfd_seen) else 0.0
 
         window_start = self.time_ref - self.period_ref / 2
         window_end = window_start + self.period_ref
@@ -258,12 +264,17 @@ class Plant:
         # the edge paired with this reference edge is the first after the window
         effective_hz = self.n / (period_fb - correction) if period_fb > correction else np.inf
         if not self.reference_running:
+            # the PFD sees feedback edges alone, so the pairing of its release is lost
+            self.pfd_release_s = None
+            self.pfd_offset = None
             self.error = 0.0
             self.pfd_error = 0.0
             return Observation(False, 0, count, float("nan"), effective_hz, tuple(edges), high_s)
 
         self.error = self.next_edge - self.time_ref
         self.pair_pfd(passed, period_fb)
+        if self.pfd_release_s is not None:
+            self.pfd_seen = self.pfd_release_s < self.time_ref
         if p.quantiser is None:
             pulse_code = int(np.clip(np.round(self.error / p.pulse_lsb_s),
                                      -PULSE_CODE_LIMIT, PULSE_CODE_LIMIT))
@@ -278,9 +289,10 @@ class Plant:
         """The PFD's own error at this reference edge, from the pairing that its release set.
 
         The window pairs this reference edge with next_edge. The PFD pairs it with the edge
-        pfd_offset places after the reference edge's own count. Once the paired edges are a whole
-        period apart the PFD's pulse holds over a second edge of the other input, and the pairing
-        moves one edge.
+        pfd_offset places after the reference edge's own count. Once the paired edges would be a
+        whole period apart, a second edge of the leading input comes while the PFD's pulse is
+        already high and is swallowed, so the pairing returns to the window's. The edge after
+        next_edge is taken at the present period, before the correction that it will get.
         """
         if self.pfd_release_s is not None and self.pfd_offset is None:
             following = [*passed, (self.edge_index, self.next_edge)]

@@ -216,7 +216,7 @@ def test_store_load_wins_over_the_locked_write():
     assert controller.view(3) == (True, 8, 100)
 
 
-def relock_with_release(release_s, late_s=1.8e-9):
+def relock_with_release(release_s, late_s=2.7e-9):
     parameters = TT.with_changes(restart_error_s=late_s)
     loop = sequence.Loop(parameters, 16)
     loop.pfd_release_s = release_s
@@ -229,7 +229,7 @@ def relock_with_release(release_s, late_s=1.8e-9):
 
 
 def test_a_clear_let_go_on_the_rising_edge_slips_the_relock_a_period():
-    # fb 1.8 ns late at the hand-over, as the restart leaves it at tt
+    # a restart 2.7 ns late leaves fb about 1.3 ns late at the hand-over at tt
     falling = relock_with_release(sequence.PFD_RELEASE_S)
     rising = relock_with_release(0.34e-9)
     assert falling <= 1.0

@@ -180,3 +180,30 @@ def test_a_slipped_pfd_pulls_the_ring_a_whole_period_late():
     assert np.diff(pfd[1:5]) == pytest.approx(0.1 * 16 / (16 * F_REF), rel=1e-6)
     assert abs(pfd[-1]) < 1e-12 and abs(observations[-1].phase_error_s) < 1e-12
     assert counts == len(observations) - 1
+
+
+def test_the_edge_before_the_release_gives_the_pump_no_pulse():
+    plant = started_plant(exact_parameters(beta=0.2, restart_error_s=1e-9))
+    plant.clear_pfd()
+    plant.cycle(0, 0, False)
+    plant.release_pfd(plant.time_ref + 10.34e-9)
+    assert plant.cycle(0, 0, True).phase_error_s == pytest.approx(1e-9, abs=1e-15)
+    assert plant.cycle(0, 0, True).phase_error_s == pytest.approx(0.8e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("after_s", [-1e-9, 0.0, 20.5e-9])
+def test_a_release_outside_the_next_cycle_is_refused(after_s):
+    plant = started_plant(exact_parameters())
+    plant.cycle(0, 0, False)
+    with pytest.raises(ValueError):
+        plant.release_pfd(plant.time_ref + after_s)
+
+
+def test_a_reference_loss_drops_the_pairing():
+    plant = released_plant(1.4e-9, 0.34e-9)
+    assert plant.cycle(0, 0, False).pfd_error_s < -18e-9
+    plant.reference_running = False
+    plant.cycle(0, 0, False)
+    plant.reference_running = True
+    observation = plant.cycle(0, 0, False)
+    assert observation.pfd_error_s == observation.phase_error_s

@@ -26,17 +26,19 @@ The handover bench now shows the case on the cells (PFD, pump and lock comparato
 poiseclk_ctrl itself in d_cosim driving the clear. On the logic as it stood the clear fell
 0.34 ns after the reference edge, and dn was high for 93.3% of the cycle with fb 1.5 ns late and
 85.8% with fb 3 ns late (schematic, tt, commit 4d7d910). The cycle plant now pairs edges from
-the release as the PFD does. With the clear let go 0.34 ns after the edge and the restart 1.8 ns
-late, the cycle model with ideal cells relocks at tt in 1.16 us, against 0.66 us with the clear
-let go on the falling edge (tests/test_logic_sequence.py).
+the release as the PFD does, and the pump takes no pulse from the edge that came under the
+clear. With the restart 2.7 ns late, fb is still about 1.3 ns late at the hand-over, and with
+the clear let go 0.34 ns after the edge the cycle model with ideal cells relocks at tt in
+1.16 us, against 0.76 us with the clear let go on the falling edge
+(tests/test_logic_sequence.py).
 
 Fix
 ---
 
 A flop on the reference's falling edge holds the clear for half a period after the edge that
 starts tracking, and the clear is still asserted at once when tracking ends. The PFD is then let
-go about 10.3 ns after that edge, and it pairs correctly for fb anywhere from 10 ns early to
-10 ns late, which covers the restart's 1.8 to 2.7 ns. The first compared edge is the same as
+go about 10.3 ns after that edge, and it pairs correctly for fb anywhere from 9.6 ns early to
+10.3 ns late, which covers the restart's 1.8 to 2.7 ns. The first compared edge is the same as
 before, so no sequencer count moved.
 
 With the fix the handover bench's error, the net output share less the skew's share, is 0.17%
