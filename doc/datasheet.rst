@@ -398,7 +398,7 @@ Modes and sequences
 
 All counts below are in reference cycles of 20 ns and come from the RTL. The times quoted from
 the logic bench come from poiseclk_ctrl in Icarus, closed around the cycle model of the loop
-(model/plant.py), in the logic bench at commit 99fdc20, with ideal quantiser and comparator
+(model/plant.py), in the logic bench at commit 1caecdd, with ideal quantiser and comparator
 cells. On transistors the loop has so far run only
 with the integral path, from preset codes, so none of these sequences has run on the transistor
 core.
@@ -553,7 +553,7 @@ the frequency:
 
 When the band to move to does not exist, the sequencer goes to FAIL (see below).
 
-In the logic bench, lock from reset took 3.98 to 4.88 us over tt, ss and ff and every N (model,
+In the logic bench, lock from reset took 4.00 to 4.90 us over tt, ss and ff and every N (model,
 cycle plant with beta 0.22, 0.17 and 0.29 and the band plan scaled by 1, 0.8 and 1.2). The lock
 flag rose 66 or 67 cycles after the phase error settled within 50 ps, at every corner. The rows lock_time and relock_time are judged by the model bench, which starts every relock from
 the measured restart error (see Known limitations).
@@ -596,8 +596,8 @@ band has not changed since the last write, the step of the code is also added to
 of every other N that has locked before, so those codes follow the ring's drift with temperature.
 A stored code pushed past either end of the DAC moves one band.
 
-In the logic bench an N change from 16 to 12 and back, with the ring 1% off, relocked in 0.78 and
-0.62 us, and a return from N = 16 at 60 C to N = 10 locked at 25 C took 0.52 us (model, cycle
+In the logic bench an N change from 16 to 12 and back, with the ring 1% off, relocked in 0.80 and
+0.64 us, and a return from N = 16 at 60 C to N = 10 locked at 25 C took 0.56 us (model, cycle
 plant).
 
 Self-refresh
@@ -607,9 +607,9 @@ While sr_req is high the sequencer is in SLEEP. The ring and the divider are off
 the pump (behind the cleared PFD) stay on, locked is low and the stored codes are kept. When sr_req falls, the sequencer takes
 n_sel as it is then and relocks from its stored codes as after an N change, starting at frequency
 run 0. In the logic bench the relock after self-refresh with the ring 1% fast and 1% slow took
-0.74 and 0.78 us, and 0.68 to 0.98 us with every restart's first compared edge 0.8 or 2.6 ns
-late (model, cycle plant). From codes written through store_write 1% off it took 0.74 and
-0.76 us, and the first exit after a power-up write locked in 0.90 us.
+0.76 and 0.80 us, and 0.70 to 0.96 us with every restart's first compared edge 0.8 or 2.6 ns
+late (model, cycle plant). From codes written through store_write 1% fast and 1% slow it took
+0.78 and 0.76 us, and the first exit after a power-up write locked in 0.92 us.
 
 A PHY that saved its codes can restore them at power-up. It holds sr_req high through the bias
 wait and writes each entry through store_write, and the sequencer then goes from the bias wait

@@ -74,6 +74,7 @@ for 60 reference cycles after its first compared edge.
 | tdc_monotonic, tdc_missing_codes (own rows) | monotonic, no missing word | yes, 2 | yes, 2 | yes, 0 | schematic, tdc bench | missing codes not met at tt and ss, pending |
 | lock_threshold (own row) | 35 to 50 ps | 42.8 | 41.0 | 40.3 | schematic, lock_cmp deck | met |
 | lock_threshold_mismatch (own row, 30 seeds) | 35 to 50 ps | 29.8 to 55.4 | | | schematic, lock_cmp deck (e507b5a) | not met, pending |
+| pfd_handover (own row) | at most 1% of a cycle | 0.17 | 0.26 | 0.12 | schematic with poiseclk_ctrl in d_cosim, handover bench (94a9d33) | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
 | carry_kick (own row) | at most 10 ps | 158.8 | 148.6 | 142.6 | schematic, dac_kick bench | not met, pending |
