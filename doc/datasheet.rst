@@ -763,29 +763,29 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - lock from reset until the phase error stays within 50 ps
      - at most 10 us
      - tt, ss, ff
-     - 4.80
-     - 4.52
-     - 4.86
+     - 4.82
+     - 4.54
+     - 4.88
      - model with the cells' measured transfers
-     - CI run of 53f061b, model bench
+     - model bench at 1caecdd
    * - relock_time
      - relock from stored codes until the phase error stays within 50 ps
      - at most 1 us
      - tt, ss, ff
-     - 1.00
-     - 1.60, not met
-     - 1.04, not met
+     - 1.02, not met
+     - 1.62, not met
+     - 0.92
      - model with the cells' measured transfers
-     - CI run of 53f061b, model bench
+     - model bench at 1caecdd
    * - relock_stretch
      - the same, stretch row
      - at most 0.5 us
      - tt, ss, ff
-     - 1.00, not met
-     - 1.60, not met
-     - 1.04, not met
+     - 1.02, not met
+     - 1.62, not met
+     - 0.92, not met
      - model with the cells' measured transfers
-     - CI run of 53f061b, model bench
+     - model bench at 1caecdd
    * - lock_typical
      - reference cycles at the end of the closed-loop run (N = 16) with count N and phase
        error within 50 ps
@@ -1143,8 +1143,11 @@ Known limitations
 - The lock comparator's threshold holds over the corners (40.3 to 43.5 ps) but not under mismatch
   (29.8 to 55.4 ps at tt). The spread sits in the clock path, whose inverter reads a slow RC ramp,
   and the cell must be redrawn there (doc/notes/lock_cmp-mismatch.rst).
-- With the cells' measured transfers the model relocks in 1.60 us at ss and 1.04 us at ff, over
-  the relock_time row's 1 us, and in 1.00 us at tt (model bench, CI run of 53f061b). With ideal
+- With the cells' measured transfers the model relocks in 1.02 us at tt and 1.62 us at ss, over
+  the relock_time row's 1 us, and in 0.92 us at ff (model bench at 1caecdd). The pump takes no
+  pulse from the compared edge before the PFD's release, which comes under the clear, so tracking
+  pulls the restart's phase in one cycle later than the model assumed before, when it gave 1.00,
+  1.60 and 1.04 us. With ideal
   cells the cycle model gives 1.88 us at ss, where N = 16 with the ring 1% fast hands over
   26 fine codes off and the integral path walks there at half a fine code a cycle. Three changes
   were tried in the cycle model with ideal cells and none in the RTL. TRACK_STEP 4 and 5 gave 1.60

@@ -61,8 +61,8 @@ for 60 reference cycles after its first compared edge.
 | bandwidth_high | at most 4 MHz | 3.36 | 3.06 | 3.68 | model, model bench | met |
 | jitter, 10 kHz to 25 MHz | at most 12 ps rms | 10.38 | | | model, model bench | met (10 ps stretch not met, pending) |
 | isf_agreement (stretch) | at most 10% | 134 | | | model, model bench | not met, pending |
-| lock_time | at most 10 us | 4.80 | 4.52 | 4.86 | model with the cells' measured transfers, model bench | met |
-| relock_time | at most 1 us | 1.00 | 1.60 | 1.04 | model with the cells' measured transfers, model bench | not met at ss and ff, pending |
+| lock_time | at most 10 us | 4.82 | 4.54 | 4.88 | model with the cells' measured transfers, model bench (1caecdd) | met |
+| relock_time | at most 1 us | 1.02 | 1.62 | 0.92 | model with the cells' measured transfers, model bench (1caecdd) | not met at tt and ss, pending |
 | lock_typical | at least 10 cycles | 10 | | | schematic, loop bench | met |
 | lock_corners | at least 10 cycles | 10 | 50 | 55 | schematic, loop bench | met |
 | static_phase | within 60 ps | 14.6 | -1.4 | 16.1 | schematic, loop bench | met |
