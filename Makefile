@@ -65,7 +65,7 @@ relock: setup netlists
 	@mkdir -p build/relock
 	printf '%s\n' 'include = "signoff/poiseclk.toml"' 'name = "poiseclk-relock"' '' '[[bench]]' \
 		'name = "relock"' 'command = "python3 scripts/relock_bench.py"' \
-		'cell = [$(foreach cell,$(CELLS),"$(cell)",)]' 'minutes = 120' > build/relock/relock.toml
+		'cell = [$(foreach cell,$(CELLS),"$(cell)",)]' 'minutes = 300' > build/relock/relock.toml
 	RELOCK_MODEL_INPUTS=$(abspath $(RELOCK_MODEL_INPUTS)) signoff sim build/relock/relock.toml relock --corner tt \
 		--out build/relock/run | tee build/relock.log
 

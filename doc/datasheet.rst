@@ -399,9 +399,12 @@ Modes and sequences
 All counts below are in reference cycles of 20 ns and come from the RTL. The times quoted from
 the logic bench come from poiseclk_ctrl in Icarus, closed around the cycle model of the loop
 (model/plant.py), in the logic bench at commit 1caecdd, with ideal quantiser and comparator
-cells. On transistors the loop has so far run only
-with the integral path, from preset codes, so none of these sequences has run on the transistor
-core.
+cells. On the transistor core the relock after a self-refresh exit through poiseclk_ctrl failed
+at tt and ss while pfd_clr was released just after the reference edge that starts tracking, with
+fb still late, so the PFD slipped a reference period. The clear is now let go on the following
+falling edge, and the handover bench shows the PFD pairing correctly at every corner, but no
+relock through poiseclk_ctrl on the transistor core has run to its end since (see Known
+limitations).
 
 The sequencer has seven states. The outputs in each are given below.
 
@@ -767,16 +770,16 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 4.54
      - 4.88
      - model with the cells' measured transfers
-     - model bench at 1caecdd
+     - CI run of 70fc959, model bench
    * - relock_time
      - relock from stored codes until the phase error stays within 50 ps
      - at most 1 us
      - tt, ss, ff
-     - 1.02, not met
+     - 1.02 (model), not met, no transistor time
      - 1.62, not met
      - 0.92
      - model with the cells' measured transfers
-     - model bench at 1caecdd
+     - CI run of 70fc959, model bench
    * - relock_stretch
      - the same, stretch row
      - at most 0.5 us
@@ -785,7 +788,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 1.62, not met
      - 0.92, not met
      - model with the cells' measured transfers
-     - model bench at 1caecdd
+     - CI run of 70fc959, model bench
    * - lock_typical
      - reference cycles at the end of the closed-loop run (N = 16) with count N and phase
        error within 50 ps
@@ -1038,7 +1041,7 @@ loop's settled trend, and the PFD has its own bench.
      - 0.26
      - 0.12
      - schematic with poiseclk_ctrl in d_cosim
-     - handover bench at 94a9d33
+     - CI run of 70fc959, handover bench
    * - PFD reset pulse
      - width of the PFD's reset pulse, zero skew and 0.5 ns either way
      - no row
@@ -1091,7 +1094,7 @@ The handover bench runs the pfd cell with the pump and the lock comparator on it
 for each skew, while poiseclk_ctrl in d_cosim moves from SLEEP to TRACK and lets the clear go. The
 clear fell 10.34 ns after the reference edge that started tracking at tt (10.35 at ss, 10.34 at
 ff), and with fb 1.5 ns late up was high for 8.19% of the cycle and dn for 0.60% at tt, the
-reset pulse (handover bench at 94a9d33).
+reset pulse (CI run of 70fc959, handover bench).
 
 Known limitations
 -----------------
@@ -1144,7 +1147,7 @@ Known limitations
   (29.8 to 55.4 ps at tt). The spread sits in the clock path, whose inverter reads a slow RC ramp,
   and the cell must be redrawn there (doc/notes/lock_cmp-mismatch.rst).
 - With the cells' measured transfers the model relocks in 1.02 us at tt and 1.62 us at ss, over
-  the relock_time row's 1 us, and in 0.92 us at ff (model bench at 1caecdd). The pump takes no
+  the relock_time row's 1 us, and in 0.92 us at ff (CI run of 70fc959, model bench). The pump takes no
   pulse from the compared edge before the PFD's release, which comes under the clear, so tracking
   pulls the restart's phase in one cycle later than the model assumed before, when it gave 1.00,
   1.60 and 1.04 us. With ideal
@@ -1168,8 +1171,14 @@ Known limitations
   the ring's own configuration waits for it.
 - The OpenROAD flow script of the logic is not written, so the logic has no routing or slack
   figure.
-- The start-up sequences have run only against the cycle model, never on the transistor core.
-  The relock deck (make relock) runs a self-refresh exit through poiseclk_ctrl and tdc_decode
-  with the core on transistors at tt, but its one run was stopped unfinished after 45.5
-  CPU-minutes (doc/notes/relock-deck.rst).
+- The relock after a self-refresh exit through poiseclk_ctrl failed on the transistor core at tt
+  and ss while pfd_clr was released just after the reference edge that starts tracking, with fb
+  still late, so the PFD slipped a reference period. The cycle model did not show the slip then,
+  because it paired each reference edge with the nearest feedback edge. The clear is now let go
+  on the following falling edge, the cycle plant pairs edges from the release as the PFD does, and
+  the handover bench shows no slip at any corner (doc/notes/pfd-clear-release.rst). No relock
+  deck (make relock, 60 cycles after the exit) has run to its end since. At tt one stopped at its
+  120-minute limit after about 98 CPU-minutes in its deck and another was stopped after
+  about 160 CPU-minutes in its deck, and at ss one stopped at its 180-minute limit after about 150
+  (doc/notes/relock-deck.rst).
 - The per-byte phase interpolator for strobe deskew is later work and not part of this IP.

@@ -42,5 +42,9 @@ go about 10.3 ns after that edge, and it pairs correctly for fb anywhere from 9.
 before, so no sequencer count moved.
 
 With the fix the handover bench's error, the net output share less the skew's share, is 0.17%
-at tt, 0.26% at ss and 0.12% at ff, against the row's 1% (schematic, commit 94a9d33). The planted
-fault logic_pfd_release_rising puts the old release back, and the row must catch it.
+at tt, 0.26% at ss and 0.12% at ff, against the row's 1% (schematic, commit 94a9d33 and the CI run
+of commit 70fc959). The planted fault logic_pfd_release_rising puts the old release back, and in
+that CI run the row caught it with 100.2 to 100.3% at every corner.
+
+No relock through poiseclk_ctrl with the core on transistors has run to its end since the fix,
+so the relock time on transistors is not known yet (doc/notes/relock-deck.rst).

@@ -17,7 +17,7 @@ input of the core. Its start is a power-up restore followed by a self-refresh ex
    ring and divider from the stored codes, runs its frequency runs on the quantiser's words and
    hands over to tracking.
 
-The run covers 45 reference cycles from the exit. The relock time is the time from the exit edge
+The run covers 60 reference cycles from the exit, enough for a 1 us relock and its settled tail. The relock time is the time from the exit edge
 to the last edge whose phase error lies outside 50 ps, and the last 10 cycles must lie inside. The
 sequence model (model/sequence.py) runs the same start: the store loaded on the first edge with a
 code that puts the model's ring 1% fast at the same band, the same two-edge bias wait and the exit
@@ -37,12 +37,37 @@ Status
 ------
 
 The deck, its parsing and the model's run are in place and tested (tests/test_relock_bench.py),
-but no transistor run has finished. One run at tt (commit 435d4d4, the preset of the loop
-bench's tt run /work/runs/loop/tt3 given in RELOCK_PRESET, run folder /work/runs/loop/relock_tt)
-was stopped unfinished after 45.5 CPU-minutes, so its relock time is not known. A second run at tt
-(commit 09a2747, the preset of the loop bench's tt run in the CI run of 53f061b given in
-RELOCK_PRESET, one simulator slot) was stopped after about 27 CPU-minutes to leave the machine to
-a CI run, also without a relock time. Its deck log shows that ngspice ran it in the hs a
-compatibility mode that sign-off sets. The model gives 0.58 us (29
-cycles, with either tail) from this start at tt, from the model bench run at commit 405b170
-(/work/runs/loop/model_tt, schematic block runs). The target is not in CI.
+but no transistor run has finished. Two runs at tt with 45 cycles after the exit, before the
+PFD's clear was moved to the falling edge, were stopped unfinished after 45.5 and about
+27 CPU-minutes. With the clear on the falling edge and 60 cycles after the exit, each run read its
+own preset and none finished:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - Limit
+     - CPU in the deck
+     - End
+   * - tt
+     - 94a9d33
+     - 120 minutes
+     - about 98 minutes
+     - stopped by the limit
+   * - ss
+     - 4368f8a
+     - 180 minutes
+     - about 150 minutes
+     - stopped by the limit
+   * - tt
+     - 0b0230b
+     - 300 minutes
+     - about 160 minutes
+     - stopped unfinished to end the working session
+
+The decks ran beside each other and beside a CI run, so their CPU time is inflated by shared
+caches. make relock now gives the bench 300 minutes. The sequence model gives 0.60 us (30 cycles, with
+either tail) from this start at tt and band 12, with the loop of the model bench at commit
+1caecdd (/work/modelrun/build/model_tt, schematic block runs), and it gave 0.58 us before the
+cycle plant paired edges from the PFD's release. The target is not in CI.

@@ -61,8 +61,8 @@ for 60 reference cycles after its first compared edge.
 | bandwidth_high | at most 4 MHz | 3.36 | 3.06 | 3.68 | model, model bench | met |
 | jitter, 10 kHz to 25 MHz | at most 12 ps rms | 10.38 | | | model, model bench | met (10 ps stretch not met, pending) |
 | isf_agreement (stretch) | at most 10% | 134 | | | model, model bench | not met, pending |
-| lock_time | at most 10 us | 4.82 | 4.54 | 4.88 | model with the cells' measured transfers, model bench (1caecdd) | met |
-| relock_time | at most 1 us | 1.02 | 1.62 | 0.92 | model with the cells' measured transfers, model bench (1caecdd) | not met at tt and ss, pending |
+| lock_time | at most 10 us | 4.82 | 4.54 | 4.88 | model with the cells' measured transfers, model bench (CI run of 70fc959) | met |
+| relock_time | at most 1 us | 1.02 | 1.62 | 0.92 | model with the cells' measured transfers, model bench (CI run of 70fc959) | not met at tt and ss, pending; no relock on transistors has run to its end |
 | lock_typical | at least 10 cycles | 10 | | | schematic, loop bench | met |
 | lock_corners | at least 10 cycles | 10 | 50 | 55 | schematic, loop bench | met |
 | static_phase | within 60 ps | 14.6 | -1.4 | 16.1 | schematic, loop bench | met |
@@ -74,15 +74,17 @@ for 60 reference cycles after its first compared edge.
 | tdc_monotonic, tdc_missing_codes (own rows) | monotonic, no missing word | yes, 2 | yes, 2 | yes, 0 | schematic, tdc bench | missing codes not met at tt and ss, pending |
 | lock_threshold (own row) | 35 to 50 ps | 42.8 | 41.0 | 40.3 | schematic, lock_cmp deck | met |
 | lock_threshold_mismatch (own row, 30 seeds) | 35 to 50 ps | 29.8 to 55.4 | | | schematic, lock_cmp deck (e507b5a) | not met, pending |
-| pfd_handover (own row) | at most 1% of a cycle | 0.17 | 0.26 | 0.12 | schematic with poiseclk_ctrl in d_cosim, handover bench (94a9d33) | met |
+| pfd_handover (own row) | at most 1% of a cycle | 0.17 | 0.26 | 0.12 | schematic with poiseclk_ctrl in d_cosim, handover bench (CI run of 70fc959) | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL around the model, logic bench | met |
 | logic_routed, logic_setup, logic_hold | | | | | | logic flow not written, pending |
 | carry_kick (own row) | at most 10 ps | 158.8 | 148.6 | 142.6 | schematic, dac_kick bench | not met, pending |
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck | not met, pending |
 
 Every row but lock_threshold_mismatch comes from the run of `bash .ci/run` on a clean clone of
-commit 76b7108 (2026-12-25, 8 cores, HOME unset). The run of commit 53f061b, with the same circuits
-and benches, gave the same figures in every row except the tdc rows, where its tdc bench timed out.
+commit 70fc959 (2026-12-25, 8 cores, HOME empty). It gave the figures of the run of commit 76b7108
+in every row but lock_time and relock_time, which moved because the cycle plant now pairs edges as
+the PFD does from the release of its clear (doc/notes/pfd-clear-release.rst), and the new
+pfd_handover row.
 lock_threshold_mismatch comes from the lock_cmp deck at commit e507b5a, because its sample 18 still
 stops outside the bisection's bracket. The ring has equal-ratio band legs: its header mirrors 8.3,
 13.3, 21 or 33 times its diode as band[3:2] rises, so every band step is about the same share of
@@ -150,6 +152,7 @@ before the cells, as the user and system time of their processes sampled once a 
 | ring (76b7108) | 32 settings in two processes with the divider's input stage, one divider run for each end | 9.0 | 9.2 | 10.5 | 28.7 |
 | model, block runs (76b7108) | block runs, the quantiser's transfer and the comparator's deck | 11.2 | 6.4 | 10.0 | 27.5 |
 | tdc (76b7108) | trim search and transfer at the trim reached | 1.3 | 1.1 | 1.5 | 3.9 |
+| handover (70fc959) | one deck of three PFD, pump and comparator sets with poiseclk_ctrl in d_cosim, again under the planted fault | 0.9 | 0.8 | 0.8 | 2.5, and about as much for the fault |
 | dac_kick (5110438) | 8 carries in two processes | 2.8 | 2.1 | 4.6 | 9.6 |
 | phases (5110438) | 30 seeds at tt and one run a corner | 15.6 | 0.5 | 0.6 | 16.7 |
 | bbpd (5110438) | 30 seeds | 11.0 | | | 11.0 |
@@ -157,9 +160,11 @@ before the cells, as the user and system time of their processes sampled once a 
 | logic (5110438) | one | 0.2 | | | 0.2 |
 | faults (5110438) | circuit_rp_width reruns the model bench at every corner (25.4), the two phase faults the phases deck | | | | 27.7 |
 | lock_cmp | threshold behind the pfd cell, and 30 seeds at tt | | | | not counted |
-| relock (make target, not in CI) | relock through poiseclk_ctrl on transistors at tt from stored codes 1% off | | | | two runs at tt stopped unfinished after 45.5 and about 27 (doc/notes/relock-deck.rst) |
+| relock (make target, not in CI) | relock through poiseclk_ctrl on transistors at tt from stored codes 1% off, 60 cycles after the exit | | | | with the clear let go on the falling edge, no run has finished: at tt about 98 CPU-minutes in the deck at the 120-minute limit and about 160 CPU-minutes in its deck in a second run, at ss about 150 at a 180-minute limit (doc/notes/relock-deck.rst) |
 
-The run of commit 53f061b, the same circuits and benches with the tdc decks run twice and other
+The run of commit 70fc959 took 114.5 minutes and 444.9 CPU-minutes, with one or two relock decks
+of make relock running beside it on the same 8 cores the whole time, so it is not a measure of
+the CI budget. The run of commit 53f061b, the same circuits and benches with the tdc decks run twice and other
 work on the machine, took 105.1 minutes and 388.6 CPU-minutes, and its tdc bench ran past its
 10-minute limit at every corner while waiting for simulator slots. Each tdc deck used to run its
 transient twice, because ngspice in batch mode runs a deck with .meas lines once more after its
