@@ -195,6 +195,14 @@ class Plant:
         self.pfd_release_s = at_s
         self.pfd_offset = None
 
+    def hold_pfd(self, released: bool, release_s: float) -> None:
+        """The PFD's clear for the next cycle: a newly released PFD is let go release_s after the
+        last compared edge."""
+        if not released:
+            self.clear_pfd()
+        elif self.pfd_release_s is None:
+            self.release_pfd(self.time_ref + release_s)
+
     def clear_pfd(self) -> None:
         self.pfd_release_s = None
         self.pfd_offset = None

@@ -579,7 +579,6 @@ class Loop:
         self.comparator = LockComparator(lock_threshold_s)
         self.calibration = CalibrationSource(count_of_trim)
         self.store_write = None
-        self.pfd_released = False
         self.pfd_release_s = PFD_RELEASE_S
 
     def step(self):
@@ -596,11 +595,7 @@ class Loop:
         # The PFD is let go pfd_release_s after the rising edge whose outputs this cycle runs on,
         # and a cleared PFD leaves the pump nothing to steer.
         released = not out.pfd_clr_late
-        if released and not self.pfd_released:
-            plant.release_pfd(plant.time_ref + self.pfd_release_s)
-        elif not released:
-            plant.clear_pfd()
-        self.pfd_released = released
+        plant.hold_pfd(released, self.pfd_release_s)
         observation = plant.cycle(out.band, out.code, out.en_pump and released)
         self.phase_errors.append(observation.phase_error_s)
         self.total = (self.total + observation.feedback_count) & 0xFF

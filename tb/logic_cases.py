@@ -58,7 +58,6 @@ class Harness:
         self.wide_levels = []
         self.previous_wide = True
         self.store_write = None
-        self.pfd_released = False
         # the inputs the DUT holds, written at the end of the last step
         self.applied_select = self.select
         self.applied_sr_req = False
@@ -125,11 +124,7 @@ class Harness:
         # pfd_clr falls on the falling edge after tracking starts, and it is read here as that
         # edge is applied, so the PFD's clear for this cycle is taken from the state
         released = int(dut.state.value) == TRACK
-        if released and not self.pfd_released:
-            plant.release_pfd(plant.time_ref + PFD_RELEASE_S)
-        elif not released:
-            plant.clear_pfd()
-        self.pfd_released = released
+        plant.hold_pfd(released, PFD_RELEASE_S)
         observation = plant.cycle(out["band"], out["code"], bool(out["en_pump"] and released))
         self.phase_errors.append(observation.phase_error_s)
         self.ring_hz.append(observation.ring_hz)
