@@ -1094,7 +1094,7 @@ The handover bench runs the pfd cell with the pump and the lock comparator on it
 for each skew, while poiseclk_ctrl in d_cosim moves from SLEEP to TRACK and lets the clear go. The
 clear fell 10.34 ns after the reference edge that started tracking at tt (10.35 at ss, 10.34 at
 ff), and with fb 1.5 ns late up was high for 8.19% of the cycle and dn for 0.60% at tt, the
-reset pulse (CI run of 70fc959, handover bench).
+reset pulse (schematic, CI run of 70fc959, handover bench).
 
 Known limitations
 -----------------
