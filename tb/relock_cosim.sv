@@ -8,12 +8,16 @@ module relock_cosim #(
     parameter logic [11:0] STORE_CODE = 12'h800
 ) (
     input  wire [18:0] control,
-    output wire [41:0] status
+    // Two ports of 21 bits, not one of 42: ngspice's Icarus shim (ivlng) keeps a port's value in
+    // 32 bits, and a change in a wider port never leaves its output loop, so the run hangs.
+    output wire [20:0] status_high,
+    output wire [20:0] status_low
 );
 
     // The deck lists [ref rst_n sr_req fb early wide seen first lapn5 ... lapn0 tap4 ... tap0]
     // and [en_bias en_ring en_pump pfd_clr div_rstb sel1 sel0 band3 ... band0 code11 ... code0
-    // tdc_cal trim5 ... trim0 locked state2 ... state0 word7 ... word0].
+    // tdc_cal trim5 ... trim0 locked state2 ... state0 word7 ... word0], the outputs over
+    // status_high then status_low.
     wire clk_ref = control[18];
     wire rst_n = control[17];
     wire sr_req = control[16];
@@ -90,11 +94,10 @@ module relock_cosim #(
 
     // The deck holds the bias on from the operating point, as it stays on through self-refresh, so
     // the bias wait is cut to two edges. Every reference cycle before the exit runs the quantiser's
-    // ring for half a period with no feedback edge, which costs the deck several times the CPU of
-    // a tracking cycle.
+    // ring for half a period with no feedback edge.
     defparam ctrl.sequencer.BIAS_CYCLES = 2;
 
-    assign status = {en_bias, en_ring, en_pump, pfd_clr, div_rstb, sel, band, code, tdc_cal, tdc_trim,
-                     locked, ctrl.state, pulse_code};
+    assign {status_high, status_low} = {en_bias, en_ring, en_pump, pfd_clr, div_rstb, sel, band, code,
+                                        tdc_cal, tdc_trim, locked, ctrl.state, pulse_code};
 
 endmodule
