@@ -33,7 +33,18 @@ def test_relock_container_lists_match_the_wrapper():
     text = relock_bench.cosim("/abs/relock.vvp", 1.8)
     inputs, outputs = bridged(text, "ctrl_logic")
     assert len(inputs) == vector_width(ROOT / "tb/relock_cosim.sv", "control")
-    assert len(outputs) == vector_width(ROOT / "tb/relock_cosim.sv", "status")
+    wrapper = ROOT / "tb/relock_cosim.sv"
+    assert len(outputs) == vector_width(wrapper, "status_high") + vector_width(wrapper, "status_low")
+
+
+def test_container_ports_fit_the_icarus_shim():
+    """ngspice's Icarus shim keeps each port's value in 32 bits; a change in a wider port never
+    leaves its output loop, and the deck hangs with no message."""
+    for wrapper in sorted((ROOT / "tb").glob("*_cosim.sv")):
+        widths = [int(high) - int(low) + 1 for high, low in
+                  re.findall(r"\b(?:input|output)\s+wire\s+\[(\d+):(\d+)\]", wrapper.read_text())]
+        assert widths, wrapper.name
+        assert max(widths) <= 32, wrapper.name
 
 
 def test_loop_container_lists_match_the_wrapper():
