@@ -32,6 +32,10 @@ BIAS_CYCLES = 2          # as tb/relock_cosim.sv sets it
 RELOCK_CYCLES = 60       # reference cycles from the exit that the run covers: 1 us and the settled tail
 SETTLED_TAIL = 10        # cycles at the end that must stay inside the window
 WINDOW = sequence.LOCK_WINDOW_S
+# At the loop decks' 24 ps, d_cosim stops this deck with 'timestep too small' on the reference's
+# falling edge at 280 ns, in the trim search. Trap's reading of the ring moves by about 0.02%
+# between 24 and 25 ps, against the 1% that the stored code puts it off.
+TIME_STEP = 25e-12
 
 STATE_BITS = [f"state{bit}" for bit in range(2, -1, -1)]
 LOGIC_OUT = (["en_bias", "en_ring", "en_pump", "pfd_clr", "rstb", "sel1", "sel0", *deck.BAND_PORTS, *deck.CODE_PORTS,
@@ -89,8 +93,8 @@ def relock_deck(run, vvp):
         deck.control_source("sr_req", vdd, True, [exit_time()]),
         f"Ven_bias_held en_bias_held 0 {vdd:g}",
         deck.core_instance(trim=None).replace("Xcore ref en_bias ", "Xcore ref en_bias_held "), cosim(vvp, vdd),
-        f".save {outputs}", deck.transient(stop), ".control", "set num_threads=1", "set wr_singlescale", "run",
-        f"wrdata relock.txt {outputs}", ".endc"])
+        f".save {outputs}", deck.transient(stop, TIME_STEP), ".control", "set num_threads=1", "set wr_singlescale",
+        "run", f"wrdata relock.txt {outputs}", ".endc"])
 
 
 def edge_errors(ref, fb):
