@@ -399,12 +399,12 @@ Modes and sequences
 All counts below are in reference cycles of 20 ns and come from the RTL. The times quoted from
 the logic bench come from poiseclk_ctrl in Icarus, closed around the cycle model of the loop
 (model/plant.py), in the logic bench at commit 1caecdd, with ideal quantiser and comparator
-cells. On the transistor core the relock after a self-refresh exit through poiseclk_ctrl failed
-at tt and ss while pfd_clr was released just after the reference edge that starts tracking, with
-fb still late, so the PFD slipped a reference period. The clear is now let go on the following
-falling edge, and the handover bench shows the PFD pairing correctly at every corner, but no
-relock through poiseclk_ctrl on the transistor core has run to its end since (see Known
-limitations).
+cells. On the transistor core, with poiseclk_ctrl and rtl/tdc_decode.sv in d_cosim, a
+self-refresh exit at tt and N = 16 from codes stored 1% fast relocked in 0.74 us (make relock,
+schematic, commit f980537). The sequencer entered TRACK 23 cycles after the exit with fb 1.63 ns
+late. The error came in without a slip, by 15% at the first compared edge and by more at each
+one after, and stayed within 50 ps from cycle 37 to the end of the 60-cycle run, at most 13.6 ps
+over the last ten cycles. The sequence model gives 0.60 us from the same start.
 
 The sequencer has seven states. The outputs in each are given below.
 
@@ -775,7 +775,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - relock from stored codes until the phase error stays within 50 ps
      - at most 1 us
      - tt, ss, ff
-     - 1.02 (model), not met, no transistor time
+     - 1.02 (model), not met; 0.74 on the schematic (make relock, commit f980537)
      - 1.62, not met
      - 0.92
      - model with the cells' measured transfers
@@ -1171,14 +1171,7 @@ Known limitations
   the ring's own configuration waits for it.
 - The OpenROAD flow script of the logic is not written, so the logic has no routing or slack
   figure.
-- The relock after a self-refresh exit through poiseclk_ctrl failed on the transistor core at tt
-  and ss while pfd_clr was released just after the reference edge that starts tracking, with fb
-  still late, so the PFD slipped a reference period. The cycle model did not show the slip then,
-  because it paired each reference edge with the nearest feedback edge. The clear is now let go
-  on the following falling edge, the cycle plant pairs edges from the release as the PFD does, and
-  the handover bench shows no slip at any corner (doc/notes/pfd-clear-release.rst). No relock
-  deck (make relock, 60 cycles after the exit) has run to its end since. At tt one stopped at its
-  120-minute limit after about 98 CPU-minutes in its deck and another was stopped after
-  about 160 CPU-minutes in its deck, and at ss one stopped at its 180-minute limit after about 150
-  (doc/notes/relock-deck.rst).
+- The relock through poiseclk_ctrl on the transistor core has run at tt only (0.74 us, see Modes
+  and sequences). It has not been run at ss or ff, and its 60 cycles end before the lock flag's
+  64-cycle count, so the flag has not been read on transistors (doc/notes/relock-deck.rst).
 - The per-byte phase interpolator for strobe deskew is later work and not part of this IP.

@@ -279,8 +279,9 @@ reading. The last column gives the run that shows each fix, or says plainly that
        thresholds of 40.3 to 43.5 ps at tt, ss and ff (lock_cmp bench, schematic, commit e507b5a),
        and the word comes from the pulse quantiser (cells/tdc.sch) through rtl/tdc_decode.sv. The
        logic bench case f10_lock_flag checks the flag against the model's phase error. On
-       transistors the flag has not been read yet, because the one run of the relock deck through
-       poiseclk_ctrl at tt was stopped unfinished (pending, loop_cosim_ctrl).
+       transistors the flag has not been read yet, because the relock deck through poiseclk_ctrl
+       ends 23 cycles after its error settles, before the flag's 64-cycle count (pending,
+       loop_cosim_ctrl).
    * - F-11
      - medium
      - A 1.5 us comparison window costs 37 minutes a run on transistors, two runs a corner.
@@ -340,8 +341,9 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        14 cycles at tt, 13 at ss and 14 at ff (loop bench, schematic; tt and ss on the sources of
        commit 8bbf742, ff on commit 961839d). The loop bench now reads the word from the pulse
        quantiser (cells/tdc.sch) in the core through rtl/tdc_decode.sv (doc/notes/loop-cells.rst,
-       F-35 and F-36). The entry through poiseclk_ctrl runs in the relock deck (make relock), whose
-       one run at tt was stopped unfinished (pending, loop_cosim_ctrl).
+       F-35 and F-36). The entry through poiseclk_ctrl runs in the relock deck (make relock), which
+       relocked in 0.74 us at tt (schematic, commit f980537) and has not run at ss or ff (pending,
+       loop_cosim_ctrl).
    * - F-14
      - high
      - Repairs that meet their rows stayed out of the product because the loop run gated them. The
@@ -693,8 +695,9 @@ says a fix is made only where a run named in it shows it.
      - A write port on the register block (which the PHY can also use to restore codes it saved)
        loads codes 1% off, and the run enters at a self-refresh exit and stops once the phase has
        stayed within 50 ps (about 0.9 us, some 7 CPU-minutes).
-     - The relock on transistors at tt, from its make target, being built, with its time beside
-       the model's. No figure of it has been read here (pending, loop_cosim_ctrl).
+     - Made. The relock on transistors at tt from its make target took 0.74 us, beside the
+       sequence model's 0.60 us from the same start (schematic, commit f980537). It has not run at
+       ss or ff (pending, loop_cosim_ctrl).
    * - F-35
      - high
      - In the closed loop the quantiser's word read 0 at every edge from a first error of about
@@ -728,7 +731,7 @@ says a fix is made only where a run named in it shows it.
        and met lock_typical with 10 cycles.
    * - F-37
      - high
-     - Relock slipped a reference period: pfd_clr fell just after the edge starting tracking,
-       with fb still late.
-     - pfd_clr released on the next falling edge. The cycle plant pairs edges from the release.
-     - handover bench, 0.12 to 0.26% (doc/notes/pfd-clear-release.rst).
+     - Relock slipped a period: pfd_clr fell just after the edge starting tracking, fb still
+       late.
+     - pfd_clr let go on the next falling edge. The plant pairs edges from it.
+     - Handover bench 0.12 to 0.26%, relock 0.74 us at tt (doc/notes/pfd-clear-release.rst).

@@ -46,5 +46,6 @@ at tt, 0.26% at ss and 0.12% at ff, against the row's 1% (schematic, commit 94a9
 of commit 70fc959). The planted fault logic_pfd_release_rising puts the old release back, and in
 that CI run the row caught it with 100.2 to 100.3% at every corner.
 
-No relock through poiseclk_ctrl with the core on transistors has run to its end since the fix,
-so the relock time on transistors is not known yet (doc/notes/relock-deck.rst).
+With the fix the relock through poiseclk_ctrl on the transistor core at tt handed over with fb
+1.63 ns late, took it in with no slip and stayed within 50 ps from 0.74 us after the exit (make
+relock, schematic, commit f980537, doc/notes/relock-deck.rst).

@@ -28,46 +28,37 @@ model's 100-cycle tail and with the deck's 10-cycle one.
 The bias is held on from the operating point, as it stays on through self-refresh, and the
 container cuts the sequencer's bias wait from 24 edges to 2 (a defparam in tb/relock_cosim.sv).
 Before the exit the quantiser's ring runs for half of every reference period, because no feedback
-edge comes, and in calibration for every other whole period. While it runs, the whole core takes
-the small steps of its 100 ps stages. Two trial runs of the first 56 ns of the deck at tt (the
-first-drawn cell, /work/runs/loop/relock_smoke) took more than five minutes of CPU each, about
-five times a tracking cycle's cost per ns, so the 24-edge wait alone would cost some 40 minutes.
+edge comes, and in calibration for every other whole period. The deck runs at a 25 ps maximum
+step, not the loop decks' 24 ps, because at 24 ps d_cosim stops it with "timestep too small" on
+the reference's falling edge at 280 ns, in the trim search (a scratch run of the first 320 ns of
+the deck of commit f980537 at 24 ps, with the sign-off's ngspice settings). Scratch runs without
+the .spiceinit's ngbehavior=hsa failed on the same edge at 24 ps, also with a 100 ohm source
+resistance on the held bias enable, and ran through with gear and at 20, 25 and 26 ps.
 
-Status
+Result
 ------
 
-The deck, its parsing and the model's run are in place and tested (tests/test_relock_bench.py),
-but no transistor run has finished. Two runs at tt with 45 cycles after the exit, before the
-PFD's clear was moved to the falling edge, were stopped unfinished after 45.5 and about
-27 CPU-minutes. With the clear on the falling edge and 60 cycles after the exit, each run read its
-own preset and none finished:
+The run at tt (make relock, schematic, commit f980537) took 27.0 CPU-minutes in its deck and 33.0
+in its preset reads, one thread each, with nothing else on the machine but scratch decks.
 
-.. list-table::
-   :header-rows: 1
+=========================================  ======================================
+Preset band and code                       12, 1081
+Stored code, 1% fast                       1364
+Trim from the search on the cell           25
+States after the exit                      RESTART, MEASURE, TRACK
+TRACK from                                 cycle 23, fb 1.63 ns late
+Relock time                                0.74 us (the last error outside 50 ps:
+                                           58.4 ps at cycle 36)
+Largest error over the last ten cycles     13.6 ps
+Cycles with the lock flag high             0 of 60
+Sequence model from the same start         0.60 us, flag high at its end
+=========================================  ======================================
 
-   * - Corner
-     - Commit
-     - Limit
-     - CPU in the deck
-     - End
-   * - tt
-     - 94a9d33
-     - 120 minutes
-     - about 98 minutes
-     - stopped by the limit
-   * - ss
-     - 4368f8a
-     - 180 minutes
-     - about 150 minutes
-     - stopped by the limit
-   * - tt
-     - 0b0230b
-     - 300 minutes
-     - about 160 minutes
-     - stopped unfinished to end the working session
+The PFD is let go on the falling edge after TRACK begins, so the first compared edge is that of
+cycle 24, and the error came in from there by 15% at the first edge and by more at each one
+after, with no slip. The quantiser's word followed the error down to 1 at 187 ps and read 0 from
+134 ps on, inside its dead zone (doc/notes/tdc-dead-zone.rst). The lock flag needs 64 cycles and the run has 60, so it was not read. The
+run has not been made at ss or ff.
 
-The decks ran beside each other and beside a CI run, so their CPU time is inflated by shared
-caches. make relock now gives the bench 300 minutes. The sequence model gives 0.60 us (30 cycles, with
-either tail) from this start at tt and band 12, with the loop of the model bench at commit
-1caecdd (/work/modelrun/build/model_tt, schematic block runs), and it gave 0.58 us before the
-cycle plant paired edges from the PFD's release. The target is not in CI.
+Earlier runs of this deck never finished, because its container's 42-bit port hung ngspice's
+Icarus shim (doc/notes/rtl-cosim-port-width.rst). The target is not in CI.

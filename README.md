@@ -62,7 +62,7 @@ for 60 reference cycles after its first compared edge.
 | jitter, 10 kHz to 25 MHz | at most 12 ps rms | 10.38 | | | model, model bench | met (10 ps stretch not met, pending) |
 | isf_agreement (stretch) | at most 10% | 134 | | | model, model bench | not met, pending |
 | lock_time | at most 10 us | 4.82 | 4.54 | 4.88 | model with the cells' measured transfers, model bench (CI run of 70fc959) | met |
-| relock_time | at most 1 us | 1.02 | 1.62 | 0.92 | model with the cells' measured transfers, model bench (CI run of 70fc959) | not met at tt and ss, pending; no relock on transistors has run to its end |
+| relock_time | at most 1 us | 1.02 | 1.62 | 0.92 | model with the cells' measured transfers, model bench (CI run of 70fc959) | not met at tt and ss, pending; on transistors 0.74 us at tt (make relock, schematic, commit f980537) |
 | lock_typical | at least 10 cycles | 10 | | | schematic, loop bench | met |
 | lock_corners | at least 10 cycles | 10 | 50 | 55 | schematic, loop bench | met |
 | static_phase | within 60 ps | 14.6 | -1.4 | 16.1 | schematic, loop bench | met |
@@ -160,7 +160,7 @@ before the cells, as the user and system time of their processes sampled once a 
 | logic (5110438) | one | 0.2 | | | 0.2 |
 | faults (5110438) | circuit_rp_width reruns the model bench at every corner (25.4), the two phase faults the phases deck | | | | 27.7 |
 | lock_cmp | threshold behind the pfd cell, and 30 seeds at tt | | | | not counted |
-| relock (make target, not in CI) | relock through poiseclk_ctrl on transistors at tt from stored codes 1% off, 60 cycles after the exit | | | | with the clear let go on the falling edge, no run has finished: at tt about 98 CPU-minutes in the deck at the 120-minute limit and about 160 CPU-minutes in its deck in a second run, at ss about 150 at a 180-minute limit (doc/notes/relock-deck.rst) |
+| relock (f980537, make target, not in CI) | relock through poiseclk_ctrl on transistors at tt from stored codes 1% off, 60 cycles after the exit | 60.1 | | | 60.1, of which 27.0 in the relock deck and 33.0 in its preset reads, with a model bench at tt before it when there is none (doc/notes/relock-deck.rst) |
 
 The run of commit 70fc959 took 114.5 minutes and 444.9 CPU-minutes, with one or two relock decks
 of make relock running beside it on the same 8 cores the whole time, so it is not a measure of
