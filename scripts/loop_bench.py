@@ -2,6 +2,7 @@
 """loop bench: block measurements at the corner, then the closed loop at N = 16."""
 
 import argparse
+import contextlib
 import dataclasses
 import json
 import os
@@ -25,6 +26,8 @@ from spicerun import ROOT, Run, SimulationError, measured  # noqa: E402
 
 N = 16
 PERIOD = 1 / deck.F_REF
+LATE_PATH = ("loop_first_edge", "loop_late")
+URGENT_RUNS = ("cal_", "preset_", *LATE_PATH)
 PHASE_STEP = 300e-12     # first compared feedback edge this much late after the late restart
 RELEASE = 5e-9           # ring and counter leave their stopped state at the operating point
 LATE_CYCLES = 60         # reference cycles after the late restart's first compared edge, enough for
@@ -106,7 +109,8 @@ def restart_deck(run, plant, vvp, code, reference, stop, outputs):
         deck.control_source("rst_n", vdd, False, [RELEASE]),
         deck.control_source("pfd_clr", vdd, True, [RELEASE + PERIOD / 2]),
         source, plant, deck.cosim(vvp, vdd, code),
-        f".save {saved}", deck.transient(stop), ".control", "set num_threads=1", "set wr_singlescale", "run",
+        # KLU takes about 15% off the core's closed loops, whose time goes mostly to the devices
+        f".save {saved}", deck.transient(stop, klu=True), ".control", "set num_threads=1", "set wr_singlescale", "run",
         f"wrdata {outputs} " + " ".join(f"v({name})" if name != "supply" else "i(vsupply)" for name in OUTPUTS),
         ".endc"])
 
@@ -397,9 +401,12 @@ def main():
     parser.add_argument("mode", choices=["loop", "behavioural"])
     mode = parser.parse_args().mode
     run = Run()
-    # Four workers let the three closed loops and the model's block runs go side by side, and the
-    # preset's accepting, pump-off and slope reads. This bench is the longest of the sign-off run.
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_BENCH_JOBS", "4"))) as pool:
+    # This bench is the longest of the sign-off run, and the runs that follow one another from its
+    # start to the late restart's end are its longest path, so they take simulator slots first.
+    run.urgent_runs = URGENT_RUNS
+    # Eight workers let the late restart start beside the preset's accepting, pump-off and slope
+    # reads, and then the other closed loops and the model's block runs go side by side.
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_BENCH_JOBS", "8"))) as pool:
         try:
             return bench(run, mode, pool)
         except BaseException:
@@ -407,27 +414,72 @@ def main():
             raise
 
 
-def bench(run, mode, pool):
-    calibration = pool.submit(calibrated_trim, run)
-    preset = read_preset(run, N, pool)
-    band = preset.band
-    code, ring_hz = loaded_code(preset)
-    trim, cal_counts = calibration.result()
+def restart_at(run, mode, calibration, schedule, band, code):
+    """The plant and the logic for code, and the restart's two edges from the first-edge run."""
+    trim, _ = calibration.result()
     if mode == "loop":
         plant = transistor_plant(run, band, trim)
     else:
-        fit = pool.submit(fit_oscillator, run, band, code).result()
+        fit = fit_oscillator(run, band, code)
         plant = behavioural_plant(run, fit, trim)
         print(f"fit_mhz_per_volt = {fit['per_volt'] / 1e6:.5g}")
         print(f"fit_pump_reference_ua = {fit['ipump'] * 1e6:.5g}")
-    schedule = tracking_schedule()
     vvp = compile_logic(run, code, schedule)
+    return plant, vvp, restart_latency(run, plant, vvp, code)
 
-    # The model's block runs need only the band and code, so they start beside the first-edge run
-    # rather than after a closed loop, where three workers would leave them to run last alone.
-    model_job = pool.submit(model_loop, run, band, code) if mode == "loop" else None
+
+def late_restart(run, restart, buffer_job, code):
+    """The late restart from the first-edge run's restart: the rest of the bench's longest path."""
+    plant, vvp, (_, latency) = restart.result()
+    return loop_run(run, "loop_late", plant, vvp, code, reference_edges(latency, PHASE_STEP, LATE_CYCLES),
+                    buffer_job.result())
+
+
+class LatePath:
+    """The first-edge run and late restart at each code that the preset may accept.
+
+    When the search reads on to another code, the runs at the last one are stopped, and the
+    bench says so.
+    """
+
+    def __init__(self, run, restart, late):
+        self.run, self.restart, self.late = run, restart, late
+        self.started = {}
+
+    def start(self, band, code):
+        if (band, code) in self.started:
+            return
+        for (early_band, early_code), jobs in self.started.items():
+            self.run.stop(LATE_PATH)
+            for job in jobs:
+                with contextlib.suppress(SimulationError, measure.MeasureError, subprocess.CalledProcessError):
+                    job.result()
+            self.run.resume(LATE_PATH)
+            print(f"note: the late restart at band {early_band}, code {early_code} was stopped, as the preset "
+                  f"read on to band {band}, code {code}")
+        restart = self.restart(band, code)
+        self.started = {(band, code): (restart, self.late(restart, code))}
+
+
+def bench(run, mode, pool):
+    calibration = pool.submit(calibrated_trim, run)
     buffer_job = pool.submit(reference_delay_of, run)
-    release_edge, latency = pool.submit(restart_latency, run, plant, vvp, code).result()
+    schedule = tracking_schedule()
+
+    # The late restart starts with each 8-period read of the preset, the only reads that accept,
+    # rather than after it and its pump-off and slope reads. Its deck is the same either way.
+    ahead = LatePath(run, lambda band, code: pool.submit(restart_at, run, mode, calibration, schedule, band, code),
+                     lambda restart, code: pool.submit(late_restart, run, restart, buffer_job, code))
+    preset = read_preset(run, N, pool, on_final=ahead.start)
+    band = preset.band
+    code, ring_hz = loaded_code(preset)
+    trim, cal_counts = calibration.result()
+    ahead.start(band, code)
+
+    # The model's block runs need only the band and code, so they go beside the closed loops.
+    model_job = pool.submit(model_loop, run, band, code) if mode == "loop" else None
+    restart, late_job = ahead.started[band, code]
+    plant, vvp, (release_edge, latency) = restart.result()
     buffer = buffer_job.result()
 
     # The late restart settles and locks. The on-time restart carries the phase step and gives the
@@ -439,8 +491,9 @@ def bench(run, mode, pool):
         runs["loop_frequency_step"] = reference_edges(latency, 0.0, STEADY + COMPARED, STEADY,
                                                       frequency_step=FREQUENCY_STEP)
 
-    jobs = {name: pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer) for name, edges in runs.items()}
-    waves = {name: job.result() for name, job in jobs.items()}
+    jobs = {name: pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer)
+            for name, edges in runs.items() if name != "loop_late"}
+    waves = {"loop_late": late_job.result()} | {name: job.result() for name, job in jobs.items()}
     model = model_job.result() if model_job else None
     records = {name: edge_record(run, waves[name], edges) for name, edges in runs.items()}
     late = records["loop_late"]

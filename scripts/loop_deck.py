@@ -205,14 +205,14 @@ def cosim(vvp, vdd, preset_code):
     return "\n".join(lines)
 
 
-def transient(stop, step=24e-12):
+def transient(stop, step=24e-12, klu=False):
     """Trap integration and a step of at most 24 ps, 52 steps for each 800 MHz cycle.
 
     A 20 ps step made d_cosim stop with 'timestep too small' on the reference edges. ngspice
     lowers trtol from 7 to 1 in a deck with any XSPICE device, which more than doubled the time
     points of the closed loop, so xtrtol keeps the tuning runs' 7 there too.
     """
-    return f".option method=trap xtrtol=7\n.tran {step:.3g} {stop:.6g} 0 {step:.3g}"
+    return f".option method=trap xtrtol=7{' klu' if klu else ''}\n.tran {step:.3g} {stop:.6g} 0 {step:.3g}"
 
 
 # div2's input inverter, with 10 fF for the gates that it drives, loads clk as the whole divider

@@ -218,7 +218,7 @@ def jitter_figures(run, parameters, loop_filter, gate, found):
 
 def main():
     run = Run()
-    jobs = int(os.environ.get("MODEL_BENCH_JOBS", "2"))
+    jobs = int(os.environ.get("MODEL_BENCH_JOBS", "4"))
     with ThreadPoolExecutor(jobs) as pool:
         try:
             return bench(run, pool)

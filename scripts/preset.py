@@ -349,8 +349,8 @@ def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference
 class Search:
     """The preset's frequency runs, each made once, side by side through pool."""
 
-    def __init__(self, run, n, pool):
-        self.run, self.n, self.pool = run, n, pool
+    def __init__(self, run, n, pool, on_final=None):
+        self.run, self.n, self.pool, self.on_final = run, n, pool, on_final
         self.target = n * deck.F_REF
         self.span = DAC_SPAN.get(run.corner, DAC_SPAN["tt"])
         self.reads = {}      # (band, code): the longest read with the pump on, as the logic reads
@@ -395,6 +395,8 @@ def settle(search, band, code, left):
         wanted = [(False, band, code, periods, margin)]
         if final:
             wanted += [(True, band, code, PERIODS, NEAR_MARGIN), *search.slope_read(band, code)]
+        if periods == PERIODS and search.on_final:
+            search.on_final(band, code)
         search.make(wanted)
         reading = search.reads[band, code]
         if reading.accepted:
@@ -427,18 +429,18 @@ def settle(search, band, code, left):
                           f"after {READS} reads")
 
 
-def read_preset(run, n=16, pool=None):
+def read_preset(run, n=16, pool=None, on_final=None):
     """Band and code that put N times the feedback frequency on N x f_ref, read after a restart with
     the pump enabled behind the cleared PFD, as the logic's frequency runs read them, and the same
     codes read with the pump off for the pump's shift.
 
     The runs go through pool, which may run other work beside them. Without one, a pool of two
-    is made here.
+    is made here. on_final(band, code) is called as each 8-period read that may accept starts.
     """
     if pool is None:
         with ThreadPoolExecutor(2) as own:
-            return read_preset(run, n, own)
-    search = Search(run, n, pool)
+            return read_preset(run, n, own, on_final)
+    search = Search(run, n, pool, on_final)
     target, span = search.target, search.span
     map_hz = pool.submit(band_map, run).result()
     band = search_band(map_hz, target)

@@ -56,7 +56,7 @@ def transient(stop, step):
 
 
 def jobs():
-    return int(os.environ.get("RING_BENCH_JOBS", "2"))
+    return int(os.environ.get("RING_BENCH_JOBS", "3"))
 
 
 def side_by_side(calls):

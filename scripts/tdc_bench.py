@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from model import tdc  # noqa: E402
-from spicerun import Run, SimulationError, measured  # noqa: E402
+from spicerun import Run, SimulationError, Simulator, measured  # noqa: E402
 
 T_REF = tdc.T_REF
 EDGE = 50e-12
@@ -41,20 +41,6 @@ RANGE_POINTS_NS = (-8.0, -6.0, -4.0, -2.0, 2.0, 4.0, 6.0, 8.0)
 
 class BenchError(SimulationError):
     pass
-
-
-class Paths:
-    """A run folder with a header and netlist, as spicerun.Run has them, for transfer()."""
-
-    def __init__(self, folder, header, netlist, vdd):
-        self.folder = Path(folder)
-        self.header = Path(header)
-        self.netlist = Path(netlist)
-        self.vdd = vdd
-        self.cpu_seconds = {}
-
-    includes = Run.includes
-    simulate = Run.simulate
 
 
 def pwl(edges, vdd, start_high=False):
@@ -267,7 +253,7 @@ def transfer_at(run, trim, slots, lsb_guess=tdc.LSB_NOMINAL):
 def transfer(corner_dir, header, netlist, slots):
     """The model bench's entry: calibrate at the corner, then measure the transfer there."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    run = Paths(corner_dir, header, netlist, vdd)
+    run = Simulator(corner_dir, header, netlist, vdd)
     trim, _ = calibrate(run)
     return transfer_at(run, trim, slots)
 

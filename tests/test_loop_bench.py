@@ -1,4 +1,6 @@
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import loop_bench  # noqa: E402
 import loop_deck  # noqa: E402
+from preset import Preset  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
 PS = 1e-12
@@ -218,3 +221,107 @@ def test_behavioural_plant_holds_the_cells_at_the_trim():
     assert any(line.startswith("Xtdc ref fb cal ") and line.endswith(" tdc") for line in text.splitlines())
     assert "Vtrim4 trim4 0 1.8" in text and "Vtrim5 trim5 0 0" in text
     assert ".ic v(xtdc.rstb)=0" in text.splitlines()
+
+
+# The late restart started ahead of the preset's end
+
+class Stoppable:
+    def __init__(self):
+        self.calls = []
+
+    def stop(self, names):
+        self.calls.append(("stop", tuple(names)))
+
+    def resume(self, names):
+        self.calls.append(("resume", tuple(names)))
+
+
+class Done:
+    def __init__(self, value=None, error=None):
+        self.value, self.error, self.waited = value, error, False
+
+    def result(self):
+        self.waited = True
+        if self.error:
+            raise self.error
+        return self.value
+
+
+def late_path():
+    run, made = Stoppable(), []
+
+    def restart(band, code):
+        made.append(("restart", band, code))
+        return Done(error=SimulationError("ngspice run loop_first_edge failed (exit code -9)"))
+
+    def late(first, code):
+        made.append(("late", code))
+        return Done(("waves", code))
+
+    return run, made, loop_bench.LatePath(run, restart, late)
+
+
+def test_the_late_restart_starts_once_for_a_code():
+    run, made, path = late_path()
+    path.start(12, 1081)
+    path.start(12, 1081)
+    assert made == [("restart", 12, 1081), ("late", 1081)]
+    assert not run.calls
+    assert path.started[12, 1081][1].result() == ("waves", 1081)
+
+
+def test_a_code_read_on_from_stops_its_late_restart(capsys):
+    run, made, path = late_path()
+    path.start(12, 1083)
+    early = path.started[12, 1083]
+    path.start(12, 1081)
+    assert run.calls == [("stop", loop_bench.LATE_PATH), ("resume", loop_bench.LATE_PATH)]
+    assert all(job.waited for job in early)
+    assert list(path.started) == [(12, 1081)]
+    assert made[-2:] == [("restart", 12, 1081), ("late", 1081)]
+    assert "code 1083 was stopped" in capsys.readouterr().out
+
+
+def test_the_longest_path_is_urgent_and_the_other_loops_are_not():
+    for name in ["cal_25", "preset_map", "preset_12_1081", "preset_off_12_1081", "loop_first_edge", "loop_late"]:
+        assert name.startswith(loop_bench.URGENT_RUNS)
+    for name in ["loop_on_time", "loop_frequency_step", "operating", "pump", "kernel", "skew", "reference_buffer"]:
+        assert not name.startswith(loop_bench.URGENT_RUNS)
+
+
+class Reached(Exception):
+    pass
+
+
+def test_the_other_closed_loops_start_before_the_late_restart_ends(monkeypatch):
+    started, on_time = [], threading.Event()
+
+    def read_preset(run, n, pool, on_final):
+        started.append("preset")
+        on_final(12, 1081)
+        return Preset(12, 1081, 799e6, 4e4, 800e6, -25.0, 0.1)
+
+    def loop_run(run, name, plant, vvp, code, edges, buffer):
+        started.append(name)
+        if name == "loop_late":
+            assert on_time.wait(10), "the on-time restart waited for the late one"
+        else:
+            on_time.set()
+        return {}
+
+    def stop_here(*_):
+        raise Reached
+
+    monkeypatch.setattr(loop_bench, "calibrated_trim", lambda run: (25, {}))
+    monkeypatch.setattr(loop_bench, "reference_delay_of", lambda run: 0.1 * NS)
+    monkeypatch.setattr(loop_bench, "read_preset", read_preset)
+    monkeypatch.setattr(loop_bench, "transistor_plant", lambda run, band, trim: "plant")
+    monkeypatch.setattr(loop_bench, "compile_logic", lambda run, code, schedule: "logic.vvp")
+    monkeypatch.setattr(loop_bench, "restart_latency", lambda run, plant, vvp, code: (3 * NS, 23 * NS))
+    monkeypatch.setattr(loop_bench, "model_loop", lambda run, band, code: {})
+    monkeypatch.setattr(loop_bench, "loop_run", loop_run)
+    monkeypatch.setattr(loop_bench, "edge_record", stop_here)
+    with ThreadPoolExecutor(8) as pool, pytest.raises(Reached):
+        loop_bench.bench(Stoppable(), "loop", pool)
+    assert started[:2] == ["preset", "loop_late"]
+    assert {"loop_on_time", "loop_frequency_step"} <= set(started)

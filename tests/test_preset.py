@@ -322,6 +322,17 @@ def test_search_hops_and_accepts_a_full_run(monkeypatch):
     assert sum(1 for one in ring.log if one[4] == 8 and one[3]) >= 2
 
 
+def test_each_full_read_is_announced_before_it_runs(monkeypatch):
+    ring = search(monkeypatch, lambda band: 450e6 + 22e6 * band - 2e4 * band ** 2, map_scale=1.03)
+    announced = []
+    found = preset.read_preset(Corner(), 16, on_final=lambda band, code: announced.append((band, code, len(ring.log))))
+    full = [(one[1], one[2], at) for at, one in enumerate(ring.log) if one[3] and one[4] == 8]
+    assert announced
+    assert announced[-1][:2] == (found.band, found.code)
+    for band, code, before in announced:
+        assert any(read[:2] == (band, code) and read[2] >= before for read in full)
+
+
 def test_search_reads_a_full_run_where_a_short_one_is_on_target(monkeypatch):
     # band 14 runs 805.5 MHz at mid code, and 800 MHz at code 1866
     ring = search(monkeypatch, lambda band: 440e6 + 22e6 * band - 2e4 * band ** 2, pump_hz=0.0)

@@ -1,6 +1,7 @@
 import multiprocessing
 import os
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -47,6 +48,40 @@ def test_a_dead_holder_frees_its_slot(tmp_path):
     assert time.monotonic() - started < 5
 
 
+def wait_then_hold(folder, delay, urgent, name, queue):
+    time.sleep(delay)
+    with spicerun.simulator_slot(folder, 1, urgent=urgent):
+        queue.put((name, time.monotonic()))
+        time.sleep(0.3)
+
+
+def test_an_urgent_run_takes_the_next_slot_before_earlier_waiters(tmp_path):
+    queue = multiprocessing.Queue()
+    holder = multiprocessing.Process(target=hold, args=(tmp_path, 1, 1.5, queue))
+    holder.start()
+    assert queue.get(timeout=10)[0] == "in"
+    waiters = [multiprocessing.Process(target=wait_then_hold, args=(tmp_path, 0.1, False, "plain", queue)),
+               multiprocessing.Process(target=wait_then_hold, args=(tmp_path, 0.6, True, "urgent", queue))]
+    for waiter in waiters:
+        waiter.start()
+    for worker in [holder, *waiters]:
+        worker.join(30)
+        assert worker.exitcode == 0
+    entered = sorted((queue.get(timeout=5) for _ in range(3)), key=lambda one: one[-1])
+    assert [one[0] for one in entered] == ["out", "urgent", "plain"]
+
+
+def test_a_dead_urgent_waiter_holds_back_no_run(tmp_path):
+    (tmp_path / "urgent").mkdir()
+    left = tmp_path / "urgent" / "1_1.wait"
+    left.write_text("")
+    started = time.monotonic()
+    with spicerun.simulator_slot(tmp_path, 1):
+        pass
+    assert time.monotonic() - started < 2
+    assert not left.exists()
+
+
 def test_a_thread_that_freed_a_slot_lets_others_look_first(tmp_path):
     with spicerun.simulator_slot(tmp_path, 1):
         pass
@@ -79,13 +114,12 @@ def test_a_run_from_the_pseudo_transient_start_fails():
     assert spicerun.settled_start(settled, "preset_12_1083") == settled
 
 
-class Folder:
+class Folder(spicerun.Simulator):
     includes = staticmethod(lambda: "")
-    simulate = spicerun.Run.simulate
 
     def __init__(self, folder):
-        self.folder = folder
-        self.cpu_seconds = {}
+        super().__init__(folder, folder / "header.spice", folder / "cells.spice", 1.8)
+        self.slots = folder / "slots"
 
 
 def test_every_run_from_the_pseudo_transient_start_fails(tmp_path, monkeypatch):
@@ -97,3 +131,35 @@ def test_every_run_from_the_pseudo_transient_start_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("POISECLK_SIMULATORS", "1")
     with pytest.raises(spicerun.SimulationError, match="no operating point"):
         Folder(tmp_path).simulate("preset_off_12_1081", "")
+
+
+def slow_ngspice(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nexec sleep 30\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    monkeypatch.setenv("POISECLK_SIMULATORS", "4")
+
+
+def test_a_stopped_run_ends_at_once_and_fails(tmp_path, monkeypatch):
+    slow_ngspice(tmp_path, monkeypatch)
+    folder = Folder(tmp_path)
+    stopper = threading.Timer(1.0, folder.stop, [["loop_late"]])
+    stopper.start()
+    started = time.monotonic()
+    with pytest.raises(spicerun.SimulationError, match="loop_late failed"):
+        folder.simulate("loop_late", "")
+    assert time.monotonic() - started < 10
+    assert not folder.running
+
+
+def test_a_stopped_name_starts_no_run_until_resumed(tmp_path, monkeypatch):
+    monkeypatch.setenv("POISECLK_SIMULATORS", "4")
+    folder = Folder(tmp_path)
+    folder.stop(["loop_late"])
+    with pytest.raises(spicerun.SimulationError, match="stopped before it started"):
+        folder.simulate("loop_late", "")
+    assert not (tmp_path / "loop_late.log").read_text()
+    folder.resume(["loop_late"])
+    assert not folder.stopped
