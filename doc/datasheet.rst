@@ -798,34 +798,34 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - schematic, closed loop with the cells
-     - CI run of 53f061b, loop bench
+     - CI run of ddba481, loop bench
    * - lock_corners
      - the same at every corner
      - at least 10 cycles
      - tt, ss, ff
      - 10
-     - 50
+     - 17
      - 55
      - schematic, closed loop with the cells
-     - CI run of 53f061b, loop bench
+     - CI run of ddba481, loop bench
    * - reference_spur
      - reference spur at 800 MHz
      - at most -32 dBc
      - tt, ss, ff
-     - -48.9
-     - -58.3
      - -48.3
+     - -60.9
+     - -48.2
      - schematic, closed loop with the cells
-     - CI run of 53f061b, loop bench
+     - CI run of ddba481, loop bench
    * - static_phase
      - systematic phase error, mean once settled
      - -60 to 60 ps
      - tt, ss, ff
-     - 14.64
-     - -1.39
-     - 16.07
+     - 14.99
+     - -1.17
+     - 16.11
      - schematic, closed loop with the cells
-     - CI run of 53f061b, loop bench
+     - CI run of ddba481, loop bench
    * - power
      - whole analog core at 800 MHz, phase buffers included
      - at most 35 mW
@@ -834,25 +834,25 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - schematic, closed loop with the cells
-     - CI run of 53f061b, loop bench
+     - CI run of ddba481, loop bench
    * - model_phase_step
      - model against transistors, 12 cycles after a 300 ps phase step
      - at most 20 %
      - tt, ss, ff
-     - 8.44
-     - 10.37
-     - 10.21
+     - 10.64
+     - 13.18
+     - 8.93
      - model and schematic
-     - CI run of 53f061b, loop bench
+     - CI run of ddba481, loop bench
    * - model_freq_step
      - model against transistors, 12 cycles after a 0.2% reference frequency step
      - at most 20 %
      - tt, ss, ff
-     - 8.51
-     - 4.57
-     - 8.39
+     - 6.58
+     - 6.16
+     - 8.93
      - model and schematic
-     - CI run of 53f061b, loop bench
+     - CI run of ddba481, loop bench
    * - bb_offset
      - random part of the sampler's time offset, one sigma of 30 seeds
      - at most 20 ps
@@ -870,7 +870,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - \-
      - \-
      - schematic, closed loop and bbpd bench
-     - CI run of 53f061b, loop and bbpd benches
+     - CI run of ddba481, loop and bbpd benches
    * - logic_bench
      - failures of the self-checking logic bench
      - 0
@@ -981,11 +981,11 @@ loop's settled trend, and the PFD has its own bench.
      - slope of the phase error over the ten cycles that static_phase and reference_spur read
      - -0.3 to 0.3 ps/cycle
      - tt, ss, ff
-     - -5.33, not met
-     - 1.95, not met
-     - -2.91, not met
+     - -5.97, not met
+     - 2.61, not met
+     - -3.43, not met
      - schematic, closed loop with the cells
-     - CI run of 53f061b, loop bench
+     - CI run of ddba481, loop bench
    * - tdc_lsb
      - quantiser LSB after the logic's trim search, from the range points
      - 70 to 105 ps
@@ -1110,10 +1110,10 @@ Known limitations
   current noise the header's mirror multiplies by up to 33.
 - The tangential ISF misses the ring's amplitude-to-phase coupling, and charge injection gives a
   Gamma-dc of 0.110, so the ring as sized does not have a small Gamma-dc.
-- The loop misses settled_trend at every corner (-5.33, 1.95 and -2.91 ps per cycle at tt, ss and
-  ff, loop bench, CI run of 53f061b). At tt the integral path crossed main code 67 to 66 at
-  edge 48, where the error jumped from 9 to 54 ps, and stepped back at edge 56, so the last ten
-  cycles hold the recovery from a DAC carry (carry_kick, doc/notes/loop-tt-preset-off.rst).
+- The loop misses settled_trend at every corner (-5.97, 2.61 and -3.43 ps per cycle at tt, ss and
+  ff, loop bench, CI run of ddba481). At tt the integral path crossed main code 67 to 66 at
+  edge 50, where the error jumped by about 50 ps, so the last ten cycles hold the recovery from a
+  DAC carry (carry_kick, doc/notes/loop-tt-preset-off.rst).
 - The quantiser's ring takes about two stage delays for its first step from rest, so the word
   stays 0 from about -150 to +190 ps at tt and ss, and the words -1 and +1 are missing there
   (tdc_missing_codes, doc/notes/tdc-dead-zone.rst). The word is therefore not yet fit for the
@@ -1123,11 +1123,12 @@ Known limitations
   read 0 in every window at ff.
 - With the reset race of the quantiser's first detector mended (doc/notes/loop-tdc-word-zero.rst),
   the word in the loop reads the restart's error until the error enters the dead zone, and from
-  there it reads 0 (settled_word_max 0 at every corner, loop bench, CI run of 53f061b). At ff it
+  there it reads 0 (settled_word_max 0 at every corner, loop bench, CI run of ddba481). At ff it
   read 0 from the first compared edge, so the pull-in rule let the integral path go after 1 cycle
-  (4 at tt and ss). A 25 ps phase step from lock was corrected in its first cycle by 0.003 of
-  itself at ff against the model's 0.266 (0.194 against 0.229 at tt, 0.111 against 0.186 at ss),
-  because the step lies inside the dead zone.
+  (4 at tt and ss). A 25 ps phase step from lock was corrected in its first cycle by 0.253, 0.151
+  and 0.375 of itself at tt, ss and ff against the model's 0.229, 0.186 and 0.266. In the CI run
+  of 53f061b, whose closed loops used the default solver, ff gave 0.003, because the step fell
+  inside the dead zone, so this figure moves with the loop's state at the step.
 - The quantiser's trim only just covers the corners. The search lands on trim 62 of 63 at ss (63
   before the first detector was mended), and at ff trim 0 still counts 203, so the LSB there is
   104.4 ps. At ff the first count after the step from trim 32 to 0 read 211 against 203, because

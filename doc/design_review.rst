@@ -400,7 +400,10 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        5110438 took 43.3 minutes and 231.0 CPU-minutes, within the 45 minutes and 240
        CPU-minutes, but the next run, of commit 76d07f6, took 45.7 minutes and 245.1, and the
        one after, of commit 77f8f78, 34.3 and 187.8, so the budget holds only in some runs
-       (pending, ci_time).
+       (pending, ci_time). The CI run of commit 3ec2ff4 then overran CI's 120 minutes on a slow
+       machine; with the loop bench's longest path urgent, its late restart started earlier and
+       KLU in its closed loops, commit ddba481 took 109.5 minutes there against 148.9
+       (doc/notes/ci-longest-path.rst).
    * - F-18
      - medium
      - The jitter estimate of 8.66 ps at tt is 8.56 ps from the bias, mirror, header and DAC path

@@ -54,3 +54,6 @@ CPU-minutes (sign-off part 31.5 minutes, faults 12.9), so two runs of the same b
 about 3 minutes and 14 CPU-minutes, more than the budget's margin. A third run, of commit 77f8f78
 (documents only again), took 34.3 minutes and 187.8 CPU-minutes (sign-off part 23.8 minutes,
 faults 9.5) with every figure the same, so the machine's own speed moves a run by about a third.
+
+The runs on the loop bench's longest path later became urgent: they take the next free slot
+before any other run (doc/notes/ci-longest-path.rst).

@@ -63,13 +63,13 @@ for 60 reference cycles after its first compared edge.
 | isf_agreement (stretch) | at most 10% | 134 | | | model, model bench | not met, pending |
 | lock_time | at most 10 us | 4.82 | 4.54 | 4.88 | model with the cells' measured transfers, model bench (CI run of 70fc959) | met |
 | relock_time | at most 1 us | 1.02 | 1.62 | 0.92 | model with the cells' measured transfers, model bench (CI run of 70fc959) | not met at tt and ss, pending; on transistors 0.74 us at tt (make relock, schematic, commit f980537) |
-| lock_typical | at least 10 cycles | 10 | | | schematic, loop bench | met |
-| lock_corners | at least 10 cycles | 10 | 50 | 55 | schematic, loop bench | met |
-| static_phase | within 60 ps | 14.6 | -1.4 | 16.1 | schematic, loop bench | met |
-| settled_trend (own row) | within 0.3 ps/cycle | -5.33 | 1.95 | -2.91 | schematic, loop bench | not met, pending |
-| reference_spur | at most -32 dBc | -48.9 | -58.3 | -48.3 | schematic, loop bench | met |
-| power | at most 35 mW | 12.09 | | | schematic, loop bench | met |
-| model_phase_step, model_freq_step | at most 20% | 8.44, 8.51 | 10.37, 4.57 | 10.21, 8.39 | model against schematic, loop bench | met |
+| lock_typical | at least 10 cycles | 10 | | | schematic, loop bench (CI run of ddba481) | met |
+| lock_corners | at least 10 cycles | 10 | 17 | 55 | schematic, loop bench (CI run of ddba481) | met |
+| static_phase | within 60 ps | 15.0 | -1.2 | 16.1 | schematic, loop bench (CI run of ddba481) | met |
+| settled_trend (own row) | within 0.3 ps/cycle | -5.97 | 2.61 | -3.43 | schematic, loop bench (CI run of ddba481) | not met, pending |
+| reference_spur | at most -32 dBc | -48.3 | -60.9 | -48.2 | schematic, loop bench (CI run of ddba481) | met |
+| power | at most 35 mW | 12.09 | | | schematic, loop bench (CI run of ddba481) | met |
+| model_phase_step, model_freq_step | at most 20% | 10.64, 6.58 | 13.18, 6.16 | 8.93, 8.93 | model against schematic, loop bench (CI run of ddba481) | met |
 | tdc_lsb (own row) | 70 to 105 ps | 100.00 | 99.67 | 104.44 | schematic, tdc bench | met |
 | tdc_monotonic, tdc_missing_codes (own rows) | monotonic, no missing word | yes, 2 | yes, 2 | yes, 0 | schematic, tdc bench | missing codes not met at tt and ss, pending |
 | lock_threshold (own row) | 35 to 50 ps | 42.8 | 41.0 | 40.3 | schematic, lock_cmp deck | met |
@@ -80,11 +80,13 @@ for 60 reference cycles after its first compared edge.
 | carry_kick (own row) | at most 10 ps | 158.8 | 148.6 | 142.6 | schematic, dac_kick bench | not met, pending |
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck | not met, pending |
 
-Every row but lock_threshold_mismatch comes from the run of `bash .ci/run` on a clean clone of
-commit 70fc959 (2026-12-25, 8 cores, HOME empty). It gave the figures of the run of commit 76b7108
-in every row but lock_time and relock_time, which moved because the cycle plant now pairs edges as
-the PFD does from the release of its clear (doc/notes/pfd-clear-release.rst), and the new
-pfd_handover row.
+The loop bench's rows come from the run of `bash .ci/run` on a clean clone of commit ddba481
+(2026-12-26, 8 cores, HOME empty), whose closed loops use the KLU solver. Every other row but
+lock_threshold_mismatch comes from the run of commit 70fc959 (2026-12-25, 8 cores, HOME empty),
+and the clean-clone runs of commits 3ec2ff4 and ddba481 gave the same figures in each of them. The figures of 70fc959 were those of
+the run of commit 76b7108 in every row but lock_time and relock_time, which moved because the cycle
+plant now pairs edges as the PFD does from the release of its clear
+(doc/notes/pfd-clear-release.rst), and the new pfd_handover row.
 lock_threshold_mismatch comes from the lock_cmp deck at commit e507b5a, because its sample 18 still
 stops outside the bisection's bracket. The ring has equal-ratio band legs: its header mirrors 8.3,
 13.3, 21 or 33 times its diode as band[3:2] rises, so every band step is about the same share of
@@ -108,12 +110,11 @@ the cells' measured transfers at its corner.
 
 The pump's dump currents shift the ring by -59.1 fine codes at tt at the same codes, so the logic
 keeps the pump on behind the cleared PFD from the band search on. beta from the first cycles after
-the start, less the drift of an on-time restart at the same preset, is 0.135, 0.120 and 0.202 at
-tt, ss and ff. A 25 ps phase step from lock is corrected in its first cycle by 0.194, 0.111 and
-0.003 of itself at tt, ss and ff, against the model's 0.229, 0.186 and 0.266; at ff the step lies
-inside the quantiser's dead zone. The loop misses settled_trend at every corner. At tt the integral
-path crosses a main code in the last cycles and the product DAC kicks the phase by some 45 ps
-there. The jitter estimate (10.38 ps at tt) comes mostly from the bias, mirror and header path
+the start, less the drift of an on-time restart at the same preset, is 0.142, 0.123 and 0.195 at
+tt, ss and ff. A 25 ps phase step from lock is corrected in its first cycle by 0.253, 0.151 and
+0.375 of itself at tt, ss and ff, against the model's 0.229, 0.186 and 0.266 (CI run of ddba481).
+The loop misses settled_trend at every corner. At tt the integral path crosses a main code in the
+last cycles and the product DAC kicks the phase by some 50 ps there. The jitter estimate (10.38 ps at tt) comes mostly from the bias, mirror and header path
 (10.30 ps), and it neglects amplitude-to-phase coupling, which the 134% ISF disagreement shows
 this ring has (Gamma-dc of the injected ISF 0.110). The DAC of the product still kicks the ring
 by some 140 to 160 ps at a main carry, and its carry steps under mismatch run from -0.52 to 2.64
@@ -137,23 +138,27 @@ from the loop bench's tt folder of the CI run of commit 53f061b.
 
 ## CI run time
 
-The CI run of commit 76b7108 (`time bash .ci/run` on a clean clone, HOME unset, 8 cores, nothing
-else running) took 63.4 minutes of wall time and 318.1 CPU-minutes of user time, over the 45
-minutes and 240 CPU-minutes it must fit (pending, ci_time). The sign-off part took 53.1 minutes and
-the planted faults 9.1, by the report's own times. It is the first run in which the loop bench runs
-to its end at every corner with the quantiser and comparator cells in the core, and the loop bench
-alone took 190.7 of the 318.1 CPU-minutes. The table gives the CPU time that each bench counts for
-its own simulator runs in that run, where it counts them. The others are from the run of 5110438,
-before the cells, as the user and system time of their processes sampled once a second from /proc.
+The CI run of commit ddba481 (`env HOME= CI=true /usr/bin/time -v bash .ci/run` on a clean clone,
+8 cores, nothing else running) took 109.5 minutes of wall time and 619.1 CPU-minutes of user time,
+within CI's 120 minutes but far over the 45 minutes and 240 CPU-minutes it must fit (pending,
+ci_time). The sign-off part took 5048 s and the planted faults 1427 s, by the report's own times.
+The machine ran slowly that day: the run of commit 3ec2ff4 before these cuts took 148.9 minutes
+and 738.9 CPU-minutes on it, where the same commit took 76.3 minutes in an earlier run. The loop
+bench at ff is the run's longest path. Its trim search, preset reads, first-edge run and late
+restart now take simulator slots before any other run, the late restart starts beside the
+preset's accepting read, and the closed loops use the KLU solver (doc/notes/ci-longest-path.rst).
+The table gives the CPU time that each bench counts for its own simulator runs in that run, where
+it counts them. The others are from the run of 5110438, as the user and system time of their
+processes sampled once a second from /proc.
 
 | Bench | Runs | tt | ss | ff | CPU-minutes, all corners |
 |---|---|---|---|---|---|
-| loop (76b7108) | preset reading, trim search on the quantiser, three closed loops, the model's operating point at N = 16 | 61.0 | 50.2 | 79.5 | 190.7 |
-| ring (76b7108) | 32 settings in two processes with the divider's input stage, one divider run for each end | 9.0 | 9.2 | 10.5 | 28.7 |
-| model, block runs (76b7108) | block runs, the quantiser's transfer and the comparator's deck | 11.2 | 6.4 | 10.0 | 27.5 |
-| tdc (76b7108) | trim search and transfer at the trim reached | 1.3 | 1.1 | 1.5 | 3.9 |
-| handover (70fc959) | one deck of three PFD, pump and comparator sets with poiseclk_ctrl in d_cosim, again under the planted fault | 0.9 | 0.8 | 0.8 | 2.5, and about as much for the fault |
-| dac_kick (5110438) | 8 carries in two processes | 2.8 | 2.1 | 4.6 | 9.6 |
+| loop (ddba481) | preset reading, trim search on the quantiser, three closed loops, the model's operating point at N = 16 | 109.5 | 90.8 | 147.1 | 347.5 |
+| ring (ddba481) | 32 settings in three processes with the divider's input stage, one divider run for each end | 21.3 | 20.9 | 25.4 | 67.6 |
+| model, block runs (ddba481) | block runs, the quantiser's transfer and the comparator's deck | 25.7 | 13.8 | 23.5 | 63.0 |
+| tdc (ddba481) | trim search and transfer at the trim reached | 2.2 | 1.9 | 2.4 | 6.5 |
+| handover (ddba481) | one deck of three PFD, pump and comparator sets with poiseclk_ctrl in d_cosim, again under the planted fault | 1.4 | 1.4 | 1.6 | 4.4, and about as much for the fault |
+| dac_kick (ddba481) | 8 carries in two processes | 7.1 | 4.6 | 8.7 | 20.5 |
 | phases (5110438) | 30 seeds at tt and one run a corner | 15.6 | 0.5 | 0.6 | 16.7 |
 | bbpd (5110438) | 30 seeds | 11.0 | | | 11.0 |
 | dac_step (5110438) | 30 seeds | 3.0 | | | 3.0 |
@@ -162,17 +167,13 @@ before the cells, as the user and system time of their processes sampled once a 
 | lock_cmp | threshold behind the pfd cell, and 30 seeds at tt | | | | not counted |
 | relock (f980537, make target, not in CI) | relock through poiseclk_ctrl on transistors at tt from stored codes 1% off, 60 cycles after the exit | 60.1 | | | 60.1, of which 27.0 in the relock deck and 33.0 in its preset reads, with a model bench at tt before it when there is none (doc/notes/relock-deck.rst) |
 
-The run of commit 70fc959 took 114.5 minutes and 444.9 CPU-minutes, with one or two relock decks
-of make relock running beside it on the same 8 cores the whole time, so it is not a measure of
-the CI budget. The run of commit 53f061b, the same circuits and benches with the tdc decks run twice and other
-work on the machine, took 105.1 minutes and 388.6 CPU-minutes, and its tdc bench ran past its
-10-minute limit at every corner while waiting for simulator slots. Each tdc deck used to run its
-transient twice, because ngspice in batch mode runs a deck with .meas lines once more after its
-control block, so the control block now quits after its run. Earlier cuts are recorded in
-doc/notes/ci-simulator-slots.rst, ring-bench-cost.rst, dac-kick-cost.rst and model-bench-time.rst.
-The runs of 5110438, 76d07f6 and 77f8f78, before the cells, took 43.3, 45.7 and 34.3 minutes and
-231.0, 245.1 and 187.8 CPU-minutes, and the run of c00fbcc, with the cells and the loop at tt
-stopping early, 73.4 minutes and 334.3 CPU-minutes.
+The figures of ddba481 are from a slow day, and the same benches took about half as much CPU in
+the run of commit 76b7108 (loop 190.7, ring 28.7, model 27.5 and tdc 3.9 CPU-minutes), which took
+63.4 minutes and 318.1 CPU-minutes in all. The faults run after the sign-off part, and signoff
+gives each of the five one core, so circuit_rp_width runs the model bench one corner after another.
+Earlier cuts are recorded in doc/notes/ci-simulator-slots.rst, ring-bench-cost.rst,
+dac-kick-cost.rst and model-bench-time.rst. The runs of 5110438, 76d07f6 and 77f8f78, before the
+cells, took 43.3, 45.7 and 34.3 minutes and 231.0, 245.1 and 187.8 CPU-minutes.
 
 ## Commands
 
