@@ -122,28 +122,23 @@ class Folder(spicerun.Simulator):
         self.slots = folder / "slots"
 
 
-def test_every_run_from_the_pseudo_transient_start_fails(tmp_path, monkeypatch):
+def fake_ngspice(tmp_path, monkeypatch, script, simulators):
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\necho 'Note: Transient op started'\necho 'x = 1'\n")
+    fake.write_text("#!/bin/sh\n" + script)
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
-    monkeypatch.setenv("POISECLK_SIMULATORS", "1")
+    monkeypatch.setenv("POISECLK_SIMULATORS", str(simulators))
+
+
+def test_every_run_from_the_pseudo_transient_start_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Transient op started'\necho 'x = 1'\n", 1)
     with pytest.raises(spicerun.SimulationError, match="no operating point"):
         Folder(tmp_path).simulate("preset_off_12_1081", "")
 
 
-def slow_ngspice(tmp_path, monkeypatch):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\nexec sleep 30\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
-    monkeypatch.setenv("POISECLK_SIMULATORS", "4")
-
-
 def test_a_stopped_run_ends_at_once_and_fails(tmp_path, monkeypatch):
-    slow_ngspice(tmp_path, monkeypatch)
+    fake_ngspice(tmp_path, monkeypatch, "exec sleep 30\n", 4)
     folder = Folder(tmp_path)
     stopper = threading.Timer(1.0, folder.stop, [["loop_late"]])
     stopper.start()
