@@ -138,7 +138,7 @@ def batch_deck(vdd, steps, update, stop):
     read once for all of them.
     """
     reference = 1 / deck.F_REF
-    option, tran = deck.transient(stop).splitlines()
+    option, tran = deck.transient(stop, klu=True).splitlines()
     lines = [deck.SOURCE_INVERTER, deck.DIVIDER_INPUT,
              f"Vsupply vdd 0 {vdd:g}", f"Vphy vdd_phy 0 {vdd:g}", f"Ven_bias en_bias 0 {vdd:g}",
              f"Ven_ring en_ring 0 {vdd:g}",
@@ -155,7 +155,7 @@ def batch_deck(vdd, steps, update, stop):
              + " ".join(deck.PHASES) + " vdd vdd_phy 0 oscillator",
              "Xdivider clk vdd 0 divider_input",
              "XMpump_load ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-             deck.HELD_START, ".save v(ph0)", f"{option} klu", ".control", "set num_threads=1", "set wr_singlescale"]
+             deck.HELD_START, ".save v(ph0)", option, ".control", "set num_threads=1", "set wr_singlescale"]
     for before, after, name in steps:
         for bit, points in zip(range(11, -1, -1), code_points(before, after, update, vdd)):
             lines.append(f"alter @vcode{bit}[pwl] = [ {points} ]")

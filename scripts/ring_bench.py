@@ -51,8 +51,7 @@ SLOW_TRTOL = 20
 def transient(stop, step):
     """The decks' transient with the KLU solver, which takes some 10% to 20% off a ring run and
     gave the same range readings to nine digits."""
-    option, tran = deck.transient(stop, step).splitlines()
-    return f"{option} klu", tran
+    return deck.transient(stop, step, klu=True).splitlines()
 
 
 def jobs():
