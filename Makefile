@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/poiseclk.toml
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lock tuning behavioural logic test signoff clean model crossings relock tdc-offset
+.PHONY: all setup netlists lock tuning logic test signoff clean model crossings relock tdc-offset
 
 all: netlists
 
@@ -27,10 +27,10 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# Closed loop on transistors at tt, N = 16
+# Closed loop on transistors at tt, N = 16, with the late restart that CI's fallback leaves out
 lock: setup netlists
 	rm -rf build/lock
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --out build/lock | tee build/lock.log
+	signoff sim $(SIGNOFF_CONFIG) transistor_loop --corner tt --out build/lock | tee build/lock.log
 	$(PYTHON) scripts/plot_lock.py build/lock plots/lock.png
 
 # Ring bench at tt, writing plots/tuning.png
@@ -38,11 +38,6 @@ tuning: setup netlists
 	rm -rf build/tuning
 	signoff sim $(SIGNOFF_CONFIG) ring --corner tt --out build/tuning | tee build/tuning.log
 	$(PYTHON) scripts/plot_tuning.py build/tuning plots/tuning.png
-
-# Fallback settling run with the fitted behavioural oscillator and dividers
-behavioural: setup netlists
-	rm -rf build/behavioural
-	signoff sim $(SIGNOFF_CONFIG) behavioural --corner tt --out build/behavioural
 
 # Start-up logic: cocotb cases around the cycle plant, then the reset test
 logic: setup

@@ -418,13 +418,13 @@ def band_map(run, counter=True):
     return {band: one[0] for band, one in zip(MAP_BANDS, figures)}
 
 
-def operating_points(run, map_hz, dividers=DIVIDERS, fixed=None, counter=True):
+def operating_points(run, map_hz, dividers=DIVIDERS, fixed=None, counter=True, name="operating"):
     """Three windows for each N: base, code step, and current into vp with the code still up.
 
     The code is never stepped down, because the DAC settles downward far slower than upward.
     A band change gets a longer settle. A point's figures depend on the windows ahead of it, so
     every N is read in the same order. fixed maps an N to a band and code of its own in place
-    of the one that choose_setting gives, and counter is as for band_map.
+    of the one that choose_setting gives, and counter is as for band_map. name is the run's.
     """
     settings, windows, chosen = [], [], []
     for n in dividers:
@@ -434,8 +434,8 @@ def operating_points(run, map_hz, dividers=DIVIDERS, fixed=None, counter=True):
         settings += [(band, code, 0.0), (band, code + CODE_STEP, 0.0), (band, code + CODE_STEP, INJECTED)]
         windows += [WINDOW + BAND_SETTLE, WINDOW, WINDOW]
     windows[0] = START
-    run.simulate("operating", tuning_deck(run.vdd, settings, windows, "operating", counter))
-    waves = measure.read_wrdata(run.folder / "operating.txt", WAVES, single_scale=True)
+    run.simulate(name, tuning_deck(run.vdd, settings, windows, name, counter))
+    waves = measure.read_wrdata(run.folder / f"{name}.txt", WAVES, single_scale=True)
     figures = window_figures(waves, windows, run.vdd)
     points = []
     for index, (n, band, code) in enumerate(chosen):

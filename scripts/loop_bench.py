@@ -26,20 +26,25 @@ from spicerun import ROOT, Run, SimulationError, measured  # noqa: E402
 
 N = 16
 PERIOD = 1 / deck.F_REF
+# The runs from the preset's accepting read to the bench's end, in each mode
 LATE_PATH = ("loop_first_edge", "loop_late")
-URGENT_RUNS = ("cal_", "preset_", *LATE_PATH)
+FALLBACK_PATH = ("loop_first_edge", "loop_on_time", "fit_oscillator", "loop_settling_first_edge", "loop_settling")
+PATHS = {"transistor": LATE_PATH, "fallback": FALLBACK_PATH}
+
+
+def urgent_runs(mode):
+    return ("cal_", "preset_", *PATHS[mode])
 PHASE_STEP = 300e-12     # first compared feedback edge this much late after the late restart
 RELEASE = 5e-9           # ring and counter leave their stopped state at the operating point
 LATE_CYCLES = 60         # reference cycles after the late restart's first compared edge, enough for
                          # its limit cycle at every corner
-SETTLED = 10             # reference cycles at the end that the figures use
+SETTLED = 10             # reference cycles at the end that the figures use, and the in-lock run's cycles
 SETTLED_TREND = 0.3e-12  # most that the error may still move a cycle over those cycles
 STEADY = 6               # cycles from the on-time restart to its phase or frequency step
 COMPARED = 12            # cycles of each step that the model is held to
 FREQUENCY_STEP = 0.002   # reference frequency step of the comparison run
 SMALL_STEP = 25e-12      # phase step from lock, inside the PFD's slope near zero
-SMALL_AT = 26            # its edge on the on-time run, 20 cycles after the 300 ps step: at tt the
-                         # error still moved 2 to 6 ps a cycle 14 cycles after it
+SMALL_AT = SETTLED + 1   # its edge on the in-lock run, after the cycles in lock
 SMALL_BASE = 4           # cycles before it that give the loop's own course
 TAIL = 0.1               # periods after the last reference edge: room for its feedback edge up to 2 ns late
 WORD_LSB = 100e-12       # the quantiser's nominal LSB, a 200th of the reference period
@@ -76,8 +81,8 @@ def tracking_schedule():
             "PULL_IN_CYCLES": rtl_parameter(ROOT / "rtl/startup_seq.sv", "PULL_IN_CYCLES")}
 
 
-def compile_logic(run, code, schedule):
-    vvp = run.folder / "loop_cosim.vvp"
+def compile_logic(run, code, schedule, name="loop_cosim"):
+    vvp = run.folder / f"{name}.vvp"
     overrides = [f"-Ploop_cosim.PRESET_CODE=12'd{code}"]
     overrides += [f"-Ploop_cosim.{name}={value}" for name, value in schedule.items()]
     subprocess.run(["iverilog", "-g2012", *overrides, "-o", str(vvp), str(ROOT / "tb/loop_cosim.sv"),
@@ -143,15 +148,14 @@ def read_waves(run, outputs):
     return measure.read_wrdata(run.folder / outputs, OUTPUTS, single_scale=True)
 
 
-def restart_latency(run, plant, vvp, code):
+def restart_latency(run, plant, vvp, code, name="loop_first_edge"):
     """The counter's first feedback edge and the first compared one, from the release, with no reference.
 
     The counter gives its first edge about one ring clock after its release, while the PFD is still
     cleared. The edge that the PFD compares first is the next one, N ring cycles later.
     """
-    run.simulate("loop_first_edge", restart_deck(run, plant, vvp, code, [], RELEASE + 1.5 * PERIOD,
-                                                 "first_edge.txt"))
-    edges = measure.edge_times(*read_waves(run, "first_edge.txt")["fb"], run.vdd / 2)
+    run.simulate(name, restart_deck(run, plant, vvp, code, [], RELEASE + 1.5 * PERIOD, f"{name}.txt"))
+    edges = measure.edge_times(*read_waves(run, f"{name}.txt")["fb"], run.vdd / 2)
     edges = edges[edges > RELEASE]
     if edges.size < 2:
         raise SimulationError(f"first edge run: {edges.size} feedback edges after the release")
@@ -253,28 +257,57 @@ def cell_figures(record):
             "settled_error_max_ps": float(np.max(np.abs(record["errors"][settled]))) * 1e12}
 
 
-def loop_figures(run, waves, record):
-    """The loop's figures from the late restart's run."""
+def feedback_counts(run, waves, record):
+    """Ring cycles in each feedback period from the first compared edge."""
     vdd = run.vdd
-    ref, errors = record["ref"], record["errors"]
     fb = measure.edge_times(*waves["fb"], vdd / 2)
     ring = measure.edge_times(*waves["ph0"], vdd / 2)
-    counts = measure.feedback_counts(ring, fb[(fb > ref[0] - PERIOD / 2) & (fb <= ring[-1])])
-    window_from, window_to = ref[-SETTLED - 1], ref[-1]
-    settled_ring = ring[(ring >= window_from) & (ring < window_to)]
-    t, current = waves["supply"]
+    return measure.feedback_counts(ring, fb[(fb > record["ref"][0] - PERIOD / 2) & (fb <= ring[-1])])
+
+
+def settling_figures(run, waves, record):
+    """Lock, settled phase and pull-in from a restart's run."""
+    errors = record["errors"]
+    counts = feedback_counts(run, waves, record)
     moved = np.flatnonzero(record["stepped"])
-    np.savez(run.folder / "lock.npz", ref=ref, errors=errors, counts=counts,
+    np.savez(run.folder / "lock.npz", ref=record["ref"], errors=errors, counts=counts,
              t=waves["vp"][0], vp=waves["vp"][1])
     return {
         "lock_cycles": measure.lock_cycles(errors, counts, N),
         "static_phase_ps": measure.static_phase(errors, SETTLED) * 1e12,
         "settled_trend_ps_per_cycle": measure.trend(errors, SETTLED) * 1e12,
-        "spur_dbc": measure.spur_dbc(settled_ring, deck.F_REF),
-        "power_mw": measure.average_power(t, current, vdd, window_from, window_to) * 1e3,
         "initial_phase_ps": errors[0] * 1e12,
         "pull_in_cycles": float(moved[0]) if moved.size else float("nan"),
     }
+
+
+def ring_figures(run, waves, window_from, window_to):
+    """Reference spur and supply power between two reference edges of a run on transistors."""
+    vdd = run.vdd
+    ring = measure.edge_times(*waves["ph0"], vdd / 2)
+    t, current = waves["supply"]
+    return {"spur_dbc": measure.spur_dbc(ring[(ring >= window_from) & (ring < window_to)], deck.F_REF),
+            "power_mw": measure.average_power(t, current, vdd, window_from, window_to) * 1e3}
+
+
+def loop_figures(run, waves, record):
+    """The loop's figures from the late restart's run on transistors."""
+    ref = record["ref"]
+    return settling_figures(run, waves, record) | ring_figures(run, waves, ref[-SETTLED - 1], ref[-1])
+
+
+def fallback_lock(settling_cycles, in_lock_cycles, in_lock_size, correction):
+    """lock_cycles of the two-run fallback.
+
+    The settling run's count stands where the run on transistors, started in lock, held count N
+    and the lock window in every cycle and corrected its phase step the right way. Otherwise
+    the transistors' own count stands, or none where the correction had the wrong sign.
+    """
+    if correction <= 0:
+        return 0
+    if in_lock_cycles < in_lock_size:
+        return min(settling_cycles, in_lock_cycles)
+    return settling_cycles
 
 
 def model_loop(run, band, code):
@@ -398,13 +431,13 @@ def behavioural_plant(run, fit, trim):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["loop", "behavioural"])
+    parser.add_argument("mode", choices=sorted(PATHS))
     mode = parser.parse_args().mode
     run = Run()
     # This bench is the longest of the sign-off run, and the runs that follow one another from its
-    # start to the late restart's end are its longest path, so they take simulator slots first.
-    run.urgent_runs = URGENT_RUNS
-    # Eight workers let the late restart start beside the preset's accepting, pump-off and slope
+    # start to its end are its longest path, so they take simulator slots first.
+    run.urgent_runs = urgent_runs(mode)
+    # Eight workers let the closed loops start beside the preset's accepting, pump-off and slope
     # reads, and then the other closed loops and the model's block runs go side by side.
     with ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_BENCH_JOBS", "8"))) as pool:
         try:
@@ -414,51 +447,72 @@ def main():
             raise
 
 
-def restart_at(run, mode, calibration, schedule, band, code):
-    """The plant and the logic for code, and the restart's two edges from the first-edge run."""
+def restart_at(run, calibration, schedule, band, code):
+    """The core on transistors and the logic for code, and the restart's two edges from the first-edge run."""
     trim, _ = calibration.result()
-    if mode == "loop":
-        plant = transistor_plant(run, band, trim)
-    else:
-        fit = fit_oscillator(run, band, code)
-        plant = behavioural_plant(run, fit, trim)
-        print(f"fit_mhz_per_volt = {fit['per_volt'] / 1e6:.5g}")
-        print(f"fit_pump_reference_ua = {fit['ipump'] * 1e6:.5g}")
+    plant = transistor_plant(run, band, trim)
     vvp = compile_logic(run, code, schedule)
     return plant, vvp, restart_latency(run, plant, vvp, code)
 
 
 def late_restart(run, restart, buffer_job, code):
-    """The late restart from the first-edge run's restart: the rest of the bench's longest path."""
+    """The late restart on transistors from the first-edge run's restart."""
     plant, vvp, (_, latency) = restart.result()
     return loop_run(run, "loop_late", plant, vvp, code, reference_edges(latency, PHASE_STEP, LATE_CYCLES),
                     buffer_job.result())
 
 
+def on_time_edges(latency):
+    """The on-time restart's edges, with the 300 ps phase step after STEADY cycles."""
+    return reference_edges(latency, 0.0, STEADY + COMPARED, STEADY, phase_step=PHASE_STEP)
+
+
+def in_lock_edges(latency):
+    """The in-lock run's edges: SETTLED cycles from an on-time restart, then the small step."""
+    return reference_edges(latency, 0.0, SMALL_AT + 1, later=[(SMALL_AT, SMALL_STEP)])
+
+
+def on_time_restart(run, restart, buffer_job, code):
+    plant, vvp, (_, latency) = restart.result()
+    return loop_run(run, "loop_on_time", plant, vvp, code, on_time_edges(latency), buffer_job.result())
+
+
+def settling_run(run, calibration, schedule, band, code, buffer_job):
+    """The fallback's settling run: the late restart with the oscillator fitted at band and code,
+    ideal dividers, and the PFD, pump, sampler, quantiser and lock comparator on transistors."""
+    trim, _ = calibration.result()
+    fit = fit_oscillator(run, band, code)
+    plant = behavioural_plant(run, fit, trim)
+    vvp = compile_logic(run, code, schedule, "loop_settling_cosim")
+    _, latency = restart_latency(run, plant, vvp, code, "loop_settling_first_edge")
+    edges = reference_edges(latency, PHASE_STEP, LATE_CYCLES)
+    return fit, edges, loop_run(run, "loop_settling", plant, vvp, code, edges, buffer_job.result())
+
+
 class LatePath:
-    """The first-edge run and late restart at each code that the preset may accept.
+    """The runs from each code that the preset may accept to the bench's end.
 
     When the search reads on to another code, the runs at the last one are stopped, and the
     bench says so.
     """
 
-    def __init__(self, run, restart, late):
-        self.run, self.restart, self.late = run, restart, late
+    def __init__(self, run, restart, late, names=LATE_PATH):
+        self.run, self.restart, self.late, self.names = run, restart, late, names
         self.started = {}
 
     def start(self, band, code):
         if (band, code) in self.started:
             return
         for (early_band, early_code), jobs in self.started.items():
-            self.run.stop(LATE_PATH)
+            self.run.stop(self.names)
             for job in jobs:
                 with contextlib.suppress(SimulationError, measure.MeasureError, subprocess.CalledProcessError):
                     job.result()
-            self.run.resume(LATE_PATH)
-            print(f"note: the late restart at band {early_band}, code {early_code} was stopped, as the preset "
+            self.run.resume(self.names)
+            print(f"note: the closed loops at band {early_band}, code {early_code} were stopped, as the preset "
                   f"read on to band {band}, code {code}")
         restart = self.restart(band, code)
-        self.started = {(band, code): (restart, self.late(restart, code))}
+        self.started = {(band, code): (restart, *self.late(restart, band, code))}
 
 
 def bench(run, mode, pool):
@@ -466,10 +520,17 @@ def bench(run, mode, pool):
     buffer_job = pool.submit(reference_delay_of, run)
     schedule = tracking_schedule()
 
-    # The late restart starts with each 8-period read of the preset, the only reads that accept,
-    # rather than after it and its pump-off and slope reads. Its deck is the same either way.
-    ahead = LatePath(run, lambda band, code: pool.submit(restart_at, run, mode, calibration, schedule, band, code),
-                     lambda restart, code: pool.submit(late_restart, run, restart, buffer_job, code))
+    # The runs of the longest path start with each 8-period read of the preset, the only reads
+    # that accept, rather than after it and its pump-off and slope reads. Their decks are the same
+    # either way.
+    def late(restart, band, code):
+        if mode == "transistor":
+            return [pool.submit(late_restart, run, restart, buffer_job, code)]
+        return [pool.submit(on_time_restart, run, restart, buffer_job, code),
+                pool.submit(settling_run, run, calibration, schedule, band, code, buffer_job)]
+
+    ahead = LatePath(run, lambda band, code: pool.submit(restart_at, run, calibration, schedule, band, code),
+                     late, PATHS[mode])
     preset = read_preset(run, N, pool, on_final=ahead.start)
     band = preset.band
     code, ring_hz = loaded_code(preset)
@@ -477,27 +538,46 @@ def bench(run, mode, pool):
     ahead.start(band, code)
 
     # The model's block runs need only the band and code, so they go beside the closed loops.
-    model_job = pool.submit(model_loop, run, band, code) if mode == "loop" else None
-    restart, late_job = ahead.started[band, code]
+    model_job = pool.submit(model_loop, run, band, code)
+    restart, *path = ahead.started[band, code]
     plant, vvp, (release_edge, latency) = restart.result()
     buffer = buffer_job.result()
 
-    # The late restart settles and locks. The on-time restart carries the phase step and gives the
-    # drift that beta is corrected for, and a second one carries the frequency step.
-    runs = {"loop_late": reference_edges(latency, PHASE_STEP, LATE_CYCLES)}
-    if mode == "loop":
-        runs["loop_on_time"] = reference_edges(latency, 0.0, SMALL_AT + 1, STEADY, phase_step=PHASE_STEP,
-                                               later=[(SMALL_AT, SMALL_STEP)])
-        runs["loop_frequency_step"] = reference_edges(latency, 0.0, STEADY + COMPARED, STEADY,
-                                                      frequency_step=FREQUENCY_STEP)
-
-    jobs = {name: pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer)
-            for name, edges in runs.items() if name != "loop_late"}
-    waves = {"loop_late": late_job.result()} | {name: job.result() for name, job in jobs.items()}
-    model = model_job.result() if model_job else None
+    # The on-time restart carries the phase step, a second one the frequency step, and a third stays
+    # in lock for SETTLED cycles before the small step. In the transistor mode the late restart
+    # settles and locks. In the fallback the settling run does that with the fitted oscillator, and
+    # the in-lock run gives the count, the ring's spur and the power.
+    runs = {"loop_on_time": on_time_edges(latency),
+            "loop_frequency_step": reference_edges(latency, 0.0, STEADY + COMPARED, STEADY,
+                                                   frequency_step=FREQUENCY_STEP),
+            "loop_in_lock": in_lock_edges(latency)}
+    if mode == "transistor":
+        runs["loop_late"] = reference_edges(latency, PHASE_STEP, LATE_CYCLES)
+        given = {"loop_late": path[0]}
+    else:
+        given = {"loop_on_time": path[0]}
+    jobs = given | {name: pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer)
+                    for name, edges in runs.items() if name not in given}
+    waves = {name: job.result() for name, job in jobs.items()}
+    if mode == "fallback":
+        fit, settling_edges, waves["loop_settling"] = path[1].result()
+        runs["loop_settling"] = settling_edges
+    model = model_job.result()
     records = {name: edge_record(run, waves[name], edges) for name, edges in runs.items()}
-    late = records["loop_late"]
-    figures = loop_figures(run, waves["loop_late"], late)
+    on_time, in_lock = records["loop_on_time"], records["loop_in_lock"]
+    correction, _ = measure.step_correction(on_time["errors"], STEADY, PHASE_STEP, SMALL_BASE)
+    if mode == "transistor":
+        late = records["loop_late"]
+        figures = loop_figures(run, waves["loop_late"], late)
+    else:
+        late = records["loop_settling"]
+        figures = settling_figures(run, waves["loop_settling"], late)
+        counts = feedback_counts(run, waves["loop_in_lock"], in_lock)
+        in_lock_cycles = measure.lock_cycles(in_lock["errors"][:SETTLED + 1], counts[:SETTLED], N)
+        figures["settling_lock_cycles"] = figures["lock_cycles"]
+        figures["in_lock_cycles"] = in_lock_cycles
+        figures["lock_cycles"] = fallback_lock(figures["lock_cycles"], in_lock_cycles, SETTLED, correction)
+        figures.update(ring_figures(run, waves["loop_in_lock"], in_lock["ref"][0], in_lock["ref"][SETTLED]))
     figures.update(cell_figures(late))
 
     print(f"preset_band = {band}")
@@ -512,41 +592,56 @@ def bench(run, mode, pool):
     print(f"tdc_trim = {trim}")
     for one in sorted(cal_counts):
         print(f"tdc_cal_count_trim{one} = {cal_counts[one]}")
+    if mode == "fallback":
+        print(f"fit_mhz = {fit['f0'] / 1e6:.5f}")
+        print(f"fit_khz_per_code = {fit['per_code'] / 1e3:.5g}")
+        print(f"fit_mhz_per_volt = {fit['per_volt'] / 1e6:.5g}")
+        print(f"fit_pump_reference_ua = {fit['ipump'] * 1e6:.5g}")
     print(f"beta_raw = {measure.first_cycle_correction(late['errors']):.4f}")
-    if mode == "loop":
-        on_time = records["loop_on_time"]
-        print(f"on_time_drift_ps = {(on_time['errors'][1] - on_time['errors'][0]) * 1e12:.4g}")
+    print(f"on_time_drift_ps = {(on_time['errors'][1] - on_time['errors'][0]) * 1e12:.4g}")
+    if mode == "transistor":
         print(f"beta = {measure.drift_corrected_correction(late['errors'], on_time['errors']):.4f}")
-        phase = step_comparison(model, preset.hz_per_code, code, schedule, on_time, PERIOD)
-        frequency = step_comparison(model, preset.hz_per_code, code, schedule,
-                                    records["loop_frequency_step"], PERIOD / (1 + FREQUENCY_STEP))
-        np.savez(run.folder / "step_comparison.npz", phase_transistors=phase[0], phase_model=phase[1],
-                 frequency_transistors=frequency[0], frequency_model=frequency[1])
-        print(f"model_beta = {model['beta']:.4f}")
-        print(f"model_ring_mhz = {phase[3] / 1e6:.5f}")
-        # The transistors' beta is a first-cycle figure, so the model's is also read over one cycle,
-        # which holds only the kernel's first share and the PFD's offset near zero.
-        first = step.response(model["beta"], model["kernel"], N * deck.F_REF, N, 0.0, code, schedule["TRACK_STEP"],
-                              PHASE_STEP, PERIOD, 1, pfd_gain=model["pfd_gain"], skew_s=blocks.SKEW)
-        print(f"model_beta_first_cycle = {measure.first_cycle_correction(first):.4f}")
-        print(f"model_pfd_gain = {model['pfd_gain']:.4f}")
-        print(f"phase_step_error_pct = {phase[2]:.2f}")
-        # The model's first-cycle share of a small step is its loop gain near zero times the
-        # kernel's first share. The transistors' is read against the course of the cycles before it.
-        correction, landed = measure.step_correction(on_time["errors"], SMALL_AT, SMALL_STEP, SMALL_BASE)
-        print(f"small_step_landed_ps = {landed * 1e12:.4g}")
-        print(f"small_step_from_ps = {on_time['errors'][SMALL_AT - 1] * 1e12:.4g}")
-        print(f"small_step_correction = {correction:.4f}")
-        print(f"model_small_step_correction = "
-              f"{model['beta'] * model['pfd_gain'] * model['kernel'][0] / model['kernel'].sum():.4f}")
-        print(f"freq_step_error_pct = {frequency[2]:.2f}")
+    print(f"step_correction = {correction:.4f}")
+    phase = step_comparison(model, preset.hz_per_code, code, schedule, on_time, PERIOD)
+    frequency = step_comparison(model, preset.hz_per_code, code, schedule,
+                                records["loop_frequency_step"], PERIOD / (1 + FREQUENCY_STEP))
+    np.savez(run.folder / "step_comparison.npz", phase_transistors=phase[0], phase_model=phase[1],
+             frequency_transistors=frequency[0], frequency_model=frequency[1])
+    print(f"model_beta = {model['beta']:.4f}")
+    print(f"model_ring_mhz = {phase[3] / 1e6:.5f}")
+    # The transistors' beta is a first-cycle figure, so the model's is also read over one cycle,
+    # which holds only the kernel's first share and the PFD's offset near zero.
+    first = step.response(model["beta"], model["kernel"], N * deck.F_REF, N, 0.0, code, schedule["TRACK_STEP"],
+                          PHASE_STEP, PERIOD, 1, pfd_gain=model["pfd_gain"], skew_s=blocks.SKEW)
+    print(f"model_beta_first_cycle = {measure.first_cycle_correction(first):.4f}")
+    print(f"model_pfd_gain = {model['pfd_gain']:.4f}")
+    print(f"phase_step_error_pct = {phase[2]:.2f}")
+    # The model's first-cycle share of a small step is its loop gain near zero times the
+    # kernel's first share. The transistors' is read against the course of the cycles before it.
+    small, landed = measure.step_correction(in_lock["errors"], SMALL_AT, SMALL_STEP, SMALL_BASE)
+    print(f"small_step_landed_ps = {landed * 1e12:.4g}")
+    print(f"small_step_from_ps = {in_lock['errors'][SMALL_AT - 1] * 1e12:.4g}")
+    print(f"small_step_correction = {small:.4f}")
+    print(f"model_small_step_correction = "
+          f"{model['beta'] * model['pfd_gain'] * model['kernel'][0] / model['kernel'].sum():.4f}")
+    print(f"freq_step_error_pct = {frequency[2]:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    settling = "loop_late" if mode == "transistor" else "loop_settling"
+    if mode == "fallback":
+        print("note: two-run fallback: lock_cycles, static_phase_ps, settled_trend_ps_per_cycle, initial_phase_ps, "
+              "pull_in_cycles, beta_raw and the word figures come from loop_settling (oscillator fitted at this "
+              "corner, ideal dividers, the other blocks on transistors); lock_cycles stands only where loop_in_lock "
+              f"(transistors, started in lock) held count N within 50 ps in each of its first {SETTLED} cycles and "
+              "step_correction (transistors, loop_on_time) has the right sign; spur_dbc and power_mw come from those "
+              "cycles of loop_in_lock, and the small step from its end")
     if abs(figures["settled_trend_ps_per_cycle"]) >= SETTLED_TREND * 1e12:
-        print(f"note: the error still moves {figures['settled_trend_ps_per_cycle']:.3g} ps a cycle over the last "
-              f"{SETTLED} of {LATE_CYCLES} cycles, so static_phase and reference_spur come from no limit cycle")
-    print(f"loop_cpu_s = {run.cpu_seconds['loop_late']:.1f}")
-    print(f"closed_loops_cpu_s = {sum(run.cpu_seconds[name] for name in ['loop_first_edge', *runs]):.1f}")
+        held = "static_phase and reference_spur come" if mode == "transistor" else "static_phase comes"
+        print(f"note: the error of {settling} still moves {figures['settled_trend_ps_per_cycle']:.3g} ps a cycle "
+              f"over the last {SETTLED} of {LATE_CYCLES} cycles, so {held} from no limit cycle")
+    print(f"loop_cpu_s = {run.cpu_seconds[settling]:.1f}")
+    print(f"closed_loops_cpu_s = "
+          f"{sum(run.cpu_seconds.get(name, 0.0) for name in {'loop_first_edge', *PATHS[mode], *runs}):.1f}")
     print(f"preset_cpu_s = {sum(seconds for name, seconds in run.cpu_seconds.items() if name.startswith('preset')):.1f}")
     print(f"tdc_cal_cpu_s = {sum(seconds for name, seconds in run.cpu_seconds.items() if name.startswith('cal_')):.1f}")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")

@@ -218,7 +218,7 @@ def jitter_figures(run, parameters, loop_filter, gate, found):
 
 def main():
     run = Run()
-    jobs = int(os.environ.get("MODEL_BENCH_JOBS", "4"))
+    jobs = int(os.environ.get("MODEL_BENCH_JOBS", "6"))
     with ThreadPoolExecutor(jobs) as pool:
         try:
             return bench(run, pool)
@@ -234,13 +234,16 @@ def bench(run, pool):
     ring = pool.submit(ring_noise.measure, run) if jitter else None
     map_hz = pool.submit(blocks.band_map, run, counter=False).result()
     band, code = blocks.choose_setting(map_hz, noise.N_CARRIER)
-    operating = pool.submit(blocks.operating_points, run, map_hz)
+    # Each N has a deck of its own, so the four run side by side. In one deck they made the longest
+    # path of every corner, and of the sign-off's fault runs, which take the corners one by one.
+    operating = [pool.submit(blocks.operating_points, run, map_hz, (n,), name=f"operating_n{n}")
+                 for n in blocks.DIVIDERS]
     restart = pool.submit(restart_error, run, band, code, noise.N_CARRIER)
     bias = pool.submit(blocks.bias_start, run, band, code)
     cells = pool.submit(cell_runs, run)
     gate = pool.submit(blocks.gate_noise, run, band, code) if jitter else None
 
-    points = operating.result()
+    points = [job.result()[0] for job in operating]
     if (points[-1].n, points[-1].band, points[-1].code) != (noise.N_CARRIER, band, code):
         raise blocks.BlockError(f"the last operating point is N = {points[-1].n}, band {points[-1].band}, "
                                 f"code {points[-1].code}, not the setting of the runs at N = {noise.N_CARRIER}")

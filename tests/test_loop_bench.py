@@ -254,9 +254,9 @@ def late_path():
         made.append(("restart", band, code))
         return Done(error=SimulationError("ngspice run loop_first_edge failed (exit code -9)"))
 
-    def late(first, code):
+    def late(first, band, code):
         made.append(("late", code))
-        return Done(("waves", code))
+        return [Done(("waves", code))]
 
     return run, made, loop_bench.LatePath(run, restart, late)
 
@@ -279,14 +279,35 @@ def test_a_code_read_on_from_stops_its_late_restart(capsys):
     assert all(job.waited for job in early)
     assert list(path.started) == [(12, 1081)]
     assert made[-2:] == [("restart", 12, 1081), ("late", 1081)]
-    assert "code 1083 was stopped" in capsys.readouterr().out
+    assert "code 1083 were stopped" in capsys.readouterr().out
 
 
 def test_the_longest_path_is_urgent_and_the_other_loops_are_not():
+    urgent = loop_bench.urgent_runs("transistor")
     for name in ["cal_25", "preset_map", "preset_12_1081", "preset_off_12_1081", "loop_first_edge", "loop_late"]:
-        assert name.startswith(loop_bench.URGENT_RUNS)
+        assert name.startswith(urgent)
     for name in ["loop_on_time", "loop_frequency_step", "operating", "pump", "kernel", "skew", "reference_buffer"]:
-        assert not name.startswith(loop_bench.URGENT_RUNS)
+        assert not name.startswith(urgent)
+
+
+def test_the_fallback_path_is_urgent_and_the_other_loops_are_not():
+    urgent = loop_bench.urgent_runs("fallback")
+    for name in ["cal_25", "preset_12_1081", "loop_first_edge", "loop_on_time", "fit_oscillator",
+                 "loop_settling_first_edge", "loop_settling"]:
+        assert name.startswith(urgent)
+    for name in ["loop_in_lock", "loop_frequency_step", "operating", "pump", "kernel", "skew", "reference_buffer"]:
+        assert not name.startswith(urgent)
+
+
+@pytest.mark.parametrize("settling, in_lock, size, correction, expected", [
+    (52, 11, 11, 0.15, 52),   # transistors confirm the settling run
+    (52, 7, 11, 0.15, 7),     # the transistors lost lock in the run
+    (5, 11, 11, 0.15, 5),     # the settling run locked late
+    (52, 11, 11, -0.15, 0),   # a correction of the wrong sign shows no lock
+    (52, 11, 11, 0.0, 0),
+])
+def test_fallback_lock_stands_only_where_the_transistors_confirm(settling, in_lock, size, correction, expected):
+    assert loop_bench.fallback_lock(settling, in_lock, size, correction) == expected
 
 
 class Reached(Exception):
@@ -322,6 +343,44 @@ def test_the_other_closed_loops_start_before_the_late_restart_ends(monkeypatch):
     monkeypatch.setattr(loop_bench, "loop_run", loop_run)
     monkeypatch.setattr(loop_bench, "edge_record", stop_here)
     with ThreadPoolExecutor(8) as pool, pytest.raises(Reached):
-        loop_bench.bench(Stoppable(), "loop", pool)
+        loop_bench.bench(Stoppable(), "transistor", pool)
     assert started[:2] == ["preset", "loop_late"]
     assert {"loop_on_time", "loop_frequency_step"} <= set(started)
+
+
+def test_the_fallback_starts_its_settling_run_and_on_time_restart_with_the_accepting_read(monkeypatch):
+    started, settled = [], threading.Event()
+
+    def read_preset(run, n, pool, on_final):
+        on_final(12, 1081)
+        assert settled.wait(10), "the settling run waited for the preset's end"
+        started.append("preset")
+        return Preset(12, 1081, 799e6, 4e4, 800e6, -25.0, 0.1)
+
+    def settling_run(run, calibration, schedule, band, code, buffer_job):
+        started.append(("loop_settling", band, code))
+        settled.set()
+        return {}, np.zeros(3), {}
+
+    def loop_run(run, name, plant, vvp, code, edges, buffer):
+        started.append(name)
+        return {}
+
+    def stop_here(*_):
+        raise Reached
+
+    monkeypatch.setattr(loop_bench, "calibrated_trim", lambda run: (25, {}))
+    monkeypatch.setattr(loop_bench, "reference_delay_of", lambda run: 0.1 * NS)
+    monkeypatch.setattr(loop_bench, "read_preset", read_preset)
+    monkeypatch.setattr(loop_bench, "transistor_plant", lambda run, band, trim: "plant")
+    monkeypatch.setattr(loop_bench, "compile_logic", lambda run, code, schedule: "logic.vvp")
+    monkeypatch.setattr(loop_bench, "restart_latency", lambda run, plant, vvp, code: (3 * NS, 23 * NS))
+    monkeypatch.setattr(loop_bench, "settling_run", settling_run)
+    monkeypatch.setattr(loop_bench, "model_loop", lambda run, band, code: {})
+    monkeypatch.setattr(loop_bench, "loop_run", loop_run)
+    monkeypatch.setattr(loop_bench, "edge_record", stop_here)
+    with ThreadPoolExecutor(8) as pool, pytest.raises(Reached):
+        loop_bench.bench(Stoppable(), "fallback", pool)
+    assert started.index(("loop_settling", 12, 1081)) < started.index("preset")
+    assert {"loop_on_time", "loop_frequency_step", "loop_in_lock"} <= set(started)
+    assert "loop_late" not in started

@@ -136,7 +136,8 @@ def given_blocks(monkeypatch, cells=None, bias_s=300 * NS):
     monkeypatch.setattr(model_bench.ring_noise, "measure", lambda run: GivenRing())
     monkeypatch.setattr(blocks, "band_map", lambda run, counter=True: map_hz)
     monkeypatch.setattr(blocks, "choose_setting", lambda found, n: (11, 2048))
-    monkeypatch.setattr(blocks, "operating_points", lambda run, found: points)
+    monkeypatch.setattr(blocks, "operating_points", lambda run, found, dividers, name: [
+        point for point in points if point.n in dividers])
     monkeypatch.setattr(blocks, "bias_start", lambda run, band, code: bias_s)
     monkeypatch.setattr(blocks, "gate_noise", lambda run, band, code: (np.logspace(3, 8, 50), np.full(50, 1e-16), 12.0))
     monkeypatch.setattr(blocks, "skew_charges", lambda run, ip: (1.6 * 20 * PS * 6.4e-4, -1.6 * 20 * PS * 6.4e-4))
@@ -190,6 +191,23 @@ def test_bench_runs_at_tt_with_ideal_cells_and_every_figure_parses(tmp_path, mon
     assert np.isfinite(figures["jitter_ps"]) and figures["jitter_ps"] > 0
     assert json.loads((tmp_path / "sequence_inputs.json").read_text())["restart_error_s"] == pytest.approx(1869 * PS)
     assert (tmp_path / "runs.csv").read_text().splitlines()[0] == "run,cpu_s"
+
+
+def test_bench_reads_each_divider_in_a_deck_of_its_own(tmp_path, monkeypatch, capsys):
+    from model import blocks
+    given_blocks(monkeypatch)
+    given = blocks.operating_points
+    calls = []
+
+    def recorded(run, found, dividers, name):
+        calls.append((tuple(dividers), name))
+        return given(run, found, dividers, name)
+
+    monkeypatch.setattr(blocks, "operating_points", recorded)
+    with ThreadPoolExecutor(2) as pool:
+        model_bench.bench(GivenRun(tmp_path), pool)
+    assert sorted(calls) == [((n,), f"operating_n{n}") for n in (10, 12, 14, 16)]
+    assert printed_figures(capsys.readouterr().out)["bw_n16_mhz"] > 0
 
 
 def test_bench_whose_cells_are_missing_prints_no_lock_figure_and_fails(tmp_path, monkeypatch, capsys):
