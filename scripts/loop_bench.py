@@ -26,10 +26,12 @@ from spicerun import ROOT, Run, SimulationError, measured  # noqa: E402
 
 N = 16
 PERIOD = 1 / deck.F_REF
-# The runs from the preset's accepting read to the bench's end, in each mode
+# The runs from the preset's accepting read to the bench's end on its longest path, in each mode
 LATE_PATH = ("loop_first_edge", "loop_late")
 FALLBACK_PATH = ("loop_first_edge", "loop_on_time", "fit_oscillator", "loop_settling_first_edge", "loop_settling")
 PATHS = {"transistor": LATE_PATH, "fallback": FALLBACK_PATH}
+# every run that starts with an accepting read, and is stopped when the search reads on
+AHEAD = (*LATE_PATH, *FALLBACK_PATH, "loop_frequency_step", "loop_in_lock", "operating", "pump", "kernel", "skew")
 
 
 def urgent_runs(mode):
@@ -437,9 +439,9 @@ def main():
     # This bench is the longest of the sign-off run, and the runs that follow one another from its
     # start to its end are its longest path, so they take simulator slots first.
     run.urgent_runs = urgent_runs(mode)
-    # Eight workers let the closed loops start beside the preset's accepting, pump-off and slope
-    # reads, and then the other closed loops and the model's block runs go side by side.
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_BENCH_JOBS", "8"))) as pool:
+    # Twelve workers let the restart, the closed loops and the model's block runs start beside the
+    # preset's accepting, pump-off and slope reads. The simulator slots bound the runs at once.
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_BENCH_JOBS", "12"))) as pool:
         try:
             return bench(run, mode, pool)
         except BaseException:
@@ -455,26 +457,25 @@ def restart_at(run, calibration, schedule, band, code):
     return plant, vvp, restart_latency(run, plant, vvp, code)
 
 
-def late_restart(run, restart, buffer_job, code):
-    """The late restart on transistors from the first-edge run's restart."""
+# Reference edges of each closed loop on transistors, from the restart's latency. The on-time
+# restart carries the 300 ps phase step after STEADY cycles, a second one the frequency step, and a
+# third stays in lock for SETTLED cycles before the small step. The late restart settles and locks.
+EDGES = {
+    "loop_on_time": lambda latency: reference_edges(latency, 0.0, STEADY + COMPARED, STEADY, phase_step=PHASE_STEP),
+    "loop_frequency_step": lambda latency: reference_edges(latency, 0.0, STEADY + COMPARED, STEADY,
+                                                           frequency_step=FREQUENCY_STEP),
+    "loop_in_lock": lambda latency: reference_edges(latency, 0.0, SMALL_AT + 1, later=[(SMALL_AT, SMALL_STEP)]),
+    "loop_late": lambda latency: reference_edges(latency, PHASE_STEP, LATE_CYCLES),
+}
+LOOPS = {"transistor": ("loop_late", "loop_on_time", "loop_frequency_step", "loop_in_lock"),
+         "fallback": ("loop_on_time", "loop_frequency_step", "loop_in_lock")}
+
+
+def closed_loop(run, name, restart, buffer_job, code):
+    """One closed loop on transistors from the first-edge run's restart: its edges and waves."""
     plant, vvp, (_, latency) = restart.result()
-    return loop_run(run, "loop_late", plant, vvp, code, reference_edges(latency, PHASE_STEP, LATE_CYCLES),
-                    buffer_job.result())
-
-
-def on_time_edges(latency):
-    """The on-time restart's edges, with the 300 ps phase step after STEADY cycles."""
-    return reference_edges(latency, 0.0, STEADY + COMPARED, STEADY, phase_step=PHASE_STEP)
-
-
-def in_lock_edges(latency):
-    """The in-lock run's edges: SETTLED cycles from an on-time restart, then the small step."""
-    return reference_edges(latency, 0.0, SMALL_AT + 1, later=[(SMALL_AT, SMALL_STEP)])
-
-
-def on_time_restart(run, restart, buffer_job, code):
-    plant, vvp, (_, latency) = restart.result()
-    return loop_run(run, "loop_on_time", plant, vvp, code, on_time_edges(latency), buffer_job.result())
+    edges = EDGES[name](latency)
+    return edges, loop_run(run, name, plant, vvp, code, edges, buffer_job.result())
 
 
 def settling_run(run, calibration, schedule, band, code, buffer_job):
@@ -496,23 +497,24 @@ class LatePath:
     bench says so.
     """
 
-    def __init__(self, run, restart, late, names=LATE_PATH):
+    def __init__(self, run, restart, late, names=AHEAD):
         self.run, self.restart, self.late, self.names = run, restart, late, names
         self.started = {}
 
     def start(self, band, code):
         if (band, code) in self.started:
             return
-        for (early_band, early_code), jobs in self.started.items():
+        for (early_band, early_code), (restart, jobs) in self.started.items():
             self.run.stop(self.names)
-            for job in jobs:
-                with contextlib.suppress(SimulationError, measure.MeasureError, subprocess.CalledProcessError):
+            for job in [restart, *jobs.values()]:
+                with contextlib.suppress(SimulationError, measure.MeasureError, subprocess.CalledProcessError,
+                                         blocks.BlockError):
                     job.result()
             self.run.resume(self.names)
             print(f"note: the closed loops at band {early_band}, code {early_code} were stopped, as the preset "
                   f"read on to band {band}, code {code}")
         restart = self.restart(band, code)
-        self.started = {(band, code): (restart, *self.late(restart, band, code))}
+        self.started = {(band, code): (restart, self.late(restart, band, code))}
 
 
 def bench(run, mode, pool):
@@ -520,49 +522,35 @@ def bench(run, mode, pool):
     buffer_job = pool.submit(reference_delay_of, run)
     schedule = tracking_schedule()
 
-    # The runs of the longest path start with each 8-period read of the preset, the only reads
-    # that accept, rather than after it and its pump-off and slope reads. Their decks are the same
-    # either way.
+    # The closed loops and the model's block runs, which need only the band and code, start with
+    # each 8-period read of the preset, the only reads that accept, rather than after it and its
+    # pump-off and slope reads. Their decks are the same either way.
     def late(restart, band, code):
-        if mode == "transistor":
-            return [pool.submit(late_restart, run, restart, buffer_job, code)]
-        return [pool.submit(on_time_restart, run, restart, buffer_job, code),
-                pool.submit(settling_run, run, calibration, schedule, band, code, buffer_job)]
+        jobs = {name: pool.submit(closed_loop, run, name, restart, buffer_job, code) for name in LOOPS[mode]}
+        if mode == "fallback":
+            jobs["loop_settling"] = pool.submit(settling_run, run, calibration, schedule, band, code, buffer_job)
+        jobs["model"] = pool.submit(model_loop, run, band, code)
+        return jobs
 
-    ahead = LatePath(run, lambda band, code: pool.submit(restart_at, run, calibration, schedule, band, code),
-                     late, PATHS[mode])
-    preset = read_preset(run, N, pool, on_final=ahead.start)
+    ahead = LatePath(run, lambda band, code: pool.submit(restart_at, run, calibration, schedule, band, code), late)
+    # The pump's shift is read in the transistor mode alone: no figure of the fallback uses it.
+    preset = read_preset(run, N, pool, on_final=ahead.start, pump_off=mode == "transistor")
     band = preset.band
     code, ring_hz = loaded_code(preset)
     trim, cal_counts = calibration.result()
     ahead.start(band, code)
 
-    # The model's block runs need only the band and code, so they go beside the closed loops.
-    model_job = pool.submit(model_loop, run, band, code)
-    restart, *path = ahead.started[band, code]
+    # In the transistor mode the late restart settles and locks. In the fallback the settling run
+    # does that with the fitted oscillator, and the in-lock run gives the count, the ring's spur
+    # and the power.
+    restart, jobs = ahead.started[band, code]
     plant, vvp, (release_edge, latency) = restart.result()
-    buffer = buffer_job.result()
-
-    # The on-time restart carries the phase step, a second one the frequency step, and a third stays
-    # in lock for SETTLED cycles before the small step. In the transistor mode the late restart
-    # settles and locks. In the fallback the settling run does that with the fitted oscillator, and
-    # the in-lock run gives the count, the ring's spur and the power.
-    runs = {"loop_on_time": on_time_edges(latency),
-            "loop_frequency_step": reference_edges(latency, 0.0, STEADY + COMPARED, STEADY,
-                                                   frequency_step=FREQUENCY_STEP),
-            "loop_in_lock": in_lock_edges(latency)}
-    if mode == "transistor":
-        runs["loop_late"] = reference_edges(latency, PHASE_STEP, LATE_CYCLES)
-        given = {"loop_late": path[0]}
-    else:
-        given = {"loop_on_time": path[0]}
-    jobs = given | {name: pool.submit(loop_run, run, name, plant, vvp, code, edges, buffer)
-                    for name, edges in runs.items() if name not in given}
-    waves = {name: job.result() for name, job in jobs.items()}
+    runs, waves = {}, {}
+    for name in LOOPS[mode]:
+        runs[name], waves[name] = jobs[name].result()
     if mode == "fallback":
-        fit, settling_edges, waves["loop_settling"] = path[1].result()
-        runs["loop_settling"] = settling_edges
-    model = model_job.result()
+        fit, runs["loop_settling"], waves["loop_settling"] = jobs["loop_settling"].result()
+    model = jobs["model"].result()
     records = {name: edge_record(run, waves[name], edges) for name, edges in runs.items()}
     on_time, in_lock = records["loop_on_time"], records["loop_in_lock"]
     correction, _ = measure.step_correction(on_time["errors"], STEADY, PHASE_STEP, SMALL_BASE)
@@ -582,7 +570,8 @@ def bench(run, mode, pool):
 
     print(f"preset_band = {band}")
     print(f"preset_code = {preset.code}")
-    print(f"pump_shift_fine_codes = {preset.shift_fine_codes:.4g}")
+    if mode == "transistor":
+        print(f"pump_shift_fine_codes = {preset.shift_fine_codes:.4g}")
     print(f"preset_drift_lsb = {preset.drift_lsb:.4g}")
     print(f"loaded_code = {code}")
     print(f"dac_gain_mhz_per_main_code = {preset.hz_per_code * 16 / 1e6:.5g}")

@@ -54,6 +54,7 @@ class Preset:
     band: int
     code: int                 # 12-bit integral code (8 main, 4 fine), accepted with the pump on
     ring_hz: float            # N x the feedback frequency at band and code, pump off, after the restart
+                              # (nan where the pump-off read was left out)
     hz_per_code: float        # slope of ring_hz_pump_on per fine code near code
     ring_hz_pump_on: float    # the accepted read: pump enabled behind the cleared PFD, as the logic reads
     shift_fine_codes: float   # (ring_hz_pump_on - ring_hz) / hz_per_code
@@ -349,8 +350,8 @@ def frequency_run(run, name, band, code, n=16, pump=False, clear=True, reference
 class Search:
     """The preset's frequency runs, each made once, side by side through pool."""
 
-    def __init__(self, run, n, pool, on_final=None):
-        self.run, self.n, self.pool, self.on_final = run, n, pool, on_final
+    def __init__(self, run, n, pool, on_final=None, pump_off=True):
+        self.run, self.n, self.pool, self.on_final, self.pump_off = run, n, pool, on_final, pump_off
         self.target = n * deck.F_REF
         self.span = DAC_SPAN.get(run.corner, DAC_SPAN["tt"])
         self.reads = {}      # (band, code): the longest read with the pump on, as the logic reads
@@ -371,6 +372,9 @@ class Search:
 
     def points(self, band, periods=SHORT_PERIODS):
         return [(one.code, one.ring_hz) for one in self.reads.values() if one.band == band and one.periods >= periods]
+
+    def unpumped_read(self, band, code):
+        return [(True, band, code, PERIODS, NEAR_MARGIN)] if self.pump_off else []
 
     def slope_read(self, band, code):
         """A read beside code for its slope, unless an 8-period read near it gives the slope already."""
@@ -394,7 +398,7 @@ def settle(search, band, code, left):
     for _ in range(READS):
         wanted = [(False, band, code, periods, margin)]
         if final:
-            wanted += [(True, band, code, PERIODS, NEAR_MARGIN), *search.slope_read(band, code)]
+            wanted += [*search.unpumped_read(band, code), *search.slope_read(band, code)]
         if periods == PERIODS and search.on_final:
             search.on_final(band, code)
         search.make(wanted)
@@ -429,18 +433,18 @@ def settle(search, band, code, left):
                           f"after {READS} reads")
 
 
-def read_preset(run, n=16, pool=None, on_final=None):
+def read_preset(run, n=16, pool=None, on_final=None, pump_off=True):
     """Band and code that put N times the feedback frequency on N x f_ref, read after a restart with
     the pump enabled behind the cleared PFD, as the logic's frequency runs read them, and the same
-    codes read with the pump off for the pump's shift.
+    codes read with the pump off for the pump's shift, unless pump_off is False.
 
     The runs go through pool, which may run other work beside them. Without one, a pool of two
     is made here. on_final(band, code) is called as each 8-period read that may accept starts.
     """
     if pool is None:
         with ThreadPoolExecutor(2) as own:
-            return read_preset(run, n, own, on_final)
-    search = Search(run, n, pool, on_final)
+            return read_preset(run, n, own, on_final, pump_off)
+    search = Search(run, n, pool, on_final, pump_off)
     target, span = search.target, search.span
     map_hz = pool.submit(band_map, run).result()
     band = search_band(map_hz, target)
@@ -464,11 +468,11 @@ def read_preset(run, n=16, pool=None, on_final=None):
         raise SimulationError(f"no band reaches {target / 1e6:.1f} MHz: {reached / 1e6:.2f} MHz at band {band}, "
                               f"code {code}")
 
-    search.make([(True, band, code, PERIODS, NEAR_MARGIN), *search.slope_read(band, code)])
+    search.make([*search.unpumped_read(band, code), *search.slope_read(band, code)])
     slope = slope_near(search.points(band, PERIODS), code)
     if slope <= 0:
         raise SimulationError(f"band {band}: the ring slows with the code near {code}")
-    chosen, pump_off = search.reads[band, code], search.unpumped[band, code]
-    return Preset(band=band, code=code, ring_hz=pump_off.ring_hz, hz_per_code=slope,
-                  ring_hz_pump_on=chosen.ring_hz, shift_fine_codes=(chosen.ring_hz - pump_off.ring_hz) / slope,
-                  drift_lsb=chosen.drift_s / LSB)
+    chosen = search.reads[band, code]
+    unpumped = search.unpumped[band, code].ring_hz if pump_off else math.nan
+    return Preset(band=band, code=code, ring_hz=unpumped, hz_per_code=slope, ring_hz_pump_on=chosen.ring_hz,
+                  shift_fine_codes=(chosen.ring_hz - unpumped) / slope, drift_lsb=chosen.drift_s / LSB)

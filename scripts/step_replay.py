@@ -48,7 +48,7 @@ def main():
                             "restart_latency_ps") * 1e-12
     run = StoredRun(folder, folder.name, vdd)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        preset = read_preset(run, bench.N, pool)
+        preset = read_preset(run, bench.N, pool, pump_off=False)
     model = bench.model_loop(run, preset.band, preset.code)
     schedule = bench.tracking_schedule()
     steps = {"phase": ("loop_on_time", {"phase_step": bench.PHASE_STEP}, bench.PERIOD),

@@ -256,7 +256,7 @@ def late_path():
 
     def late(first, band, code):
         made.append(("late", code))
-        return [Done(("waves", code))]
+        return {"loop_late": Done(("waves", code))}
 
     return run, made, loop_bench.LatePath(run, restart, late)
 
@@ -267,16 +267,16 @@ def test_the_late_restart_starts_once_for_a_code():
     path.start(12, 1081)
     assert made == [("restart", 12, 1081), ("late", 1081)]
     assert not run.calls
-    assert path.started[12, 1081][1].result() == ("waves", 1081)
+    assert path.started[12, 1081][1]["loop_late"].result() == ("waves", 1081)
 
 
 def test_a_code_read_on_from_stops_its_late_restart(capsys):
     run, made, path = late_path()
     path.start(12, 1083)
-    early = path.started[12, 1083]
+    restart, jobs = path.started[12, 1083]
     path.start(12, 1081)
-    assert run.calls == [("stop", loop_bench.LATE_PATH), ("resume", loop_bench.LATE_PATH)]
-    assert all(job.waited for job in early)
+    assert run.calls == [("stop", loop_bench.AHEAD), ("resume", loop_bench.AHEAD)]
+    assert restart.waited and all(job.waited for job in jobs.values())
     assert list(path.started) == [(12, 1081)]
     assert made[-2:] == [("restart", 12, 1081), ("late", 1081)]
     assert "code 1083 were stopped" in capsys.readouterr().out
@@ -317,7 +317,8 @@ class Reached(Exception):
 def test_the_other_closed_loops_start_before_the_late_restart_ends(monkeypatch):
     started, on_time = [], threading.Event()
 
-    def read_preset(run, n, pool, on_final):
+    def read_preset(run, n, pool, on_final, pump_off):
+        assert pump_off
         started.append("preset")
         on_final(12, 1081)
         return Preset(12, 1081, 799e6, 4e4, 800e6, -25.0, 0.1)
@@ -348,22 +349,30 @@ def test_the_other_closed_loops_start_before_the_late_restart_ends(monkeypatch):
     assert {"loop_on_time", "loop_frequency_step"} <= set(started)
 
 
-def test_the_fallback_starts_its_settling_run_and_on_time_restart_with_the_accepting_read(monkeypatch):
-    started, settled = [], threading.Event()
+def test_the_fallback_starts_its_runs_with_the_accepting_read(monkeypatch):
+    started, ahead = [], threading.Semaphore(0)
 
-    def read_preset(run, n, pool, on_final):
+    def read_preset(run, n, pool, on_final, pump_off):
+        assert not pump_off
         on_final(12, 1081)
-        assert settled.wait(10), "the settling run waited for the preset's end"
+        for _ in range(5):
+            assert ahead.acquire(timeout=10), f"only {started} started before the preset's end"
         started.append("preset")
         return Preset(12, 1081, 799e6, 4e4, 800e6, -25.0, 0.1)
 
     def settling_run(run, calibration, schedule, band, code, buffer_job):
         started.append(("loop_settling", band, code))
-        settled.set()
+        ahead.release()
         return {}, np.zeros(3), {}
+
+    def model_loop(run, band, code):
+        started.append(("model", band, code))
+        ahead.release()
+        return {}
 
     def loop_run(run, name, plant, vvp, code, edges, buffer):
         started.append(name)
+        ahead.release()
         return {}
 
     def stop_here(*_):
@@ -376,11 +385,11 @@ def test_the_fallback_starts_its_settling_run_and_on_time_restart_with_the_accep
     monkeypatch.setattr(loop_bench, "compile_logic", lambda run, code, schedule: "logic.vvp")
     monkeypatch.setattr(loop_bench, "restart_latency", lambda run, plant, vvp, code: (3 * NS, 23 * NS))
     monkeypatch.setattr(loop_bench, "settling_run", settling_run)
-    monkeypatch.setattr(loop_bench, "model_loop", lambda run, band, code: {})
+    monkeypatch.setattr(loop_bench, "model_loop", model_loop)
     monkeypatch.setattr(loop_bench, "loop_run", loop_run)
     monkeypatch.setattr(loop_bench, "edge_record", stop_here)
     with ThreadPoolExecutor(8) as pool, pytest.raises(Reached):
         loop_bench.bench(Stoppable(), "fallback", pool)
-    assert started.index(("loop_settling", 12, 1081)) < started.index("preset")
-    assert {"loop_on_time", "loop_frequency_step", "loop_in_lock"} <= set(started)
-    assert "loop_late" not in started
+    assert set(started[:5]) == {("loop_settling", 12, 1081), ("model", 12, 1081), "loop_on_time",
+                                "loop_frequency_step", "loop_in_lock"}
+    assert started[5:] == ["preset"]

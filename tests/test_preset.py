@@ -322,6 +322,17 @@ def test_search_hops_and_accepts_a_full_run(monkeypatch):
     assert sum(1 for one in ring.log if one[4] == 8 and one[3]) >= 2
 
 
+def test_search_without_the_pump_off_read_accepts_the_same_code(monkeypatch):
+    f0 = lambda band: 450e6 + 22e6 * band - 2e4 * band ** 2
+    ring = search(monkeypatch, f0, map_scale=1.03)
+    whole = preset.read_preset(Corner(), 16)
+    ring.log.clear()
+    found = preset.read_preset(Corner(), 16, pump_off=False)
+    assert (found.band, found.code, found.hz_per_code) == (whole.band, whole.code, whole.hz_per_code)
+    assert all(one[3] for one in ring.log)
+    assert math.isnan(found.ring_hz) and math.isnan(found.shift_fine_codes)
+
+
 def test_each_full_read_is_announced_before_it_runs(monkeypatch):
     ring = search(monkeypatch, lambda band: 450e6 + 22e6 * band - 2e4 * band ** 2, map_scale=1.03)
     announced = []

@@ -181,12 +181,12 @@ Two commands do all the set-up on a fresh machine and then the work:
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: the closed loop on transistors at tt and N = 16, writing plots/lock.png |
+| `make lock` | the main job: the closed loop on transistors at tt and N = 16, late restart included, writing plots/lock.png |
 | `make test` | the tests: measurement code, the integral path's testbench, its synthesis and co-simulation |
 
-`make signoff` runs the whole sign-off, as CI does, `make tuning` the ring
-bench at tt with plots/tuning.png, and `make behavioural` the behavioural loop, the fallback settling run
-with a fitted oscillator and ideal dividers. `make relock` runs a self-refresh exit through
+`make signoff` runs the whole sign-off, as CI does, and `make tuning` the ring
+bench at tt with plots/tuning.png. `make lock` runs the late restart on transistors that the
+sign-off's loop bench replaces with its settling run, and takes about 40 CPU-minutes more. `make relock` runs a self-refresh exit through
 poiseclk_ctrl on transistors at tt from stored codes 1% off and prints its relock time beside the
 sequence model's (doc/notes/relock-deck.rst). It is not part of CI.
 
