@@ -721,11 +721,11 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - least loop bandwidth over the four N
      - at least 1.5 MHz
      - tt, ss, ff
-     - 2.90
-     - 2.18
-     - 3.43
+     - 2.86
+     - 2.17
+     - 3.41
      - model
-     - CI run of 53f061b, model bench
+     - CI run of b6cacdf, model bench
    * - bandwidth_high
      - greatest loop bandwidth over the four N
      - at most 4 MHz
@@ -734,25 +734,25 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 3.06
      - 3.68
      - model
-     - CI run of 53f061b, model bench
+     - CI run of b6cacdf, model bench
    * - jitter
      - integrated jitter, 10 kHz to 25 MHz at 800 MHz, an estimate from the ISF and .noise
      - at most 12 ps rms
      - tt
-     - 10.38
+     - 10.84
      - \-
      - \-
      - model
-     - CI run of 53f061b, model bench
+     - CI run of b6cacdf, model bench
    * - jitter_stretch
      - the same, stretch row
      - at most 10 ps rms
      - tt
-     - 10.38, not met
+     - 10.84, not met
      - \-
      - \-
      - model
-     - CI run of 53f061b, model bench
+     - CI run of b6cacdf, model bench
    * - isf_agreement
      - tangential ISF against direct charge injection, rms difference, stretch row
      - at most 10 %
@@ -766,75 +766,75 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - lock from reset until the phase error stays within 50 ps
      - at most 10 us
      - tt, ss, ff
-     - 4.82
-     - 4.54
-     - 4.88
+     - 4.76
+     - 5.26
+     - 4.74
      - model with the cells' measured transfers
-     - CI run of 70fc959, model bench
+     - CI run of b6cacdf, model bench
    * - relock_time
      - relock from stored codes until the phase error stays within 50 ps
      - at most 1 us
      - tt, ss, ff
-     - 1.02 (model), not met; 0.74 on the schematic (make relock, commit f980537)
-     - 1.62, not met
+     - 0.92 (model); 0.74 on the schematic (make relock, commit f980537)
+     - 1.80, not met
      - 0.92
      - model with the cells' measured transfers
-     - CI run of 70fc959, model bench
+     - CI run of b6cacdf, model bench
    * - relock_stretch
      - the same, stretch row
      - at most 0.5 us
      - tt, ss, ff
-     - 1.02, not met
-     - 1.62, not met
+     - 0.92, not met
+     - 1.80, not met
      - 0.92, not met
      - model with the cells' measured transfers
-     - CI run of 70fc959, model bench
+     - CI run of b6cacdf, model bench
    * - lock_typical
      - reference cycles at the end of the closed-loop run (N = 16) with count N and phase
        error within 50 ps
      - at least 10 cycles
      - tt
-     - 10
+     - 53
      - \-
      - \-
-     - schematic, closed loop with the cells
-     - CI run of ddba481, loop bench
+     - settling run (fitted oscillator, other blocks schematic), confirmed by 10 cycles in lock on the schematic
+     - CI run of b6cacdf, loop bench
    * - lock_corners
      - the same at every corner
      - at least 10 cycles
      - tt, ss, ff
-     - 10
-     - 17
-     - 55
-     - schematic, closed loop with the cells
-     - CI run of ddba481, loop bench
+     - 53
+     - 53
+     - 56
+     - settling run (fitted oscillator, other blocks schematic), confirmed by 10 cycles in lock on the schematic
+     - CI run of b6cacdf, loop bench
    * - reference_spur
      - reference spur at 800 MHz
      - at most -32 dBc
      - tt, ss, ff
-     - -48.3
-     - -60.9
-     - -48.2
-     - schematic, closed loop with the cells
-     - CI run of ddba481, loop bench
+     - -64.0
+     - -73.6
+     - -61.8
+     - schematic, 10 cycles in lock with the cells
+     - CI run of b6cacdf, loop bench
    * - static_phase
      - systematic phase error, mean once settled
      - -60 to 60 ps
      - tt, ss, ff
-     - 14.99
-     - -1.17
-     - 16.11
-     - schematic, closed loop with the cells
-     - CI run of ddba481, loop bench
+     - 7.83
+     - -10.25
+     - -4.70
+     - settling run (fitted oscillator, other blocks schematic)
+     - CI run of b6cacdf, loop bench
    * - power
      - whole analog core at 800 MHz, phase buffers included
      - at most 35 mW
      - tt
-     - 12.09
+     - 12.08
      - \-
      - \-
-     - schematic, closed loop with the cells
-     - CI run of ddba481, loop bench
+     - schematic, 10 cycles in lock with the cells
+     - CI run of b6cacdf, loop bench
    * - model_phase_step
      - model against transistors, 12 cycles after a 300 ps phase step
      - at most 20 %
@@ -843,7 +843,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 13.18
      - 8.93
      - model and schematic
-     - CI run of ddba481, loop bench
+     - CI run of b6cacdf, loop bench
    * - model_freq_step
      - model against transistors, 12 cycles after a 0.2% reference frequency step
      - at most 20 %
@@ -852,7 +852,7 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - 6.16
      - 8.93
      - model and schematic
-     - CI run of ddba481, loop bench
+     - CI run of b6cacdf, loop bench
    * - bb_offset
      - random part of the sampler's time offset, one sigma of 30 seeds
      - at most 20 ps
@@ -866,11 +866,11 @@ corner that the row does not cover. Stretch rows are printed and gate nothing.
      - goal, static_phase plus 3 times bb_offset
      - at most 60 ps
      - tt, ss, ff
-     - 24.8 (worst static_phase over the corners plus 3 times bb_offset at tt)
+     - 19.0 (worst static_phase over the corners plus 3 times bb_offset at tt)
      - \-
      - \-
-     - schematic, closed loop and bbpd bench
-     - CI run of ddba481, loop and bbpd benches
+     - settling run and bbpd bench
+     - CI run of b6cacdf, loop and bbpd benches
    * - logic_bench
      - failures of the self-checking logic bench
      - 0
@@ -922,15 +922,27 @@ signoff sim runs one bench of the same configuration. Every schematic figure is 
 cells with estimated wire loads, and none comes from an extracted layout. The logic rows have no
 process corner, and the flow times its own slow and fast corners, so each of them has one figure.
 
-The rows that name a CI run come from the run of ``bash .ci/run`` on a clean clone of commit
-53f061b. In that run the tdc bench waited past its 10 minutes for simulator slots and gave no
+Each row names the run of ``bash .ci/run`` on a clean clone that gave its figures. In the run of
+53f061b the tdc bench waited past its 10 minutes for simulator slots and gave no
 value, so the quantiser rows come from the tdc bench run alone at each corner at commit 59c3c22.
 lock_threshold_mismatch gave no value either, because sample 18 again stayed outside the
 bisection's bracket, so its figures come from the lock_cmp bench at commit e507b5a. The loop bench
 holds the quantiser and the lock comparator in the core and reads the word through tdc_decode at
 the trim that the logic's search finds on the cell (25, 62 and 0 at tt, ss and ff). The model
-bench reads the cells' measured transfers at its corner. The same run gave 12.47 mW at ss and
-12.32 mW at ff, which the power row does not judge.
+bench reads the cells' measured transfers at its corner. The run of b6cacdf gave 12.48 mW at ss
+and 12.32 mW at ff, which the power row does not judge.
+
+The loop bench runs the specification's two-run fallback at every corner, because the late
+restart with every block on transistors took 37, 31 and 47 CPU-minutes at tt, ss and ff (CI run of
+ddba481). The settling run restarts 300 ps late with the oscillator fitted at the preset band and
+code (its frequency against code and vp, and the pump's reference current, from 340 ns of the ring
+on transistors) and ideal dividers, while the PFD, pump, sampler, quantiser, lock comparator and
+logic stay on transistors or in d_cosim. lock_cycles, static_phase and settled_trend come from its
+60 cycles. A run on transistors restarted on time at the preset holds ten cycles in lock, over
+which it gives the count, reference_spur and power, and then takes a 25 ps step. lock_cycles
+stands only where that run held count N within 50 ps in all ten cycles (10 of 10 at every corner)
+and the on-time restart on transistors corrected its 300 ps step the right way (0.130, 0.106 and
+0.207 of it in the first cycle). The late restart on transistors runs in ``make lock``.
 
 Notes on the figures:
 
@@ -978,14 +990,14 @@ loop's settled trend, and the PFD has its own bench.
      - schematic
      - CI run of 53f061b, dac_step bench, 30 seeds
    * - settled_trend
-     - slope of the phase error over the ten cycles that static_phase and reference_spur read
+     - slope of the phase error over the settling run's last ten cycles, which static_phase reads
      - -0.3 to 0.3 ps/cycle
      - tt, ss, ff
-     - -5.97, not met
-     - 2.61, not met
-     - -3.43, not met
-     - schematic, closed loop with the cells
-     - CI run of ddba481, loop bench
+     - -0.17
+     - 0.51, not met
+     - 1.16, not met
+     - settling run (fitted oscillator, other blocks schematic)
+     - CI run of b6cacdf, loop bench
    * - tdc_lsb
      - quantiser LSB after the logic's trim search, from the range points
      - 70 to 105 ps
@@ -1106,14 +1118,16 @@ Known limitations
   the product. A leaner form of it (204 devices) kicks 8.87 ps at tt and holds the carry step
   under 30 seeds, but its reference misses the 480 ns bias wait at tt and ss and the ring bench
   still takes twice its CPU with it (doc/notes/dac-lean.rst).
-- The jitter estimate (10.38 ps at tt) is led by the bias, mirror and header path (10.30 ps), whose
+- The jitter estimate (10.84 ps at tt) is led by the bias, mirror and header path (10.76 ps), whose
   current noise the header's mirror multiplies by up to 33.
 - The tangential ISF misses the ring's amplitude-to-phase coupling, and charge injection gives a
   Gamma-dc of 0.110, so the ring as sized does not have a small Gamma-dc.
-- The loop misses settled_trend at every corner (-5.97, 2.61 and -3.43 ps per cycle at tt, ss and
-  ff, loop bench, CI run of ddba481). At tt the integral path crossed main code 67 to 66 at
-  edge 50, where the error jumped by about 50 ps, so the last ten cycles hold the recovery from a
-  DAC carry (carry_kick, doc/notes/loop-tt-preset-off.rst).
+- The loop misses settled_trend at ss and ff (0.51 and 1.16 ps per cycle in the settling run, and
+  -0.17 at tt, loop bench, CI run of b6cacdf), where the integral path still walks in the last ten
+  cycles. The settling run's oscillator has no DAC carry. In the late restart on transistors (CI
+  run of ddba481, -5.97, 2.61 and -3.43 ps per cycle) the integral path crossed main code 67 to 66
+  at edge 50 at tt, where the error jumped by about 50 ps, so the last ten cycles held the
+  recovery from a DAC carry (carry_kick, doc/notes/loop-tt-preset-off.rst).
 - The quantiser's ring takes about two stage delays for its first step from rest, so the word
   stays 0 from about -150 to +190 ps at tt and ss, and the words -1 and +1 are missing there
   (tdc_missing_codes, doc/notes/tdc-dead-zone.rst). The word is therefore not yet fit for the
@@ -1123,12 +1137,14 @@ Known limitations
   read 0 in every window at ff.
 - With the reset race of the quantiser's first detector mended (doc/notes/loop-tdc-word-zero.rst),
   the word in the loop reads the restart's error until the error enters the dead zone, and from
-  there it reads 0 (settled_word_max 0 at every corner, loop bench, CI run of ddba481). At ff it
+  there it reads 0 (settled_word_max 0 at every corner, settling run, CI run of b6cacdf). At ff it
   read 0 from the first compared edge, so the pull-in rule let the integral path go after 1 cycle
-  (4 at tt and ss). A 25 ps phase step from lock was corrected in its first cycle by 0.253, 0.151
-  and 0.375 of itself at tt, ss and ff against the model's 0.229, 0.186 and 0.266. In the CI run
-  of 53f061b, whose closed loops used the default solver, ff gave 0.003, because the step fell
-  inside the dead zone, so this figure moves with the loop's state at the step.
+  (4 and 3 at tt and ss). A 25 ps phase step after ten cycles in lock on transistors was corrected
+  in its first cycle by 0.743, 0.224 and 0.115 of itself at tt, ss and ff against the model's
+  0.229, 0.186 and 0.266. In the late restart's run 20 cycles after a 300 ps step (CI run of
+  ddba481) the same step gave 0.253, 0.151 and 0.375, and in the CI run of 53f061b ff gave 0.003,
+  because the step fell inside the dead zone, so this figure moves with the loop's state at the
+  step.
 - The quantiser's trim only just covers the corners. The search lands on trim 62 of 63 at ss (63
   before the first detector was mended), and at ff trim 0 still counts 203, so the LSB there is
   104.4 ps. At ff the first count after the step from trim 32 to 0 read 211 against 203, because
@@ -1147,8 +1163,10 @@ Known limitations
 - The lock comparator's threshold holds over the corners (40.3 to 43.5 ps) but not under mismatch
   (29.8 to 55.4 ps at tt). The spread sits in the clock path, whose inverter reads a slow RC ramp,
   and the cell must be redrawn there (doc/notes/lock_cmp-mismatch.rst).
-- With the cells' measured transfers the model relocks in 1.02 us at tt and 1.62 us at ss, over
-  the relock_time row's 1 us, and in 0.92 us at ff (CI run of 70fc959, model bench). The pump takes no
+- With the cells' measured transfers the model relocks in 1.80 us at ss, over the relock_time
+  row's 1 us, and in 0.92 us at tt and ff (CI run of b6cacdf, model bench). With the four N's
+  operating points read in one deck it gave 1.02, 1.62 and 0.92 us (CI run of 70fc959), because
+  each point's figures depend on the windows ahead of it (doc/notes/ci-loop-fallback.rst). The pump takes no
   pulse from the compared edge before the PFD's release, which comes under the clear, so tracking
   pulls the restart's phase in one cycle later than the model assumed before, when it gave 1.00,
   1.60 and 1.04 us. With ideal

@@ -403,7 +403,9 @@ the parts in ordinary operation, by hand and with two small cycle models of the 
        (pending, ci_time). The CI run of commit 3ec2ff4 then overran CI's 120 minutes on a slow
        machine; with the loop bench's longest path urgent, its late restart started earlier and
        KLU in its closed loops, commit ddba481 took 109.5 minutes there against 148.9
-       (doc/notes/ci-longest-path.rst).
+       (doc/notes/ci-longest-path.rst). Its successor overran the landing machine too; with the
+       two-run fallback in the loop bench, commit b6cacdf took 97.4 minutes here
+       (doc/notes/ci-loop-fallback.rst).
    * - F-18
      - medium
      - The jitter estimate of 8.66 ps at tt is 8.56 ps from the bias, mirror, header and DAC path

@@ -36,8 +36,11 @@ Fix
   corrected its 300 ps step the right way. The on-time and frequency-step runs stay on transistors
   for the model's comparison, and the on-time run ends after its 12 compared cycles now that the
   small step has moved.
-- The late restart on transistors stays in the bench as its transistor mode, which `make lock` runs
-  at tt outside CI.
+- The closed loops and the model's block runs at the loop's band and code start with the preset's
+  accepting read, as the late restart did, and are stopped and started again if the search reads
+  on. The fallback leaves out the preset's pump-off read, whose shift no figure of it uses.
+- The late restart on transistors stays in the bench as its transistor mode, which ``make lock``
+  runs at tt outside CI.
 - The model bench reads each N's operating point in a deck of its own, the four side by side, with
   six workers in place of four. Each deck starts with the same 100 ns settle, so the four take about
   1.9 times the CPU of the one deck, and the corner's longest path becomes the restart run.
@@ -45,9 +48,50 @@ Fix
 Results
 -------
 
-At ff, from the preset of the run of ddba481 (band 9, code 1817, trim 0), the settling run took
-277 s of CPU against the late restart's 2823 s, and the fit 375 s. It locked with 56 cycles in
-lock at the end (55 on transistors), a static phase of -4.7 ps (16.1) and a settled trend of 1.16
-ps per cycle (-3.43). The model bench alone at ff (``signoff sim ... model --corner ff -j 1``) took
-6.6 minutes against 9.9 in the fault run of ddba481, and gave bw_max_mhz 3.678 against 3.677,
-bw_min_mhz 3.407 against 3.427, lock_us 4.74 against 4.88 and relock_us 0.92 as before.
+At ff, from the preset of the run of ddba481 (band 9, code 1817, trim 0), the settling run alone
+took 277 s of CPU against the late restart's 2823 s, and the fit 375 s. The model bench alone at
+ff (``signoff sim ... model --corner ff -j 1``) took 6.6 minutes against 9.9 in the fault run of
+ddba481.
+
+The CI run of commit b6cacdf on a clean clone here (``env HOME= CI=true /usr/bin/time -v bash
+.ci/run``, 8 cores, nothing else running) took 97.4 minutes and 648.4 CPU-minutes, against 109.5
+and 619.1 for ddba481. The sign-off part took 4540 s against 5048 s, and the faults 1199 s
+against 1427 s. The run of b6cacdf still started the frequency-step and in-lock runs and the
+model's block runs only after the preset's last read, and read the pump's shift, which no figure
+of the fallback uses. Both were changed after it (commit 0078e9a).
+
+====================  ==========================  ==========================
+Loop row              late restart, transistors    two-run fallback
+                      (ddba481)                    (b6cacdf)
+====================  ==========================  ==========================
+lock_cycles           10, 17, 55                  53, 53, 56 (10 of 10 in
+                                                  lock on transistors)
+static_phase (ps)     14.99, -1.17, 16.11         7.83, -10.25, -4.70
+settled_trend         -5.97, 2.61, -3.43          -0.17, 0.51, 1.16
+reference_spur (dBc)  -48.3, -60.9, -48.2         -64.0, -73.6, -61.8
+power at tt (mW)      12.09                       12.08
+model_phase_step (%)  10.64, 13.18, 8.93          10.64, 13.18, 8.93
+model_freq_step (%)   6.58, 6.16, 8.93            6.58, 6.16, 8.93
+====================  ==========================  ==========================
+
+The step comparisons are the same, because their runs are the same up to their last compared
+cycle. The spur and power now come from ten cycles in lock right after an on-time restart rather
+than from the last ten of a late restart, and the settling run's oscillator has no DAC carry, so
+the kick that ended the transistor run at tt is not in it.
+
+The sign-off part is bound by CPU now. Every core was busy for most of it, and a run cost 1.3 to
+1.75 times the CPU that it took on a quiet machine (band map at ff 221 s against 126 s, the fit 519
+s against 375 s). The loop bench took 303.8 CPU-minutes, 44 to 47% of it in the preset reads, the
+ring bench 77.5 and the model bench 80.9, against 63.0 with one operating deck. The four decks moved
+the model's figures, because each point's figures depend on the windows ahead of it: relock_us
+went from 1.02, 1.62 and 0.92 us to 0.92, 1.80 and 0.92 us at tt, ss and ff, lock_us from 4.82,
+4.54 and 4.88 to 4.76, 5.26 and 4.74, and the jitter estimate from 10.38 to 10.84 ps. The fault
+run's model bench took 282 s at ss and 916 s at ff after it, beside 771 s at tt, where the ring
+noise runs now wait beside the four decks.
+
+What is left
+------------
+
+The run is inside CI's 120 minutes here by 22.6 minutes, and the landing machine ran the sign-off
+part 1.2 times slower than this one. It is still over three times the specification's 30 minutes
+(ci_time). The next cuts are in CPU: the preset reads, and runs that cost less under load.

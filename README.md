@@ -45,8 +45,13 @@ Transistor figures come from the schematic (xschem leaf cells with estimated wir
 levels above). Model figures come from the phase-domain model in model/, fed with block runs of
 the same schematic at the corner by the model bench. No block is drawn yet, so no figure comes from
 an extracted layout. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, high R and C) and ff
-(1.89 V, -40 C, low R and C). The closed loop runs at N = 16 from a restart placed 300 ps late,
-for 60 reference cycles after its first compared edge.
+(1.89 V, -40 C, low R and C). The closed loop runs at N = 16 in the specification's two-run
+fallback, because the late restart on transistors takes over 30 minutes a corner (37, 31 and 47
+CPU-minutes). The settling run restarts 300 ps late and runs 60 reference cycles after its first
+compared edge with the oscillator fitted at the corner and ideal dividers, while the PFD, pump,
+sampler, quantiser, lock comparator and logic are as in the core. Runs on transistors restart on
+time at the preset and hold ten cycles in lock, or take a 300 ps phase step or a 0.2% frequency
+step. Each loop figure below names its run.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -57,19 +62,19 @@ for 60 reference cycles after its first compared edge.
 | phase_spacing (30 seeds, mean + 3 sigma) | at most 3 deg | 2.47 | | | schematic, phases bench | met |
 | phase_spacing_corners | at most 3 deg | 0.0077 | 0.058 | 0.0070 | schematic, phases bench | met |
 | bb_offset (30 seeds, sigma) | at most 20 ps | 2.90 | | | schematic, bbpd bench | met |
-| bandwidth_low | at least 1.5 MHz | 2.90 | 2.18 | 3.43 | model, model bench | met |
-| bandwidth_high | at most 4 MHz | 3.36 | 3.06 | 3.68 | model, model bench | met |
-| jitter, 10 kHz to 25 MHz | at most 12 ps rms | 10.38 | | | model, model bench | met (10 ps stretch not met, pending) |
+| bandwidth_low | at least 1.5 MHz | 2.86 | 2.17 | 3.41 | model, model bench (CI run of b6cacdf) | met |
+| bandwidth_high | at most 4 MHz | 3.36 | 3.06 | 3.68 | model, model bench (CI run of b6cacdf) | met |
+| jitter, 10 kHz to 25 MHz | at most 12 ps rms | 10.84 | | | model, model bench (CI run of b6cacdf) | met (10 ps stretch not met, pending) |
 | isf_agreement (stretch) | at most 10% | 134 | | | model, model bench | not met, pending |
-| lock_time | at most 10 us | 4.82 | 4.54 | 4.88 | model with the cells' measured transfers, model bench (CI run of 70fc959) | met |
-| relock_time | at most 1 us | 1.02 | 1.62 | 0.92 | model with the cells' measured transfers, model bench (CI run of 70fc959) | not met at tt and ss, pending; on transistors 0.74 us at tt (make relock, schematic, commit f980537) |
-| lock_typical | at least 10 cycles | 10 | | | schematic, loop bench (CI run of ddba481) | met |
-| lock_corners | at least 10 cycles | 10 | 17 | 55 | schematic, loop bench (CI run of ddba481) | met |
-| static_phase | within 60 ps | 15.0 | -1.2 | 16.1 | schematic, loop bench (CI run of ddba481) | met |
-| settled_trend (own row) | within 0.3 ps/cycle | -5.97 | 2.61 | -3.43 | schematic, loop bench (CI run of ddba481) | not met, pending |
-| reference_spur | at most -32 dBc | -48.3 | -60.9 | -48.2 | schematic, loop bench (CI run of ddba481) | met |
-| power | at most 35 mW | 12.09 | | | schematic, loop bench (CI run of ddba481) | met |
-| model_phase_step, model_freq_step | at most 20% | 10.64, 6.58 | 13.18, 6.16 | 8.93, 8.93 | model against schematic, loop bench (CI run of ddba481) | met |
+| lock_time | at most 10 us | 4.76 | 5.26 | 4.74 | model with the cells' measured transfers, model bench (CI run of b6cacdf) | met |
+| relock_time | at most 1 us | 0.92 | 1.80 | 0.92 | model with the cells' measured transfers, model bench (CI run of b6cacdf) | not met at ss, pending; on transistors 0.74 us at tt (make relock, schematic, commit f980537) |
+| lock_typical | at least 10 cycles | 53 | | | settling run (fitted oscillator, other blocks schematic), confirmed by 10 cycles in lock on the schematic, loop bench (CI run of b6cacdf) | met |
+| lock_corners | at least 10 cycles | 53 | 53 | 56 | settling run, confirmed by 10 cycles in lock on the schematic, loop bench (CI run of b6cacdf) | met |
+| static_phase | within 60 ps | 7.8 | -10.3 | -4.7 | settling run, loop bench (CI run of b6cacdf) | met |
+| settled_trend (own row) | within 0.3 ps/cycle | -0.17 | 0.51 | 1.16 | settling run, loop bench (CI run of b6cacdf) | not met at ss and ff, pending |
+| reference_spur | at most -32 dBc | -64.0 | -73.6 | -61.8 | schematic, 10 cycles in lock, loop bench (CI run of b6cacdf) | met |
+| power | at most 35 mW | 12.08 | | | schematic, 10 cycles in lock, loop bench (CI run of b6cacdf) | met |
+| model_phase_step, model_freq_step | at most 20% | 10.64, 6.58 | 13.18, 6.16 | 8.93, 8.93 | model against schematic, loop bench (CI run of b6cacdf) | met |
 | tdc_lsb (own row) | 70 to 105 ps | 100.00 | 99.67 | 104.44 | schematic, tdc bench | met |
 | tdc_monotonic, tdc_missing_codes (own rows) | monotonic, no missing word | yes, 2 | yes, 2 | yes, 0 | schematic, tdc bench | missing codes not met at tt and ss, pending |
 | lock_threshold (own row) | 35 to 50 ps | 42.8 | 41.0 | 40.3 | schematic, lock_cmp deck | met |
@@ -80,10 +85,13 @@ for 60 reference cycles after its first compared edge.
 | carry_kick (own row) | at most 10 ps | 158.8 | 148.6 | 142.6 | schematic, dac_kick bench | not met, pending |
 | carry_step (own row, 30 seeds) | 0.5 to 1.5 main steps | -0.52 to 2.64 | | | schematic, dac_step deck | not met, pending |
 
-The loop bench's rows come from the run of `bash .ci/run` on a clean clone of commit ddba481
-(2026-12-26, 8 cores, HOME empty), whose closed loops use the KLU solver. Every other row but
+The loop and model benches' rows come from the run of `bash .ci/run` on a clean clone of commit
+b6cacdf (2026-12-26, 8 cores, HOME empty), whose closed loops use the KLU solver. The model bench
+there reads each N's operating point in a deck of its own, which moved relock_us from 1.02, 1.62
+and 0.92 us to 0.92, 1.80 and 0.92 us and the jitter estimate from 10.38 to 10.84 ps
+(doc/notes/ci-loop-fallback.rst). Every other row but
 lock_threshold_mismatch comes from the run of commit 70fc959 (2026-12-25, 8 cores, HOME empty),
-and the clean-clone runs of commits 3ec2ff4 and ddba481 gave the same figures in each of them. The figures of 70fc959 were those of
+and the clean-clone runs of commits 3ec2ff4, ddba481 and b6cacdf gave the same figures in each of them. The figures of 70fc959 were those of
 the run of commit 76b7108 in every row but lock_time and relock_time, which moved because the cycle
 plant now pairs edges as the PFD does from the release of its clear
 (doc/notes/pfd-clear-release.rst), and the new pfd_handover row.
@@ -108,13 +116,16 @@ doc/notes/tdc-dead-zone.rst). Every loop deck now finds its operating point with
 reset held through it (doc/notes/loop-tt-preset-off.rst). The model bench's lock and relock read
 the cells' measured transfers at its corner.
 
-The pump's dump currents shift the ring by -59.1 fine codes at tt at the same codes, so the logic
-keeps the pump on behind the cleared PFD from the band search on. beta from the first cycles after
-the start, less the drift of an on-time restart at the same preset, is 0.142, 0.123 and 0.195 at
-tt, ss and ff. A 25 ps phase step from lock is corrected in its first cycle by 0.253, 0.151 and
-0.375 of itself at tt, ss and ff, against the model's 0.229, 0.186 and 0.266 (CI run of ddba481).
-The loop misses settled_trend at every corner. At tt the integral path crosses a main code in the
-last cycles and the product DAC kicks the phase by some 50 ps there. The jitter estimate (10.38 ps at tt) comes mostly from the bias, mirror and header path
+The pump's dump currents shift the ring by -59.1 fine codes at tt at the same codes (CI run of
+ddba481; the fallback leaves this read out), so the logic keeps the pump on behind the cleared PFD
+from the band search on. On transistors the 300 ps phase step is corrected in its first cycle by
+0.130, 0.106 and 0.207 of itself at tt, ss and ff, against the model's 0.148, 0.114 and 0.175, and
+a 25 ps step after ten cycles in lock by 0.743, 0.224 and 0.115, against the model's 0.229, 0.186
+and 0.266 (CI run of b6cacdf). In the settling run the loop locks 5 to 8 cycles after the
+300 ps late restart and then walks its last ten cycles by 0.51 and 1.16 ps a cycle at ss and ff,
+which misses settled_trend there. The settling run's oscillator has no DAC carry. In the late
+restart on transistors (`make lock`, CI run of ddba481) the integral path crossed a main code at
+tt in the last cycles and the product DAC kicked the phase by some 50 ps there. The jitter estimate (10.38 ps at tt) comes mostly from the bias, mirror and header path
 (10.30 ps), and it neglects amplitude-to-phase coupling, which the 134% ISF disagreement shows
 this ring has (Gamma-dc of the injected ISF 0.110). The DAC of the product still kicks the ring
 by some 140 to 160 ps at a main carry, and its carry steps under mismatch run from -0.52 to 2.64
@@ -138,26 +149,27 @@ from the loop bench's tt folder of the CI run of commit 53f061b.
 
 ## CI run time
 
-The CI run of commit ddba481 (`env HOME= CI=true /usr/bin/time -v bash .ci/run` on a clean clone,
-8 cores, nothing else running) took 109.5 minutes of wall time and 619.1 CPU-minutes of user time,
+The CI run of commit b6cacdf (`env HOME= CI=true /usr/bin/time -v bash .ci/run` on a clean clone,
+8 cores, nothing else running) took 97.4 minutes of wall time and 648.4 CPU-minutes of user time,
 within CI's 120 minutes but far over the 45 minutes and 240 CPU-minutes it must fit (pending,
-ci_time). The sign-off part took 5048 s and the planted faults 1427 s, by the report's own times.
-The machine ran slowly that day: the run of commit 3ec2ff4 before these cuts took 148.9 minutes
-and 738.9 CPU-minutes on it, where the same commit took 76.3 minutes in an earlier run. The loop
-bench at ff is the run's longest path. Its trim search, preset reads, first-edge run and late
-restart now take simulator slots before any other run, the late restart starts beside the
-preset's accepting read, and the closed loops use the KLU solver (doc/notes/ci-longest-path.rst).
-The table gives the CPU time that each bench counts for its own simulator runs in that run, where
-it counts them. The others are from the run of 5110438, as the user and system time of their
-processes sampled once a second from /proc.
+ci_time). The sign-off part took 4540 s and the planted faults 1199 s, by the report's own times.
+The run of commit d8cefe9 before it, with every closed loop on transistors, did not finish inside
+CI's 120 minutes on the landing machine, whose sign-off part took 6088 s against 5048 s here for
+the same benches. The loop bench now runs the specification's two-run fallback, and the model
+bench reads each N's operating point in a deck of its own (doc/notes/ci-loop-fallback.rst). The
+sign-off part is bound by CPU: every core is busy for most of it, and a run costs 1.3 to 1.75
+times the CPU that it takes on a quiet machine. The table gives the CPU time that each bench counts
+for its own simulator runs in that run, where it counts them. The others are from the runs of
+ddba481 and 5110438, as the user and system time of their processes sampled once a second from
+/proc.
 
 | Bench | Runs | tt | ss | ff | CPU-minutes, all corners |
 |---|---|---|---|---|---|
-| loop (ddba481) | preset reading, trim search on the quantiser, three closed loops, the model's operating point at N = 16 | 109.5 | 90.8 | 147.1 | 347.5 |
-| ring (ddba481) | 32 settings in three processes with the divider's input stage, one divider run for each end | 21.3 | 20.9 | 25.4 | 67.6 |
-| model, block runs (ddba481) | block runs, the quantiser's transfer and the comparator's deck | 25.7 | 13.8 | 23.5 | 63.0 |
-| tdc (ddba481) | trim search and transfer at the trim reached | 2.2 | 1.9 | 2.4 | 6.5 |
-| handover (ddba481) | one deck of three PFD, pump and comparator sets with poiseclk_ctrl in d_cosim, again under the planted fault | 1.4 | 1.4 | 1.6 | 4.4, and about as much for the fault |
+| loop (b6cacdf) | preset reading (44 to 47%), trim search on the quantiser, the fit and the settling run, three closed loops on transistors, the model's operating point at N = 16 | 96.2 | 81.3 | 126.3 | 303.8 |
+| ring (b6cacdf) | 32 settings in three processes with the divider's input stage, one divider run for each end | 24.0 | 24.3 | 29.1 | 77.5 |
+| model, block runs (b6cacdf) | block runs with four operating decks, the quantiser's transfer and the comparator's deck | 31.8 | 19.1 | 30.0 | 80.9 |
+| tdc (b6cacdf) | trim search and transfer at the trim reached | 3.2 | 2.7 | 2.7 | 8.6 |
+| handover (b6cacdf) | one deck of three PFD, pump and comparator sets with poiseclk_ctrl in d_cosim, again under the planted fault | 1.6 | 1.8 | 1.7 | 5.2, and about as much for the fault |
 | dac_kick (ddba481) | 8 carries in two processes | 7.1 | 4.6 | 8.7 | 20.5 |
 | phases (5110438) | 30 seeds at tt and one run a corner | 15.6 | 0.5 | 0.6 | 16.7 |
 | bbpd (5110438) | 30 seeds | 11.0 | | | 11.0 |
@@ -167,10 +179,12 @@ processes sampled once a second from /proc.
 | lock_cmp | threshold behind the pfd cell, and 30 seeds at tt | | | | not counted |
 | relock (f980537, make target, not in CI) | relock through poiseclk_ctrl on transistors at tt from stored codes 1% off, 60 cycles after the exit | 60.1 | | | 60.1, of which 27.0 in the relock deck and 33.0 in its preset reads, with a model bench at tt before it when there is none (doc/notes/relock-deck.rst) |
 
-The figures of ddba481 are from a slow day, and the same benches took about half as much CPU in
-the run of commit 76b7108 (loop 190.7, ring 28.7, model 27.5 and tdc 3.9 CPU-minutes), which took
-63.4 minutes and 318.1 CPU-minutes in all. The faults run after the sign-off part, and signoff
-gives each of the five one core, so circuit_rp_width runs the model bench one corner after another.
+The same benches took about half as much CPU in the run of commit 76b7108 (loop 190.7, ring 28.7,
+model 27.5 and tdc 3.9 CPU-minutes), which took 63.4 minutes and 318.1 CPU-minutes in all. The
+faults run after the sign-off part, and signoff runs circuit_rp_width's model bench at two corners
+at a time (ss and tt, then ff), which took 1045 s in the run of b6cacdf against 1426 s with one
+operating deck. The loop bench at ff gets its signoff slot only when the ring bench ends its ss
+corner, 15 minutes into the sign-off part.
 Earlier cuts are recorded in doc/notes/ci-simulator-slots.rst, ring-bench-cost.rst,
 dac-kick-cost.rst and model-bench-time.rst. The runs of 5110438, 76d07f6 and 77f8f78, before the
 cells, took 43.3, 45.7 and 34.3 minutes and 231.0, 245.1 and 187.8 CPU-minutes.
