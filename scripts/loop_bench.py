@@ -26,12 +26,13 @@ from spicerun import ROOT, Run, SimulationError, measured  # noqa: E402
 
 N = 16
 PERIOD = 1 / deck.F_REF
-# The runs from the preset's accepting read to the bench's end on its longest path, in each mode
+# Runs after the preset's accepting read that take simulator slots first, in each mode
 LATE_PATH = ("loop_first_edge", "loop_late")
-FALLBACK_PATH = ("loop_first_edge", "loop_on_time", "fit_oscillator", "loop_settling_first_edge", "loop_settling")
+FALLBACK_PATH = ("loop_first_edge", "loop_on_time", "loop_frequency_step", "loop_in_lock", "fit_oscillator",
+                 "loop_settling_first_edge", "loop_settling")
 PATHS = {"transistor": LATE_PATH, "fallback": FALLBACK_PATH}
 # every run that starts with an accepting read, and is stopped when the search reads on
-AHEAD = (*LATE_PATH, *FALLBACK_PATH, "loop_frequency_step", "loop_in_lock", "operating", "pump", "kernel", "skew")
+AHEAD = (*FALLBACK_PATH, "loop_late", "operating", "pump", "kernel", "skew")
 
 
 def urgent_runs(mode):

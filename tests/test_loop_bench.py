@@ -292,10 +292,10 @@ def test_the_longest_path_is_urgent_and_the_other_loops_are_not():
 
 def test_the_fallback_path_is_urgent_and_the_other_loops_are_not():
     urgent = loop_bench.urgent_runs("fallback")
-    for name in ["cal_25", "preset_12_1081", "loop_first_edge", "loop_on_time", "fit_oscillator",
-                 "loop_settling_first_edge", "loop_settling"]:
+    for name in ["cal_25", "preset_12_1081", "loop_first_edge", "loop_on_time", "loop_frequency_step", "loop_in_lock",
+                 "fit_oscillator", "loop_settling_first_edge", "loop_settling"]:
         assert name.startswith(urgent)
-    for name in ["loop_in_lock", "loop_frequency_step", "operating", "pump", "kernel", "skew", "reference_buffer"]:
+    for name in ["loop_late", "operating", "pump", "kernel", "skew", "reference_buffer"]:
         assert not name.startswith(urgent)
 
 
@@ -312,6 +312,21 @@ def test_fallback_lock_stands_only_where_the_transistors_confirm(settling, in_lo
 
 class Reached(Exception):
     pass
+
+
+def stub_bench(monkeypatch, read_preset, loop_run):
+    """The bench's runs replaced, up to its first edge record, which ends the bench."""
+    def stop_here(*_):
+        raise Reached
+
+    monkeypatch.setattr(loop_bench, "calibrated_trim", lambda run: (25, {}))
+    monkeypatch.setattr(loop_bench, "reference_delay_of", lambda run: 0.1 * NS)
+    monkeypatch.setattr(loop_bench, "read_preset", read_preset)
+    monkeypatch.setattr(loop_bench, "transistor_plant", lambda run, band, trim: "plant")
+    monkeypatch.setattr(loop_bench, "compile_logic", lambda run, code, schedule: "logic.vvp")
+    monkeypatch.setattr(loop_bench, "restart_latency", lambda run, plant, vvp, code: (3 * NS, 23 * NS))
+    monkeypatch.setattr(loop_bench, "loop_run", loop_run)
+    monkeypatch.setattr(loop_bench, "edge_record", stop_here)
 
 
 def test_the_other_closed_loops_start_before_the_late_restart_ends(monkeypatch):
@@ -331,18 +346,8 @@ def test_the_other_closed_loops_start_before_the_late_restart_ends(monkeypatch):
             on_time.set()
         return {}
 
-    def stop_here(*_):
-        raise Reached
-
-    monkeypatch.setattr(loop_bench, "calibrated_trim", lambda run: (25, {}))
-    monkeypatch.setattr(loop_bench, "reference_delay_of", lambda run: 0.1 * NS)
-    monkeypatch.setattr(loop_bench, "read_preset", read_preset)
-    monkeypatch.setattr(loop_bench, "transistor_plant", lambda run, band, trim: "plant")
-    monkeypatch.setattr(loop_bench, "compile_logic", lambda run, code, schedule: "logic.vvp")
-    monkeypatch.setattr(loop_bench, "restart_latency", lambda run, plant, vvp, code: (3 * NS, 23 * NS))
+    stub_bench(monkeypatch, read_preset, loop_run)
     monkeypatch.setattr(loop_bench, "model_loop", lambda run, band, code: {})
-    monkeypatch.setattr(loop_bench, "loop_run", loop_run)
-    monkeypatch.setattr(loop_bench, "edge_record", stop_here)
     with ThreadPoolExecutor(8) as pool, pytest.raises(Reached):
         loop_bench.bench(Stoppable(), "transistor", pool)
     assert started[:2] == ["preset", "loop_late"]
@@ -375,19 +380,9 @@ def test_the_fallback_starts_its_runs_with_the_accepting_read(monkeypatch):
         ahead.release()
         return {}
 
-    def stop_here(*_):
-        raise Reached
-
-    monkeypatch.setattr(loop_bench, "calibrated_trim", lambda run: (25, {}))
-    monkeypatch.setattr(loop_bench, "reference_delay_of", lambda run: 0.1 * NS)
-    monkeypatch.setattr(loop_bench, "read_preset", read_preset)
-    monkeypatch.setattr(loop_bench, "transistor_plant", lambda run, band, trim: "plant")
-    monkeypatch.setattr(loop_bench, "compile_logic", lambda run, code, schedule: "logic.vvp")
-    monkeypatch.setattr(loop_bench, "restart_latency", lambda run, plant, vvp, code: (3 * NS, 23 * NS))
+    stub_bench(monkeypatch, read_preset, loop_run)
     monkeypatch.setattr(loop_bench, "settling_run", settling_run)
     monkeypatch.setattr(loop_bench, "model_loop", model_loop)
-    monkeypatch.setattr(loop_bench, "loop_run", loop_run)
-    monkeypatch.setattr(loop_bench, "edge_record", stop_here)
     with ThreadPoolExecutor(8) as pool, pytest.raises(Reached):
         loop_bench.bench(Stoppable(), "fallback", pool)
     assert set(started[:5]) == {("loop_settling", 12, 1081), ("model", 12, 1081), "loop_on_time",

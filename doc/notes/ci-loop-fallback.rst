@@ -38,7 +38,8 @@ Fix
   small step has moved.
 - The closed loops and the model's block runs at the loop's band and code start with the preset's
   accepting read, as the late restart did, and are stopped and started again if the search reads
-  on. The fallback leaves out the preset's pump-off read, whose shift no figure of it uses.
+  on. Every closed loop and the fit take simulator slots first. The fallback leaves out the
+  preset's pump-off read, whose shift no figure of it uses.
 - The late restart on transistors stays in the bench as its transistor mode, which ``make lock``
   runs at tt outside CI.
 - The model bench reads each N's operating point in a deck of its own, the four side by side, with
@@ -57,8 +58,8 @@ The CI run of commit b6cacdf on a clean clone here (``env HOME= CI=true /usr/bin
 .ci/run``, 8 cores, nothing else running) took 97.4 minutes and 648.4 CPU-minutes, against 109.5
 and 619.1 for ddba481. The sign-off part took 4540 s against 5048 s, and the faults 1199 s
 against 1427 s. The run of b6cacdf still started the frequency-step and in-lock runs and the
-model's block runs only after the preset's last read, and read the pump's shift, which no figure
-of the fallback uses. Both were changed after it (commit 0078e9a).
+model's block runs only after the preset's last read, without taking slots first, and read the
+pump's shift, which no figure of the fallback uses. These were changed after it.
 
 ====================  ==========================  ==========================
 Loop row              late restart, transistors    two-run fallback
