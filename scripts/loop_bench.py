@@ -84,8 +84,8 @@ def tracking_schedule():
             "PULL_IN_CYCLES": rtl_parameter(ROOT / "rtl/startup_seq.sv", "PULL_IN_CYCLES")}
 
 
-def compile_logic(run, code, schedule, name="loop_cosim"):
-    vvp = run.folder / f"{name}.vvp"
+def compile_logic(run, code, schedule, stem="loop_cosim"):
+    vvp = run.folder / f"{stem}.vvp"
     overrides = [f"-Ploop_cosim.PRESET_CODE=12'd{code}"]
     overrides += [f"-Ploop_cosim.{name}={value}" for name, value in schedule.items()]
     subprocess.run(["iverilog", "-g2012", *overrides, "-o", str(vvp), str(ROOT / "tb/loop_cosim.sv"),

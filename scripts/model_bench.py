@@ -235,7 +235,7 @@ def bench(run, pool):
     map_hz = pool.submit(blocks.band_map, run, counter=False).result()
     band, code = blocks.choose_setting(map_hz, noise.N_CARRIER)
     # Each N has a deck of its own, so the four run side by side. In one deck they made the longest
-    # path of every corner, and of the sign-off's fault runs, which take the corners one by one.
+    # path of every corner, and of the sign-off's fault run, which takes two corners at a time.
     operating = [pool.submit(blocks.operating_points, run, map_hz, (n,), name=f"operating_n{n}")
                  for n in blocks.DIVIDERS]
     restart = pool.submit(restart_error, run, band, code, noise.N_CARRIER)
